@@ -1,0 +1,167 @@
+"""Output buffer bench: duty cycle of clkp and clkn and the buffer's power, driven by the vco's tank.
+
+    python3 benches/buffer.py [--corner tt|ss|ff] [--seed N]
+
+Cells: outbuf, osc_core, coil (through the parent cells/vco.spice), bias, and div_cml23 once
+cells/div_cml23.spice exists (the divider's first cell, the tank's other load). Under signoff,
+SIGNOFF_SEED selects a mismatch sample (benches/spice.py's setup writes the mismatch header); by
+hand, --seed N does the same.
+
+The vco runs at bank code CODE with vctrl at VCTRL (the charge pump's preset level) from a DC source
+through 1 kOhm (rppd) and the core's own decoupling, as on the oscillator bench: in the loop vctrl
+sits on the 15 pF filter, which the bias cell's vmid (4 kOhm) could not mimic;
+the bias cell feeds the vco's, the divider's and the buffer's currents; the tank also carries the
+divider's first cell, dividing by 2 with modin, p and rst held low by a kit tie cell (until
+cells/div_cml23.spice exists, an estimated capacitance on lines marked TEMPORARY). Each output drives 50 fF
+(the serialiser's clock pins). Static controls (en, bank bits) come from DC sources through 1 kOhm
+(rppd). The oscillation starts from an initial-condition kick of the tank; one transient, trap,
+STEPS_PER_CYCLE steps a cycle at F_MAX, bounded by its stop time: T_SETTLE for the oscillator and
+the buffer's four AC-coupled bias points (which settle in cascade) to settle, then CYCLES cycles.
+
+Figures (schematic with estimated wire loads):
+  duty_pct   printed twice, clkp then clkn: share of time above vdd/2 over CYCLES cycles from the
+             first rising edge after T_SETTLE; an output that does not swing from below 10 % to
+             above 90 % of vdd in every cycle is not a clock and fails the run
+  power_mw   mean power from the buffer's own supply over the same cycles
+  f_ghz      output frequency over those cycles
+  tank_vpk   least half peak-to-peak of the tank's inp side, cycle by cycle, over those cycles
+  run_s      wall time of the ngspice run
+"""
+
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import spice  # noqa: E402
+from benches.measure import MeasureError, average_power, duty, edges, frequency  # noqa: E402
+
+DIVIDER = (spice.ROOT / "cells/div_cml23.spice").is_file()
+CELLS = ("outbuf", "osc_core", "coil", "bias") + (("div_cml23",) if DIVIDER else ())
+CODE = 32               # bank code: near 4.5 GHz at 0.65 V on the oscillator bench at tt
+VCTRL = 0.65
+KICK = 0.04             # V either side of the tank's operating point at t = 0
+T_SETTLE = 16e-9        # the four AC-coupled bias points settle in cascade: within 0.05 % by 16 ns at ss
+CYCLES = 16
+STEPS_PER_CYCLE = 100   # 100 and 200 steps a cycle gave the same duty to 0.01 % (ss, 24 ns runs)
+F_MAX = 5.0e9           # time step bound: above the tank's frequency at this code at every corner (4.7 GHz at ff)
+DIV_LOAD = "20f"        # TEMPORARY until cells/div_cml23.spice exists: divider input, each side
+R_STATIC = "w=1u l=3.6u"  # rppd, about 1 kOhm
+LOW, HIGH = 0.1, 0.9    # rail-to-rail check, share of vdd
+
+
+def clock_duty(t, v, vdd, t_start, cycles):
+    """Duty (%) of v at vdd/2 over `cycles` cycles from its first rising edge after t_start.
+
+    Returns (duty, first edge, last edge). Fewer edges than the cycles asked, or a cycle whose wave
+    does not reach below LOW*vdd and above HIGH*vdd, raises MeasureError.
+    """
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if cycles < 1:
+        raise MeasureError("at least one cycle")
+    rises = edges(t, v, vdd / 2, True, t_start, None)
+    if len(rises) < cycles + 1:
+        raise MeasureError(f"{len(rises)} rising edges after {t_start:.3g} s, {cycles + 1} needed")
+    first, last = rises[0], rises[cycles]
+    for a, b in zip(rises[:cycles], rises[1:cycles + 1]):
+        inside = v[(t >= a) & (t <= b)]
+        if inside.size == 0 or inside.min() > LOW * vdd or inside.max() < HIGH * vdd:
+            raise MeasureError(f"the cycle at {a:.4g} s is not rail to rail "
+                               f"({inside.min() if inside.size else 'no'} to {inside.max() if inside.size else 'no'} V)")
+    span = 0.25 * (last - first) / cycles   # a quarter cycle either side keeps exactly these edges
+    return duty(t, v, vdd / 2, first - span, last + span), first, last
+
+
+def tank_peak(t, v, t0, t1):
+    """Least half peak-to-peak of v over the whole cycles in [t0, t1] (between rising mean crossings)."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    inside = (t >= t0) & (t <= t1)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError("no tank samples in the window")
+    mean = float(np.mean(v[inside]))
+    rises = edges(t, v, mean, True, t0, t1)
+    if len(rises) < 2:
+        raise MeasureError("the tank does not oscillate in the window")
+    return min(float(np.ptp(v[(t >= a) & (t <= b)])) / 2 for a, b in zip(rises[:-1], rises[1:]))
+
+
+def deck(s, code):
+    bits = [(code >> k) & 1 for k in range(6)]
+    statics = "\n".join(f"vb{k} b{k}s 0 {{vdd*{bit}}}\nxrb{k} b{k}s b{k} 0 rppd {R_STATIC} b=0"
+                        for k, bit in enumerate(bits))
+    if DIVIDER:
+        divider = """* the divider's first cell on the tank, dividing by 2 (modin, p and rst low through a tie cell)
+xtlo lo vda 0 sg13g2_tielo
+xdiv outp outn lo dmod lo dout lo ib_div vda 0 div_cml23
+* its outputs' loads, estimated: the next TSPC cell's clock, the modulus line
+xwdo dout 0 cparasitic c=5f
+xwdm dmod 0 cparasitic c=3f"""
+    else:
+        divider = f"""* TEMPORARY until cells/div_cml23.spice exists: the divider's input, estimated
+xdivp outp 0 cparasitic c={DIV_LOAD}
+xdivn outn 0 cparasitic c={DIV_LOAD}
+* TEMPORARY until cells/div_cml23.spice exists: ib_div into the diode its block would give it
+xldiv ib_div ib_div 0 0 sg13_lv_nmos w=5u l=1u"""
+    step = 1 / (F_MAX * STEPS_PER_CYCLE)
+    stop = T_SETTLE + (CYCLES + 3) / 4.0e9
+    return f"""* buffer bench: outbuf on the vco's tank, code {code}, vctrl {VCTRL} V
+{s.includes()}
+.include "{spice.ROOT / 'cells/vco.spice'}"
+* the buffer's own supply (its power is measured), and the supply of the vco and the bias
+vdd vdd 0 {{vdd}}
+vda vda 0 {{vdd}}
+* static controls through 1 kOhm
+ven ens 0 {{vdd}}
+xren ens en 0 rppd {R_STATIC} b=0
+{statics}
+xbias en ib_cp ib_osc ib_div ib_buf vmid vda 0 bias
+* the charge pump's bias current sinks into the diode its block would give it
+xlcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u
+vvc vcs 0 {VCTRL}
+xrvc vcs vctrl 0 rppd {R_STATIC} b=0
+xvco outp outn vctrl b0 b1 b2 b3 b4 b5 ib_osc en vda 0 vco
+{divider}
+xdut outp outn clkp clkn en ib_buf vdd 0 outbuf
+* the serialiser's clock pins
+xlp clkp 0 cparasitic c=50f
+xln clkn 0 cparasitic c=50f
+.ic v(outp)={{vdd+{KICK}}} v(outn)={{vdd-{KICK}}}
+.options method=trap
+.control
+tran {step:.4g} {stop:.4g} 0 {step:.4g}
+set filetype=binary
+write buffer.raw v(clkp) v(clkn) v(outp) v(outn) i(vdd)
+.endc
+"""
+
+
+def main():
+    s = spice.setup("buffer", CELLS)
+    start = time.time()
+    spice.run(deck(s, CODE), s.folder, "buffer")
+    run_s = time.time() - start
+    raw = spice.read_raw(Path(s.folder) / "buffer.raw")
+    try:
+        t, clkp, clkn, outp, current = (raw[k] for k in ("time", "v(clkp)", "v(clkn)", "v(outp)", "i(vdd)"))
+    except KeyError as missing:
+        raise spice.SpiceError(f"buffer.raw lacks {missing}") from None
+    duty_p, first, last = clock_duty(t, clkp, s.vdd, T_SETTLE, CYCLES)
+    duty_n, _, _ = clock_duty(t, clkn, s.vdd, T_SETTLE, CYCLES)
+    power = average_power(t, -current, s.vdd, first, last)
+    f = frequency(edges(t, clkp, s.vdd / 2, True, first - 1e-13, last + 1e-13))
+    print(f"duty_pct = {duty_p:.4f}")
+    print(f"duty_pct = {duty_n:.4f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"f_ghz = {f / 1e9:.4f}")
+    print(f"tank_vpk = {tank_peak(t, outp, first, last):.4f}")
+    print(f"run_s = {run_s:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, MeasureError) as error:
+        print(f"buffer bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,579 @@
+"""Divider bench: the 16..31 modular divider (div_cml23 + 3 x div_tspc23, parent cells/divider.spice).
+
+    python3 benches/divider.py [--corner tt|ss|ff]          the figures below
+    python3 benches/divider.py --corner tt --cells-power    power of each cell (separate supplies)
+
+Cells: div_cml23, div_tspc23 and bias (ib_div from the bias cell; its other outputs into diodes).
+The deck includes cells/divider.spice after the cells. Stimulus and loads:
+  clock  the tank's swing: a differential sinusoid at vdd, AMPLITUDE volts a side, behind
+         R_SOURCE ohms a side (the tank is about 170 ohms a side at resonance);
+  p, rst kit inverters driven by PWL sources (real edges);
+  fb     a kit D flip-flop's clock pin (the pfd) and a kit buffer's input (the logic's fb_clk).
+Every run is a bounded transient (its stop time follows from the cycles it needs), trap, 50 steps
+a tank cycle, one thread.
+
+Figures:
+  count_errors  (modulus, frequency) cases, every modulus 16..31 at 0.9 x the bank's lowest and
+                1.1 x its highest frequency, whose count is wrong or missing
+  fmax_ghz      highest frequency at which every modulus counts right: 1.1 x the bank's top or a
+                point of FMAX_GRID, by a bisection of at most FMAX_PROBES runs
+  b_ns          restart latency at N = 30, 4.5 GHz: first fb edge - release - N T, worst of
+                RELEASE_PHASES (b_min_ns the least)
+  p_window_ns   latest change of p after fb's rising edge that still applies whole to the next
+                count (modulus 28 <-> 31, 4.5 GHz); p_hold_ns the earliest (negative: before fb)
+  power_mw      the divider's supply power at 4.5 GHz, N = 30
+  tclk_out_ps   tank crossing that ends a count to fb's rising edge (the rising crossing before the
+                first cell's master output moves; see _latency)
+  steps, wall_s, ms_per_step  the cost of the bench's runs
+
+How the runs are built: a restart (rst high, then released) starts each segment; fb edges are
+predicted from the release (N T + b_est) so that p changes land DELTA tank periods after a
+predicted fb edge, inside the window of the bits that change; each count is then measured from the
+simulated edges alone. p changes only within a group whose p3 and p2 are fixed (16..19, 20..23) or
+with p3 fixed (24..31); a restart separates groups.
+"""
+
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import spice  # noqa: E402
+from benches.measure import MeasureError, edges  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Bank edges a corner (GHz), oscillator bench on the schematic (osc_core with the divider's and
+# buffer's inputs): code 63 at vctrl 0.3 V and code 0 at 0.9 V. Update from the oscillator datasheet
+# when its figures change; the divider is checked from 0.9 x the lowest to 1.1 x the highest.
+BAND = {"tt": (4.09e9, 5.05e9), "ss": (3.95e9, 4.93e9), "ff": (4.21e9, 5.20e9)}
+# Tank swing a side (V): about 0.4 V at tt; ss keeps at least 0.6 V differential peak.
+AMPLITUDE = {"tt": 0.4, "ss": 0.3, "ff": 0.4}
+R_SOURCE = 150.0
+STEPS_PER_CYCLE = 50
+F_TIMING = 4.5e9
+N_TIMING = 30
+# fmax: a fixed grid (Hz), searched by bisection next to the count checks' own two frequencies:
+# above 1.1 x the bank's top when that passes, else between it and 0.9 x the bottom, at most
+# FMAX_PROBES runs (each counts every modulus once).
+FMAX_GRID = (3.0e9, 3.5e9, 4.0e9, 4.5e9, 5.0e9, 6.0e9, 6.5e9, 7.0e9)
+FMAX_PROBES = 1
+# Groups counted after one restart each: p changes inside a group only move bits that the divider
+# reads at least 8 tank periods after fb (see docs/divider.md).
+GROUPS = ((16, 17, 18, 19), (20, 21, 22, 23), (24, 25, 26, 27, 28, 29, 30, 31))
+DELTA = 3.5               # p changes this many tank periods after a predicted fb edge
+HOLD_CYCLES = 10         # rst high this long before each release (the gate closes within 6)
+LAT_EST = {"tt": 0.30e-9, "ss": 0.45e-9, "ff": 0.25e-9}   # fb latency guess, for prediction only
+RELEASE_PHASES = (0.0, 0.5, 1.0, 1.5)                        # tank periods, one o0 period in all
+LATE_TRIALS = (1.0e-9, 2.5e-9, 4.0e-9, 5.0e-9, 5.5e-9)
+EARLY_TRIALS = (0.0, -0.3e-9, -0.6e-9)
+EDGE = 30e-12            # PWL edges into the kit inverters
+
+
+class DividerError(RuntimeError):
+    """The divider or the bench did not give the figure."""
+
+
+# ---- measurement: pure functions ---------------------------------------------------------------
+
+def _increasing(x, name):
+    x = np.asarray(x, float)
+    if x.ndim != 1 or not np.all(np.isfinite(x)):
+        raise MeasureError(f"{name} must be a one-dimensional list of finite times")
+    if len(x) > 1 and np.any(np.diff(x) <= 0):
+        raise MeasureError(f"{name} must increase strictly")
+    return x
+
+
+def division_counts(in_edges, out_edges):
+    """Input edges counted in each output period [out_j, out_j+1).
+
+    The windows are shifted by one constant so that they open half an input period away from the
+    input edges (the output's latency is constant, so the shift changes no count and a small jitter
+    cannot move an input edge across a window's boundary). Needs two output edges or more, each
+    with input edges before and after it.
+    """
+    ti = _increasing(in_edges, "input edges")
+    to = _increasing(out_edges, "output edges")
+    if len(to) < 2:
+        raise MeasureError(f"a division ratio needs two output edges or more (got {len(to)})")
+    if len(ti) < 3 or to[0] <= ti[0] or to[-1] >= ti[-1]:
+        raise MeasureError("the output edges must lie inside the input edges")
+    period = float(np.median(np.diff(ti)))
+    before = np.searchsorted(ti, to) - 1
+    phase = (to - ti[before]) / period                     # 0..1 past the latest input edge
+    # circular mean: a latency near a whole period puts phases near 0 and near 1 at once
+    mean = np.angle(np.mean(np.exp(2j * np.pi * phase))) / (2 * np.pi) % 1.0
+    shift = (mean - 0.5) * period                          # centre the windows between edges
+    index = np.searchsorted(ti, to - shift)
+    return np.diff(index).astype(int)
+
+
+def restart_latency(t_release, out_edges, period, modulus):
+    """b = first output edge after the release - release - modulus x period."""
+    to = _increasing(out_edges, "output edges")
+    if not (np.isfinite(t_release) and np.isfinite(period) and period > 0 and modulus > 0):
+        raise MeasureError("the release time, period and modulus must be finite and positive")
+    after = to[to > t_release]
+    if len(after) == 0:
+        raise MeasureError("no output edge after the release")
+    return float(after[0] - t_release - modulus * period)
+
+
+def latest_pass(deltas, passed):
+    """The largest delay such that every trial up to it passed (trials sorted by delay)."""
+    d = np.asarray(deltas, float)
+    ok = np.asarray(passed, bool)
+    if d.ndim != 1 or d.shape != ok.shape or len(d) == 0 or not np.all(np.isfinite(d)):
+        raise MeasureError("latest_pass needs equal, non-empty, finite delays and outcomes")
+    order = np.argsort(d, kind="stable")
+    d, ok = d[order], ok[order]
+    if not ok[0]:
+        raise MeasureError(f"the earliest trial ({d[0]:.3g}) already failed: no safe delay")
+    bad = np.nonzero(~ok)[0]
+    return float(d[bad[0] - 1] if len(bad) else d[-1])
+
+
+def earliest_pass(deltas, passed):
+    """The smallest delay such that every trial from it up to the latest passed."""
+    d = np.asarray(deltas, float)
+    return -latest_pass(-d, passed)
+
+
+def spread(values):
+    """(least, largest) of a non-empty list of finite values: the restart latency's range."""
+    v = np.asarray(values, float)
+    if v.ndim != 1 or len(v) == 0 or not np.all(np.isfinite(v)):
+        raise MeasureError("spread needs a non-empty list of finite values")
+    return float(v.min()), float(v.max())
+
+
+def case_errors(expected, counts):
+    """Moduli whose counts are wrong: {modulus: True if any of its counts differs or is missing}.
+
+    expected: the modulus scheduled for each output period, in order; counts: the measured ones.
+    A missing count (fewer measured than expected) is wrong for its modulus; more counts than
+    scheduled (extra output edges) make every modulus of the segment wrong.
+    """
+    expected = [int(m) for m in expected]
+    counts = [int(c) for c in counts]
+    if not expected:
+        raise MeasureError("no expected counts")
+    if len(counts) > len(expected):
+        return {m: True for m in expected}         # extra output edges: no count can be trusted
+    wrong = {m: False for m in expected}
+    for j, m in enumerate(expected):
+        if j >= len(counts) or counts[j] != m:
+            wrong[m] = True
+    return wrong
+
+
+# ---- stimulus and decks ------------------------------------------------------------------------
+
+def bits(modulus):
+    if not 16 <= modulus <= 31:
+        raise DividerError(f"modulus {modulus} is outside 16..31")
+    return [((modulus - 16) >> k) & 1 for k in range(4)]
+
+
+class Schedule:
+    """PWL for rst and p[3:0], built segment by segment with predicted fb edges.
+
+    A segment starts with rst high for HOLD_CYCLES, p set to its first modulus; after the release
+    the first fb edge is predicted at N T + b_est (+ 8 T below 24, where the first count after a
+    restart is 8 periods longer); each later change of p lands `delta` after its predicted edge.
+    """
+
+    def __init__(self, f, vdd, lat):
+        self.T, self.vdd, self.lat = 1.0 / f, vdd, lat
+        self.t = 2 * self.T
+        self.rst = [(0.0, 1)]
+        self.p = [(0.0, None)]
+        self.segments = []
+
+    def _p(self, t, modulus):
+        self.p.append((t, modulus))
+
+    def segment(self, first, changes, phase=0.0):
+        """first: modulus held through the restart and the first count; changes: (modulus, delay s)
+        for each later output period, delay from its predicted starting fb edge."""
+        T = self.T
+        t_hold = self.t
+        self.rst.append((t_hold, 1))
+        self._p(t_hold + 2 * T, first)
+        # release on the tank's grid (its rising crossings are at k T), at a chosen phase
+        t_rel = (np.ceil((t_hold + HOLD_CYCLES * T) / T) + 0.1 + phase) * T
+        self.rst.append((t_rel, 0))
+        warm = 0 if first >= 24 else 8
+        fb = t_rel + (first + warm + 3) * T + self.lat
+        starts = [fb]
+        expected = [first]
+        changes_at = []
+        fb += first * T
+        for modulus, delay in changes:
+            starts.append(fb)
+            self._p(fb + delay, modulus)
+            changes_at.append(fb + delay)
+            expected.append(modulus)
+            fb += modulus * T
+        self.segments.append(dict(t_hold=t_hold, t_release=t_rel, first=first, expected=expected, starts=starts,
+                                  changes=changes_at, end=fb))
+        self.t = fb + DELTA * T
+        return self.segments[-1]
+
+    def stop(self):
+        return self.t + 4 * self.T
+
+    def pwl(self):
+        """Deck lines: sources driving the kit inverters (inverted levels) for rst and p0..p3."""
+        vdd, lines = self.vdd, []
+
+        def wave(points):
+            out, level = [], None
+            for t, v in points:
+                if level is None:
+                    out += [(0.0, v)]
+                elif v != level:
+                    out += [(t, level), (t + EDGE, v)]
+                level = v
+            return " ".join(f"{t:.6e} {vdd * (1 - v):.4g}" for t, v in out)
+
+        lines.append(f"vrst rstd 0 pwl({wave(self.rst)})")
+        firsts = [m for _, m in self.p if m is not None]
+        first = firsts[0] if firsts else 30
+        for k in range(4):
+            pts = [(t, bits(m if m is not None else first)[k]) for t, m in self.p]
+            lines.append(f"vp{k} pd{k} 0 pwl({wave(pts)})")
+        return lines
+
+
+def stimulus(s, f, amplitude):
+    """Supply, bias, tank and loads around the divider instance xdut."""
+    vdd = s.vdd
+    return f"""vdd vdd 0 {vdd}
+vdiv vddd 0 {vdd}
+* bias: the bias cell sources ib_div; its other outputs go into their blocks' diodes
+xbias en ibcp ibosc ibias ibbuf vmid vdd 0 bias
+xen en vdd 0 sg13g2_tiehi
+xdcp ibcp ibcp 0 0 sg13_lv_nmos w=2u l=0.5u
+xdosc ibosc ibosc 0 0 sg13_lv_nmos w=2u l=0.5u
+xdbuf ibbuf ibbuf 0 0 sg13_lv_nmos w=2u l=0.5u
+* tank swing behind the tank's impedance
+vsp sp 0 sin({vdd} {amplitude} {f} 0 0 0)
+vsn sn 0 sin({vdd} {-amplitude} {f} 0 0 0)
+rsp sp inp {R_SOURCE}
+rsn sn inn {R_SOURCE}
+* p and rst from kit inverters
+xbr rst rstd vdd 0 sg13g2_inv_1
+xbp0 p0 pd0 vdd 0 sg13g2_inv_1
+xbp1 p1 pd1 vdd 0 sg13g2_inv_1
+xbp2 p2 pd2 vdd 0 sg13g2_inv_1
+xbp3 p3 pd3 vdd 0 sg13g2_inv_1
+xdut inp inn p0 p1 p2 p3 rst fb ibias vddd 0 divider
+* fb's loads: the pfd's flop clock pin and the logic's clock buffer
+xpfd q qn fb vdd vdd vdd 0 sg13g2_dfrbp_1
+xfbc fbclk fb vdd 0 sg13g2_buf_1
+xwfb fb 0 cparasitic c=20f
+"""
+
+
+SAVED = "v(inp) v(inn) v(fb) v(rst) v(p0) v(p1) v(p2) v(p3) i(vdiv) v(xdut.ck1) v(xdut.xc0.m1p) v(xdut.xc0.m1n)"
+
+
+def simulate(s, f, sched, stem, amplitude=None):
+    """Run the schedule at frequency f; return (waveforms, cost)."""
+    amplitude = AMPLITUDE[s.corner] if amplitude is None else amplitude
+    T = 1.0 / f
+    step = T / STEPS_PER_CYCLE
+    stop = sched.stop()
+    deck = (s.includes() + f'.include "{ROOT / "cells/divider.spice"}"\n' + stimulus(s, f, amplitude)
+            + "\n".join(sched.pwl()) + f"""
+.option klu method=trap
+.tran {step:.6e} {stop:.6e} 0 {step:.6e}
+.control
+set filetype=binary
+save {SAVED}
+run
+write {stem}.raw {SAVED}
+.endc
+""")
+    t0 = time.time()
+    spice.run(deck, s.folder, stem, minutes=30)
+    wall = time.time() - t0
+    w = spice.read_raw(Path(s.folder) / f"{stem}.raw")
+    return w, dict(steps=len(w["time"]), wall=wall)
+
+
+def tank_edges(w):
+    return edges(w["time"], w["v(inp)"] - w["v(inn)"], 0.0)
+
+
+def fb_edges(w, vdd):
+    return edges(w["time"], w["v(fb)"], vdd / 2)
+
+
+def segment_counts(w, vdd, seg, t_end):
+    """Counts of one segment's output periods and its first fb edge after the release."""
+    fb = fb_edges(w, vdd)
+    mine = fb[(fb > seg["t_release"]) & (fb < t_end)]
+    if len(mine) < 2:
+        return [], mine
+    return list(division_counts(tank_edges(w), mine)), mine
+
+
+# ---- the checks --------------------------------------------------------------------------------
+
+def count_check(s, f, stem, groups=GROUPS):
+    """{modulus: wrong} at frequency f, each modulus counted once after its group's restart."""
+    sched = Schedule(f, s.vdd, LAT_EST[s.corner])
+    T = 1.0 / f
+    for group in groups:
+        sched.segment(group[0], [(m, DELTA * T) for m in group[1:]])
+    w, cost = simulate(s, f, sched, stem)
+    wrong = {}
+    ends = [seg["t_hold"] for seg in sched.segments[1:]] + [w["time"][-1]]
+    for seg, t_end in zip(sched.segments, ends):
+        counts, _ = segment_counts(w, s.vdd, seg, t_end)
+        wrong.update(case_errors(seg["expected"], counts))
+    return wrong, cost
+
+
+def fmax_search(s, f_lo, lo_ok, f_hi, hi_ok, costs):
+    """Highest grid frequency (or f_hi, f_lo) at which every modulus counts right: bisection over at
+    most three grid points next to the known results, FMAX_PROBES runs at most."""
+    if hi_ok:
+        best, points = f_hi, [g for g in FMAX_GRID if g > f_hi][:3]
+    elif lo_ok:
+        best, points = f_lo, [g for g in FMAX_GRID if f_lo < g < f_hi][-3:]
+    else:
+        best, points = None, [g for g in FMAX_GRID if g < f_lo][-3:]
+    lo, hi = -1, len(points)           # points[lo] passes (lo = -1: best), points[hi] fails
+    probes = 0
+    while hi - lo > 1 and probes < FMAX_PROBES:
+        mid = (lo + hi) // 2
+        wrong, cost = count_check(s, points[mid], f"fmax_{points[mid] / 1e9:.2f}")
+        costs.append(cost)
+        probes += 1
+        if any(wrong.values()):
+            hi = mid
+        else:
+            lo = mid
+    found = best if lo < 0 else points[lo]
+    if found is None:
+        raise DividerError("no frequency of the grid below 0.9 x the bank's bottom counts every modulus")
+    return found
+
+
+def _change_time(w, vdd, t_nominal, names):
+    """The time the p pins changed near a scheduled change (latest of the pins that moved)."""
+    t = w["time"]
+    got = []
+    for name in names:
+        e = np.concatenate([edges(t, w[name], vdd / 2, True), edges(t, w[name], vdd / 2, False)])
+        e = e[np.abs(e - t_nominal) < 0.2e-9]
+        got += list(e)
+    if not got:
+        raise DividerError(f"no p pin moved near {t_nominal:.4e} s")
+    return max(got), min(got)
+
+
+def _latency(w, vdd, fb_edge):
+    """Tank crossing that ends a count to this fb edge: fb is clocked by out's rising edge, out
+    follows the first cell's master output D1, and D1 moves in the tank half-period after a rising
+    crossing; the delay is taken from that crossing (the last one before D1's edge)."""
+    t = w["time"]
+    out = edges(t, w["v(xdut.ck1)"], vdd / 2)
+    d1 = edges(t, w["v(xdut.xc0.m1p)"] - w["v(xdut.xc0.m1n)"], 0.0)
+    tank = tank_edges(w)
+    o = out[out < fb_edge]
+    if not len(o):
+        raise DividerError("no out edge before the fb edge")
+    d = d1[d1 < o[-1]]
+    if not len(d):
+        raise DividerError("no D1 edge before the out edge")
+    k = tank[tank < d[-1]]
+    if not len(k):
+        raise DividerError("no tank crossing before the D1 edge")
+    return float(fb_edge - k[-1])
+
+
+def timing(s, f_in_hz=F_TIMING, modulus=N_TIMING):
+    """Restart latency, fb delay and p window at f_in_hz; runs in s.folder, raises on any failure.
+
+    Returns b_s (worst over RELEASE_PHASES), b_min_s, delay_s (tank crossing to fb), window_s
+    (earliest, latest) change of p relative to fb's rising edge that still applies whole to the
+    next count, power_w (N = modulus), and the same as b, delay, window for the model's fit.
+    """
+    T = 1.0 / f_in_hz
+    sched = Schedule(f_in_hz, s.vdd, LAT_EST[s.corner])
+    lo, hi = 28, 31
+    # restart 1: N, one period at N, then the late trials (alternating lo, hi)
+    late = [(hi if k % 2 == 0 else lo, d) for k, d in enumerate(LATE_TRIALS)]
+    sched.segment(modulus, [(modulus, DELTA * T)] + late, RELEASE_PHASES[0])
+    # restart 2: early trials, each p change lands before its predicted fb edge
+    early = [(hi if k % 2 == 0 else lo, d) for k, d in enumerate(EARLY_TRIALS)]
+    sched.segment(modulus, [(lo, DELTA * T)] + early, RELEASE_PHASES[1])
+    # restarts 3 and 4: b at the remaining release phases
+    for phase in RELEASE_PHASES[2:]:
+        sched.segment(modulus, [], phase)
+    w, cost = simulate(s, f_in_hz, sched, "timing")
+    vdd = s.vdd
+    fb = fb_edges(w, vdd)
+    tank = tank_edges(w)
+    period = float(np.median(np.diff(tank)))
+    ends = [seg["t_hold"] for seg in sched.segments[1:]] + [w["time"][-1]]
+
+    bs = []
+    for seg, t_end in zip(sched.segments, ends):
+        bs.append(restart_latency(seg["t_release"], fb[fb < t_end], period, modulus))
+        if not 0 < bs[-1] < 10 * period:
+            raise DividerError(f"restart latency {bs[-1]:.3e} s is outside 0..10 periods")
+
+    # power over the first full count at N after restart 1
+    seg1 = sched.segments[0]
+    mine = fb[(fb > seg1["t_release"]) & (fb < ends[0])]
+    if len(mine) < 3:
+        raise DividerError("restart 1 gave fewer than three fb edges")
+    counts = division_counts(tank, mine)
+    if counts[0] != modulus:
+        raise DividerError(f"the count after restart 1 is {counts[0]}, not {modulus}")
+    tt = w["time"]
+    inside = (tt >= mine[0]) & (tt <= mine[1])
+    power = -float(np.trapezoid(w["i(vdiv)"][inside], tt[inside]) / (mine[1] - mine[0])) * vdd
+    delay = _latency(w, vdd, mine[1])
+
+    # late trials: p changes delta after fb edge j, count j must be the new modulus
+    pins = ("v(p0)", "v(p1)")
+    late_d, late_ok = [], []
+    for k, (mod_new, _) in enumerate(late):
+        t_late, _ = _change_time(w, vdd, seg1["changes"][k + 1], pins)
+        before = mine[mine < t_late]
+        if len(before) == 0:
+            raise DividerError(f"late trial {k}: no fb edge before the change")
+        idx = len(before) - 1                   # the count that starts at the last fb before it
+        late_d.append(t_late - before[-1])
+        late_ok.append(idx < len(counts) and counts[idx] == mod_new)
+    # early trials: the change comes before fb edge j; count j-1 must keep the old modulus
+    seg2 = sched.segments[1]
+    mine2 = fb[(fb > seg2["t_release"]) & (fb < ends[1])]
+    counts2 = division_counts(tank, mine2)
+    early_d, early_ok = [], []
+    old = lo
+    for k, (mod_new, _) in enumerate(early):
+        _, t_early = _change_time(w, vdd, seg2["changes"][k + 1], pins)
+        after = mine2[mine2 > t_early]
+        if len(after) == 0:
+            raise DividerError(f"early trial {k}: no fb edge after the change")
+        idx = len(mine2) - len(after)           # index of the fb edge the change precedes
+        early_d.append(t_early - after[0])
+        ok = (idx - 1 < len(counts2) and idx < len(counts2) and counts2[idx - 1] == old
+              and counts2[idx] == mod_new)
+        early_ok.append(ok)
+        old = mod_new
+    window = (earliest_pass(early_d, early_ok), latest_pass(late_d, late_ok))
+    b_min, b_max = spread(bs)
+    out = dict(b_s=b_max, b_min_s=b_min, delay_s=delay, window_s=window, power_w=power,
+               trials=dict(late=list(zip(late_d, late_ok)), early=list(zip(early_d, early_ok))),
+               cost=cost)
+    out.update(b=out["b_s"], delay=delay, window=list(window))
+    return out
+
+
+def cells_power(s, f, modulus=N_TIMING):
+    """Power of each cell at f, modulus, with a supply of its own each (by hand, --cells-power)."""
+    T = 1.0 / f
+    bitsv = bits(modulus)
+    n_cycles = 3 * modulus + 60
+    vdd = s.vdd
+    deck = s.includes() + f"""vdd vdd 0 {vdd}
+v0 vd0 0 {vdd}
+v1 vd1 0 {vdd}
+v2 vd2 0 {vdd}
+v3 vd3 0 {vdd}
+xbias en ibcp ibosc ibias ibbuf vmid vdd 0 bias
+xen en vdd 0 sg13g2_tiehi
+vsp sp 0 sin({vdd} {AMPLITUDE[s.corner]} {f} 0 0 0)
+vsn sn 0 sin({vdd} {-AMPLITUDE[s.corner]} {f} 0 0 0)
+rsp sp inp {R_SOURCE}
+rsn sn inn {R_SOURCE}
+vrd rstd 0 pwl(0 0 {16 * T:.6e} 0 {16 * T + EDGE:.6e} {vdd})
+xbr rst rstd vdd 0 sg13g2_inv_1
+""" + "".join(f"xt{k} p{k} vdd 0 sg13g2_tie{'hi' if b else 'lo'}\n" for k, b in enumerate(bitsv)) + f"""
+xc0 inp inn mod1 fb p0 ck1 rst ibias vd0 0 div_cml23
+xc1 ck1 mod2 mod1 p1 ck2 rst vd1 0 div_tspc23
+xc2 ck2 mod3 mod2 p2 ck3 rst vd2 0 div_tspc23
+xc3 ck3 hi mod3 p3 ck4 rst vd3 0 div_tspc23
+xhi hi vdd 0 sg13g2_tiehi
+xpfd q qn fb vdd vdd vdd 0 sg13g2_dfrbp_1
+xfbc fbclk fb vdd 0 sg13g2_buf_1
+.option klu method=trap
+.tran {T / STEPS_PER_CYCLE:.6e} {n_cycles * T:.6e} 0 {T / STEPS_PER_CYCLE:.6e}
+.control
+set filetype=binary
+save v(fb) i(v0) i(v1) i(v2) i(v3)
+run
+write cells_power.raw v(fb) i(v0) i(v1) i(v2) i(v3)
+.endc
+"""
+    spice.run(deck, s.folder, "cells_power")
+    w = spice.read_raw(Path(s.folder) / "cells_power.raw")
+    fb = fb_edges(w, vdd)
+    if len(fb) < 3:
+        raise DividerError("fewer than three fb edges in the power run")
+    t = w["time"]
+    inside = (t >= fb[-3]) & (t <= fb[-1])
+    span = fb[-1] - fb[-3]
+    return {f"p{k}_mw": -float(np.trapezoid(w[f"i(v{k})"][inside], t[inside]) / span) * vdd * 1e3
+            for k in range(4)}
+
+
+def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    s = spice.setup("divider", ["div_cml23", "div_tspc23", "bias"], argv)
+    if "--cells-power" in argv:
+        low, high = BAND[s.corner]
+        for f in (F_TIMING, 1.1 * high):
+            for name, v in cells_power(s, f).items():
+                print(f"{name.replace('_mw', '')}_{f / 1e9:.2f}ghz_mw = {v:.4g}")
+        return 0
+    low, high = BAND[s.corner]
+    f_lo, f_hi = 0.9 * low, 1.1 * high
+    costs = []
+    errors = 0
+    verdicts = {}
+    for tag, f in (("lo", f_lo), ("hi", f_hi)):
+        wrong, cost = count_check(s, f, f"count_{tag}")
+        costs.append(cost)
+        verdicts[tag] = wrong
+        errors += sum(wrong.values())
+    fmax = fmax_search(s, f_lo, not any(verdicts["lo"].values()), f_hi,
+                       not any(verdicts["hi"].values()), costs)
+    got = timing(s)
+    costs.append(got["cost"])
+    steps = sum(c["steps"] for c in costs)
+    wall = sum(c["wall"] for c in costs)
+    for tag in ("lo", "hi"):
+        bad = sorted(m for m, v in verdicts[tag].items() if v)
+        print(f"# count at {(f_lo if tag == 'lo' else f_hi) / 1e9:.4g} GHz: wrong moduli {bad or 'none'}")
+    print(f"count_errors = {errors}")
+    print(f"fmax_ghz = {fmax / 1e9:.4g}")
+    print(f"b_ns = {got['b_s'] * 1e9:.4g}")
+    print(f"b_min_ns = {got['b_min_s'] * 1e9:.4g}")
+    print(f"p_window_ns = {got['window_s'][1] * 1e9:.4g}")
+    print(f"p_hold_ns = {got['window_s'][0] * 1e9:.4g}")
+    print(f"power_mw = {got['power_w'] * 1e3:.4g}")
+    print(f"tclk_out_ps = {got['delay_s'] * 1e12:.4g}")
+    print(f"steps = {steps}")
+    print(f"wall_s = {wall:.4g}")
+    print(f"ms_per_step = {1e3 * wall / steps:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SpiceError, MeasureError, DividerError) as err:
+        print(f"divider bench failed: {err}", file=sys.stderr)
+        sys.exit(1)

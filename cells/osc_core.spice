@@ -1,0 +1,143 @@
+* osc_core: NMOS cross-coupled LC oscillator core. The coil is the separate cell coil, its centre
+* tap on vdd (cells/vco.spice). Tank: 1.2 nH differential, so about 2.1 pF a side at 4.5 GHz;
+* this cell holds all of it but the coil's own 40 fF and the loads (divider and buffer inputs).
+*
+* Tuning, per side of the tank (schematic, tt, wire loads, with the divider and buffer):
+*   fixed  pair, varactor minimum, bank off-state, wires, loads and xf      about 1.7 pF
+*   bank   63 units of about 11 fF switched in (code c = c units)           about 0.7 pF
+*   vctrl  varactor, 0.3 to 0.9 V                                           about 0.2 pF
+* Code 0 at vctrl 0.9 V is the top of the band (5.1 GHz), code 63 at 0.3 V its bottom
+* (4.09 GHz); frequency falls as the code rises and rises with vctrl.
+*
+* en = 0: the tail mirror's gate is grounded (the tail is off, the tank rests at vdd) and the
+* divider that biases the bank's off state is opened; ibias is still sunk by xmd.
+.subckt osc_core outp outn vctrl b0 b1 b2 b3 b4 b5 ibias en vdd vss
+.param cu=3.2u wsw=8u cfix=16.2u
+
+* ---- cross-coupled pair: 40 um a side keeps the loop gain above 2 at ss (125 C, 1.14 V) on
+* code 63 (3.95 GHz, where the coil's parallel resistance is lowest); 24 um left the ss tank at
+* 0.5 V differential there. Minimum length for speed; ng=20 keeps fingers 2 um.
+xm1 outp outn tail vss sg13_lv_nmos w=40u l=0.13u ng=20
+xm2 outn outp tail vss sg13_lv_nmos w=40u l=0.13u ng=20
+
+* ---- tail: 90 units of the ibias diode (50 uA -> 4.5 mA, 5.4 mW at tt). 100 units put the
+* varactor's gate 1.53 V from its channel at ff (tank top 1.83 V, vctrl 0.3 V); 90 keep it
+* under 1.5 V (1.48 V) and the ss tank above 0.7 V differential. l=0.5u for output resistance
+* and lower flicker; the diode and the tail share the unit 2u/0.5u (ibias port at 0.56 V, tt).
+xmd ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+xmt tail tg vss vss sg13_lv_nmos w=20u l=0.5u ng=10 m=9
+* en: pass gate from the diode to the tail's gate, pull-down when off. With xct (0.6 pF) the
+* pass gate filters the diode's and the bias cell's noise before the 90x mirror.
+xmp ibias en tg vss sg13_lv_nmos w=1u l=0.13u
+xmo tg enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xct tg vss cap_cmim w=20u l=20u
+xie1 enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xie2 enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* ---- varactor: inversion mode, gate on the tank (DC at vdd), source and drain on vctrl, so
+* C falls and f rises as vctrl rises. 100 x 2u/0.13u a side: 0.49 pF in inversion, 0.24 pF
+* at vctrl 1.2 V (small signal, tt). Minimum length on purpose: the kit's model has a higher
+* threshold at l=0.13u, which puts the C-V step about 0.1 V lower in vctrl than l=0.3u (half-C at
+* 0.64 V at tt and 0.73 V at ff, against 0.75 and 0.82 V), so the window below the 0.65 V lock
+* point keeps its slope; with 34 x 2u/0.3u the fine range below 4.5 GHz was 58 MHz at ff.
+* The larger minimum C is taken back from xf. Q near 70 in inversion. rfmode=1 selects the
+* kit's RF model.
+xvp vctrl outp vctrl vss sg13_lv_nmos w=2u l=0.13u ng=1 m=100 rfmode=1
+xvn vctrl outn vctrl vss sg13_lv_nmos w=2u l=0.13u ng=1 m=100 rfmode=1
+* vctrl decoupling, 0.38 pF: the two varactors draw a common-mode current at 2f (their C-V is
+* even-order); this holds the ripple on vctrl to 0.05 to 0.15 V peak to peak (tt). Count it in
+* the loop filter's C2.
+xcv1 vctrl vss cap_cmim w=16u l=16u
+
+* ---- fixed capacitance: 0.39 pF differential (0.79 pF a side) places the band at 4.09 to
+* 5.1 GHz; layout parasitics are taken back here.
+xf outp outn cap_cmim w={cfix} l={cfix}
+
+* ---- switched bank, 6 binary bits, bit k = 2^k units. A unit: a 3.2u x 3.2u cap_cmim (15.8 fF)
+* from each tank side to a switch node and an 8u NMOS switch between the two switch nodes
+* (79 Ohm on at tt: unit Q near 55 at 4.5 GHz; 3u gave 0.33 V differential at ss on code 63).
+* A unit adds about 11 fF a side when on: a step of about 12 MHz at 4.5 GHz. Each switch node
+* also carries about 1 fF that does not scale with the bit (wire stub, resistor), which made
+* the low bits 2 to 5 % small against the MSB (a carry into the MSB stepped 16 MHz against
+* 12); bits 0 to 4 are trimmed up by 1.75, 0.85, 0.45, 0.2 and 0.1 % in side.
+* Off-state bias: each switch node goes through 20 kOhm (rhigh, for its small parasitic) to
+* v_k, the output of a small inverter from voff (0.6 V) to vss driven by b_k. Bit off: the
+* nodes sit at 0.6 V and swing 0.6 +- 0.35 V, never below vss (no junction forward bias, the
+* switch stays off at Vgs < 0) and never 1.5 V from the grounded gate. Bit on: v_k = 0, the
+* nodes sit at vss under the switch's full gate drive. The two sides swing in antiphase, so
+* v_k is a virtual ground: the resistors cost under 2 % of the tank's Q and no static current.
+* (PMOS pull-ups straight from voff rectified the swing: the off nodes crept for tens of ns.)
+xr1 vdd voff vss rppd w=0.5u l=115u b=0
+xr2 voff vfoot vss rppd w=0.5u l=115u b=0
+xmf vfoot en vss vss sg13_lv_nmos w=0.5u l=0.13u
+xcvo voff vss cap_cmim w=10u l=10u
+
+* bit 0: 1 unit
+xcp0 outp kp0 cap_cmim w=3.256u l=3.256u m=1
+xcn0 outn kn0 cap_cmim w=3.256u l=3.256u m=1
+xs0 kp0 b0 kn0 vss sg13_lv_nmos w={wsw} l=0.13u ng=2 m=1
+xrp0 kp0 v0 vss rhigh w=0.5u l=7.4u b=0
+xrn0 kn0 v0 vss rhigh w=0.5u l=7.4u b=0
+xip0 v0 b0 voff vdd sg13_lv_pmos w=0.3u l=0.13u
+xin0 v0 b0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+* bit 1: 2 units
+xcp1 outp kp1 cap_cmim w=3.227u l=3.227u m=2
+xcn1 outn kn1 cap_cmim w=3.227u l=3.227u m=2
+xs1 kp1 b1 kn1 vss sg13_lv_nmos w={wsw} l=0.13u ng=2 m=2
+xrp1 kp1 v1 vss rhigh w=0.5u l=7.4u b=0
+xrn1 kn1 v1 vss rhigh w=0.5u l=7.4u b=0
+xip1 v1 b1 voff vdd sg13_lv_pmos w=0.3u l=0.13u
+xin1 v1 b1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+* bit 2: 4 units
+xcp2 outp kp2 cap_cmim w=3.214u l=3.214u m=4
+xcn2 outn kn2 cap_cmim w=3.214u l=3.214u m=4
+xs2 kp2 b2 kn2 vss sg13_lv_nmos w={wsw} l=0.13u ng=2 m=4
+xrp2 kp2 v2 vss rhigh w=0.5u l=7.4u b=0
+xrn2 kn2 v2 vss rhigh w=0.5u l=7.4u b=0
+xip2 v2 b2 voff vdd sg13_lv_pmos w=0.3u l=0.13u
+xin2 v2 b2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+* bit 3: 8 units
+xcp3 outp kp3 cap_cmim w=3.206u l=3.206u m=8
+xcn3 outn kn3 cap_cmim w=3.206u l=3.206u m=8
+xs3 kp3 b3 kn3 vss sg13_lv_nmos w={wsw} l=0.13u ng=2 m=8
+xrp3 kp3 v3 vss rhigh w=0.5u l=7.4u b=0
+xrn3 kn3 v3 vss rhigh w=0.5u l=7.4u b=0
+xip3 v3 b3 voff vdd sg13_lv_pmos w=0.3u l=0.13u
+xin3 v3 b3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+* bit 4: 16 units
+xcp4 outp kp4 cap_cmim w=3.203u l=3.203u m=16
+xcn4 outn kn4 cap_cmim w=3.203u l=3.203u m=16
+xs4 kp4 b4 kn4 vss sg13_lv_nmos w={wsw} l=0.13u ng=2 m=16
+xrp4 kp4 v4 vss rhigh w=0.5u l=7.4u b=0
+xrn4 kn4 v4 vss rhigh w=0.5u l=7.4u b=0
+xip4 v4 b4 voff vdd sg13_lv_pmos w=0.3u l=0.13u
+xin4 v4 b4 vss vss sg13_lv_nmos w=0.3u l=0.13u
+* bit 5: 32 units
+xcp5 outp kp5 cap_cmim w={cu} l={cu} m=32
+xcn5 outn kn5 cap_cmim w={cu} l={cu} m=32
+xs5 kp5 b5 kn5 vss sg13_lv_nmos w={wsw} l=0.13u ng=2 m=32
+xrp5 kp5 v5 vss rhigh w=0.5u l=7.4u b=0
+xrn5 kn5 v5 vss rhigh w=0.5u l=7.4u b=0
+xip5 v5 b5 voff vdd sg13_lv_pmos w=0.3u l=0.13u
+xin5 v5 b5 vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* ---- estimated wire loads: tank rails to the coil, bank and loads (about 150 um of top
+* metal a side); each switch node's own routing grows with its bit; vctrl and tail short.
+xwop outp vss cparasitic c=15f
+xwon outn vss cparasitic c=15f
+xwt tail vss cparasitic c=10f
+xwv vctrl vss cparasitic c=20f
+xwg tg vss cparasitic c=5f
+xwp0 kp0 vss cparasitic c=0.8f
+xwn0 kn0 vss cparasitic c=0.8f
+xwp1 kp1 vss cparasitic c=1.1f
+xwn1 kn1 vss cparasitic c=1.1f
+xwp2 kp2 vss cparasitic c=1.7f
+xwn2 kn2 vss cparasitic c=1.7f
+xwp3 kp3 vss cparasitic c=2.9f
+xwn3 kn3 vss cparasitic c=2.9f
+xwp4 kp4 vss cparasitic c=5.3f
+xwn4 kn4 vss cparasitic c=5.3f
+xwp5 kp5 vss cparasitic c=10.1f
+xwn5 kn5 vss cparasitic c=10.1f
+.ends osc_core

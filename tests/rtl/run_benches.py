@@ -1,0 +1,166 @@
+"""Compile and run every RTL bench of nagare_ctrl with Icarus, and synthesise it with Yosys.
+
+Each bench prints case lines, FAIL lines, `failures = N`, `cases = N` and ends in a PASS or FAIL
+line; the reset bench also prints `unknown_outputs = N`. A bench that does not compile, does not
+finish, prints a FAIL line or lacks its PASS line or a figure fails. Benches are bounded by
+reference cycles inside the testbenches, not by wall-clock time. Run from anywhere:
+
+    python3 tests/rtl/run_benches.py          # all benches and the synthesis check
+
+prints per bench its figures and then the totals `failures`, `cases`, `unknown_outputs` and
+the synthesis figures `cells`, `area_um2`; exits non-zero on any failure.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+# Under signoff the bench works in its own run folder; by hand in build/run/rtl.
+RUN = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "run" / "rtl"
+RTL = [ROOT / "rtl" / f for f in (
+    "nagare_sync2.sv", "nagare_rst_sync.sv", "nagare_mash.sv", "nagare_fb.sv", "nagare_ctrl.sv")]
+TB = ROOT / "tests" / "rtl"
+
+# name: (bench files, parameter overrides)
+BENCHES = {
+    "mash": (["tb_mash.sv"], {}),
+    "search": (["pll_beh.sv", "tb_search.sv"], {}),
+    # a late divider (b = 1.2 to 1.42 ns): race compensation retuned to it, same W(g)
+    "search_late_bcyc5": (["pll_beh.sv", "tb_search.sv"],
+                          {"tb_search.B_MIN": "1.2", "tb_search.B_CYC": "5",
+                           "tb_search.LABEL": '"late_bcyc5"'}),
+    # the same late divider, compensation left at 2 periods, W(g) doubled for the residual
+    "search_late_w2x": (["pll_beh.sv", "tb_search.sv"],
+                        {"tb_search.B_MIN": "1.2", "tb_search.W16": "11", "tb_search.W8": "22",
+                         "tb_search.W4": "44", "tb_search.W2": "87", "tb_search.W1": "174",
+                         "tb_search.LABEL": '"late_w2x"'}),
+    # 200 seeded random targets over the bank
+    "search_stat": (["pll_beh.sv", "tb_search_stat.sv"], {}),
+    "phase": (["pll_beh.sv", "tb_phase.sv"], {}),
+    # the phase step with the fraction's offset at 1 (N = 29 a cycle) instead of 0.47
+    "phase_f0": (["pll_beh.sv", "tb_phase.sv"], {"tb_phase.F_PH": "0", "tb_phase.LABEL": '"F0"'}),
+    "reset": (["tb_reset.sv"], {}),
+}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def figure(text, name):
+    """The integer printed as `name = N` (the last one); raises if it is missing."""
+    found = re.findall(rf"^{name} = (-?\d+)\s*$", text, re.M)
+    if not found:
+        raise BenchError(f"no figure {name}")
+    return int(found[-1])
+
+
+def judge(text):
+    """Figures and verdict of one bench's output; raises on garbled or missing output."""
+    lines = [l for l in text.splitlines() if l.strip()]
+    fails = [l for l in lines if l.startswith("FAIL")]
+    verdicts = [l for l in lines if l.strip() in ("PASS", "FAIL")]
+    if not verdicts:
+        raise BenchError("no PASS or FAIL line")
+    res = {"failures": figure(text, "failures"), "cases": figure(text, "cases")}
+    if "unknown_outputs =" in text:
+        res["unknown_outputs"] = figure(text, "unknown_outputs")
+    res["passed"] = verdicts[-1].strip() == "PASS" and not fails and res["failures"] == 0 \
+        and res["cases"] > 0 and res.get("unknown_outputs", 0) == 0
+    res["fail_lines"] = fails
+    return res
+
+
+def run_bench(name):
+    files, params = BENCHES[name]
+    RUN.mkdir(parents=True, exist_ok=True)
+    vvp = RUN / f"{name}.vvp"
+    cmd = ["iverilog", "-g2012", "-o", str(vvp)]
+    for k, v in params.items():
+        cmd.append(f"-P{k}={v}")
+    cmd += [str(f) for f in RTL] + [str(TB / f) for f in files]
+    comp = subprocess.run(cmd, capture_output=True, text=True)
+    if comp.returncode != 0:
+        raise BenchError(f"{name}: iverilog failed:\n{comp.stderr}")
+    sim = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, cwd=RUN)
+    (RUN / f"{name}.log").write_text(sim.stdout + sim.stderr)
+    if sim.returncode != 0:
+        raise BenchError(f"{name}: vvp exited {sim.returncode}:\n{sim.stderr}")
+    if "$finish called" not in sim.stdout + sim.stderr:
+        raise BenchError(f"{name}: the bench did not reach $finish")
+    res = judge(sim.stdout)
+    res["log"] = sim.stdout
+    return res
+
+
+def synth():
+    """Yosys: read_slang, synth, dfflibmap and abc on the kit's typ Liberty; cell count, area."""
+    lib = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+        "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+    if not lib.is_file():
+        raise BenchError(f"no Liberty at {lib}")
+    RUN.mkdir(parents=True, exist_ok=True)
+    script = RUN / "synth.ys"
+    script.write_text("\n".join([
+        f"read_liberty -lib {lib}",
+        "read_slang " + " ".join(str(f) for f in RTL) + " --top nagare_ctrl",
+        "synth -top nagare_ctrl -flatten",
+        f"dfflibmap -liberty {lib}",
+        f"abc -liberty {lib}",
+        "opt_clean",
+        "check -assert",
+        f"stat -liberty {lib}",
+    ]) + "\n")
+    log = RUN / "synth.log"
+    r = subprocess.run(["yosys", "-q", "-l", str(log), "-s", str(script)],
+                       capture_output=True, text=True)
+    if r.returncode != 0:
+        raise BenchError(f"yosys failed:\n{r.stdout}\n{r.stderr}")
+    text = log.read_text()
+    stat = text[text.rindex("Printing statistics"):]
+    cells = re.search(r"^\s+(\d+)\s+\S+\s+cells\s*$", stat, re.M)
+    area = re.search(r"Chip area for module '\\nagare_ctrl': ([\d.]+)", stat)
+    if not cells or not area:
+        raise BenchError("no cell count or area in the Yosys log")
+    generic = re.findall(r"^\s+\d+\s+\S+\s+\$_\w+", stat, re.M)
+    if generic:
+        raise BenchError(f"cells left unmapped: {generic}")
+    return {"cells": int(cells.group(1)), "area_um2": float(area.group(1))}
+
+
+def main():
+    total = {"failures": 0, "cases": 0, "unknown_outputs": 0}
+    ok = True
+    for name in BENCHES:
+        try:
+            res = run_bench(name)
+        except BenchError as e:
+            print(f"FAIL {name}: {e}")
+            ok = False
+            continue
+        for line in res["fail_lines"]:
+            print(line)
+        print(f"bench {name}: failures = {res['failures']}, cases = {res['cases']}"
+              + (f", unknown_outputs = {res['unknown_outputs']}" if "unknown_outputs" in res else "")
+              + (" PASS" if res["passed"] else " FAIL"))
+        for k in total:
+            total[k] += res.get(k, 0)
+        ok = ok and res["passed"]
+    try:
+        s = synth()
+        print(f"cells = {s['cells']}")
+        print(f"area_um2 = {s['area_um2']:.0f}")
+    except BenchError as e:
+        print(f"FAIL synthesis: {e}")
+        ok = False
+    if ok:
+        for k, v in total.items():
+            print(f"{k} = {v}")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

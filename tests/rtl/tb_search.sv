@@ -1,0 +1,124 @@
+// tb_search: the frequency race and binary search of nagare_ctrl around pll_beh.
+// Each case resets the logic, lets it search the bank for a behavioural target code c_star
+// (the real code whose frequency is 4.5 GHz), and checks, within a bound of ref cycles:
+//   in the bank: FLOCK, no cal_fail, |bank - c_star| <= 1, and all through the search
+//                cp_en = 0, preset = 1, p = 14;
+//   out of the bank or a dead divider: cal_fail, then preset = 1 and cp_en = 0, no FLOCK.
+// Every race read while the code is clear of the target (more than gain/2 + 1 codes) must be
+// right; "bad" counts those misreadings and the cycles that broke the search outputs.
+// Targets below 32 are approached from the high codes' side, above 32 from the low codes'.
+`timescale 1ns/1fs
+module tb_search;
+    parameter int  W16 = 6, W8 = 11, W4 = 21, W2 = 41, W1 = 81, K16 = 16, B_CYC = 2;
+    parameter real B_MIN = 0.5;   // b = B_MIN + the wait for an oscillator edge: 0.5 to 0.72 ns, mean 0.6
+    parameter      LABEL = "b0.6";
+    localparam int MAX_CYC = 4000;              // bound of one case, ref cycles
+
+    logic rst_n;                                // x until the first case drives it low
+    logic [3:0] reg_addr = 4'd0; logic [15:0] reg_wdata = 16'd0; logic reg_we = 1'b0;
+    logic [15:0] reg_rdata;
+    logic ref_clk, fb_clk, early, inwin;
+    logic [5:0] bank; logic [3:0] p;
+    logic div_rst, cp_en, preset, osc_en, lock, lol, flock, cal_fail, wide;
+
+    pll_beh m (.bank, .p, .div_rst, .cp_en, .preset, .osc_en, .ref_clk, .fb_clk, .early, .inwin);
+    nagare_ctrl #(.W16(W16), .W8(W8), .W4(W4), .W2(W2), .W1(W1), .K16(K16), .B_CYC(B_CYC)) dut (
+        .ref_clk, .fb_clk, .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata, .early, .inwin,
+        .bank, .p, .div_rst, .cp_en, .preset, .osc_en, .lock, .lol, .flock, .cal_fail, .wide);
+
+    integer failures = 0, cases = 0, worst_cyc = 0;
+
+    // Every race must read right when the code is clear of the target by more than the
+    // residual bias can reach at that gain (half the gain) plus one code: the race itself, not
+    // only the search's outcome, is checked (dut.state 3 is S_CRUN; decision at k = K + 1).
+    real    cs_now = 0.0, dcode, g;
+    integer wrong = 0;
+    always @(posedge ref_clk)
+        if (rst_n === 1'b1 && dut.state == 4'd3 && dut.cnt == dut.K + 1) begin
+            dcode = cs_now - dut.code;
+            g = 16.0 / (1 << dut.gi);
+            if ((dcode > g / 2.0 + 1.0 && dut.fast !== 1'b1) || (dcode < -(g / 2.0 + 1.0) && dut.fast !== 1'b0)) begin
+                wrong = wrong + 1;
+                $display("  wrong race reading: code %0d gain %0.0f c_star %.2f fast %b", dut.code, g, cs_now, dut.fast);
+            end
+        end
+
+    task automatic run_case(input string name, input real cs, input real kc, input bit dead,
+                            input bit expect_fail);
+        integer n, bad;
+        real err;
+        rst_n = 1'b0;
+        m.c_star = cs; m.kc = kc; m.dead = dead; m.b_min = B_MIN; cs_now = cs; wrong = 0;
+        repeat (4) @(posedge ref_clk);
+        #(1.0) rst_n = 1'b1;
+        n = 0; bad = 0;
+        while (!flock && !cal_fail && n < MAX_CYC) begin
+            @(posedge ref_clk); n = n + 1;
+            if (!flock && !cal_fail && (cp_en !== 1'b0 || preset !== 1'b1 || (p !== 4'd14 && p !== 4'(14 - B_CYC)))) bad = bad + 1;
+        end
+        repeat (4) @(posedge ref_clk);
+        cases = cases + 1;
+        bad = bad + wrong;
+        err = bank - cs;
+        if (expect_fail) begin
+            if (cal_fail === 1'b1 && flock === 1'b0 && preset === 1'b1 && cp_en === 1'b0 && bad == 0)
+                $display("case %s %s: c_star %.2f -> cal_fail after %0d cycles, code %0d, preset held ok",
+                         LABEL, name, cs, n, bank);
+            else begin
+                failures = failures + 1;
+                $display("FAIL %s %s: c_star %.2f expected cal_fail; flock %b cal_fail %b code %0d preset %b cp_en %b bad %0d",
+                         LABEL, name, cs, flock, cal_fail, bank, preset, cp_en, bad);
+            end
+        end else begin
+            if (flock === 1'b1 && cal_fail === 1'b0 && err <= 1.0 && err >= -1.0 && bad == 0) begin
+                $display("case %s %s: c_star %.2f -> code %0d (error %+.2f code) in %0d cycles (%.2f us) ok",
+                         LABEL, name, cs, bank, err, n, n * m.t_ref / 1000.0);
+                if (n > worst_cyc) worst_cyc = n;
+            end else begin
+                failures = failures + 1;
+                $display("FAIL %s %s: c_star %.2f -> flock %b cal_fail %b code %0d (error %+.2f) after %0d cycles, bad %0d",
+                         LABEL, name, cs, flock, cal_fail, bank, err, n, bad);
+            end
+        end
+    endtask
+
+    initial begin
+        #(0.1);                                  // reset falls after every process waits on it
+        if (B_MIN < 1.0) begin
+            // in the bank, 11 MHz a code: targets on both sides of the start code 32 and both ends
+            run_case("end_top_0.7",   0.7, 0.011, 0, 0);
+            run_case("end_top_1.2",   1.2, 0.011, 0, 0);
+            run_case("low_2.6",       2.6, 0.011, 0, 0);
+            run_case("low_13.4",     13.4, 0.011, 0, 0);
+            run_case("mid_24.8",     24.8, 0.011, 0, 0);
+            run_case("mid_31.5",     31.5, 0.011, 0, 0);
+            run_case("mid_32.2",     32.2, 0.011, 0, 0);
+            run_case("high_39.7",    39.7, 0.011, 0, 0);
+            run_case("high_40.3",    40.3, 0.011, 0, 0);
+            run_case("high_51.9",    51.9, 0.011, 0, 0);
+            run_case("high_60.5",    60.5, 0.011, 0, 0);
+            run_case("end_low_62.2", 62.2, 0.011, 0, 0);
+            run_case("end_low_62.7", 62.7, 0.011, 0, 0);
+            // a steep bank (20 MHz a code): at the first comparisons the feedback is faster by
+            // more than b a period and only the coarse check at ref edge K16 reads it right
+            run_case("steep_61.6",   61.6, 0.020, 0, 0);
+            run_case("steep_1.4",     1.4, 0.020, 0, 0);
+            // calibration that cannot succeed
+            run_case("out_below_64.5", 64.5, 0.011, 0, 1);
+            run_case("out_above_-0.7", -0.7, 0.011, 0, 1);
+            run_case("dead_divider",   30.0, 0.011, 1, 1);
+        end else begin
+            // a late divider, both ends of the bank: with B_CYC retuned to its b and the same W,
+            // or with B_CYC left at 2 and W(g) set for the larger residual
+            run_case("late_top_0.6",   0.6, 0.011, 0, 0);
+            run_case("late_mid_31.3", 31.3, 0.011, 0, 0);
+            run_case("late_low_62.4", 62.4, 0.011, 0, 0);
+            run_case("late_out_64.5", 64.5, 0.011, 0, 1);
+        end
+        $display("search_worst_cycles = %0d", worst_cyc);
+        $display("failures = %0d", failures);
+        $display("cases = %0d", cases);
+        if (failures == 0) $display("PASS"); else $display("FAIL");
+        $finish;
+    end
+endmodule

@@ -1,0 +1,114 @@
+"""Known answers for the divider bench's measurements, and inputs they must refuse."""
+
+import numpy as np
+import pytest
+
+from benches.divider import (case_errors, division_counts, earliest_pass, latest_pass,
+                             restart_latency, spread)
+from benches.measure import MeasureError
+
+T = 1 / 4.5e9
+
+
+def trains(moduli, latency=0.3e-9, t0=2e-9, jitter=0.0, seed=1):
+    """Input edges every T; one output edge at the end of each count, `latency` after its edge."""
+    rng = np.random.default_rng(seed)
+    total = sum(moduli) + 40
+    tin = t0 + T * np.arange(total) + jitter * rng.standard_normal(total)
+    ends = np.cumsum([10] + list(moduli))            # index of the input edge that ends each count
+    tout = tin[ends] + latency
+    return tin, tout
+
+
+def test_counts_of_a_known_sequence():
+    moduli = [16, 17, 30, 31, 24]
+    tin, tout = trains(moduli)
+    assert list(division_counts(tin, tout)) == moduli
+
+
+def test_a_wrong_count_is_caught_and_off_by_one_is_seen():
+    tin, tout = trains([30, 30, 30])
+    tout[2] += T                                    # the second count one period long, the third short
+    counts = list(division_counts(tin, tout))
+    assert counts == [30, 31, 29]
+    assert case_errors([30, 30, 30], counts) == {30: True}
+
+
+def test_latency_on_an_input_edge_and_jitter_do_not_move_a_count():
+    for latency in (0.0, T, 2.5 * T, 0.999 * T):
+        tin, tout = trains([28, 29, 31], latency=latency, jitter=2e-12)
+        assert list(division_counts(tin, tout)) == [28, 29, 31]
+
+
+def test_counts_refuse_garbled_or_short_input():
+    tin, tout = trains([30, 30])
+    with pytest.raises(MeasureError):
+        division_counts(tin, tout[:1])                  # one output edge: no period
+    with pytest.raises(MeasureError):
+        division_counts(tin[::-1], tout)                # time running backwards
+    with pytest.raises(MeasureError):
+        division_counts(tin[:50], tout)                 # outputs beyond the inputs
+    bad = tin.copy()
+    bad[5] = np.nan
+    with pytest.raises(MeasureError):
+        division_counts(bad, tout)
+    with pytest.raises(MeasureError):
+        division_counts([], [])
+
+
+def test_restart_latency_known_value():
+    release = 3e-9
+    out = np.array([1e-9, release + 30 * T + 0.8e-9, release + 60 * T + 0.8e-9])
+    assert restart_latency(release, out, T, 30) == pytest.approx(0.8e-9, abs=1e-15)
+    # a factor of two in the modulus or the period is far off
+    assert restart_latency(release, out, T, 15) == pytest.approx(0.8e-9 + 15 * T, abs=1e-15)
+
+
+def test_restart_latency_refuses():
+    with pytest.raises(MeasureError):
+        restart_latency(5e-9, [1e-9, 2e-9], T, 30)       # no edge after the release
+    with pytest.raises(MeasureError):
+        restart_latency(1e-9, [3e-9, 2e-9], T, 30)       # edges out of order
+    with pytest.raises(MeasureError):
+        restart_latency(1e-9, [3e-9], 0.0, 30)
+
+
+def test_latest_and_earliest_pass_in_both_orders():
+    d = [1.0, 2.0, 3.0, 4.0, 5.0]
+    ok = [True, True, True, False, True]            # a pass after the first fail does not count
+    assert latest_pass(d, ok) == 3.0
+    assert latest_pass(d[::-1], ok[::-1]) == 3.0
+    e = [0.0, -0.2, -0.4, -0.6]
+    oke = [True, True, False, True]
+    assert earliest_pass(e, oke) == -0.2
+    assert earliest_pass(e[::-1], oke[::-1]) == -0.2
+    assert latest_pass([2.0, 1.0], [True, True]) == 2.0
+
+
+def test_window_refuses():
+    with pytest.raises(MeasureError):
+        latest_pass([1.0, 2.0], [False, True])          # the first trial failed
+    with pytest.raises(MeasureError):
+        latest_pass([], [])
+    with pytest.raises(MeasureError):
+        latest_pass([1.0, 2.0], [True])
+    with pytest.raises(MeasureError):
+        earliest_pass([0.0, np.nan], [True, True])
+
+
+def test_spread_in_both_orders_and_refusals():
+    assert spread([0.9e-9, 1.3e-9, 1.1e-9]) == (0.9e-9, 1.3e-9)
+    assert spread([1.3e-9, 0.9e-9]) == (0.9e-9, 1.3e-9)
+    with pytest.raises(MeasureError):
+        spread([])
+    with pytest.raises(MeasureError):
+        spread([1.0, np.inf])
+
+
+def test_case_errors():
+    assert case_errors([16, 17], [16, 17]) == {16: False, 17: False}
+    assert case_errors([16, 17], [17, 16]) == {16: True, 17: True}
+    assert case_errors([16, 17, 18], [16, 17]) == {16: False, 17: False, 18: True}   # missing
+    assert case_errors([16, 17], [16, 8, 9]) == {16: True, 17: True}   # extra edges: all wrong
+    with pytest.raises(MeasureError):
+        case_errors([], [])

@@ -1,0 +1,464 @@
+"""The loop model's fits, loop margin, lock-time measure, VCD reader and deck tables."""
+
+import re
+
+import numpy as np
+import pytest
+
+from model import deck as D
+from model import fit as F
+from model import lock as L
+
+# ---- oscillator fit -----------------------------------------------------------------------------
+
+A, B_LSB = 1 / 5.0e9 ** 2, 2.7e-22        # code 0 at 5.0 GHz, 63 LSBs to about 4.2 GHz
+
+
+def g_true(v):
+    return -4.4e-21 * (v - 0.65) + 3e-21 * (v - 0.65) ** 2
+
+
+def law(code, v):
+    return (A + B_LSB * code + g_true(v)) ** -0.5
+
+
+def points(codes=F.CODES, vcode=35, vctrls=F.V_TABLE):
+    return [(c, 0.65, law(c, 0.65)) for c in codes] + [(vcode, v, law(vcode, v)) for v in vctrls]
+
+
+def test_fit_osc_gives_back_a_known_law():
+    fit = F.fit_osc(points())
+    assert fit["a"] == pytest.approx(A, rel=1e-9)
+    assert fit["bk"] == pytest.approx([B_LSB * 2 ** i for i in range(6)], rel=1e-7)
+    assert fit["g"] == pytest.approx([g_true(v) for v in F.V_TABLE], abs=1e-27)
+    assert abs(fit["worst_hz"]) < 1.0
+    # between table points the law is interpolated, and close to the true curve
+    assert F.osc_frequency(fit, 35, 0.625) == pytest.approx(law(35, 0.625), rel=1e-4)
+    # Kvco positive (frequency rises with vctrl), code up lowers the frequency
+    assert F.kvco(fit, 35, 0.65) > 0
+    assert F.osc_frequency(fit, 36, 0.65) < F.osc_frequency(fit, 35, 0.65)
+
+
+def test_fit_osc_bit_weights_are_not_swapped():
+    # a law in which b5 weighs 16 LSBs and b4 32 is told apart from the binary one
+    def odd(code, v):
+        b = [(code >> i) & 1 for i in range(6)]
+        weight = [1, 2, 4, 8, 32, 16]
+        return (A + B_LSB * sum(w * x for w, x in zip(weight, b)) + g_true(v)) ** -0.5
+    pts = [(c, 0.65, odd(c, 0.65)) for c in F.CODES] + [(35, v, odd(35, v)) for v in F.V_TABLE]
+    fit = F.fit_osc(pts)
+    assert fit["bk"][4] == pytest.approx(32 * B_LSB, rel=1e-6)
+    assert fit["bk"][5] == pytest.approx(16 * B_LSB, rel=1e-6)
+
+
+def test_fit_osc_never_extrapolates():
+    fit = F.fit_osc(points())
+    for v in (0.25, 0.95):
+        with pytest.raises(F.FitError):
+            F.osc_frequency(fit, 35, v)
+    with pytest.raises(F.FitError):
+        F.fit_osc(points() + [(35, 0.95, law(35, 0.95))])
+    # the secant for Kvco stays inside the table at its ends
+    assert F.kvco(fit, 35, 0.9) > 0
+
+
+def test_fit_osc_refuses_too_few_points():
+    with pytest.raises(F.FitError):
+        F.fit_osc(points(codes=(0, 1, 2, 4, 16, 32)))          # b3 and 63's check missing
+    with pytest.raises(F.FitError):
+        F.fit_osc(points(vctrls=np.delete(F.V_TABLE, 3)))      # G(0.45 V) free
+    with pytest.raises(F.FitError):
+        F.fit_osc(points()[:-1] + [(35, 0.9, float("nan"))])
+
+
+def test_lock_vctrl_and_nearest_code():
+    fit = F.fit_osc(points())
+    code = F.nearest_code(fit, 4.5e9)
+    v = F.lock_vctrl(fit, code, 4.5e9)
+    assert F.osc_frequency(fit, code, v) == pytest.approx(4.5e9, rel=1e-7)
+    assert abs(v - 0.65) < 0.1
+    with pytest.raises(F.FitError):
+        F.lock_vctrl(fit, 0, 4.5e9)                             # code 0 sits near 5 GHz
+
+
+# ---- loop margin --------------------------------------------------------------------------------
+
+PLAN = dict(icp=150e-6, kvco_hz=200e6, n=30, r=18.8e3, c1=14.6e-12, c2=0.61e-12)
+
+
+def test_loop_margin_of_the_plan():
+    fc, pm = F.loop_margin(**PLAN)
+    assert fc == pytest.approx(2.87e6, rel=0.01)
+    assert pm == pytest.approx(63.5, abs=1.0)
+    fc0, pm0 = F.loop_margin(**PLAN, delay=False)
+    assert fc0 == pytest.approx(fc, rel=0.01)
+    assert pm0 - pm == pytest.approx(360 * fc / 2 / 150e6, abs=0.2)   # the half-period delay costs ~3.4 deg
+
+
+def test_loop_margin_follows_icp():
+    fc, _ = F.loop_margin(**PLAN)
+    fc2, _ = F.loop_margin(**{**PLAN, "icp": 300e-6})
+    fc_half, _ = F.loop_margin(**{**PLAN, "icp": 75e-6})
+    assert fc2 > 1.5 * fc and fc_half < fc / 1.5
+    with pytest.raises(F.FitError):
+        F.loop_margin(**{**PLAN, "icp": -150e-6})
+
+
+def test_fit_lpf_gives_back_r_c1_c2():
+    f = np.logspace(4, 9, 26)
+    fit = F.fit_lpf(f, F.lpf_impedance(18.8e3, 14.6e-12, 0.61e-12, f))
+    assert fit["r"] == pytest.approx(18.8e3, rel=1e-6)
+    assert fit["c1"] == pytest.approx(14.6e-12, rel=1e-6)
+    assert fit["c2"] == pytest.approx(0.61e-12, rel=1e-6)
+    with pytest.raises(F.FitError):
+        F.fit_lpf(f[:4], F.lpf_impedance(18.8e3, 14.6e-12, 0.61e-12, f[:4]))
+    z = F.lpf_impedance(18.8e3, 14.6e-12, 0.61e-12, f)
+    z[3] = np.nan
+    with pytest.raises(F.FitError):
+        F.fit_lpf(f, z)
+
+
+def test_pump_table_checks_and_interpolates():
+    cp = F.pump_table([0.3, 0.6, 0.9], [150e-6, 152e-6, 154e-6], [150e-6, 148e-6, 146e-6])
+    assert F.pump_current(cp, 0.45) == pytest.approx(150e-6)
+    with pytest.raises(F.FitError):
+        F.pump_current(cp, 0.95)
+    with pytest.raises(F.FitError):
+        F.pump_table([0.3, 0.9, 0.6], [1e-4] * 3, [1e-4] * 3)
+    with pytest.raises(F.FitError):
+        F.pump_table([0.3, 0.6], [1e-4] * 2, [1e-4] * 2)
+
+
+# ---- lock time ----------------------------------------------------------------------------------
+
+T_REF = 1 / 150e6
+
+
+def trace(n=1800, last_out=600, sign=1):
+    """Reference edges and feedback edges whose error is 200 ps up to edge last_out, then 10 ps."""
+    ref = 20e-9 + T_REF * np.arange(n)
+    err = np.where(np.arange(n) <= last_out, 200e-12, 10e-12) * sign
+    return ref, ref + err
+
+
+def lock_pin(t_rise, t_end):
+    return (np.array([0.0, t_rise]), np.array([0, 1]))
+
+
+def test_lock_time_is_the_entry_when_lock_rises_before():
+    ref, fb = trace()
+    t_end = ref[-1] + 1e-9
+    got = L.lock_time(ref, fb, lock_pin(1e-6, t_end), 20e-9, t_end)
+    assert got["entry_us"] == pytest.approx(601 * T_REF * 1e6)
+    assert got["lock_us"] == pytest.approx(601 * T_REF * 1e6)
+    assert got["worst_tail_ps"] == pytest.approx(10.0)
+
+
+def test_lock_time_is_the_lock_rise_when_it_comes_later():
+    ref, fb = trace(sign=-1)                    # feedback early: same entry
+    t_end = ref[-1] + 1e-9
+    got = L.lock_time(ref, fb, lock_pin(6e-6, t_end), 20e-9, t_end)
+    assert got["entry_us"] == pytest.approx(601 * T_REF * 1e6)
+    assert got["lock_us"] == pytest.approx((6e-6 - 20e-9) * 1e6)
+    assert got["worst_tail_ps"] == pytest.approx(-10.0)
+
+
+def test_lock_time_refuses_an_entry_not_held_2us():
+    ref, fb = trace(n=1800, last_out=1600)      # entry 1.3 us before the end
+    t_end = ref[-1] + 1e-9
+    with pytest.raises(L.LockError):
+        L.lock_time(ref, fb, lock_pin(1e-6, t_end), 20e-9, t_end)
+
+
+def test_lock_time_refuses_no_lock_rise_and_a_lost_lock():
+    ref, fb = trace()
+    t_end = ref[-1] + 1e-9
+    with pytest.raises(L.LockError):
+        L.lock_time(ref, fb, (np.array([0.0]), np.array([0])), 20e-9, t_end)
+    with pytest.raises(L.LockError):
+        L.lock_time(ref, fb, (np.array([0.0, 1e-6, 5e-6]), np.array([0, 1, 0])), 20e-9, t_end)
+
+
+def test_lock_time_refuses_a_last_error_outside():
+    ref, fb = trace()
+    fb[-1] += 100e-12
+    t_end = ref[-1] + 1e-9
+    with pytest.raises(L.LockError):
+        L.lock_time(ref, fb, lock_pin(1e-6, t_end), 20e-9, t_end)
+
+
+VCD = """$date today $end
+$timescale 1 fs $end
+$var wire 1 ! refd $end
+$var wire 1 " lock $end
+$enddefinitions $end
+$dumpvars
+0!
+x"
+$end
+#1000000
+1!
+#2000000
+0!
+0"
+#3500000
+1!
+1"
+"""
+
+
+def test_read_vcd_edges(tmp_path):
+    path = tmp_path / "a.vcd"
+    path.write_text(VCD)
+    waves = L.read_vcd(path)
+    assert L.rising(waves["refd"]) == pytest.approx([1e-9, 3.5e-9])
+    assert L.falling(waves["refd"]) == pytest.approx([2e-9])
+    assert L.rising(waves["lock"]) == pytest.approx([3.5e-9])   # x -> 0 -> 1: one rise
+    path.write_text(VCD.replace("#2000000", "#2O00000"))
+    with pytest.raises(L.LockError):
+        L.read_vcd(path)
+    path.write_text("garbage")
+    with pytest.raises(L.LockError):
+        L.read_vcd(path)
+
+
+# ---- deck pieces --------------------------------------------------------------------------------
+
+def run_divider(p, k, cycles=200):
+    """Clock the divider's tables; return the cycle numbers of the feedback flop's rises."""
+    tables = D.divider_tables(k)
+    c, fb, rises = 0, 0, []
+    for n in range(cycles):
+        index = c | (p << 5)
+        nxt = sum(int(tables[b][index]) << b for b in range(5))
+        fb_next = int(tables[5][index])
+        if fb_next and not fb:
+            rises.append(n)
+        c, fb = nxt, fb_next
+    return rises
+
+
+@pytest.mark.parametrize("p", [0, 13, 14, 15])
+def test_divider_tables_divide_by_16_plus_p(p):
+    rises = run_divider(p, k=6)
+    assert set(np.diff(rises)) == {16 + p}
+
+
+def test_divider_tables_sample_p_k_cycles_after_the_edge():
+    tables = D.divider_tables(6)
+    # from count 6 (the feedback edge's clock) the reload comes at count 0, six clocks later
+    c, seen = 6, []
+    for _ in range(6):
+        nxt = sum(int(tables[b][c | (14 << 5)]) << b for b in range(5))
+        seen.append(nxt)
+        c = nxt
+    assert seen == [5, 4, 3, 2, 1, 0]
+    assert sum(int(tables[b][0 | (14 << 5)]) << b for b in range(5)) == 29     # reload 15 + p
+    with pytest.raises(D.DeckError):
+        D.divider_tables(0)
+
+
+HEADER = """
+`timescale 1ns/1ps
+module nagare_ctrl #(parameter int W = 4) (
+    input  logic        ref_clk, fb_clk,   // clocks
+    input  logic        rst_n,
+    input  logic [3:0]  reg_addr,
+    input  logic [15:0] reg_wdata,
+    input  logic        reg_we,
+    output logic [15:0] reg_rdata,
+    input  logic        early, inwin,
+    output logic [5:0]  bank,
+    output logic [3:0]  p,
+    output logic        div_rst, cp_en, preset, osc_en, lock, lol, flock, cal_fail, wide
+);
+endmodule
+"""
+
+
+def test_logic_ports_map_in_declaration_order():
+    ports = D.module_ports(HEADER)
+    assert ports[:3] == [("input", 1, "ref_clk"), ("input", 1, "fb_clk"), ("input", 1, "rst_n")]
+    ins, outs = D.logic_connections(ports)
+    assert ins[:3] == ["refd", "fbd", "rstn"] and ins[-2:] == ["early", "inwin"] and len(ins) == 26
+    assert outs[16:22] == ["bank5", "bank4", "bank3", "bank2", "bank1", "bank0"]
+    assert outs[-1] == "wide" and len(outs) == 16 + 6 + 4 + 9
+    with pytest.raises(D.DeckError):
+        D.logic_connections([p for p in ports if p[2] != "inwin"])
+    with pytest.raises(D.DeckError):
+        D.logic_connections(ports + [("output", 1, "extra")])
+    with pytest.raises(D.DeckError):
+        D.module_ports("module other(input a); endmodule")
+
+
+def _bits(changes):
+    """waves of bank0..bank5 from [(time, code)], each bit at its own time offset (skew)."""
+    waves = {}
+    for b in range(6):
+        t = [0.0] + [tc + 0.1e-9 * b for tc, _ in changes]
+        v = [0] + [(c >> b) & 1 for _, c in changes]
+        waves[f"bank{b}"] = (np.array(t), np.array(v))
+    return waves
+
+
+def test_bank_codes_follow_the_search_with_skewed_bits():
+    waves = _bits([(10e-9, 32), (100e-9, 48), (200e-9, 40), (300e-9, 31), (400e-9, 33)])
+    codes = L.bank_codes(waves)
+    assert [c for _, c in codes] == [0, 32, 48, 40, 31, 33]
+    assert codes[-1][0] == pytest.approx(400e-9 + 0.5e-9)     # the last bit's change
+    # a change that comes back within the settle time is no change
+    waves = _bits([(10e-9, 32), (100e-9, 33), (100.2e-9, 32)])
+    assert [c for _, c in L.bank_codes(waves, settle=1e-9)] == [0, 32]
+    del waves["bank3"]
+    with pytest.raises(L.LockError):
+        L.bank_codes(waves)
+
+
+def small_fit():
+    osc = F.fit_osc(points())
+    osc.update(vcm=0.6, vpk=0.8, tau=1e-9, f_lock=4.5e9, f_max=F.osc_frequency(osc, 0, 0.9))
+    cp = F.pump_table([0.3, 0.6, 0.9], [150e-6] * 3, [150e-6] * 3)
+    cp["t_sw"] = 30e-12
+    return {"osc": osc, "cp": cp, "pfd": {"t_reset": 450e-12, "t_cq": 120e-12, "t_rq": 60e-12},
+            "div": {"b": 0.6e-9, "delay": 0.4e-9, "window": [0.8e-9, 1.2e-9]},
+            "preset": {"v": [0.0, 0.65, 1.2], "i": [65e-6, 0.0, -55e-6]},
+            "vctrl_load": {"v": [0.3, 0.65, 0.9], "c_vco": [1.2e-12, 1.1e-12, 0.65e-12], "c_cp": [5e-14] * 3},
+            "lpf": {"r": 10e3, "c1": 26e-12, "c2": 0.12e-12}}
+
+
+def test_loop_deck_sets_every_digital_delay_in_ps():
+    text = D.loop_deck(small_fit(), ".include x\n", "/tmp/x.osdi", "nagare_ctrl.vvp",
+                       D.module_ports(HEADER), 150, 1.2)
+    models = re.findall(r"(?m)^\.model\s+(\S+)\s+(d_\w+|adc_bridge|dac_bridge)\((.*)\)$", text)
+    assert len(models) >= 15
+    for name, kind, params in models:
+        if kind in ("d_pullup", "d_pulldown"):
+            continue
+        if kind == "d_cosim":
+            assert re.search(r"delay=\d+(\.\d+)?p", params), name
+        elif kind == "dac_bridge":
+            assert re.search(r"t_rise=\d+(\.\d+)?p", params) and re.search(r"t_fall=\d+(\.\d+)?p", params), name
+        else:
+            assert re.search(r"(rise_delay|clk_delay)=\d+(\.\d+)?p", params), name
+            assert not re.search(r"delay=\d+(\.\d+)?n", params), name
+    # the reset pulse: AND delay + reset-to-output = the measured 450 ps
+    assert "andrst d_and(rise_delay=390.00p" in text
+    assert 'sim_args=["nagare_ctrl.vvp"]' in text
+    with pytest.raises(D.DeckError):
+        D.loop_deck(small_fit(), "", "/tmp/x.osdi", "Build/Nagare.vvp", D.module_ports(HEADER), 150, 1.2)
+
+
+def test_fit_answers_a_transistor_deck():
+    fit = F.Fit(small_fit())
+    code, v = fit.calibration(4.5e9)
+    assert code == F.nearest_code(fit["osc"])
+    assert fit.frequency(code, v) == pytest.approx(4.5e9, rel=1e-7)
+    assert fit.restart_latency_s == pytest.approx(0.6e-9)
+    lo = F.loop_at(fit, code, v)
+    # the vco's and the pump's capacitance count in C2
+    assert lo["c2"] == pytest.approx(0.12e-12 + 1.15e-12 + 20e-15, rel=0.1)
+    assert lo["fc"] > 1e6 and 40 < lo["pm"] < 90
+
+
+def test_reference_pwl_steps_its_frequency_and_runs_past_the_end():
+    pts = D.reference_pwl(10e-9, 1e-6, 150e6, 148.5e6, 2e-6, 1.2)
+    t, v = np.array(pts).T
+    rises = t[np.nonzero((v[1:] == 1.2) & (v[:-1] == 0.0))[0]] + 25e-12
+    periods = np.diff(rises)
+    assert periods[0] == pytest.approx(1 / 150e6, rel=1e-9)
+    assert periods[-1] == pytest.approx(1 / 148.5e6, rel=1e-9)
+    assert rises[-1] > 2e-6                                   # an edge after the run's end
+    assert np.all(np.diff(t) > 0)
+    with pytest.raises(D.DeckError):
+        D.reference_pwl(10e-9, 1e-6, 150e6, 148.5e6, 2e-6, 1.2, edge=2e-9)
+
+
+# lock windows (lead, lag) made unequal, so that a swap of the sides shows
+PFD = {"t_cq": 420e-12, "t_cq_dn": 430e-12, "t_reset": 530e-12, "t_rq": 106e-12, "t_early": 364e-12,
+       "win_narrow": [80e-12, 200e-12], "win_wide": [300e-12, 700e-12]}
+# (fb offset, wide): positive is fb late
+PFD_CASES = [(0.0, 0), (-300e-12, 0), (-430e-12, 0), (150e-12, 0), (230e-12, 0), (-60e-12, 0),
+             (-150e-12, 0), (600e-12, 1), (750e-12, 1), (-250e-12, 1), (-400e-12, 1)]
+
+
+def test_pfd_model_flips_early_and_inwin_where_measured(tmp_path):
+    from benches import spice
+    period, t0 = 4e-9, 2e-9
+    ref, fb, wide = ["0 0"], ["0 0"], ["0 0"]
+    for k, (x, w) in enumerate(PFD_CASES):
+        tr = t0 + k * period
+        for pts, at in ((ref, tr), (fb, tr + x)):
+            pts += [f"{at - 10e-12:.6e} 0", f"{at + 10e-12:.6e} 1.2", f"{at + 1.5e-9:.6e} 1.2",
+                    f"{at + 1.52e-9:.6e} 0"]
+        wide += [f"{tr - 1e-9:.6e} {wide[-1].split()[1]}", f"{tr - 0.99e-9:.6e} {1.2 * w}"]
+    stop = t0 + len(PFD_CASES) * period
+    deck = "\n".join([
+        "* pfd model thresholds",
+        f"vr ra 0 pwl({' '.join(ref)})", f"vf fa 0 pwl({' '.join(fb)})", f"vw wa 0 pwl({' '.join(wide)})",
+        "abr [ra fa wa] [refd fbd wide] adc",
+        ".model adc adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)",
+        "aone one pup", ".model pup d_pullup(load=0)",
+        ".model dff1p d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)",
+        ".model and1p d_and(rise_delay=1p fall_delay=1p)",
+        *D.pfd_lines(PFD),
+        "rz z 0 1", "vz z 0 0",
+        ".control", f"tran 10p {stop:.6e} 0 10p", "eprvcd early inwin > pfd.vcd", ".endc", ".end"])
+    spice.run(deck, tmp_path, "pfd")
+    waves = L.read_vcd(tmp_path / "pfd.vcd")
+
+    def level(name, t):
+        tt, vv = waves[name]
+        return int(vv[np.searchsorted(tt, t, side="right") - 1])
+
+    got = [(level("early", t0 + k * period + 2e-9), level("inwin", t0 + k * period + 3e-9))
+           for k in range(len(PFD_CASES))]
+    want = [(0, 1), (0, 0), (1, 0), (0, 1), (0, 0), (0, 1), (0, 0), (0, 1), (0, 0), (0, 1), (1, 0)]
+    assert got == want
+
+
+def test_divider_model_restart_latency_and_delay(tmp_path):
+    from benches import spice
+    div = {"b": 0.6e-9, "delay": 0.4e-9, "window": [0.8e-9, 1.2e-9]}
+    t_osc, t0, t_rel = 1 / 4.5e9, 0.1e-9, 20e-9
+    deck = "\n".join([
+        "* divider model: restart latency and clock-to-feedback delay",
+        f"vo oa 0 pulse(0 1.2 {t0 - 5e-12:.6e} 10p 10p {t_osc / 2 - 10e-12:.6e} {t_osc:.6e})",
+        f"vr ra 0 pwl(0 1.2 {t_rel - 5e-12:.6e} 1.2 {t_rel + 5e-12:.6e} 0)",
+        "abr [oa ra] [oclk divrst] adc", ".model adc adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)",
+        "aone one pup", ".model pup d_pullup(load=0)", "azero zero pdown", ".model pdown d_pulldown(load=0)",
+        "ap0 zero p0 b1", "ap1 one p1 b1", "ap2 one p2 b1", "ap3 one p3 b1",
+        ".model b1 d_buffer(rise_delay=1p fall_delay=1p)",
+        *D.divider_lines(div, 4.5e9),
+        "rz z 0 1", "vz z 0 0",
+        ".control", "tran 2p 60n 0 2p", "eprvcd oclk fbd > div.vcd", ".endc", ".end"])
+    spice.run(deck, tmp_path, "div")
+    waves = L.read_vcd(tmp_path / "div.vcd")
+    fb = L.rising(waves["fbd"])
+    fb = fb[fb > t_rel]
+    # modulus 16 + 14; the tank's edges are seen at the next time point (steps of 2 ps)
+    assert np.diff(fb) == pytest.approx(30 * t_osc, abs=3e-12)
+    # the first edge: M periods and b after the release, within half a tank period (the wait for
+    # the tank's next edge), and every edge the delay after a tank edge
+    assert fb[0] - t_rel == pytest.approx(30 * t_osc + div["b"], abs=t_osc / 2 + 5e-12)
+    phase = ((fb - div["delay"] - t0) / t_osc) % 1
+    assert np.all(np.minimum(phase, 1 - phase) < 0.03)
+
+
+def test_divider_lines_sample_p_inside_the_window():
+    # a window that ends past 14 tank cycles samples at 14; one that closes before the logic's p
+    # changes is refused
+    lines = D.divider_lines({"b": 0.87e-9, "delay": 0.215e-9, "window": [-0.36e-9, 4.65e-9]}, 4.5e9)
+    assert "p sampled 14 tank cycles" in lines[0] + lines[1]
+    lines = D.divider_lines({"b": 0.87e-9, "delay": 0.215e-9, "window": [-0.36e-9, 1.0e-9]}, 4.5e9)
+    assert "p sampled 6 tank cycles" in lines[0] + lines[1]
+    with pytest.raises(D.DeckError):
+        D.divider_lines({"b": 0.87e-9, "delay": 0.215e-9, "window": [-0.36e-9, 0.3e-9]}, 4.5e9)
+
+
+def test_run_cost_reads_the_rusage_lines():
+    from model import pll
+    log = "No. of Data Rows : 12\nTransient timepoints = 254737\n\nTransient analysis time = 18.6285\n"
+    assert pll.run_cost(log) == (254737, pytest.approx(18.6285))
+    assert pll.run_cost("No. of Data Rows : 3000\n") == (3000, None)
+    with pytest.raises(pll.BenchError):
+        pll.run_cost("Note: no points\n")

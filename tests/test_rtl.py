@@ -1,0 +1,56 @@
+"""RTL of nagare_ctrl: every Icarus bench under tests/rtl must pass, and the logic must synthesise
+small on sg13g2_stdcell. The benches run through tests/rtl/run_benches.py (outputs in
+build/run/rtl/); its output judge is tested here on known texts first."""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+_spec = importlib.util.spec_from_file_location(
+    "run_benches", Path(__file__).resolve().parent / "rtl" / "run_benches.py")
+rb = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(rb)
+
+GOOD = "case a ok\ncase b ok\nfailures = 0\ncases = 2\nPASS\n"
+
+
+def test_judge_reads_a_passing_bench():
+    res = rb.judge(GOOD)
+    assert res["passed"] and res["failures"] == 0 and res["cases"] == 2
+
+
+def test_judge_fails_on_a_fail_line_even_with_pass():
+    res = rb.judge("FAIL x: wrong\n" + GOOD)
+    assert not res["passed"] and res["fail_lines"] == ["FAIL x: wrong"]
+
+
+def test_judge_fails_on_failures_or_unknown_outputs():
+    assert not rb.judge("failures = 1\ncases = 2\nPASS\n")["passed"]
+    res = rb.judge("unknown_outputs = 3\nfailures = 0\ncases = 5\nPASS\n")
+    assert res["unknown_outputs"] == 3 and not res["passed"]
+
+
+def test_judge_refuses_missing_verdict_or_figures():
+    with pytest.raises(rb.BenchError):
+        rb.judge("failures = 0\ncases = 2\n")           # no PASS line
+    with pytest.raises(rb.BenchError):
+        rb.judge("cases = 2\nPASS\n")                   # no failures figure
+    with pytest.raises(rb.BenchError):
+        rb.judge("failures = zero\ncases = 2\nPASS\n")  # garbled figure
+
+
+@pytest.mark.parametrize("name", list(rb.BENCHES))
+def test_bench(name):
+    res = rb.run_bench(name)
+    assert not res["fail_lines"], "\n".join(res["fail_lines"])
+    assert res["passed"], res["log"]
+    assert res["cases"] > 0
+    if name == "reset":
+        assert res["unknown_outputs"] == 0
+
+
+def test_synthesis_is_small():
+    s = rb.synth()
+    print(f"cells = {s['cells']}, area_um2 = {s['area_um2']:.0f}")
+    assert 0 < s["cells"] < 1000, s

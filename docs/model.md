@@ -1,0 +1,108 @@
+# The loop model
+
+An ngspice deck of the whole PLL in which the oscillator is Verilog-A (OpenVAF), the divider and the
+PFD are XSPICE digital, the charge pump is its fitted currents, the loop filter is the real `lpf`
+cell and the logic is `rtl/nagare_ctrl.sv` in Icarus through `d_cosim`. Every parameter is fitted at
+the corner of the run from block simulations made in the same run (`model/fit.py`); nothing is
+cached between benches.
+
+    python3 model/pll.py model [--corner tt|ss|ff]     measure, fit, cold start, step (bench model)
+    python3 model/pll.py loop  [--corner tt|ss|ff]     measure, fit, step, transistor decks (bench loop)
+
+Files: `model/osc.va` (oscillator), `model/deck.py` (deck writers), `model/fit.py` (fits, block runs,
+loop margin), `model/lock.py` (VCD reader, lock time, bank codes), `model/pll.py` (the benches).
+OpenVAF and Icarus compile into the run folder on every run.
+
+## Equations
+
+Oscillator, from C = C0 + sum b_i C_i + Cvar(vctrl) in f = 1/(2 pi sqrt(L C)):
+
+    1/f^2 = a + sum_i bk_i b_i + G(vctrl)          b_i the bank bits, b0 the LSB
+    phase = idt(f)                                  cycles; outputs vcm +- (vpk/2) u sin(2 pi phase)
+    tau du/dt = e u (1 - u) - (1 - e) u + 1e-6      start-up: amplitude u grows while en is high
+
+G is a table at vctrl = 0.30, 0.35, ..., 0.90 V with G(0.65 V) = 0, interpolated linearly; outside
+0.30..0.90 V vctrl is clamped and the node `flag` carries how far it went. A run is refused when
+`flag` is non-zero after the search's first divider release (before it the preset is still
+charging the cold filter through 0.30 V).
+
+Divider (16 + p): a 5-bit down-counter clocked by the tank's zero crossings (counted once u > 0.5),
+reloaded with 15 + p at zero; the feedback flop rises k tank cycles before the reload, k the first
+tank edge after the end of the measured p window but at most 14 (the counter must pass its feedback
+count for every modulus), so a p change inside the window applies to the count it falls in. The
+chain of 2/3 cells takes its low bits late in the count (at tt p0 and p1 may change up to 4.65 ns
+after the feedback edge); the model takes all four bits at one instant, 2.9 ns after the edge,
+which changes no count while the logic moves p only right after a feedback edge (0.5 ns). A window
+that closes before the logic's p changes is refused. The restart path delays div_rst by b + (k + 1/2) T_vco - delay, so the first feedback
+edge after a release comes M T_vco + b after it on average (the wait for the next tank edge spreads
+it by one period, as on the transistors), and every edge `delay` after its tank edge.
+
+PFD: two D flops (D = 1, the measured clock-to-output of UP and of DN) with a common reset through
+an AND whose delay makes the measured reset pulse; early = DN sampled on the reference edge,
+flipping at the measured feedback lead; inwin = (UP over at ref + t_DN + reset + lag) and (DN over
+at fb + t_UP + reset + lead), with the measured (lead, lag) of the narrow window, or the wide one
+when `wide`.
+
+Charge pump: I = up Iup(vctrl) - dn Idn(vctrl), the bench's tables, switched by the PFD's UP and DN
+gated by cp_en, each a linear ramp that reaches 90 % at the measured switch-on time. Preset:
+I = preset Ipre(vctrl), the DC current of the bias cell's vmid through the cp cell's preset gate.
+vctrl carries the lpf cell, the net's 20 fF wire estimate, and one capacitor for the vco's port and
+the pump's output, taken at the lock point of the code nearest 4.5 GHz.
+
+Loop (`fit.loop_margin`): L(s) = Icp Kvco Z(s) / (s N) exp(-s T_ref / 2), Z = R + 1/(s C1) across
+1/(s C2), C2 = the lpf cell's C2 + the vco's and pump's capacitance + the wire. The crossover is
+where |L| = 1, the phase margin 180 deg + arg L there. With the plan's Icp 150 uA, Kvco 200 MHz/V,
+N 30, R 18.8 kOhm, C1 14.6 pF, C2 0.61 pF: 2.87 MHz and 63.9 deg (67.4 deg without the delay).
+
+## What is fitted, from which run
+
+| parameter | run |
+|---|---|
+| a, bk0..bk5 | oscillator bench (`osc.sweep`), codes 0, 1, 2, 4, 8, 16, 32, 63 at 0.65 V |
+| G(0.30..0.90 V) | oscillator bench, all 13 points of the code the codes' own fit puts nearest 4.5 GHz |
+| Iup(v), Idn(v) | pump bench (`cp_currents`) at the 13 points |
+| switch-on time | pump bench (`switch_on`) |
+| clock-to-output, reset pulse, early's flip, windows | pump bench (`pfd_timing`) |
+| divider delay, b (middle of its least and worst), p window | divider bench (`timing`), 4.5 GHz, N = 30 |
+| R, C1, C2 | the lpf cell's impedance, `.ac` 10 kHz to 1 GHz, 1 A into vctrl (`measure_lpf`) |
+| Ipre(v), vmid | bias + cp cells, preset on, pump off, `.dc` of vctrl 0 to 1.2 V (`measure_preset`) |
+| C of the vco's vctrl port and the pump's output | bias + vco (code 32) + cp, `.ac` at 10 MHz at five vctrl (`measure_vctrl_load`) |
+
+The oscillator fit is least squares on 1/f^2, linear in its 19 unknowns; it refuses points outside
+the table and sets that leave a bank bit or a table point free. The bench prints the fits' worst
+errors against the points they were fitted on (`fit_osc_worst_mhz`, `fit_lpf_worst_pct`).
+
+## What the model leaves out
+
+- Noise: every device is silent; the only jitter is the tank's zero crossings being seen at the
+  next time point (up to one step, about 4 ps at 50 steps a cycle).
+- The oscillator's amplitude and its dependence on code and vctrl (the divider counts crossings),
+  the start-up time constant (1 ns, an estimate, not fitted), and a G that depends on the code (one
+  table serves every code; code 63's point tests the additive law).
+- The vctrl port's capacitance under oscillation (taken at the operating point) and its change with
+  vctrl (one value at the lock point); the pump's switching charge beyond its current ramp, its
+  leakage with the pump off and the UP/DN timing skew; the preset's dynamics beyond its DC current.
+- The divider's per-stage sampling of p (one sampling instant stands for the window) and the change
+  of its restart latency with the tank frequency during the search.
+- The logic's timing beyond one clock-to-output delay on every output (0.5 ns, an estimate until the
+  routed delay is known; it adds to the divider's restart latency in every race).
+
+## Cost
+
+At 50 time steps a cycle of the bank's highest frequency (about 3.9 ps), a 12 us cold start is about
+3.1 M accepted steps: measured at tt on this machine, 75 to 80 us a step, 4 to 5 minutes a run.
+About 40 us of each step is d_cosim handing Icarus the step (a thread switch at every accepted time
+point), the rest the oscillator, the XSPICE logic and the kit devices of the lpf. The step run
+(static logic, 3.1 us) is 0.8 M steps at 44 us a step, 36 s. The block runs add about 6 minutes
+(the pfd's timing bisection is most of it).
+
+## Runs so far (model, schematic cells with estimated wire loads, by hand)
+
+Cold start at tt, every block fitted at tt (`python3 model/pll.py model --corner tt`): the logic of
+`rtl/` settles its search on code 32 where 34 is nearest 4.5 GHz (FLOCK at 2.17 us), and ends in
+cal_fail at 2.71 us (no figure). The same fit with the logic compiled with `B_CYC = 6` (race compensation of 1.33 ns,
+for the logic's 0.5 ns clock-to-output, the divider's 0.73 to 0.96 ns restart latency and the pfd's
+0.36 ns early flip) searches 32 16 24 32 28 30 32 34 33 34, FLOCK at 2.47 us on 34, pump at 2.87 us,
+lock 3.13 us (`model_cold_tt.png`); crossover 3.04 MHz, phase margin 60.8 deg at Kvco 375 MHz/V,
+Icp 188 uA, vctrl 0.639 V in lock; the -1 % step takes vctrl to 0.474 V, 10.8 % undershoot.
+3.11 M steps at 75 us a step.

@@ -1,0 +1,239 @@
+# Design failures
+
+Each entry: what failed, its cause, its fix. Newest at the end of each block's section.
+
+## Loop model (model/)
+
+- The cold-start bench refused every run as extrapolating: the check that vctrl stays inside the
+  oscillator's table (0.30 to 0.90 V) ran from t = 0, where the cold filter starts at 0 V and the
+  preset takes ~0.1 us to charge it past 0.30 V. Fix: the check runs from the divider's first
+  release (the start of the search) to the end of the run.
+- With the real logic the bank code went unknown after the first race and the search never ended:
+  d_cosim hands Icarus the inputs' first values at the start of simulation, so an rst_n that is low
+  from t = 0 gives no negedge; the feedback-clock domain, whose clock is still stopped during reset,
+  never saw its asynchronous reset and its Gray count stayed x. Fix: the model's rst_n falls at 1 ns
+  (an edge for Icarus, a level for silicon) and rises at 20 ns.
+
+## Logic (nagare_ctrl, rtl/)
+
+- The search ended 1.2 to 1.8 codes low (higher frequency) in 6 of 13 behavioural cases: each race
+  reads slow up to b/(W s T_ref) below the target (0.6 code at gain 1 with b up to 0.72 ns), and
+  FLOCK kept the last code compared. Fix: the baseline is the slow code of the last two (the one
+  above when the last reading was fast), and the race's last divide cycle is shortened by
+  B_CYC = 2 oscillator periods, leaving a residual r >= 0 in place of b.
+- A later rule (step up one code after a fast reading at gain 1) made the search 4.6 us in the
+  worst case: readings near the target differ between gains (bias in 1/W), so gain 1 walked. Fix:
+  the race compensation above brings the gains' thresholds together; worst 580 cycles (3.87 us),
+  mean 370 over 200 targets, still above the architecture's 2.5 us worst (open; W from r would
+  meet it once b is measured per corner).
+- Found by analysis, shown with K16 = 6: a feedback faster than the reference by more than b a
+  period (a steep bank far from the target) read slow at gain 16, since its first edge beats ref
+  edge 1 and the tristate pfd then pairs fb edge k with ref edge k-1, so early reads low. Fix: a
+  coarse check of the fb count at ref edge K16 = 16 >= T_ref/b_min.
+- The two-pass phase step (measure the crossing, then replay its cycle count after a second
+  restart) ended up to one oscillator period early or late: the oscillator keeps running, so its
+  phase at the second restart differs (the residual frequency error slides its edges against the
+  reference) and the replay does not repeat the first pass. Fix: one coarse pass, then a fine stage
+  of single divide cycles of 31 or 29 with early read back after each.
+- The fine stage first ended at the first early = 0 and let the feedback end 0.29 ns late (more
+  than one period): the coarse crossing's 1 was stale, the MASH swing and the drift had brought the
+  edge back late. Fix: the step ends only on a 0 after a 1, stepping earlier while it reads 0.
+
+## bias and outbuf
+
+- bias: the first cut settled 206 ns after en at tt (budget 200 ns). Cause: the PMOS gate line
+  carried 18 mirror units of 8u/1u (about 1.3 pF) and the start-up device (1u/0.5u) pulled it down
+  slowly. Fix: mirror units 4u/0.5u (a quarter of the gate area at the same W/L) and a 2u/0.13u
+  start-up device: 79 ns at tt, 96 ns at ss.
+- outbuf: a chain of AC-coupled self-biased inverters (2u to 8u, fan-out 1 to 2) did not grow a
+  0.5 V CML swing to rail at ss: every stage held about 0.6 V peak to peak, and a latch after the
+  chain then stuck at one state. Cause: at ss (1.14 V, 125 C) an inverter biased at vdd/2 with a
+  0.6 V sine in gains about 1 at 4.5 GHz into a fan-out-1 load; the CML's swing is capped near
+  0.7 V by headroom. Fix: CML tail 1 mA with vb = 0.6 vdd (0.7 V at ss), the first self-biased
+  inverter loaded at fan-out 0.5 (near rail at ss), then fan-out 2 with sharp edges.
+- outbuf: a weak cross-coupled pair on the output of a self-biased stage turned the stage into a
+  relaxation oscillator at ss (duty swinging 14 % to 88 % over 4 ns). Cause: the latch's
+  hysteresis inside the stage's RC self-bias loop. Fix: cross-coupling only outside any self-bias
+  loop (at the drivers' outputs).
+- outbuf: DC-coupling inverters after a self-biased stage whose output was not rail to rail drove
+  the chain to a rail at ss (stage means 0.50, 0.76, 0.20 V). Cause: the self-biased stage sits at
+  the mean of its own output, not at the next stage's trip point, and the offset grows down a DC
+  chain. Fix: DC coupling only after the near-rail stage; stages 3 and 4 AC coupled and self-biased.
+- outbuf: with one self-biased stage and four DC-coupled stages, tt seed 1 gave clkn 46.6 %
+  (row 7: 47 to 53 %); spread about 1.2 % (1 sigma) over seeds 1 to 10. Cause: the PMOS length
+  mismatch of the kit (2 nm sigma, any width) moves a 0.13 um PMOS's current by 3 %, about 0.4 %
+  of duty for every stage after the last self-biased one; longer PMOS (0.18 um) cured the mismatch
+  but stopped the chain at ss. Fix: stages 3 and 4 self-biased, which shrink an incoming duty error
+  (by about 1 - 4 t_edge/T each): spread 0.55 % over seeds 1 to 10, 49.6 to 51.6 %.
+- outbuf: a 20 kOhm self-bias and gate-bias resistance left a 5 ns settling tail (duty still moving
+  0.5 % at 10 ns). Fix: 5 kOhm (time constants 0.9 and 1.2 ns), settled within 0.02 % by 8 ns.
+- Cold start at tt from a cold filter (loop model with the real osc_core, lpf, bias and cp cells;
+  pump currents, pfd and divider timing still provisional) ends in cal_fail: the search settles on
+  code 30 where 32 is nearest 4.5 GHz, and the phase step cannot converge on a code 19 MHz fast.
+  Cause: the preset charges the filter from 0 V through the preset path (9.8 kOhm, bias vmid plus
+  the cp's gate) and the lpf's R into C1, a time constant of about 0.5 us; vctrl is 70 mV (24 MHz)
+  low at the gain-2 races (1.0 us) and 14 mV low at the last ones (2 us). With the filter
+  precharged to vmid (diagnostic run) the same logic finds 32 and locks at 2.65 us. Fix: not in the
+  model; open (a faster precharge of vctrl and C1, or races at gain 2 and 1 held until vctrl has
+  settled).
+
+## Phase detector, charge pump and loop filter (pfd, cp, lpf)
+
+- cp: the idle pump's dummy node sat at 1.18 V and the DN current had nowhere to go. Cause: the
+  DN dummy switch's gate net was named `gnd`, which ngspice takes for ground, so that switch never
+  turned on. Fix: gate nets renamed (gp_out, gp_dum, gn_out, gn_dum); no net in a cell is named gnd.
+- cp: Icp came out 13 % low (130 uA for 150 uA). Cause: the ib_cp diode ran at Vds = Vgs (0.31 V)
+  while every source under its cascode sat at about 0.14 V, and L = 1 um sources lose current with
+  Vds. Fix: a resistor-biased cascode input (ibias into the cascode gate line, 7.5 kOhm down to
+  the source gate line, an input cascode above the diode): the diode sees the sources' Vds; 152 uA.
+- cp: vctrl wandered by 15 mV with a 45 ns period at lock. Cause: the UP = DN servo, driving the
+  PMOS sources' gate (about 8 pF), had 24 degrees of phase margin at 17 MHz and rang on every
+  switch edge. Fix: the servo drives the NMOS sources' gate (a third of the capacitance) from a
+  quarter-current amplifier with a 0.94 pF Miller capacitor: 63 degrees at 12 MHz (tt), 57 (ff),
+  with the final 74 output units.
+- cp: leakage into vctrl 1.7 to 2.1 nA at 125 C, limit 1 nA. Cause: the p+ drains of the UP output
+  switch (18 um) and the preset gate's PMOS on vctrl, reverse biased to the n-well at vdd (about
+  0.2 nA/um/V at 125 C). Fix: the UP switch pair's well tied to its own source node (psw, within
+  0.1 to 0.3 V of vctrl), switch units 0.2 um, preset PMOS 0.5 um: 0.51 nA.
+- lpf: the first cut (R 18.8 kOhm, C1 14.6 pF, C2 0.61 pF in all) cannot hold the loop's shape:
+  the vco alone puts 1.1 pF (0.66 to 1.22 pF over 0.3 to 0.9 V; 0.99 pF at 150 MHz while it
+  oscillates) and the pump 0.1 pF on vctrl, so C2 in all is about 1.5 pF and the phase margin
+  fell below 60 degrees. Fix: C1 28 pF (what 0.02 mm2 allows), R 8.6 kOhm for the most margin with
+  that C2, only 0.05 pF drawn; Icp rescaled from the measured Kvco (372 MHz/V) to 188 uA: 3.02 MHz,
+  60.8 degrees at tt from the measured impedance of vctrl. The plan's pole at 5 fc would need 36 pF.
+- pfd: the narrow lock window measured 0.115 ns (0.15 asked) and the wide 0.52 ns (0.6). Cause: the
+  sampling flops' setup time eats about 80 ps of the delay chain. Fix: a 13 fF MIM trim on the
+  narrow chain and a second delay cell in the wide one: 0.158 and 0.64 ns (narrower side, tt).
+- cp: at zero phase error the pump left -4.6 fC a cycle on vctrl (the loop would settle with fb
+  25 ps late at tt, 45 ps at ss, against the 50 ps residual allowed in lock). Cause: the kit
+  NAND2/NOR2 drives turned the UP output switch off sooner, relative to its on edge, than the DN
+  one (a PMOS switch with its source near 0.72 V only conducts below a 0.37 V gate), so UP
+  delivered less charge a pulse; faster gates made it worse (-7 fC). Fix: drives of kit devices
+  with chosen strengths (cp_drive): every pair made before broken, and the UP output switch's
+  pull-up weak (0.3 um) so that UP turns off as late as DN: +0.5, 0.0 and +2.0 fC at tt, ss, ff
+  (pfd + cp, vctrl held).
+- The model's step run was refused for leaving the oscillator's table (vctrl fell to 0.26 V in its
+  last 0.3 ns): the reference's PWL edges stopped one period before the run's end, so the PFD saw
+  a feedback edge with no reference edge and pumped down. Fix: the reference's edges run past the
+  end of the run (a test checks an edge after the end).
+
+## Oscillator (osc_core, coil, vco; benches/osc.py)
+
+- Off-state bank bias from PMOS pull-ups on voff: the frequency crept 1 to 2 MHz every 5 cycles
+  for tens of ns after start (voff moved from 0.72 to 0.70 V). Cause: the square-law pull-ups
+  rectify the off switch nodes' 0.35 V swing, and the nodes' DC then settles through megohms.
+  Fix: linear 20 kOhm pull-ups to a per-bit inverter output (v_k) powered from voff; v_k is a
+  virtual ground for the differential swing and carries no static current.
+- vctrl carried 0.2 V peak to peak at 2f with only the bench's 0.6 pF on it. Cause: the two
+  varactors' even-order C-V draws a common-mode 2f current. Fix: 0.38 pF cap_cmim on vctrl inside
+  the core (counted in the loop filter's C2). An isolation resistor in front of it (0.5 to 2 kOhm)
+  was tried and dropped: the varactor node then settled in about 5 ns, and the bench would have
+  had to read an internal node.
+- ss (125 C, 1.14 V) tank 0.33 V differential peak on code 63 (budget >= 0.6 V). Cause: 3u bank
+  switches (lossy when all on, worse hot) and a 24u pair whose gm at 125 C barely exceeded the
+  tank's loss. Fix: 8u switches (unit Q near 55) and a 40u pair: 0.71 V at ss, least over the bank.
+- Fine range below the 0.65 V lock point 73 MHz at tt with 25 x 2u/0.3u varactors (R8 asks 80).
+  Fix then: 34 fingers (93 MHz at tt).
+- ff: the varactor's gate stood 1.53 V from its channel (tank top 1.83 V over vctrl 0.3 V; budget
+  1.5 V). Cause: a 5 mA tail gave 1.13 V differential at ff. Fix: tail 90 units (4.5 mA): 1.48 V.
+- Fine range below 4.5 GHz 58 MHz at ff and 69 MHz at ss (coarse runs, 34 x 2u/0.3u). Cause: the
+  varactor's C-V step sat near vctrl 0.82 V at ff (cold raises Vth, 1.26 V raises the tank), so
+  0.3 to 0.45 V was nearly flat. Fix: 100 x 2u/0.13u, whose step the kit's model puts 0.1 V lower:
+  97 MHz at ff, 104 at ss, 118 at tt (full sweeps).
+- Bank DNL: a carry into a higher bit stepped up to 19 MHz against 13 to 15 MHz next to it (tt).
+  Cause: about 2.3 fF on every switch node that does not scale with the bit (the rppd pull-ups'
+  own capacitance, 1.8 fF, and the wire stub), so the low bits were 2 to 5 % small. Fix: rhigh
+  pull-ups (0.4 fF) and bits 0 to 4 trimmed up (1.75 % to 0.1 % in side): the carry into the MSB
+  steps 13.1 MHz between 12.8 and 12.5 (tt).
+- Bench cost: holding vctrl at each point (a staircase, or a restart and kick for each of the 832
+  points) needed 4 to 7 ns a point to settle (vctrl's RC, and the varactor's charge after a kick);
+  at 50 steps a cycle and about 4.5 ms a step with all five cells that is over an hour a corner.
+  Fix: one ramp of vctrl a code, each cycle's frequency read against that cycle's mean of vctrl
+  (25 min a corner on a loaded machine; up and down ramps agree within 0.5 MHz, 1 MHz at 0.9 V).
+- The first ss sweep stopped at code 42: vctrl ended at 0.8998 V, short of the 0.9 V point, and the
+  bench refused to extrapolate. Cause: vctrl lagged the source by 1.8 ns at ss (1 kOhm, wcs
+  passives) against the 1.3 ns allowed. Fix: 0.5 kOhm source resistance and 1.6 ns allowance.
+- Open: vmax_bulk_v is 1.70 to 1.77 V (gate to bulk of the pair and varactor, drain to bulk of
+  the pair) at every corner, against "no two device terminals over 1.5 V". Cause: the tank swings
+  about vdd (centre tap on vdd), so its top is vdd plus half the differential amplitude; with
+  0.6 V differential asked at ss it cannot stay under 1.5 V at tt and ff. Gate to channel, gate to
+  drain and drain to source stay under 1.5 V (1.48 V at ff). Not fixed within the architecture's
+  topology; see docs/osc.md.
+- Open: warm-up drift. Calibrated at -40 C and warmed to 125 C at code 32 (tt process), the loop
+  needs 29 MHz of the range above the lock point; with a full step (13.9 MHz) of search residual
+  28.6 MHz remain above it, 1.4 MHz short of R8's 30 MHz (35.5 MHz with half a step). Cause: hot,
+  the varactor's C-V step moves down and the top of the window compresses (Kvco at 0.65 V 477
+  MHz/V at -40 C, 291 at 125 C). Proposed: 110 fingers a side (about +4 MHz above; Kvco +10 %).
+- Cold start at tt with every block fitted (osc, pump, pfd, divider, lpf, preset, vctrl load) and
+  the logic of rtl/ ends in cal_fail at 2.71 us: the search settles on code 32 where 34 is nearest
+  4.5 GHz (32 MHz fast), and the phase step cannot converge. Cause: the race reads a fast code
+  slow: the feedback's W-th edge comes late by the logic's clock-to-div_rst (0.5 ns, estimate),
+  the divider's restart latency (0.73 to 0.96 ns) and the pfd's early flip (fb must lead by
+  0.36 ns), against a compensation of B_CYC = 2 tank periods (0.44 ns); vctrl still 28 mV low at
+  the first gain-1 race (1.3 us) adds to it. Check: the same fit with the logic compiled with
+  B_CYC = 6 finds 34 and locks at 3.13 us. Fix: in the logic (B_CYC, or the race's W), not in the
+  model; open.
+- outbuf: with stages 3 and 4 at 4u/6u and 8u/12u (fan-out 2, 96 and 216 fF couplings), ss seed 13
+  gave 53.4 % and seeds 20 and 30 did not swing below 10 % of vdd (rms 1.4 % over 28 samples).
+  Cause: at ss an AC-coupled stage at fan-out 2 gets only about 0.8 V of its input and its edges
+  slow down, so mismatch moves them further. Fix: stages 3 and 4 at 6u/9u and 10u/15u (fan-out
+  3 from the rail-to-rail stage 2, then 1.7) with 150 and 290 fF couplings: ss rms 0.68 %, worst
+  47.7 %, every sample rail to rail.
+- buffer bench: 8 ns of settling read ss 1.4 % high (50.6 % against 49.2 % settled). Cause: the
+  four AC-coupled bias points (gate bias, stages 1, 3, 4) settle in cascade, each with its own
+  1 to 2 ns, and the oscillator's start steps the CML's output level by about 0.3 V. Fix: 16 ns of
+  settling (checked on 24 ns runs: within 0.05 % from 16 ns) and 100 steps a cycle to pay for it
+  (same duty as 200 to 0.01 %).
+
+## Divider (div_cml23, div_tspc23, divider)
+
+- A reset of the TSPC cells to one fixed state could not give a small, fixed restart latency b:
+  the state that follows a feedback edge depends on p3 and p2 (cells 2 and 3 sit at different
+  phases), the three cells are one subckt, and an exhaustive search of fixed reset states found
+  none whose first feedback edge comes N + c periods after release with c small and the same for
+  all N (c = 26 to 29 at best, b about 6 ns). Fix: rst forces each TSPC flop to a value that
+  depends on its own clock and modin (Q1 = NOT clk, Q2 = 0, A = 0, O = modin AND NOT clk), which
+  is exactly the post-feedback state for moduli 24..31, while div_cml23 holds the first cell's
+  clock low; release is retimed on o0. For 16..23 the first count after a release is 8 periods
+  longer (the later counts are right).
+- The first divider version had a one-count pipeline from p to the feedback (the token left each
+  cell before its swallow); with the token leaving after the swallow (A flop, O on falling edges)
+  a change of p right after fb applies to the next count.
+- A pseudo-differential OR input (parallel devices against vref = vdd - I R / 2) in the CML
+  masters lost its margin above 5 GHz: Q1 swung 0.84 to 1.11 V around a 0.99 V reference. Fix:
+  plain masters with a forcing pair (1.5 I) on the master's output, fully differential.
+- CML latches with a 2 um cross pair did not regenerate at 4.5 GHz (gm below 1/R at 125 uA);
+  3 um left Q1 at +-0.12 V at ss. Fix: 4 um cross pairs, 4 um input pairs, 300 fF coupling caps.
+- The mirror-load CML-to-CMOS converter fed from Q1 took 175 ps (about one tank period) to o0,
+  which put the modin loop (tank edge -> first TSPC cell -> modin -> the CML's Q2 master, two
+  tank periods) over its limit at 5.56 GHz: p0 then applied one count late. Fixes: the converter
+  takes the Q1 master's output (half a period earlier), its tail is a 300 Ohm rppd (a mirror
+  tail had no headroom at ss: its node sat at 0.15 V), and out is driven by NAND(yb, gb) and one
+  large inverter (the path through o0 and a NOR with series PMOS left out at 1.0 V at ss).
+- A single-phase flop for O0 took its hold time from A0's change and put out a runt feedback
+  edge; fix: two clocked inverters (master-slave) on out. A0 and O0 clocked by o0 lost the 0.6
+  period by which out lags o0 at ss; fix: clocked by out, cleared while the gate is shut.
+- The first TSPC cell failed at ss at 2.7 GHz (dividing by 4 instead of 3, no modout): series
+  stacks of 1 um devices, a NOR3 stage 1 behind inverters, and dynamic outputs that drifted by up
+  to 0.3 V in one low phase from coupling. Fix: devices doubled, the O path as NAND3 of the flop
+  outputs into a clocked inverter that drives modout, keepers on z1, z2, z3 and modout, q1 and a
+  drivers 4u/2u, the out buffer 12u/6u for the next cell's clock. Cost: the first TSPC cell
+  draws 0.65 mW at tt, 4.5 GHz (budget 0.5 mW); the three together 1.06 mW (budget 1.5 mW).
+- A clocked forcing pair whose tail stopped every half period kicked the shared ibias line and
+  collapsed out at ss; forcing Q2's slave also clipped Q2. Fix: the token gate stays on the Q2
+  master (unclocked dump path of two 10 um devices against one forcing device on vfr = 0.75 vdd,
+  kept apart from the clock bias vcb).
+- Open, ss (1.14 V, 125 C): `python3 benches/divider.py --corner ss` gives count_errors = 13, all
+  at 1.1 x the bank's top (5.42 GHz; 0.9 x the bottom, 3.55 GHz, counts right), and fmax 3.555
+  (the 4.5 GHz probe failed). At 5.42 GHz the first TSPC cell (2.7 GHz clock) and the modin loop
+  (tank edge -> out -> first TSPC cell -> modin -> the CML's Q2 master, two tank periods) are too
+  slow: p0 lands a count late. At 4.5 GHz the groups 16..19 and 20..23 count right and the timing
+  run (four restarts, 28 <-> 31 changes) works, but after a restart that follows the 20..23 group
+  the first count in 24..31 took 63 periods, so the bench's p changes missed their window; a
+  restart straight after 20..21 (scratch run) did not show it. Cause not yet isolated (suspects:
+  the forced state of cells 2 and 3 settling through their slow clocks at ss, or the CML's Q2 at
+  release). Not fixed; no limit changed.
+- A restart while the chain was running gave a 64-period first count at tt, 5.56 GHz (the first
+  restart, with rst high from t = 0, was right): the 0.5 um forcing devices of the TSPC cells lost
+  time against the keepers and the cells' loads (z1 took three tank periods to be forced). Fix:
+  forcing devices 1.5 um; tt then counts right at both frequencies.
