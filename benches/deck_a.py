@@ -11,6 +11,13 @@ Figures (transistors, schematic with estimated wire loads):
   residual_ps  worst phase error fb - ref over the last 20 reference cycles
   fout_mhz     output frequency (clkp) over the 600 output cycles of those 20 reference cycles
   power_mw     mean supply power of every analog block over those cycles
+
+Integration: trap at 30 time steps an oscillator cycle (about 7.4 ps), not the 50 that a frequency
+measurement of the oscillator wants. The loop sets the frequency here, and the phase error is read
+at the reference's edges; the coarser step lowers the tank's simulated frequency by about 0.2 %
+(about 9 MHz against 50 steps a cycle, measured at tt on the first 100 ns of this deck), which the
+loop pulls in on top of the 1 ns start error, about 25 mV of vctrl. It cuts the run by a third
+(R9: 15 ms a time point at tt, about 100 k points for the run).
 """
 
 import math
@@ -29,9 +36,14 @@ T_REF = 1 / F_REF
 LATE = 1e-9                 # fb starts this much after ref
 SETTLE_CYCLES = 95          # reference cycles from the first edge pair to the end (633 ns)
 LAST = 20                   # reference cycles judged at the end
-STEPS_PER_CYCLE = 50        # oscillator cycles, for frequency (known-here: trap, 50 a cycle)
+STEPS_PER_CYCLE = 30          # time steps an oscillator cycle (see the module's note on integration)
 T_RELEASE = 100e-9          # div_rst falls and cp_en rises here: bias and oscillator settled from power-up
-C1_NODE = "xdut.xlpf.c1top"  # the filter's C1 plate, started at vctrl's value
+C1_NODE = "xdut.c1"           # the filter's C1 top plate (nagare_analog net c1), started at vctrl's value
+# A kit cap_cmim is a 55 mOhm resistor into its capacitor: with uic, .ic sets the outer node only,
+# and the capacitor behind it would start empty and pull the node down. Each capacitor on vctrl and
+# C1 is started through its inner node too.
+START_CAPS = {"vctrl": ["xdut.xlpf.xc2.1", "xdut.xvco.xcore.xcv1.1"],
+              "c1": [f"xdut.xlpf.xc1{u}.1" for u in "abcd"]}
 
 
 def bits(code, width):
@@ -80,7 +92,8 @@ xlea eal early vddb 0 sg13g2_buf_1
 xlin inl inwin vddb 0 sg13g2_buf_1
 cclkp clkp 0 50f
 cclkn clkn 0 50f
-.ic v(vctrl)={vctrl0:.4f} v({C1_NODE})={vctrl0:.4f} v(xdut.outp)={s.vdd + 0.1:.3f} v(xdut.outn)={s.vdd - 0.1:.3f}
+.ic v(vctrl)={vctrl0:.4f} v({C1_NODE})={vctrl0:.4f} {' '.join(f'v({n})={vctrl0:.4f}' for group in START_CAPS.values() for n in group)}
++ v(xdut.outp)={s.vdd + 0.1:.3f} v(xdut.outn)={s.vdd - 0.1:.3f}
 .option method=trap
 .tran {step:.4e} {t_stop:.6e} 0 {step:.4e} uic
 .control
@@ -104,9 +117,26 @@ def run_transistor_decks(s, fit):
     start = time.time()
     log = spice.run(deck(s, code, vctrl0, t_first_ref, t_stop, f_vco), s.folder, "deck_a", minutes=40)
     seconds = time.time() - start
-    points = len(spice.read_raw(s.folder / "deck_a.raw")["time"])
+    w = spice.read_raw(s.folder / "deck_a.raw")
+    points = len(w["time"])
     print(f"deck A: {points} time points in {seconds:.0f} s, {1e3 * seconds / points:.2f} ms a point")
-    return figures(spice.read_raw(s.folder / "deck_a.raw"), s.vdd, s.folder)
+    check_start(w, vctrl0)
+    return figures(w, s.vdd, s.folder)
+
+
+START_TOLERANCE = 0.03      # V: vctrl at the release against its start value
+
+
+def check_start(w, vctrl0, t_release=T_RELEASE):
+    """Raise MeasureError unless vctrl held its start value up to the release: a start state that
+    did not take (an initial condition on a net that is not there, C1 empty) starts a different loop."""
+    t = w["time"]
+    if t[-1] < t_release:
+        raise measure.MeasureError(f"the run ended at {t[-1] * 1e9:.1f} ns, before the release")
+    v = float(np.interp(t_release, t, w["v(vctrl)"]))
+    print(f"vctrl_release_v = {v:.4f}")
+    if abs(v - vctrl0) > START_TOLERANCE:
+        raise measure.MeasureError(f"vctrl was {v:.3f} V at the release, not its start value {vctrl0:.3f} V")
 
 
 def figures(w, vdd, folder=None):

@@ -2,6 +2,10 @@
 
     python3 benches/divider.py [--corner tt|ss|ff]          the figures below
     python3 benches/divider.py --corner tt --cells-power    power of each cell (separate supplies)
+    python3 benches/divider.py --corner ss --cells DIR      the same with DIR/div_cml23.spice,
+                                                            DIR/div_tspc23.spice, DIR/divider.spice
+                                                            (a cell missing there comes from cells/);
+                                                            runs in build/run/X/CORNER for DIR = X/cells
 
 Cells: div_cml23, div_tspc23 and bias (ib_div from the bias cell; its other outputs into diodes).
 The deck includes cells/divider.spice after the cells. Stimulus and loads:
@@ -44,6 +48,7 @@ from benches import spice  # noqa: E402
 from benches.measure import MeasureError, edges  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"         # the divider's cells; --cells DIR points the bench at other copies
 
 # Bank edges a corner (GHz), oscillator bench on the schematic (osc_core with the divider's and
 # buffer's inputs): code 63 at vctrl 0.3 V and code 0 at 0.9 V. Update from the oscillator datasheet
@@ -288,7 +293,7 @@ def simulate(s, f, sched, stem, amplitude=None):
     T = 1.0 / f
     step = T / STEPS_PER_CYCLE
     stop = sched.stop()
-    deck = (s.includes() + f'.include "{ROOT / "cells/divider.spice"}"\n' + stimulus(s, f, amplitude)
+    deck = (s.includes() + f'.include "{CELLS / "divider.spice"}"\n' + stimulus(s, f, amplitude)
             + "\n".join(sched.pwl()) + f"""
 .option klu method=trap
 .tran {step:.6e} {stop:.6e} 0 {step:.6e}
@@ -529,9 +534,42 @@ write cells_power.raw v(fb) i(v0) i(v1) i(v2) i(v3)
             for k in range(4)}
 
 
+def use_cells(s, folder):
+    """Point the run s and this bench at the divider cells in folder (others from cells/); the run
+    moves to build/run/X/CORNER for a folder X/cells, else build/run/divider_FOLDERNAME/CORNER.
+    Raises DividerError when the folder is not there."""
+    global CELLS
+    folder = Path(folder).resolve()
+    if not folder.is_dir():
+        raise DividerError(f"--cells {folder}: no such folder")
+    texts = []
+    for cell in ("div_cml23", "div_tspc23", "bias"):
+        path = folder / f"{cell}.spice"
+        path = path if path.is_file() else ROOT / "cells" / f"{cell}.spice"
+        if not path.is_file():
+            raise DividerError(f"{path} is missing")
+        texts.append(path.read_text())
+    if not (folder / "divider.spice").is_file() and not (ROOT / "cells/divider.spice").is_file():
+        raise DividerError("divider.spice is missing")
+    CELLS = folder if (folder / "divider.spice").is_file() else ROOT / "cells"
+    run = folder.parent.name if folder.name == "cells" else f"divider_{folder.name}"
+    s.folder = ROOT / "build/run" / run / Path(s.folder).name
+    s.folder.mkdir(parents=True, exist_ok=True)
+    (s.folder / "header.spice").write_text(Path(s.header).read_text())
+    s.header = s.folder / "header.spice"
+    s.netlist = s.folder / "cells.spice"
+    s.netlist.write_text("\n".join(texts))
+    return s
+
+
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     s = spice.setup("divider", ["div_cml23", "div_tspc23", "bias"], argv)
+    if "--cells" in argv:
+        at = argv.index("--cells") + 1
+        if at >= len(argv):
+            raise DividerError("--cells needs a folder")
+        use_cells(s, argv[at])
     if "--cells-power" in argv:
         low, high = BAND[s.corner]
         for f in (F_TIMING, 1.1 * high):

@@ -557,7 +557,6 @@ vw ws 0 pwl({" ".join(points_w)})
 xbw wide ws vddx 0 sg13g2_buf_1
 xpfd ref fb up upb dn dnb early inwin wide vddp 0 pfd
 {_pfd_loads()}
-.options gminsteps=0
 .control
 set filetype=binary
 tran 10p {stop:.6e} 0 {TMAX:.3e}
@@ -645,7 +644,6 @@ xpfd ref fb up upb dn dnb early inwin lo vddp 0 pfd
 xcp up upb dn dnb nv nv vmid lo hi ib_cp vddc 0 cp
 vv vv 0 {V_LOCK}
 va nv vv 0
-.options gminsteps=0
 .control
 set filetype=binary
 tran 10p {T0 + 1.5 * T_REF:.6e} 0 {TMAX:.3e}
@@ -722,7 +720,6 @@ xcp up upb dn dnb vctrl c1 vmid lo hi ib_cp_in vddc 0 cp
 xlpf vctrl c1 0 lpf
 xvco outp outn vctrl {_code_bits(code)} ib_osc lo vddx 0 vco
 .ic v(vctrl)={V_LOCK} v(c1)={V_LOCK}
-.options gminsteps=0
 .control
 set filetype=binary
 tran 10p {stop:.6e} 0 {TMAX:.3e}

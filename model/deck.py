@@ -13,8 +13,9 @@
                 feedback edge, each delayed by the reset path plus a side of the measured window
                 (narrow, or wide when `wide`), so the window is two-sided
     cp          the fitted UP and DN currents against vctrl, switched by the pfd's up and dn (gated
-                by cp_en); preset: the measured current of the preset path (bias cell's vmid through
-                the cp's preset gate) against vctrl
+                by cp_en); preset: the measured currents of the preset path (bias cell's vmid
+                through the cp's preset gates) into C1's top plate and into vctrl, each against
+                its node's voltage
     lpf         the real lpf cell (kit rppd and cap_cmim) from the run's netlist
     logic       rtl/nagare_ctrl.sv through d_cosim and Icarus, its outputs after one clock-to-output
                 delay (LOGIC_T_OUT, an estimate until the routed delay is known)
@@ -283,8 +284,10 @@ def blocks(fit):
         f".model dacsw dac_bridge(out_low=0 out_high=1.0 t_rise={cp['t_sw'] / PS:.1f}p t_fall={cp['t_sw'] / PS:.1f}p)",
         f"bcp 0 vctrl I = v(upa)*pwl(v(vctrl), {_pwl(cp['vctrl'], cp['iup'])})"
         f" - v(dna)*pwl(v(vctrl), {_pwl(cp['vctrl'], cp['idn'])})",
-        "* preset: the measured current of the bias cell's vmid through the cp's preset gate",
-        f"bpre 0 vc1 I = v(prea)*pwl(v(vc1), {_pwl(fit['preset']['v'], fit['preset']['i'])})",
+        "* preset: the measured currents of the bias cell's vmid through the cp's preset gates, each",
+        "* into its own node (C1's top plate, vctrl) against that node's voltage",
+        f"bpre 0 vc1 I = v(prea)*pwl(v(vc1), {_pwl(fit['preset']['v'], fit['preset']['i_c1'])})",
+        f"bprv 0 vctrl I = v(prea)*pwl(v(vctrl), {_pwl(fit['preset']['v'], fit['preset']['i_vctrl'])})",
         "",
         "* ---- loop filter: the lpf cell, with the vctrl net's estimated wire load ----",
         "xlpf vctrl vc1 0 lpf",

@@ -8,7 +8,8 @@
     pfd          clock-to-output delays, reset pulse, early's flip and the lock windows, pump bench
     divider      clock-to-feedback delay, restart latency b and p window, from the divider bench
     lpf          R, C1, C2 of the lpf cell, from its impedance in a small .ac run
-    preset       the current of the bias cell's vmid through the cp's preset gate against vctrl (.dc)
+    preset       the currents of the bias cell's vmid through the cp's preset gates into vctrl and
+                 into C1's top plate, against their voltage (.dc)
     vctrl load   the vco's port and the pump's output capacitance at vctrl (.ac), counted in C2
     loop         crossover and phase margin from the fitted Kvco at the lock point, Icp, N = 30 and the
                  lpf, with the pump's half-period sampling delay
@@ -249,13 +250,37 @@ def measure_lpf(s):
 PRESET_V = np.round(np.arange(0.0, 1.2001, 0.05), 4)
 
 
+def preset_table(v, i_vctrl, i_c1):
+    """{v, i_vctrl, i_c1, i, vmid, r_at_0v} of the preset path from its DC sweep: the currents it
+    drives into vctrl and into C1's top plate with both held at v. Refuses tables that are short,
+    not ascending, not finite, or that do not pull the two nodes towards one vmid from both sides.
+    vmid is where the total current crosses zero."""
+    v, iv, ic = (np.asarray(x, float) for x in (v, i_vctrl, i_c1))
+    if not (v.shape == iv.shape == ic.shape) or v.ndim != 1 or len(v) < 3:
+        raise FitError(f"the preset table needs three points or more of v, i_vctrl and i_c1 "
+                       f"(got {v.shape}, {iv.shape}, {ic.shape})")
+    if np.any(np.diff(v) <= 0) or not np.all(np.isfinite(v + iv + ic)):
+        raise FitError("the preset table needs ascending v and finite currents")
+    total = iv + ic
+    if not (total[0] > 0 > total[-1]):
+        raise FitError("the preset path does not pull vctrl and C1 towards vmid from both sides "
+                       f"({total[0] * 1e6:.1f} uA at {v[0]} V, {total[-1] * 1e6:.1f} uA at {v[-1]} V)")
+    if np.any(np.diff(total) >= 0):
+        raise FitError("the preset current does not fall with v: a sign or a column is wrong")
+    vmid = float(np.interp(0.0, -total, v))
+    return {"v": v.tolist(), "i_vctrl": iv.tolist(), "i_c1": ic.tolist(), "i": total.tolist(),
+            "vmid": vmid, "r_at_0v": float((vmid - v[0]) / total[0])}
+
+
 def measure_preset(s):
-    """The preset path's current into vctrl against vctrl: bias cell (vmid, ib_cp) and cp cell with
-    preset = 1 and en = 0, vctrl forced by a DC sweep 0..1.2 V. The other bias outputs sink into
-    diode-connected kit NMOS, as in the blocks that receive them."""
+    """The preset path's currents into vctrl and into C1's top plate against their voltage: bias cell
+    (vmid, ib_cp) and cp cell with preset = 1 and en = 0, vctrl and c1 held together at v by one DC
+    sweep 0..1.2 V, each through its own 0 V ammeter (the cell's T switch drives each node through
+    its own transmission gate). The other bias outputs sink into diode-connected kit NMOS, as in the
+    blocks that receive them."""
     from benches import spice
     deck = "\n".join([
-        "* preset path: bias + cp, preset on, pump off; vctrl swept",
+        "* preset path: bias + cp, preset on, pump off; vctrl and c1 swept together",
         s.includes().rstrip(),
         f"vsup vdd 0 {s.vdd}",
         "xen en vdd 0 sg13g2_tiehi",
@@ -266,27 +291,27 @@ def measure_preset(s):
         "xtup up vdd 0 sg13g2_tielo", "xtupb upb vdd 0 sg13g2_tiehi",
         "xtdn dn vdd 0 sg13g2_tielo", "xtdnb dnb vdd 0 sg13g2_tiehi",
         "xtpre preset vdd 0 sg13g2_tiehi", "xten cpen vdd 0 sg13g2_tielo",
-        "xcp up upb dn dnb vctrl vctrl vmid preset cpen ib_cp vdd 0 cp",
-        "vf vctrl 0 dc 0",
+        "xcp up upb dn dnb vctrl c1 vmid preset cpen ib_cp vdd 0 cp",
+        "* the current the preset drives into a node leaves it through that node's ammeter",
+        "vav vctrl vs 0",
+        "vac c1 vs 0",
+        "vf vs 0 dc 0",
         ".control",
         "set num_threads=1",
         f"dc vf {PRESET_V[0]} {PRESET_V[-1]} 0.05",
         "set filetype=binary",
-        "write preset_dc.raw i(vf) v(vmid)",
+        "write preset_dc.raw i(vav) i(vac) v(vmid)",
         ".endc",
         ".end"])
     spice.run(deck, s.folder, "preset_dc")
     raw = spice.read_raw(Path(s.folder) / "preset_dc.raw")
     v = raw.get("v(v-sweep)", raw.get("v-sweep"))
-    i = raw.get("i(vf)", raw.get("vf#branch"))
-    if v is None or i is None or len(v) != len(PRESET_V):
-        raise FitError(f"the preset sweep wrote {sorted(raw)} instead of {len(PRESET_V)} points of i(vf)")
-    v, i = np.asarray(v, float), np.asarray(i, float)
-    if not (i[0] > 0 > i[-1]):
-        raise FitError("the preset path does not pull vctrl towards vmid from both sides")
-    vmid = float(np.interp(0.0, -i, v))        # where the preset current crosses zero
-    return {"v": v.tolist(), "i": i.tolist(), "vmid": vmid,
-            "r_at_0v": float((vmid - v[0]) / i[0])}
+    iv = raw.get("i(vav)", raw.get("vav#branch"))
+    ic = raw.get("i(vac)", raw.get("vac#branch"))
+    if v is None or iv is None or ic is None or len(v) != len(PRESET_V):
+        raise FitError(f"the preset sweep wrote {sorted(raw)} instead of {len(PRESET_V)} points of "
+                       "i(vav) and i(vac)")
+    return preset_table(np.real(v), np.real(iv), np.real(ic))
 
 
 def _bench(name):
@@ -349,14 +374,24 @@ class Fit(dict):
         return self["div"]["b"]
 
 
-def measure(s, provisional=None, force=()):
-    """Every parameter of the model at the corner of Setup s, from the block benches.
+PARTS = ("osc", "cp", "pfd", "div", "lpf", "preset", "vctrl_load")   # the whole model
+DECK_PARTS = ("osc", "div")     # what a transistor deck asks of a fit: calibration, frequency, b
+
+
+def measure(s, provisional=None, force=(), parts=PARTS, fit=None):
+    """The model's parameters at the corner of Setup s, from the block benches: the named parts
+    (all of them by default), added to fit when one is given (a part already in it is not
+    measured again).
 
     provisional: development by hand only, {part: parameters} used for the parts whose bench does
     not exist yet, and for the parts named in force; each part so taken is listed under
     fit["provisional"].
     """
-    fit, taken = Fit(corner=s.corner), []
+    unknown = set(parts) - set(PARTS)
+    if unknown:
+        raise FitError(f"no model part {', '.join(sorted(unknown))}; the parts are {', '.join(PARTS)}")
+    fit = Fit(corner=s.corner) if fit is None else fit
+    taken = list(fit.get("provisional", []))
 
     def part(name, bench, run):
         if provisional is not None and name in provisional and (
@@ -365,19 +400,29 @@ def measure(s, provisional=None, force=()):
             return provisional[name]
         return run()
 
-    fit["osc"] = part("osc", "osc", lambda: measure_osc(s))
-    fit["osc"].update({k: v for k, v in OSC_FIXED.items() if k not in fit["osc"]})
-    fit["osc"]["f_lock"] = F_LOCK
-    fit["osc"]["f_max"] = osc_frequency(fit["osc"], 0, V_LO + V_STEP * (V_POINTS - 1))
-    fit["cp"] = part("cp", "pump", lambda: measure_pump(s))
-    fit["pfd"] = part("pfd", "pump", lambda: measure_pfd(s))
-    fit["div"] = part("div", "divider", lambda: measure_divider(s))
-    fit["lpf"] = measure_lpf(s)
-    fit["preset"] = measure_preset(s)
-    fit["vctrl_load"] = measure_vctrl_load(s)
+    runs = {"osc": lambda: part("osc", "osc", lambda: measure_osc(s)),
+            "cp": lambda: part("cp", "pump", lambda: measure_pump(s)),
+            "pfd": lambda: part("pfd", "pump", lambda: measure_pfd(s)),
+            "div": lambda: part("div", "divider", lambda: measure_divider(s)),
+            "lpf": lambda: measure_lpf(s),
+            "preset": lambda: measure_preset(s),
+            "vctrl_load": lambda: measure_vctrl_load(s)}
+    for name in PARTS:
+        if name not in parts or name in fit:
+            continue
+        fit[name] = runs[name]()
+        if name == "osc":
+            fit["osc"].update({k: v for k, v in OSC_FIXED.items() if k not in fit["osc"]})
+            fit["osc"]["f_lock"] = F_LOCK
+            fit["osc"]["f_max"] = osc_frequency(fit["osc"], 0, V_LO + V_STEP * (V_POINTS - 1))
     if taken:
         fit["provisional"] = taken
     return fit
+
+
+def missing_parts(fit, parts=PARTS):
+    """The named parts that fit lacks."""
+    return [name for name in parts if name not in fit]
 
 
 def measure_pump(s):
@@ -433,15 +478,25 @@ def measure_divider(s):
 
 
 def report(fit):
-    """The fits' worst errors against the points they were fitted on, as figure lines."""
+    """The fits' worst errors against the points they were fitted on, and the fitted values a reader
+    checks first, as figure lines, for the parts the fit holds."""
     lines = []
-    if "worst_hz" in fit["osc"]:
+    if "osc" in fit and "worst_hz" in fit["osc"]:
         lines.append(f"fit_osc_worst_mhz = {fit['osc']['worst_hz'] / 1e6:.4g}")
         lines.append(f"fit_osc_worst_ppm = {fit['osc']['worst_ppm']:.4g}")
-    lines.append(f"fit_lpf_worst_pct = {fit['lpf']['worst'] * 100:.4g}")
-    lines += [f"lpf_r_kohm = {fit['lpf']['r'] / 1e3:.5g}", f"lpf_c1_pf = {fit['lpf']['c1'] * 1e12:.5g}",
-              f"lpf_c2_pf = {fit['lpf']['c2'] * 1e12:.5g}", f"vmid_v = {fit['preset']['vmid']:.5g}",
-              f"c_vctrl_extra_pf = {c_extra(fit, VMID) * 1e12:.4g}"]
+    if "div" in fit:
+        lines += [f"div_b_ns = {fit['div']['b'] * 1e9:.4g}", f"div_b_min_ns = {fit['div']['b_min'] * 1e9:.4g}",
+                  f"div_b_max_ns = {fit['div']['b_max'] * 1e9:.4g}"]
+    if "pfd" in fit and "t_early" in fit["pfd"]:
+        lines.append(f"pfd_early_ps = {fit['pfd']['t_early'] * 1e12:.4g}")
+    if "lpf" in fit:
+        lines.append(f"fit_lpf_worst_pct = {fit['lpf']['worst'] * 100:.4g}")
+        lines += [f"lpf_r_kohm = {fit['lpf']['r'] / 1e3:.5g}", f"lpf_c1_pf = {fit['lpf']['c1'] * 1e12:.5g}",
+                  f"lpf_c2_pf = {fit['lpf']['c2'] * 1e12:.5g}"]
+    if "preset" in fit:
+        lines.append(f"vmid_v = {fit['preset']['vmid']:.5g}")
+    if "vctrl_load" in fit:
+        lines.append(f"c_vctrl_extra_pf = {c_extra(fit, VMID) * 1e12:.4g}")
     return lines
 
 

@@ -1,9 +1,12 @@
 """The loop model's benches, run by signoff as command benches.
 
-    python3 model/pll.py model [--corner tt|ss|ff]   bench `model`: measure the blocks, fit, run the
+    python3 model/pll.py model [--corner tt|ss|ff]   bench `model`: measure every block, fit, run the
                                                       model's cold start from reset and its step
-    python3 model/pll.py loop  [--corner tt|ss|ff]   bench `loop`: measure and fit afresh, the model's
-                                                      step, then benches/deck_a.py's transistor decks
+    python3 model/pll.py loop  [--corner tt|ss|ff]   bench `loop`: measure the oscillator and the
+                                                      divider (what a transistor deck asks of a fit),
+                                                      the rest of the fit and the model's step (when
+                                                      STEP_IN_LOOP), then benches/deck_a.py's
+                                                      transistor decks
 
 Both measure the blocks at the run's corner through benches/spice.py (under signoff: $SIGNOFF_HEADER,
 $SIGNOFF_NETLIST, $SIGNOFF_DIR), share no results and write no cache. Every simulation failure, and
@@ -25,8 +28,16 @@ cycles, then the reference steps from 150 to 148.5 MHz for 2 us. Figures (model)
     kvco_mhz_per_v, icp_ua   the fitted Kvco and pump current there
     steps, step_cost_us  the cold start's accepted time points and the cost of one
     step_vctrl_min_v, step_vctrl_max_v, step_f_end_mhz, step_undershoot_pct   the step
-Before them, the fits: fit_osc_worst_mhz and _ppm (against the points fitted on), fit_lpf_worst_pct,
-lpf_r_kohm, lpf_c1_pf, lpf_c2_pf, vmid_v, c_vctrl_extra_pf.
+    run_minutes        the bench's wall time
+Before them, the fits: fit_osc_worst_mhz and _ppm (against the points fitted on), div_b_ns (the
+middle of b_min_ns and b_max_ns), pfd_early_ps, fit_lpf_worst_pct, lpf_r_kohm, lpf_c1_pf, lpf_c2_pf,
+vmid_v, c_vctrl_extra_pf. The loop bench prints the fits it made, the step's figures and model_step_s
+(the wall time of the step and of the parts of the fit only it needs), then deck A's figures.
+
+By hand only (refused under signoff): --no-transistors stops `loop` before the transistor deck;
+--fit FILE takes an earlier run's model_fit.json; --param NAME=VALUE,... and --rtl DIR compile the
+logic otherwise; --cycles N; --plot PNG draws the cold start; --provisional FILE [--force PARTS]
+[--cells FILES] stands parameters or cells in for blocks not built yet.
 """
 
 import json
@@ -255,11 +266,32 @@ def run_cost(log):
     return int(points[1]), float(seconds[1]) if seconds else None
 
 
-def measure(s, provisional=None, force=()):
-    """Measure the blocks at the corner and fit; write model_fit.json into the run folder."""
-    fit = F.measure(s, provisional, force)
+def measure(s, provisional=None, force=(), parts=F.PARTS, fit=None):
+    """Measure the named parts at the corner and fit (into fit when given); write model_fit.json into
+    the run folder."""
+    fit = F.measure(s, provisional, force, parts, fit)
     (Path(s.folder) / "model_fit.json").write_text(json.dumps(fit, indent=1))
     return fit
+
+
+def step_figures(step):
+    """The figures of model_step's run (model): vctrl's extremes after the step, the output frequency
+    over the last window, and the undershoot below it as a share of the step."""
+    f = step["f_hz"]
+    if len(f) < 2 or not step["f_before_hz"] > f[-1]:
+        raise BenchError(f"the step run gives no downward step: {step['f_before_hz'] / 1e6:.3f} MHz "
+                         f"before, {f[-1] / 1e6 if len(f) else float('nan'):.3f} MHz at the end")
+    return {"step_vctrl_min_v": step["vctrl_min_v"], "step_vctrl_max_v": step["vctrl_max_v"],
+            "step_f_end_mhz": f[-1] / 1e6,
+            "step_undershoot_pct": 100 * (f[-1] - min(f)) / (step["f_before_hz"] - f[-1])}
+
+
+# The loop bench runs the model's -1 % step (for the comparison with the transistors' step) when it
+# costs under 2 minutes with the parts of the fit that only it needs (pump, pfd, lpf, preset, vctrl
+# load): measured at tt on this machine, 90 s (see the model's documentation, Cost).
+STEP_IN_LOOP = True
+
+DEV_OPTIONS = ("--provisional", "--force", "--fit", "--rtl", "--param", "--cycles", "--plot", "--no-transistors")
 
 
 def main(argv):
@@ -269,18 +301,22 @@ def main(argv):
     command, rest = argv[0], argv[1:]
     dev_fit = rest[rest.index("--provisional") + 1] if "--provisional" in rest else None
     rtl = rest[rest.index("--rtl") + 1] if "--rtl" in rest else ROOT / "rtl"
-    dev = dev_fit or any(a in rest for a in ("--rtl", "--cycles", "--plot", "--force", "--fit", "--param"))
+    dev = any(a in rest for a in DEV_OPTIONS)
     if dev and os.environ.get("SIGNOFF_HEADER"):
-        print("--provisional, --force, --fit, --rtl, --param, --cycles and --plot are for development "
-              "by hand, never under signoff", file=sys.stderr)
+        print(", ".join(DEV_OPTIONS) + " are for development by hand, never under signoff", file=sys.stderr)
         return 2
-    if command == "loop":
+    transistors = command == "loop" and "--no-transistors" not in rest
+    if transistors:
         if not (ROOT / "benches/deck_a.py").is_file():
             print("loop bench failed: benches/deck_a.py does not exist yet, so the transistor decks "
                   "(run_transistor_decks) cannot run", file=sys.stderr)
             return 3
         from benches import deck_a
+    # the model bench fits every part; the loop bench first the parts a transistor deck asks for
+    parts = F.PARTS if command == "model" else F.DECK_PARTS
+    figures = {}
     try:
+        started = time.monotonic()
         if dev_fit:
             # DEVELOPMENT by hand: the cells that exist, stand-ins (--cells) for the others, and
             # provisional parameters for the blocks whose bench does not exist yet
@@ -291,7 +327,8 @@ def main(argv):
                 for path in standins:
                     out.write("\n" + path.read_text())
             force = rest[rest.index("--force") + 1].split(",") if "--force" in rest else ()
-            fit = measure(s, json.loads(Path(dev_fit).read_text()), force)
+            provisional = json.loads(Path(dev_fit).read_text())
+            fit = measure(s, provisional, force, parts)
             print("provisional parts:", ", ".join(fit.get("provisional", [])) or "none", file=sys.stderr)
         elif "--fit" in rest:
             # DEVELOPMENT by hand: the fit of an earlier run, for experiments on the logic
@@ -300,27 +337,40 @@ def main(argv):
             print("DEVELOPMENT RUN: the fit of", rest[rest.index("--fit") + 1], file=sys.stderr)
         else:
             s = spice.setup(command, CELLS, rest)
-            fit = measure(s)
-        lines = F.report(fit)
+            fit = measure(s, parts=parts)
+        print(f"{command}: fit of {', '.join(parts)} in {time.monotonic() - started:.0f} s", file=sys.stderr)
         if command == "loop":
-            # the model's answer to the -1 % reference step, for the comparison with deck B
-            fit["model_step"] = model_step(s, fit)
-            figures = deck_a.run_transistor_decks(s, fit)
+            if STEP_IN_LOOP:
+                # the model's answer to the -1 % reference step, for the comparison with the
+                # transistors' step: the rest of the fit, then the step run
+                begun = time.monotonic()
+                if dev_fit:
+                    fit = measure(s, provisional, force, F.PARTS, fit)
+                elif "--fit" not in rest:
+                    fit = measure(s, parts=F.PARTS, fit=fit)
+                if F.missing_parts(fit):
+                    raise BenchError(f"the fit lacks {', '.join(F.missing_parts(fit))}: the step needs "
+                                     "every part")
+                fit["model_step"] = model_step(s, fit)
+                figures.update(step_figures(fit["model_step"]))
+                figures["model_step_s"] = time.monotonic() - begun
+            lines = F.report(fit)
+            if transistors:
+                figures.update(deck_a.run_transistor_decks(s, fit))
         else:
+            lines = F.report(fit)
             cycles = int(rest[rest.index("--cycles") + 1]) if "--cycles" in rest else COLD_CYCLES
             params = rest[rest.index("--param") + 1].split(",") if "--param" in rest else ()
             figures, codes = cold_start(s, fit, rtl, cycles, params)
-            step = model_step(s, fit)
-            figures["step_vctrl_min_v"] = step["vctrl_min_v"]
-            figures["step_vctrl_max_v"] = step["vctrl_max_v"]
-            figures["step_f_end_mhz"] = step["f_hz"][-1] / 1e6
-            figures["step_undershoot_pct"] = 100 * (step["f_hz"][-1] - min(step["f_hz"])) / (
-                step["f_before_hz"] - step["f_hz"][-1])
+            figures.update(step_figures(model_step(s, fit)))
             print("search codes: " + " ".join(f"{c}@{(t - T_RESET) * 1e6:.3f}us" for t, c in codes),
                   file=sys.stderr)
             if "--plot" in rest:
                 plot_cold(s.folder, rest[rest.index("--plot") + 1],
-                          f"cold start, loop model, {s.corner}: lock {figures['cold_lock_us']:.2f} us")
+                          f"python3 model/pll.py model --corner {s.corner}: loop model fitted to the\n"
+                          f"schematic cells (estimated wire loads), {s.corner}; lock "
+                          f"{figures['cold_lock_us']:.2f} us")
+        figures["run_minutes"] = (time.monotonic() - started) / 60
     except (spice.SpiceError, F.FitError, L.LockError, D.DeckError, MeasureError, BenchError) as err:
         print(f"{command} bench failed: {err}", file=sys.stderr)
         return 1

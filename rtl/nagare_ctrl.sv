@@ -19,7 +19,7 @@
 // period, whose first edge beats ref edge 1, so that the pfd pairs fb edge k with ref edge
 // k-1 and early reads low: K >= (T_ref + |skew|) / b_min catches it (K = 16 for b >= 0.5 ns).
 // Race compensation: the last raced divide cycle is shortened by B_CYC oscillator periods
-// (p = 14 - B_CYC for that one cycle; B_CYC <= b_min / T_vco at the bank's top), which
+// (p = 14 - B_CYC for that one cycle; the rule for B_CYC is beside the parameter), which
 // leaves a residual r = b - B_CYC T_vco, 0 <= r < b_max - B_CYC T_vco + T_vco, in place of b:
 // W(g) >= 2 r / (g s T_ref) then, and the readings at all gains come closer to one
 // threshold, so the search walks less at gain 1. The first raced edges still come late by b,
@@ -56,13 +56,30 @@ module nagare_ctrl #(
     parameter int          T_START  = 45,     // start-up wait, ref cycles (0.3 us)
     parameter int          WARM     = 16,     // last cycles of it with the divider running
     parameter int          RST_CYC  = 3,      // divider held in reset for each restart
-    parameter int          W16 = 6, W8 = 11, W4 = 21, W2 = 41, W1 = 81, // W(g), b 0.6 ns
+    // W(g) >= 2 r_max / (g s T_ref): r_max = 1.017 ns, the race's largest residual lateness
+    // (ss, below), s = 0.0024 (a bank step of 11 MHz at 4.5 GHz; 12.1 MHz at tt), T_ref
+    // 6.667 ns: W1 >= 127.1, W2 >= 63.6, W4 >= 31.8, W8 >= 15.9, W16 >= 7.9.
+    parameter int          W16 = 8, W8 = 16, W4 = 32, W2 = 64, W1 = 128, // W(g)
     parameter int          K16      = 16,     // coarse fast check at gain 16 (T_ref / b_min)
     parameter int          PH_MAX   = 63,     // coarse phase step limit, ref cycles
     parameter logic [15:0] F_PH     = 16'd34734, // phase step fraction: N = 29.53 (offset 0.47)
     parameter int          RT_WAIT  = 6,      // ref cycles from a change of p to reading early
     parameter int          RT_MAX   = 8,      // fine steps before cal_fail
-    parameter int          B_CYC    = 2,      // race compensation: <= b_min / T_vco, periods
+    // B_CYC: oscillator periods taken off the race's last divide cycle (p = 14 - B_CYC; p3
+    // stays 1, so the change is within the divider's 24..31 group). Rule: B_CYC periods at the
+    // bank's slowest (code 63, vctrl 0.3 V: the longest period a race meets) must not exceed
+    // the least total lateness L of the W-th fb edge behind ref edge W,
+    //   L = t_logic + b + t_early   (logic's div_rst clock-to-output, divider restart latency,
+    //                                fb lead at which the pfd's early flips)
+    // Measured, schematic with estimated wire loads: b 1.178..1.511 ns tt, 1.381..1.603 ss,
+    // 0.674..0.896 ff (divider bench, 4.5 GHz, N = 30, over the release phases); t_early 14 ps
+    // tt, 25 ss, 14 ff (pump bench); t_logic 0.5 ns (an estimate until the routed delay is
+    // known). L_min = 1.692 tt, 1.906 ss, 1.188 ff ns; slowest period 0.2445 tt (4.09 GHz),
+    // 0.2532 ss (3.95), 0.2375 ff (4.21): B_CYC <= 6.9, 7.5, 5.0 -> 5. At 4.5 GHz, where a
+    // race is close, 5 periods are 1.111 ns, leaving r = L - 1.111 = 0.077..0.299 ns ff,
+    // 0.581..0.914 tt, 0.795..1.017 ss (r_max for W above). Redo when b, t_early or the
+    // routed t_logic change.
+    parameter int          B_CYC    = 5,      // race compensation, oscillator periods
     parameter int          LOCK_RUN = 32,     // consecutive inwin cycles for lock
     parameter int          NOLOCK   = 600     // cycles after cp_en without lock: cal_fail (4 us)
 ) (

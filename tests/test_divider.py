@@ -112,3 +112,30 @@ def test_case_errors():
     assert case_errors([16, 17], [16, 8, 9]) == {16: True, 17: True}   # extra edges: all wrong
     with pytest.raises(MeasureError):
         case_errors([], [])
+
+
+def test_use_cells_takes_the_copies_and_refuses_a_missing_folder(tmp_path, monkeypatch):
+    from benches import divider, spice
+    root = tmp_path / "root"
+    (root / "cells").mkdir(parents=True)
+    for cell in ("div_cml23", "div_tspc23", "bias", "divider"):
+        (root / "cells" / f"{cell}.spice").write_text(f"* live {cell}\n")
+    copies = tmp_path / "v9" / "cells"
+    copies.mkdir(parents=True)
+    (copies / "div_tspc23.spice").write_text("* copy div_tspc23\n")
+    (copies / "divider.spice").write_text("* copy divider\n")
+    monkeypatch.setattr(divider, "ROOT", root)
+    monkeypatch.setattr(divider, "CELLS", root / "cells")
+    run = root / "build/run/divider/ss"
+    run.mkdir(parents=True)
+    (run / "header.spice").write_text("* header\n")
+    s = spice.Setup("ss", 1.14, 125, run / "header.spice", run / "cells.spice", run)
+    with pytest.raises(divider.DividerError, match="no such folder"):
+        divider.use_cells(s, tmp_path / "nowhere")
+    assert divider.CELLS == root / "cells"              # a refused folder changes nothing
+    divider.use_cells(s, copies)
+    text = s.netlist.read_text()
+    assert "* copy div_tspc23" in text and "* live div_cml23" in text and "* live bias" in text
+    assert "* live div_tspc23" not in text
+    assert divider.CELLS == copies.resolve()           # the deck includes the copy's parent cell
+    assert s.folder == root / "build/run/v9/ss" and s.header.read_text() == "* header\n"

@@ -118,6 +118,50 @@ def test_fit_lpf_gives_back_r_c1_c2():
         F.fit_lpf(f, z)
 
 
+def test_preset_table_finds_vmid_and_refuses_a_wrong_table():
+    v = np.round(np.arange(0.0, 1.2001, 0.05), 4)
+    i_c1 = 2e-3 * (0.65 - v)                    # 500 Ohm from C1's plate to 0.65 V
+    i_vctrl = 0.1e-3 * (0.65 - v)               # 10 kOhm from vctrl
+    pre = F.preset_table(v, i_vctrl, i_c1)
+    assert pre["vmid"] == pytest.approx(0.65, abs=1e-9)
+    assert pre["r_at_0v"] == pytest.approx(1 / 2.1e-3, rel=1e-9)
+    assert pre["i"] == pytest.approx(list(i_c1 + i_vctrl))
+    assert pre["i_c1"] == pytest.approx(list(i_c1)) and pre["i_vctrl"] == pytest.approx(list(i_vctrl))
+    with pytest.raises(F.FitError):                        # sign swapped: pushes away from vmid
+        F.preset_table(v, -i_vctrl, -i_c1)
+    with pytest.raises(F.FitError):                        # a column short
+        F.preset_table(v, i_vctrl[:-1], i_c1)
+    with pytest.raises(F.FitError):                        # not ascending
+        F.preset_table(v[::-1], i_vctrl, i_c1)
+    bad = i_c1.copy()
+    bad[5] = np.nan
+    with pytest.raises(F.FitError):
+        F.preset_table(v, i_vctrl, bad)
+
+
+def test_loop_deck_presets_c1_and_vctrl_each_from_its_own_table():
+    fit = small_fit()
+    text = D.loop_deck(fit, ".include x\n", "/tmp/x.osdi", "nagare_ctrl.vvp", D.module_ports(HEADER), 150, 1.2)
+    c1 = re.search(r"(?m)^bpre 0 vc1 I = v\(prea\)\*pwl\(v\(vc1\), (.*)\)$", text)
+    vc = re.search(r"(?m)^bprv 0 vctrl I = v\(prea\)\*pwl\(v\(vctrl\), (.*)\)$", text)
+    assert c1 and vc
+    assert [float(x) for x in c1[1].split(",")] == pytest.approx([0.0, 60e-6, 0.65, 0.0, 1.2, -51e-6])
+    assert [float(x) for x in vc[1].split(",")] == pytest.approx([0.0, 5e-6, 0.65, 0.0, 1.2, -4e-6])
+    assert "xlpf vctrl vc1 0 lpf" in text
+
+
+def test_measure_refuses_an_unknown_part_and_report_follows_the_parts():
+    with pytest.raises(F.FitError):
+        F.measure(None, parts=("osc", "nokit"))
+    fit = F.Fit(small_fit())
+    assert F.missing_parts(fit) == []
+    partial = F.Fit({k: fit[k] for k in F.DECK_PARTS})
+    assert F.missing_parts(partial) == ["cp", "pfd", "lpf", "preset", "vctrl_load"]
+    lines = F.report(partial)
+    assert not any(line.startswith(("fit_lpf", "lpf_", "vmid", "c_vctrl")) for line in lines)
+    assert "div_b_ns = 0.6" in lines
+
+
 def test_pump_table_checks_and_interpolates():
     cp = F.pump_table([0.3, 0.6, 0.9], [150e-6, 152e-6, 154e-6], [150e-6, 148e-6, 146e-6])
     assert F.pump_current(cp, 0.45) == pytest.approx(150e-6)
@@ -320,8 +364,8 @@ def small_fit():
     cp = F.pump_table([0.3, 0.6, 0.9], [150e-6] * 3, [150e-6] * 3)
     cp["t_sw"] = 30e-12
     return {"osc": osc, "cp": cp, "pfd": {"t_reset": 450e-12, "t_cq": 120e-12, "t_rq": 60e-12},
-            "div": {"b": 0.6e-9, "delay": 0.4e-9, "window": [0.8e-9, 1.2e-9]},
-            "preset": {"v": [0.0, 0.65, 1.2], "i": [65e-6, 0.0, -55e-6]},
+            "div": {"b": 0.6e-9, "b_min": 0.5e-9, "b_max": 0.7e-9, "delay": 0.4e-9, "window": [0.8e-9, 1.2e-9]},
+            "preset": F.preset_table([0.0, 0.65, 1.2], [5e-6, 0.0, -4e-6], [60e-6, 0.0, -51e-6]),
             "vctrl_load": {"v": [0.3, 0.65, 0.9], "c_vco": [1.2e-12, 1.1e-12, 0.65e-12], "c_cp": [5e-14] * 3},
             "lpf": {"r": 10e3, "c1": 26e-12, "c2": 0.12e-12}}
 
@@ -462,3 +506,17 @@ def test_run_cost_reads_the_rusage_lines():
     assert pll.run_cost("No. of Data Rows : 3000\n") == (3000, None)
     with pytest.raises(pll.BenchError):
         pll.run_cost("Note: no points\n")
+
+
+def test_step_figures_of_a_known_step():
+    from model import pll
+    step = {"f_hz": [4.47e9, 4.45e9, 4.452e9, 4.455e9], "f_before_hz": 4.5e9, "vctrl_min_v": 0.47,
+            "vctrl_max_v": 0.64}
+    got = pll.step_figures(step)
+    assert got["step_f_end_mhz"] == pytest.approx(4455.0)
+    assert got["step_undershoot_pct"] == pytest.approx(100 * 5e6 / 45e6)
+    assert got["step_vctrl_min_v"] == 0.47 and got["step_vctrl_max_v"] == 0.64
+    with pytest.raises(pll.BenchError):                       # an upward step is not this step
+        pll.step_figures({**step, "f_before_hz": 4.4e9})
+    with pytest.raises(pll.BenchError):
+        pll.step_figures({**step, "f_hz": []})

@@ -24,7 +24,10 @@ module pll_beh (
     real f0        = 4.5;             // GHz at c_star
     real kc        = 0.011;           // GHz per code
     real c_star    = 32.0;
-    real b_min     = 0.5;             // ns, restart latency with no wait for an oscillator edge
+    real b_min     = 1.19;            // ns, the race's lateness with no wait for an oscillator
+                                      // edge: logic clock-to-output + divider restart latency
+                                      // + pfd early offset, least measured 1.19 (ff), 1.69 tt,
+                                      // 1.91 ss (nagare_ctrl, beside B_CYC)
     real t_out     = 0.1;             // ns, divider output delay (part of b_min)
     real t_startup = 150.0;           // ns from osc_en to the first oscillator edge
     real vco_ph    = 0.0;             // ns, extra delay of the first oscillator edge

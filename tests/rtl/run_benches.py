@@ -27,18 +27,14 @@ TB = ROOT / "tests" / "rtl"
 # name: (bench files, parameter overrides)
 BENCHES = {
     "mash": (["tb_mash.sv"], {}),
+    # the logic's defaults at the least measured lateness of the race (ff, b_min 1.19 ns) ...
     "search": (["pll_beh.sv", "tb_search.sv"], {}),
-    # a late divider (b = 1.2 to 1.42 ns): race compensation retuned to it, same W(g)
-    "search_late_bcyc5": (["pll_beh.sv", "tb_search.sv"],
-                          {"tb_search.B_MIN": "1.2", "tb_search.B_CYC": "5",
-                           "tb_search.LABEL": '"late_bcyc5"'}),
-    # the same late divider, compensation left at 2 periods, W(g) doubled for the residual
-    "search_late_w2x": (["pll_beh.sv", "tb_search.sv"],
-                        {"tb_search.B_MIN": "1.2", "tb_search.W16": "11", "tb_search.W8": "22",
-                         "tb_search.W4": "44", "tb_search.W2": "87", "tb_search.W1": "174",
-                         "tb_search.LABEL": '"late_w2x"'}),
-    # 200 seeded random targets over the bank
+    # ... and at the most (ss, 1.91 ns; b up to 2.13 ns with the wait for an oscillator edge)
+    "search_ss": (["pll_beh.sv", "tb_search.sv"], {"tb_search.B_MIN": "1.91", "tb_search.LABEL": '"ss"'}),
+    # 200 seeded random targets over the bank, at both
     "search_stat": (["pll_beh.sv", "tb_search_stat.sv"], {}),
+    "search_stat_ss": (["pll_beh.sv", "tb_search_stat.sv"],
+                       {"tb_search_stat.B_MIN": "1.91", "tb_search_stat.LABEL": '"ss"'}),
     "phase": (["pll_beh.sv", "tb_phase.sv"], {}),
     # the phase step with the fraction's offset at 1 (N = 29 a cycle) instead of 0.47
     "phase_f0": (["pll_beh.sv", "tb_phase.sv"], {"tb_phase.F_PH": "0", "tb_phase.LABEL": '"F0"'}),

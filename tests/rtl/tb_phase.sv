@@ -4,9 +4,9 @@
 // residual code error): when cp_en rises, the last feedback edge (the one whose early reading
 // ended the step) must lie after its reference edge by less than one oscillator period, the
 // finest step of a divider edge, plus the drift of RT_WAIT + 2 cycles at the baseline code.
-// All through the search and the step cp_en = 0 and preset = 1, and p stays in 12..15
-// (N 28..31); lock must rise within LOCK_MAX cycles of cp_en. A stuck pump must end in
-// cal_fail with preset held.
+// All through the search and the step cp_en = 0 and preset = 1, and p stays in
+// 14 - B_CYC..15 (N 30 - B_CYC..31); lock must rise within LOCK_MAX cycles of cp_en. A stuck
+// pump must end in cal_fail with preset held.
 `timescale 1ns/1fs
 module tb_phase;
     parameter logic [15:0] F_PH = 16'd34734;
@@ -42,7 +42,7 @@ module tb_phase;
         while (cp_en !== 1'b1 && cal_fail !== 1'b1 && n < MAX_CYC) begin
             @(posedge ref_clk); n = n + 1;
             if (flock === 1'b1 && n_fl < 0) n_fl = n;
-            if (cp_en !== 1'b1 && (cp_en !== 1'b0 || preset !== 1'b1 || p < 4'd12)) bad = bad + 1;
+            if (cp_en !== 1'b1 && (cp_en !== 1'b0 || preset !== 1'b1 || p < 4'(14 - dut.B_CYC))) bad = bad + 1;
         end
         n_cp = n;
         lag = m.last_lag;                          // last fb edge before the pump acts
@@ -86,18 +86,19 @@ module tb_phase;
 
     initial begin
         #(0.1);
+        // b_min: the race's lateness, 1.19 (ff) to 1.91 ns (ss) measured
         //        name           c_star  b_min  vco_ph ref_ph f_stuck
-        run_case("c40.3_a",      40.3,   0.5,   0.00,  1.0,   0.0);
-        run_case("c40.3_b",      40.3,   0.5,   0.07,  1.0,   0.0);
-        run_case("c40.3_c",      40.3,   0.5,   0.15,  2.5,   0.0);
-        run_case("c17.6_a",      17.6,   0.5,   0.03,  4.0,   0.0);
-        run_case("c17.6_late",   17.6,   0.9,   0.11,  1.3,   0.0);
-        run_case("c55.2_a",      55.2,   0.5,   0.19,  5.5,   0.0);
-        run_case("c55.2_late",   55.2,   1.3,   0.05,  3.3,   0.0);
-        run_case("c31.9_a",      31.9,   0.5,   0.20,  0.2,   0.0);
-        run_case("c8.45_a",       8.45,  0.7,   0.13,  6.0,   0.0);
-        run_case("c62.5_end",    62.5,   0.5,   0.09,  2.2,   0.0);
-        run_case("stuck_pump",   36.4,   0.5,   0.04,  1.7,  -0.03);
+        run_case("c40.3_a",      40.3,   1.19,  0.00,  1.0,   0.0);
+        run_case("c40.3_b",      40.3,   1.19,  0.07,  1.0,   0.0);
+        run_case("c40.3_c",      40.3,   1.69,  0.15,  2.5,   0.0);
+        run_case("c17.6_a",      17.6,   1.19,  0.03,  4.0,   0.0);
+        run_case("c17.6_late",   17.6,   1.91,  0.11,  1.3,   0.0);
+        run_case("c55.2_a",      55.2,   1.69,  0.19,  5.5,   0.0);
+        run_case("c55.2_late",   55.2,   1.91,  0.05,  3.3,   0.0);
+        run_case("c31.9_a",      31.9,   1.19,  0.20,  0.2,   0.0);
+        run_case("c8.45_a",       8.45,  1.69,  0.13,  6.0,   0.0);
+        run_case("c62.5_end",    62.5,   1.19,  0.09,  2.2,   0.0);
+        run_case("stuck_pump",   36.4,   1.19,  0.04,  1.7,  -0.03);
         $display("phase_worst_late_ns = %.3f", worst_lag);
         $display("cold_lock_worst_us = %.2f", worst_lock_us);
         $display("failures = %0d", failures);

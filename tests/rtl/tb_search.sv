@@ -9,9 +9,10 @@
 // Targets below 32 are approached from the high codes' side, above 32 from the low codes'.
 `timescale 1ns/1fs
 module tb_search;
-    parameter int  W16 = 6, W8 = 11, W4 = 21, W2 = 41, W1 = 81, K16 = 16, B_CYC = 2;
-    parameter real B_MIN = 0.5;   // b = B_MIN + the wait for an oscillator edge: 0.5 to 0.72 ns, mean 0.6
-    parameter      LABEL = "b0.6";
+    // the logic's own parameter defaults; B_MIN: the race's lateness b = B_MIN + the wait for an
+    // oscillator edge (0 to 0.22 ns): 1.19 the least measured (ff), 1.91 the most (ss)
+    parameter real B_MIN = 1.19;
+    parameter      LABEL = "ff";
     localparam int MAX_CYC = 4000;              // bound of one case, ref cycles
 
     logic rst_n;                                // x until the first case drives it low
@@ -22,7 +23,7 @@ module tb_search;
     logic div_rst, cp_en, preset, osc_en, lock, lol, flock, cal_fail, wide;
 
     pll_beh m (.bank, .p, .div_rst, .cp_en, .preset, .osc_en, .ref_clk, .fb_clk, .early, .inwin);
-    nagare_ctrl #(.W16(W16), .W8(W8), .W4(W4), .W2(W2), .W1(W1), .K16(K16), .B_CYC(B_CYC)) dut (
+    nagare_ctrl dut (
         .ref_clk, .fb_clk, .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata, .early, .inwin,
         .bank, .p, .div_rst, .cp_en, .preset, .osc_en, .lock, .lol, .flock, .cal_fail, .wide);
 
@@ -54,7 +55,7 @@ module tb_search;
         n = 0; bad = 0;
         while (!flock && !cal_fail && n < MAX_CYC) begin
             @(posedge ref_clk); n = n + 1;
-            if (!flock && !cal_fail && (cp_en !== 1'b0 || preset !== 1'b1 || (p !== 4'd14 && p !== 4'(14 - B_CYC)))) bad = bad + 1;
+            if (!flock && !cal_fail && (cp_en !== 1'b0 || preset !== 1'b1 || (p !== 4'd14 && p !== 4'(14 - dut.B_CYC)))) bad = bad + 1;
         end
         repeat (4) @(posedge ref_clk);
         cases = cases + 1;
@@ -84,37 +85,33 @@ module tb_search;
 
     initial begin
         #(0.1);                                  // reset falls after every process waits on it
-        if (B_MIN < 1.0) begin
-            // in the bank, 11 MHz a code: targets on both sides of the start code 32 and both ends
-            run_case("end_top_0.7",   0.7, 0.011, 0, 0);
-            run_case("end_top_1.2",   1.2, 0.011, 0, 0);
-            run_case("low_2.6",       2.6, 0.011, 0, 0);
-            run_case("low_13.4",     13.4, 0.011, 0, 0);
-            run_case("mid_24.8",     24.8, 0.011, 0, 0);
-            run_case("mid_31.5",     31.5, 0.011, 0, 0);
-            run_case("mid_32.2",     32.2, 0.011, 0, 0);
-            run_case("high_39.7",    39.7, 0.011, 0, 0);
-            run_case("high_40.3",    40.3, 0.011, 0, 0);
-            run_case("high_51.9",    51.9, 0.011, 0, 0);
-            run_case("high_60.5",    60.5, 0.011, 0, 0);
-            run_case("end_low_62.2", 62.2, 0.011, 0, 0);
-            run_case("end_low_62.7", 62.7, 0.011, 0, 0);
-            // a steep bank (20 MHz a code): at the first comparisons the feedback is faster by
-            // more than b a period and only the coarse check at ref edge K16 reads it right
-            run_case("steep_61.6",   61.6, 0.020, 0, 0);
-            run_case("steep_1.4",     1.4, 0.020, 0, 0);
-            // calibration that cannot succeed
-            run_case("out_below_64.5", 64.5, 0.011, 0, 1);
-            run_case("out_above_-0.7", -0.7, 0.011, 0, 1);
-            run_case("dead_divider",   30.0, 0.011, 1, 1);
-        end else begin
-            // a late divider, both ends of the bank: with B_CYC retuned to its b and the same W,
-            // or with B_CYC left at 2 and W(g) set for the larger residual
-            run_case("late_top_0.6",   0.6, 0.011, 0, 0);
-            run_case("late_mid_31.3", 31.3, 0.011, 0, 0);
-            run_case("late_low_62.4", 62.4, 0.011, 0, 0);
-            run_case("late_out_64.5", 64.5, 0.011, 0, 1);
-        end
+        // in the bank, 11 MHz a code: targets on both sides of the start code 32 and both ends
+        run_case("end_top_0.7",   0.7, 0.011, 0, 0);
+        run_case("end_top_1.2",   1.2, 0.011, 0, 0);
+        run_case("low_2.6",       2.6, 0.011, 0, 0);
+        run_case("low_13.4",     13.4, 0.011, 0, 0);
+        run_case("mid_24.8",     24.8, 0.011, 0, 0);
+        run_case("mid_31.5",     31.5, 0.011, 0, 0);
+        run_case("mid_32.2",     32.2, 0.011, 0, 0);
+        run_case("high_39.7",    39.7, 0.011, 0, 0);
+        run_case("high_40.3",    40.3, 0.011, 0, 0);
+        run_case("high_51.9",    51.9, 0.011, 0, 0);
+        run_case("high_60.5",    60.5, 0.011, 0, 0);
+        run_case("end_low_62.2", 62.2, 0.011, 0, 0);
+        run_case("end_low_62.7", 62.7, 0.011, 0, 0);
+        // a steep bank (20 MHz a code): at the first comparisons the feedback is faster by
+        // more than b a period and only the coarse check at ref edge K16 reads it right
+        run_case("steep_61.6",   61.6, 0.020, 0, 0);
+        run_case("steep_1.4",     1.4, 0.020, 0, 0);
+        // calibration that cannot succeed
+        run_case("out_below_64.5", 64.5, 0.011, 0, 1);
+        run_case("out_above_-0.7", -0.7, 0.011, 0, 1);
+        run_case("dead_divider",   30.0, 0.011, 1, 1);
+        // more targets near both ends and the middle of the bank
+        run_case("top_0.6",        0.6, 0.011, 0, 0);
+        run_case("mid_31.3",      31.3, 0.011, 0, 0);
+        run_case("end_low_62.4",  62.4, 0.011, 0, 0);
+        run_case("out_below_64.5b", 64.5, 0.011, 0, 1);
         $display("search_worst_cycles = %0d", worst_cyc);
         $display("failures = %0d", failures);
         $display("cases = %0d", cases);

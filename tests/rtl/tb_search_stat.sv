@@ -6,6 +6,8 @@
 module tb_search_stat;
     parameter int N_CASES = 200;
     parameter int SEED    = 20240611;
+    parameter real B_MIN  = 1.19;   // the race's lateness without the wait (see pll_beh)
+    parameter      LABEL  = "ff";
     localparam int MAX_CYC = 4000;
 
     logic rst_n;
@@ -27,7 +29,7 @@ module tb_search_stat;
         for (i = 0; i < N_CASES; i++) begin
             r = $random(seed); cs = 1.5 + 60.0 * ((r & 32'h7fffffff) % 100000) / 100000.0;
             r = $random(seed); m.vco_ph = 0.25 * ((r & 32'h7fffffff) % 1000) / 1000.0;
-            m.c_star = cs;
+            m.c_star = cs; m.b_min = B_MIN;
             rst_n = 1'b0;
             repeat (4) @(posedge ref_clk);
             #(1.0) rst_n = 1'b1;
@@ -46,8 +48,8 @@ module tb_search_stat;
                 if (n > worst) worst = n;
             end
         end
-        $display("case stat: %0d targets, code error %+.2f to %+.2f, search mean %.0f worst %0d cycles (%.2f, %.2f us)",
-                 cases, emin, emax, sum / (cases - failures), worst,
+        $display("case stat %s: %0d targets, code error %+.2f to %+.2f, search mean %.0f worst %0d cycles (%.2f, %.2f us)",
+                 LABEL, cases, emin, emax, sum / (cases - failures), worst,
                  sum / (cases - failures) * m.t_ref / 1000.0, worst * m.t_ref / 1000.0);
         $display("failures = %0d", failures);
         $display("cases = %0d", cases);

@@ -8,6 +8,12 @@ cached between benches.
 
     python3 model/pll.py model [--corner tt|ss|ff]     measure, fit, cold start, step (bench model)
     python3 model/pll.py loop  [--corner tt|ss|ff]     measure, fit, step, transistor decks (bench loop)
+    python3 model/pll.py loop --corner tt --no-transistors     the same, stopped before deck A (by hand)
+
+The loop bench first measures the two parts of the fit that a transistor deck asks for (the
+oscillator for `calibration` and `frequency`, the divider for `restart_latency_s`), then the rest of
+the fit and the model's -1 % step (kept while they cost under 2 minutes: `STEP_IN_LOOP`, see Cost),
+then deck A (`benches/deck_a.py`).
 
 Files: `model/osc.va` (oscillator), `model/deck.py` (deck writers), `model/fit.py` (fits, block runs,
 loop margin), `model/lock.py` (VCD reader, lock time, bank codes), `model/pll.py` (the benches).
@@ -30,12 +36,14 @@ Divider (16 + p): a 5-bit down-counter clocked by the tank's zero crossings (cou
 reloaded with 15 + p at zero; the feedback flop rises k tank cycles before the reload, k the first
 tank edge after the end of the measured p window but at most 14 (the counter must pass its feedback
 count for every modulus), so a p change inside the window applies to the count it falls in. The
-chain of 2/3 cells takes its low bits late in the count (at tt p0 and p1 may change up to 4.65 ns
-after the feedback edge); the model takes all four bits at one instant, 2.9 ns after the edge,
-which changes no count while the logic moves p only right after a feedback edge (0.5 ns). A window
-that closes before the logic's p changes is refused. The restart path delays div_rst by b + (k + 1/2) T_vco - delay, so the first feedback
-edge after a release comes M T_vco + b after it on average (the wait for the next tank edge spreads
-it by one period, as on the transistors), and every edge `delay` after its tank edge.
+chain of 2/3 cells takes its low bits late in the count (at tt p0 and p1 may change up to 3.73 ns
+after the feedback edge, p2 is read at least 8 tank periods after it); the model takes all four
+bits at one instant, 2.7 ns after the edge at tt (k = 14), which changes no count while the logic
+moves p only right after a feedback edge (0.5 ns), p2 included (a race's last cycle, N = 25). A
+window that closes before the logic's p changes is refused. The restart path delays div_rst by
+b + (k + 1/2) T_vco - delay, so the first feedback edge after a release comes M T_vco + b after it
+on average (the wait for the next tank edge spreads it by one period, as on the transistors), and
+every edge `delay` after its tank edge.
 
 PFD: two D flops (D = 1, the measured clock-to-output of UP and of DN) with a common reset through
 an AND whose delay makes the measured reset pulse; early = DN sampled on the reference edge,
@@ -44,8 +52,10 @@ at fb + t_UP + reset + lead), with the measured (lead, lag) of the narrow window
 when `wide`.
 
 Charge pump: I = up Iup(vctrl) - dn Idn(vctrl), the bench's tables, switched by the PFD's UP and DN
-gated by cp_en, each a linear ramp that reaches 90 % at the measured switch-on time. Preset:
-I = preset Ipre(vctrl), the DC current of the bias cell's vmid through the cp cell's preset gate.
+gated by cp_en, each a linear ramp that reaches 90 % at the measured switch-on time. Preset: into
+C1's top plate I = preset Ic1(v(c1)), into vctrl I = preset Iv(vctrl), the DC currents of the bias
+cell's vmid through the cp cell's two preset gates (its T switch), each measured with both nodes at
+the swept voltage; the filter's R joins the two nodes as in the cell.
 vctrl carries the lpf cell, the net's 20 fF wire estimate, and one capacitor for the vco's port and
 the pump's output, taken at the lock point of the code nearest 4.5 GHz.
 
@@ -65,7 +75,7 @@ N 30, R 18.8 kOhm, C1 14.6 pF, C2 0.61 pF: 2.87 MHz and 63.9 deg (67.4 deg witho
 | clock-to-output, reset pulse, early's flip, windows | pump bench (`pfd_timing`) |
 | divider delay, b (middle of its least and worst), p window | divider bench (`timing`), 4.5 GHz, N = 30 |
 | R, C1, C2 | the lpf cell's impedance, `.ac` 10 kHz to 1 GHz, 1 A into vctrl (`measure_lpf`) |
-| Ipre(v), vmid | bias + cp cells, preset on, pump off, `.dc` of vctrl 0 to 1.2 V (`measure_preset`) |
+| Iv(v), Ic1(v), vmid | bias + cp cells, preset on, pump off, `.dc` of vctrl and c1 together 0 to 1.2 V, one ammeter each (`measure_preset`); vmid where Iv + Ic1 = 0 |
 | C of the vco's vctrl port and the pump's output | bias + vco (code 32) + cp, `.ac` at 10 MHz at five vctrl (`measure_vctrl_load`) |
 
 The oscillator fit is least squares on 1/f^2, linear in its 19 unknowns; it refuses points outside
@@ -81,7 +91,11 @@ errors against the points they were fitted on (`fit_osc_worst_mhz`, `fit_lpf_wor
   table serves every code; code 63's point tests the additive law).
 - The vctrl port's capacitance under oscillation (taken at the operating point) and its change with
   vctrl (one value at the lock point); the pump's switching charge beyond its current ramp, its
-  leakage with the pump off and the UP/DN timing skew; the preset's dynamics beyond its DC current.
+  leakage with the pump off and the UP/DN timing skew; the preset's dynamics beyond its DC currents
+  and the bias cell's start-up (taken as settled from t = 0; 79 ns at tt on its own bench). From
+  0 V to within 5 mV of vmid the model's preset took 93 ns at tt and the cell 91 ns, compared once
+  by hand (the pump bench's `preset_time` against the model's two preset sources on the lpf cell
+  with the same vctrl load); no bench repeats the comparison.
 - The divider's per-stage sampling of p (one sampling instant stands for the window) and the change
   of its restart latency with the tank frequency during the search.
 - The logic's timing beyond one clock-to-output delay on every output (0.5 ns, an estimate until the
@@ -89,20 +103,34 @@ errors against the points they were fitted on (`fit_osc_worst_mhz`, `fit_lpf_wor
 
 ## Cost
 
-At 50 time steps a cycle of the bank's highest frequency (about 3.9 ps), a 12 us cold start is about
-3.1 M accepted steps: measured at tt on this machine, 75 to 80 us a step, 4 to 5 minutes a run.
-About 40 us of each step is d_cosim handing Icarus the step (a thread switch at every accepted time
-point), the rest the oscillator, the XSPICE logic and the kit devices of the lpf. The step run
-(static logic, 3.1 us) is 0.8 M steps at 44 us a step, 36 s. The block runs add about 6 minutes
-(the pfd's timing bisection is most of it).
+Measured at tt on this machine (shared with other runs), `python3 model/pll.py model --corner tt`,
+8.9 minutes in all: the block runs 356 s (oscillator sweep about 90 s, pump currents and switch-on
+13 s, the pfd's timing bisection 67 s, the divider's timing run 220 s, lpf, preset and vctrl load
+4 s); the cold start 3.11 M accepted steps at 48 us a step (146 s of analysis; about 40 us of each
+step is d_cosim handing Icarus the step, a thread switch at every accepted time point, the rest the
+oscillator, the XSPICE logic and the kit devices of the lpf); the step run (static logic, 3.1 us)
+0.81 M steps, 22 s of analysis.
+
+`python3 model/pll.py loop --corner tt --no-transistors`, 6.3 minutes: the oscillator and the
+divider 290 s, then the rest of the fit and the step 90 s (`model_step_s`), under the 2 minutes that
+keep the step in the loop bench (`STEP_IN_LOOP`); deck A comes after it (not run here).
 
 ## Runs so far (model, schematic cells with estimated wire loads, by hand)
 
-Cold start at tt, every block fitted at tt (`python3 model/pll.py model --corner tt`): the logic of
-`rtl/` settles its search on code 32 where 34 is nearest 4.5 GHz (FLOCK at 2.17 us), and ends in
-cal_fail at 2.71 us (no figure). The same fit with the logic compiled with `B_CYC = 6` (race compensation of 1.33 ns,
-for the logic's 0.5 ns clock-to-output, the divider's 0.73 to 0.96 ns restart latency and the pfd's
-0.36 ns early flip) searches 32 16 24 32 28 30 32 34 33 34, FLOCK at 2.47 us on 34, pump at 2.87 us,
-lock 3.13 us (`model_cold_tt.png`); crossover 3.04 MHz, phase margin 60.8 deg at Kvco 375 MHz/V,
-Icp 188 uA, vctrl 0.639 V in lock; the -1 % step takes vctrl to 0.474 V, 10.8 % undershoot.
-3.11 M steps at 75 us a step.
+Cold start at tt, every block fitted at tt (`python3 model/pll.py model --corner tt --plot
+docs/model_cold_tt.png`), the logic of `rtl/` with B_CYC = 5 and W = 8, 16, 32, 64, 128 (the rule
+and its arithmetic: "nagare_ctrl: the logic", Frequency race and search): the search visits 32 16 24 32 28 30 32 34 33
+34, FLOCK at 3.39 us on code 34 (the nearest 4.5 GHz: 4.504 GHz at vmid), pump at 3.78 us, lock
+pin 4.00 us, phase within +-50 ps from 4.01 us: **cold_lock_us = 4.01** (`model_cold_tt.png`);
+crossover 3.04 MHz, phase margin 60.6 deg at Kvco 375 MHz/V, Icp 188 uA, vctrl 0.639 V in lock
+(0.633 to 0.678 V once the pump is on); the -1 % step takes vctrl to 0.474 V and the output to
+4455 MHz with 10.7 % undershoot. Fits: oscillator worst -1.47 MHz (-294 ppm), b 1.178 to 1.511 ns
+(1.345 used), early's flip at a 13.7 ps lead, R 8.63 kOhm, C1 27.96 pF, C2 0.064 pF in the cell
+and 1.456 pF of vco port and pump, vmid 0.6503 V. 3.11 M steps at 48 us a step, 8.9 minutes.
+
+The same command with the logic's former B_CYC = 2 and W = 6, 11, 21, 41, 81 (and the former
+single-current preset, which changes nothing here: the search starts at 0.21 us with vctrl at
+vmid in both) visited the same codes: FLOCK 2.47 us, lock 3.09 us. The same bench before the pfd
+and preset were revised (early's flip at a 363 ps lead, preset 0.5 us) ended in cal_fail on code 32.
+
+Not run: the model at ss and ff; deck A (the loop bench's transistor deck) after the present fit.

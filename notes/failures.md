@@ -2,7 +2,9 @@
 
 Each entry: what failed, its cause, its fix. Newest at the end of each block's section.
 
-## Loop model (model/)
+## Model
+
+The loop model (model/) and the logic's race compensation (nagare_ctrl's B_CYC and W(g)).
 
 - The cold-start bench refused every run as extrapolating: the check that vctrl stays inside the
   oscillator's table (0.30 to 0.90 V) ran from t = 0, where the cold filter starts at 0 V and the
@@ -13,6 +15,22 @@ Each entry: what failed, its cause, its fix. Newest at the end of each block's s
   from t = 0 gives no negedge; the feedback-clock domain, whose clock is still stopped during reset,
   never saw its asynchronous reset and its Gray count stayed x. Fix: the model's rst_n falls at 1 ns
   (an edge for Icarus, a level for silicon) and rises at 20 ns.
+- The race compensation was set without the measured latencies: B_CYC = 2 (0.44 ns at 4.5 GHz)
+  against a race lateness L = t_logic + b + t_early of 1.19 to 2.13 ns over the corners (logic
+  0.5 ns estimate, divider restart latency b 0.67 to 1.60 ns, pfd early offset 14 to 25 ps), and
+  W(g) set for b = 0.6 ns. The tt cold start with the old pfd (early offset 363 ps) settled on code
+  32 where 34 is nearest and ended in cal_fail; with the present pfd it locked (3.09 us), but its
+  search read wrong at gains 16 and 8 and took 2.47 us, and the behavioural search at the
+  measured L ended more than one code off for 21, 61 and 92 of 200 targets (L 1.19, 1.69,
+  1.91 ns). Cause: a residual r = L - B_CYC T_vco of 0.7 to 1.7 ns, up to 2.5 times the 0.66 ns
+  that W(g) absorbs. Fix: B_CYC from the rule B_CYC T_vco(slowest) <= L_min (5), W(g) from the
+  largest residual, W >= 2 r_max / (g s T_ref) (8, 16, 32, 64, 128): 0 of 200 off by more than one
+  code at 1.19 and 1.91 ns; the search is longer (mean 3.3 to 3.7 us, worst 5.5 us).
+- The model's preset reached within 5 mV of vmid in 113 ns at tt against the cell's 91 ns (pump
+  bench): one current, measured with vctrl and C1 tied, went into C1 alone, so vctrl followed C1
+  only through the filter's R (two similar time constants in a row). Cause: the cell's T switch
+  drives vctrl through a gate of its own. Fix: the sweep measures the currents into vctrl and C1
+  each through its own ammeter, and the model drives each node from its own table: 93 ns.
 
 ## Logic (nagare_ctrl, rtl/)
 
@@ -116,6 +134,14 @@ Each entry: what failed, its cause, its fix. Newest at the end of each block's s
   last 0.3 ns): the reference's PWL edges stopped one period before the run's end, so the PFD saw
   a feedback edge with no reference edge and pumped down. Fix: the reference's edges run past the
   end of the run (a test checks an edge after the end).
+
+- pump bench, ff: the pfd-timing and lock decks stopped at their first operating point ("timestep
+  too small", trouble at a tie cell's inner node, then at the bias cell's enb) once the pump's
+  preset grew its stiff divider and T switch. Cause: the decks set `.options gminsteps=0` (and a
+  later try, `gminsteps=10`); either takes ngspice off its default operating-point path, and at
+  ff, -40 C that path alone converged (checked on the failing deck: with no gminsteps line, and with
+  noopiter, gmin = 1e-11 or rshunt, the same deck converges and gives the same first vctrl point).
+  Fix: the option is gone from the three decks.
 
 ## Oscillator (osc_core, coil, vco; benches/osc.py)
 

@@ -1,0 +1,74 @@
+# nagare-spread
+
+A 4.5 GHz fractional-N charge-pump PLL for the half-rate transmit clock of a 9 Gb/s serial link,
+on IHP SG13G2 (1.2 V +-5 %, -40 to 125 C), from a 150 MHz reference: an NMOS cross-coupled LC
+oscillator with a MOS varactor and a 6-bit cap_cmim bank, a CML 2/3 cell and three TSPC 2/3 cells
+dividing 16 to 31, a tristate PFD, a current-steering charge pump with a replica amplifier, a
+passive second-order filter, a beta-multiplier bias and a CML-to-CMOS output buffer, all
+hand-written SPICE on the kit's devices. A digital front end sets the bank before the pump takes
+over: a frequency estimator races reference and divider edges, a binary search halves its gain on
+each change of direction until FLOCK, and a phase estimator offsets the modulator's fraction to
+pull the feedback edge onto the reference (after An All-Digital Frequency Locked Loop with a Pulse
+Output Direct Digital Frequency Synthesizer and an Adaptive Phase Estimator, sections II and
+III.B). The 0.5 % triangular down-spread runs through the real divider and a MASH 1-1; it is not
+built yet at this landing (see Pending).
+
+This landing is the first closed loop: every analog block as a first-cut transistor schematic with
+estimated wire loads, the loop closed in ngspice at the typical corner, the behavioural loop model
+with the real logic, and the logic of the search and the phase step. Nothing is drawn yet.
+
+```
+ ref 150 MHz ──┬───────────► pfd ──up/dn──► cp ──► vctrl ──┬── lpf (R, C1 | C2)
+               │   early, inwin ▲  ▲ wide    ▲ preset, cp_en │    C1 plate ◄── cp (preset)
+               │             fb │  │         │              ▼
+               │          divider ◄── tank ◄── osc_core + coil ──► outbuf ──► clkp/clkn 4.5 GHz
+               │   p[3:0], div_rst ▲           ▲ bank[5:0], osc_en
+               └──► nagare_ctrl (SystemVerilog; ref_clk and fb_clk domains)
+                     sequencer · frequency race · binary search · phase step · MASH 1-1 · lock
+   bias (beta multiplier) ─► ib_cp, ib_osc, ib_div, ib_buf; vmid 0.65 V to the preset
+```
+
+## The two commands
+
+    make loop     # the main job: the closed loop on transistors at tt (loop bench), its figures,
+                  # and the lock-transient plot docs/lock_transient.png
+    make test     # the tests (pytest: measurement code, benches' known answers, model, logic)
+
+Both start by installing what the project imports (`pip install -r requirements.txt`). The tools
+come from the machine: ngspice 45, OpenVAF, Icarus Verilog, Yosys, the IHP SG13G2 kit under
+`$PDK_ROOT`, and **`signoff`**, the project's sign-off tool, which `make loop` and CI run. CI
+(`.ci/run`) installs the Python packages, runs `make test`, runs `signoff run signoff/pll.toml`
+whole, and prints `signoff/pending`. The last line of `signoff run` is its verdict: **only SIGNOFF
+PASS is signed off**; SIGNOFF OPEN means every miss is on the pending list, which is the state of
+this landing.
+
+## Results
+
+View: *schematic* = the transistor cells with estimated wire loads (no layout yet), *model* = the
+behavioural loop fitted to the block benches at that corner. Every figure names the command that
+made it; `signoff sim signoff/pll.toml BENCH --corner C` runs the same bench as signoff does.
+
+RESULTS_TABLE
+
+## Pending
+
+`signoff/pending` is the one list of what is not met: every row of the specification not yet met,
+and every part not built yet (the logic's loss of lock, spread, standby, registers and
+recalibration; the flow; deck B; the noise estimate; the layout; the four planted faults), each
+with its reason. The main open design items: the divider miscounts at ss; the oscillator's fine
+range after a warm-up from -40 to 125 C is 1.4 MHz short of 30 MHz above lock; its bulk junctions
+see up to 1.77 V against a 1.5 V budget.
+
+## Layout of the repository
+
+| folder | what |
+|---|---|
+| `cells/` | one block a file: pfd, cp, lpf, osc_core, coil, div_cml23, div_tspc23, bias, outbuf (the leaves signoff lists), and the parents vco, divider, nagare_analog |
+| `benches/` | the block benches (osc, divider, pump, buffer, bias), deck A of the loop bench, the shared ngspice runner and the measurement code |
+| `model/` | the loop model: `osc.va`, the fits, the decks, `pll.py` (the `model` and `loop` benches) |
+| `rtl/` | the logic, `nagare_ctrl` and its modules |
+| `tests/` | pytest; `tests/rtl/` the logic's Icarus benches; `tests/cases/` inputs the project writes |
+| `signoff/` | `pll.toml` (benches, cells), `pll.limits.toml` (the locked rows), `pending` |
+| `docs/` | one page a block, the review table (`review.md`), plots |
+| `doc/design_review.rst` | the cases of the second reading of the plan and where each stands |
+| `notes/` | design failures (`failures.md`), the decks' cost (`cost.md`) |
