@@ -12,12 +12,15 @@ Figures (transistors, schematic with estimated wire loads):
   fout_mhz     output frequency (clkp) over the 600 output cycles of those 20 reference cycles
   power_mw     mean supply power of every analog block over those cycles
 
-Integration: trap at 30 time steps an oscillator cycle (about 7.4 ps), not the 50 that a frequency
-measurement of the oscillator wants. The loop sets the frequency here, and the phase error is read
-at the reference's edges; the coarser step lowers the tank's simulated frequency by about 0.2 %
+Integration: trap with a largest step of 1/30 of an oscillator cycle (about 7.4 ps), not the 50
+a cycle that a frequency measurement of the oscillator wants, and the truncation-error fudge factor
+trtol at 20 (ngspice's default 7). The loop sets the frequency here, and the phase error is read
+at the reference's edges. The coarser step lowers the tank's simulated frequency by about 0.2 %
 (about 9 MHz against 50 steps a cycle, measured at tt on the first 100 ns of this deck), which the
-loop pulls in on top of the 1 ns start error, about 25 mV of vctrl. It cuts the run by a third
-(R9: 15 ms a time point at tt, about 100 k points for the run).
+loop pulls in on top of the 1 ns start error, about 25 mV of vctrl. Once the bias and the tank have
+settled, the truncation-error control, not the largest step, sets the step (the output buffer's
+and the divider's CMOS edges): 270 points a ns with the defaults, 190 with trtol = 20, measured at
+tt on this deck (notes/cost.md). Together: about 130 k points for the run in place of 240 k.
 """
 
 import math
@@ -38,6 +41,7 @@ SETTLE_CYCLES = 95          # reference cycles from the first edge pair to the e
 LAST = 20                   # reference cycles judged at the end
 STEPS_PER_CYCLE = 30          # time steps an oscillator cycle (see the module's note on integration)
 T_RELEASE = 100e-9          # div_rst falls and cp_en rises here: bias and oscillator settled from power-up
+RUN_MINUTES = 70           # the deck's own time-out, under the loop bench's 80 in signoff/pll.toml
 C1_NODE = "xdut.c1"           # the filter's C1 top plate (nagare_analog net c1), started at vctrl's value
 # A kit cap_cmim is a 55 mOhm resistor into its capacitor: with uic, .ic sets the outer node only,
 # and the capacitor behind it would start empty and pull the node down. Each capacitor on vctrl and
@@ -96,12 +100,10 @@ cclkn clkn 0 50f
 + v(xdut.outp)={s.vdd + 0.1:.3f} v(xdut.outn)={s.vdd - 0.1:.3f}
 .option method=trap
 .tran {step:.4e} {t_stop:.6e} 0 {step:.4e} uic
-.control
-set filetype=binary
-run
-rusage totiter traniter tranpoints trancuriters time
-write deck_a.raw {saves}
-.endc
+* batch run (no .control): the saved vectors stream to deck_a.raw as the run goes, so memory
+* stays flat over 100 k points and the file's growth shows the progress; acct prints the cost
+.save {saves}
+.options acct trtol=20
 """
 
 
@@ -115,7 +117,8 @@ def run_transistor_decks(s, fit):
     t_stop = t_first_ref + SETTLE_CYCLES * T_REF
     print(f"deck A: code {code}, vctrl {vctrl0:.4f} V, predicted first fb edge {t_fb * 1e9:.3f} ns, stop {t_stop * 1e6:.3f} us")
     start = time.time()
-    log = spice.run(deck(s, code, vctrl0, t_first_ref, t_stop, f_vco), s.folder, "deck_a", minutes=40)
+    log = spice.run(deck(s, code, vctrl0, t_first_ref, t_stop, f_vco), s.folder, "deck_a", minutes=RUN_MINUTES,
+                    raw="deck_a.raw")
     seconds = time.time() - start
     w = spice.read_raw(s.folder / "deck_a.raw")
     points = len(w["time"])

@@ -320,12 +320,22 @@ def fb_edges(w, vdd):
 
 
 def segment_counts(w, vdd, seg, t_end):
-    """Counts of one segment's output periods and its first fb edge after the release."""
-    fb = fb_edges(w, vdd)
-    mine = fb[(fb > seg["t_release"]) & (fb < t_end)]
+    """Counts of one segment's output periods and its fb edges after the release."""
+    return counts_between(tank_edges(w), fb_edges(w, vdd), seg["t_release"], t_end)
+
+
+def counts_between(tank, fb, t_release, t_end):
+    """(counts, fb edges) of the output periods between t_release and t_end. Only fb edges inside
+    the tank's edges can be counted: an edge after the last tank edge (a count that ran past the
+    end of the run) is left out, so its count is missing and case_errors marks it wrong."""
+    tank = np.asarray(tank, float)
+    fb = np.asarray(fb, float)
+    if len(tank) < 3:
+        raise MeasureError("fewer than three tank edges in the run")
+    mine = fb[(fb > t_release) & (fb < t_end) & (fb > tank[0]) & (fb < tank[-1])]
     if len(mine) < 2:
         return [], mine
-    return list(division_counts(tank_edges(w), mine)), mine
+    return list(division_counts(tank, mine)), mine
 
 
 # ---- the checks --------------------------------------------------------------------------------

@@ -97,8 +97,12 @@ def _spiceinit(folder, osdi=()):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(deck, folder, stem, osdi=(), minutes=30):
-    """Run a deck (its whole text) as folder/stem.sp; return the log. Raises SpiceError on any failure."""
+def run(deck, folder, stem, osdi=(), minutes=30, raw=None):
+    """Run a deck (its whole text) as folder/stem.sp; return the log. Raises SpiceError on any failure.
+
+    raw: a file name in folder for a batch deck with no .control block, whose saved vectors ngspice
+    then writes to that file point by point as the run goes (ngspice -r).
+    """
     folder = Path(folder).resolve()  # ngspice runs in it: every path handed on must be absolute
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{stem}.sp"
@@ -111,7 +115,7 @@ def run(deck, folder, stem, osdi=(), minutes=30):
         _spiceinit(init, osdi)
         env["SPICE_USERINIT_DIR"] = str(init)
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, stdin=subprocess.DEVNULL,
+        done = subprocess.run(["ngspice", "-b", *(["-r", raw] if raw else []), path.name], cwd=folder, env=env, stdin=subprocess.DEVNULL,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise SpiceError(f"{path}: ngspice had not finished after {minutes} minutes") from None

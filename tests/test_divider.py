@@ -139,3 +139,16 @@ def test_use_cells_takes_the_copies_and_refuses_a_missing_folder(tmp_path, monke
     assert "* live div_tspc23" not in text
     assert divider.CELLS == copies.resolve()           # the deck includes the copy's parent cell
     assert s.folder == root / "build/run/v9/ss" and s.header.read_text() == "* header\n"
+
+
+def test_counts_between_leaves_out_a_count_past_the_run():
+    from benches.divider import counts_between
+    tin, tout = trains([30, 31, 28])
+    late = np.append(tout, tin[-1] + 0.5 * T)               # an fb edge after the last tank edge
+    counts, mine = counts_between(tin, late, 0.0, 1.0)
+    assert counts == [30, 31, 28] and len(mine) == 4
+    assert case_errors([30, 31, 28, 29], counts) == {30: False, 31: False, 28: False, 29: True}
+    counts, _ = counts_between(tin, tout, tout[1] - 1e-12, 1.0)   # from the second edge on
+    assert counts == [31, 28]
+    with pytest.raises(MeasureError):
+        counts_between(tin[:2], tout, 0.0, 1.0)

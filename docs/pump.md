@@ -9,27 +9,26 @@ here is drawn or extracted), made by
 
 ## pfd: `ref fb up upb dn dnb early inwin wide vdd vss`
 
-- Tristate PFD: two `sg13g2_dfrbp_1` (D high) clocked by ref and fb, each through one
-  `sg13g2_buf_2` that drives three flop clocks and nothing else (matched input paths). Reset: NAND2
-  of the two states, one `sg13g2_dlygate4sd1_1` (about 130 ps) into both RESET_B. At lock UP and DN
-  overlap for the whole reset path (no dead zone): 0.51 ns at tt, 0.72 ns at ss, against a pump
-  switch-on time of 0.19 and 0.26 ns.
-- up/upb, dn/dnb: each flop output drives two inverters to `up` and one inverter plus an always-on
+- Tristate PFD: two `sg13g2_dfrbpq_1` (D high) clocked by ref and fb, each through one
+  `sg13g2_buf_2` (matched input paths). Reset: a `sg13g2_nand2_2` of the two states straight into
+  both RESET_B; the flops' own reset-to-output is the delay a kit-flop PFD needs in its reset. At
+  lock UP and DN overlap 0.37 ns at tt (0.52 ss, 0.26 ff) at the pump's inputs: no dead zone, and
+  about twice the pump's switch-on time at every corner.
+- up/upb, dn/dnb: each state drives two inverters to `up` and one inverter plus an always-on
   transmission gate (one inverter's delay) to `upb`, with a weak cross-coupled pair to pull the
-  crossings together.
-- early: the DN flop's output sampled by a third flop on ref's own buffered net (the UP flop's clock
-  net); a fourth flop samples the UP state on fb's net so both states and both nets see equal loads.
-  early = 1 when fb's edge came before ref's by more than the flop's clock-to-output plus the
-  sampler's setup: the flip sits at a fb lead of 0.36 ns at tt (0.51 ss, 0.26 ff).
-- inwin: NOR of the two states, sampled by one flop on ref and one on fb, each clocked through a
-  self-resetting replica of the reset path (a kit flop with the same NAND and delay cell, so the
-  sampling edge follows the end of the reset pulse at every corner), a NOR, and the window's delay
-  cells, selected by `wide` in a `sg13g2_mux2_1`; inwin is the AND of the two. A 13 fF MIM trim sets
-  the narrow window. Measured (narrower of the lead and lag sides): 0.158 / 0.642 ns at tt,
-  0.223 / 0.910 ns at ss, 0.113 / 0.467 ns at ff (wide = 0 / 1): gate delays, so they scale with the
-  corner.
+  crossings together (`pfd_cgen`).
+- early: the DN state (fb arrived, ref not yet) sampled by a kit flop on the UP state's rising
+  edge, through two inverters that add the sampler's setup: the two edges themselves are compared,
+  and fb's falling edge cannot move it. Flip at a fb lead of 14 ps at tt (25 ss, 14 ff).
+- inwin: an SR latch starts a delay chain at the first state's rise (either one), and a kit flop
+  samples "UP and DN both low" at the chain's end: the window plus the reset after the *first* of
+  the two edges, so it falls for an early fb as well as a late one (two-sided). wide = 1 puts 180 fF
+  of MIM on two nodes of the chain. Windows (narrower side) 0.157 / 0.634 ns at tt, 0.212 / 0.922
+  ss, 0.113 / 0.400 ff (wide 0 / 1): gate delays and MIM loads, so they scale with the corner.
+- 200 MOS devices with the kit cells expanded (446 in the first cut, which had four flops, a mux
+  and a replica reset path).
 
-## cp: `up upb dn dnb vctrl vmid preset en ibias vdd vss`
+## cp: `up upb dn dnb vctrl c1 vmid preset en ibias vdd vss`
 
 - Units of 2.5 uA: ibias (ib_cp, 20 uA) into a diode of 8 NMOS units (2u/1u), through a
   resistor-biased cascode mirror (7.5 kOhm from the cascode gate line to the source gate line, and an
@@ -42,22 +41,25 @@ here is drawn or extracted), made by
   (1:4, 150 uA), rescaled to 74 (188 uA) from the measured Kvco so that the crossover is 3.0 MHz.
 - Servo: an amplifier holds the replica's middle node X at vctrl by moving the NMOS sources' gate,
   so DN = UP at the present vctrl. Miller capacitor 0.94 pF from that gate to X, amplifier at a
-  quarter current: loop 63 degrees at 12 MHz (tt), 65 at 8 MHz (ss), 57 at 18 MHz (ff), slow
-  against f_ref so it averages the switch edges (loop broken at X, .ac, by hand). Mismatch over 0.3 to 0.9 V (0.85 at ss): 0.07 % tt, 0.23 % ss, 0.05 % ff (limit 2 %).
+  quarter current: slow against f_ref, so it averages the switch edges.
 - Steering: each current goes to vctrl or to vdum, a node that a unity-gain follower of vctrl holds
   (0.3 pF on it). The UP pair's n-well is tied to its common source node psw, which keeps the p+
-  drain on vctrl within 0.1 to 0.3 V of its well (leakage at 125 C: 0.51 nA, limit 1 nA).
+  drain on vctrl within 0.1 to 0.3 V of its well.
 - Switch drives (`cp_drive`): one NAND2/NOR2 of kit devices a switch gate, from the complementary
-  inputs and en; each pair is made before broken, and the UP output switch's pull-up is weak
-  (0.3 um) so UP turns off as late as DN. With it the net charge at zero phase error is +0.5, 0.0,
-  +2.0 fC a cycle (tt, ss, ff, pfd + cp with vctrl held), against -4.6 fC with kit NAND2/NOR2.
+  inputs and en; each pair is made before broken, and the UP output switch's pull-up is weak so UP
+  turns off as late as DN.
 - Both amplifiers take complementary input pairs (NMOS and PMOS pairs summed by simple mirrors):
   vctrl spans 0.3 to 0.9 V on 1.14 to 1.26 V, where neither pair alone reaches.
-- preset: transmission gate vmid-vctrl (NMOS 1u/0.5u, PMOS 0.5u/0.5u, long for leakage). en = 0
-  steers both currents into vdum. Note: the preset charges C1 through vmid's own resistance
-  (about 8 kOhm) and the filter's R, a time constant near 0.5 us with C1 at 28 pF.
+- preset (port c1 is C1's top plate, brought out of the lpf for this alone): vctrl and C1 each
+  through its own transmission gate to a middle node m, m to vmid through a third; while preset is
+  high a stiff resistive divider (0.5 kOhm Thevenin, rppd in the bias cell's ratio, about 0.55 mA)
+  holds vmid. From 0 V, vctrl and C1 are within 5 mV of vmid 91 ns after preset rises at tt (120
+  ss, 69 ff), against about 0.5 us through vmid's own 4 kOhm and the filter's R. In lock a follower
+  of vctrl holds m at vctrl, so the gates see no drain-source voltage and their wells no junction
+  bias: leakage into vctrl and C1 together 0.54 nA at 125 C with tt devices, 0.53 ss, 0.64 ff.
+  en = 0 steers both currents into vdum.
 
-## lpf: `vctrl vss`
+## lpf: `vctrl c1 vss`
 
 R (rppd, 1 um x 33.3 um) 8.6 kOhm in series with C1 (four cap_cmim squares of 68.2 um) 28 pF, and
 0.05 pF of cap_cmim across. The rest of C2 is on vctrl already: the vco's port (1.1 pF at 0.65 V
@@ -81,29 +83,28 @@ and outbuf on the tank when the netlist holds them) at the code nearest 4.5 GHz 
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| ref_spur_dbc | -67.3 | -63.9 | -67.3 | <= -42 |
-| V1 at 150 MHz (mV) | 0.35 | 0.59 | 0.33 | |
-| Kvco (MHz/V), lock code | 371, 35 | 323, 26 | 395, 43 | |
+| ref_spur_dbc | -72.9 | -71.4 | -71.1 | <= -42 |
+| V1 at 150 MHz (mV) | 0.18 | 0.26 | 0.21 | |
+| Kvco (MHz/V), lock code | 373, 34 | 317, 26 | 393, 43 | |
 | Icp at 0.65 V (uA) | 188 | 221 | 178 | |
-| crossover (MHz), phase margin (deg) | 3.01, 60.9 | 3.41, 61.2 | 2.76, 58.5 | 3.0; >= 60 tt, >= 50 |
-| R, C1, C2 in all (fitted) | 8.61k, 28.0p, 1.49p | 9.67k, 30.8p, 1.41p | 7.68k, 25.2p, 1.62p | |
-| on_time_ps | 510 | 730 | 378 | |
-| reset_ps (both high at lock) | 506 | 723 | 361 | >= switch-on |
-| switch_on_ps | 188 | 255 | 134 | |
-| static offset (fb delay of zero charge, ps) | -6.1 | -4.1 | -18.1 | |
+| crossover (MHz), phase margin (deg) | 3.03, 60.7 | 3.34, 61.2 | 2.75, 58.4 | 3.0; >= 60 tt, >= 50 |
+| R, C1, C2 in all (fitted) | 8.61k, 28.0p, 1.51p | 9.68k, 30.8p, 1.42p | 7.68k, 25.2p, 1.64p | |
+| on_time_ps | 373 | 533 | 271 | |
+| reset_ps (both high at lock) | 366 | 522 | 262 | >= switch-on |
+| switch_on_ps | 189 | 258 | 139 | |
+| static offset (fb delay of zero charge, ps) | -1.4 | 0.0 | -10.7 | |
 | mismatch_pct | 0.067 | 0.226 | 0.046 | <= 2 |
-| leak_na (125 C) | 0.51 | 0.53 | 0.52 | <= 1 |
-| early_offset_ps | 363 | 514 | 261 | |
-| ref_to_up / fb_to_dn (ps) | 423 / 427 | 591 / 596 | 303 / 306 | |
-| window_ps_0 / _1 | 158 / 642 | 223 / 910 | 113 / 467 | ~150 / ~600 |
-| power_mw (pfd + cp + ib_cp) | 0.58 | 0.59 | 0.61 | |
-| pfd_power_mw | 0.185 | 0.165 | 0.209 | <= 0.3 |
-| cp_power_mw (with ib_cp) | 0.395 | 0.428 | 0.401 | <= 0.8 |
-| run time (s), accepted steps | 323, 16892 | 383, 16889 | 433, 17001 | ~600 |
+| leak_na (125 C) | 0.54 | 0.53 | 0.64 | <= 1 |
+| early_offset_ps | 13.7 | 25.4 | 13.7 | |
+| ref_to_up / fb_to_dn (ps) | 381 / 386 | 535 / 542 | 273 / 277 | |
+| window_ps_0 / _1 | 157 / 634 | 212 / 922 | 113 / 400 | ~150 / ~600 |
+| preset_ns (vctrl and C1 from 0 V to within 5 mV) | 91 | 120 | 69 | |
+| power_mw (pfd + cp + ib_cp) | 0.51 | 0.53 | 0.53 | |
+| pfd_power_mw | 0.098 | 0.088 | 0.112 | <= 0.3 |
+| cp_power_mw (with ib_cp) | 0.409 | 0.443 | 0.416 | <= 0.8 |
+| run time (s), accepted steps | 127, 21392 | 121, 20988 | 124, 21383 | |
 
-Run time is one core, ngspice 45, one thread; ss and ff ran side by side. About half of it is the
-pfd timing search (eight short runs of 4 ns cycles), a third the two or three lock runs (about
-45 s each), the rest Kvco (7 s a code), the DC sweeps and the .ac.
+Run time is one core, ngspice 45, one thread, with other runs beside it on the machine.
 
 For the model (`model/fit.py` imports them): `cp_currents(s, vctrls)` -> {vctrl: (i_up, i_dn)}
 (needs cp and bias in the netlist), `switch_on(s, icp)` -> (seconds, steps), and `pfd_timing(s)`
