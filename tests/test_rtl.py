@@ -40,6 +40,13 @@ def test_judge_refuses_missing_verdict_or_figures():
         rb.judge("failures = zero\ncases = 2\nPASS\n")  # garbled figure
 
 
+def test_bench_failures_count_fail_lines_and_verdict():
+    assert rb.bench_failures(rb.judge(GOOD)) == 0
+    assert rb.bench_failures(rb.judge("FAIL x: wrong\nFAIL y: wrong\n" + GOOD)) == 2
+    assert rb.bench_failures(rb.judge("failures = 3\ncases = 5\nFAIL\n")) == 3
+    assert rb.bench_failures(rb.judge("failures = 0\ncases = 5\nFAIL\n")) == 1
+
+
 @pytest.mark.parametrize("name", list(rb.BENCHES))
 def test_bench(name):
     res = rb.run_bench(name)

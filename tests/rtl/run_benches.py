@@ -8,7 +8,10 @@ reference cycles inside the testbenches, not by wall-clock time. Run from anywhe
     python3 tests/rtl/run_benches.py          # all benches and the synthesis check
 
 prints per bench its figures and then the totals `failures`, `cases`, `unknown_outputs` and
-the synthesis figures `cells`, `area_um2`; exits non-zero on any failure.
+the synthesis figures `cells`, `area_um2`. When every bench ran to its end the totals are printed
+and the exit status is 0, failures or not: the figures judge the logic (a bench that failed by a
+FAIL line or its verdict counts at least one failure). A bench that does not compile, does not
+finish or prints garbled output, and a failed synthesis, print no totals and exit non-zero.
 """
 
 import os
@@ -127,15 +130,23 @@ def synth():
     return {"cells": int(cells.group(1)), "area_um2": float(area.group(1))}
 
 
+def bench_failures(res):
+    """A judged bench's failures: its own figure, but at least one for each FAIL line, and at least
+    one when its verdict is not PASS, whatever its own figure says."""
+    if res["passed"]:
+        return res["failures"]
+    return max(res["failures"], len(res["fail_lines"]), 1)
+
+
 def main():
     total = {"failures": 0, "cases": 0, "unknown_outputs": 0}
-    ok = True
+    crashed = False
     for name in BENCHES:
         try:
             res = run_bench(name)
         except BenchError as e:
             print(f"FAIL {name}: {e}")
-            ok = False
+            crashed = True
             continue
         for line in res["fail_lines"]:
             print(line)
@@ -143,19 +154,18 @@ def main():
               + (f", unknown_outputs = {res['unknown_outputs']}" if "unknown_outputs" in res else "")
               + (" PASS" if res["passed"] else " FAIL"))
         for k in total:
-            total[k] += res.get(k, 0)
-        ok = ok and res["passed"]
+            total[k] += bench_failures(res) if k == "failures" else res.get(k, 0)
     try:
         s = synth()
         print(f"cells = {s['cells']}")
         print(f"area_um2 = {s['area_um2']:.0f}")
     except BenchError as e:
         print(f"FAIL synthesis: {e}")
-        ok = False
-    if ok:
+        crashed = True
+    if not crashed:
         for k, v in total.items():
             print(f"{k} = {v}")
-    return 0 if ok else 1
+    return 1 if crashed else 0
 
 
 if __name__ == "__main__":

@@ -15,9 +15,23 @@ expanded; pfd 200, divider about 400, pump 70, output buffer 53, oscillator 29, 
 | 50 | 4.44 ps | 31 672 | 2.94 | 13.6 | 432 s |
 | 30 | 7.41 ps | 19 123 | 3.40 | 15.5 | 296 s |
 
-The step is held at its maximum almost everywhere (the local truncation error does not limit it),
-so the count of points follows the maximum step. The device evaluation (PSP) is most of the cost
-(86 % in a profile of the first cut); KLU gave no speed-up (first cut).
+In these first 140 ns the step is mostly at its maximum. A longer look (runs to 140 ns with the
+saved vectors streamed to the raw file, `ngspice -r`, which shows the points as they come) showed
+that once the bias and the tank have settled (after about 50 ns) the truncation-error control, not
+the largest step, sets the step: the output buffer's and the divider's CMOS edges.
+
+| options (30 steps a cycle) | points a ns, 0 to 50 ns | points a ns, 50 to 100 ns | ms a point |
+|---|---|---|---|
+| defaults (reltol 1e-3, trtol 7) | 138 | 268 | 14.6 (first 2 k points) |
+| reltol 2e-3 | 137 | 204 | 14.9 (140 ns run) |
+| trtol 20 | 136 | 189 | |
+| reltol 2e-3, trtol 20 | 136 | 165 | |
+
+The first whole deck A run (defaults, 30 steps a cycle, 0.74 us) did not end within its 40 minute
+time-out: at about 270 points a ns it needed about 200 k points, some 50 minutes. Deck A now runs
+with trtol = 20 (reltol stays at its default: Newton's tolerance bears on the pump's charge
+balance, the truncation-error factor only on the step): about 130 k points, some 32 minutes at tt
+on one core, more when the machine is full.
 
 ## Sizing deck A
 
@@ -25,9 +39,9 @@ The 1 ns start error must have settled below 50 ps before the 20 judged referenc
 linear model of the loop (R 8.6 kOhm, C1 28 pF, C2 about 1.5 pF, Icp 188 uA, Kvco 375 MHz/V,
 N = 30) gives 50 ps about 430 ns after the first edges and 20 ps at 590 ns. Deck A therefore runs
 95 reference cycles from the first edge pair (633 ns, the last 20 judged) after a 100 ns power-up:
-about 0.74 us, or about 100 k points at 30 steps a cycle (about 26 minutes at 15.5 ms a point), against
-167 k points (38 minutes) at 50. Deck A runs at 30 steps a cycle (the integration note in
-`benches/deck_a.py` says what that costs in accuracy). Deck B (-1 % step, 2 us) would be about
-270 k points, over an hour at this cost: not built at this landing.
+about 0.74 us: about 130 k points with the options above. The integration note in
+`benches/deck_a.py` says what the coarser step costs in accuracy. Deck B (started in lock, -1 % step, 2 us) would be
+about 400 k points at this rate, some 100 minutes on one core: over the plan's 25 minutes a deck,
+and not built at this landing. Fewer devices in the divider (about 400 of the 770) is the first lever.
 
 ## Runs

@@ -56,6 +56,14 @@ The loop model (model/) and the logic's race compensation (nagare_ctrl's B_CYC a
 - The fine stage first ended at the first early = 0 and let the feedback end 0.29 ns late (more
   than one period): the coarse crossing's 1 was stale, the MASH swing and the drift had brought the
   edge back late. Fix: the step ends only on a 0 after a 1, stepping earlier while it reads 0.
+- Open: the logic bench's runner prints its totals (`failures`, `cases`, `unknown_outputs`) only
+  when every bench passed, and exits 1 on any failed case, so signoff reads no figure and a planted
+  logic fault counts as a crash, not a catch. Seen with search_gain_fixed (gain never halves): per
+  bench failures 21, 21, 200, 200, 11, 11 (464 in all), no `failures =` line, exit 1; `signoff sim`
+  gave the three logic rows "not measured". Fix (not applied here): print the totals whenever every
+  bench ran to its end and exit non-zero only when a bench does not compile, does not finish or
+  prints garbled output; on a scratch copy with that change, `signoff sim` read failures = 464 and
+  judged logic_bench missed.
 
 ## bias and outbuf
 
@@ -142,6 +150,14 @@ The loop model (model/) and the logic's race compensation (nagare_ctrl's B_CYC a
   ff, -40 C that path alone converged (checked on the failing deck: with no gminsteps line, and with
   noopiter, gmin = 1e-11 or rshunt, the same deck converges and gives the same first vctrl point).
   Fix: the option is gone from the three decks.
+- Open, cp_replica_swap (the replica servo's inputs swapped): the pump bench stops at tt with
+  "switch: v(up) gives 411.5 uA, Icp is 93.9 uA", exit 1, and prints no figure, so ref_spur is never
+  judged and the fault counts as a crash. Cause: the swapped servo latches the DN sources' gate vbns
+  at 0 V (X at vdd): DN 0.03 uA against UP 188 uA over the whole vctrl window; idle UP then holds
+  vdum and its switch node at 1.19 V, and switching onto vctrl at 0.65 V dumps that charge (775 uA
+  about 0.6 ns after UP's edge, 411.5 uA at 1.5 ns). A lock run could not reach zero net charge
+  either. The bench rightly gives no figure from a failed measure; not changed, and no limit
+  changed.
 
 ## Oscillator (osc_core, coil, vco; benches/osc.py)
 
