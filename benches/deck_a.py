@@ -2,9 +2,12 @@
 
 Every analog block is its transistor cell (nagare_analog, from $SIGNOFF_NETLIST and the parents in
 cells/). The logic's outputs hold still in lock with spread off, so they are kit tie cells here (bank
-code, modulus 30, pump on, preset off), but for div_rst, which a kit inverter releases once. The bank
-code and vctrl's start come from the model's calibration at this corner (the fitted oscillator law:
-the code the search lands on, and the vctrl that gives 4.5 GHz with it). The reference's first edge
+code, modulus 30, osc_en), but for preset, cp_en and div_rst, which kit inverters switch once at the
+hand-over, as the logic does: until then the preset holds vctrl and C1 at vmid. The bank code comes
+from the model's calibration at this corner (the code nearest 4.5 GHz, the one the search lands
+on); the calibration's vctrl for 4.5 GHz with it is the initial condition, and the preset then
+takes vctrl to vmid, as in the product, so the loop starts with the frequency error of vmid against
+that vctrl (printed as vctrl_from_calibration_mv). The reference's first edge
 is placed 1 ns before the predicted first feedback edge, so the loop starts with fb 1 ns late.
 
 Figures (transistors, schematic with estimated wire loads):
@@ -12,15 +15,16 @@ Figures (transistors, schematic with estimated wire loads):
   fout_mhz     output frequency (clkp) over the 600 output cycles of those 20 reference cycles
   power_mw     mean supply power of every analog block over those cycles
 
-Integration: trap with a largest step of 1/30 of an oscillator cycle (about 7.4 ps), not the 50
-a cycle that a frequency measurement of the oscillator wants, and the truncation-error fudge factor
-trtol at 20 (ngspice's default 7). The loop sets the frequency here, and the phase error is read
-at the reference's edges. The coarser step lowers the tank's simulated frequency by about 0.2 %
-(about 9 MHz against 50 steps a cycle, measured at tt on the first 100 ns of this deck), which the
-loop pulls in on top of the 1 ns start error, about 25 mV of vctrl. Once the bias and the tank have
-settled, the truncation-error control, not the largest step, sets the step (the output buffer's
-and the divider's CMOS edges): 270 points a ns with the defaults, 190 with trtol = 20, measured at
-tt on this deck (notes/cost.md). Together: about 130 k points for the run in place of 240 k.
+Integration: trap with a largest step of 1/50 of an oscillator cycle (about 4.4 ps), as the
+oscillator bench that the calibration comes from, and the truncation-error fudge factor trtol at 20
+(ngspice's default 7). The calibration's vctrl gives 4.5 GHz only if the deck's oscillator runs at
+the bench's frequency: trap's frequency warping (about (2 pi / steps)^2 / 12) is 0.13 % at 50 steps
+a cycle and 0.37 % at 30, so at 30 steps the deck started about 14 MHz off (vctrl settled 37 mV
+above the calibration's) and the loop's slow tail (the filter's zero, about 280 ns) left the start
+still unsettled after 95 reference cycles (notes/cost.md). Once the bias and the tank have settled,
+the truncation-error control sets the step at the output buffer's and the divider's CMOS edges: 270
+points a ns with the defaults, 190 with trtol = 20 (measured at tt on this deck), so at 50 steps a
+cycle the largest step (225 points a ns) sets it nearly everywhere: about 170 k points.
 """
 
 import math
@@ -39,7 +43,7 @@ T_REF = 1 / F_REF
 LATE = 1e-9                 # fb starts this much after ref
 SETTLE_CYCLES = 95          # reference cycles from the first edge pair to the end (633 ns)
 LAST = 20                   # reference cycles judged at the end
-STEPS_PER_CYCLE = 30          # time steps an oscillator cycle (see the module's note on integration)
+STEPS_PER_CYCLE = 50          # largest step: 1/50 of an oscillator cycle, as the oscillator bench (see the note above)
 T_RELEASE = 100e-9          # div_rst falls and cp_en rises here: bias and oscillator settled from power-up
 RUN_MINUTES = 70           # the deck's own time-out, under the loop bench's 80 in signoff/pll.toml
 C1_NODE = "xdut.c1"           # the filter's C1 top plate (nagare_analog net c1), started at vctrl's value
@@ -61,15 +65,15 @@ def deck(s, code, vctrl0, t_first_ref, t_stop, f_vco, probe=False):
     on the tank starts at 0 V): the operating point of a deck with a cross-coupled oscillator, CML
     latches and TSPC stages is not found reliably by ngspice's op, while the bias's start-up and the
     oscillator settle in under 80 ns from power-up. The logic's static outputs (bank code, p = 14,
-    preset 0, osc_en, en, wide 0) are its output rails. cp_en and div_rst, which the logic changes
-    at hand-over, come from kit inverters: the pump is off and the divider held until T_RELEASE.
+    osc_en, en, wide 0) are its output rails. preset, cp_en and div_rst, which the logic changes at
+    hand-over, come from kit inverters: preset on, pump off and divider held until T_RELEASE.
     """
-    names = [f"b{i}" for i in range(6)] + [f"p{i}" for i in range(4)] + ["preset", "osc_en", "en", "wide"]
-    levels = bits(code, 6) + bits(N - 16, 4) + [0, 1, 1, 0]
+    names = [f"b{i}" for i in range(6)] + [f"p{i}" for i in range(4)] + ["osc_en", "en", "wide"]
+    levels = bits(code, 6) + bits(N - 16, 4) + [1, 1, 0]
     ties = [f"v_{name} {name} 0 {{vdd}}" if level else f"v_{name} {name} 0 0" for name, level in zip(names, levels)]
     step = 1 / (f_vco * STEPS_PER_CYCLE)
     t_half = T_REF / 2
-    saves = "v(ref) v(fb) v(clkp) v(vctrl) i(vsup)" + (" v(xdut.outp) v(xdut.outn)" if probe else "")
+    saves = "v(ref) v(fb) v(clkp) v(vctrl) v(xdut.vmid) i(vsup)" + (" v(xdut.outp) v(xdut.outn)" if probe else "")
     return f"""* deck A: nagare-spread closed loop on transistors, fb {LATE * 1e9:g} ns late at the start
 {s.includes()}.include "{spice.ROOT}/cells/vco.spice"
 .include "{spice.ROOT}/cells/divider.spice"
@@ -84,9 +88,13 @@ xbref ref refin vddb 0 sg13g2_buf_2
 * the logic's outputs that hold still in lock with spread off: their rails (each its own source,
 * so that i(vsup) is the analog blocks' supply current alone)
 {chr(10).join(ties)}
-* hand-over: pump on and divider released at {T_RELEASE * 1e9:g} ns, through kit inverters
+* hand-over as the logic makes it: until {T_RELEASE * 1e9:g} ns the preset holds vctrl and C1 at
+* vmid, the pump is off and the divider held; then preset falls, cp_en rises and the divider is
+* released, each through a kit inverter
 vgo go_n 0 pwl(0 {{vdd}} {T_RELEASE:.6e} {{vdd}} {T_RELEASE + 50e-12:.6e} 0)
 xigo cp_en go_n vddb 0 sg13g2_inv_1
+vpre pren 0 pwl(0 0 {T_RELEASE:.6e} 0 {T_RELEASE + 50e-12:.6e} {{vdd}})
+xipre preset pren vddb 0 sg13g2_inv_1
 vrst rstn 0 pwl(0 0 {T_RELEASE:.6e} 0 {T_RELEASE + 50e-12:.6e} {{vdd}})
 xirst div_rst rstn vddb 0 sg13g2_inv_1
 xdut ref fb clkp clkn vctrl b0 b1 b2 b3 b4 b5 p0 p1 p2 p3 div_rst cp_en preset osc_en en wide early inwin vdd 0 nagare_analog
@@ -127,19 +135,29 @@ def run_transistor_decks(s, fit):
     return figures(w, s.vdd, s.folder)
 
 
-START_TOLERANCE = 0.03      # V: vctrl at the release against its start value
+START_TOLERANCE = 0.005     # V: vctrl against vmid at the release (the preset's own settling aim)
 
 
-def check_start(w, vctrl0, t_release=T_RELEASE):
-    """Raise MeasureError unless vctrl held its start value up to the release: a start state that
-    did not take (an initial condition on a net that is not there, C1 empty) starts a different loop."""
+def check_start(w, vctrl0=None, t_release=T_RELEASE):
+    """Raise MeasureError unless the preset had brought vctrl to vmid by the release: a start that did
+    not take starts a different loop. Prints vctrl at the release and its distance from the model's
+    calibration (vctrl0), the frequency error the loop starts with."""
     t = w["time"]
     if t[-1] < t_release:
         raise measure.MeasureError(f"the run ended at {t[-1] * 1e9:.1f} ns, before the release")
-    v = float(np.interp(t_release, t, w["v(vctrl)"]))
+    # averages over the last 5 ns before the release: vctrl carries the varactors' 2f ripple
+    m = (t >= t_release - 5e-9) & (t <= t_release)
+    if np.count_nonzero(m) < 10:
+        raise measure.MeasureError("too few time points before the release to judge the start")
+    span = t[m][-1] - t[m][0]
+    v = float(np.trapezoid(w["v(vctrl)"][m], t[m]) / span)
+    vmid = float(np.trapezoid(w["v(xdut.vmid)"][m], t[m]) / span)
     print(f"vctrl_release_v = {v:.4f}")
-    if abs(v - vctrl0) > START_TOLERANCE:
-        raise measure.MeasureError(f"vctrl was {v:.3f} V at the release, not its start value {vctrl0:.3f} V")
+    if vctrl0 is not None:
+        print(f"vctrl_from_calibration_mv = {(v - vctrl0) * 1e3:.1f}")
+    if abs(v - vmid) > START_TOLERANCE:
+        raise measure.MeasureError(f"vctrl was {v:.4f} V at the release, {abs(v - vmid) * 1e3:.1f} mV from vmid "
+                                   f"({vmid:.4f} V): the preset had not settled")
 
 
 def figures(w, vdd, folder=None):

@@ -116,10 +116,12 @@ def run(deck, folder, stem, osdi=(), minutes=30, raw=None):
         env["SPICE_USERINIT_DIR"] = str(init)
     try:
         done = subprocess.run(["ngspice", "-b", *(["-r", raw] if raw else []), path.name], cwd=folder, env=env, stdin=subprocess.DEVNULL,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=minutes * 60)
+                              stdout=subprocess.PIPE, stderr=subprocess.PIPE, timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise SpiceError(f"{path}: ngspice had not finished after {minutes} minutes") from None
-    log = done.stdout.decode(errors="replace")
+    # The two streams apart, output first: merged into one pipe, a note on stderr can land inside a
+    # line that the deck echoes on stdout, and the line is then lost to the parser.
+    log = done.stdout.decode(errors="replace") + "\n" + done.stderr.decode(errors="replace")
     (folder / f"{stem}.log").write_text(log)
     bad = [line.strip() for line in log.split("\n") if ERRORS.search(line)]
     if done.returncode or bad:

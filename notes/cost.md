@@ -45,3 +45,24 @@ about 400 k points at this rate, some 100 minutes on one core: over the plan's 2
 and not built at this landing. Fewer devices in the divider (about 400 of the 770) is the first lever.
 
 ## Runs
+
+Each run of deck A at tt, fb 1 ns late at the start, schematic cells with estimated wire loads. The
+lock_typ row (worst phase error over the last 20 reference cycles at most 50 ps) is the aim.
+
+1. 30 steps a cycle, default truncation control, vctrl and C1 started at the calibration's vctrl
+   (0.639 V) by `.ic`, preset tied low: not finished inside its 40-minute time-out, no figure
+   (about 270 points a ns, so about 200 k points).
+2. The same with trtol = 20, under `signoff run signoff/pll.toml` (code 34, calibration 0.6386 V):
+   residual_ps 90.33 (fb early), fout_mhz 4497.27, power_mw 16.73; ff (code 43): 118.15 ps,
+   4496.26 MHz, 18.96 mW. 142 870 points in 42 minutes at tt (17.6 ms a point with every core
+   busy). vctrl at the release was 0.6658 V, 27 mV above the calibration: the power-up transient
+   (the tank's start couples into vctrl through the varactors; vctrl rose to 1.07 V in the first
+   nanosecond) had charged C1 through R while the preset was off. A start 27 mV (about 10 MHz) off,
+   plus about 0.24 % of trap's frequency warping at 30 steps against the calibrating bench's 50,
+   is a frequency error that the filter's integrator must take out: the phase error swung to
+   -410 ps and came back along the loop's slow tail (about 280 ns), -90 ps at the start of the
+   judged window and -21 ps at the end.
+3. 50 steps a cycle (the oscillator bench's), trtol 20, and the hand-over made as the logic makes
+   it: preset high until the release (vctrl and C1 held at vmid through the power-up), then preset
+   low, cp_en high and the divider released together. The loop then starts with vmid against the
+   calibration's vctrl (about 12 mV, 4 MHz at tt) as its frequency error.

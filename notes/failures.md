@@ -279,3 +279,61 @@ The loop model (model/) and the logic's race compensation (nagare_ctrl's B_CYC a
   restart, with rst high from t = 0, was right): the 0.5 um forcing devices of the TSPC cells lost
   time against the keepers and the cells' loads (z1 took three tank periods to be forced). Fix:
   forcing devices 1.5 um; tt then counts right at both frequencies.
+- The entries below up to the bench fix were found and fixed on copies of the cells; the fixes are
+  in notes/divider-ss.patch and NOT yet in cells/ (they move the restart latency at tt from 1.18..1.51
+  to 0.73..0.95 ns, which changes the race compensation the logic derives from it). Measured on the
+  copies (`python3 benches/divider.py --corner C --cells DIR`): count_errors 0 tt, 4 ss (all at
+  5.42 GHz), 0 ff; b 0.73..0.95 tt, 1.37..1.59 ss, 0.67..0.89 ff ns; divider 4.86 mW at tt.
+- The 63-period first count at ss, 4.5 GHz (the open entry above): the forced
+  state of the TSPC cells is a function of each cell's clock level (Q1 = NOT clk), so it ripples
+  from cell to cell once the first cell's clock stops, 1.6 to 2 tank periods a cell at ss. The
+  gate shut only after rst had passed the two o0 flops and the latch (6 periods), so after the
+  bench's 10 periods of rst cell 3's clock fell 0.5 period before the release and its Q1 was
+  never forced. Which cells must flip depends on the chain's phase when rst comes, hence only
+  after some groups; shortest run that shows it: groups 16..19, 20..23, 24..31 at 4.5 GHz, ss
+  (20..23 then 24..26 alone did not). rst held 20 periods: the same run counts right. Fix: rst
+  pulls gb low directly (the gate shuts at once; release still retimed on o0); the forced state
+  then settles about 6 periods after rst at ss, 4.5 GHz.
+- Shutting the gate at once exposed a hole (ss, 5.42 GHz: an early fb 16.5 periods after
+  release; tt, 3.68 GHz: 20..23 wrong): the NOT P flop was not forced while its clock was high,
+  and the chain's last clock edges now came while A was still being forced, so cell 2 kept a
+  stale P = 1 and let it out as a token at its first falling edge after release. Fix: that
+  flop's first stage pulled high during rst (one 1.5 um PMOS a cell): P = 0 with clk high, so
+  every forced value depends on the clock level alone.
+- ss, 5.42 GHz, count errors (17 counted 20): the modin loop. From D1's falling crossing to the
+  Q2 master's capture edge there are about 2.15 tank periods; D1 -> out falling took 1.08, out
+  -> modin 0.46, modin -> Q2 master 0.6: modin set the master only partly. Tried: vfr at 0.6 vdd
+  (the force tail's node fell to 0.07 V and the forced master nearly flipped: no); the dump
+  stack with modin at the bottom (no change); a faster falling edge alone (NAND PMOS and out NMOS
+  10 um) left out high 0.64 period and the first TSPC cell stopped; the larger NAND on the first
+  converter stopped out altogether (yb could not swing across it). Fix: converter 1.25 x (pair
+  5 um, mirror 10 um, tail 240 Ohm), NAND 10/14 um, out inverter 18/10 um: D1 -> out falling 0.97
+  period, out high 0.77 period; modin now reaches the master before its window opens and the
+  master crosses 0.14 period before the capture edge. Cost: div_cml23 3.77 mW at tt, 4.5 GHz
+  (3.46 before; budget 4 mW), divider 4.86 mW (4.56). A 1.5 x converter gave out high 0.86
+  period at 3.93 mW.
+- The bench stopped with "the output edges must lie inside the input edges" when a failing fmax
+  probe (tt, 6.5 GHz) left its last fb edge after the last tank edge. Fix (bench): such an edge
+  is left out, its count is missing, and the modulus counts as wrong.
+- Open, ss, 5.42 GHz: the restart. o0 (u1 1/0.5 um and o0 2/1 um on yb, which is a 0.2..0.8 V
+  triangle at that corner) swings only to 0.3..0.6 V in every version, and lags D1 by about a
+  period, so the rst flops barely switch and the gate opens during a high phase of D1: the first
+  out pulses are 0.5 to 0.7 period wide and the first TSPC cell misses some. The first count
+  after the power-up restart at 16 was 24 periods long, the bench's p changes for 16..19 missed
+  (count_errors 4), and a timing run at 5.42 GHz gave one b of 3.8 ns. u1 at 2/2 um gives o0 full
+  swing but loads yb (out high 0.70 period, the first TSPC cell miscounts); with the 1.5 x
+  converter as well o0 swings fully, but the first count is still 16 periods long. At the bank's
+  top (4.93 GHz, ss) the restart is right (b 1.29 to 1.49 ns). A small converter of its own for
+  u1 and o0 (1 um pair, 1.2 kOhm tail) gave o0 full swing, but o0 then lagged D1 by 1.06 periods:
+  the latch, open while o0 is low, opened during D1's high phase and the first out pulse was
+  0.4 period wide. A latch clocked from yb itself is no better while yb tops out at 0.8 V (its
+  PMOS never turns off). Needs a converter whose yb swings fully. Not fixed; no limit changed.
+
+## Bench runner (benches/spice.py)
+
+- Under `signoff run`, the pump and model benches at ss stopped with "cpdc: 11 of 12 points were
+  printed" (12 of 13), where the same benches by hand had passed. Cause: ngspice's stdout and stderr
+  went into one pipe; an unbuffered "Note: Starting dynamic gmin stepping" on stderr landed inside a
+  line that the deck echoes on stdout (`cpdc 9 -0.00022050Note: ...`), and the parser lost that
+  point. Fix: the two streams are read apart and kept in the log one after the other.
+
