@@ -15,16 +15,19 @@ Figures (transistors, schematic with estimated wire loads):
   fout_mhz     output frequency (clkp) over the 600 output cycles of those 20 reference cycles
   power_mw     mean supply power of every analog block over those cycles
 
-Integration: trap with a largest step of 1/50 of an oscillator cycle (about 4.4 ps), as the
-oscillator bench that the calibration comes from, and the truncation-error fudge factor trtol at 20
-(ngspice's default 7). The calibration's vctrl gives 4.5 GHz only if the deck's oscillator runs at
-the bench's frequency: trap's frequency warping (about (2 pi / steps)^2 / 12) is 0.13 % at 50 steps
-a cycle and 0.37 % at 30, so at 30 steps the deck started about 14 MHz off (vctrl settled 37 mV
-above the calibration's) and the loop's slow tail (the filter's zero, about 280 ns) left the start
-still unsettled after 95 reference cycles (notes/cost.md). Once the bias and the tank have settled,
-the truncation-error control sets the step at the output buffer's and the divider's CMOS edges: 270
-points a ns with the defaults, 190 with trtol = 20 (measured at tt on this deck), so at 50 steps a
-cycle the largest step (225 points a ns) sets it nearly everywhere: about 170 k points.
+Length: the loop's answer to a 1 ns start error is an undershoot to about -0.4 ns some 20
+reference cycles in, then a slow tail (the filter's zero sits at fc/4.9); on transistors at tt it
+came within 50 ps after about 80 cycles and within 25 ps after 93 (notes/cost.md, run 2). The deck
+therefore runs 95 reference cycles of settling from the first edge pair, then the 20 it judges.
+
+Integration: trap with a largest step of 1/30 of an oscillator cycle (about 7.4 ps) and the
+truncation-error fudge factor trtol at 20 (ngspice's default 7). Once the bias and the tank have
+settled, the truncation-error control sets the step at the output buffer's and the divider's CMOS
+edges: 270 points a ns with the defaults, 190 with trtol = 20, 225 at 50 steps a cycle (measured at
+tt on this deck): about 160 k points for the run. The coarser step warps the tank's frequency by
+about 0.24 % more than the oscillator bench's 50 steps a cycle (trap: about (2 pi / steps)^2 / 12),
+about 11 MHz at tt, which the loop takes out with the start error; the phase error at the
+reference's edges, which the rows judge, is read from edges interpolated between points.
 """
 
 import math
@@ -41,9 +44,9 @@ F_REF = 150e6
 N = 30
 T_REF = 1 / F_REF
 LATE = 1e-9                 # fb starts this much after ref
-SETTLE_CYCLES = 95          # reference cycles from the first edge pair to the end (633 ns)
+SETTLE_CYCLES = 115         # reference cycles from the first edge pair to the end (767 ns)
 LAST = 20                   # reference cycles judged at the end
-STEPS_PER_CYCLE = 50          # largest step: 1/50 of an oscillator cycle, as the oscillator bench (see the note above)
+STEPS_PER_CYCLE = 30          # largest step: 1/30 of an oscillator cycle (see the note above)
 T_RELEASE = 100e-9          # div_rst falls and cp_en rises here: bias and oscillator settled from power-up
 RUN_MINUTES = 70           # the deck's own time-out, under the loop bench's 80 in signoff/pll.toml
 C1_NODE = "xdut.c1"           # the filter's C1 top plate (nagare_analog net c1), started at vctrl's value

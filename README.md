@@ -48,16 +48,47 @@ View: *schematic* = the transistor cells with estimated wire loads (no layout ye
 behavioural loop fitted to the block benches at that corner. Every figure names the command that
 made it; `signoff sim signoff/pll.toml BENCH --corner C` runs the same bench as signoff does.
 
-RESULTS_TABLE
+Figures of `signoff run signoff/pll.toml` on this landing's cells (schematic) and model, at the
+locked corners tt (1.2 V, 27 C), ss (1.14 V, 125 C, worst-case passives), ff (1.26 V, -40 C,
+best-case passives). "Met" and "not met" are against the specification's rows; rows on the
+pending list are marked pending.
+
+| row | figure (bench) | tt | ss | ff | limit | view | state |
+|---|---|---|---|---|---|---|---|
+| 1 cold_lock | cold_lock_us (model) | 4.01 | 4.66 | 4.67 | <= 10 us | model | met (stretch 6 us: met) |
+| 2 relock | relock_us (model) | - | - | - | <= 2 us | model | pending: standby not built |
+| 3 bank_low | f_low_ghz (osc) | 4.082 | 3.967 | 4.204 | <= 4.4 GHz | schematic | met (schematic; the row asks for extraction) |
+| 3 bank_high | f_high_ghz (osc) | 5.109 | 4.994 | 5.196 | >= 4.6 GHz | schematic | met (schematic) |
+| 3 bank_overlap | overlap_mhz (osc) | 164 | 139 | 173 | >= 1 MHz | schematic | met (schematic) |
+| 4 spread, spread_lol | spread_pct, spread_lol_flags (model) | - | - | - | 0.45 to 0.55 %, 0 | model | pending: spread not built |
+| 5 jitter | jitter_ps (model) | - | | | <= 1.5 ps | model (estimate) | pending: noise estimate not built |
+| 6 ref_spur | ref_spur_dbc (pump) | -72.9 | SPUR_SS | -71.1 | <= -42 dBc | schematic | SPUR_STATE |
+| 7 duty | duty_pct, 30 samples (buffer) | 48.81 to 51.28 | 47.30 to 50.59 | 49.31 to 51.32 | 47 to 53 % | schematic, mismatch | met |
+| 8 power | power_mw (loop, deck A) | POWER_TT | | | <= 36 mW | schematic | POWER_STATE |
+| lock_typ | residual_ps (loop, deck A) | RES_TT | | | <= 50 ps | schematic | RES_STATE |
+| freq_typ | fout_mhz (loop, deck A) | FOUT_TT | | | 4495.5 to 4504.5 MHz | schematic | FOUT_STATE |
+| lock_corners, freq_corners | residual_ps, fout_mhz (loop) | (as above) | CORNER_SS | CORNER_FF | as above | schematic | pending |
+| model_agreement | step_error_pct (loop, deck B) | - | - | - | <= 20 % | model and schematic | pending: deck B not built |
+| logic_bench, logic_cases, logic_reset | failures, cases, unknown_outputs (logic) | 0, 480, 0 | | | 0, >= 8, 0 | RTL (Icarus) | met |
+| logic_route, _setup, _hold | flow.* | - | | | 0, >= 0 ns, >= 0 ns | flow | pending: flow not built |
+
+Further figures of the same run (not rows): the fitted loop at the lock point, crossover
+3.04 MHz and phase margin 60.6 deg at tt (model bench; pump bench from the measured impedance
+of vctrl: 3.03 MHz, 60.7 deg); deck A's start error INIT_TT ps and its cost (POINTS_TT points,
+MIN_TT minutes, one core). The lock transient: `docs/lock_transient.png` (deck A, tt, schematic).
+The model's cold start: `docs/model_cold_tt.png` (model, tt).
 
 ## Pending
 
 `signoff/pending` is the one list of what is not met: every row of the specification not yet met,
 and every part not built yet (the logic's loss of lock, spread, standby, registers and
-recalibration; the flow; deck B; the noise estimate; the layout; the four planted faults), each
-with its reason. The main open design items: the divider miscounts at ss; the oscillator's fine
-range after a warm-up from -40 to 125 C is 1.4 MHz short of 30 MHz above lock; its bulk junctions
-see up to 1.77 V against a 1.5 V budget.
+recalibration; the flow; deck B; the noise estimate; the layout; three of the four planted
+faults), each with its reason. One planted fault is built and checked by `signoff run` (the
+search that never halves its gain, `tests/faults/search_gain_fixed.patch`, against the logic
+bench). The main open design items: the closed loop on transistors at ss and ff (notes/failures.md);
+the divider miscounts at ss (a fix measured on copies is in `notes/divider-ss.patch`); the
+oscillator's fine range after a warm-up from -40 to 125 C is 1.4 MHz short of 30 MHz above lock;
+its bulk junctions see up to 1.77 V against a 1.5 V budget.
 
 ## Layout of the repository
 

@@ -60,7 +60,7 @@ ss; q1 and a drivers 4/2 um; out buffer 12/6 um for the next cell's clock (about
 | rst | async high; the divider stops within about 5 tank periods (one fb edge may still come if a count was ending); hold it high at least 10 tank periods (the logic holds 3 ref cycles) |
 | release | first fb at N T + b (moduli 24..31); the logic's RST_CYC/B_CYC use b |
 | p | may change from p_hold before to p_window after fb's rising edge (28..31; p3, p2 held) |
-| p3, p2 | change them with rst high (a change within 16..23 of p2, or of p3, takes a count to settle) |
+| p3, p2 | with p3 = 1 (24..31) p2 may change on the fly like p1 and p0: the count check steps through 24..31 after one restart, and counts right at tt and ff (the race's shortened cycle, 25, is such a change); change p3, or p2 within 16..23, with rst high (such a change takes a count to settle) |
 
 `benches/divider.py` exposes `timing(s, f_in_hz=4.5e9, modulus=30)`: `b_s` (worst of four
 release phases), `b_min_s`, `delay_s` (tank rising crossing before the master output moves, to

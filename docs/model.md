@@ -133,4 +133,9 @@ single-current preset, which changes nothing here: the search starts at 0.21 us 
 vmid in both) visited the same codes: FLOCK 2.47 us, lock 3.09 us. The same bench before the pfd
 and preset were revised (early's flip at a 363 ps lead, preset 0.5 us) ended in cal_fail on code 32.
 
-Not run: the model at ss and ff; deck A (the loop bench's transistor deck) after the present fit.
+Under `signoff run signoff/pll.toml` (same cells, each corner fitted at its own corner): tt as
+above (cold_lock_us 4.01, 11.7 minutes); ff (1.26 V, -40 C): FLOCK at 4.10 us on code 45 (43 is
+the nearest 4.5 GHz at vmid; vctrl 0.703 V in lock), pump at 4.38 us, **cold_lock_us = 4.67**,
+crossover 2.78 MHz, phase margin 59.2 deg at Kvco 396 MHz/V, Icp 178 uA, 12.2 minutes. The ss run
+of that sign-off stopped in the pump's DC sweep on a log-parsing fault of the runner (notes/failures.md,
+Bench runner), mended since; see the README for the ss figure.

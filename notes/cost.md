@@ -35,14 +35,16 @@ on one core, more when the machine is full.
 
 ## Sizing deck A
 
-The 1 ns start error must have settled below 50 ps before the 20 judged reference cycles start: a
-linear model of the loop (R 8.6 kOhm, C1 28 pF, C2 about 1.5 pF, Icp 188 uA, Kvco 375 MHz/V,
-N = 30) gives 50 ps about 430 ns after the first edges and 20 ps at 590 ns. Deck A therefore runs
-95 reference cycles from the first edge pair (633 ns, the last 20 judged) after a 100 ns power-up:
-about 0.74 us: about 130 k points with the options above. The integration note in
-`benches/deck_a.py` says what the coarser step costs in accuracy. Deck B (started in lock, -1 % step, 2 us) would be
-about 400 k points at this rate, some 100 minutes on one core: over the plan's 25 minutes a deck,
-and not built at this landing. Fewer devices in the divider (about 400 of the 770) is the first lever.
+The 1 ns start error must have settled below 50 ps before the 20 judged reference cycles start. A
+first estimate from a linear model of the loop (50 ps about 430 ns after the first edges) sized the
+first runs at 95 reference cycles in all; the transistor runs below showed the loop's real answer:
+an undershoot to about -0.4 ns some 20 cycles in, then a slow tail (the filter's zero at fc/4.9),
+within 50 ps after about 80 cycles and 25 ps after 93 at tt (run 2). Deck A now runs 115
+reference cycles from the first edge pair (767 ns, the last 20 judged) after a 100 ns power-up:
+about 0.87 us, or about 160 k points at 30 steps a cycle with trtol = 20 (about 45 minutes on one
+core with the machine full). That is over the plan's 25 minutes a deck. Deck B (started in lock,
+-1 % step, 2 us) would be about 400 k points, some 100 minutes on one core, and is not built at
+this landing. Fewer devices in the divider (about 400 of the 770) is the first lever on both.
 
 ## Runs
 
@@ -65,4 +67,8 @@ lock_typ row (worst phase error over the last 20 reference cycles at most 50 ps)
 3. 50 steps a cycle (the oscillator bench's), trtol 20, and the hand-over made as the logic makes
    it: preset high until the release (vctrl and C1 held at vmid through the power-up), then preset
    low, cp_en high and the divider released together. The loop then starts with vmid against the
-   calibration's vctrl (about 12 mV, 4 MHz at tt) as its frequency error.
+   calibration's vctrl (about 12 mV, 4 MHz at tt) as its frequency error. By hand (`deck_a.deck` with
+   the calibration of run 2): vctrl 0.6505 V at the release, on vmid; the same undershoot (-411 ps
+   at cycle 33) and tail as run 2: the tail is the loop's own, not the start's frequency error.
+4. 30 steps a cycle, trtol 20, the preset hand-over, and 115 reference cycles (95 of settling, the
+   20 judged after them): the run that `signoff run` makes at this landing (README, Results).

@@ -337,3 +337,24 @@ The loop model (model/) and the logic's race compensation (nagare_ctrl's B_CYC a
   line that the deck echoes on stdout (`cpdc 9 -0.00022050Note: ...`), and the parser lost that
   point. Fix: the two streams are read apart and kept in the log one after the other.
 
+## Closed loop on transistors (deck A, benches/deck_a.py)
+
+- The first whole run did not end inside its 40-minute time-out: the truncation-error control,
+  not the largest step, set the step once the tank had settled (270 points a ns). Fix: trtol 20
+  and the vectors streamed to the raw file (notes/cost.md).
+- With `uic`, the `.ic` on C1's top plate did not hold: the kit's cap_cmim is a 55 mOhm resistor
+  into its capacitor, and the capacitor behind it started empty, so vctrl fell into C1 (0.65 to
+  0.04 V in 100 ns). Fix: the `.ic` is set on each capacitor's inner node too; the deck refuses a
+  run whose vctrl is not at its start value at the release.
+- At tt the loop missed lock_typ at 90 ps after 95 reference cycles (run 2 in notes/cost.md): its
+  answer to the 1 ns start is an undershoot to about -0.4 ns and a slow tail, and vctrl had been
+  charged 27 mV above the calibration by the power-up transient with the preset off. Fixes: the
+  hand-over as the logic makes it (preset held until the release), and 115 reference cycles (95 of
+  settling) in place of 95; the tail itself is the loop filter's (zero at fc/4.9).
+- Open, ss and ff: by `signoff sim signoff/pll.toml loop --corner ss,ff` (50 steps a cycle, 95
+  cycles, preset hand-over) the phase error after the 1 ns start swung to -0.48 ns at ss and
+  -0.61 ns at ff (about -0.41 ns at tt), and at ss a ripple of about 20 reference cycles (about
+  7.5 MHz) rode on its return. Suspects, not yet separated: the pump's replica servo (unity gain
+  near 12 MHz at tt) and its followers answering the large vctrl steps of the first cycles; the
+  pfd's reset and the pump's switch-on at the corner's speed. Not fixed; no limit changed.
+
