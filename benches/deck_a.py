@@ -17,14 +17,15 @@ Figures (transistors, schematic with estimated wire loads):
 
 Length: the loop's answer to a 1 ns start error is an undershoot to about -0.4 ns some 20
 reference cycles in, then a slow tail (the filter's zero sits at fc/4.9); on transistors at tt it
-came within 50 ps after about 80 cycles and within 25 ps after 93 (notes/cost.md, run 2). The deck
-therefore runs 95 reference cycles of settling from the first edge pair, then the 20 it judges.
+came within 50 ps after about 80 cycles and within 25 ps after 93 (notes/cost.md, run 2), and at
+ss and ff the undershoot was deeper (-0.48 and -0.61 ns) and the return slower. The deck therefore
+runs 105 reference cycles of settling from the first edge pair, then the 20 it judges.
 
 Integration: trap with a largest step of 1/30 of an oscillator cycle (about 7.4 ps) and the
 truncation-error fudge factor trtol at 20 (ngspice's default 7). Once the bias and the tank have
 settled, the truncation-error control sets the step at the output buffer's and the divider's CMOS
 edges: 270 points a ns with the defaults, 190 with trtol = 20, 225 at 50 steps a cycle (measured at
-tt on this deck): about 160 k points for the run. The coarser step warps the tank's frequency by
+tt on this deck): about 170 k points for the run. The coarser step warps the tank's frequency by
 about 0.24 % more than the oscillator bench's 50 steps a cycle (trap: about (2 pi / steps)^2 / 12),
 about 11 MHz at tt, which the loop takes out with the start error; the phase error at the
 reference's edges, which the rows judge, is read from edges interpolated between points.
@@ -44,7 +45,7 @@ F_REF = 150e6
 N = 30
 T_REF = 1 / F_REF
 LATE = 1e-9                 # fb starts this much after ref
-SETTLE_CYCLES = 115         # reference cycles from the first edge pair to the end (767 ns)
+SETTLE_CYCLES = 125         # reference cycles from the first edge pair to the end (833 ns)
 LAST = 20                   # reference cycles judged at the end
 STEPS_PER_CYCLE = 30          # largest step: 1/30 of an oscillator cycle (see the note above)
 T_RELEASE = 100e-9          # div_rst falls and cp_en rises here: bias and oscillator settled from power-up

@@ -16,6 +16,6 @@ cases of the second reading of the plan are in `doc/design_review.rst`.
 | R6 | a failing calibration loops for ever | cal_fail with preset held: pinned at gain 1, no divider edge in a window, no lock 4 us after cp_en, phase step without a 0-to-1 | logic bench: targets out of the bank above and below, a dead divider, a stuck pump (tb_search, tb_phase) | partly: the code-gap and too-little-fine-range cases, and LOL after a recalibration, wait for LOL (`logic_lol`, `logic_recal`) |
 | R7 | lock and LOL counts cross domains where edges line up | feedback edges counted on fb_clk, an 8-bit Gray count through two flops into ref | logic bench runs the lock check on the Gray count | partly: the case with a seeded random synchroniser model is not built (`logic_sync_case`) |
 | R8 | the fine range above lock could not take a +1 % step | step is -1 %; vmid 0.65 V; fine range >= 80 MHz below and >= 30 MHz above; oscillator swept 0.3 to 0.9 V in 0.05 V steps; the model interpolates only | bias bench: vmid 0.650 V (tt); osc bench sweep: fine_below_mhz 117 / 104 / 97, fine_above_mhz 82 / 75 / 104 (tt / ss / ff); the model bench fails if vctrl leaves the table, and prints vctrl's extremes in its step | covered for the cold start and the step; the spread period waits for spread; drift after calibration is open (`osc_drift`) |
-| R9 | CI time; the fallback cannot serve model agreement | the loop bench runs the fits, then the transistor deck A alone; step_error_pct only from deck B | per-step cost measured on short tt runs of deck A before sizing it (`notes/cost.md`); the loop bench log prints deck A's points and time | deck A covered; deck B not built (`deck_b`, `pll:spec:model_agreement`) |
-| R10 | phase margin did not close | parasitics counted in C2 (about 1.5 pF in all); C1 28 pF, R 8.6 kOhm; Icp 188 uA rescaled from the measured Kvco | the pump bench prints crossover and phase margin from the measured impedance of vctrl; the model bench prints `crossover_mhz` and `phase_margin_deg` of the fitted loop | covered at tt (pump bench 3.03 MHz, 60.7 deg); ss and ff printed by the pump bench |
+| R9 | CI time; the fallback cannot serve model agreement | the loop bench runs the fits (oscillator and divider first, then the rest and the model's step, 85 s), then the transistor deck A alone; step_error_pct only from deck B | per-step cost measured on short tt runs of deck A before sizing it: 13.6 to 15.5 ms a point, 190 to 270 points a ns (`notes/cost.md`); the loop bench log prints deck A's points and time (about 160 k points, 45 minutes on one core) | deck A covered, over the plan's 25 minutes a deck; deck B not built (`deck_b`, `pll:spec:model_agreement`), about 100 minutes at this cost |
+| R10 | phase margin did not close | parasitics counted in C2 (about 1.5 pF in all); C1 28 pF, R 8.6 kOhm; Icp 188 uA rescaled from the measured Kvco | the pump bench prints crossover and phase margin from the measured impedance of vctrl; the model bench prints `crossover_mhz` and `phase_margin_deg` of the fitted loop | covered: model 3.04 MHz, 60.6 deg tt; 3.47 MHz, 60.2 deg ss; 2.78 MHz, 59.2 deg ff (pump bench 3.03 / 3.34 / 2.75 MHz, 60.7 / 61.2 / 58.4 deg) |
 | R11 | the pump's noise from a DC .noise is wrong by its duty | .noise with the switches on, weighted by the measured on-time | (pytest case: white current noise at a known duty gives a known jitter) | waits: the noise estimate is not built (`noise`); the pump bench already prints `on_time_ps` |

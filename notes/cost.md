@@ -39,10 +39,11 @@ The 1 ns start error must have settled below 50 ps before the 20 judged referenc
 first estimate from a linear model of the loop (50 ps about 430 ns after the first edges) sized the
 first runs at 95 reference cycles in all; the transistor runs below showed the loop's real answer:
 an undershoot to about -0.4 ns some 20 cycles in, then a slow tail (the filter's zero at fc/4.9),
-within 50 ps after about 80 cycles and 25 ps after 93 at tt (run 2). Deck A now runs 115
-reference cycles from the first edge pair (767 ns, the last 20 judged) after a 100 ns power-up:
-about 0.87 us, or about 160 k points at 30 steps a cycle with trtol = 20 (about 45 minutes on one
-core with the machine full). That is over the plan's 25 minutes a deck. Deck B (started in lock,
+within 50 ps after about 80 cycles and 25 ps after 93 at tt (run 2). Deck A now runs 125
+reference cycles from the first edge pair (833 ns, the last 20 judged) after a 100 ns power-up,
+which leaves room for the deeper undershoot at ss and ff (runs 3 and 4): about 0.94 us, or about
+170 k points at 30 steps a cycle with trtol = 20 (about 50 minutes on one core with the machine
+full). That is over the plan's 25 minutes a deck. Deck B (started in lock,
 -1 % step, 2 us) would be about 400 k points, some 100 minutes on one core, and is not built at
 this landing. Fewer devices in the divider (about 400 of the 770) is the first lever on both.
 
@@ -70,5 +71,8 @@ lock_typ row (worst phase error over the last 20 reference cycles at most 50 ps)
    calibration's vctrl (about 12 mV, 4 MHz at tt) as its frequency error. By hand (`deck_a.deck` with
    the calibration of run 2): vctrl 0.6505 V at the release, on vmid; the same undershoot (-411 ps
    at cycle 33) and tail as run 2: the tail is the loop's own, not the start's frequency error.
-4. 30 steps a cycle, trtol 20, the preset hand-over, and 115 reference cycles (95 of settling, the
+4. The same at ss and ff, by `signoff sim signoff/pll.toml loop --corner ss,ff` (50 steps, preset,
+   95 cycles): the phase error swung to -0.48 ns (ss) and -0.61 ns (ff) and came back more slowly
+   than at tt, with a ripple of about 20 reference cycles at ss: RUNS_SSFF.
+5. 30 steps a cycle, trtol 20, the preset hand-over, and 125 reference cycles (105 of settling, the
    20 judged after them): the run that `signoff run` makes at this landing (README, Results).

@@ -351,10 +351,10 @@ The loop model (model/) and the logic's race compensation (nagare_ctrl's B_CYC a
   charged 27 mV above the calibration by the power-up transient with the preset off. Fixes: the
   hand-over as the logic makes it (preset held until the release), and 115 reference cycles (95 of
   settling) in place of 95; the tail itself is the loop filter's (zero at fc/4.9).
-- Open, ss and ff: by `signoff sim signoff/pll.toml loop --corner ss,ff` (50 steps a cycle, 95
+- ss and ff: by `signoff sim signoff/pll.toml loop --corner ss,ff` (50 steps a cycle, 95
   cycles, preset hand-over) the phase error after the 1 ns start swung to -0.48 ns at ss and
-  -0.61 ns at ff (about -0.41 ns at tt), and at ss a ripple of about 20 reference cycles (about
-  7.5 MHz) rode on its return. Suspects, not yet separated: the pump's replica servo (unity gain
-  near 12 MHz at tt) and its followers answering the large vctrl steps of the first cycles; the
-  pfd's reset and the pump's switch-on at the corner's speed. Not fixed; no limit changed.
-
+  -0.61 ns at ff (about -0.41 ns at tt) and came back more slowly, and at ss a ripple of about 20
+  reference cycles (about 7.5 MHz) rode on its return: RUNS_SSFF. Fix for the bench: 125 reference
+  cycles (105 of settling). Open: the ripple's cause is not isolated (suspects: the pump's replica
+  servo, unity gain near 12 MHz at tt, and its followers answering the large vctrl steps of the
+  first cycles).
