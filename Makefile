@@ -31,7 +31,7 @@ test: setup build
 # The main job: the closed loop on transistors at one corner, and its lock-transient plot.
 loop: setup build
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
-	$(PYTHON) docs/plot_lock.py build/signoff/pll.sim.loop/spec/loop/$(CORNER) docs/lock_transient.png
+	$(PYTHON) docs/plot_lock.py build/signoff/pll.sim.loop/spec/loop/$(CORNER) docs/lock_transient.png "make loop: signoff sim signoff/pll.toml loop --corner $(CORNER)"
 
 # One bench at one corner while designing (CORNER=ss make osc).
 model osc divider pump buffer: setup build

@@ -1,11 +1,12 @@
 """Lock transient of deck A (the closed loop on transistors) as a small PNG.
 
-    python3 docs/plot_lock.py RUN_FOLDER OUT.png
+    python3 docs/plot_lock.py RUN_FOLDER OUT.png [RUN NAME]
 
 RUN_FOLDER is the loop bench's run folder (deck_a.raw and phase_error.csv, written by
 benches/deck_a.py). Top: vctrl against time. Bottom: phase error fb - ref at each reference edge,
 with the row's +-50 ps and the last 20 reference cycles (the ones judged) marked. The title names
-the corner and says the view: schematic cells with estimated wire loads.
+the corner and says the view: schematic cells with estimated wire loads; RUN NAME (words), when
+given, names the run that made the waveforms.
 """
 
 import sys
@@ -22,9 +23,9 @@ from benches.deck_a import LAST  # noqa: E402
 
 
 def main(argv):
-    if len(argv) != 2:
-        raise SystemExit("usage: plot_lock.py RUN_FOLDER OUT.png")
-    folder, out = Path(argv[0]), Path(argv[1])
+    if len(argv) < 2:
+        raise SystemExit("usage: plot_lock.py RUN_FOLDER OUT.png [RUN NAME]")
+    folder, out, run = Path(argv[0]), Path(argv[1]), " ".join(argv[2:])
     for name in ("deck_a.raw", "phase_error.csv"):
         if not (folder / name).is_file():
             raise SystemExit(f"{folder / name} is missing: run the loop bench first")
@@ -37,15 +38,15 @@ def main(argv):
     fig, (a, b) = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=True)
     a.plot(w["time"] * 1e6, w["v(vctrl)"], lw=0.8)
     a.set_ylabel("vctrl (V)")
-    a.set_title(f"Deck A, closed loop on transistors, {corner} (schematic, estimated wire loads)",
-                fontsize=9)
+    a.set_title(f"Deck A, closed loop on transistors, {corner} (schematic, estimated wire loads)"
+                + (f"\n{run}" if run else ""), fontsize=9)
     b.plot(ref * 1e6, err * 1e12, ".-", ms=3, lw=0.6)
     b.plot(ref[-LAST:] * 1e6, err[-LAST:] * 1e12, ".", ms=4, color="C3", label=f"last {LAST} cycles (judged)")
     for y in (-50, 50):
         b.axhline(y, color="gray", lw=0.6, ls="--")
     b.set_ylabel("fb - ref (ps)")
     b.set_xlabel("time (us)")
-    b.set_ylim(-150, max(150, float(np.max(err)) * 1e12 * 1.1))
+    b.set_ylim(min(-150, float(np.min(err)) * 1e12 * 1.1), max(150, float(np.max(err)) * 1e12 * 1.1))
     b.legend(fontsize=8, loc="upper right")
     fig.tight_layout()
     fig.savefig(out, dpi=100)

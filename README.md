@@ -62,7 +62,7 @@ pending list are marked pending.
 | 3 bank_overlap | overlap_mhz (osc) | 164 | 139 | 173 | >= 1 MHz | schematic | met (schematic) |
 | 4 spread, spread_lol | spread_pct, spread_lol_flags (model) | - | - | - | 0.45 to 0.55 %, 0 | model | pending: spread not built |
 | 5 jitter | jitter_ps (model) | - | | | <= 1.5 ps | model (estimate) | pending: noise estimate not built |
-| 6 ref_spur | ref_spur_dbc (pump) | -72.9 | SPUR_SS | -71.1 | <= -42 dBc | schematic | SPUR_STATE |
+| 6 ref_spur | ref_spur_dbc (pump) | -72.9 | -71.4 | -71.1 | <= -42 dBc | schematic | met (schematic) |
 | 7 duty | duty_pct, 30 samples (buffer) | 48.81 to 51.28 | 47.30 to 50.59 | 49.31 to 51.32 | 47 to 53 % | schematic, mismatch | met |
 | 8 power | power_mw (loop, deck A) | POWER_TT | | | <= 36 mW | schematic | POWER_STATE |
 | lock_typ | residual_ps (loop, deck A) | RES_TT | | | <= 50 ps | schematic | RES_STATE |

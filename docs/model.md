@@ -138,4 +138,7 @@ above (cold_lock_us 4.01, 11.7 minutes); ff (1.26 V, -40 C): FLOCK at 4.10 us on
 the nearest 4.5 GHz at vmid; vctrl 0.703 V in lock), pump at 4.38 us, **cold_lock_us = 4.67**,
 crossover 2.78 MHz, phase margin 59.2 deg at Kvco 396 MHz/V, Icp 178 uA, 12.2 minutes. The ss run
 of that sign-off stopped in the pump's DC sweep on a log-parsing fault of the runner (notes/failures.md,
-Bench runner), mended since; see the README for the ss figure.
+Bench runner), mended since; then `signoff sim signoff/pll.toml model --corner ss` (1.14 V, 125 C):
+FLOCK at 4.13 us on code 25 (26 is the nearest 4.5 GHz at vmid; vctrl 0.606 V in lock), pump at
+4.44 us, **cold_lock_us = 4.66**, crossover 3.47 MHz, phase margin 60.2 deg at Kvco 332 MHz/V, Icp
+221 uA, 9.7 minutes.

@@ -68,11 +68,15 @@ lock_typ row (worst phase error over the last 20 reference cycles at most 50 ps)
 3. 50 steps a cycle (the oscillator bench's), trtol 20, and the hand-over made as the logic makes
    it: preset high until the release (vctrl and C1 held at vmid through the power-up), then preset
    low, cp_en high and the divider released together. The loop then starts with vmid against the
-   calibration's vctrl (about 12 mV, 4 MHz at tt) as its frequency error. By hand (`deck_a.deck` with
-   the calibration of run 2): vctrl 0.6505 V at the release, on vmid; the same undershoot (-411 ps
-   at cycle 33) and tail as run 2: the tail is the loop's own, not the start's frequency error.
+   calibration's vctrl (about 12 mV, 4 MHz at tt) as its frequency error. By hand
+   (`run_transistor_decks` with the calibration of run 2, 95 cycles): vctrl 0.6507 V at the
+   release (12.1 mV above the calibration, on vmid), initial error 1085 ps, residual_ps 90.20 (fb
+   early), fout_mhz 4497.33, power_mw 16.73; -24 ps at the last cycle. The same undershoot (-411 ps
+   near cycle 33) and tail as run 2: the tail is the loop's own, not the start's frequency error.
 4. The same at ss and ff, by `signoff sim signoff/pll.toml loop --corner ss,ff` (50 steps, preset,
    95 cycles): the phase error swung to -0.48 ns (ss) and -0.61 ns (ff) and came back more slowly
-   than at tt, with a ripple of about 20 reference cycles at ss: RUNS_SSFF.
+   than at tt, with a ripple of about 20 reference cycles at ss: residual_ps 53.62 at ss (fout_mhz 4498.89,
+   power_mw 15.01, vctrl at the release 27.8 mV below the calibration, vmid being 0.62 V there) and
+   109.43 at ff (4496.02 MHz, 18.94 mW, 38.9 mV above), fb early at both.
 5. 30 steps a cycle, trtol 20, the preset hand-over, and 125 reference cycles (105 of settling, the
    20 judged after them): the run that `signoff run` makes at this landing (README, Results).

@@ -354,7 +354,8 @@ The loop model (model/) and the logic's race compensation (nagare_ctrl's B_CYC a
 - ss and ff: by `signoff sim signoff/pll.toml loop --corner ss,ff` (50 steps a cycle, 95
   cycles, preset hand-over) the phase error after the 1 ns start swung to -0.48 ns at ss and
   -0.61 ns at ff (about -0.41 ns at tt) and came back more slowly, and at ss a ripple of about 20
-  reference cycles (about 7.5 MHz) rode on its return: RUNS_SSFF. Fix for the bench: 125 reference
+  reference cycles (about 7.5 MHz) rode on its return: residual_ps 53.6 at ss and 109.4 at ff over
+  cycles 75 to 95 (notes/cost.md, run 4). Fix for the bench: 125 reference
   cycles (105 of settling). Open: the ripple's cause is not isolated (suspects: the pump's replica
   servo, unity gain near 12 MHz at tt, and its followers answering the large vctrl steps of the
   first cycles).
