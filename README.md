@@ -48,9 +48,9 @@ View: *schematic* = the transistor cells with estimated wire loads (no layout ye
 behavioural loop fitted to the block benches at that corner. Every figure names the command that
 made it; `signoff sim signoff/pll.toml BENCH --corner C` runs the same bench as signoff does.
 
-Figures of `signoff run signoff/pll.toml` on this landing's cells (schematic) and model, at the
-locked corners tt (1.2 V, 27 C), ss (1.14 V, 125 C, worst-case passives), ff (1.26 V, -40 C,
-best-case passives). "Met" and "not met" are against the specification's rows; rows on the
+Figures of one `signoff run signoff/pll.toml`, the one `.ci/run` made on a clean clone of commit
+be305e1 (the cells and model of this landing, unchanged since), at the locked corners tt (1.2 V,
+27 C), ss (1.14 V, 125 C, worst-case passives), ff (1.26 V, -40 C, best-case passives). "Met" and "not met" are against the specification's rows; rows on the
 pending list are marked pending.
 
 | row | figure (bench) | tt | ss | ff | limit | view | state |
@@ -64,18 +64,21 @@ pending list are marked pending.
 | 5 jitter | jitter_ps (model) | - | | | <= 1.5 ps | model (estimate) | pending: noise estimate not built |
 | 6 ref_spur | ref_spur_dbc (pump) | -72.9 | -71.4 | -71.1 | <= -42 dBc | schematic | met (schematic) |
 | 7 duty | duty_pct, 30 samples (buffer) | 48.81 to 51.28 | 47.30 to 50.59 | 49.31 to 51.32 | 47 to 53 % | schematic, mismatch | met |
-| 8 power | power_mw (loop, deck A) | POWER_TT | | | <= 36 mW | schematic | POWER_STATE |
-| lock_typ | residual_ps (loop, deck A) | RES_TT | | | <= 50 ps | schematic | RES_STATE |
-| freq_typ | fout_mhz (loop, deck A) | FOUT_TT | | | 4495.5 to 4504.5 MHz | schematic | FOUT_STATE |
-| lock_corners, freq_corners | residual_ps, fout_mhz (loop) | (as above) | CORNER_SS | CORNER_FF | as above | schematic | pending |
+| 8 power | power_mw (loop, deck A) | 16.74 | | | <= 36 mW | schematic | met (schematic); analog blocks only (the logic's power waits for the flow) |
+| lock_typ | residual_ps (loop, deck A) | 3.3 | | | <= 50 ps | schematic | met (schematic) |
+| freq_typ | fout_mhz (loop, deck A) | 4499.86 | | | 4495.5 to 4504.5 MHz | schematic | met (schematic) |
+| lock_corners, freq_corners | residual_ps, fout_mhz (loop) | (as above) | 17.5 ps, 4499.61 MHz | no figure: deck A hit its 70-minute time-out | as above | schematic | pending (ff) |
 | model_agreement | step_error_pct (loop, deck B) | - | - | - | <= 20 % | model and schematic | pending: deck B not built |
 | logic_bench, logic_cases, logic_reset | failures, cases, unknown_outputs (logic) | 0, 480, 0 | | | 0, >= 8, 0 | RTL (Icarus) | met |
 | logic_route, _setup, _hold | flow.* | - | | | 0, >= 0 ns, >= 0 ns | flow | pending: flow not built |
 
 Further figures of the same run (not rows): the fitted loop at the lock point, crossover
 3.04 MHz and phase margin 60.6 deg at tt (model bench; pump bench from the measured impedance
-of vctrl: 3.03 MHz, 60.7 deg); deck A's start error INIT_TT ps and its cost (POINTS_TT points,
-MIN_TT minutes, one core). The lock transient: `docs/lock_transient.png` (deck A, tt, schematic).
+of vctrl: 3.03 MHz, 60.7 deg); deck A's start error 743 ps at tt (1028 ss) and its cost (about 170 k points, about 70 minutes a
+corner with every core busy). Deck A places the reference's first edge 1 ns before the feedback edge that the divider's measured
+restart latency predicts; the start error it prints is the one that came (fb's first edge came
+early or late by the spread of that latency). The lock transient: `docs/lock_transient.png` (deck
+A of the same run, tt, schematic).
 The model's cold start: `docs/model_cold_tt.png` (model, tt).
 
 ## Pending

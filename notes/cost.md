@@ -80,3 +80,9 @@ lock_typ row (worst phase error over the last 20 reference cycles at most 50 ps)
    109.43 at ff (4496.02 MHz, 18.94 mW, 38.9 mV above), fb early at both.
 5. 30 steps a cycle, trtol 20, the preset hand-over, and 125 reference cycles (105 of settling, the
    20 judged after them): the run that `signoff run` makes at this landing (README, Results).
+   Result (the CI run of commit be305e1 on a clean clone, every core busy): tt residual_ps 3.32,
+   fout_mhz 4499.86, power_mw 16.74 (start error 743 ps: fb's first edge came about 0.26 ns earlier
+   than the divider's mid restart latency predicted); ss 17.51 ps, 4499.61 MHz, 15.04 mW; ff no
+   figure: the deck's own 70-minute time-out ended it at about 0.90 of its 0.94 us (its phase error
+   was -9 ps and closing at 0.74 us). The signoff verdict was FAIL only because the corner rows had
+   been taken off the pending list on the strength of runs 3 and 4; they are back on it.
