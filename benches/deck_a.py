@@ -47,8 +47,8 @@ T_REF = 1 / F_REF
 LATE = 1e-9                 # fb starts this much after ref
 SETTLE_CYCLES = 125         # reference cycles from the first edge pair to the end (833 ns)
 LAST = 20                   # reference cycles judged at the end
-STEPS_PER_CYCLE = 30          # largest step: 1/30 of an oscillator cycle (see the note above)
-T_RELEASE = 100e-9          # div_rst falls and cp_en rises here: bias and oscillator settled from power-up
+STEPS_PER_CYCLE = 30        # largest step: 1/30 of an oscillator cycle (see the note above)
+T_RELEASE = 100e-9          # preset and div_rst fall, cp_en rises: bias, oscillator and preset settled from power-up
 RUN_MINUTES = 70           # the deck's own time-out, under the loop bench's 80 in signoff/pll.toml
 C1_NODE = "xdut.c1"           # the filter's C1 top plate (nagare_analog net c1), started at vctrl's value
 # A kit cap_cmim is a 55 mOhm resistor into its capacitor: with uic, .ic sets the outer node only,
