@@ -1,43 +1,3 @@
-"""Oscillator bench: tuning table of the vco over every bank code and the vctrl window.
-
-    python3 benches/osc.py [--corner tt|ss|ff]      the sweep (signoff runs it as a command bench)
-    python3 benches/osc.py --drift                  frequency drift at code 32, tt process (by hand)
-    python3 benches/osc.py --plot                   docs/osc_tuning.png from the corners' tables
-
-Cells: osc_core and coil (through the parent cells/vco.spice), loaded by the divider's first cell
-(div_cml23) and the output buffer (outbuf), biased by the bias cell; by hand, with the cells that
-exist (a missing load or bias is replaced by an estimate on a line marked TEMPORARY).
-
-One ngspice run a code, bounded by its stop time and time step (trap, at least 50 steps a cycle
-at the highest frequency of that code). The oscillation starts from an initial-condition kick
-(the tank's two sides 40 mV apart at the operating point, which puts about 24 mA in each half of
-the coil), settles T_KICK at the bottom of the ramp, then vctrl is ramped through the window at
-RAMP V/s. vctrl comes from a voltage source through 0.5 kOhm (rppd) and the core's own decoupling,
-as a filter node, not a driven one. Each cycle between rising zero crossings of the differential
-tank voltage gives a frequency, the mean of vctrl over that cycle, the cycle's differential peak
-and its mean supply current. A grid point's figures come from the FIT_CYCLES cycles whose vctrl
-is nearest to it, by a quadratic fit of frequency on vctrl evaluated at the point (its slope is
-Kvco there); the cycles must lie on both sides of the point (no extrapolation). Ramping up and
-down at this rate differed by 0.5 MHz at most between 0.35 and 0.8 V and by 1.0 MHz at 0.9 V (code
-32, tt), so the ramp's lag moves a figure by about half that; half the rate halves it and doubles
-the time. Static controls (bank bits, enables) come from DC sources through 1 kOhm (rppd).
-
-Figures (schematic with estimated wire loads unless the netlist is extracted):
-  f_low_ghz, f_high_ghz   lowest and highest frequency of the table
-  overlap_mhz             least over c of (top of code c+1's range) - (bottom of code c's range);
-                          negative is a gap
-  kvco_mhz_per_v          Kvco of code 32 at 0.65 V
-  step_max_mhz, step_min_mhz   largest and smallest f(c) - f(c+1) at 0.65 V
-  lock_code, fine_below_mhz, fine_above_mhz   the code nearest 4.5 GHz at 0.65 V, and its range
-                          from 4.5 GHz down to vctrl 0.3 V and up to 0.9 V
-  amp_vpk, amp_max_vpk    least and largest differential tank peak of the table
-  power_mw, power_max_mw  the vco's supply power at code 32, 0.65 V, and the largest of the table
-  vmax_channel_v          largest |Vgs|, |Vgd|, |Vds| of any core device (codes 0 and 63)
-  vmax_bulk_v             largest |Vgb|, |Vdb|, |Vsb| of any core device (codes 0 and 63)
-  run_s, steps            wall time and accepted time steps of the whole sweep
-The full table goes to osc_table.csv in the run folder.
-"""
-
 import csv
 import re
 import sys
@@ -52,6 +12,7 @@ from benches.measure import MeasureError, edges  # noqa: E402
 
 CELLS = ("osc_core", "coil", "div_cml23", "outbuf", "bias")
 VCTRLS = tuple(round(0.30 + 0.05 * k, 2) for k in range(13))
+ENDS = (0.90, 0.30)
 CODES = tuple(range(64))
 CENTRE, LOCK_V, F_LOCK = 32, 0.65, 4.5e9
 STRESS_CODES = (0, 63)
@@ -67,6 +28,17 @@ F_MARGIN = 1.03        # a code's top stays within this factor of the code below
 R_VCTRL = "w=2u l=3.6u"   # rppd, about 0.5 kOhm
 LAG_TIME = 1.6e-9      # s: vctrl lags the source by up to 0.9 ns (0.5 kOhm, 1.8 pF at ss): the source ramps on this long
 R_STATIC = "w=1u l=3.6u"  # rppd, about 1 kOhm
+
+# held runs
+HOLD_SETTLE = 1.2e-9   # s from the kick to the first measured cycle
+HOLD_PAIRS = 2         # measured pairs of cycles (the divider loads alternate cycles differently)
+HOLD_DRIFT = 0.2e6     # Hz, largest change from the first measured pair to the last
+VCTRL_TOLERANCE = 2e-3   # V between vctrl's mean over the measured cycles and its source
+TAIL_TOLERANCE = 2e-3  # V between the tail's preset and its measured mean
+KICK_RANGE = (0.02, 0.08)
+OFFSET_RANGE = (-0.03, 0.0)   # V, vctrl's start below its source
+OFFSET_GAIN = 0.15     # share of vctrl's start offset still left, on average, over the measured cycles
+ATTEMPTS = 4           # runs of one held point before the bench gives up
 
 
 # ---- measurement: pure functions ---------------------------------------------------------------
@@ -215,6 +187,100 @@ def terminal_stress(devices, volts):
     return channel, bulk
 
 
+def tail_node(netlist_text, cell="osc_core"):
+    """The net that joins the sources of the core's cross-coupled pair (drain and gate on the first two ports)."""
+    ports, devices = mos_pairs(netlist_text, cell)
+    tank = set(ports[:2])
+    tails = set()
+    for _, d, g, s, _ in devices:
+        if g in tank and len({d, s} & tank) == 1 and (tank - {g}) & {d, s}:
+            tails |= {d, s} - tank
+    if len(tails) != 1 or tails & set(ports):
+        raise MeasureError(f"no single tail net under a cross-coupled pair on {sorted(tank)} in {cell} (found {sorted(tails)})")
+    return tails.pop()
+
+
+def held(t, vd, vc, current, tail, t0, pairs=HOLD_PAIRS):
+    """Figures of the first `pairs` pairs of whole cycles after t0 at a held vctrl.
+
+    Returns f (cycles over their span), drift (last pair's frequency less the first's), and the means
+    over the same span of vctrl, the supply current and the tail, with the cycles' mean differential peak.
+    """
+    t, vd = np.asarray(t, float), np.asarray(vd, float)
+    waves = [np.asarray(w, float) for w in (vc, current, tail)]
+    if any(w.shape != t.shape for w in waves):
+        raise MeasureError("a waveform and time differ in length")
+    rises = edges(t, vd, 0.0, True, t0, None)
+    n = 2 * pairs
+    if pairs < 1 or len(rises) < n + 1:
+        raise MeasureError(f"{max(len(rises) - 1, 0)} whole cycles after {t0:g} s, {n} needed")
+    rises = rises[:n + 1]
+    periods = np.diff(rises)
+    pair_f = 2.0 / (periods[0::2] + periods[1::2])
+    span = rises[[0, -1]]
+    vmean, imean, tmean = (float(_cycle_means(t, w, span)[0]) for w in waves)
+    peak = np.mean([np.max(vd[(t > a) & (t < b)], initial=0.0) for a, b in zip(rises[:-1], rises[1:])])
+    return {"f": n / (span[1] - span[0]), "drift": float(pair_f[-1] - pair_f[0]), "vctrl": vmean,
+            "current": imean, "tail": tmean, "amp": float(peak)}
+
+
+def unsettled(record, v, tail_preset):
+    """Why a held run cannot be read (an empty list when it can)."""
+    reasons = []
+    if not abs(record["drift"]) <= HOLD_DRIFT:
+        reasons.append(f"its pairs of cycles moved {record['drift'] / 1e6:+.3f} MHz")
+    if not abs(record["vctrl"] - v) <= VCTRL_TOLERANCE:
+        reasons.append(f"vctrl averaged {record['vctrl']:.4f} V against {v:.4f} V")
+    if tail_preset is None:
+        reasons.append("the tail had no preset")
+    elif not abs(record["tail"] - tail_preset) <= TAIL_TOLERANCE:
+        reasons.append(f"the tail averaged {record['tail']:.4f} V against its preset {tail_preset:.4f} V")
+    return reasons
+
+
+def bracket(measured, f_target=F_LOCK, codes=CODES):
+    """(nearest code, None) once the measured {code: f} bracket f_target, else (None, the next code to measure).
+
+    Frequency falls as the code rises; measured codes that say otherwise raise MeasureError.
+    """
+    if not measured:
+        raise MeasureError("no code measured")
+    order = sorted(measured)
+    if any(measured[a] <= measured[b] for a, b in zip(order[:-1], order[1:])):
+        raise MeasureError(f"frequency does not fall as the code rises: {measured}")
+    above = [c for c in order if measured[c] >= f_target]
+    below = [c for c in order if measured[c] < f_target]
+    if above and above[-1] == codes[-1]:
+        return codes[-1], None
+    if below and below[0] == codes[0]:
+        return codes[0], None
+    if above and below and below[0] == above[-1] + 1:
+        pair = (above[-1], below[0])
+        return min(pair, key=lambda c: (abs(measured[c] - f_target), c)), None
+    return None, (above[-1] + 1 if above else below[0] - 1)
+
+
+def predict_lock(ends, shapes):
+    """{code: f at LOCK_V} from each code's ends and the shape of the ramps run, interpolated over the code.
+
+    ends: {(code, vctrl): f} at the window's ends; shapes: {code: (f at the low end, at LOCK_V, at the high end)}.
+    """
+    lo, hi = min(ENDS), max(ENDS)
+    if not shapes:
+        raise MeasureError("no ramp to take the curve's shape from")
+    known = sorted(shapes)
+    share = [(shapes[c][1] - shapes[c][0]) / (shapes[c][2] - shapes[c][0]) for c in known]
+    codes = sorted({c for c, _ in ends})
+    out = {}
+    for c in codes:
+        try:
+            bottom, top = ends[(c, lo)], ends[(c, hi)]
+        except KeyError:
+            raise MeasureError(f"code {c} lacks an end of the window") from None
+        out[c] = bottom + float(np.interp(c, known, share)) * (top - bottom)
+    return out
+
+
 # ---- decks -------------------------------------------------------------------------------------
 
 def present(name):
@@ -267,31 +333,50 @@ def _surroundings(loads, have):
     return "\n".join(lines)
 
 
-def deck(s, code, v_lo, v_hi, tmax, loads=True, probes=(), have=None, edge=EDGE):
-    """The deck of one code: kick at v_lo - edge, settle, ramp to v_hi + edge (and on, for vctrl's lag)."""
+def _deck(s, code, title, source, t_stop, tmax, loads, probes, have, kick=KICK, preset=None, stem=None):
     have = cells_present() if have is None else have
-    start, stop = v_lo - edge, v_hi + edge + RAMP * LAG_TIME
-    t_stop = T_KICK + (stop - start) / RAMP
     bits = "\n".join(_static(f"b{k}", "{vdd}" if code >> k & 1 else "0") for k in range(6))
     saves = " ".join(["v(outp)", "v(outn)", "v(vctrl)", "i(vddo)", *probes])
-    return f"""* osc bench: code {code}, vctrl ramp {start:.3f} to {stop:.3f} V
+    presets = "".join(f".ic v({node})={value:.5f}\n" for node, value in (preset or {}).items())
+    return f"""* osc bench: code {code}, {title}
 {s.includes()}.include "{spice.ROOT}/cells/vco.spice"
 vddo vddo 0 {{vdd}}
 {_surroundings(loads, have)}
 {bits}
 {_static("osc_en", "{vdd}")}
-vvc vcs 0 pwl(0 {start:.4f} {T_KICK:.4e} {start:.4f} {t_stop:.4e} {stop:.4f})
+vvc vcs 0 {source}
 xrvc vcs vctrl 0 rppd {R_VCTRL} b=0
 xvco outp outn vctrl b0 b1 b2 b3 b4 b5 ib_osc osc_en vddo 0 vco
-.ic v(outp)={{vdd+{KICK}}} v(outn)={{vdd-{KICK}}}
-.save {saves}
+.ic v(outp)={{vdd+{kick:.5g}}} v(outn)={{vdd-{kick:.5g}}}
+{presets}.save {saves}
 .control
 set filetype=binary
 tran {tmax:.4e} {t_stop:.4e} 0 {tmax:.4e}
-write osc_c{code}.raw {saves}
+write {stem or f"osc_c{code}"}.raw {saves}
 .endc
 .end
 """
+
+
+def deck(s, code, v_lo, v_hi, tmax, loads=True, probes=(), have=None, edge=EDGE, preset=None):
+    """The deck of one code: kick at v_lo - edge, settle, ramp to v_hi + edge (and on, for vctrl's lag).
+
+    preset: {node: volts} held while the operating point is found (the tail, for a settled start)."""
+    start, stop = v_lo - edge, v_hi + edge + RAMP * LAG_TIME
+    t_stop = T_KICK + (stop - start) / RAMP
+    source = f"pwl(0 {start:.4f} {T_KICK:.4e} {start:.4f} {t_stop:.4e} {stop:.4f})"
+    return _deck(s, code, f"vctrl ramp {start:.3f} to {stop:.3f} V", source, t_stop, tmax, loads, probes, have,
+                 preset=preset)
+
+
+def hold_deck(s, code, v, tmax, t_stop, kick, preset, probes=(), have=None):
+    """The deck of one code at a held vctrl, written to osc_h<code>_<millivolts>.raw."""
+    return _deck(s, code, f"vctrl held at {v:.3f} V", f"dc {v:.4f}", t_stop, tmax, True, probes, have, kick, preset,
+                 hold_stem(code, v))
+
+
+def hold_stem(code, v):
+    return f"osc_h{code}_{round(v * 1000)}"
 
 
 BENCH_NODES = ("outp", "outn", "vctrl", "b0", "b1", "b2", "b3", "b4", "b5", "ib_osc", "osc_en", "vddo", "0")
@@ -314,11 +399,32 @@ def _probe_map(s):
 
 def run_code(s, code, points, tmax, loads=True, stress=False, edge=EDGE):
     """Run one code over a ramp through points; returns ({v: (f, kvco, amp, power)}, stress, seconds, steps)."""
+    records, result, seconds, steps_, _ = ramp(s, code, points, tmax, loads, stress, edge)
+    return records, result, seconds, steps_
+
+
+def _wave(raw, vec, code):
+    if vec == "0":
+        return np.zeros_like(raw["time"])
+    for name in (f"v({vec})", vec):
+        if name in raw:
+            return raw[name]
+    raise MeasureError(f"code {code}: the run did not write {vec}")
+
+
+def ramp(s, code, points, tmax, loads=True, stress=False, edge=EDGE, tail=None):
+    """run_code, started with tail = (core node, volts) preset; the fifth result is the tail's mean over
+    the first 2 HOLD_PAIRS cycles after T_KICK (None without a preset)."""
     points = sorted(float(v) for v in points)
     devices, names = _probe_map(s) if stress else ((), {})
     probes = sorted({f"v({n})" for n in names.values() if n != "0"} - {"v(outp)", "v(outn)", "v(vctrl)"})
+    preset = None
+    if tail is not None:
+        preset = {f"xvco.xcore.{tail[0]}": tail[1]}
+        probes = sorted(set(probes) | {f"v(xvco.xcore.{tail[0]})"})
     began = time.time()
-    spice.run(deck(s, code, points[0], points[-1], tmax, loads, probes, edge=edge), s.folder, f"osc_c{code}")
+    spice.run(deck(s, code, points[0], points[-1], tmax, loads, probes, edge=edge, preset=preset), s.folder,
+              f"osc_c{code}")
     seconds = time.time() - began
     raw = spice.read_raw(Path(s.folder) / f"osc_c{code}.raw")
     t = raw["time"]
@@ -336,30 +442,60 @@ def run_code(s, code, points, tmax, loads=True, stress=False, edge=EDGE):
         records[v] = (f, k, amp, cur * s.vdd)
     result = None
     if stress:
-        def wave(vec):
-            if vec == "0":
-                return np.zeros_like(t)
-            for name in (f"v({vec})", vec):
-                if name in raw:
-                    return raw[name]
-            raise MeasureError(f"code {code}: the run did not write {vec}")
-        result = terminal_stress(devices, {n: wave(vec) for n, vec in names.items()})
-    return records, result, seconds, len(t)
+        result = terminal_stress(devices, {n: _wave(raw, vec, code) for n, vec in names.items()})
+    tail_mean = None
+    if tail is not None:
+        rises = edges(t, vd, 0.0, True, T_KICK, None)[:2 * HOLD_PAIRS + 1]
+        if len(rises) < 2 * HOLD_PAIRS + 1:
+            raise MeasureError(f"code {code}: too few cycles after the kick to read the tail")
+        tail_mean = float(_cycle_means(t, _wave(raw, f"xvco.xcore.{tail[0]}", code), rises[[0, -1]])[0])
+    return records, result, seconds, len(t), tail_mean
 
 
-def sweep_records(s, codes=CODES, vctrls=VCTRLS, loads=True, stress_codes=()):
-    """Records {(code, vctrl): (f, kvco, amp, power)}, stress {code: (channel, bulk)}, seconds, steps."""
+def settled_ramp(s, code, points, tmax, node, tail, loads=True, stress=False, edge=EDGE):
+    """ramp() with the tail preset, run again from the measured tail until the two agree.
+
+    Returns records, stress, seconds, steps, runs and the tail's measured mean."""
+    seconds, steps_ = 0.0, 0
+    for run in range(1, ATTEMPTS + 1):
+        records, result, sec, n, measured = ramp(s, code, points, tmax, loads, stress, edge, (node, tail))
+        seconds, steps_ = seconds + sec, steps_ + n
+        if abs(measured - tail) <= TAIL_TOLERANCE:
+            return records, result, seconds, steps_, run, measured
+        tail = measured
+    raise MeasureError(f"code {code}: the tail's preset and its measured mean still differ after {ATTEMPTS} ramps")
+
+
+def step_bound(f_top, code):
+    """The time step of a code: STEPS_PER_CYCLE a cycle at F_MARGIN times the top of the code below it."""
+    bound = F_MARGIN * f_top[code - 1] if code - 1 in f_top else F_FIRST
+    return 1.0 / (STEPS_PER_CYCLE * bound)
+
+
+def sweep_records(s, codes=CODES, vctrls=VCTRLS, loads=True, stress_codes=(), preset=False):
+    """Records {(code, vctrl): (f, kvco, amp, power)}, stress {code: (channel, bulk)}, seconds, steps.
+
+    preset: start each ramp with the tail at its running mean (settled_ramp), taken from the code below
+    and, for the first code, from a held run at the first point."""
     vctrls = sorted(round(float(v), 6) for v in vctrls)
     if not vctrls or not codes:
         raise MeasureError("nothing to sweep")
+    if preset and not loads:
+        raise MeasureError("a preset start is measured with the loads in place")
+    node = tail_node(Path(s.netlist).read_text()) if preset else None
     table, stress, seconds, steps_ = {}, {}, 0.0, 0
-    f_top = {}
+    f_top, tail = {}, None
     for code in sorted(codes):
-        lower = [c for c in f_top if c < code]
-        bound = F_MARGIN * f_top[max(lower)] if lower else F_FIRST
-        tmax = 1.0 / (STEPS_PER_CYCLE * bound)
+        tmax = step_bound({c: f for c, f in f_top.items() if c < code}, code)
         edge = EDGE if vctrls[-1] - vctrls[0] >= 0.2 else 0.08   # a short ramp needs room for its fits
-        records, st, sec, n = run_code(s, code, vctrls, tmax, loads, code in stress_codes, edge)
+        if preset:
+            if tail is None:
+                first, sec, n = hold_point(s, code, vctrls[0], tmax, node, {}, 0.8 * F_FIRST)
+                tail, seconds, steps_ = first["tail"], seconds + sec, steps_ + n
+            records, st, sec, n, _, tail = settled_ramp(s, code, vctrls, tmax, node, tail, loads,
+                                                         code in stress_codes, edge)
+        else:
+            records, st, sec, n = run_code(s, code, vctrls, tmax, loads, code in stress_codes, edge)
         f_top[code] = max(r[0] for r in records.values())
         for v, r in records.items():
             table[(code, v)] = r
@@ -386,6 +522,104 @@ def kvco(s, code, vctrl, dv=0.025):
     return (records[hi][0] - records[lo][0]) / (hi - lo)
 
 
+# ---- held points -------------------------------------------------------------------------------
+
+def hold(s, code, v, tmax, node, tail, kick, offset, settle, f_guess):
+    """One held run: (record or None, why not, seconds, steps). The run lasts settle and 2 HOLD_PAIRS + 1.5
+    cycles at f_guess; a record holds held()'s figures with power, the first cycle's peak and the start."""
+    t_stop = settle + (2 * HOLD_PAIRS + 1.5) / f_guess
+    probe = f"xvco.xcore.{node}"
+    # The tank's start lifts vctrl by a few mV, which then settles through its 0.5 kOhm in about 0.9 ns:
+    # vctrl starts that much low instead.
+    preset = {"vctrl": v + offset, **({probe: tail} if tail is not None else {})}
+    began = time.time()
+    spice.run(hold_deck(s, code, v, tmax, t_stop, kick, preset, (f"v({probe})",)), s.folder, hold_stem(code, v))
+    seconds = time.time() - began
+    raw = spice.read_raw(Path(s.folder) / f"{hold_stem(code, v)}.raw")
+    t = raw["time"]
+    try:
+        vd = raw["v(outp)"] - raw["v(outn)"]
+        vc, isup = raw["v(vctrl)"], -raw["i(vddo)"]
+    except KeyError as missing:
+        raise MeasureError(f"code {code}: the run did not write {missing}") from None
+    freq, _, peak, _ = cycles(t, vd, vc)
+    if freq.max() * STEPS_PER_CYCLE * tmax > 1.0 + 1e-9:
+        raise MeasureError(f"code {code} reached {freq.max() / 1e9:.3f} GHz: fewer than {STEPS_PER_CYCLE} steps a cycle")
+    try:
+        record = held(t, vd, vc, isup, _wave(raw, probe, code), settle)
+    except MeasureError as failure:
+        return None, str(failure), seconds, len(t)
+    record.update(power=record["current"] * s.vdd, first_amp=float(peak[0]), kick=kick, offset=offset, preset=tail,
+                  settle=settle, v=v)
+    return record, "", seconds, len(t)
+
+
+def hold_point(s, code, v, tmax, node, guess, f_guess):
+    """A held point that has settled: (record, seconds, steps), the record with its count of runs.
+
+    guess: {"tail": V, "kick": V}, either missing for a first point. Each new run starts from the tail and
+    the amplitude that the last one measured, settles half as long again after a drift, and runs longer
+    after too few cycles."""
+    tail, kick, offset, settle = guess.get("tail"), guess.get("kick", KICK), guess.get("offset", 0.0), HOLD_SETTLE
+    seconds, steps_, why = 0.0, 0, []
+    for run in range(1, ATTEMPTS + 1):
+        record, short, sec, n = hold(s, code, v, tmax, node, tail, kick, offset, settle, f_guess)
+        seconds, steps_ = seconds + sec, steps_ + n
+        if record is None:
+            why, f_guess = [short], 0.8 * f_guess
+            continue
+        why = unsettled(record, v, tail)
+        if not why:
+            record["runs"] = run
+            return record, seconds, steps_
+        if abs(record["drift"]) > HOLD_DRIFT or abs(record["vctrl"] - v) > VCTRL_TOLERANCE:
+            settle *= 1.5
+        tail, kick, offset = record["tail"], next_kick(record), next_offset(record)
+    raise MeasureError(f"code {code} at {v} V has not settled in {ATTEMPTS} runs: {'; '.join(why)}")
+
+
+def next_kick(record):
+    """The kick that would start the tank at the amplitude this record settled to."""
+    return float(np.clip(record["kick"] * record["amp"] / record["first_amp"], *KICK_RANGE))
+
+
+def next_offset(record):
+    """vctrl's start offset that would bring this record's mean vctrl onto its source."""
+    return float(np.clip(record["offset"] - (record["vctrl"] - record["v"]) / OFFSET_GAIN, *OFFSET_RANGE))
+
+
+def _start(points, code, v):
+    """(guess, f_guess) for a held point from the code below at the same vctrl, else from this code's own
+    nearest point, else none."""
+    below = points.get((code - 1, v))
+    if below:
+        return {"tail": below["tail"], "kick": next_kick(below), "offset": next_offset(below)}, 0.99 * below["f"]
+    own = [w for c, w in points if c == code]
+    if own:
+        lo = [w for w in own if w <= v]
+        hi = [w for w in own if w >= v]
+        a, b = points[(code, max(lo) if lo else min(hi))], points[(code, min(hi) if hi else max(lo))]
+        share = 0.0 if a is b else (v - max(lo)) / (min(hi) - max(lo))
+        mix = {key: a[key] + share * (b[key] - a[key]) for key in ("tail", "f")}
+        for key, rule in (("kick", next_kick), ("offset", next_offset)):
+            mix[key] = rule(a) + share * (rule(b) - rule(a))
+        return {key: mix[key] for key in ("tail", "kick", "offset")}, 0.9 * mix["f"]
+    return {}, 0.8 * F_FIRST
+
+
+def ends(s, node, codes=CODES, vctrls=ENDS):
+    """Held points {(code, vctrl): record} of every code at each of vctrls (rising codes, each from the
+    code below it), with the seconds and steps spent."""
+    points, seconds, steps_ = {}, 0.0, 0
+    for code in sorted(codes):
+        tmax = step_bound({c: points[(c, max(vctrls))]["f"] for c, w in points if w == max(vctrls)}, code)
+        for v in vctrls:
+            guess, f_guess = _start(points, code, v)
+            points[(code, v)], sec, n = hold_point(s, code, v, tmax, node, guess, f_guess)
+            seconds, steps_ = seconds + sec, steps_ + n
+    return points, seconds, steps_
+
+
 # ---- the bench ---------------------------------------------------------------------------------
 
 def write_csv(path, table):
@@ -396,24 +630,95 @@ def write_csv(path, table):
             w.writerow([code, f"{v:.2f}", f"{f:.6e}", f"{k:.6e}", f"{amp:.5f}", f"{p:.6e}"])
 
 
-def main(argv=None):
-    argv = list(sys.argv[1:] if argv is None else argv)
-    if "--drift" in argv:
-        return drift(argv)
-    if "--plot" in argv:
-        return plot(argv)
-    s = spice.setup("osc", cells_present(), [a for a in argv])
-    table, stress, seconds, steps_ = sweep_records(s, CODES, VCTRLS, True, STRESS_CODES)
+def write_points(path, points):
+    with open(path, "w", newline="") as out:
+        w = csv.writer(out)
+        w.writerow(["code", "vctrl_v", "f_hz", "amp_vpk", "power_w", "tail_v", "drift_hz", "kick_v", "runs"])
+        for (code, v), r in sorted(points.items()):
+            w.writerow([code, f"{v:.2f}", f"{r['f']:.6e}", f"{r['amp']:.5f}", f"{r['power']:.6e}", f"{r['tail']:.5f}",
+                        f"{r['drift']:.4e}", f"{r['kick']:.5f}", r["runs"]])
+
+
+def bench(s):
+    """The figures of the sign-off run: every code held at both ends of the window, ramps of codes 0 and 63
+    and of the code nearest F_LOCK at LOCK_V, found by holding LOCK_V on the codes around it."""
+    node = tail_node(Path(s.netlist).read_text())
+    points, seconds, steps_ = ends(s, node)
+    table = {key: r["f"] for key, r in points.items()}
+    f_top = {c: f for (c, v), f in table.items() if v == max(ENDS)}
+
+    # ramps: stress at the band's ends, the curve's shape for the lock search
+    ramps, stress, ramp_runs = {}, {}, 0
+
+    def full(code, stressed):
+        nonlocal seconds, steps_, ramp_runs
+        records, st, sec, n, runs, _ = settled_ramp(s, code, VCTRLS, step_bound(f_top, code), node,
+                                                     points[(code, min(ENDS))]["tail"], True, stressed)
+        ramps[code], seconds, steps_, ramp_runs = records, seconds + sec, steps_ + n, ramp_runs + runs - 1
+        if st is not None:
+            stress[code] = st
+
+    for code in STRESS_CODES:
+        full(code, True)
+
+    # lock code
+    shapes = {c: (r[min(ENDS)][0], r[LOCK_V][0], r[max(ENDS)][0]) for c, r in ramps.items()}
+    guess = predict_lock(table, shapes)
+    code = min(guess, key=lambda c: (abs(guess[c] - F_LOCK), c))
+    lock = {}
+    for _ in CODES:
+        start = _start(points, code, LOCK_V)[0]
+        lock[(code, LOCK_V)], sec, n = hold_point(s, code, LOCK_V, step_bound(f_top, code), node, start,
+                                                  0.99 * guess[code])
+        seconds, steps_ = seconds + sec, steps_ + n
+        nearest, code = bracket({c: r["f"] for (c, _), r in lock.items()})
+        if nearest is not None:
+            break
+    else:
+        raise MeasureError("the lock search did not close")
+    lock_code, below, above = fine_range({**table, **{key: r["f"] for key, r in lock.items()}})
+    if lock_code != nearest:
+        raise MeasureError(f"the lock search chose code {nearest}, the table {lock_code}")
+    if lock_code not in ramps:
+        full(lock_code, False)
+
+    write_points(Path(s.folder) / "osc_points.csv", {**points, **lock})
+    held_points = [*points.values(), *lock.values()]
+    ramp_points = [r for records in ramps.values() for r in records.values()]
+    return {
+        "f_low_ghz": band_edges(table)[0] / 1e9,
+        "f_high_ghz": band_edges(table)[1] / 1e9,
+        "overlap_mhz": least_overlap(table) / 1e6,
+        "kvco_mhz_per_v": ramps[lock_code][LOCK_V][1] / 1e6,
+        "lock_code": lock_code,
+        "fine_below_mhz": below / 1e6,
+        "fine_above_mhz": above / 1e6,
+        "amp_vpk": min([r["amp"] for r in held_points] + [r[2] for r in ramp_points]),
+        "amp_max_vpk": max([r["amp"] for r in held_points] + [r[2] for r in ramp_points]),
+        "power_mw": ramps[lock_code][LOCK_V][3] * 1e3,
+        "power_max_mw": max([r["power"] for r in held_points] + [r[3] for r in ramp_points]) * 1e3,
+        "vmax_channel_v": max(v[0] for v in stress.values()),
+        "vmax_bulk_v": max(v[1] for v in stress.values()),
+        "end_drift_mhz": max(abs(r["drift"]) for r in held_points) / 1e6,
+        "reruns": sum(r["runs"] - 1 for r in held_points) + ramp_runs,
+        "run_s": seconds,
+        "steps": steps_,
+    }
+
+
+def table_figures(s):
+    """Every code ramped through the 13 points (osc_table.csv), with the figures of the whole table."""
+    table, stress, seconds, steps_ = sweep_records(s, CODES, VCTRLS, True, STRESS_CODES, preset=True)
     write_csv(Path(s.folder) / "osc_table.csv", table)
     freqs = {key: r[0] for key, r in table.items()}
     low, high = band_edges(freqs)
     step = steps(freqs)
     code, below, above = fine_range(freqs)
-    figures = {
+    return {
         "f_low_ghz": low / 1e9,
         "f_high_ghz": high / 1e9,
         "overlap_mhz": least_overlap(freqs) / 1e6,
-        "kvco_mhz_per_v": table[(CENTRE, LOCK_V)][1] / 1e6,
+        "kvco_mhz_per_v": table[(code, LOCK_V)][1] / 1e6,
         "step_max_mhz": max(step.values()) / 1e6,
         "step_min_mhz": min(step.values()) / 1e6,
         "lock_code": code,
@@ -421,13 +726,23 @@ def main(argv=None):
         "fine_above_mhz": above / 1e6,
         "amp_vpk": min(r[2] for r in table.values()),
         "amp_max_vpk": max(r[2] for r in table.values()),
-        "power_mw": table[(CENTRE, LOCK_V)][3] * 1e3,
+        "power_mw": table[(code, LOCK_V)][3] * 1e3,
         "power_max_mw": max(r[3] for r in table.values()) * 1e3,
         "vmax_channel_v": max(v[0] for v in stress.values()),
         "vmax_bulk_v": max(v[1] for v in stress.values()),
         "run_s": seconds,
         "steps": steps_,
     }
+
+
+def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    if "--drift" in argv:
+        return drift(argv)
+    if "--plot" in argv:
+        return plot(argv)
+    s = spice.setup("osc", cells_present(), [a for a in argv if a != "--table"])
+    figures = table_figures(s) if "--table" in argv else bench(s)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

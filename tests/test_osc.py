@@ -1,11 +1,10 @@
-"""Known answers for the oscillator bench's measurements, and inputs they must refuse."""
-
 import numpy as np
 import pytest
 
 from benches.measure import MeasureError
-from benches.osc import (at_point, band_edges, cycles, fine_range, least_overlap, mos_pairs, overlaps, read_csv, steps,
-                         terminal_stress, write_csv)
+from benches.osc import (F_LOCK, LOCK_V, at_point, band_edges, bracket, cycles, fine_range, held, least_overlap,
+                         mos_pairs, overlaps, predict_lock, read_csv, steps, tail_node, terminal_stress, unsettled,
+                         write_csv)
 
 VS = [round(0.30 + 0.05 * k, 2) for k in range(13)]
 
@@ -206,3 +205,199 @@ def test_table_file_round_trip_and_refusals(tmp_path):
         read_csv(empty)
     with pytest.raises(MeasureError):
         read_csv(tmp_path / "missing.csv")
+
+
+# ---- held points -------------------------------------------------------------------------------
+
+def tank(f0, slope=0.0, t_end=3e-9, step=0.5e-12, amp=0.7):
+    """A tank voltage at f0 + slope*t, with vctrl, supply current and tail rippling at twice its frequency."""
+    t = np.arange(0, t_end, step)
+    phase = 2 * np.pi * (f0 * t + slope * t * t / 2) + 0.4
+    ripple = np.sin(2 * phase)
+    return t, amp * np.sin(phase), 0.65 + 0.01 * ripple, 4.4e-3 + 0.3e-3 * ripple, 0.32 + 0.05 * ripple
+
+
+def test_held_figures_of_a_steady_sine():
+    t, vd, vc, current, tail = tank(4.5e9)
+    r = held(t, vd, vc, current, tail, 1.2e-9)
+    assert r["f"] == pytest.approx(4.5e9, rel=1e-6)
+    assert abs(r["drift"]) < 1e3
+    assert r["vctrl"] == pytest.approx(0.65, abs=1e-5)
+    assert r["current"] == pytest.approx(4.4e-3, abs=1e-7)
+    assert r["tail"] == pytest.approx(0.32, abs=1e-5)
+    assert r["amp"] == pytest.approx(0.7, rel=1e-3)
+
+
+def test_held_reads_only_after_t0():
+    t, vd, vc, current, tail = tank(4.5e9)
+    early = t < 1.0e-9
+    vd = np.where(early, 0.7 * np.sin(2 * np.pi * 9e9 * t), vd)
+    assert held(t, vd, vc, current, tail, 1.2e-9)["f"] == pytest.approx(4.5e9, rel=1e-6)
+
+
+def test_held_drift_follows_the_frequency():
+    # 1 MHz/ns: the two pairs' centres are two periods (0.44 ns) apart
+    expected = 1e15 * 2 / 4.5e9
+    t, vd, vc, current, tail = tank(4.5e9, 1e15)
+    rising = held(t, vd, vc, current, tail, 0.0)["drift"]
+    t, vd, vc, current, tail = tank(4.5e9, -1e15)
+    falling = held(t, vd, vc, current, tail, 0.0)["drift"]
+    assert rising == pytest.approx(expected, rel=0.02)
+    assert falling == pytest.approx(-expected, rel=0.02)
+
+
+def test_held_refuses_short_or_unequal_waveforms():
+    t, vd, vc, current, tail = tank(4.5e9)
+    with pytest.raises(MeasureError):
+        held(t, vd, vc, current, tail, t[-1] - 0.8e-9)     # three whole cycles, four needed
+    with pytest.raises(MeasureError):
+        held(t, vd, vc[:-1], current, tail, 0.0)
+    with pytest.raises(MeasureError):
+        held(t, vd, vc, current, tail[1:], 0.0)
+    with pytest.raises(MeasureError):
+        held(t, vd[:-1], vc, current, tail, 0.0)
+
+
+def settled_record(**change):
+    return {"drift": 0.05e6, "vctrl": 0.6512, "tail": 0.3213, **change}
+
+
+def test_unsettled_names_each_reason():
+    assert unsettled(settled_record(), 0.65, 0.3195) == []
+    assert unsettled(settled_record(drift=-0.19e6, vctrl=0.6481), 0.65, 0.3231) == []
+    cases = [
+        (settled_record(drift=0.21e6), 0.3213, "moved +0.210 MHz"),
+        (settled_record(drift=-0.3e6), 0.3213, "moved -0.300 MHz"),
+        (settled_record(vctrl=0.6475), 0.3213, "vctrl averaged 0.6475 V"),
+        (settled_record(vctrl=0.6525), 0.3213, "vctrl averaged 0.6525 V"),
+        (settled_record(), None, "no preset"),
+        (settled_record(tail=0.3245), 0.3213, "tail averaged 0.3245 V"),
+        (settled_record(tail=0.3185), 0.3213, "tail averaged 0.3185 V"),
+    ]
+    for record, preset, reason in cases:
+        why = unsettled(record, 0.65, preset)
+        assert len(why) == 1 and reason in why[0], (record, preset, why)
+    assert len(unsettled({"drift": 1e6, "vctrl": 0.6, "tail": 0.4}, 0.65, 0.3)) == 3
+    assert len(unsettled({"drift": float("nan"), "vctrl": 0.65, "tail": 0.3}, 0.65, 0.3)) == 1
+
+
+# ---- lock search -------------------------------------------------------------------------------
+
+def falling(codes, top=4.9e9, step=12e6):
+    return {c: top - step * c for c in codes}
+
+
+def test_bracket_picks_the_nearer_of_a_pair():
+    # 33: 4.504 GHz, 34: 4.492 GHz; the upper frequency is nearer
+    assert bracket(falling([33, 34])) == (33, None)
+    # 33: 4.498 GHz, 32: 4.510 GHz; the lower frequency is nearer
+    assert bracket(falling([32, 33], top=4.894e9)) == (33, None)
+    # a tie goes to the lower code, as in fine_range
+    assert bracket(falling([32, 33], top=4.890e9)) == (32, None)
+    assert bracket({**falling([20, 33, 34]), 40: 4.3e9}) == (33, None)
+
+
+def test_bracket_asks_for_the_next_code():
+    assert bracket(falling([30])) == (None, 31)            # above the target: a higher code
+    assert bracket(falling([36])) == (None, 35)            # below: a lower code
+    assert bracket(falling([30, 31])) == (None, 32)
+    assert bracket(falling([35, 36])) == (None, 34)
+    assert bracket(falling([30, 36])) == (None, 31)
+
+
+def test_bracket_stops_at_the_ends_of_the_bank():
+    assert bracket({63: 4.6e9}) == (63, None)              # the whole bank is above the target
+    assert bracket({62: 4.62e9, 63: 4.6e9}) == (63, None)
+    assert bracket({0: 4.4e9}) == (0, None)                # the whole bank is below
+    assert bracket({0: 4.4e9, 1: 4.39e9}) == (0, None)
+    assert bracket({0: 5.1e9}) == (None, 1)
+    assert bracket({63: 4.0e9}) == (None, 62)
+
+
+def test_bracket_refuses_bad_input():
+    with pytest.raises(MeasureError):
+        bracket({})
+    with pytest.raises(MeasureError):
+        bracket({30: 4.50e9, 31: 4.52e9})                  # rising with the code
+    with pytest.raises(MeasureError):
+        bracket({30: 4.51e9, 31: 4.51e9})
+    with pytest.raises(MeasureError):
+        bracket({**falling([30, 31, 33]), 32: 4.6e9})
+
+
+def test_the_search_ends_where_fine_range_does():
+    for top in (4.9e9, 4.894e9, 4.9031e9):
+        target = falling(range(64), top)
+        expected = fine_range({(c, LOCK_V): f for c, f in target.items()})[0]
+        for start in (0, 20, 33, 50, 63):
+            measured, code = {}, start
+            for _ in range(64):
+                measured[code] = target[code]
+                nearest, code = bracket(measured)
+                if nearest is not None:
+                    break
+            assert nearest == expected, (top, start)
+
+
+def test_predict_lock_of_a_linear_shape():
+    whole = table(range(64))
+    window = {key: f for key, f in whole.items() if key[1] in (0.3, 0.9)}
+    shapes = {c: (whole[(c, 0.3)], whole[(c, LOCK_V)], whole[(c, 0.9)]) for c in (0, 63)}
+    guess = predict_lock(window, shapes)
+    assert sorted(guess) == list(range(64))
+    for c in range(64):
+        assert guess[c] == pytest.approx(whole[(c, LOCK_V)], abs=1.0)
+    near = min(guess, key=lambda c: abs(guess[c] - F_LOCK))
+    assert near == fine_range(whole)[0]
+
+
+def test_predict_lock_interpolates_the_shape_over_the_code():
+    window = {(c, v): f for c in (0, 21, 63) for v, f in ((0.3, 4.0e9), (0.9, 4.6e9))}
+    shapes = {0: (4.9e9, 5.26e9, 5.5e9), 63: (4.0e9, 4.42e9, 4.6e9)}   # 60 % and 70 % of the span at 0.65 V
+    guess = predict_lock(window, shapes)
+    assert guess[0] == pytest.approx(4.36e9)
+    assert guess[21] == pytest.approx(4.0e9 + 0.6e9 * (0.6 + 0.1 / 3))
+    assert guess[63] == pytest.approx(4.42e9)
+    assert predict_lock(window, {63: shapes[63]})[0] == pytest.approx(4.42e9)
+
+
+def test_predict_lock_refuses_missing_input():
+    window = {(0, 0.3): 4.9e9, (0, 0.9): 5.5e9, (1, 0.3): 4.89e9}
+    with pytest.raises(MeasureError):
+        predict_lock(window, {0: (4.9e9, 5.26e9, 5.5e9)})
+    with pytest.raises(MeasureError):
+        predict_lock({(0, 0.3): 4.9e9, (0, 0.9): 5.5e9}, {})
+
+
+# ---- tail node ---------------------------------------------------------------------------------
+
+CORE = """.subckt core outp outn vctrl en ibias vdd vss
+xm1 outp outn Tail vss sg13_lv_nmos w=40u l=0.13u ng=20
+xm2 outn outp tail vss sg13_lv_nmos w=40u l=0.13u ng=20
+xmt tail ibias vss vss sg13_lv_nmos w=20u l=0.5u m=9
+xmd ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u
+xva vctrl outp vctrl vss sg13_lv_nmos w=2u l=0.13u m=100
+xvb vctrl outn vctrl vss sg13_lv_nmos w=2u l=0.13u m=100
+xmr outp en vdd vdd sg13_lv_pmos w=1u l=0.13u
+.ends core
+"""
+
+
+def test_tail_node_of_a_cross_coupled_pair():
+    assert tail_node(CORE, "core") == "tail"
+    swapped = CORE.replace("xm1 outp outn Tail", "xm1 Tail outn outp")     # drain and source either way round
+    assert tail_node(swapped, "core") == "tail"
+
+
+def test_tail_node_refuses_a_cell_without_one():
+    diodes = CORE.replace("xm1 outp outn", "xm1 outp outp").replace("xm2 outn outp", "xm2 outn outn")
+    with pytest.raises(MeasureError):
+        tail_node(diodes, "core")
+    split = CORE.replace("xm2 outn outp tail", "xm2 outn outp tail2")
+    with pytest.raises(MeasureError):
+        tail_node(split, "core")
+    on_a_port = CORE.replace("Tail", "ibias").replace("outp tail", "outp ibias")
+    with pytest.raises(MeasureError):
+        tail_node(on_a_port, "core")
+    with pytest.raises(MeasureError):
+        tail_node(CORE, "osc_core")

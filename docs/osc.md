@@ -42,39 +42,167 @@ input (`div_cml23`) and output buffer (`outbuf`, 50 fF on each output) and biase
 | off-state bias | 20 kOhm rhigh from each switch node to a per-bit inverter on voff = 0.6 V | off nodes swing 0.6 +- 0.35 V: no forward junction, switch stays off, gate-to-node under 1.5 V; no static current; the inverter output is a virtual ground |
 | wire loads | 15 fF on each tank rail, 0.5 + 0.3 fF per unit on each switch node, 20 fF vctrl, 10 fF tail | estimates until the layout |
 
+## Bench
+
+`benches/osc.py` runs the vco (`cells/vco.spice`) in ngspice, one process a run, with trap
+integration and at least 50 steps a cycle. vctrl comes from a voltage source through 0.5 kOhm
+(rppd) and the core's own decoupling, so it is a filter node and not a driven one. The bank bits
+and the enable come from DC sources through 1 kOhm (rppd). Run by hand, the bench replaces a
+missing load or bias cell by an estimate on a deck line marked TEMPORARY. Each cycle between rising
+zero crossings of the differential tank voltage gives a frequency, the mean of vctrl over the
+cycle, the cycle's differential peak and its mean supply current.
+
+The sign-off run (`python3 benches/osc.py --corner C`, which `signoff sim signoff/pll.toml osc
+--corner C` calls) is made of held runs at the window's ends, three ramps and a lock search.
+
+### Held runs
+
+Every code is run with vctrl's source held at 0.90 V and then at 0.30 V, codes in rising order.
+A held run starts near its steady state:
+
+- the tail node is preset (`.ic`) to the mean it ran at in the code below at the same vctrl,
+- the kick (each side's offset from vdd at t = 0) is scaled to the amplitude that the code below
+  settled to, within 20 to 80 mV,
+- vctrl starts up to 30 mV below its source, because the tank's start lifts it by a few mV and it
+  then needs about 0.9 ns to settle through the 0.5 kOhm.
+
+After 1.2 ns we measure two pairs of whole cycles. They are read as pairs because the divider's
+first cell loads alternate cycles differently. The frequency is the four cycles over their span.
+A point is accepted when:
+
+- the two pairs' frequencies differ by 0.2 MHz or less,
+- vctrl's mean over the four cycles is within 2 mV of its source,
+- the tail's mean is within 2 mV of its preset.
+
+Otherwise the point is run again from what it measured (tail, amplitude, vctrl offset), with 1.5
+times the settling after a drift or a vctrl miss. The bench fails after 4 runs of one point.
+Code 0 has no code below, so its first held run has no tail preset and is always run again. The time
+step of a code is bounded at 50 steps a cycle at 1.03 times the frequency of the code below at
+0.90 V (5.5 GHz for code 0). The held points go to `osc_points.csv` in the run folder.
+
+### Ramps
+
+Codes 0 and 63 and the lock code are ramped through the window. The tank is kicked 40 mV either
+side of vdd with vctrl's source at 0.27 V and settles for 1.5 ns. The source then ramps at
+66 mV/ns to 0.93 V, and on for another 1.6 ns because vctrl lags the source by up to 0.9 ns
+(1.8 pF at ss). The tail starts at the mean of the code's held 0.30 V run. If the tail's mean over
+the first four cycles after the settling differs from the preset by more than 2 mV, the ramp is
+run again from that mean, up to 4 runs.
+
+The figures at the grid points (0.30 to 0.90 V, 50 mV apart) come from the 8 cycles whose vctrl
+is nearest the point, by a quadratic fit of frequency on vctrl evaluated at the point. The fit's
+slope is Kvco. The cycles must lie on both sides of the point, so nothing is extrapolated. Ramping
+up and down at this rate differed by 0.5 MHz at most between 0.35 and 0.8 V and by 1.0 MHz at
+0.9 V (code 32, tt), so the ramp's lag moves a figure by about half that. Half the rate halves
+the error and doubles the time. The ramps of codes 0 and 63 also record every terminal of the
+core's kit MOS devices for the stress figures.
+
+### Lock search
+
+The frequency of every code at 0.65 V is first predicted from its two held ends and the shape of
+the ramped curves. The shape is the share of a code's range that lies below 0.65 V, taken from the
+ramps of codes 0 and 63 and interpolated linearly over the code. The code predicted nearest
+4.5 GHz is then held at 0.65 V as above, and its neighbours one at a time towards 4.5 GHz, until
+two adjacent codes bracket 4.5 GHz. The nearer of the two is the lock code (the lower code on a
+tie). If code 63 is still above 4.5 GHz, or code 0 below it, that end is the lock code. The search
+fails if the measured frequencies do not fall as the code rises. The lock code is then ramped
+unless it is code 0 or 63.
+
+### Figures
+
+Every figure is from the schematic with estimated wire loads.
+
+| figure | run | definition |
+|---|---|---|
+| f_low_ghz | held | lowest frequency of the held ends (code 63, 0.30 V) |
+| f_high_ghz | held | highest frequency of the held ends (code 0, 0.90 V) |
+| overlap_mhz | held | least over c of f(c+1, 0.90 V) - f(c, 0.30 V), the top of code c+1's range less the bottom of code c's, negative for a gap |
+| lock_code | lock search | the code nearest 4.5 GHz at 0.65 V |
+| fine_below_mhz | held, lock code | 4.5 GHz less the lock code's frequency at 0.30 V |
+| fine_above_mhz | held, lock code | the lock code's frequency at 0.90 V less 4.5 GHz |
+| kvco_mhz_per_v | ramp of the lock code | slope of the fit at 0.65 V |
+| power_mw | ramp of the lock code | the vco's supply power at 0.65 V |
+| amp_vpk, amp_max_vpk | held and ramps | least and largest differential tank peak, averaged over a held point's four cycles or over the fit's cycles at a ramp's grid point |
+| power_max_mw | held and ramps | largest supply power |
+| vmax_channel_v | ramps of codes 0 and 63 | largest \|Vgs\|, \|Vgd\|, \|Vds\| of any core device over the ramp |
+| vmax_bulk_v | ramps of codes 0 and 63 | largest \|Vgb\|, \|Vdb\|, \|Vsb\| of any core device over the ramp |
+| end_drift_mhz | held | largest change of frequency from the first measured pair of cycles to the last, over every accepted held point (0.2 MHz at most by the acceptance) |
+| reruns | held and ramps | runs beyond the first of each point and ramp |
+| run_s, steps | every run | wall time of the ngspice runs and their accepted time steps |
+
+### By hand
+
+- `python3 benches/osc.py --table --corner C` gives the full table. It ramps every code through the
+  13 grid points, each ramp's tail preset from the code below (from a held 0.30 V point for code
+  0), and writes `osc_table.csv` to the run folder. It prints the band, lock, amplitude, power and
+  stress figures over the whole table, with kvco and power at the table's lock code, and adds
+  step_max_mhz and step_min_mhz, the largest and smallest f(c) - f(c+1) at 0.65 V. It costs 64 ramps, about 18.5 min a corner or
+  more.
+- `python3 benches/osc.py --drift` gives the drift after calibration (below).
+- `python3 benches/osc.py --plot` draws `docs/osc_tuning.png` from the corners' tables
+  (`build/run/osc/<corner>/osc_table.csv`).
+
 ## Measured
 
-Commands: `python3 benches/osc.py --corner tt` (then `ss`, `ff`), one run a corner, by hand with
-all five cells present; `python3 benches/osc.py --plot` drew the figure below from the three tables
-(`build/run/osc/<corner>/osc_table.csv`, not committed). Schematic, estimated wire loads.
+Sign-off bench, `signoff sim signoff/pll.toml osc --corner C`, schematic with estimated wire
+loads.
 
 | figure | tt (1.2 V, 27 C) | ss (1.14 V, 125 C) | ff (1.26 V, -40 C) | aim |
 |---|---|---|---|---|
-| f_low_ghz (code 63, 0.3 V) | 4.086 | 3.971 | 4.208 | tt <= 4.15; every corner <= 4.35 |
-| f_high_ghz (code 0, 0.9 V) | 5.114 | 5.000 | 5.201 | tt >= 4.95; every corner >= 4.65 |
-| overlap_mhz (least, codes 62/63) | 164 | 139 | 174 | >= 1 |
-| kvco_mhz_per_v (code 32, 0.65 V) | 382 | 312 | 415 | about 250 to 350 |
-| step at 0.65 V, max / min (MHz) | 17.5 / 10.1 | 18.5 / 10.3 | 16.1 / 9.7 | about 10 to 13 |
-| steps near the lock code (MHz) | 12.3 to 13.1 | 13.7 to 14.4 | 10.8 to 11.2 | |
-| lock_code (nearest 4.5 GHz at 0.65 V) | 35 | 26 | 43 | |
-| fine_below_mhz (4.5 GHz down to 0.3 V) | 117 | 104 | 97 | >= 80 |
-| fine_above_mhz (4.5 GHz up to 0.9 V) | 82 | 75 | 104 | >= 30 |
-| amp_vpk, least / largest (V, differential peak) | 0.72 / 1.09 | 0.71 / 1.18 | 0.78 / 1.09 | ss >= 0.6 |
-| power_mw (code 32, 0.65 V) / largest | 5.40 / 5.48 | 5.71 / 5.76 | 5.58 / 5.69 | <= 8 |
-| vmax_channel_v (Vgs, Vgd, Vds) | 1.40 | 1.35 | 1.48 | <= 1.5 |
-| vmax_bulk_v (Vgb, Vdb, Vsb) | 1.72 | 1.71 | 1.77 | <= 1.5: not met, see below |
+| f_low_ghz | 4.0815 | 3.9670 | 4.2035 | tt <= 4.15, every corner <= 4.35 |
+| f_high_ghz | 5.1106 | 4.9971 | 5.1962 | tt >= 4.95, every corner >= 4.65 |
+| overlap_mhz | 165.0 | 139.9 | 173.7 | >= 1 |
+| kvco_mhz_per_v | 386 | 331 | 399 | about 250 to 350 |
+| lock_code | 34 | 26 | 43 | |
+| fine_below_mhz | 110.8 | 108.5 | 101.5 | >= 80 |
+| fine_above_mhz | 91.9 | 72.4 | 100.1 | >= 30 |
+| amp_vpk / amp_max_vpk | 0.700 / 1.079 | 0.695 / 1.154 | 0.754 / 1.080 | ss >= 0.6 |
+| power_mw / power_max_mw | 5.29 / 5.34 | 5.59 / 5.65 | 5.50 / 5.56 | <= 8 |
+| vmax_channel_v | 1.381 | 1.340 | 1.462 | <= 1.5 |
+| vmax_bulk_v | 1.705 | 1.691 | 1.764 | <= 1.5, not met (see below) |
+| end_drift_mhz | 0.198 | 0.200 | 0.199 | |
+| reruns | 14 | 12 | 21 | |
 
-The band keeps 4.4 to 4.6 GHz at every corner with 190 MHz to spare at the least (ff, bottom), so
-the extraction has room against the 50 MHz asked. The largest steps are at the top of the band (code 0 to 4): a binary bank
-of equal units steps as f cubed, (5.1/4.1)^3 = 1.9 from top to bottom. Kvco at the lock point is
-above the 250 to 350 MHz/V aimed at (tt 382, ff 415): the range below 0.65 V is the binding
-side at ff (97 MHz against 80), so the varactor was not made smaller; the loop's Icp is to be
-scaled from these figures. The curves are compressive below 0.45 V (Kvco 100 to 200 MHz/V at
-0.3 V) and near linear above.
+In the CI's sign-off run (README, Results) the earlier all-ramp bench printed 4.082 GHz, 5.109 GHz
+and 164 MHz for the first three rows at tt, 3.967, 4.994 and 139 at ss, and 4.204, 5.196 and 173
+at ff. The held ends agree
+with the ramps' fits within 3.1 MHz (f_high_ghz at ss). The lock search reached its code in two
+held runs at ss and ff. Kvco at the lock point is above the 250 to 350 MHz/V aimed at, except at
+ss.
 
-Other checks (tt, by hand, schematic): en = 0 leaves 47 nA in the vco's supply; the ibias port
-sits at 0.56 V at 50 uA; voff = 0.61 V. `kvco(s, 32, 0.65)` gave 380.8 MHz/V, against 382 from
-the sweep's fit.
+### Full table
+
+These tables were made by hand with the bench's earlier sign-off run, which ramped every code from
+a kick alone, without the tail preset that `--table` now uses (`python3 benches/osc.py --corner
+C`, one run a corner). The figure below was drawn from them. Schematic with estimated wire loads.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| f_low_ghz (code 63, 0.3 V) | 4.086 | 3.971 | 4.208 |
+| f_high_ghz (code 0, 0.9 V) | 5.114 | 5.000 | 5.201 |
+| overlap_mhz (least, codes 62/63) | 164 | 139 | 174 |
+| kvco_mhz_per_v (code 32, 0.65 V) | 382 | 312 | 415 |
+| step at 0.65 V, max / min (MHz) | 17.5 / 10.1 | 18.5 / 10.3 | 16.1 / 9.7 |
+| steps near the lock code (MHz) | 12.3 to 13.1 | 13.7 to 14.4 | 10.8 to 11.2 |
+| lock_code | 35 | 26 | 43 |
+| fine_below_mhz | 117 | 104 | 97 |
+| fine_above_mhz | 82 | 75 | 104 |
+| amp_vpk, least / largest (V) | 0.72 / 1.09 | 0.71 / 1.18 | 0.78 / 1.09 |
+| power_mw (code 32, 0.65 V) / largest | 5.40 / 5.48 | 5.71 / 5.76 | 5.58 / 5.69 |
+| vmax_channel_v | 1.40 | 1.35 | 1.48 |
+| vmax_bulk_v | 1.72 | 1.71 | 1.77 |
+
+In these tables the band keeps 4.4 to 4.6 GHz at every corner with 190 MHz to spare at the least
+(ff, bottom), so the extraction has room against the 50 MHz asked. The largest steps are at the
+top of the band (code 0 to 4), because a binary bank of equal units steps as f cubed, and
+(5.1/4.1)^3 = 1.9 from top to bottom. At code 32 Kvco is 382 MHz/V at tt and 415 MHz/V at ff.
+The range below 0.65 V is the binding side at ff (97 MHz against 80), so the varactor was not made
+smaller, and the loop's Icp is to be scaled from these figures. The curves are compressive below 0.45 V
+(Kvco 100 to 200 MHz/V at 0.3 V) and near linear above.
+
+Other checks (tt, by hand, schematic): en = 0 leaves 47 nA in the vco's supply, the ibias port
+sits at 0.56 V at 50 uA, and voff = 0.61 V. `kvco(s, 32, 0.65)` gave 380.8 MHz/V, against 382 from
+the table's fit.
 
 ![tuning curves](osc_tuning.png)
 
@@ -110,34 +238,42 @@ Command: `python3 benches/osc.py --drift` (tt process, code 32, full window at e
 
 The bench reads every terminal of every kit MOS device of the core on codes 0 and 63 over the
 whole ramp (vctrl from 0.27 V to about 0.97 V, a little beyond the window). Channel pairs (gate
-to source, gate to drain, drain to source) stay under 1.5 V at every corner; the largest is the varactor's gate to its source/drain at code 0, vctrl near 0.3 V,
-ff (1.48 V; the tank's top reaches 1.77 V there). The tail was cut from 100 to 90 units for it.
+to source, gate to drain, drain to source) stay under 1.5 V at every corner. In the full tables the
+largest is the varactor's gate to its source/drain at code 0, vctrl near 0.3 V, ff (1.48 V, with
+the tank's top at 1.77 V). The tail was cut from 100 to 90 units for it. The sign-off bench's
+ramps, which start with the tail preset, read 0.01 to 0.02 V less (1.46 V at ff).
 
-The pairs with the bulk do not: the tank's top is vdd plus half the differential amplitude (1.72 V
-at tt), so the pair's and varactor's gate to bulk and the pair's drain to bulk reach 1.71 to 1.77
-V. With the centre tap on vdd this follows from the amplitude asked at ss (0.6 V differential puts
-the top at 1.44 V there, and tt and ff swing more). When a pair device's gate is high its channel
-is on, and the varactor's channel is inverted, so the oxide sees the channel pairs above; the
-junctions (drain to bulk) are reverse biased. Whether 1.77 V from gate or drain to bulk is allowed
-is a question for the architecture's budget; meeting it literally needs the centre tap below vdd
-or an amplitude loop.
+The pairs with the bulk do not stay under 1.5 V. The tank's top is vdd plus half the differential
+amplitude, so the pair's and the varactor's gate to bulk and the pair's drain to bulk reach 1.71
+to 1.77 V in the full tables (1.69 to 1.76 V in the sign-off bench). With the centre tap on vdd this
+follows from the amplitude asked at ss, because 0.6 V differential puts the top at 1.44 V there,
+and tt and ff swing more. When a pair device's gate is high its channel is on, and the varactor's
+channel is inverted, so the oxide sees the channel pairs above. The junctions (drain to bulk) are
+reverse biased. Whether 1.77 V from gate or drain to bulk is allowed is a question for the
+architecture's budget. Meeting it literally needs the centre tap below vdd or an amplitude loop.
 
 ## Cost of the bench (for CI)
 
-| corner | wall time | accepted steps | per code |
-|---|---|---|---|
-| tt | 1492 s (24.9 min) | 257 174 | 4018 steps, 23 s |
-| ss | 1436 s (23.9 min) | 246 367 | 3849 steps, 22 s |
-| ff | 1507 s (25.1 min) | 255 806 | 3997 steps, 24 s |
+| run | corner | wall time | accepted steps | reruns | ms a step |
+|---|---|---|---|---|---|
+| sign-off bench | tt | 662.6 s (11 min 4 s) | 124 420 | 14 | 5.33 |
+| sign-off bench | ss | 622.2 s (10 min 23 s) | 117 380 | 12 | 5.30 |
+| sign-off bench | ff | 686.9 s (11 min 28 s) | 130 620 | 21 | 5.26 |
+| earlier all-ramp bench | tt | about 18.5 min | about 277 000 (4322 a code) | | 4.04 |
 
-These ran on a machine shared with other simulations (load 5 to 6 on 8 cores), at about 5.8 ms a
-step. On a quieter machine (load about 3) a code of 3550 steps took 14.7 s (4.1 ms a step): at
-4000 steps a code that is about 18 min a corner.
-The step is dominated by the loads (div_cml23 102 kit MOS devices, outbuf 53, bias 17, against
-the core's 29). Each code is one ngspice process: a 1.5 ns kick settling and a 10 ns
-vctrl ramp at 66 mV/ns, at least 50 steps a cycle at that code's highest frequency. Halving the
-ramp rate halves the ramp's lag error (0.5 MHz) and doubles the time. The three corners can run
-side by side (one core each). `--drift` takes about 2 min.
+The sign-off bench times are run_s of `signoff sim signoff/pll.toml osc --corner C`, with the
+command's wall time in parentheses. ss and ff ran alongside other simulations. The sign-off bench
+takes 45 % of the earlier bench's steps and 60 % of its time. In the ff run a held run took about
+830 steps and 4 s (5.35 ms a step), and the three ramps 3558 to 4476 steps at 3.9 to 4.2 ms a
+step. The held step costs more, probably because every short run pays its own ngspice start and
+operating point. The step is dominated by the loads (div_cml23 102 kit MOS devices, outbuf 53,
+bias 17, against the core's 29).
+
+Reruns add a held run each. At ff, code 0 at 0.90 V settled only at its fourth and last run,
+because it has no code below to start from. The three corners can run side by side, one core each.
+Under `signoff sim` each corner started at the same time needs its own `--out`, because a second
+run into the same folder is refused. `--drift` takes about 2 min, and `--table` about as long as
+the earlier bench.
 
 ## Not done here
 
