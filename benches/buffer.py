@@ -15,16 +15,20 @@ divider's first cell, dividing by 2 with modin, p and rst held low by a kit tie 
 cells/div_cml23.spice exists, an estimated capacitance on lines marked TEMPORARY). Each output drives 50 fF
 (the serialiser's clock pins). Static controls (en, bank bits) come from DC sources through 1 kOhm
 (rppd). The oscillation starts from an initial-condition kick of the tank; one transient, trap,
-STEPS_PER_CYCLE steps a cycle at F_MAX, bounded by its stop time: T_SETTLE for the oscillator and
-the buffer's four AC-coupled bias points (which settle in cascade) to settle, then CYCLES cycles.
+STEPS_PER_CYCLE steps a cycle at F_MAX, bounded by its stop time: the corner's SETTLE for the
+buffer's four AC-coupled bias points (which settle in cascade) to settle, then CYCLES cycles. A run
+whose duty still moves by more than DRIFT between the first and the second half of those cycles
+fails.
 
 Figures (schematic with estimated wire loads):
   duty_pct   printed twice, clkp then clkn: share of time above vdd/2 over CYCLES cycles from the
-             first rising edge after T_SETTLE; an output that does not swing from below 10 % to
+             first rising edge after the corner's SETTLE; an output that does not swing from below 10 % to
              above 90 % of vdd in every cycle is not a clock and fails the run
   power_mw   mean power from the buffer's own supply over the same cycles
   f_ghz      output frequency over those cycles
   tank_vpk   least half peak-to-peak of the tank's inp side, cycle by cycle, over those cycles
+  duty_drift_pct  printed twice, clkp then clkn: duty of the second half of the cycles less that
+             of the first
   run_s      wall time of the ngspice run
 """
 
@@ -43,9 +47,13 @@ CELLS = ("outbuf", "osc_core", "coil", "bias") + (("div_cml23",) if DIVIDER else
 CODE = 32               # bank code: near 4.5 GHz at 0.65 V on the oscillator bench at tt
 VCTRL = 0.65
 KICK = 0.04             # V either side of the tank's operating point at t = 0
-T_SETTLE = 16e-9        # the four AC-coupled bias points settle in cascade: within 0.05 % by 16 ns at ss
+# The four AC-coupled bias points settle in cascade, slowest at ss (a tail near 2 ns). Each time
+# leaves at most 0.015 % of duty against a 30 to 40 ns run; a corner not listed gets the longest.
+SETTLE = {"tt": 12e-9, "ss": 20e-9, "ff": 8e-9}
 CYCLES = 16
-STEPS_PER_CYCLE = 100   # 100 and 200 steps a cycle gave the same duty to 0.01 % (ss, 24 ns runs)
+DRIFT = 0.04            # % duty, second half of the cycles against the first; more fails the run
+STEPS_PER_CYCLE = 50
+TRTOL = 20              # with 50 steps a cycle, within 0.012 % of the duty at 100 steps and trtol 7
 F_MAX = 5.0e9           # time step bound: above the tank's frequency at this code at every corner (4.7 GHz at ff)
 DIV_LOAD = "20f"        # TEMPORARY until cells/div_cml23.spice exists: divider input, each side
 R_STATIC = "w=1u l=3.6u"  # rppd, about 1 kOhm
@@ -74,6 +82,28 @@ def clock_duty(t, v, vdd, t_start, cycles):
     return duty(t, v, vdd / 2, first - span, last + span), first, last
 
 
+def settled_duty(t, v, vdd, t_start, cycles, drift_limit):
+    """clock_duty over `cycles` cycles, with the change in duty from their first half to their second.
+
+    Returns (duty, drift, first edge, last edge). A drift larger than drift_limit (either sign) raises
+    MeasureError: the run has not settled.
+    """
+    if cycles < 2 or cycles % 2:
+        raise MeasureError(f"the settling check needs an even number of cycles (got {cycles})")
+    whole, first, last = clock_duty(t, v, vdd, t_start, cycles)
+    early, _, middle = clock_duty(t, v, vdd, t_start, cycles // 2)
+    late, _, _ = clock_duty(t, v, vdd, middle - 0.25 * (last - first) / cycles, cycles // 2)
+    drift = late - early
+    if not abs(drift) <= drift_limit:
+        raise MeasureError(f"duty still moving: {early:.3f} % then {late:.3f} % over the two halves of "
+                           f"{cycles} cycles from {t_start:.3g} s (limit {drift_limit} %)")
+    return whole, drift, first, last
+
+
+def settle_time(corner):
+    return SETTLE.get(corner, max(SETTLE.values()))
+
+
 def tank_peak(t, v, t0, t1):
     """Least half peak-to-peak of v over the whole cycles in [t0, t1] (between rising mean crossings)."""
     t, v = np.asarray(t, float), np.asarray(v, float)
@@ -87,7 +117,7 @@ def tank_peak(t, v, t0, t1):
     return min(float(np.ptp(v[(t >= a) & (t <= b)])) / 2 for a, b in zip(rises[:-1], rises[1:]))
 
 
-def deck(s, code):
+def deck(s, code, settle):
     bits = [(code >> k) & 1 for k in range(6)]
     statics = "\n".join(f"vb{k} b{k}s 0 {{vdd*{bit}}}\nxrb{k} b{k}s b{k} 0 rppd {R_STATIC} b=0"
                         for k, bit in enumerate(bits))
@@ -105,7 +135,7 @@ xdivn outn 0 cparasitic c={DIV_LOAD}
 * TEMPORARY until cells/div_cml23.spice exists: ib_div into the diode its block would give it
 xldiv ib_div ib_div 0 0 sg13_lv_nmos w=5u l=1u"""
     step = 1 / (F_MAX * STEPS_PER_CYCLE)
-    stop = T_SETTLE + (CYCLES + 3) / 4.0e9
+    stop = settle + (CYCLES + 3) / 4.0e9
     return f"""* buffer bench: outbuf on the vco's tank, code {code}, vctrl {VCTRL} V
 {s.includes()}
 .include "{spice.ROOT / 'cells/vco.spice'}"
@@ -128,7 +158,7 @@ xdut outp outn clkp clkn en ib_buf vdd 0 outbuf
 xlp clkp 0 cparasitic c=50f
 xln clkn 0 cparasitic c=50f
 .ic v(outp)={{vdd+{KICK}}} v(outn)={{vdd-{KICK}}}
-.options method=trap
+.options method=trap trtol={TRTOL}
 .control
 tran {step:.4g} {stop:.4g} 0 {step:.4g}
 set filetype=binary
@@ -139,16 +169,17 @@ write buffer.raw v(clkp) v(clkn) v(outp) v(outn) i(vdd)
 
 def main():
     s = spice.setup("buffer", CELLS)
+    settle = settle_time(s.corner)
     start = time.time()
-    spice.run(deck(s, CODE), s.folder, "buffer")
+    spice.run(deck(s, CODE, settle), s.folder, "buffer")
     run_s = time.time() - start
     raw = spice.read_raw(Path(s.folder) / "buffer.raw")
     try:
         t, clkp, clkn, outp, current = (raw[k] for k in ("time", "v(clkp)", "v(clkn)", "v(outp)", "i(vdd)"))
     except KeyError as missing:
         raise spice.SpiceError(f"buffer.raw lacks {missing}") from None
-    duty_p, first, last = clock_duty(t, clkp, s.vdd, T_SETTLE, CYCLES)
-    duty_n, _, _ = clock_duty(t, clkn, s.vdd, T_SETTLE, CYCLES)
+    duty_p, drift_p, first, last = settled_duty(t, clkp, s.vdd, settle, CYCLES, DRIFT)
+    duty_n, drift_n, _, _ = settled_duty(t, clkn, s.vdd, settle, CYCLES, DRIFT)
     power = average_power(t, -current, s.vdd, first, last)
     f = frequency(edges(t, clkp, s.vdd / 2, True, first - 1e-13, last + 1e-13))
     print(f"duty_pct = {duty_p:.4f}")
@@ -156,6 +187,8 @@ def main():
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"f_ghz = {f / 1e9:.4f}")
     print(f"tank_vpk = {tank_peak(t, outp, first, last):.4f}")
+    print(f"duty_drift_pct = {drift_p:.4f}")
+    print(f"duty_drift_pct = {drift_n:.4f}")
     print(f"run_s = {run_s:.1f}")
 
 

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from benches.buffer import clock_duty, tank_peak
+from benches.buffer import SETTLE, clock_duty, settle_time, settled_duty, tank_peak
 from benches.measure import MeasureError
 
 VDD = 1.2
@@ -18,6 +18,16 @@ def clock(share, low=0.0, high=VDD, edge=30e-12, t_end=10e-9, step=0.5e-12, dela
     up = np.clip((phase + ramp / 2) / ramp, 0, 1)         # rise centred on phase 0
     down = np.clip((phase - share / F + ramp / 2) / ramp, 0, 1)
     return t, low + (high - low) * np.clip(up - down, 0, 1)
+
+
+def clock_of_shares(shares, edge=30e-12, step=0.5e-12, delay=0.1e-9):
+    """A clock at F whose cycle k is high for shares[k] of the cycle (at mid-swing), 10-90 % edge time."""
+    ramp = edge / 0.8
+    rises = delay + np.arange(len(shares)) / F
+    falls = rises + np.asarray(shares) / F
+    knots = np.ravel([[r - ramp / 2, r + ramp / 2, f - ramp / 2, f + ramp / 2] for r, f in zip(rises, falls)])
+    t = np.arange(0, rises[-1] + 1 / F, step)
+    return t, np.interp(t, knots, np.tile([0.0, VDD, VDD, 0.0], len(shares)))
 
 
 def test_duty_of_known_shares_in_either_order():
@@ -73,3 +83,49 @@ def test_tank_peak_refuses_a_tank_that_does_not_ring():
         tank_peak(t, np.full_like(t, VDD), 1e-9, 4e-9)
     with pytest.raises(MeasureError):
         tank_peak(t, VDD + 0.4 * np.sin(2 * np.pi * F * t), 6e-9, 7e-9)
+
+
+def test_settled_duty_of_a_steady_clock():
+    t, v = clock_of_shares(np.full(40, 0.48))
+    d, drift, first, last = settled_duty(t, v, VDD, 2e-9, 16, 0.04)
+    assert d == pytest.approx(48.0, abs=0.05)
+    assert drift == pytest.approx(0.0, abs=0.01)
+    assert (last - first) * F == pytest.approx(16, abs=1e-3)
+
+
+def test_settled_duty_reads_a_drift_with_its_sign():
+    rising = 0.48 + 0.0005 * np.arange(40)            # cycles 9 to 24 follow the start at 2 ns
+    for shares, sign in ((rising, 1), (rising[::-1], -1)):
+        t, v = clock_of_shares(shares)
+        d, drift, _, _ = settled_duty(t, v, VDD, 2e-9, 16, 1.0)
+        assert d == pytest.approx(100 * np.mean(shares[9:25]), abs=0.02)
+        assert drift == pytest.approx(sign * 0.4, abs=0.02)   # 8 cycles of 0.05 % each
+        with pytest.raises(MeasureError):
+            settled_duty(t, v, VDD, 2e-9, 16, 0.04)
+
+
+def test_settled_duty_refuses_a_clock_still_settling_and_takes_it_later():
+    t, v = clock_of_shares(0.50 + 0.02 * np.exp(-np.arange(120) / 8.0))
+    with pytest.raises(MeasureError):
+        settled_duty(t, v, VDD, 2e-9, 16, 0.04)
+    d, drift, _, _ = settled_duty(t, v, VDD, 20e-9, 16, 0.04)
+    assert d == pytest.approx(50.0, abs=0.03)
+    assert abs(drift) < 0.01
+
+
+def test_settled_duty_refuses_odd_cycles_and_garbled_waves():
+    t, v = clock_of_shares(np.full(40, 0.5))
+    for cycles in (15, 0):
+        with pytest.raises(MeasureError):
+            settled_duty(t, v, VDD, 2e-9, cycles, 0.04)
+    bad = v.copy()
+    bad[len(bad) // 2] = np.nan
+    with pytest.raises(MeasureError):
+        settled_duty(t, bad, VDD, 2e-9, 16, 0.04)
+    with pytest.raises(MeasureError):
+        settled_duty(t[:0], v[:0], VDD, 2e-9, 16, 0.04)
+
+
+def test_an_unlisted_corner_settles_longest():
+    assert settle_time("ss") == SETTLE["ss"] > SETTLE["tt"]
+    assert settle_time("sf") == max(SETTLE.values())

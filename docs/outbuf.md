@@ -54,41 +54,70 @@ tank ─┬─ 150 fF ─ gp ─┐                 per side (p shown):
 The vco (cells/vco.spice: osc_core + coil) at code 32, vctrl 0.65 V through 1 kOhm, biased by the
 bias cell, drives the buffer; the divider's first cell (div_cml23, dividing by 2) is the tank's
 other load; 50 fF on each output. One transient from an initial-condition kick of the tank,
-trap, 100 steps a cycle at 5 GHz, 16 ns of settling and then 16 cycles. Duty is the share above
-vdd/2 over those 16 cycles; an output that does not swing below 10 % and above 90 % of vdd in
-every one of them fails the run. The four AC-coupled bias points (gate bias, stages 1, 3, 4)
-settle in cascade: at ss the duty moves 1.3 % between 8 and 20 ns and stays within 0.05 % after
-16 ns; 100 and 200 steps a cycle gave the same duty to 0.01 %.
+trap, 50 steps a cycle at 5 GHz with trtol = 20, then 16 cycles after a settling time that
+depends on the corner: 12 ns at tt, 20 ns at ss and 8 ns at ff. Duty is the share above vdd/2
+over those 16 cycles. An output that does not swing below 10 % and above 90 % of vdd in every one
+of them fails the run, and so does one whose duty moves by more than 0.04 % from the first 8
+cycles to the last 8 (printed as `duty_drift_pct`).
 
-Cost: 51 to 57 s a sample on average (70 s at most; one thread, two runs at once on this
-machine), about 85 min of one core for the 90 samples of signoff. The divider's cell costs half
-of it: with the estimated 20 fF in its place a run took about 30 s and the duty moved 0.02 %.
+The four AC-coupled bias points (gate bias, stages 1, 3, 4) settle in cascade once the tank
+starts. At ss they leave a tail with a time constant near 2 ns, and the duty reads high until it
+has gone. We measured the error of the 16-cycle duty against the settled duty of runs of 30 and
+40 ns (100 steps a cycle, trtol 7; tt seeds 1 and 13, ss seeds 1, 4, 13, 15, 20 and 30, ff seeds
+1 and 29):
+
+| settling | tt error % | ss error % | ff error % |
+|---|---|---|---|
+| 8 ns | 0.085 at most | 1.5 to 1.9 | 0.010 at most |
+| 12 ns | 0.010 at most | 0.39 to 0.49 | 0.002 at most |
+| 16 ns | 0.001 at most | 0.044 to 0.074 | 0.001 at most |
+| 18 ns | 0.001 at most | 0.015 to 0.030 | 0.001 at most |
+| 20 ns | | 0.013 at most | |
+
+At ss the drift between the two halves came to 0.84 to 1.05 times this error, so the 0.04 % limit
+holds the error near 0.05 % at most. We settle ss for 20 ns: at 18 ns a healthy sample drifted
+0.032 % (seed 4), too near the limit, and at 20 ns the drift was 0.009 % at most. Presetting the coupling caps by `.ic` at their settled levels
+(CML outputs, stage 2 and 3 outputs) did not shorten the ss tail, because the start of switching
+disturbs them again. With 50 steps a cycle
+and trtol = 20 the duty stayed within 0.012 % of the duty at 100 steps and trtol 7 (same seeds,
+settled and at 16 ns). 100 and 200 steps a cycle had agreed to 0.01 %.
+
+Cost: 18 to 19 s a sample at tt, 21 to 24 s at ss and 14 s at ff (one thread, two runs at once
+on this machine), about 28 min of one core for the 90 samples of signoff. The earlier settings
+(100 steps a cycle, trtol 7, 16 ns at every corner) took 32 to 36 s a sample under the same load,
+about 50 min. The 30 ss samples under `signoff sim -j 2` took 343 s. The divider's cell is about
+half of a run's cost; with the estimated 20 fF in its place the duty moved 0.02 % (earlier
+settings).
 
 ## Figures (schematic with estimated wire loads)
 
-Nominal (no mismatch), `python3 benches/buffer.py --corner C`:
+Nominal (no mismatch), `python3 benches/buffer.py --corner C`, with the settings above:
 
 | corner | clkp % | clkn % | power mW | f GHz | tank peak V |
 |---|---|---|---|---|---|
-| tt | 50.25 | 50.19 | 6.06 | 4.536 | 0.49 |
-| ss | 49.21 | 49.08 | 4.67 | 4.425 | 0.50 |
-| ff | 50.49 | 50.52 | 7.27 | 4.634 | 0.50 |
+| tt | 50.25 | 50.20 | 6.06 | 4.528 | 0.49 |
+| ss | 49.18 | 49.07 | 4.67 | 4.418 | 0.50 |
+| ff | 50.50 | 50.52 | 7.26 | 4.625 | 0.50 |
 
-Seeds 1 to 30 at each corner, `python3 benches/buffer.py --corner C --seed N` (row 7: 47 to 53 %
-on every output):
+The frequency reads about 0.2 % below the 100-step runs (4.536, 4.425 and 4.634 GHz), as trap
+does at 50 steps a cycle. It only places the edges here.
+
+Seeds 1 to 30 at each corner (row 7: 47 to 53 % on every output), tt and ff by
+`python3 benches/buffer.py --corner C --seed N`, ss by
+`signoff sim -j 2 signoff/pll.toml buffer --corner ss` (the same samples as a hand run). The ss row
+was made with 18 ns of settling; the 20 ns now used reads up to 0.02 % lower:
 
 | corner | clkp range % | clkn range % | mean % | rms % | worst % (seed, output) | power mW |
 |---|---|---|---|---|---|---|
-| tt | 49.24 to 51.03 | 49.01 to 51.09 | 50.22 | 0.46 | 51.09 (13, clkn) | 5.96 to 6.13 |
-| ss | 47.85 to 50.75 | 47.70 to 49.94 | 49.07 | 0.68 | 47.70 (30, clkn) | 4.61 to 4.71 |
-| ff | 49.86 to 51.26 | 49.60 to 51.13 | 50.50 | 0.38 | 51.26 (29, clkp) | 7.15 to 7.37 |
+| tt | 49.20 to 51.28 | 48.82 to 50.95 | 50.18 | 0.51 | 51.28 (15, clkp) | 5.97 to 6.12 |
+| ss | 47.51 to 50.56 | 47.27 to 50.27 | 49.07 | 0.71 | 47.27 (15, clkn) | 4.62 to 4.72 |
+| ff | 49.67 to 51.32 | 49.32 to 51.19 | 50.48 | 0.45 | 51.32 (15, clkp) | 7.12 to 7.37 |
 
 ![duty of 30 samples at tt, ss, ff](outbuf_duty.png)
 
-The ss corner has the least margin (0.7 % at seed 30): its mean sits 0.9 % low. Power is the
-buffer's own supply only (its 50 uA of ib_buf comes from the bias cell); budget 9 mW.
-The divider's cell (div_cml23) changed several times while these samples ran; it is only a load
-on the tank, and replacing it by 20 fF moved the duty by 0.02 %.
+The ss corner has the least margin (0.27 % at seed 15): its mean sits 0.9 % low. The drift check
+read -0.032 to +0.007 % at ss, -0.017 to -0.001 % at tt and -0.015 to +0.003 % at ff. Power is
+the buffer's own supply only (its 50 uA of ib_buf comes from the bias cell); budget 9 mW.
 
 Not run: sf/fs corners (not among the locked corners), the extracted layout (not drawn), a
 supply-noise or a ground-bounce case, other bank codes than 32 (4.43 to 4.63 GHz here).
