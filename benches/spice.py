@@ -31,7 +31,7 @@ CORNERS = {
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
                     r"no such command|unable to open|undefined parameter|too (few|many) parameters|"
-                    r"could not find a valid modelname|unknown subckt|is not a valid .* line", re.I | re.M)
+                    r"could not find a valid modelname|unknown subckt|is not a valid .* line|source stepping failed", re.I | re.M)
 
 
 class SpiceError(RuntimeError):

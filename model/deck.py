@@ -367,19 +367,19 @@ def reference_pwl(t_first, t_step, f_before, f_after, t_stop, vdd, edge=T_EDGE):
 
 
 def step_deck(fit, includes, osdi, code, v0, t_release, t_first_ref, t_step, t_stop, vdd,
-              f_after=0.99 * F_REF, raw="step.raw"):
+              f_after=0.99 * F_REF, raw="step.raw", vcd="step.vcd", f_before=F_REF, vc1=None):
     """The model started in lock at (code, v0), with a reference step from 150 MHz to f_after at t_step.
 
     The logic's outputs hold still in lock with spread off, so they are static digital levels here
     (code, p = 14, pump on, preset off, narrow window); the divider is released once at t_release and
     the reference's first edge comes at t_first_ref. vctrl and the filter start at v0 (.ic, from the
-    operating point).
+    operating point), or C1 at vc1 when given.
     """
     t_max = 1 / (STEPS_PER_CYCLE * fit["osc"]["f_max"])
     levels = {f"bank{i}": (code >> i) & 1 for i in range(6)}
     levels.update({"p0": 0, "p1": 1, "p2": 1, "p3": 1, "cpen": 1, "preset": 0, "wide": 0,
                    "lock": 0, "flock": 0})
-    pts = reference_pwl(t_first_ref, t_step, F_REF, f_after, t_stop, vdd)
+    pts = reference_pwl(t_first_ref, t_step, f_before, f_after, t_stop, vdd)
     pwl = [f"+ {t:.6e} {v:.4g}" for t, v in pts]
     lines = [
         f"* nagare-spread loop model: in lock at code {code}, {v0:.4f} V; reference step at "
@@ -400,7 +400,7 @@ def step_deck(fit, includes, osdi, code, v0, t_release, t_first_ref, t_step, t_s
     ]
     lines += blocks(fit)
     lines += [
-        f".ic v(vctrl)={v0:.5f}",
+        f".ic v(vctrl)={v0:.5f}" + (f" v(vc1)={vc1:.5f}" if vc1 is not None else ""),
         "",
         ".control",
         "set num_threads=1",
@@ -408,7 +408,7 @@ def step_deck(fit, includes, osdi, code, v0, t_release, t_first_ref, t_step, t_s
         "save v(vctrl) v(ph) v(flag)",
         f"tran {t_max:.4e} {t_stop:.6e} 0 {t_max:.4e}",
         "rusage tranpoints traniter trantime",
-        "eprvcd refd fbd upg dng > step.vcd",
+        f"eprvcd refd fbd upg dng > {vcd}",
         "set filetype=binary",
         f"write {raw} v(vctrl) v(ph) v(flag)",
         ".endc",

@@ -1,45 +1,3 @@
-"""The loop model's benches, run by signoff as command benches.
-
-    python3 model/pll.py model [--corner tt|ss|ff]   bench `model`: measure every block, fit, run the
-                                                      model's cold start from reset and its step
-    python3 model/pll.py loop  [--corner tt|ss|ff]   bench `loop`: measure the oscillator and the
-                                                      divider (what a transistor deck asks of a fit),
-                                                      the rest of the fit and the model's step (when
-                                                      STEP_IN_LOOP), then benches/deck_a.py's
-                                                      transistor decks
-
-Both measure the blocks at the run's corner through benches/spice.py (under signoff: $SIGNOFF_HEADER,
-$SIGNOFF_NETLIST, $SIGNOFF_DIR), share no results and write no cache. Every simulation failure, and
-every measure that cannot be made, exits non-zero before any figure is printed.
-
-The cold start: rst_n rises at 20 ns into a cold loop (capacitors empty, tank still); the logic starts
-the oscillator, searches the bank, estimates the phase and enables the pump. The run lasts a fixed
-number of reference cycles (1800, 12 us: the 10 us row and the 2 us hold after it). The step: the
-model in lock at the fitted calibration with the logic's lock-time outputs held, 100 reference
-cycles, then the reference steps from 150 to 148.5 MHz for 2 us. Figures (model):
-    cold_lock_us       later of the last entry into +-50 ps phase error (held >= 2 us to the end) and
-                       the rise of lock, from the release of reset
-    phase_entry_us, lock_rise_us   the two instants
-    flock_us, cp_en_us  rise of flock and of cp_en, from the release of reset
-    code               the baseline code (bank at flock); search_codes: codes the search visited
-    vctrl_lock_v       vctrl averaged over the last 1 us
-    vctrl_min_v, vctrl_max_v   vctrl's extremes once the pump is enabled
-    crossover_mhz, phase_margin_deg   the fitted loop at the lock point, with the half-period delay
-    kvco_mhz_per_v, icp_ua   the fitted Kvco and pump current there
-    steps, step_cost_us  the cold start's accepted time points and the cost of one
-    step_vctrl_min_v, step_vctrl_max_v, step_f_end_mhz, step_undershoot_pct   the step
-    run_minutes        the bench's wall time
-Before them, the fits: fit_osc_worst_mhz and _ppm (against the points fitted on), div_b_ns (the
-middle of b_min_ns and b_max_ns), pfd_early_ps, fit_lpf_worst_pct, lpf_r_kohm, lpf_c1_pf, lpf_c2_pf,
-vmid_v, c_vctrl_extra_pf. The loop bench prints the fits it made, the step's figures and model_step_s
-(the wall time of the step and of the parts of the fit only it needs), then deck A's figures.
-
-By hand only (refused under signoff): --no-transistors stops `loop` before the transistor deck;
---fit FILE takes an earlier run's model_fit.json; --param NAME=VALUE,... and --rtl DIR compile the
-logic otherwise; --cycles N; --plot PNG draws the cold start; --provisional FILE [--force PARTS]
-[--cells FILES] stands parameters or cells in for blocks not built yet.
-"""
-
 import json
 import os
 import subprocess
@@ -286,78 +244,157 @@ def step_figures(step):
             "step_undershoot_pct": 100 * (f[-1] - min(f)) / (step["f_before_hz"] - f[-1])}
 
 
-# The loop bench runs the model's -1 % step (for the comparison with the transistors' step) when it
-# costs under 2 minutes with the parts of the fit that only it needs (pump, pfd, lpf, preset, vctrl
-# load): measured at tt on this machine, 90 s (see the model's documentation, Cost).
-STEP_IN_LOOP = True
+# ---- LOOP BENCH ------------------------------------------------------------------------------
 
-DEV_OPTIONS = ("--provisional", "--force", "--fit", "--rtl", "--param", "--cycles", "--plot", "--no-transistors")
+def scaled_fit(fit, code, vctrl, f_measured):
+    """A copy of the fit whose oscillator gives f_measured at (code, vctrl), with every term of its
+    1/f^2 law scaled alike, and the scale (measured over fitted frequency)."""
+    import copy
+    ratio = f_measured / fit.frequency(code, vctrl)
+    if not 0.9 < ratio < 1.1:
+        raise BenchError(f"run T's oscillator runs {ratio:.4f} times the fitted law: not the same oscillator")
+    scaled = F.Fit(copy.deepcopy(dict(fit)))
+    osc = scaled["osc"]
+    osc["a"] /= ratio ** 2
+    osc["bk"] = [b / ratio ** 2 for b in osc["bk"]]
+    osc["g"] = [g / ratio ** 2 for g in osc["g"]]
+    osc["f_max"] *= ratio
+    return scaled, ratio
+
+
+def model_from_state(s, fit, state, periods=25):
+    """The loop model's -1 % step from run T's own state at the step (model).
+
+    Its oscillator is scaled to T's frequency at T's vctrl over the ten periods before the step, which
+    carries T's integration step (trap warps the tank's frequency by about 0.2 %) into the model.
+    vctrl and C1 start at T's values, and the first reference edge, already at the new rate, comes
+    T's feedback offset before the model's own first feedback edge, found by a first run with no
+    reference edge."""
+    from benches import step as T
+    folder = Path(s.folder)
+    code = state["code"]
+    model, ratio = scaled_fit(fit, code, state["vctrl_mean_v"], state["f_before_hz"])
+    osdi = compile_osc(folder)
+    f0 = model.frequency(code, state["vctrl_v"])
+    t_fb = T_RELEASE + model.restart_latency_s + F.N_DIV / f0
+    args = (model, s.includes(), osdi, code, state["vctrl_v"], T_RELEASE)
+    first_stop = t_fb + 2e-9
+    spice.run(D.step_deck(*args, first_stop + 1e-9, 0.0, first_stop, s.vdd, T.F_AFTER, raw="first.raw",
+                          vcd="first.vcd", f_before=T.F_AFTER, vc1=state["c1_v"]), folder, "first", minutes=10)
+    fb = L.rising(L.read_vcd(folder / "first.vcd")["fbd"])
+    if len(fb) == 0:
+        raise BenchError("the model's divider gave no feedback edge after its release")
+    t_ref = fb[0] - state["offset_s"]
+    marks = t_ref + np.arange(periods + 1) / T.F_AFTER
+    t_stop = marks[-1] + 1e-9
+    spice.run(D.step_deck(*args, t_ref, 0.0, t_stop, s.vdd, T.F_AFTER, raw="model_step.raw", vcd="model_step.vcd",
+                          f_before=T.F_AFTER, vc1=state["c1_v"]), folder, "model_step", minutes=10)
+    raw = spice.read_raw(folder / "model_step.raw")
+    if np.max(raw["v(flag)"]) > 0:
+        raise BenchError(f"vctrl left the oscillator table in the model's step by {np.max(raw['v(flag)']) * 1e3:.1f} mV")
+    f = T.period_frequencies(lambda x: np.interp(x, raw["time"], raw["v(ph)"]), marks)
+    return {"f_after_hz": f.tolist(), "scale": ratio}
+
+
+def loop_bench(s, fit_parts=None):
+    """Bench `loop`: the fits, runs T and S as soon as their fits are in, and the model from T's state
+    at the step.
+
+    Each group of block runs and each transistor run works in its own folder under the run folder,
+    one ngspice thread each, at most three at once. Returns (fit report lines, figures)."""
+    from concurrent.futures import ThreadPoolExecutor
+    from benches import settle, step
+
+    def sub(name):
+        folder = Path(s.folder) / name
+        folder.mkdir(parents=True, exist_ok=True)
+        return spice.Setup(s.corner, s.vdd, s.temp, s.header, s.netlist, folder, s.seed)
+
+    groups = {"osc": ("osc",), "div": ("div",), "rest": ("cp", "pfd", "lpf", "preset", "vctrl_load")}
+    with ThreadPoolExecutor(3) as pool:
+        parts = {name: pool.submit(F.measure, sub("fit_" + name), parts=names) for name, names in groups.items()}
+        fit = F.Fit(corner=s.corner)
+
+        # T needs the calibration alone, S the rest but the divider, the model everything
+        fit.update({k: v for k, v in parts["osc"].result().items() if k != "corner"})
+        run_t = pool.submit(step.run, sub("run_t"), F.Fit(fit))
+        fit.update({k: v for k, v in parts["rest"].result().items() if k != "corner"})
+        osdi = compile_va("vcodiv", sub("run_s").folder)
+        run_s = pool.submit(settle.run, sub("run_s"), F.Fit(fit), osdi)
+        fit.update({k: v for k, v in parts["div"].result().items() if k != "corner"})
+        (Path(s.folder) / "model_fit.json").write_text(json.dumps(fit, indent=1))
+        figures_t, state = run_t.result()
+        figures_s = run_s.result()
+    figures = dict(figures_s)
+    figures.update(figures_t)
+    model = model_from_state(sub("model_step"), fit, state)
+    figures["step_error_pct"] = step.step_error(state["f_after_hz"], model["f_after_hz"])
+    figures["model_osc_scale_ppm"] = (model["scale"] - 1) * 1e6
+    figures["step_vctrl_v"] = state["vctrl_v"]
+    figures["step_c1_v"] = state["c1_v"]
+    return F.report(fit), figures
+
+
+def compile_va(name, folder):
+    """model/NAME.va compiled by OpenVAF into folder; returns the .osdi path."""
+    out = Path(folder) / f"nagare_{name}.osdi"
+    done = subprocess.run(["openvaf", str(ROOT / f"model/{name}.va"), "-o", str(out)],
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    if done.returncode or not out.is_file():
+        raise BenchError(f"openvaf failed on {name}.va: {done.stdout.decode(errors='replace')[-500:]}")
+    return out
+
+
+DEV_OPTIONS = ("--provisional", "--force", "--fit", "--rtl", "--param", "--cycles", "--plot")
 
 
 def main(argv):
-    if not argv or argv[0] not in ("model", "loop"):
-        print(__doc__, file=sys.stderr)
+    if not argv or argv[0] not in ("model", "loop", "full"):
+        print("usage: python3 model/pll.py model|loop|full [--corner tt|ss|ff] (model by hand: "
+              + " ".join(DEV_OPTIONS) + ")", file=sys.stderr)
         return 2
     command, rest = argv[0], argv[1:]
     dev_fit = rest[rest.index("--provisional") + 1] if "--provisional" in rest else None
     rtl = rest[rest.index("--rtl") + 1] if "--rtl" in rest else ROOT / "rtl"
     dev = any(a in rest for a in DEV_OPTIONS)
-    if dev and os.environ.get("SIGNOFF_HEADER"):
-        print(", ".join(DEV_OPTIONS) + " are for development by hand, never under signoff", file=sys.stderr)
+    if dev and (os.environ.get("SIGNOFF_HEADER") or command != "model"):
+        print(", ".join(DEV_OPTIONS) + " are for the model bench by hand, never under signoff", file=sys.stderr)
         return 2
-    transistors = command == "loop" and "--no-transistors" not in rest
-    if transistors:
-        if not (ROOT / "benches/deck_a.py").is_file():
-            print("loop bench failed: benches/deck_a.py does not exist yet, so the transistor decks "
-                  "(run_transistor_decks) cannot run", file=sys.stderr)
-            return 3
-        from benches import deck_a
-    # the model bench fits every part; the loop bench first the parts a transistor deck asks for
-    parts = F.PARTS if command == "model" else F.DECK_PARTS
     figures = {}
     try:
         started = time.monotonic()
-        if dev_fit:
-            # DEVELOPMENT by hand: the cells that exist, stand-ins (--cells) for the others, and
-            # provisional parameters for the blocks whose bench does not exist yet
-            print("DEVELOPMENT RUN: provisional parameters from", dev_fit, file=sys.stderr)
-            s = spice.setup(command, [c for c in CELLS if (ROOT / f"cells/{c}.spice").is_file()], rest)
-            standins = [Path(p) for p in rest[rest.index("--cells") + 1].split(",")] if "--cells" in rest else []
-            with open(s.netlist, "a") as out:
-                for path in standins:
-                    out.write("\n" + path.read_text())
-            force = rest[rest.index("--force") + 1].split(",") if "--force" in rest else ()
-            provisional = json.loads(Path(dev_fit).read_text())
-            fit = measure(s, provisional, force, parts)
-            print("provisional parts:", ", ".join(fit.get("provisional", [])) or "none", file=sys.stderr)
-        elif "--fit" in rest:
-            # DEVELOPMENT by hand: the fit of an earlier run, for experiments on the logic
-            s = spice.setup(command, CELLS, rest)
-            fit = F.Fit(json.loads(Path(rest[rest.index("--fit") + 1]).read_text()))
-            print("DEVELOPMENT RUN: the fit of", rest[rest.index("--fit") + 1], file=sys.stderr)
-        else:
-            s = spice.setup(command, CELLS, rest)
-            fit = measure(s, parts=parts)
-        print(f"{command}: fit of {', '.join(parts)} in {time.monotonic() - started:.0f} s", file=sys.stderr)
         if command == "loop":
-            if STEP_IN_LOOP:
-                # the model's answer to the -1 % reference step, for the comparison with the
-                # transistors' step: the rest of the fit, then the step run
-                begun = time.monotonic()
-                if dev_fit:
-                    fit = measure(s, provisional, force, F.PARTS, fit)
-                elif "--fit" not in rest:
-                    fit = measure(s, parts=F.PARTS, fit=fit)
-                if F.missing_parts(fit):
-                    raise BenchError(f"the fit lacks {', '.join(F.missing_parts(fit))}: the step needs "
-                                     "every part")
-                fit["model_step"] = model_step(s, fit)
-                figures.update(step_figures(fit["model_step"]))
-                figures["model_step_s"] = time.monotonic() - begun
+            s = spice.setup(command, CELLS, rest)
+            lines, figures = loop_bench(s)
+        elif command == "full":
+            # DECK A: the whole loop on transistors from a 1 ns error, a recorded make target
+            from benches import deck_a
+            s = spice.setup(command, CELLS, rest)
+            fit = measure(s, parts=F.DECK_PARTS)
             lines = F.report(fit)
-            if transistors:
-                figures.update(deck_a.run_transistor_decks(s, fit))
+            figures.update(deck_a.run_transistor_decks(s, fit))
         else:
+            if dev_fit:
+                # DEVELOPMENT by hand: the cells that exist, stand-ins (--cells) for the others, and
+                # provisional parameters for the blocks whose bench does not exist yet
+                print("DEVELOPMENT RUN: provisional parameters from", dev_fit, file=sys.stderr)
+                s = spice.setup(command, [c for c in CELLS if (ROOT / f"cells/{c}.spice").is_file()], rest)
+                standins = [Path(p) for p in rest[rest.index("--cells") + 1].split(",")] if "--cells" in rest else []
+                with open(s.netlist, "a") as out:
+                    for path in standins:
+                        out.write("\n" + path.read_text())
+                force = rest[rest.index("--force") + 1].split(",") if "--force" in rest else ()
+                fit = measure(s, json.loads(Path(dev_fit).read_text()), force)
+                print("provisional parts:", ", ".join(fit.get("provisional", [])) or "none", file=sys.stderr)
+            elif "--fit" in rest:
+                # DEVELOPMENT by hand: the fit of an earlier run, for experiments on the logic
+                s = spice.setup(command, CELLS, rest)
+                fit = F.Fit(json.loads(Path(rest[rest.index("--fit") + 1]).read_text()))
+                print("DEVELOPMENT RUN: the fit of", rest[rest.index("--fit") + 1], file=sys.stderr)
+            else:
+                s = spice.setup(command, CELLS, rest)
+                fit = measure(s)
+            print(f"model: fit in {time.monotonic() - started:.0f} s", file=sys.stderr)
             lines = F.report(fit)
             cycles = int(rest[rest.index("--cycles") + 1]) if "--cycles" in rest else COLD_CYCLES
             params = rest[rest.index("--param") + 1].split(",") if "--param" in rest else ()

@@ -520,3 +520,18 @@ def test_step_figures_of_a_known_step():
         pll.step_figures({**step, "f_before_hz": 4.4e9})
     with pytest.raises(pll.BenchError):
         pll.step_figures({**step, "f_hz": []})
+
+
+def test_scaled_fit_moves_the_whole_law_to_the_measured_frequency():
+    from model import pll
+    fit = F.Fit(small_fit())
+    code, v = fit.calibration(4.5e9)
+    scaled, ratio = pll.scaled_fit(fit, code, v, 1.001 * fit.frequency(code, v))
+    assert ratio == pytest.approx(1.001)
+    assert scaled.frequency(code, v) == pytest.approx(1.001 * fit.frequency(code, v), rel=1e-12)
+    assert scaled.frequency(0, 0.9) == pytest.approx(1.001 * fit.frequency(0, 0.9), rel=1e-12)
+    assert fit.frequency(code, v) == pytest.approx(4.5e9, rel=1e-7)      # the original is untouched
+    scaled, ratio = pll.scaled_fit(fit, code, v, 0.999 * fit.frequency(code, v))
+    assert scaled.frequency(63, 0.3) == pytest.approx(0.999 * fit.frequency(63, 0.3), rel=1e-12)
+    with pytest.raises(pll.BenchError):
+        pll.scaled_fit(fit, code, v, 2 * fit.frequency(code, v))

@@ -7,13 +7,39 @@ the corner of the run from block simulations made in the same run (`model/fit.py
 cached between benches.
 
     python3 model/pll.py model [--corner tt|ss|ff]     measure, fit, cold start, step (bench model)
-    python3 model/pll.py loop  [--corner tt|ss|ff]     measure, fit, step, transistor decks (bench loop)
-    python3 model/pll.py loop --corner tt --no-transistors     the same, stopped before deck A (by hand)
+    python3 model/pll.py loop  [--corner tt|ss|ff]     fits, runs S and T, the model's step (bench loop)
+    python3 model/pll.py full  [--corner tt|ss|ff]     fits, deck A (bench loop_full, make loop-full)
 
-The loop bench first measures the two parts of the fit that a transistor deck asks for (the
-oscillator for `calibration` and `frequency`, the divider for `restart_latency_s`), then the rest of
-the fit and the model's -1 % step (kept while they cost under 2 minutes: `STEP_IN_LOOP`, see Cost),
-then deck A (`benches/deck_a.py`).
+## The loop bench
+
+The loop bench checks the transistor loop against the model at the corner in two runs, because the
+whole transistor loop from a 1 ns error (deck A) takes 45 to 70 minutes a corner.
+
+- The fits run first, three at once, each in its own folder: the oscillator, the divider, and the
+  rest (pump, pfd, lpf, preset, vctrl load). The calibration (code nearest 4.5 GHz at vmid, and the
+  vctrl that gives 4.5 GHz with it) comes from the oscillator's fit.
+- Run S (`benches/settle.py`) has the bias, pfd, cp and lpf cells on transistors. The oscillator and
+  divider are one Verilog-A phase integrator (`model/vcodiv.va`) holding the fitted law at the
+  calibration code, whose output is a smooth function of phase/30, so the run steps at the
+  reference's rate (20 ps at most). vctrl and C1 start at the calibration, the first feedback edge
+  comes 1 ns after the reference's, and the run lasts 125 reference cycles. It prints residual_ps
+  (worst phase error of the last 20) and fout_mhz (their mean output frequency, from the phase).
+- Run T (`benches/step.py`) has every block on transistors (nagare_analog). It starts in lock: the
+  calibration code, vctrl and C1 at the calibration, the core's tail at the running mean that the
+  oscillator bench's held run finds there, the tank started by a 30 ps current pulse, and the
+  divider released at 10 ns. A first run up to the pump's enable finds the divider's first edge,
+  and the reference's first edge is placed on it. Then ten reference periods at 150 MHz and 25 at
+  148.5 MHz. It prints count_errors (feedback cycles that are not 30 output periods), the analog
+  power over the ten periods before the step (`power_analog_mw`), and correction_pct (the output
+  frequency moved toward the new target by the tenth period after the step, in % of 45 MHz).
+- The model then runs the same step from T's state at the step (`model_from_state`): vctrl and C1
+  as T had them 0.3 ns before the step's edge, the first reference edge at T's feedback offset, and
+  the oscillator law scaled so that it gives T's mean frequency at T's mean vctrl over the ten
+  periods (which carries trap's frequency warping at 30 steps a cycle into the model).
+  step_error_pct is the largest gap between the two output frequencies, each averaged over one
+  reference period, over the 25 periods, in % of the step.
+
+Deck A (`benches/deck_a.py`) stays as `make loop-full CORNER=...`, outside CI.
 
 Files: `model/osc.va` (oscillator), `model/deck.py` (deck writers), `model/fit.py` (fits, block runs,
 loop margin), `model/lock.py` (VCD reader, lock time, bank codes), `model/pll.py` (the benches).
@@ -111,9 +137,7 @@ step is d_cosim handing Icarus the step, a thread switch at every accepted time 
 oscillator, the XSPICE logic and the kit devices of the lpf); the step run (static logic, 3.1 us)
 0.81 M steps, 22 s of analysis.
 
-`python3 model/pll.py loop --corner tt --no-transistors`, 6.3 minutes: the oscillator and the
-divider 290 s, then the rest of the fit and the step 90 s (`model_step_s`), under the 2 minutes that
-keep the step in the loop bench (`STEP_IN_LOOP`); deck A comes after it (not run here).
+The loop bench's cost is in notes/cost.md.
 
 ## Runs so far (model, schematic cells with estimated wire loads, by hand)
 

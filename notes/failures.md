@@ -102,6 +102,17 @@ The loop model (model/) and the logic's race compensation (nagare_ctrl's B_CYC a
   precharged to vmid (diagnostic run) the same logic finds 32 and locks at 2.65 us. Fix: not in the
   model; open (a faster precharge of vctrl and C1, or races at gain 2 and 1 held until vctrl has
   settled).
+- outbuf bench: 16 ns of settling read the ss duty 0.044 to 0.08 % high (seeds 1, 4, 9, 13, 15,
+  20 and 30 against runs of 30 and 40 ns), where the bench claimed 0.05 % at most; the first 8
+  cycles against the last 8 moved 0.04 to 0.06 %. Cause: the stage 4 self-bias leaves a tail near
+  2 ns at ss after the start-up disturbance, and the duty falls as it goes, so an early read is
+  optimistic for the low limit. Fix: settling by corner (tt 12 ns, ss 20 ns, ff 8 ns) and a run
+  whose two halves differ by more than 0.04 % fails. At 18 ns seed 4 still drifted 0.032 %, too
+  near that bound. Presetting the coupling caps by `.ic` at their settled levels left the tail as
+  it was, and a smaller, larger or reversed kick only moved the error between clkp and clkn.
+- outbuf bench: 50 steps a cycle cut the points by a third, not by half. Cause: the
+  truncation-error control, not the largest step, set the step at the CMOS edges (333 points a
+  ns). Fix: trtol = 20 (283 points a ns), duty within 0.012 % of 100 steps and trtol 7.
 
 ## Phase detector, charge pump and loop filter (pfd, cp, lpf)
 
@@ -359,3 +370,45 @@ The loop model (model/) and the logic's race compensation (nagare_ctrl's B_CYC a
   cycles (105 of settling). Open: the ripple's cause is not isolated (suspects: the pump's replica
   servo, unity gain near 12 MHz at tt, and its followers answering the large vctrl steps of the
   first cycles).
+
+## Loop bench, runs S and T (benches/settle.py, benches/step.py)
+
+- Run T: the pfd's flops came out of the operating point in either state, and with DN high the
+  pump pulled vctrl down before the first edge pair had reset them. Fix: cp_en rises 1.5 ns after
+  the first reference edge (a kit inverter from a bench source), as the logic hands over.
+- Run T: the operating point failed for some lock points and passed for others a fraction of a mV
+  away ("source stepping failed" at tt for vctrl 0.63819 V but not 0.63858 V, and at ss for code
+  26 at 0.6477 V), and ngspice then went on from a transient operating point with vctrl at 0.23 V.
+  The tank held apart by `.ic` made it worse, but the bare circuit with no `.ic` failed too at ss.
+  Cause: the first direct Newton solve fails and leaves gmin stepping a start it cannot recover
+  from; with `noopiter` (gmin stepping from the beginning) all ten decks tried converged, six of
+  which had failed without it. Fix: `noopiter`; the runner now refuses a log with "source stepping failed",
+  and run T refuses a start whose vctrl or C1 is more than 1 mV from the lock point. Tried and
+  dropped: itl1 = 1000, rshunt and gmin (each failed some of them), KLU (it converged the two
+  cases tried, but changes the solver of the whole run), an operating point
+  with the oscillator disabled (converged everywhere, but the core's tail then took about
+  20 ns to turn the core on, and a kick at 1 or 3 ns died away), a `uic` power-up.
+- Run T: with the tank started by `.ic` the core's tail node settles over tens of ns (0.50 to
+  0.56 V from 2 to 25 ns at tt) and the frequency drifts with it (4517 to 4512 MHz with the pump
+  off). Fix: the tail starts at its running mean, from the oscillator bench's held run at the lock
+  point, and a 30 ps current pulse across the tank starts it.
+- Run T: the first feedback edge came 145 ps before the reference's at tt (the fit's restart
+  latency against the tank's phase at the release), so T did not start with fb on ref, and the
+  loop was pulling vctrl down when the step came (f 6.5 MHz low over the ten cycles before it,
+  correction 58.8 %). Fix: a first run to just before cp_en finds the divider's first edge, and
+  the reference's first edge is placed on it.
+- Loop bench at ff: run T makes up 54.3 % of the -1 % step by the tenth period (row: 55 %), and the
+  model started from T's state differs from it by 25.95 % of the step (row: 20 %); tt 71.8 % and
+  19.59 %, ss 91.3 % and 19.54 % (notes/runs.md, run 4). From the fourth period on, T's output
+  frequency stays above the model's at every corner (by up to 8.8 MHz at tt and ss, 11.7 MHz at
+  ff), and the model undershoots the new target by 6 to 8 MHz where T undershoots by 0 to 4.
+  Attempts: (1) fb placed on ref and the tail preset (run 3 to run 4: ff correction 50.0 to
+  54.3 %, agreement 25.3 to 26.0 %); (2) the model's vco port capacitance scaled by 0.72 and 0.5
+  (its value while oscillating is smaller than the `.ac` value at the operating point): 26.2 and
+  26.4 %, so not the cause. Diagnostic: the same model with the pump's currents scaled by 0.8
+  gives 15.5 % at ff and 12.4 % at tt, and by 0.65 gives 7.9 % at ff. Suspected cause: the loop
+  sees less charge per unit of phase error than the pump bench's DC currents (pulses of about
+  140 ps against switching times of about 150 ps at ff), so both the model and the loop's margin
+  calculation overstate the pump's gain. Fix, not made at this landing: fit the pump's gain as
+  charge per cycle against a static phase offset of both signs at the corner, and size Icp from
+  that gain; the ff rows stay on the pending list.
