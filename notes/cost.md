@@ -1,4 +1,4 @@
-# Cost of the transistor decks (design review R9)
+# Cost of the benches and of CI
 
 Measured on this machine, one ngspice thread a run, tt (1.2 V, 27 C), schematic cells with
 estimated wire loads, before sizing deck A by cycles.
@@ -86,3 +86,37 @@ lock_typ row (worst phase error over the last 20 reference cycles at most 50 ps)
    figure: the deck's own 70-minute time-out ended it at about 0.90 of its 0.94 us (its phase error
    was -9 ps and closing at 0.74 us). The signoff verdict was FAIL only because the corner rows had
    been taken off the pending list on the strength of runs 3 and 4; they are back on it.
+
+## CI on a clean clone
+
+`.ci/run` on a clean clone of commit 5e7b3f3 with an empty HOME, this machine, 8 cores, nothing
+else running: **42 min 45 s** (install and `make test` about 1.5 minutes, `signoff run` 39.4
+minutes for the rows and 2.6 for the planted fault). The CI before this landing took about 100
+minutes. The aim of 35 minutes is not met.
+
+Each bench's runs in that CI run, from the run folders' times (wall time with every core busy; the
+loop bench runs up to three ngspice threads at once, the others one):
+
+| bench | tt | ss | ff | core-minutes (about) |
+|---|---|---|---|---|
+| model | 13.1 | 13.0 | 12.1 | 38 |
+| osc (held ends) | 13.6 | 11.7 | 14.7 | 40 |
+| pump | 3.0 | 3.0 | 2.8 | 9 |
+| buffer, 30 samples a corner | 12.7 | 17.9 | 9.7 | 40 |
+| loop (fits, S, T, the model's step) | 23.7 | 22.8 | 23.3 | 105 (T alone 20.6, 19.7, 20.4) |
+| logic, planted fault | | | | 3 |
+
+signoff starts the benches in the order of the rows: model and osc first, then pump and the 90
+buffer samples, then the loop benches, which began 15.7 minutes in, when the last buffer sample
+had a core. The loop bench is the critical path: 15.7 + 23.7 minutes. Levers, none taken yet:
+
+- Run T, 48 k points at about 25 ms a point with every core busy (21 ms alone). Its 35 reference
+  periods are the row's; the points a ns are set by the truncation control at the CMOS edges.
+- The model bench's cold start (about 3 M steps at 48 us, d_cosim's thread switch on every step),
+  and its fits, which run one after the other where the loop bench runs them three at once.
+- The oscillator bench's held runs (about 830 steps each, 5.4 ms a step where the ramps take 4):
+  their start, and reruns after a drift just over 0.2 MHz (12 to 21 a corner).
+
+Every run stays under half of its limit with every core busy: run T 20.6 minutes against its
+45-minute ngspice limit, the loop bench 23.7 against 60, the oscillator bench 14.7 against 40,
+the model bench 13.1 against 40, a buffer sample about 40 s against 30 minutes.

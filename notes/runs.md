@@ -50,3 +50,24 @@ three corners side by side.
    from the first runs), and the loop was still pulling the frequency back up from it over the
    ten cycles before the step (f_before 2.3 to 3.1 MHz low), so the correction read after the
    step is mixed with that recovery.
+4. As run 3 with the reference buffer's delay, read from the first run, taken off the reference's
+   first source edge: T starts with fb on ref within 0.2 ps. The same figures came from the CI run
+   of commit 5e7b3f3 on a clean clone (README, Results), where the runs took longer with every
+   core busy.
+
+| corner | S residual_ps | S fout_mhz | step_offset_ps | f_before_mhz | correction_pct | step_error_pct | model_osc_scale_ppm | T points, minutes | bench minutes |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 21.98 | 4499.72 | -28.8 | 4501.9 | 71.8 | 19.59 | +771 | 48 359, 18.6 | 20.9 |
+| ss | 36.44 | 4499.59 | -41.7 | 4502.8 | 91.3 | 19.54 | +903 | 48 279, 18.0 | 20.1 |
+| ff | 14.43 | 4499.90 | -12.3 | 4500.8 | 54.3 | 25.95 | -28 | 48 198, 17.9 | 20.1 |
+
+   count_errors 0 at every corner; power_analog_mw 16.74, 15.04, 18.97. Diagnostic runs of the
+   model's step from T's state at ff (a scratch driver around `model_from_state`, the fit and T's
+   waveforms of this run): the vco port's capacitance scaled by 0.72 and 0.5 gave 26.2 and 26.4 %;
+   the pump's currents scaled by 0.8 gave 15.5 % (tt: 12.4 %), by 0.65 7.9 %.
+
+## Not run at this landing
+
+- Deck A (`make loop-full`) at any corner.
+- The crossings (ss at -40 C, ff at 125 C and 1.14 V, the passives' corners swapped).
+- `make osc-table` with the held-run bench's tail preset.
