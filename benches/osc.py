@@ -403,6 +403,27 @@ def run_code(s, code, points, tmax, loads=True, stress=False, edge=EDGE):
     return records, result, seconds, steps_
 
 
+def _run(s, text, stem):
+    """Run a deck of this bench; returns its raw vectors and the seconds it took."""
+    began = time.time()
+    spice.run(text, s.folder, stem)
+    seconds = time.time() - began
+    return spice.read_raw(Path(s.folder) / f"{stem}.raw"), seconds
+
+
+def _waves(raw, code):
+    """time, the tank's differential voltage, vctrl and the supply current of a run."""
+    try:
+        return raw["time"], raw["v(outp)"] - raw["v(outn)"], raw["v(vctrl)"], -raw["i(vddo)"]
+    except KeyError as missing:
+        raise MeasureError(f"code {code}: the run did not write {missing}") from None
+
+
+def _check_steps(freq, tmax, code):
+    if freq.max() * STEPS_PER_CYCLE * tmax > 1.0 + 1e-9:
+        raise MeasureError(f"code {code} reached {freq.max() / 1e9:.3f} GHz: fewer than {STEPS_PER_CYCLE} steps a cycle")
+
+
 def _wave(raw, vec, code):
     if vec == "0":
         return np.zeros_like(raw["time"])
@@ -422,20 +443,11 @@ def ramp(s, code, points, tmax, loads=True, stress=False, edge=EDGE, tail=None):
     if tail is not None:
         preset = {f"xvco.xcore.{tail[0]}": tail[1]}
         probes = sorted(set(probes) | {f"v(xvco.xcore.{tail[0]})"})
-    began = time.time()
-    spice.run(deck(s, code, points[0], points[-1], tmax, loads, probes, edge=edge, preset=preset), s.folder,
-              f"osc_c{code}")
-    seconds = time.time() - began
-    raw = spice.read_raw(Path(s.folder) / f"osc_c{code}.raw")
-    t = raw["time"]
-    try:
-        vd = raw["v(outp)"] - raw["v(outn)"]
-        vc, isup = raw["v(vctrl)"], -raw["i(vddo)"]
-    except KeyError as missing:
-        raise MeasureError(f"code {code}: the run did not write {missing}") from None
+    raw, seconds = _run(s, deck(s, code, points[0], points[-1], tmax, loads, probes, edge=edge, preset=preset),
+                        f"osc_c{code}")
+    t, vd, vc, isup = _waves(raw, code)
     freq, vmean, peak, imean = cycles(t, vd, vc, isup, t0=T_KICK)
-    if freq.max() * STEPS_PER_CYCLE * tmax > 1.0 + 1e-9:
-        raise MeasureError(f"code {code} reached {freq.max() / 1e9:.3f} GHz: fewer than {STEPS_PER_CYCLE} steps a cycle")
+    _check_steps(freq, tmax, code)
     records = {}
     for v in points:
         f, k, amp, cur = at_point(freq, vmean, v, others=(peak, imean))
@@ -532,19 +544,10 @@ def hold(s, code, v, tmax, node, tail, kick, offset, settle, f_guess):
     # The tank's start lifts vctrl by a few mV, which then settles through its 0.5 kOhm in about 0.9 ns:
     # vctrl starts that much low instead.
     preset = {"vctrl": v + offset, **({probe: tail} if tail is not None else {})}
-    began = time.time()
-    spice.run(hold_deck(s, code, v, tmax, t_stop, kick, preset, (f"v({probe})",)), s.folder, hold_stem(code, v))
-    seconds = time.time() - began
-    raw = spice.read_raw(Path(s.folder) / f"{hold_stem(code, v)}.raw")
-    t = raw["time"]
-    try:
-        vd = raw["v(outp)"] - raw["v(outn)"]
-        vc, isup = raw["v(vctrl)"], -raw["i(vddo)"]
-    except KeyError as missing:
-        raise MeasureError(f"code {code}: the run did not write {missing}") from None
+    raw, seconds = _run(s, hold_deck(s, code, v, tmax, t_stop, kick, preset, (f"v({probe})",)), hold_stem(code, v))
+    t, vd, vc, isup = _waves(raw, code)
     freq, _, peak, _ = cycles(t, vd, vc)
-    if freq.max() * STEPS_PER_CYCLE * tmax > 1.0 + 1e-9:
-        raise MeasureError(f"code {code} reached {freq.max() / 1e9:.3f} GHz: fewer than {STEPS_PER_CYCLE} steps a cycle")
+    _check_steps(freq, tmax, code)
     try:
         record = held(t, vd, vc, isup, _wave(raw, probe, code), settle)
     except MeasureError as failure:

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches import measure, spice  # noqa: E402
+from benches import deck_a, measure, spice  # noqa: E402
 
 F_REF = 150e6
 T_REF = 1 / F_REF
@@ -79,13 +79,7 @@ xigo cp_en go_n vddb 0 sg13g2_inv_1
 
 xdut ref fb clkp clkn vctrl b0 b1 b2 b3 b4 b5 p0 p1 p2 p3 div_rst cp_en preset osc_en en wide early inwin vdd 0 nagare_analog
 
-* LOADS
-* the logic's inputs (fb_clk, early, inwin) and the serialiser's clock pins
-xlfb fbl fb vddb 0 sg13g2_buf_1
-xlea eal early vddb 0 sg13g2_buf_1
-xlin inl inwin vddb 0 sg13g2_buf_1
-cclkp clkp 0 50f
-cclkn clkn 0 50f
+{deck_a.LOADS}
 
 * START
 * From the operating point with the divider held, vctrl and C1 at the lock point and the core's
