@@ -13,7 +13,7 @@ Output Direct Digital Frequency Synthesizer and an Adaptive Phase Estimator, sec
 III.B). The 0.5 % triangular down-spread runs through the real divider and a MASH 1-1; it is not
 built yet at this landing (see Pending).
 
-This landing closes the loop at every corner in CI (42.75 minutes on 8 cores). Every analog block is a first-cut
+This landing closes the loop at every corner in CI (34 to 43 minutes on 8 cores). Every analog block is a first-cut
 transistor schematic with estimated wire loads; the loop bench checks the transistor loop in two
 runs at tt, ss and ff (run S settles from a 1 ns error with the oscillator and divider behavioural,
 run T has every block on transistors and takes a -1 % reference step) against the behavioural loop
@@ -55,7 +55,8 @@ behavioural loop fitted to the block benches at that corner. `signoff sim signof
 --corner C` runs the same bench as signoff does.
 
 Every figure below is from one `signoff run signoff/pll.toml`, the one `.ci/run` made on a clean
-clone of commit 5e7b3f3 (42 min 45 s on 8 cores), at the locked corners tt (1.2 V, 27 C), ss
+clone of commit 2c5f61c (34 min 15 s on 8 cores; a run of 5e7b3f3 printed the same figures in
+42 min 45 s), at the locked corners tt (1.2 V, 27 C), ss
 (1.14 V, 125 C, worst-case passives) and ff (1.26 V, -40 C, best-case passives). Its verdict was
 SIGNOFF OPEN: every miss is on the pending list.
 
@@ -83,12 +84,13 @@ Further figures of the same run (not rows):
 
 - Model: crossover 3.04 / 3.49 / 2.77 MHz and phase margin 60.6 / 60.1 / 59.2 deg (tt / ss / ff)
   of the fitted loop at the lock point.
-- Run S starts 1016 / 1022 / 1012 ps late; `docs/lock_transient.png` is run S at tt.
+- Run S starts 1016 / 1022 / 1012 ps late; `docs/lock_transient.png` is run S at tt, drawn from
+  the run of 5e7b3f3.
 - Run T starts with fb on ref (within 0.2 ps), runs 1.9 / 2.8 / 0.8 MHz above 4.5 GHz over the ten
   periods before the step, and draws 16.74 / 15.04 / 18.97 mW in the analog blocks. Its oscillator
   runs 771 / 903 / -28 ppm off the fitted law at T's 30 steps a cycle (the model is scaled by it).
-- Cost: the loop bench took 23.7 / 22.8 / 23.3 minutes (run T 20.6 / 19.7 / 20.4), the oscillator
-  bench 13.6 / 11.6 / 14.6 minutes, with every core busy (notes/cost.md).
+- Cost: the loop bench took 18.8 / 18.0 / 18.8 minutes (run T 16.6 / 15.8 / 16.5), the oscillator
+  bench 10.9 / 9.8 / 11.4 minutes, with every core busy (notes/cost.md).
 
 The model's cold start: `docs/model_cold_tt.png` (model, tt, an earlier run by hand).
 
@@ -102,7 +104,8 @@ against the logic bench). The main open design items:
 - At ff run T makes up 54.3 % of the step by the tenth period, and the model differs from it by
   26 %. The transistor loop answers more slowly than the model at every corner; the model's pump
   gain, taken from DC currents, is the suspect (notes/failures.md).
-- CI takes 42.75 minutes on 8 cores against the 35 aimed at (notes/cost.md).
+- CI took 34.25 and 42.75 minutes on 8 cores in two runs of the same figures, against the 35
+  aimed at (notes/cost.md).
 - The bank's settling in a running tank, supply pushing, the varactor with the tail 10 % high and
   the divider's own rows are not built; the divider miscounts at ss (a fix measured on copies is
   in `notes/divider-ss.patch`).

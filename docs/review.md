@@ -21,7 +21,7 @@ schematic cells with estimated wire loads unless the row says model.
 | R11 | the pump's noise from a DC .noise is wrong by its duty | .noise with the switches on, weighted by the measured on-time | (pytest case: white current noise at a known duty gives a known jitter) | waits: the noise estimate is not built (`noise`); the pump bench already prints `on_time_ps` |
 | R12 | a bank bit that turns off leaves the tank low for about a microsecond | off-state drive sized with each bit, body tied to source, voff buffered; every race waits for the bank | (oscillator bench: each bit switched in a running tank, `bank_settle_ns`) | waits: not built (`bank_settle` on the pending list) |
 | R13 | the search cannot settle on an end code | a pin at gain 1 is FLOCK at the end code | (logic bench cases with the target on each end code and a fraction beyond, shortest and longest b) | waits: not built (`logic_end_code`) |
-| R14 | CI does not fit its time | the loop bench's two runs at every corner: S (pfd, cp, lpf, bias on transistors; oscillator and divider one Verilog-A phase integrator, `model/vcodiv.va`) and T (every block on transistors, started in lock, ten cycles and the -1 % step); the oscillator bench holds vctrl at the window's ends instead of ramping every code | rows lock_corners, freq_corners, count_corners, correction_corners; the loop bench prints each run's points and minutes; notes/cost.md | covered: lock, frequency and count rows met at every corner; CI took 42.75 minutes on a clean clone against the 35 aimed at (notes/cost.md) |
+| R14 | CI does not fit its time | the loop bench's two runs at every corner: S (pfd, cp, lpf, bias on transistors; oscillator and divider one Verilog-A phase integrator, `model/vcodiv.va`) and T (every block on transistors, started in lock, ten cycles and the -1 % step); the oscillator bench holds vctrl at the window's ends instead of ramping every code | rows lock_corners, freq_corners, count_corners, correction_corners; the loop bench prints each run's points and minutes; notes/cost.md | covered: lock, frequency and count rows met at every corner; CI took 34.25 and 42.75 minutes in two clean-clone runs against the 35 aimed at (notes/cost.md) |
 | R15 | the divider miscounts at the slow corner | counts right from 0.9 x the lowest to 1.1 x the highest bank frequency, first count right after every restart phase | (divider rows: count errors, first-count errors, at each corner) | waits: the divider's mend is not landed (`divider_ss`) |
 | R16 | supply pushing is as large as the tuning gain | pushing measured and stated; a regulated tank supply beyond the specification | (`pushing_mhz_per_v` at every corner) | waits: not built (`osc_pushing`) |
 | R17 | the varactor's oxide limit holds only at nominal tail current | worst oxide voltage measured with the tail 10 % high at ff, held under 1.5 V | the oscillator bench prints `vmax_channel_v` at nominal tail current (1.34 / 1.38 / 1.46 V ss / tt / ff) | partly: the run with the tail 10 % high is not built (`osc_tail_high`) |

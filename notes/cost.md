@@ -89,34 +89,44 @@ lock_typ row (worst phase error over the last 20 reference cycles at most 50 ps)
 
 ## CI on a clean clone
 
-`.ci/run` on a clean clone of commit 5e7b3f3 with an empty HOME, this machine, 8 cores, nothing
-else running: **42 min 45 s** (install and `make test` about 1.5 minutes, `signoff run` 39.4
-minutes for the rows and 2.6 for the planted fault). The CI before this landing took about 100
-minutes. The aim of 35 minutes is not met.
+`.ci/run` on a clean clone with an empty HOME, this machine, 8 cores, nothing else of ours
+running. The CI before this landing took about 100 minutes.
 
-Each bench's runs in that CI run, from the run folders' times (wall time with every core busy; the
-loop bench runs up to three ngspice threads at once, the others one):
+| commit | wall time | install and `make test` | `signoff run`: rows | planted fault |
+|---|---|---|---|---|
+| 5e7b3f3 | 42 min 45 s | about 1.5 min | 39.4 min | 2.6 min |
+| 2c5f61c | **34 min 15 s** | about 1 min | 31.4 min | 2.3 min |
+
+The two runs printed the same figure for every row and sample; the second commit changed only run
+limits, documents and the shape of two bench scripts. Every bench ran 20 to 30 % faster in the
+second run, so the machine's own speed moved that much between them. The aim of 35 minutes was met
+in the second run and missed in the first, which leaves no margin for a machine half as fast.
+
+Each bench's runs, from the run folders' times (wall minutes with every core busy; the loop bench
+runs up to three ngspice threads at once, the others one):
 
 | bench | tt | ss | ff | core-minutes (about) |
 |---|---|---|---|---|
-| model | 13.1 | 13.0 | 12.1 | 38 |
-| osc (held ends) | 13.6 | 11.7 | 14.7 | 40 |
-| pump | 3.0 | 3.0 | 2.8 | 9 |
-| buffer, 30 samples a corner | 12.7 | 17.9 | 9.7 | 40 |
-| loop (fits, S, T, the model's step) | 23.7 | 22.8 | 23.3 | 105 (T alone 20.6, 19.7, 20.4) |
+| model | 9.6 (13.1) | 9.4 (13.0) | 9.8 (12.1) | 29 (38) |
+| osc (held ends) | 10.9 (13.6) | 9.8 (11.7) | 11.4 (14.7) | 32 (40) |
+| pump | 2.2 (3.0) | 2.3 (3.0) | 2.4 (2.8) | 7 (9) |
+| buffer, 30 samples a corner | 10.5 (12.7) | 14.5 (17.9) | 9.3 (9.7) | 34 (40) |
+| loop (fits, S, T, the model's step) | 18.8 (23.7) | 18.0 (22.8) | 18.8 (23.3) | 85 (105); T alone 16.6, 15.8, 16.5 (20.6, 19.7, 20.4) |
 | logic, planted fault | | | | 3 |
 
-signoff starts the benches in the order of the rows: model and osc first, then pump and the 90
-buffer samples, then the loop benches, which began 15.7 minutes in, when the last buffer sample
-had a core. The loop bench is the critical path: 15.7 + 23.7 minutes. Levers, none taken yet:
+Second run of 2c5f61c, first run of 5e7b3f3 in parentheses.
 
-- Run T, 48 k points at about 25 ms a point with every core busy (21 ms alone). Its 35 reference
+signoff starts the benches in the order of the rows: model and osc first, then pump and the 90
+buffer samples, then the loop benches, which began 12.6 minutes in (15.7 in the first run), when
+the last buffer sample had a core. The loop bench is the critical path. Levers, none taken yet:
+
+- Run T, 48 k points at 20 to 25 ms a point with every core busy (21 ms alone). Its 35 reference
   periods are the row's; the points a ns are set by the truncation control at the CMOS edges.
 - The model bench's cold start (about 3 M steps at 48 us, d_cosim's thread switch on every step),
   and its fits, which run one after the other where the loop bench runs them three at once.
 - The oscillator bench's held runs (about 830 steps each, 5.4 ms a step where the ramps take 4):
   their start, and reruns after a drift just over 0.2 MHz (12 to 21 a corner).
 
-Every run stays under half of its limit with every core busy: run T 20.6 minutes against its
+Every run stays under half of its limit in the slower run: run T 20.6 minutes against its
 45-minute ngspice limit, the loop bench 23.7 against 60, the oscillator bench 14.7 against 40,
 the model bench 13.1 against 40, a buffer sample about 40 s against 30 minutes.

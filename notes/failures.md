@@ -237,6 +237,13 @@ The loop model (model/) and the logic's race compensation (nagare_ctrl's B_CYC a
   1 to 2 ns, and the oscillator's start steps the CML's output level by about 0.3 V. Fix: 16 ns of
   settling (checked on 24 ns runs: within 0.05 % from 16 ns) and 100 steps a cycle to pay for it
   (same duty as 200 to 0.01 %).
+- osc bench: in a clean-clone CI run the bench reached signoff's 30-minute limit for a run at all
+  three corners (at code 39 of 63), and again alone at tt with the cores free; 18.5 minutes at tt
+  on a quiet machine. Cause: every code was ramped through the whole window (about 4322 steps a
+  code at 4 ms a step), where the rows need only each code's two ends. Fix: held runs at 0.30 and
+  0.90 V on every code, started with the core's tail at its running mean (taken from the code
+  below) and checked for drift, ramps only of codes 0 and 63 (stress) and of the lock code: 11.6
+  to 14.7 minutes a corner with every core busy, band edges within 3.1 MHz of the ramps' (notes/runs.md).
 
 ## Divider (div_cml23, div_tspc23, divider)
 
