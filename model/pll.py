@@ -25,16 +25,6 @@ class BenchError(RuntimeError):
     """The bench cannot give its figures."""
 
 
-def compile_osc(folder):
-    """model/osc.va compiled by OpenVAF into the run folder; returns the .osdi path."""
-    out = Path(folder) / "nagare_osc.osdi"
-    done = subprocess.run(["openvaf", str(ROOT / "model/osc.va"), "-o", str(out)],
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    if done.returncode or not out.is_file():
-        raise BenchError(f"openvaf failed: {done.stdout.decode(errors='replace')[-500:]}")
-    return out
-
-
 def compile_logic(folder, rtl, params=()):
     """rtl/*.sv compiled by Icarus into the run folder as nagare_ctrl.vvp; returns (name, ports).
 
@@ -58,7 +48,7 @@ def compile_logic(folder, rtl, params=()):
 def cold_start(s, fit, rtl, cycles=COLD_CYCLES, params=()):
     """Run the model's cold start at the corner; return its figures (model)."""
     folder = Path(s.folder)
-    osdi = compile_osc(folder)
+    osdi = compile_va("osc", folder)
     image, ports = compile_logic(folder, rtl, params)
     deck = D.loop_deck(fit, s.includes(), osdi, image, ports, cycles, s.vdd, t_reset=T_RESET)
     started = time.monotonic()
@@ -148,7 +138,7 @@ def model_step(s, fit, f_after=0.99 * F.F_REF):
     (model).
     """
     folder = Path(s.folder)
-    osdi = compile_osc(folder)
+    osdi = compile_va("osc", folder)
     code, v0 = fit.calibration()
     f0 = fit.frequency(code, v0)
     t_first = T_RELEASE + fit.restart_latency_s + F.N_DIV / f0
@@ -274,7 +264,7 @@ def model_from_state(s, fit, state, periods=25):
     folder = Path(s.folder)
     code = state["code"]
     model, ratio = scaled_fit(fit, code, state["vctrl_mean_v"], state["f_before_hz"])
-    osdi = compile_osc(folder)
+    osdi = compile_va("osc", folder)
     f0 = model.frequency(code, state["vctrl_v"])
     t_fb = T_RELEASE + model.restart_latency_s + F.N_DIV / f0
     args = (model, s.includes(), osdi, code, state["vctrl_v"], T_RELEASE)
@@ -296,7 +286,7 @@ def model_from_state(s, fit, state, periods=25):
     return {"f_after_hz": f.tolist(), "scale": ratio}
 
 
-def loop_bench(s, fit_parts=None):
+def loop_bench(s):
     """Bench `loop`: the fits, runs T and S as soon as their fits are in, and the model from T's state
     at the step.
 
