@@ -96,9 +96,10 @@ running. The CI before this landing took about 100 minutes.
 |---|---|---|---|---|
 | 5e7b3f3 | 42 min 45 s | about 1.5 min | 39.4 min | 2.6 min |
 | 2c5f61c | **34 min 15 s** | about 1 min | 31.4 min | 2.3 min |
+| 0546110 | 34 min 53 s | about 1 min | 31.9 min | 2.3 min |
 
-The two runs printed the same figure for every row and sample; the second commit changed only run
-limits, documents and the shape of two bench scripts. Every bench ran 20 to 30 % faster in the
+The three runs printed the same figure for every row and sample; the later commits changed only
+run limits, documents and the shape of some bench and model scripts. Every bench ran 20 to 30 % faster in the
 second run, so the machine's own speed moved that much between them. The aim of 35 minutes was met
 in the second run and missed in the first, which leaves no margin for a machine half as fast.
 
