@@ -1,17 +1,4 @@
-// nagare_mash: MASH 1-1 sigma-delta modulator, 16-bit fraction f, in the feedback domain.
-//
-//   stage 1: acc1 <- acc1 + f,          carry c1
-//   stage 2: acc2 <- acc2 + acc1_new,   carry c2
-//   y = c1 + c2 - c2[n-1]  in {-1, 0, 1, 2};  mean(y) = f / 2^16
-//
-// Both stages are taken from one three-input sum, acc2 + acc1 + f, whose two carry bits ct are
-// c1 + c2 (acc2 + acc1_new = acc2 + acc1 + f - 2^16 c1), so no 16-bit adder waits for another:
-// fb_clk may run at 5.0 ns. The output is given as m = y + 1 = ct + (1 - c2[n-1]), in 0..3,
-// so the divider's p = 29 + y - 16 = 12 + m.
-//
-// From cleared accumulators the sum of y over the first 2^16 steps is exactly f: stage 1 makes
-// exactly f carries, and on step 2^16 acc1_new is 0, so stage 2 makes no carry there and the
-// -c2[n-1] terms telescope to zero.
+// MASH 1-1 modulator with a 16-bit fraction, both stages from one three-input sum.
 `timescale 1ns/1ps
 module nagare_mash (
     input  logic        clk,

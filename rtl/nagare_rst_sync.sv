@@ -1,6 +1,4 @@
-// nagare_rst_sync: reset for one clock domain, asserted asynchronously with arst_n, released
-// on the second rising edge of clk after arst_n rises (two flops, so a release close to an
-// edge cannot leave the domain half in reset).
+// Reset for one clock domain: asynchronous assert, release on the second clock edge.
 `timescale 1ns/1ps
 module nagare_rst_sync (
     input  logic clk,

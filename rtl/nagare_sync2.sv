@@ -1,6 +1,4 @@
-// nagare_sync2: two-flop synchroniser for one quasi-static level into clk's domain.
-// The clear is asynchronous and active low; it is the destination domain's reset (or a
-// restart of the divider, while fb_clk is stopped).
+// Two-flop synchroniser for one quasi-static level.
 `timescale 1ns/1ps
 module nagare_sync2 (
     input  logic clk,

@@ -1,11 +1,4 @@
-// pll_beh: behavioural analog around nagare_ctrl, for the logic benches only (never a figure of
-// the circuits). Reference clock on an exact grid; LC oscillator whose frequency falls linearly
-// with the bank code, f = f0 + kc (c_star - code) GHz, so c_star is the (real) code that gives
-// 4.5 GHz; divider counting 16 + p oscillator periods, p taken two periods into each cycle,
-// restarted by div_rst with restart latency b = b_min + the wait for the next oscillator edge;
-// tristate pfd (UP/DN as a saturating state) with early = DN sampled on the ref edge and inwin
-// = feedback within +-0.15 ns of the reference; with cp_en a proportional pump that moves the
-// oscillator by kp x (phase error / T_ref) in relative frequency.
+// Behavioural analog around nagare_ctrl for the logic benches, never a figure of the circuits.
 `timescale 1ns/1fs
 module pll_beh (
     input  logic [5:0] bank,
@@ -14,35 +7,44 @@ module pll_beh (
     input  logic       cp_en,
     input  logic       preset,
     input  logic       osc_en,
+    input  logic       wide,
     output logic       ref_clk,
     output logic       fb_clk,
     output logic       early,
     output logic       inwin
 );
-    // configuration, set by the bench before each case
+    // SETTINGS, SET BY THE BENCH BEFORE EACH CASE
     real t_ref     = 1000.0 / 150.0;  // ns
     real f0        = 4.5;             // GHz at c_star
     real kc        = 0.011;           // GHz per code
-    real c_star    = 32.0;
-    real b_min     = 1.19;            // ns, the race's lateness with no wait for an oscillator
-                                      // edge: logic clock-to-output + divider restart latency
-                                      // + pfd early offset, least measured 1.19 (ff), 1.69 tt,
-                                      // 1.91 ss (nagare_ctrl, beside B_CYC)
-    real t_out     = 0.1;             // ns, divider output delay (part of b_min)
-    real t_startup = 150.0;           // ns from osc_en to the first oscillator edge
-    real vco_ph    = 0.0;             // ns, extra delay of the first oscillator edge
-    real ref_ph    = 1.0;             // ns, time of ref edge 0
-    real kp        = 0.2;             // pump: relative frequency per (phase error / T_ref)
+    real c_star    = 32.0;            // the real code that gives 4.5 GHz
+    // The race's lateness with no wait for an oscillator edge: logic clock-to-output, divider
+    // restart latency and the pfd's early offset, least measured 1.19 ns (ff), 1.69 tt, 1.91 ss.
+    real b_min     = 1.19;
+    real t_out     = 0.1;             // divider output delay, part of b_min
+    real t_startup = 150.0;           // osc_en to the first oscillator edge
+    real vco_ph    = 0.0;             // extra delay of the first oscillator edge
+    real ref_ph    = 1.0;             // time of ref edge 0
+    real kp        = 0.2;             // pump, relative frequency per (phase error / T_ref)
+    real ki        = 0.0;             // pump integral a feedback edge, 0 for a proportional pump
+    real range_lo  = 1.0;             // fine range below and above the code's frequency, GHz
+    real range_hi  = 1.0;
     bit  dead      = 0;               // divider never gives an edge
-    real f_stuck   = 0.0;             // GHz: if not 0, the pump has no effect and vctrl sits at
-                                      // a rail, f = f(code) + f_stuck (a loop that cannot lock)
+    real f_stuck   = 0.0;             // if not 0, the pump has no effect and vctrl sits at a rail
+    integer inwin_force = -1;         // -1 from the phase, else inwin held at 0 or 1
 
-    // observations for the benches
-    real    last_lag = 0.0;           // fb edge minus nearest ref edge, ns (last fb edge)
+    // OBSERVATIONS
+    real    last_lag = 0.0;           // last fb edge minus the nearest ref edge
     real    t_fb_last = -1.0e9;
     integer nfb = 0;
+    real    integ = 0.0;
+    real    f_hold = 4.5;             // vctrl held on the filter
+    real    f_last = 4.5;
+    integer bank_wait_bad = 0;        // divider released under 15 ns after a code change
+    real    bank_wait_min = 1.0e9;
+    integer releases = 0;
 
-    // ---------------- reference ------------------------------------------------------------
+    // REFERENCE
     integer k_ref = 0;
     initial begin
         ref_clk = 1'b0;
@@ -57,15 +59,27 @@ module pll_beh (
         nearest_ref = ref_ph + $floor((t - ref_ph) / t_ref + 0.5) * t_ref;
     endfunction
 
-    // ---------------- oscillator and divider ----------------------------------------------
-    function automatic real f_now();               // GHz
-        if (cp_en && !preset && f_stuck == 0.0) f_now = 30.0 / t_ref * (1.0 + kp * last_lag / t_ref);
-        else if (cp_en && !preset)              f_now = f0 + kc * (c_star - bank) + f_stuck;
-        else                                    f_now = f0 + kc * (c_star - bank);
+    // OSCILLATOR AND DIVIDER
+    // With preset low and the pump off, vctrl holds its last value: f_hold.
+    function automatic real f_code();
+        f_code = f0 + kc * (c_star - bank);
     endfunction
 
-    logic   rst_d = 1'b1;                          // div_rst as the divider sees it
-    always @(div_rst) rst_d <= #(b_min - t_out + 1.0 / f0) div_rst;   // fb edge 1 = ref edge 1 + b_min + wait
+    function automatic real f_now();
+        real f;
+        if (cp_en && !preset && f_stuck == 0.0) begin
+            f = 30.0 / t_ref * (1.0 + kp * last_lag / t_ref + integ);
+            if (f < f_code() - range_lo) f = f_code() - range_lo;
+            if (f > f_code() + range_hi) f = f_code() + range_hi;
+            f_hold = f;
+        end else if (cp_en && !preset) f = f_code() + f_stuck;
+        else if (!preset)              f = f_hold;
+        else                           f = f_code();
+        f_now = f;
+    endfunction
+
+    logic   rst_d = 1'b1;
+    always @(div_rst) rst_d <= #(b_min - t_out + 1.0 / f0) div_rst;
 
     integer cnt = 0, nmod = 30;
     initial begin
@@ -74,7 +88,8 @@ module pll_beh (
             wait (osc_en === 1'b1);
             #(t_startup + vco_ph);
             while (osc_en === 1'b1) begin
-                #(1.0 / f_now());
+                f_last = f_now();
+                #(1.0 / f_last);
                 if (rst_d !== 1'b0 || dead) begin
                     cnt = 0; fb_clk <= #(t_out) 1'b0;
                 end else begin
@@ -87,9 +102,19 @@ module pll_beh (
         end
     end
 
-    // ---------------- pfd -------------------------------------------------------------------
+    // BANK SETTLING CHECK
+    real t_bank = -1.0e9;
+    always @(bank) t_bank = $realtime;
+    always @(negedge div_rst)
+        if ($realtime > 1.0) begin
+            releases = releases + 1;
+            if ($realtime - t_bank < bank_wait_min) bank_wait_min = $realtime - t_bank;
+            if ($realtime - t_bank < 15.0) bank_wait_bad = bank_wait_bad + 1;
+        end
+
+    // PFD
     integer d = 0;                                 // -1 UP, 0 idle, +1 DN
-    real    t_refk;
+    real    t_refk, win;
     initial early = 1'b0;
     initial inwin = 1'b0;
     always @(posedge ref_clk) begin
@@ -100,11 +125,14 @@ module pll_beh (
         d = (d == -1) ? 0 : 1;
         t_fb_last = $realtime;
         last_lag  = $realtime - nearest_ref($realtime);
+        if (cp_en && !preset) integ = integ + ki * last_lag / t_ref;
         nfb = nfb + 1;
     end
     always @(posedge ref_clk) begin
         t_refk = $realtime;
-        #(0.3);
-        inwin = (t_fb_last >= t_refk - 0.15) && (t_fb_last <= t_refk + 0.15);
+        win = wide ? 0.6 : 0.15;
+        #(win + 0.15);
+        if (inwin_force >= 0) inwin = (inwin_force == 1);
+        else inwin = (t_fb_last >= t_refk - win) && (t_fb_last <= t_refk + win);
     end
 endmodule

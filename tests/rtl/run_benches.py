@@ -1,19 +1,3 @@
-"""Compile and run every RTL bench of nagare_ctrl with Icarus, and synthesise it with Yosys.
-
-Each bench prints case lines, FAIL lines, `failures = N`, `cases = N` and ends in a PASS or FAIL
-line; the reset bench also prints `unknown_outputs = N`. A bench that does not compile, does not
-finish, prints a FAIL line or lacks its PASS line or a figure fails. Benches are bounded by
-reference cycles inside the testbenches, not by wall-clock time. Run from anywhere:
-
-    python3 tests/rtl/run_benches.py          # all benches and the synthesis check
-
-prints per bench its figures and then the totals `failures`, `cases`, `unknown_outputs` and
-the synthesis figures `cells`, `area_um2`. When every bench ran to its end the totals are printed
-and the exit status is 0, failures or not: the figures judge the logic (a bench that failed by a
-FAIL line or its verdict counts at least one failure). A bench that does not compile, does not
-finish or prints garbled output, and a failed synthesis, print no totals and exit non-zero.
-"""
-
 import os
 import re
 import subprocess
@@ -21,8 +5,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-# Under signoff the bench works in its own run folder; by hand in build/run/rtl.
-RUN = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "run" / "rtl"
+# Under signoff the bench works in its own run folder; by hand in build/run/logic.
+RUN = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "run" / "logic"
 RTL = [ROOT / "rtl" / f for f in (
     "nagare_sync2.sv", "nagare_rst_sync.sv", "nagare_mash.sv", "nagare_fb.sv", "nagare_ctrl.sv")]
 TB = ROOT / "tests" / "rtl"
@@ -42,6 +26,8 @@ BENCHES = {
     # the phase step with the fraction's offset at 1 (N = 29 a cycle) instead of 0.47
     "phase_f0": (["pll_beh.sv", "tb_phase.sv"], {"tb_phase.F_PH": "0", "tb_phase.LABEL": '"F0"'}),
     "reset": (["tb_reset.sv"], {}),
+    "loop": (["pll_beh.sv", "tb_loop.sv"], {}),
+    "spread": (["pll_beh.sv", "tb_spread.sv"], {}),
 }
 
 

@@ -1,10 +1,4 @@
-// tb_mash: the MASH 1-1 modulator alone. For each fraction F, from cleared accumulators, over
-// exactly 2^16 steps: the sum of y must be F (mean F/2^16 exactly), y must stay in -1..+2,
-// and the running phase error sum(y) - n F/2^16 must stay inside (-1, +1) oscillator periods
-// (a MASH 1-1's bound: it is the second accumulator's first difference; a lost carry walks
-// out of it). For the fractions that need it (55706, 34734, 12345) y must reach both -1 and
-// +2, the swing of the second stage that a first-order modulator lacks. Idle (run low) the
-// accumulators must stay cleared.
+// MASH 1-1 alone: exact mean over 2^16 steps, output range, phase error and swing.
 `timescale 1ns/1ps
 module tb_mash;
     logic clk = 1'b0, clr_n, run = 1'b0;

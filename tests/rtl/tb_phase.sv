@@ -1,12 +1,4 @@
-// tb_phase: cold start of nagare_ctrl around pll_beh: reset, start-up, search, the phase step,
-// the pump, lock. The phase step's end is checked from several starting phases (restart
-// latency, the oscillator's phase at the restart, the reference's phase, the search's
-// residual code error): when cp_en rises, the last feedback edge (the one whose early reading
-// ended the step) must lie after its reference edge by less than one oscillator period, the
-// finest step of a divider edge, plus the drift of RT_WAIT + 2 cycles at the baseline code.
-// All through the search and the step cp_en = 0 and preset = 1, and p stays in
-// 14 - B_CYC..15 (N 30 - B_CYC..31); lock must rise within LOCK_MAX cycles of cp_en. A stuck
-// pump must end in cal_fail with preset held.
+// Cold start through search, phase step, pump and lock, from several starting phases.
 `timescale 1ns/1fs
 module tb_phase;
     parameter logic [15:0] F_PH = 16'd34734;
@@ -22,7 +14,7 @@ module tb_phase;
     logic [5:0] bank; logic [3:0] p;
     logic div_rst, cp_en, preset, osc_en, lock, lol, flock, cal_fail, wide;
 
-    pll_beh m (.bank, .p, .div_rst, .cp_en, .preset, .osc_en, .ref_clk, .fb_clk, .early, .inwin);
+    pll_beh m (.bank, .p, .div_rst, .cp_en, .preset, .osc_en, .wide, .ref_clk, .fb_clk, .early, .inwin);
     nagare_ctrl #(.F_PH(F_PH)) dut (
         .ref_clk, .fb_clk, .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata, .early, .inwin,
         .bank, .p, .div_rst, .cp_en, .preset, .osc_en, .lock, .lol, .flock, .cal_fail, .wide);

@@ -1,12 +1,4 @@
-// tb_reset: reset test of nagare_ctrl in Icarus. Every input is driven to a known value; rst_n
-// falls before any clock edge. At each check every output port is read: a port with any x or
-// z bit counts as one unknown output, and the reset values are compared with the intended
-// ones (reg_rdata is the status word: preset, div_rst and code 32, 16'h0520). Checks: just
-// after rst_n falls (no clock edge yet: the asynchronous assert); after 10 ref cycles in reset
-// with fb_clk stopped; 5 ref cycles after release with fb_clk still stopped (the divider held,
-// the fb domain still in reset); after 40 more ref cycles with fb_clk running; 0.5 ns after
-// rst_n falls again in the middle of a cycle with both clocks running.
-// Prints unknown_outputs = N, the unknown ports summed over the checks.
+// Reset test: no unknown output port and the intended values through reset and release.
 `timescale 1ns/1ps
 module tb_reset;
     logic ref_clk = 1'b0, fb_clk = 1'b0, fb_run = 1'b0, rst_n;

@@ -1,7 +1,4 @@
-// tb_search_stat: the search over many targets. N_CASES seeded random targets c_star, uniform
-// over 1.5 to 61.5 (the bank less its end codes), each with a random oscillator phase at
-// start-up: every search must end in FLOCK within one code of c_star. Prints the mean and the
-// worst search time (reset release to FLOCK) in ref cycles. Fixed seed: the same run each time.
+// Search over seeded random targets: code error and search time.
 `timescale 1ns/1fs
 module tb_search_stat;
     parameter int N_CASES = 200;
@@ -17,7 +14,7 @@ module tb_search_stat;
     logic [5:0] bank; logic [3:0] p;
     logic div_rst, cp_en, preset, osc_en, lock, lol, flock, cal_fail, wide;
 
-    pll_beh m (.bank, .p, .div_rst, .cp_en, .preset, .osc_en, .ref_clk, .fb_clk, .early, .inwin);
+    pll_beh m (.bank, .p, .div_rst, .cp_en, .preset, .osc_en, .wide, .ref_clk, .fb_clk, .early, .inwin);
     nagare_ctrl dut (.*);
 
     integer failures = 0, cases = 0, n, i, seed, worst = 0, r;

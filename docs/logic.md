@@ -1,152 +1,237 @@
-# nagare_ctrl: the logic
+# Control logic
 
-Synthesisable SystemVerilog on sg13g2_stdcell, in `rtl/`: `nagare_ctrl.sv` (top, ref_clk
-domain), `nagare_fb.sv` (fb_clk domain), `nagare_mash.sv`, `nagare_sync2.sv`,
-`nagare_rst_sync.sv`. Every module has `timescale 1ns/1ps` (d_cosim with Icarus needs one).
+The logic calibrates the oscillator's bank, lines the feedback up with the reference, turns the
+pump on and watches lock. It runs in two clock domains. The ref domain (ref_clk, 150 MHz) holds
+the sequencer, the frequency race and search, the phase step, the lock detector and the
+registers. The fb domain (fb_clk, the divider's output, up to 200 MHz) holds the Gray count of
+feedback edges, the spread profile, the MASH 1-1 and the p[3:0] register, so the modulus changes
+right after a feedback edge. The two clocks are asynchronous. The RTL is synthesisable
+SystemVerilog for sg13g2_stdcell in `rtl/` (`nagare_ctrl.sv` is the top), and every module has a
+timescale because d_cosim with Icarus needs one.
 
-```
-module nagare_ctrl (input ref_clk, fb_clk, rst_n, input [3:0] reg_addr, input [15:0] reg_wdata,
-  input reg_we, output [15:0] reg_rdata, input early, inwin, output [5:0] bank, output [3:0] p,
-  output div_rst, cp_en, preset, osc_en, lock, lol, flock, cal_fail, wide);
-```
+## Ports
 
-## Clock domains and crossings
+| port | dir | width | meaning |
+|---|---|---|---|
+| ref_clk | in | 1 | reference, 150 MHz |
+| fb_clk | in | 1 | divider output |
+| rst_n | in | 1 | asynchronous reset, active low |
+| reg_addr, reg_wdata, reg_we | in | 4, 16, 1 | register write on the rising edge of ref_clk |
+| reg_rdata | out | 16 | the register at reg_addr |
+| early | in | 1 | pfd DN state sampled on the ref edge |
+| inwin | in | 1 | pfd phase window flag (0.15 ns, or 0.6 ns with wide) |
+| bank | out | 6 | oscillator bank code |
+| p | out | 4 | divider modulus minus 16 |
+| div_rst | out | 1 | divider held and fb domain cleared |
+| cp_en | out | 1 | pump on |
+| preset | out | 1 | vctrl driven to vmid |
+| osc_en | out | 1 | oscillator on (the output buffer follows it) |
+| lock, lol, flock, cal_fail | out | 1 each | status |
+| wide | out | 1 | wide lock window for the pfd |
 
-| domain | clock | contents |
-|---|---|---|
-| ref | ref_clk, 150 MHz | sequencer, frequency race and search, phase step, lock detector, status word |
-| fb | fb_clk, divider output, up to 200 MHz | Gray count of fb edges, MASH 1-1, p[3:0] register, race and phase-step modulus control |
+## Registers
 
-- rst_n: asserted asynchronously, released by two flops in each domain. In simulation rst_n must
-  fall after t = 0 (an edge), since every flop has an asynchronous reset.
-- fb edges to ref: an 8-bit Gray count, registered in fb, two flops in ref; each sample is a valid
-  count. The flow still needs a bus-skew constraint (< 5 ns) on it.
-- ref to fb: `go` (MASH on), `ret_tog` (one-cycle modulus step, toggle with edge detection): two
-  flops each. `frac`, `ret_dir`, `race_last` are qualified data: stable whenever their
-  qualifier is seen, or changed only while `div_rst` holds the fb domain in clear.
-- `div_rst` clears the MASH, p and the cycle count in fb asynchronously. It is raised and
-  released while fb_clk is stopped (the same signal holds the divider), so its release cannot
-  meet an fb edge. The divider must stop within one ref cycle of `div_rst` and must not put out
-  an edge when it is released.
-- `early` and `inwin` (flops in the pfd clocked by ref) are taken on the falling edge of ref_clk,
-  half a period from their change.
+Writes are taken on the rising edge of ref_clk while reg_we is 1. A value out of range is clamped
+and reads back clamped. The register file is reset by rst_n itself, not by the synchronised
+reset, so a write on the first ref edge after rst_n rises is kept. This is safe because a register
+flop holds its reset value until it is written, so its release cannot meet a changing input.
 
-## Interface assumptions
+| addr | name | bits | reset | range and rule |
+|---|---|---|---|---|
+| 0 | STATUS | [15] lock [14] lol [13] flock [12] cal_fail [11] cp_en [10] preset [9] osc_en [8] div_rst [7] standby [6] spread profile running [5:0] bank | 0x0520 | read only |
+| 1 | CONTROL | [0] spread_en [1] standby [2] recal_en [3] skip_search | 0 | other bits read 0 |
+| 2 | CODE | [5:0] search start code, or the baseline with skip_search | 32 | 0 to 63 |
+| 3 | PHASE_FRAC | [15:0] phase step fraction F_PH | 34734 | 0 to 34734, so the offset stays at least 0.47; refused during a phase step |
+| 4 | SPREAD_DEPTH | [13:0] top of the offset u | 9829 | 16 to 9829; refused while spread_en or the profile runs |
+| 5 | SPREAD_STEP | [11:0] step of u a feedback cycle, 1/256 code | 1073 (4.19) | 1 to 2047; refused like SPREAD_DEPTH |
+| 6 | LOCK_RUN | [5:0] consecutive inwin cycles for lock | 32 | 8 to 63 |
+| 7 | LOL_RUN | [5:0] consecutive inwin-low cycles for loss of lock | 32 | 8 to 63 |
+| 8 | LOL_DIFF | [3:0] count difference in 64 cycles for loss of lock | 2 | 2 to 15 |
+| 9 | NOLOCK | [9:0] cycles from cp_en to cal_fail without lock | 600 (4 us) | 150 to 1023 |
 
-- After `div_rst` falls on a ref edge, the divider's k-th rising edge comes at k N T_vco + b,
-  with restart latency 0 < b < T_ref; p is taken into the divider in each cycle after the
-  output edge (p changes right after the fb edge).
-- p moves on the fly between 28 and 31 (N) in the phase step and the MASH, and from 30 to
-  30 − B_CYC = 25 and back for the last divide cycle of each race: p2, p1 and p0 change while p3
-  stays 1, inside the divider's 24..31 group. The divider bench's count check changes p within
-  that group on the fly (3.5 tank periods after fb) and counts right at tt and ff; the divider's
-  interface table still asks for p2 to change with rst high, and must grant this before
-  B_CYC = 5 is final (else the compensation has to be spread over cycles of 28, 2 periods each).
-- early = the pfd's DN state sampled on the ref edge; inwin = UP and DN both over before the
-  ref edge delayed by the reset delay plus the lock window.
+Addresses 10 to 15 read 0. A refused write leaves the register as it was, and the read-back
+shows it. We refuse these writes because the fb domain reads the values as quasi-static data
+without a handshake.
 
 ## Sequence
 
-reset (osc_en 0, divider held, preset 1, cp_en 0, code 32, p 14) → start-up T_START = 45 ref
-cycles (0.3 us), of which the last WARM = 16 run the divider so the fb domain leaves reset →
-search → FLOCK → phase step → preset 0, cp_en 1 → lock. cal_fail stops it with preset 1 and
-cp_en 0.
+| step | outputs | length |
+|---|---|---|
+| reset | osc_en 0, div_rst 1, preset 1, cp_en 0, code 32, p 14 | |
+| start-up | osc_en 1, code follows CODE; the divider runs for the last WARM cycles so the fb domain leaves reset | T_START = 45 cycles (0.3 us) |
+| search | preset 1, cp_en 0, races as below | 2.5 to 5.5 us |
+| phase step | coarse then fine, below | up to 0.5 us |
+| pump | preset 0, cp_en 1 | lock in about 0.25 us |
+| lock | lock 1, loss of lock watched | |
+
+skip_search and CODE written by ref edge 40 after the release of rst_n are taken when the
+start-up wait ends. The search is then skipped, flock rises and the phase step starts on the
+stored code. This is how a chip keeps its calibration, and the model's long runs start near lock
+with it. cal_fail stops the sequence with preset 1 and cp_en 0 and holds until reset.
 
 ### Frequency race and search
-Each comparison: divider held RST_CYC = 3 ref cycles, released on ref edge 0; W(g) ref edges
-race W(g) fb edges (W = 8, 16, 32, 64, 128 for gain 16, 8, 4, 2, 1). Decision at ref edge K + 1:
-- slow if the fb count by ref edge W is W − 2 or less;
-- else fast if the fb count by ref edge K is K + 1 or more (K = 16 at gain 16, else K = W):
-  this catches a feedback faster by more than b a period, whose first edge beats ref edge 1, so
-  that the pfd pairs fb edge k with ref edge k − 1 and early reads low;
-- else fast if early was 1 at ref edge W.
-- Race compensation: the raced cycle W has N = 30 − B_CYC (B_CYC = 5, p = 9: p3 stays 1, so the
-  change stays inside the divider's 24..31 group), which takes B_CYC T_vco out of the race's
-  lateness L = t_logic + b + t_early (the logic's div_rst clock-to-output, the divider's restart
-  latency, the fb lead at which the pfd's early flips) and leaves a residual r = L − B_CYC T_vco.
 
-The rule for B_CYC: B_CYC periods at the bank's slowest (code 63, vctrl 0.3 V, the longest
-period a race meets) must not exceed the least L, so that r ≥ 0 at every code; W(g) then follows
-from the largest r as W(g) ≥ 2 r_max / (g s T_ref). From the measured latencies (schematic with
-estimated wire loads; t_logic is the 0.5 ns estimate until the routed delay is known):
+Each comparison holds the divider for RST_CYC = 3 ref cycles and releases it on ref edge 0. W(g)
+ref edges then race W(g) feedback edges (W = 8, 16, 32, 64, 128 for gain 16, 8, 4, 2, 1), and the
+decision is taken at ref edge K + 1.
 
-| corner | b (divider bench, 4.5 GHz, N 30) | t_early (pump bench) | L = 0.5 ns + b + t_early | slowest period | L_min / period | r at 4.5 GHz, B_CYC = 5 |
+- Slow if the feedback count by ref edge W is W - 2 or less.
+- Else fast if the count by ref edge K is K + 1 or more (K = 16 at gain 16, else W). This catches
+  a feedback faster by more than b a period, whose first edge beats ref edge 1, so the pfd pairs
+  feedback edge k with ref edge k - 1 and early reads low.
+- Else fast if early was 1 at ref edge W.
+
+The divider's k-th edge comes at k N T_vco + b after the release, with b the restart latency. The
+last raced divide cycle is shortened by B_CYC = 5 oscillator periods (p = 9, so p3 stays 1 and the
+change stays inside the divider's 24 to 31 group). That takes B_CYC T_vco out of the race's
+lateness L = t_logic + b + t_early and leaves r = L - B_CYC T_vco. B_CYC periods at the bank's
+slowest must not exceed the least L, and W(g) >= 2 r_max / (g s T_ref) then follows.
+
+| corner | b (divider bench) | t_early (pump bench) | L with t_logic 0.5 ns | slowest period | L_min / period | r at 4.5 GHz |
 |---|---|---|---|---|---|---|
-| tt | 1.178 to 1.511 ns | 14 ps | 1.692 to 2.025 ns | 0.2445 ns (4.09 GHz) | 6.9 | 0.581 to 0.914 ns |
-| ss | 1.381 to 1.603 ns | 25 ps | 1.906 to 2.128 ns | 0.2532 ns (3.95 GHz) | 7.5 | 0.795 to 1.017 ns |
-| ff | 0.674 to 0.896 ns | 14 ps | 1.188 to 1.410 ns | 0.2375 ns (4.21 GHz) | 5.0 | 0.077 to 0.299 ns |
+| tt | 1.178 to 1.511 ns | 14 ps | 1.692 to 2.025 ns | 0.2445 ns | 6.9 | 0.581 to 0.914 ns |
+| ss | 1.381 to 1.603 ns | 25 ps | 1.906 to 2.128 ns | 0.2532 ns | 7.5 | 0.795 to 1.017 ns |
+| ff | 0.674 to 0.896 ns | 14 ps | 1.188 to 1.410 ns | 0.2375 ns | 5.0 | 0.077 to 0.299 ns |
 
-B_CYC = 5 (the least of 6.9, 7.5, 5.0, rounded down); at 4.5 GHz, where a race is close, 5 periods
-are 1.111 ns. With r_max = 1.017 ns (ss), s = 0.0024 (a bank step of 11 MHz at 4.5 GHz; 12.1 MHz
-measured at tt) and T_ref = 6.667 ns: W1 ≥ 127.1, so W = 8, 16, 32, 64, 128. Both are to be
-redone when b, t_early or the routed t_logic change.
+With r_max = 1.017 ns, s = 0.0024 (11 MHz a code) and T_ref = 6.667 ns, W1 must be at least 127.1.
+t_logic is an estimate until the routed delay is known, and B_CYC and W are to be derived again
+when b, t_early or t_logic change.
 
-Fast (code too low, frequency high) raises the code. Start code 32, gain 16; the gain halves on
-each change of direction, and on a pin at 0 or 63. A change of direction at gain 1 is FLOCK;
-the baseline is the slow code of the last two (the current code, or the one above it when the
-last reading was fast), within (−β, 1) code of the target, β = r/(W s T_ref) ≥ 0 the race's
-residual bias. cal_fail: pinned at gain 1 (full W); no fb edge by ref edge W (dead divider).
+Fast raises the code. The search starts at CODE with gain 16, and the gain halves on each change
+of direction and on a pin at 0 or 63. A change of direction at gain 1 is FLOCK, with the slow code
+of the last two as the baseline. A pin at gain 1 on code 0 or 63 is FLOCK on that code, because
+the fine range reaches past the end of the bank. A target beyond the fine range then ends in
+cal_fail from the phase step's limits or from NOLOCK. A window without a feedback edge is
+cal_fail.
+
+### Bank settling
+
+A bank bit switched off leaves the tank low for a while, so the divider is never released within
+BANK_WAIT = 3 ref cycles (20 ns, covering the 15 ns allowed for the bank to settle) of a code
+change. The wait is taken from a counter of ref edges since the code last changed, whatever
+changed it, so the search's moves, FLOCK's +1, a recalibration's start code, skip_search's stored
+code and a CODE write during start-up all pass through it. A relock keeps its code and waits only
+for the oscillator. Every bench checks each release of the divider against the last code change.
 
 ### Phase step
-Divider restarted on a ref edge (the feedback starts late by b); the fraction is offset to F_PH
-= 34734 (N = 29.53, offset 0.47, about 0.1 ns a cycle) until early goes 0 → 1, then idle (N =
-30). The fb domain learns it 2 to 4 fb cycles late, so a fine stage follows: one divide cycle of
-31 (feedback one oscillator period later) or 29 (earlier) at a time, early read RT_WAIT = 6
-cycles after each; earlier while it reads 0 and has not read 1, later while it reads 1; the
-first 0 after a 1 ends it. The feedback edge is then after its reference edge by less than one
-oscillator period (0.22 ns, the finest step a divider edge can take) plus RT_WAIT cycles of
-drift at the baseline code. cal_fail: no 0 → 1 within PH_MAX = 63 cycles, or RT_MAX = 8 fine
-steps.
 
-### MASH 1-1 and p
-N = 29 + F/2^16, y ∈ {−1, 0, 1, 2}, p = 13 + y (N 28 to 31), p loaded on the fb edge. Both
-stages come from one three-input sum (acc2 + acc1 + F), so no adder waits for another. Idle
-(spread off, no phase step): accumulators cleared, p = 14 (N = 30).
+The divider is restarted on a ref edge, so the feedback starts late by b. The fraction is offset
+to PHASE_FRAC (N = 29.53, 0.47 of an oscillator period earlier a cycle) until early goes from 0
+to 1, and the modulator then idles at N = 30. The fb domain learns this two to four feedback
+cycles late, so a fine stage follows. It moves the feedback edge one oscillator period at a time
+by one divide cycle of 31 or 29, reading early RT_WAIT = 6 cycles after each, earlier while it
+reads 0 and has not read 1, later while it reads 1. The first 0 after a 1 ends the step, with the
+feedback edge after its reference edge by less than one oscillator period plus RT_WAIT cycles of
+drift. cal_fail follows when early does not rise within PH_MAX = 63 cycles or after RT_MAX = 31
+fine steps. The fine stage gains one period less the drift of about seven cycles a step, so it
+converges while the residual frequency error is under about 0.47 % (two codes).
 
-### Lock
-With cp_en: lock rises when inwin has been 1 on 32 consecutive ref cycles and the last window of
-32 ref cycles held 31 to 33 fb edges (Gray count). Sticky until LOL (not built). cal_fail when
-no lock 600 ref cycles (4 us) after cp_en.
+### Lock and loss of lock
 
-## Not built yet (outputs defined)
+With the pump on, the Gray count is read in windows of 32 ref cycles. Lock rises when inwin has
+been 1 on LOCK_RUN consecutive cycles and the last window held 31 to 33 feedback edges. Loss of
+lock needs lock first, and is either inwin low on LOL_RUN consecutive cycles or a difference of
+LOL_DIFF or more between the feedback edges of the last two windows (64 cycles) and 64. Loss of
+lock drops lock and sets lol.
 
-| item | now |
-|---|---|
-| loss of lock (count difference ≥ 2 in 64, inwin low 32 running), sticky lol | lol = 0 |
-| spread: triangle profile u 0 → 9829 → 0 in fb, F = 65535 − u, wide | wide = 0, MASH used only by the phase step |
-| standby and relock from held codes | none |
-| register block (writes, F, spread on, parameters) | reg_rdata: status word at address 0 {lock, lol, flock, cal_fail, cp_en, preset, osc_en, div_rst, 00, bank}, 0 elsewhere; writes ignored |
-| recalibration, cal_fail on LOL after a recalibration | none |
-| R7 bench case with a seeded random synchroniser model | none |
-| OpenROAD flow, both clocks (ref 6.667 ns, fb 5.0 ns), p output delay, CDC constraints | not run |
+lol is sticky. Only a reset or the lock of a recalibration clears it, so a set lol means the loop
+lost lock and has not been calibrated again since. Without recal_en the pump stays on and lock
+may qualify again, with lol still set. With recal_en a loss of lock starts a search from CODE
+(preset 1, cp_en 0) and the phase step. A loss of lock before the recalibrated loop has held lock
+for RECAL_HOLD = 4800 cycles (32 us, one spread period) is cal_fail. NOLOCK counts only until the
+first lock after cp_en.
 
-## Benches (behavioural, Icarus; never a figure of the circuits)
+### Spread
 
-`python3 tests/rtl/run_benches.py` (or `python3 -m pytest tests/test_rtl.py`) compiles every
-bench with `iverilog -g2012`, runs it with `vvp`, and synthesises with Yosys (read_slang,
-synth, dfflibmap and abc on `sg13g2_stdcell_typ_1p20V_25C.lib`); outputs in `build/run/rtl/`.
-`tests/rtl/pll_beh.sv` is the behavioural analog: reference on an exact grid, oscillator
-falling 11 MHz a code (20 MHz in two cases), divider with restart latency b = b_min + the wait
-for an oscillator edge (0 to 0.22 ns), where b_min stands for the race's whole lateness L: 1.19 ns
-by default (the least measured, ff), 1.91 ns in the `_ss` runs (the most, ss: b up to 2.13 ns),
-1.19 to 1.91 ns in tb_phase; tristate pfd, proportional pump.
+The profile runs in the fb domain while cp_en is on and spread_en is set. The offset u (14 integer
+and 8 fraction bits) climbs by SPREAD_STEP a feedback cycle to SPREAD_DEPTH and comes back to 0,
+saturating at both ends, and the MASH takes F = 65535 - u, so N = 29 + F/65536. With the reset
+values the period is 4692 feedback cycles (31.28 us) and the mean N is 29.925. Clearing
+spread_en turns the profile down at the same rate, and the modulator idles at N = 30 only when u
+reaches 0. wide is high while spread_en is set or the profile runs, and for WIDE_HOLD = 256 cycles
+(1.7 us, about six time constants of the loop's zero) after the profile stops.
+
+### Standby
+
+Standby (CONTROL[1]) is taken once the pump is on. It sets osc_en 0, div_rst 1, cp_en 0 and
+preset 0, and keeps bias, codes and the profile's position. We keep preset at 0 so the filter holds
+vctrl at its locked value, which starts the relock close to the locked frequency. A preset to
+vmid would start it up to the whole fine range away. The profile's offset is not cleared by
+div_rst and fb_clk stops, so it resumes where it stopped. A long standby lets vctrl leak, and a
+relock that cannot lock then ends in NOLOCK. Clearing standby relocks. The oscillator starts
+(T_WAKE = 30 cycles, 0.2 us), the phase step runs with the held code, and the pump turns on.
+
+## Crossings
+
+- rst_n is asserted asynchronously and released by two flops in each domain.
+- Feedback edges reach the ref domain as an 8-bit Gray count, registered in fb and taken by two
+  flops in ref, so each sample is a valid count. The flow needs a bus-skew constraint under 5 ns
+  on it.
+- go, ret_tog, spread_en and cp_en (the profile's gate) cross into fb by two flops each. frac,
+  ret_dir, race_last and the spread depth and step are held steady whenever the fb domain reads
+  them.
+- The profile's running flag returns to ref by two flops.
+- div_rst clears the MASH, p and the race cycle count asynchronously. It is raised and released
+  while fb_clk is stopped, so its release cannot meet a feedback edge.
+- early and inwin are taken on the falling edge of ref_clk, half a period from their change.
+
+## Timing
+
+| budget | steps | total |
+|---|---|---|
+| cold lock | start-up 0.3 + search 5.2 (worst measured, start-up taken off, bank waits in) + phase 0.5 + pump and qualification 0.6 us | 6.6 us against 10 us |
+| relock | start-up 0.2 + phase 0.4 + pump 0.8 + qualification 0.3 us | 1.7 us against 2 us |
+
+A race costs RST_CYC (which covers BANK_WAIT) plus W + 2 ref cycles. The search takes 7 to 12
+races (60 random targets at b_min 1.91 ns), so the bank waits add at most 0.24 us. The search misses the 6 us stretch row of cold lock
+because one B_CYC serves corners whose lateness differs by 0.94 ns.
+
+fb_clk is timed at 5.0 ns. The MASH takes its fraction from a flop, and the profile's
+saturation flags are set a cycle ahead, so the longest fb paths are the MASH's three-input sum on
+to p and the 22-bit step of u. A quick check at the slow corner (Yosys and abc on the slow
+Liberty, OpenSTA with ideal clocks, no wire loads and no resizing) gives -0.08 ns on the step of
+u at 5.0 ns and -2.05 ns in the ref domain, against +0.19 and -2.42 ns for the logic before the
+spread and the registers. It is no sign-off figure, and the flow must close both.
+
+## Benches
+
+`python3 tests/rtl/run_benches.py` compiles each bench with `iverilog -g2012`, runs it with
+`vvp`, and synthesises the logic with Yosys (read_slang, synth, dfflibmap and abc on
+`sg13g2_stdcell_typ_1p20V_25C.lib`). It prints `failures`, `cases`, `unknown_outputs`, `cells`
+and `area_um2`, and exits non-zero only when a bench does not compile or finish or the synthesis
+fails. Outputs go to `build/run/logic/`. Every bench is bounded in ref cycles and uses fixed
+seeds. `tests/rtl/pll_beh.sv` is the behavioural analog. Its oscillator falls 11 MHz a code, its
+divider restarts with latency b_min plus the wait for an oscillator edge, its pump is
+proportional (optionally with an integral term) and clamped to a fine range, and vctrl holds its
+last value while preset and cp_en are both 0. It checks every release of the divider against the
+last code change.
 
 | bench | cases | checks |
 |---|---|---|
-| tb_mash | 9 fractions incl. 65535, 55706, 34734 | sum of y over 2^16 steps = F exactly, y in −1..2, phase error < 1 period, full swing, idle cleared |
-| tb_search | 22 + 22 | 16 targets in the bank on both sides of 32 and at both ends, 2 on a steep bank, out of the bank above (twice) and below and a dead divider (cal_fail, preset held); every race clear of the target reads right; at L 1.19 and 1.91 ns |
-| tb_search_stat | 200 + 200 | seeded random targets 1.5 to 61.5: all within one code; at L 1.19 and 1.91 ns |
-| tb_phase | 11 + 11 | cold start from several starting phases, F_PH 34734 and 0: step end, lock, stuck pump → cal_fail |
-| tb_reset | 5 | unknown outputs after reset (async assert, held, released, running, re-asserted) |
+| tb_mash | 9 | sum of y over 2^16 steps equals F, y in -1 to 2, phase error under one period, idle cleared |
+| tb_search, at b_min 1.19 and 1.91 ns | 31 + 31 | targets across the bank, a steep bank, a dead divider, end codes on, beyond by a fraction, 1.5 codes and beyond the fine range, bank waits |
+| tb_search_stat, both b_min | 200 + 200 | seeded random targets, all within one code |
+| tb_phase, F_PH 34734 and 0 | 11 + 11 | cold start from several phases, step end, lock, stuck pump |
+| tb_reset | 5 | no unknown output through reset and release |
+| tb_loop | 16 | registers, status, skip_search, standby and relock, loss of lock three ways, recalibration, cal_fail after it, a second recalibration after RECAL_HOLD, aligned crossing, bank waits |
+| tb_spread | 4 | two periods at full depth and a shallow profile, clearing on the way up, bank waits |
 
-Figures from the run of these defaults (behavioural model, `python3 tests/rtl/run_benches.py`:
-failures 0 of 480 cases): code error −0.16 to +0.91 code over the 200 random targets at L 1.19 ns
-and −0.94 to +0.59 at 1.91 ns; search (reset release to FLOCK) mean 499 and 561, worst 700 and 823
-ref cycles (3.33 and 3.74 us; 4.67 and 5.49 us); phase step ends 0.01 to 0.27 ns late; cold start
-to lock ≤ 5.06 us with the ideal pump; unknown_outputs = 0; 919 cells, 15 300 um² (typ Liberty,
-Yosys and abc, no flow).
-The search exceeds the architecture's 2.5 us: W(g) is set by the largest residual (ss), and the
-lateness differs by 0.94 ns between corners while one B_CYC serves all of them. With the old
-W = 6, 11, 21, 41, 81 the search was shorter (mean 373 to 427 cycles) but ended more than one
-code off for 5 of 200 targets at L 1.69 ns (tt) and 32 at 1.91 ns (ss); with B_CYC = 2 as well,
-21, 61 and 92 of 200 at L 1.19, 1.69 and 1.91 ns.
+The crossing case holds the feedback on the reference and resolves each Gray bit that changes
+within 0.2 ns of a ref edge to its old or new value at random with a fixed seed.
+
+## Results
+
+From the run of these defaults (behavioural model, not a figure of the circuits), all 518 cases
+pass and no output is unknown after reset.
+
+| figure | value |
+|---|---|
+| code error over 200 random targets | -0.16 to +0.91 (b_min 1.19 ns), -0.94 to +0.59 (1.91 ns) |
+| search, reset release to FLOCK | mean 499 and 561, worst 700 and 823 cycles (4.67 and 5.49 us) |
+| phase step end after the reference | 0.02 to 0.27 ns |
+| cold start to lock | 5.06 us at most, ideal pump |
+| relock after standby | 0.70 us |
+| spread period, mean N | 31.28 us, 29.92498 against 29.92500 from F |
+| synthesis | 2175 cells, 34 400 um² (typ Liberty, Yosys and abc) |
+
+The OpenROAD flow (both clocks, the output delay on p, the crossing constraints) has not been run.
