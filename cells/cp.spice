@@ -80,9 +80,13 @@ xw2 gp_dum vss cparasitic c=2f
 xw3 gn_out vss cparasitic c=2f
 xw4 gn_dum vss cparasitic c=2f
 
-* ---- dummy node: unity-gain follower of vctrl, 0.3 pF to hold it through the switch edges
-xfol vctrl vdum vdum vbn vbpb vdd vss cp_ota
-xcd vdum vss cap_cmim w=14u l=14u
+* ---- dummy node: unity-gain follower of vctrl
+* While one switch pair alone steers to vctrl, the other's whole current (Icp) flows through vdum.
+* With 0.3 pF and a 10 uA follower vdum sagged by about 75 mV in a 120 ps pulse, and the source
+* node's charge given back at the next edge took 30 % of the charge of a 400 ps phase error (ff).
+* 1.9 pF and a 40 uA follower hold the sag near 10 mV and 13 %.
+xfol vctrl vdum vdum vbn vbpb vdd vss cp_ota nt=16
+xcd vdum vss cap_cmim w=36u l=36u
 xwd vdum vss cparasitic c=5f
 
 * ---- preset: vctrl and C1's top plate (port c1) to vmid, vmid stiffened, in about 0.1 us

@@ -425,19 +425,53 @@ def missing_parts(fit, parts=PARTS):
     return [name for name in parts if name not in fit]
 
 
+GAIN_OFFSET = 300e-12    # fb offsets of the gain runs, either side: the -1 % step's phase errors
+GAIN_CODE = 32           # the vco only loads vctrl in these runs; any code serves
+
+
+def pump_gain(q_late, q_early, offset, icp):
+    """Charge per cycle for a phase offset, against the DC current: (Q(+offset) - Q(-offset)) /
+    (2 offset Icp). fb late gives UP (positive charge), fb early DN."""
+    if not (offset > 0 and icp > 0):
+        raise FitError("the pump's gain needs a positive offset and current")
+    gain = (q_late - q_early) / (2 * offset * icp)
+    if not 0.3 < gain < 1.5:
+        raise FitError(f"the pump's charge per cycle over +-{offset * 1e12:.0f} ps is {gain:.3f} of its DC "
+                       f"current, outside 0.3 to 1.5: a sign or a run is wrong")
+    return float(gain)
+
+
 def measure_pump(s):
-    """UP and DN currents against vctrl (pump bench, cp_currents, at the table's points) and the
+    """UP and DN currents against vctrl (pump bench, cp_currents, at the table's points), the
     switch-on time (switch_on: pfd output at vdd/2 to 90 % of the current), which sets the model's
-    current ramp: linear, reaching 90 % at the switch-on time."""
+    current ramp (linear, 90 % at the switch-on time), and the pump's gain in pulses.
+
+    The gain is the net charge per cycle of the pfd, pump and filter with fb held GAIN_OFFSET late
+    and early (pump bench, lock_run), against the DC current. A pulse delivers less than its DC
+    current (the source nodes' charge at the edges), so the table's currents are scaled by it; the
+    DC table stays in iup_dc and idn_dc."""
     pump = _bench("pump")
     got = pump.cp_currents(s, [float(v) for v in V_TABLE])
     vs = sorted(got)
     cp = pump_table(vs, [got[v][0] for v in vs], [got[v][1] for v in vs])
-    t_on, _ = pump.switch_on(s, pump_current(cp, VMID))
+    icp = pump_current(cp, VMID)
+    t_on, _ = pump.switch_on(s, icp)
     if not 0 < t_on < 1e-9:
         raise FitError(f"the pump's switch-on time {t_on} s is not a time under 1 ns")
     cp["t_on"] = float(t_on)
     cp["t_sw"] = float(t_on / 0.9)
+
+    # GAIN IN PULSES
+    freqs, y = pump.filter_admittance(s, GAIN_CODE)
+    at = [int(np.argmin(np.abs(freqs - f))) for f in pump.FIT_FREQS]
+    _, c1, c2 = pump.filter_from_admittance(freqs[at[0]], y[at[0]], freqs[at[1]], y[at[1]])
+    late = pump.lock_run(s, GAIN_CODE, GAIN_OFFSET, c1 + c2)["charge"]
+    early = pump.lock_run(s, GAIN_CODE, -GAIN_OFFSET, c1 + c2)["charge"]
+    gain = pump_gain(late, early, GAIN_OFFSET, icp)
+    cp["gain"] = gain
+    cp["iup_dc"], cp["idn_dc"] = cp["iup"], cp["idn"]
+    cp["iup"] = [gain * i for i in cp["iup_dc"]]
+    cp["idn"] = [gain * i for i in cp["idn_dc"]]
     return cp
 
 
@@ -493,6 +527,8 @@ def report(fit):
         lines.append(f"fit_lpf_worst_pct = {fit['lpf']['worst'] * 100:.4g}")
         lines += [f"lpf_r_kohm = {fit['lpf']['r'] / 1e3:.5g}", f"lpf_c1_pf = {fit['lpf']['c1'] * 1e12:.5g}",
                   f"lpf_c2_pf = {fit['lpf']['c2'] * 1e12:.5g}"]
+    if "cp" in fit and "gain" in fit["cp"]:
+        lines.append(f"cp_pulse_gain = {fit['cp']['gain']:.4g}")
     if "preset" in fit:
         lines.append(f"vmid_v = {fit['preset']['vmid']:.5g}")
     if "vctrl_load" in fit:
