@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/pll.toml
 CORNER ?= tt
 
-.PHONY: all setup build test loop loop-full model osc osc-table divider pump buffer bias signoff drift clean
+.PHONY: all setup build test loop loop-full model osc osc-table divider divider-mash pump buffer bias signoff drift noise clean
 
 all: build
 
@@ -49,6 +49,14 @@ osc-table: setup
 
 drift: setup
 	$(PYTHON) benches/osc.py --drift
+
+# the MASH's own modulus sequence on the divider's transistors, 4.5 GHz
+divider-mash: setup
+	$(PYTHON) benches/divider.py --corner $(CORNER) --mash
+
+# the jitter estimate by hand, with its phase-noise plot
+noise: setup build
+	$(PYTHON) model/noise.py --corner $(CORNER)
 
 # SIGN-OFF
 # only a last line SIGNOFF PASS is signed off

@@ -2,6 +2,9 @@
 
     python3 benches/divider.py [--corner tt|ss|ff]          the figures below
     python3 benches/divider.py --corner tt --cells-power    power of each cell (separate supplies)
+    python3 benches/divider.py --corner tt --timing         p window and fb delay, as the model fits
+    python3 benches/divider.py --corner tt --mash           the MASH 1-1's own modulus sequence
+                                                            at 4.5 GHz (make divider-mash)
     python3 benches/divider.py --corner ss --cells DIR      the same with DIR/div_cml23.spice,
                                                             DIR/div_tspc23.spice, DIR/divider.spice
                                                             (a cell missing there comes from cells/);
@@ -17,18 +20,22 @@ Every run is a bounded transient (its stop time follows from the cycles it needs
 a tank cycle, one thread.
 
 Figures:
-  count_errors  (modulus, frequency) cases, every modulus 16..31 at 0.9 x the bank's lowest and
-                1.1 x its highest frequency, whose count is wrong or missing
-  fmax_ghz      highest frequency at which every modulus counts right: 1.1 x the bank's top or a
-                point of FMAX_GRID, by a bisection of at most FMAX_PROBES runs
+  count_errors  (modulus, frequency) cases whose count is wrong or missing: every modulus 16..31
+                at 1.1 x the bank's highest frequency, the loop's 28..31 at 0.9 x its lowest
+  first_count_errors  restarts (three in count_hi, one in count_lo, four at 4.5 GHz) whose first
+                fb edge is not N T + b with 0 < b < FIRST_LIMIT tank periods
+  fmax_ghz      1.1 x the bank's top when every modulus counts right there (a lower bound);
+                otherwise a point of FMAX_GRID below it, by a bisection of at most FMAX_PROBES runs
   b_ns          restart latency at N = 30, 4.5 GHz: first fb edge - release - N T, worst of
-                RELEASE_PHASES (b_min_ns the least)
+                RELEASE_PHASES (b_max_ns the same, b_min_ns the least)
+  power_mw      the divider's supply power at 4.5 GHz, N = 30
+  steps, wall_s, ms_per_step  the cost of the bench's runs
+
+With --timing, the timing run that the model's fit calls (restarts and p changes at N = 30):
   p_window_ns   latest change of p after fb's rising edge that still applies whole to the next
                 count (modulus 28 <-> 31, 4.5 GHz); p_hold_ns the earliest (negative: before fb)
-  power_mw      the divider's supply power at 4.5 GHz, N = 30
   tclk_out_ps   tank crossing that ends a count to fb's rising edge (the rising crossing before the
                 first cell's master output moves; see _latency)
-  steps, wall_s, ms_per_step  the cost of the bench's runs
 
 How the runs are built: a restart (rst high, then released) starts each segment; fb edges are
 predicted from the release (N T + b_est) so that p changes land DELTA tank periods after a
@@ -53,7 +60,7 @@ CELLS = ROOT / "cells"         # the divider's cells; --cells DIR points the ben
 # Bank edges a corner (GHz), oscillator bench on the schematic (osc_core with the divider's and
 # buffer's inputs): code 63 at vctrl 0.3 V and code 0 at 0.9 V. Update from the oscillator datasheet
 # when its figures change; the divider is checked from 0.9 x the lowest to 1.1 x the highest.
-BAND = {"tt": (4.09e9, 5.05e9), "ss": (3.95e9, 4.93e9), "ff": (4.21e9, 5.20e9)}
+BAND = {"tt": (4.0815e9, 5.1106e9), "ss": (3.967e9, 4.9971e9), "ff": (4.2035e9, 5.1962e9)}
 # Tank swing a side (V): about 0.4 V at tt; ss keeps at least 0.6 V differential peak.
 AMPLITUDE = {"tt": 0.4, "ss": 0.3, "ff": 0.4}
 R_SOURCE = 150.0
@@ -68,10 +75,16 @@ FMAX_PROBES = 1
 # Groups counted after one restart each: p changes inside a group only move bits that the divider
 # reads at least 8 tank periods after fb (see docs/divider.md).
 GROUPS = ((16, 17, 18, 19), (20, 21, 22, 23), (24, 25, 26, 27, 28, 29, 30, 31))
+LOW_GROUPS = ((28, 29, 30, 31),)
+# MASH stretches (fraction F, first step, counts) from cleared accumulators: F = 55706 (the spread's
+# bottom) over its first 28s, F = 65535 from the start.
+MASH_STRETCHES = ((55706, 224, 32), (65535, 0, 12))
+FIRST_LIMIT = 10          # tank periods: a first count longer than N + 10 is wrong (63 for 30 was seen)
 DELTA = 3.5               # p changes this many tank periods after a predicted fb edge
 HOLD_CYCLES = 10         # rst high this long before each release (the gate closes within 6)
 LAT_EST = {"tt": 0.30e-9, "ss": 0.45e-9, "ff": 0.25e-9}   # fb latency guess, for prediction only
 RELEASE_PHASES = (0.0, 0.5, 1.0, 1.5)                        # tank periods, one o0 period in all
+RESTART_WAIT = 8          # tank periods after a predicted first fb edge before the next restart
 LATE_TRIALS = (1.0e-9, 2.5e-9, 4.0e-9, 5.0e-9, 5.5e-9)
 EARLY_TRIALS = (0.0, -0.3e-9, -0.6e-9)
 EDGE = 30e-12            # PWL edges into the kit inverters
@@ -340,18 +353,40 @@ def counts_between(tank, fb, t_release, t_end):
 
 # ---- the checks --------------------------------------------------------------------------------
 
+def first_latency(t_release, fb, period, first):
+    """b of a restart's first count: first fb edge - release - (first + warm) periods, where warm is
+    the 8 extra periods of a first count below 24. None when no fb edge follows the release."""
+    fb = np.asarray(fb, float)
+    after = fb[fb > t_release]
+    if not len(after):
+        return None
+    return restart_latency(t_release, after, period, first + (0 if first >= 24 else 8))
+
+
+def first_count_wrong(b, period):
+    """A first count is wrong when it is missing or its b lies outside 0 < b < FIRST_LIMIT periods."""
+    if not (np.isfinite(period) and period > 0):
+        raise MeasureError("the tank period must be finite and positive")
+    return b is None or not (0 < b < FIRST_LIMIT * period)
+
+
 def count_check(s, f, stem, groups=GROUPS):
-    """{modulus: wrong} at frequency f, each modulus counted once after its group's restart."""
+    """{modulus: wrong} at frequency f, each modulus counted once after its group's restart, and the
+    first-count latency b (None: missing) of each restart."""
     sched = Schedule(f, s.vdd, LAT_EST[s.corner])
     T = 1.0 / f
     for group in groups:
         sched.segment(group[0], [(m, DELTA * T) for m in group[1:]])
     w, cost = simulate(s, f, sched, stem)
-    wrong = {}
+    wrong, firsts = {}, []
     ends = [seg["t_hold"] for seg in sched.segments[1:]] + [w["time"][-1]]
+    fb = fb_edges(w, s.vdd)
     for seg, t_end in zip(sched.segments, ends):
         counts, _ = segment_counts(w, s.vdd, seg, t_end)
-        wrong.update(case_errors(seg["expected"], counts))
+        for modulus, bad in case_errors(seg["expected"], counts).items():
+            wrong[modulus] = wrong.get(modulus, False) or bad
+        firsts.append(first_latency(seg["t_release"], fb[fb < t_end], T, seg["first"]))
+    cost["firsts"] = firsts
     return wrong, cost
 
 
@@ -440,11 +475,15 @@ def timing(s, f_in_hz=F_TIMING, modulus=N_TIMING):
     period = float(np.median(np.diff(tank)))
     ends = [seg["t_hold"] for seg in sched.segments[1:]] + [w["time"][-1]]
 
-    bs = []
-    for seg, t_end in zip(sched.segments, ends):
-        bs.append(restart_latency(seg["t_release"], fb[fb < t_end], period, modulus))
-        if not 0 < bs[-1] < 10 * period:
-            raise DividerError(f"restart latency {bs[-1]:.3e} s is outside 0..10 periods")
+    bs = [first_latency(seg["t_release"], fb[fb < t_end], period, modulus)
+          for seg, t_end in zip(sched.segments, ends)]
+    first_errors = sum(first_count_wrong(b, period) for b in bs)
+    if first_errors:
+        bad = ", ".join("none" if b is None else f"{b * 1e9:.3f} ns" for b in bs)
+        err = DividerError(f"{first_errors} of {len(bs)} restarts at {f_in_hz / 1e9:.3g} GHz give a "
+                           f"wrong first count (b: {bad}); no b or window is measured")
+        err.first_errors = first_errors
+        raise err
 
     # power over the first full count at N after restart 1
     seg1 = sched.segments[0]
@@ -489,11 +528,40 @@ def timing(s, f_in_hz=F_TIMING, modulus=N_TIMING):
         old = mod_new
     window = (earliest_pass(early_d, early_ok), latest_pass(late_d, late_ok))
     b_min, b_max = spread(bs)
-    out = dict(b_s=b_max, b_min_s=b_min, delay_s=delay, window_s=window, power_w=power,
+    out = dict(b_s=b_max, b_min_s=b_min, bs=bs, delay_s=delay, window_s=window, power_w=power,
                trials=dict(late=list(zip(late_d, late_ok)), early=list(zip(early_d, early_ok))),
                cost=cost)
     out.update(b=out["b_s"], delay=delay, window=list(window))
     return out
+
+
+def restarts(s, f_in_hz=F_TIMING, modulus=N_TIMING):
+    """b at each of RELEASE_PHASES, and the power over the first whole count, in one run at f_in_hz:
+    the bench's own lean form of timing(), which the model's fit calls for the p window as well.
+    Returns (first-count latencies, None where missing; power W; cost)."""
+    T = 1.0 / f_in_hz
+    sched = Schedule(f_in_hz, s.vdd, LAT_EST[s.corner])
+    sched.segment(modulus, [(modulus, DELTA * T)], RELEASE_PHASES[0])
+    for phase in RELEASE_PHASES[1:]:
+        # The next rst comes RESTART_WAIT periods after the predicted first fb edge, mid-count:
+        # b needs that edge alone, and a restart of a running chain is a case of its own.
+        seg = sched.segment(modulus, [], phase)
+        sched.t = seg["starts"][0] + RESTART_WAIT * T
+    w, cost = simulate(s, f_in_hz, sched, "restarts")
+    fb = fb_edges(w, s.vdd)
+    tank = tank_edges(w)
+    period = float(np.median(np.diff(tank)))
+    ends = [seg["t_hold"] for seg in sched.segments[1:]] + [w["time"][-1]]
+    bs = [first_latency(seg["t_release"], fb[fb < t_end], period, modulus)
+          for seg, t_end in zip(sched.segments, ends)]
+    mine = fb[(fb > sched.segments[0]["t_release"]) & (fb < ends[0])]
+    if len(mine) < 2:
+        raise DividerError("the first restart gave fewer than two fb edges: no power")
+    tt = w["time"]
+    inside = (tt >= mine[0]) & (tt <= mine[1])
+    power = -float(np.trapezoid(w["i(vdiv)"][inside], tt[inside]) / (mine[1] - mine[0])) * s.vdd
+    cost["period"] = period
+    return bs, power, cost
 
 
 def cells_power(s, f, modulus=N_TIMING):
@@ -544,6 +612,53 @@ write cells_power.raw v(fb) i(v0) i(v1) i(v2) i(v3)
             for k in range(4)}
 
 
+def mash_moduli(fraction, start, count):
+    """Moduli 29 + y of the MASH 1-1 (rtl/nagare_mash.sv) from cleared accumulators, steps start ..
+    start + count - 1: y = c1 + c2 - c2[n-1] from one three-input sum, as the RTL takes it."""
+    if not (isinstance(fraction, int) and 0 <= fraction < 1 << 16):
+        raise DividerError(f"fraction {fraction!r} is not a 16-bit integer")
+    if start < 0 or count < 1:
+        raise DividerError("the stretch needs start >= 0 and count >= 1")
+    acc1 = acc2 = carry2_last = 0
+    moduli = []
+    for step in range(start + count):
+        carry1 = (acc1 + fraction) >> 16
+        total = acc2 + acc1 + fraction
+        carries = total >> 16
+        moduli.append(28 + carries + 1 - carry2_last)
+        acc1, acc2, carry2_last = (acc1 + fraction) & 0xFFFF, total & 0xFFFF, carries - carry1
+    return moduli[start:]
+
+
+def sequence_errors(expected, counts):
+    """Counts that differ from the expected sequence, a missing count included; extra output edges
+    make every count of the stretch wrong."""
+    expected, counts = [int(m) for m in expected], [int(c) for c in counts]
+    if not expected:
+        raise MeasureError("no expected counts")
+    if len(counts) > len(expected):
+        return len(expected)
+    return sum(j >= len(counts) or counts[j] != m for j, m in enumerate(expected))
+
+
+def mash_check(s, f=F_TIMING):
+    """The MASH's own sequence on the divider at f: one restart a stretch, each p change DELTA tank
+    periods after its predicted fb edge. Returns (errors, counts checked, cost)."""
+    T = 1.0 / f
+    sched = Schedule(f, s.vdd, LAT_EST[s.corner])
+    for fraction, start, count in MASH_STRETCHES:
+        moduli = mash_moduli(fraction, start, count)
+        sched.segment(moduli[0], [(m, DELTA * T) for m in moduli[1:]])
+    w, cost = simulate(s, f, sched, "mash")
+    ends = [seg["t_hold"] for seg in sched.segments[1:]] + [w["time"][-1]]
+    errors = checked = 0
+    for seg, t_end in zip(sched.segments, ends):
+        counts, _ = segment_counts(w, s.vdd, seg, t_end)
+        errors += sequence_errors(seg["expected"], counts)
+        checked += len(seg["expected"])
+    return errors, checked, cost
+
+
 def use_cells(s, folder):
     """Point the run s and this bench at the divider cells in folder (others from cells/); the run
     moves to build/run/X/CORNER for a folder X/cells, else build/run/divider_FOLDERNAME/CORNER.
@@ -586,33 +701,59 @@ def main(argv=None):
             for name, v in cells_power(s, f).items():
                 print(f"{name.replace('_mw', '')}_{f / 1e9:.2f}ghz_mw = {v:.4g}")
         return 0
+    if "--timing" in argv:
+        got = timing(s)
+        print(f"b_max_ns = {got['b_s'] * 1e9:.4g}")
+        print(f"b_min_ns = {got['b_min_s'] * 1e9:.4g}")
+        print(f"p_window_ns = {got['window_s'][1] * 1e9:.4g}")
+        print(f"p_hold_ns = {got['window_s'][0] * 1e9:.4g}")
+        print(f"tclk_out_ps = {got['delay_s'] * 1e12:.4g}")
+        print(f"power_mw = {got['power_w'] * 1e3:.4g}")
+        return 0
+    if "--mash" in argv:
+        errors, checked, cost = mash_check(s)
+        print(f"# MASH stretches (F, first step, counts): {MASH_STRETCHES}")
+        print(f"mash_counts = {checked}")
+        print(f"mash_errors = {errors}")
+        print(f"steps = {cost['steps']}")
+        print(f"wall_s = {cost['wall']:.4g}")
+        return 0 if errors == 0 else 1
+
     low, high = BAND[s.corner]
     f_lo, f_hi = 0.9 * low, 1.1 * high
-    costs = []
-    errors = 0
-    verdicts = {}
-    for tag, f in (("lo", f_lo), ("hi", f_hi)):
-        wrong, cost = count_check(s, f, f"count_{tag}")
+    costs, verdicts, firsts = [], {}, 0
+    for tag, f, groups in (("hi", f_hi, GROUPS), ("lo", f_lo, LOW_GROUPS)):
+        wrong, cost = count_check(s, f, f"count_{tag}", groups)
         costs.append(cost)
         verdicts[tag] = wrong
-        errors += sum(wrong.values())
-    fmax = fmax_search(s, f_lo, not any(verdicts["lo"].values()), f_hi,
-                       not any(verdicts["hi"].values()), costs)
-    got = timing(s)
-    costs.append(got["cost"])
+        firsts += sum(first_count_wrong(b, 1.0 / f) for b in cost["firsts"])
+        bad = sorted(m for m, v in wrong.items() if v)
+        shown = ", ".join("none" if b is None else f"{b * 1e9:.3f}" for b in cost["firsts"])
+        print(f"# count at {f / 1e9:.4g} GHz: wrong moduli {bad or 'none'}; first-count b (ns) {shown}")
+    errors = sum(sum(v.values()) for v in verdicts.values())
+    print(f"count_errors = {errors}")
+    hi_ok = not any(verdicts["hi"].values())
+    if hi_ok:
+        fmax = f_hi
+    else:
+        fmax = fmax_search(s, f_lo, not any(verdicts["lo"].values()), f_hi, False, costs)
+    print(f"fmax_ghz = {fmax / 1e9:.4g}")
+    bs, power, cost = restarts(s)
+    costs.append(cost)
+    firsts += sum(first_count_wrong(b, cost["period"]) for b in bs)
+    print(f"# b at the release phases {RELEASE_PHASES} (tank periods), 4.5 GHz, N = 30 (ns): "
+          + ", ".join("none" if b is None else f"{b * 1e9:.3f}" for b in bs))
+    print(f"first_count_errors = {firsts}")
+    good = [b for b in bs if not first_count_wrong(b, cost["period"])]
+    if len(good) < len(bs):
+        raise DividerError("a restart at 4.5 GHz gave a wrong first count: no b is measured")
+    b_min, b_max = spread(good)
+    print(f"b_ns = {b_max * 1e9:.4g}")
+    print(f"b_max_ns = {b_max * 1e9:.4g}")
+    print(f"b_min_ns = {b_min * 1e9:.4g}")
+    print(f"power_mw = {power * 1e3:.4g}")
     steps = sum(c["steps"] for c in costs)
     wall = sum(c["wall"] for c in costs)
-    for tag in ("lo", "hi"):
-        bad = sorted(m for m, v in verdicts[tag].items() if v)
-        print(f"# count at {(f_lo if tag == 'lo' else f_hi) / 1e9:.4g} GHz: wrong moduli {bad or 'none'}")
-    print(f"count_errors = {errors}")
-    print(f"fmax_ghz = {fmax / 1e9:.4g}")
-    print(f"b_ns = {got['b_s'] * 1e9:.4g}")
-    print(f"b_min_ns = {got['b_min_s'] * 1e9:.4g}")
-    print(f"p_window_ns = {got['window_s'][1] * 1e9:.4g}")
-    print(f"p_hold_ns = {got['window_s'][0] * 1e9:.4g}")
-    print(f"power_mw = {got['power_w'] * 1e3:.4g}")
-    print(f"tclk_out_ps = {got['delay_s'] * 1e12:.4g}")
     print(f"steps = {steps}")
     print(f"wall_s = {wall:.4g}")
     print(f"ms_per_step = {1e3 * wall / steps:.4g}")

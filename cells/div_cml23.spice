@@ -18,16 +18,17 @@
 * The Q1 master (D1, half a tank period ahead of Q1) goes to CMOS through a mirror-load amplifier:
 * out = NOT NAND(yb, gb) (gated, the next cell's clock) and o0 (ungated, for the rst flops).
 *
-* Restart (R3): rst (asynchronous, high) is retimed by two flops on o0. While it is high the gate
-* holds out low; the TSPC cells are forced at the same time to the state that follows a feedback
-* edge. Release opens the gate on an o0 edge, so the first feedback edge comes a count later, at
-* N T + b for every modulus 24..31 (b 1.18 to 1.51 ns at tt, 4.5 GHz, N = 30; docs/divider.md).
+* Restart (R3): rst (asynchronous, high) shuts the gate at once, which holds out low; the TSPC
+* cells are forced at the same time to the state that follows a feedback edge. Its release is
+* retimed by two flops on o0 and opens the gate on an o0 edge, so the first feedback edge comes a
+* count later, at N T + b for every modulus 24..31 (b 0.73 to 0.95 ns at tt, 4.5 GHz, N = 30;
+* docs/divider.md).
 *
 * modout (fb): A0 holds modin from out's falling edges (the token's last period), O0 <= A0 on out
 * rising: O0 rises on the first rising edge of out after this cell has served its swallow, the
 * last action of the count. O0 is high one out period (2 tank periods) a cycle.
 *
-* Power at tt, 4.5 GHz, N = 30: 3.46 mW (benches/divider.py --cells-power); budget 4 mW.
+* Power at tt, 4.5 GHz, N = 30: 3.77 mW (benches/divider.py --cells-power); budget 4 mW.
 
 * ---- helper: CML latch, transparent while ck is high -----------------------------------------
 .subckt div_cml23_lat dp dn qp qn ck ckb vb vdd vss
@@ -135,25 +136,32 @@ xwmi modin vss cparasitic c=2f
 * mirror; ya is the diode side, yb follows D1. Taking the master hides half a period of
 * the converter's delay on the modin loop (tank edge -> out -> first TSPC cell -> modin -> this
 * cell's second master, which must close inside two tank periods).
-xca ya m1p cs vss sg13_lv_nmos w=4u l=0.13u ng=2
-xcb2 yb m1n cs vss sg13_lv_nmos w=4u l=0.13u ng=2
-xct cs vss vss rppd w=4u l=4.5u b=0
-* tail: a 300 Ohm rppd, not a mirror: the pair's source sits at 0.1 to 0.3 V (CML levels near
-* vdd, body-raised Vth), too low for a saturated tail at ss; about 350 uA at ss, 450 uA at tt
-xcpa ya ya vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xcpb yb ya vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xca ya m1p cs vss sg13_lv_nmos w=5u l=0.13u ng=2
+xcb2 yb m1n cs vss sg13_lv_nmos w=5u l=0.13u ng=2
+xct cs vss vss rppd w=5u l=4.5u b=0
+* tail: a 240 Ohm rppd, not a mirror: the pair's source sits at 0.1 to 0.3 V (CML levels near
+* vdd, body-raised Vth), too low for a saturated tail at ss. Pair, mirror and tail are 1.25 x the
+* first cut's (300 Ohm, 4u, 8u), which could not swing yb across the larger NAND below.
+xcpa ya ya vdd vdd sg13_lv_pmos w=10u l=0.13u ng=5
+xcpb yb ya vdd vdd sg13_lv_pmos w=10u l=0.13u ng=5
 xwyb yb vss cparasitic c=1f
 * n1 = NAND(yb, gb) = NOT D1 while the gate is open, 1 while it is shut; out = NOT n1, a single
 * large inverter for the first TSPC cell's clock (about 60 fF of clock gates and wire). Two
 * gates from yb: the path through o0 and a NAND/NOR with series PMOS cost 0.5 tank period at ss
 * on the modin loop and left out at 1.0 V.
-xpn1 n1 yb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
+* Sizes: out's falling edge launches the first TSPC cell's token, so D1 -> out falling is on the
+* modin loop; at 6u/8u NAND and 12u/6u inverter it took 1.08 tank periods at ss, 5.42 GHz, and
+* modin reached the Q2 master too late for the swallow (17 counted 20). NAND 10u/14u and
+* inverter 18u/10u: 0.97 periods. Both edges are sped up together: out must stay high about one
+* tank period for the first TSPC cell (a faster falling edge alone left it 0.64 period, and the
+* cell stopped).
+xpn1 n1 yb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=5
 xpn2 n1 gb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
-xnn1 n1 yb nn1 vss sg13_lv_nmos w=8u l=0.13u ng=4
-xnn2 nn1 gb vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+xnn1 n1 yb nn1 vss sg13_lv_nmos w=14u l=0.13u ng=7
+xnn2 nn1 gb vss vss sg13_lv_nmos w=14u l=0.13u ng=7
 xwn1 n1 vss cparasitic c=2f
-xpo1 out n1 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
-xno1 out n1 vss vss sg13_lv_nmos w=6u l=0.13u ng=3
+xpo1 out n1 vdd vdd sg13_lv_pmos w=18u l=0.13u ng=9
+xno1 out n1 vss vss sg13_lv_nmos w=10u l=0.13u ng=5
 xwout out vss cparasitic c=5f
 * ungated copies: u1 = NOT D1, o0 = D1 for the rst flops and the gate latch, x = NOT o0
 xpu1 u1 yb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -168,19 +176,24 @@ xwx x vss cparasitic c=1f
 * rst retimed on o0: s1z = NOT rst, s2z = rst, two o0 rising edges late
 xs1f rst s1z o0 vdd vss div_cml23_dffp
 xs2f s1z s2z o0 vdd vss div_cml23_dffp
-* gate latch, transparent while o0 is low: gb = NOT s2z; g = s2z, frozen while o0 is high.
-* gb changes only while D1 is low, when n1 is high and out low whatever gb: no runt clock.
-xpg1 gb1 s2z vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xpg2 gb o0 gb1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* gate latch, transparent while o0 is low: gb = NOT s2z, frozen while o0 is high (gb low: shut).
+* Release: gb rises only while D1 is low, when n1 is high and out low whatever gb: no runt clock.
+* Closing is asynchronous: rst pulls gb low at once (xngr; xpgr cuts the pull-up), so the forced
+* state of the TSPC cells, which ripples from cell to cell through their clocks, starts settling
+* with rst and not two o0 edges later (closed on s2z, the forced state was not settled after 10
+* tank periods of rst at ss). A runt on out while rst is high is harmless: the TSPC cells are
+* forced then, and A0 and O0 are cleared by gb.
+xpgr gb0 rst vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xpg1 gb1 s2z gb0 vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xpg2 gb o0 gb1 vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xng2 gb x gb2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xng1 gb2 s2z vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xpg3 g gb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xng3 g gb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xngr gb rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * token, clocked by out (the first TSPC cell's clock, which launched it): a0z = NOT modin through
 * a clocked inverter open while out is high, so it holds modin's value from out's falling edge
 * (modin moves a whole token delay later) and has two tank periods less that delay to settle.
 * Clocking it from o0 instead lost the 0.6 tank period by which out lags o0 at ss.
-* While the gate is shut (g high, out low) a0z is pulled high: no token survives a restart.
+* While the gate is shut (gb low, out low) a0z is pulled high: no token survives a restart.
 xpcb outb out vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xncb outb out vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xwcb outb vss cparasitic c=1f

@@ -16,12 +16,15 @@
 * 24..31. During rst div_cml23 holds the first cell's clock low, so cell 1 and 3 clocks are low
 * and cell 2's is high; the forcing is written in those terms:
 *   Q1 = NOT clk, Q2 = 0, A = 0, O = modin AND NOT clk.
-* (O through z4 = NOT modin with clk low; modout pulled low with clk high.)
+* (O through z4 = NOT modin with clk low; modout pulled low and z4 = 1, P = 0, with clk high.)
+* Each forced value depends on the clock level alone, not on the edges the flop saw while rst was
+* rising: the chain's clocks stop one cell after the other, and a flop clocked in the middle of
+* that must still end in the forced state.
 * The first stage is cut and its node x pulled to the forced value; with clk high the flop's own
 * second and third stages then deliver it, with clk low extra devices on z do.
 *
-* Power at tt, 4.5 GHz, N = 30 (benches/divider.py --cells-power): 0.65, 0.30, 0.10 mW for the
-* first, second and third cell; the first is over its 0.5 mW budget (sized for 2.7 GHz at ss).
+* Power at tt, 4.5 GHz, N = 30 (benches/divider.py --cells-power): 0.67, 0.31, 0.11 mW for the
+* first, second and third cell; the first is over its 0.5 mW budget (sized for 2.75 GHz at ss).
 
 .subckt div_tspc23 clk modin modout p out rst vdd vss
 xrsi rstb rst vdd vss div_tspc23_inv
@@ -79,6 +82,11 @@ xf4p4 f4x clk f4n1 vdd sg13_lv_pmos w=3u l=0.13u ng=2
 xf4n1 f4x z1 f4m1 vss sg13_lv_nmos w=3u l=0.13u ng=2
 xf4n2 f4m1 z2 f4m2 vss sg13_lv_nmos w=3u l=0.13u ng=2
 xf4n3 f4m2 a vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+* forcing of x while rst: with clk high the flop's stages 2 and 3 then give z4 = 1 (P = 0) once A is
+* forced to 0. Without it z4 kept the value of the last rising edge during rst, which could come
+* while A was still being forced (the chain's clocks settle one cell after the other): the stale
+* P then left as a token at the first falling edge after release (an early fb at 5.42 GHz, ss)
+xf4pr f4x rstb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xf4s f4x f4y z4 clk rst vdd vss div_tspc23_s23
 * forcing of z4 while rst and clk low: z4 = NOT modin
 xf4pr1 f4r1 rstb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1

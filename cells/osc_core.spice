@@ -10,7 +10,7 @@
 * (4.09 GHz); frequency falls as the code rises and rises with vctrl.
 *
 * en = 0: the tail mirror's gate is grounded (the tail is off, the tank rests at vdd) and the
-* divider that biases the bank's off state is opened; ibias is still sunk by xmd.
+* bank's off-state drive is unpowered; ibias is still sunk by xmd.
 .subckt osc_core outp outn vctrl b0 b1 b2 b3 b4 b5 ibias en vdd vss
 .param cu=3.2u wsw=8u cfix=16.2u
 
@@ -60,66 +60,80 @@ xf outp outn cap_cmim w={cfix} l={cfix}
 * also carries about 1 fF that does not scale with the bit (wire stub, resistor), which made
 * the low bits 2 to 5 % small against the MSB (a carry into the MSB stepped 16 MHz against
 * 12); bits 0 to 4 are trimmed up by 1.75, 0.85, 0.45, 0.2 and 0.1 % in side.
-* Off-state bias: each switch node goes through 20 kOhm (rhigh, for its small parasitic) to
-* v_k, the output of a small inverter from voff (0.6 V) to vss driven by b_k. Bit off: the
-* nodes sit at 0.6 V and swing 0.6 +- 0.35 V, never below vss (no junction forward bias, the
-* switch stays off at Vgs < 0) and never 1.5 V from the grounded gate. Bit on: v_k = 0, the
-* nodes sit at vss under the switch's full gate drive. The two sides swing in antiphase, so
-* v_k is a virtual ground: the resistors cost under 2 % of the tank's Q and no static current.
-* (PMOS pull-ups straight from voff rectified the swing: the off nodes crept for tens of ns.)
-xr1 vdd voff vss rppd w=0.5u l=115u b=0
-xr2 voff vfoot vss rppd w=0.5u l=115u b=0
-xmf vfoot en vss vss sg13_lv_nmos w=0.5u l=0.13u
-xcvo voff vss cap_cmim w=10u l=10u
-
-* bit 0: 1 unit
+* Off-state drive: each switch node sits on a divider of two equal rhigh resistors, one to vss and
+* one to o_k, a per-bit inverter on vdd driven by b_k. Bit off: o_k = vdd, the nodes rest near
+* vdd/2 and swing about +-0.35 V, so no junction forward-biases, the switch stays off and no
+* terminal pair sees 1.5 V. Bit on: o_k = 0 and both resistors pull the nodes to vss.
+* Turning a bit off kicks its nodes to about -0.3 V by the switch's channel charge, where the
+* junctions rectify the swing. The divider is therefore sized with the bit, 2 kOhm Thevenin at the
+* MSB (about 1 pF a node, tau 2 ns), so every bit settles to 10 mV within 11.4 ns at ss. The former
+* 20 kOhm to a 0.6 V rail from a 60 kOhm divider held the MSB's nodes near -0.3 V for a whole 20 ns
+* run at tt, the tank creeping 1 MHz/ns.
+* Bits 0 and 1 stay at 20 kOhm, already fast on their small nodes, to keep the resistors' own
+* capacitance off them. Cost: vdd/(2R) a node while off, 0.62 mA with the whole bank off (tt),
+* and R/2 across each node (o_k and vss are AC grounds), a few % of the tank's Q on the high codes.
+* en = 0 opens the inverters' common supply (xmh), and every node rests at vss.
+xmh vbank enb vdd vdd sg13_lv_pmos w=60u l=0.13u ng=12   $ under 40 mV down at the whole bank's 0.65 mA
+* bit 0: 1 unit, divider 40k + 40k a node
 xcp0 outp kp0 cap_cmim w=3.256u l=3.256u m=1
 xcn0 outn kn0 cap_cmim w=3.256u l=3.256u m=1
 xs0 kp0 b0 kn0 vss sg13_lv_nmos w={wsw} l=0.13u ng=2 m=1
-xrp0 kp0 v0 vss rhigh w=0.5u l=7.4u b=0
-xrn0 kn0 v0 vss rhigh w=0.5u l=7.4u b=0
-xip0 v0 b0 voff vdd sg13_lv_pmos w=0.3u l=0.13u
-xin0 v0 b0 vss vss sg13_lv_nmos w=0.3u l=0.13u
-* bit 1: 2 units
+xup0 o0 kp0 vss rhigh w=0.5u l=13.42u b=0
+xdp0 kp0 vss vss rhigh w=0.5u l=13.42u b=0
+xun0 o0 kn0 vss rhigh w=0.5u l=13.42u b=0
+xdn0 kn0 vss vss rhigh w=0.5u l=13.42u b=0
+xip0 o0 b0 vbank vdd sg13_lv_pmos w=1u l=0.13u
+xin0 o0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+* bit 1: 2 units, divider 40k + 40k a node
 xcp1 outp kp1 cap_cmim w=3.227u l=3.227u m=2
 xcn1 outn kn1 cap_cmim w=3.227u l=3.227u m=2
 xs1 kp1 b1 kn1 vss sg13_lv_nmos w={wsw} l=0.13u ng=2 m=2
-xrp1 kp1 v1 vss rhigh w=0.5u l=7.4u b=0
-xrn1 kn1 v1 vss rhigh w=0.5u l=7.4u b=0
-xip1 v1 b1 voff vdd sg13_lv_pmos w=0.3u l=0.13u
-xin1 v1 b1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-* bit 2: 4 units
+xup1 o1 kp1 vss rhigh w=0.5u l=13.42u b=0
+xdp1 kp1 vss vss rhigh w=0.5u l=13.42u b=0
+xun1 o1 kn1 vss rhigh w=0.5u l=13.42u b=0
+xdn1 kn1 vss vss rhigh w=0.5u l=13.42u b=0
+xip1 o1 b1 vbank vdd sg13_lv_pmos w=1u l=0.13u
+xin1 o1 b1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+* bit 2: 4 units, divider 32k + 32k a node
 xcp2 outp kp2 cap_cmim w=3.214u l=3.214u m=4
 xcn2 outn kn2 cap_cmim w=3.214u l=3.214u m=4
 xs2 kp2 b2 kn2 vss sg13_lv_nmos w={wsw} l=0.13u ng=2 m=4
-xrp2 kp2 v2 vss rhigh w=0.5u l=7.4u b=0
-xrn2 kn2 v2 vss rhigh w=0.5u l=7.4u b=0
-xip2 v2 b2 voff vdd sg13_lv_pmos w=0.3u l=0.13u
-xin2 v2 b2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-* bit 3: 8 units
+xup2 o2 kp2 vss rhigh w=0.5u l=10.72u b=0
+xdp2 kp2 vss vss rhigh w=0.5u l=10.72u b=0
+xun2 o2 kn2 vss rhigh w=0.5u l=10.72u b=0
+xdn2 kn2 vss vss rhigh w=0.5u l=10.72u b=0
+xip2 o2 b2 vbank vdd sg13_lv_pmos w=1.5u l=0.13u
+xin2 o2 b2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+* bit 3: 8 units, divider 16k + 16k a node
 xcp3 outp kp3 cap_cmim w=3.206u l=3.206u m=8
 xcn3 outn kn3 cap_cmim w=3.206u l=3.206u m=8
 xs3 kp3 b3 kn3 vss sg13_lv_nmos w={wsw} l=0.13u ng=2 m=8
-xrp3 kp3 v3 vss rhigh w=0.5u l=7.4u b=0
-xrn3 kn3 v3 vss rhigh w=0.5u l=7.4u b=0
-xip3 v3 b3 voff vdd sg13_lv_pmos w=0.3u l=0.13u
-xin3 v3 b3 vss vss sg13_lv_nmos w=0.3u l=0.13u
-* bit 4: 16 units
+xup3 o3 kp3 vss rhigh w=0.5u l=5.30u b=0
+xdp3 kp3 vss vss rhigh w=0.5u l=5.30u b=0
+xun3 o3 kn3 vss rhigh w=0.5u l=5.30u b=0
+xdn3 kn3 vss vss rhigh w=0.5u l=5.30u b=0
+xip3 o3 b3 vbank vdd sg13_lv_pmos w=3u l=0.13u
+xin3 o3 b3 vss vss sg13_lv_nmos w=1u l=0.13u
+* bit 4: 16 units, divider 8k + 8k a node
 xcp4 outp kp4 cap_cmim w=3.203u l=3.203u m=16
 xcn4 outn kn4 cap_cmim w=3.203u l=3.203u m=16
 xs4 kp4 b4 kn4 vss sg13_lv_nmos w={wsw} l=0.13u ng=2 m=16
-xrp4 kp4 v4 vss rhigh w=0.5u l=7.4u b=0
-xrn4 kn4 v4 vss rhigh w=0.5u l=7.4u b=0
-xip4 v4 b4 voff vdd sg13_lv_pmos w=0.3u l=0.13u
-xin4 v4 b4 vss vss sg13_lv_nmos w=0.3u l=0.13u
-* bit 5: 32 units
+xup4 o4 kp4 vss rhigh w=1u l=5.53u b=0
+xdp4 kp4 vss vss rhigh w=1u l=5.53u b=0
+xun4 o4 kn4 vss rhigh w=1u l=5.53u b=0
+xdn4 kn4 vss vss rhigh w=1u l=5.53u b=0
+xip4 o4 b4 vbank vdd sg13_lv_pmos w=6u l=0.13u
+xin4 o4 b4 vss vss sg13_lv_nmos w=2u l=0.13u
+* bit 5: 32 units, divider 4k + 4k a node
 xcp5 outp kp5 cap_cmim w={cu} l={cu} m=32
 xcn5 outn kn5 cap_cmim w={cu} l={cu} m=32
 xs5 kp5 b5 kn5 vss sg13_lv_nmos w={wsw} l=0.13u ng=2 m=32
-xrp5 kp5 v5 vss rhigh w=0.5u l=7.4u b=0
-xrn5 kn5 v5 vss rhigh w=0.5u l=7.4u b=0
-xip5 v5 b5 voff vdd sg13_lv_pmos w=0.3u l=0.13u
-xin5 v5 b5 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xup5 o5 kp5 vss rhigh w=1u l=2.71u b=0
+xdp5 kp5 vss vss rhigh w=1u l=2.71u b=0
+xun5 o5 kn5 vss rhigh w=1u l=2.71u b=0
+xdn5 kn5 vss vss rhigh w=1u l=2.71u b=0
+xip5 o5 b5 vbank vdd sg13_lv_pmos w=12u l=0.13u
+xin5 o5 b5 vss vss sg13_lv_nmos w=4u l=0.13u
 
 * ---- estimated wire loads: tank rails to the coil, bank and loads (about 150 um of top
 * metal a side); each switch node's own routing grows with its bit; vctrl and tail short.

@@ -1,89 +1,239 @@
-Design review: cases from a second reading of the plan
-======================================================
+Design review
+=============
 
-Six cases found by reading the plan and the specification (nothing simulated when they were
-found). Each entry says, in short, what the case is, what was run or changed for it, and where it
-stands. The project's review table for the first round (R1 to R11) is in ``docs/review.md``.
+The architecture's design review found R1 to R11 on the plan in its first round and R12 to R21
+after the first closed loop in its second. P1 to P6 are the project's own cases, found on a second
+reading of the plan and the specification. Each row gives the failing case, its severity, the fix
+or the reason for none, the test or run that covers it, and where it stands now.
 
-1. inwin blind to an early feedback edge
-----------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 30 10
 
-*Case.* If inwin only asked whether UP and DN had ended before the reference edge delayed by the
-reset and the window, a feedback edge that leads the reference by any amount would read as in the
-window: DN rises with fb, UP with ref, and both end one reset after ref. With the output 1 % high
-and vctrl at its limit, inwin would drop only while fb slips past ref, lock would rise and stay,
-and the phase step would always hand over with fb early.
+   * - Case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - State
+   * - R1, lock never asserts. In a noiseless run the loop settles to a fixed static phase that
+       an early/late toggle test never sees, so lock stays low.
+     - high
+     - The pfd's inwin samples "UP and DN both low" a window plus a reset after the first of the
+       two edges, on both sides (window 0.157 and 0.634 ns at tt). Lock is inwin on 32 cycles
+       running plus the count check (``rtl/nagare_ctrl.sv``).
+     - Pump bench ``pfd_timing`` on both sides of both windows. The model's cold start raises
+       lock (``lock_rise_us``, model). Logic bench ``tb_loop`` loss-of-lock cases with inwin held
+       low and with a frequency step.
+     - covered
+   * - R2, relock budget without qualification. Lock rises after row 2's 2 us once the 32-cycle
+       qualification is counted.
+     - high
+     - relock_us is the later of the last entry into +-50 ps and the rise of lock, with 32
+       cycles of qualification.
+     - Model bench relock at tt, ss and ff: ``relock_us`` 0.754 us at each, the rise of lock
+       coming after the phase entry at 0.513 us (model).
+     - covered
+   * - R3, race biased by the restart latency. The divider's restart latency b reads as "slow"
+       on every race and drives the code to the bank's end.
+     - high
+     - early is sampled in the pfd through matched paths, and rst is released on the divider's
+       own clock. The race compensation B_CYC = 5 is derived again from the mended b
+       (``docs/logic.md``), and a pinned code counts as a change of direction.
+     - Divider bench b per corner: ``b_min_ns`` 0.728 tt, 1.369 ss, 0.672 ff (row
+       ``divider_b_min`` >= 0.6 ns). Logic bench ``tb_search`` at the shortest and longest
+       lateness.
+     - covered
+   * - R4, spread top wraps the fraction. The last step of the triangle lands above 65535, F
+       wraps to about 0 and N drops to 29.
+     - high
+     - The profile is a saturating offset u from 0 to 9829, with F = 65535 - u
+       (``rtl/nagare_fb.sv``).
+     - Logic bench ``tb_spread``: mean N 29.92498 against 29.92500, no wrap, period 31.28 us.
+       Model spread run: ``spread_pct`` 0.4979 tt, 0.4983 ss, 0.4975 ff, period 31.23 to
+       31.27 us, no loss-of-lock flags.
+     - covered
+   * - R5, fb_clk faster than timed. During the search fb_clk reaches 5.15 ns against the
+       6.67 ns checked, and p[3:0] was never timed into the divider.
+     - high
+     - The fb_clk domain (``rtl/nagare_fb.sv``) holds the MASH and p. The model carries a
+       clock-to-p delay of 0.5 ns, an estimate.
+     - Divider bench p sampling window (``window_s``). A quick slow-corner static timing check
+       without wire loads gives -0.08 ns slack at 5.0 ns. The flow with fb_clk at 5.0 ns is not
+       built.
+     - partly
+   * - R6, failing calibration loops for ever. A code gap, too little fine range or a dead
+       divider repeats recalibration without raising lock or cal_fail.
+     - medium
+     - cal_fail with preset held when pinned at gain 1, when no divider edge arrives in a window,
+       when lock is missing 4 us after cp_en, when the phase step finds no 0-to-1, and on a loss
+       of lock within 4800 cycles of a recalibration's lock.
+     - Logic bench: targets beyond the bank, a dead divider, a stuck pump (``tb_search``,
+       ``tb_phase``), recalibration on loss of lock and the late loss of lock (``tb_loop``).
+     - covered
+   * - R7, counts cross domains on aligned edges. In lock the feedback edge sits near the
+       reference edge, and a ref-clocked sample loses edges, so loss of lock rises while locked.
+     - high
+     - Feedback edges are counted on fb_clk and passed to ref as an 8-bit Gray count through two
+       flops.
+     - Logic bench ``tb_loop`` crossing case, feedback phase-aligned to the reference with seeded
+       random resolution of the crossing flops: 1500 bits resolved old, 1500 new, no lock lost.
+     - covered
+   * - R8, fine range above lock too small for +1 %. The +1 % step takes vctrl to about 0.95 V,
+       where the pump has no headroom at ss and the model extrapolates.
+     - high
+     - The step is -1 %, vmid 0.65 V, and the fine range is at least 80 MHz below and 30 MHz above
+       the lock point. The oscillator is swept 0.3 to 0.9 V in 0.05 V steps and the model only
+       interpolates.
+     - Bias bench vmid 0.650 V (tt). Oscillator sweep ``fine_below_mhz`` 117, 104, 97 and
+       ``fine_above_mhz`` 82, 75, 104 (tt, ss, ff). The model fails if vctrl leaves the table in
+       the cold start, the step or the spread run.
+     - partly (drift after calibration open, ``osc_drift``)
+   * - R9, CI time and the two-run fallback. One transistor run does not fit CI, and the
+       fallback would compare the model with itself.
+     - medium
+     - The loop bench runs S and T (R14). Deck A is ``make loop-full``, outside CI.
+     - Per-step cost of deck A from short tt runs, 13.6 to 15.5 ms a point
+       (``notes/cost.md``). The loop bench prints each run's points and minutes. Deck A at every
+       corner with the present cells is under way (``notes/runs.md``).
+     - covered by runs S and T
+   * - R10, phase margin short of 60 deg. The sampling delay and the parasitics on vctrl take the
+       planned loop to 57 deg at tt.
+     - medium
+     - Parasitics are counted in C2, C1 is 28 pF and R 8.6 kOhm, and Icp 188 uA is rescaled from
+       the measured Kvco. The model scales the pump by its measured gain in pulses
+       (``cp_pulse_gain`` 0.863 at ff).
+     - Model bench ``crossover_mhz`` and ``phase_margin_deg`` of the fitted loop at every corner.
+     - covered
+   * - R11, pump noise wrong by its duty. A DC .noise sees the pump either fully on or off,
+       while in lock it conducts for about 5 % of the cycle.
+     - high
+     - ``model/noise.py`` weights the pump's white noise by its on-time and its flicker by the
+       square of the on-time.
+     - ``tests/test_noise.py``. Jitter estimate 0.56 ps at tt (model, estimate).
+     - covered
+   * - R12, a bank bit turning off leaves the tank low. Channel charge drives the MSB switch
+       nodes below ground and the tank sits tens of MHz low for about a microsecond.
+     - high
+     - Each bit's off-state drive is a divider of two rhigh resistors (2 kOhm Thevenin at the
+       MSB). The logic waits BANK_WAIT = 3 reference cycles (20 ns) after every code change. The
+       model's code step settles first order to 1 MHz in 15 ns.
+     - Oscillator bench ``bank_settle_ns`` 9.80 tt, 11.40 ss, 7.39 ff (row ``bank_settle``
+       <= 15 ns). The logic bench checks the wait at every release.
+     - covered
+   * - R13, the search cannot settle on an end code. The race's residual bias pins the code at
+       gain 1 on an end code and raises cal_fail on a calibration the fine range could lock.
+     - high
+     - A pin at gain 1 on an end code is FLOCK on that code.
+     - Logic bench cases on each end code and a fraction beyond, at the shortest and longest
+       lateness.
+     - covered
+   * - R14, CI does not fit its time. Deck A alone takes 45 to 70 minutes a corner.
+     - medium
+     - The loop bench's two runs at every corner, S (oscillator and divider as one Verilog-A phase
+       integrator, ``model/vcodiv.va``) and T (every block as transistors, started in lock).
+     - Rows ``lock_corners``, ``freq_corners`` and ``count_corners`` met at every corner. CI
+       time is over the 35 minutes aimed at, now that the divider, long model runs, jitter and two
+       circuit faults have joined (``notes/cost.md``).
+     - partly
+   * - R15, the divider miscounts at ss. At 1.1 x the bank's top it drops counts, and some
+       restarts give a wrong first count that the race reads as a slow code.
+     - high
+     - Counts right from 0.9 x the bank's lowest to 1.1 x its highest frequency, with the right
+       first count after every restart. At ss the CML-to-CMOS retiming clock swings only partly
+       at 5.497 GHz, and this is not mended yet.
+     - Divider bench, rows ``divider_count`` and ``divider_first_count``: 0 and 0 at tt and ff,
+       15 count errors and 2 first-count errors at ss.
+     - partly (open at ss)
+   * - R16, supply pushing as large as the tuning gain. The tank's centre tap is vdd, so supply
+       noise reaches the varactor directly.
+     - medium
+     - Pushing is measured and the supply noise the rows allow is stated. A regulated tank supply
+       lies beyond the specification.
+     - ``pushing_mhz_per_v`` -365.4 tt, -337.2 ss, -359.1 ff. The noise budget has a supply
+       term with an assumed density. ``docs/noise.md`` gives 139 nV/rtHz as the density that
+       takes the jitter to 1.5 ps.
+     - partly
+   * - R17, oxide limit only at nominal tail. A few percent more tail current at ff takes the
+       varactor past 1.5 V.
+     - high
+     - The worst gate-to-channel voltage is measured with the core's bias 10 % high at ff and
+       held under 1.5 V.
+     - ``vmax_channel_tail_v`` 1.469 V at ff (row ``osc_oxide_tail_high`` <= 1.5 V).
+     - covered
+   * - R18, model agreement fails on a healthy loop. Run T cannot start exactly in lock, so a
+       model started from the nominal state differs by about 20 %.
+     - high
+     - The model starts from run T's state at the step (feedback offset, vctrl, C1), with its
+       oscillator scaled to T's frequency.
+     - Row ``model_agreement``: ``step_error_pct`` 5.18 tt, 7.36 ss, 2.50 ff (run T against the
+       model from T's state).
+     - covered
+   * - R19, cold-lock budget without the search. The measured search and the bank's waits take
+       the budget past the 6 us stretch.
+     - medium
+     - The budget carries the worst measured search and the bank waits: 0.3 + 5.2 + 0.5 + 0.6 =
+       6.6 us.
+     - Logic bench worst search 5.49 us. Model ``cold_lock_us`` 4.70 tt, 4.71 ss, 4.62 ff.
+     - covered
+   * - R20, correction bar too low. A loop at a third of its bandwidth passed the first bar of
+       25 %.
+     - medium
+     - ``correction_corners`` is set at 55 %. The pump's dummy node is held through a lone pulse.
+     - Row ``correction_corners``: ``correction_pct`` 82.3 tt, 97.0 ss, 69.0 ff (run T).
+     - covered
+   * - R21, the core's row cannot see the rails. The rail resistance between coil and core takes
+       the ss swing from 0.71 to 0.60 V.
+     - medium
+     - The core bench is to add the drawn rails' resistance from the layout's metal. There is no
+       layout yet.
+     - Row ``core_swing`` with the rails in, not run.
+     - open
+   * - P1, inwin blind to an early fb. If inwin looked only past the reference edge, a feedback
+       edge early by any amount would read as in the window.
+     - high
+     - inwin starts its window at the first of the two edges (an SR latch starts the delay
+       chain), so an early fb drops it as well as a late one.
+     - Pump bench ``pfd_timing``: inwin reads 0 with fb 0.5 ns early (1.4 ns with the wide
+       window) and 1 with the edges together.
+     - covered
+   * - P2, drift after calibration. The code is fixed cold and the chip warms to 125 C, and
+       no fine-range budget carries the drift.
+     - high
+     - Not mended. The next oscillator pass must size the varactor for the fine range plus
+       measured temperature and supply drift on both sides, with a full step of residual.
+     - ``benches/osc.py --drift`` (tt, code 32): 28.6 MHz left above the lock point at 125 C,
+       1.4 MHz short of 30 MHz before any supply drift.
+     - open (``osc_drift``)
+   * - P3, phase step ending on fb's falling edge. If early were fb's level, the step could end
+       with the rising edge a whole high time early and throw vctrl out of range.
+     - high
+     - early is the pfd's DN state sampled on ref. The divider restarts on a reference edge
+       before the step, the coarse step ends only on a 0-to-1 of early and the fine stage only on
+       a 0 after a 1.
+     - Logic bench ``tb_phase`` from several oscillator phases, and ``tb_loop`` standby and
+       relock.
+     - covered
+   * - P4, 0.2 us averages hide a model error. Most of the step response falls inside the first
+       average, so a model with 45 % too little gain passes a 20 % limit.
+     - medium
+     - Model and transistors are compared on output frequency averaged over one reference period
+       from the step on, with the 20 % limit unchanged.
+     - Row ``model_agreement`` (run T).
+     - covered
+   * - P5, clearing spread mid-profile. N steps from 29.85 to 30 and the window narrows at once,
+       so fb is late for about 40 cycles and loss of lock rises.
+     - high
+     - The profile returns to u = 0 before the modulator idles, and the wide window stays for
+       256 cycles.
+     - Logic bench ``tb_loop`` and ``tb_spread``.
+     - covered
+   * - P6, the power row leaves out the logic. ``power_mw`` comes from the analog blocks
+       alone, and the routed logic's power (up to 2 mW in the budget) is in no figure.
+     - medium
+     - power_mw is to be the analog supply power plus the routed logic's typical power with both
+       clocks running, held to 36 mW. The logic has not been through the flow.
+     - Loop bench ``power_mw`` for the analog blocks. The logic part waits for the flow.
+     - open (``power_logic``)
 
-*Status: fixed in the pfd cell.* inwin samples "UP and DN both low" a window plus a reset after
-the *first* of the two edges, whichever it is (an SR latch set by the first state's rise starts the
-delay chain), so it falls for an early fb as well as a late one. The pump bench's pfd timing
-(``benches/pump.py``, ``pfd_timing``) bisects both sides, fb early and fb late, for each window
-(``window_sides_s``), and fails unless inwin reads 0 with fb 0.5 ns early (1.4 ns with the wide
-window) and 1 with the edges together. The 1 %-high case belongs to
-loss of lock, which is not built yet; it is on the pending list (``logic_lol``) with this case as its
-first bench case.
-
-2. No allowance for drift after calibration
--------------------------------------------
-
-*Case.* The bank code is fixed at a cold start at -40 C; the chip then warms to 125 C. The fine
-range counts spread, the -1 % step and the search residual but no drift, and every bench
-calibrates where it measures, so no row sees it.
-
-*Status: measured, still open (listed as* ``osc_drift`` *).* ``python3 benches/osc.py --drift`` (tt
-process, code 32, schematic): at 0.65 V the frequency falls 29 MHz from -40 to 125 C, and moves
--347 MHz/V with the supply. Calibrated cold with a full step of residual on the same side, 28.6 MHz
-remain above the lock point at 125 C, 1.4 MHz short of the 30 MHz asked, before any supply drift.
-The rule for the next oscillator pass: size the varactor for the fine range plus the measured
-temperature and supply drift on both sides, with a full step of residual.
-
-3. The phase step can end on fb's falling edge
-----------------------------------------------
-
-*Case.* early is fb's level sampled on ref; if the step ends on any flip of early, it can end when
-fb's falling edge passes ref, with the rising edge a whole high time early, and the first pump
-pulse throws vctrl out of its range.
-
-*Status: fixed in the pfd and the logic.* early is now the pfd's DN *state* (fb arrived, ref not
-yet) sampled on ref, not fb's level, so fb's falling edge does not move it. The logic restarts the
-divider on a reference edge before the phase step, so fb starts late by the restart latency, and
-the coarse step ends only on early going 0 to 1; the fine stage ends only on a 0 after a 1. The
-logic bench (``tests/rtl/tb_phase.sv``) runs the cold start from several starting phases of the
-oscillator. Relock from held codes is not built yet (``logic_standby``); its bench takes the same
-several phases.
-
-4. 0.2 us averages hide a model error
--------------------------------------
-
-*Case.* With a 3 MHz crossover most of the step response falls inside the first 0.2 us average;
-a model with 45 % too little loop gain would pass a 20 % limit on 0.2 us averages while the
-frequencies differ by 28 % 70 ns after the step.
-
-*Status: not built yet (listed as* ``deck_b`` *and* ``pll:spec:model_agreement`` *).* Deck B is not
-built at this landing. The rule it will follow is written into the pending row: compare model and
-transistors on output frequency averaged over one reference period (30 output cycles), from the
-step onwards, with the 20 % limit unchanged. (The model's own step run in ``model/pll.py`` still
-averages over 0.2 us; it is printed, not compared.)
-
-5. Clearing spread mid-profile raises a false loss of lock
-----------------------------------------------------------
-
-*Case.* Clearing spread at the bottom of the profile steps N from 29.85 to 30 and shrinks the window
-from 0.6 to 0.15 ns at once: a 22.5 MHz step during which fb is late by over 150 ps for about 40
-cycles, more than the 32 that raise LOL.
-
-*Status: not built yet (listed as* ``logic_spread`` *).* Neither the spread profile nor loss of lock
-is built. The rule is in the pending row: when spread is cleared, let the profile return to u = 0
-before idling the modulator, and keep the wide window until the loop has settled; the logic bench
-takes this case when spread lands.
-
-6. The power row leaves out the logic
--------------------------------------
-
-*Case.* power_mw comes from transistor deck A, which holds the analog blocks only; the routed
-logic's power (up to 2 mW in the budget) is in no figure.
-
-*Status: still open (listed as* ``power_logic`` *).* The logic has not been through the flow, so
-its routed power is not known. The rule: power_mw is deck A's supply power plus the routed logic's
-typical power from the flow with both clocks running, held to 36 mW. Until then the loop bench's
-power_mw is the analog blocks alone and says so.
+Figures come from the schematic cells with estimated wire loads unless the row says otherwise.
+Figures marked model come from the behavioural loop fitted to the block benches.

@@ -21,8 +21,10 @@
                 delay (LOGIC_T_OUT, an estimate until the routed delay is known)
     reference   150 MHz pulse source with 50 ps edges
 
-Every XSPICE delay is set in ps (their default is 1 ns). The run starts cold (uic: every capacitor
-empty, the tank still) with rst_n low, and is bounded by a number of reference cycles.
+Every XSPICE delay is set in ps (their default is 1 ns). A run starts with rst_n low and the tank
+still (uic), every capacitor empty or, for the long runs, the filter at a lock point, and is bounded
+by a number of reference cycles. The register port is held at zero or driven from a d_source file of
+writes.
 """
 
 import re
@@ -38,6 +40,11 @@ PS = 1e-12
 # from the kit's typical flop (0.2 to 0.3 ns) and a short clock tree, used until the routed delay from
 # the flow is available; it only needs to fall outside the divider's p sampling window.
 LOGIC_T_OUT = 0.5e-9
+# A bank bit's settling in the running tank, to within 1 MHz. The oscillator bench's bank_settle_ns
+# takes its place once the fit carries it (osc["bank_settle_s"]); until then the plan's bound, which
+# every race's wait for the bank is built on.
+BANK_SETTLE = 15e-9
+BANK_SETTLE_HZ = 1e6
 
 # Digital nodes that the run records (VCD) for the measures.
 RECORD = ("refd", "fbd", "rstn", "upg", "dng", "early", "inwin", "divrst", "cpen", "preset", "oscen",
@@ -74,9 +81,11 @@ def module_ports(text, name="nagare_ctrl"):
 
 
 # The logic's ports and the deck's digital nodes. Vectors are listed MSB first, as d_cosim maps them.
-LOGIC_INPUTS = {"ref_clk": ["refd"], "fb_clk": ["fbd"], "rst_n": ["rstn"],
-                "reg_addr": ["zero"] * 4, "reg_wdata": ["zero"] * 16, "reg_we": ["zero"],
+REGISTER_NODES = {"reg_addr": [f"ra{i}" for i in range(3, -1, -1)],
+                  "reg_wdata": [f"rw{i}" for i in range(15, -1, -1)], "reg_we": ["rwe"]}
+LOGIC_INPUTS = {"ref_clk": ["refd"], "fb_clk": ["fbd"], "rst_n": ["rstn"], **REGISTER_NODES,
                 "early": ["early"], "inwin": ["inwin"]}
+QUIET_REGISTERS = {name: ["zero"] * len(nodes) for name, nodes in REGISTER_NODES.items()}
 LOGIC_OUTPUTS = {"reg_rdata": [f"rd{i}" for i in range(15, -1, -1)],
                  "bank": ["bank5", "bank4", "bank3", "bank2", "bank1", "bank0"],
                  "p": ["p3", "p2", "p1", "p0"], "div_rst": ["divrst"], "cp_en": ["cpen"],
@@ -84,18 +93,18 @@ LOGIC_OUTPUTS = {"reg_rdata": [f"rd{i}" for i in range(15, -1, -1)],
                  "flock": ["flock"], "cal_fail": ["calfail"], "wide": ["wide"]}
 
 
-def logic_connections(ports):
+def logic_connections(ports, inputs=LOGIC_INPUTS):
     """The d_cosim instance's input and output node lists for the logic's ports, in its order."""
     ins, outs = [], []
     for direction, width, name in ports:
-        table = LOGIC_INPUTS if direction == "input" else LOGIC_OUTPUTS if direction == "output" else None
+        table = inputs if direction == "input" else LOGIC_OUTPUTS if direction == "output" else None
         if table is None or name not in table:
             raise DeckError(f"the loop model has no node for the logic's {direction} {name}")
         nodes = table[name]
         if len(nodes) != width:
             raise DeckError(f"the logic's {name} is {width} bits wide; the loop model wires {len(nodes)}")
         (ins if direction == "input" else outs).extend(nodes)
-    missing = (set(LOGIC_INPUTS) | set(LOGIC_OUTPUTS)) - {name for _, _, name in ports}
+    missing = (set(inputs) | set(LOGIC_OUTPUTS)) - {name for _, _, name in ports}
     if missing:
         raise DeckError(f"the logic lacks the ports {', '.join(sorted(missing))}")
     return ins, outs
@@ -137,6 +146,20 @@ def _lock_v(osc, code):
         mid = 0.5 * (lo + hi)
         lo, hi = (mid, hi) if _osc_f(osc, code, mid) < osc["f_lock"] else (lo, mid)
     return 0.5 * (lo + hi)
+
+
+def bank_time_constants(osc, t_settle=BANK_SETTLE, f=None):
+    """Each bank bit's time constant, so that its own frequency step at f (the lock frequency) comes
+    within BANK_SETTLE_HZ of its end t_settle after the bit changes."""
+    if not t_settle > 0:
+        raise DeckError(f"the bank's settling time {t_settle!r} is not a positive number")
+    f = osc["f_lock"] if f is None else f
+    taus = []
+    for weight in osc["bk"]:
+        step = abs((f ** -2 + weight) ** -0.5 - f)
+        # a step under e MHz would need a time constant longer than the settling time itself
+        taus.append(t_settle / max(np.log(step / BANK_SETTLE_HZ), 1.0))
+    return taus
 
 
 def _pwl(xs, ys):
@@ -247,6 +270,8 @@ def blocks(fit):
     c_load = float(np.interp(v_load, load["v"], np.add(load["c_vco"], load["c_cp"])))
     gparams = " ".join(f"g{i:02d}={v:.9e}" for i, v in enumerate(osc["g"]))
     bparams = " ".join(f"bk{i}={v:.9e}" for i, v in enumerate(osc["bk"]))
+    t_settle = osc.get("bank_settle_s", BANK_SETTLE)
+    tparams = " ".join(f"tb{i}={v:.4e}" for i, v in enumerate(bank_time_constants(osc, t_settle)))
 
     lines = [
         "azero zero pdown",
@@ -254,8 +279,9 @@ def blocks(fit):
         "aone one pup",
         ".model pup d_pullup(load=0)",
         "",
-        "* ---- oscillator: fitted 1/f^2 law, start-up ----",
+        f"* ---- oscillator: fitted 1/f^2 law, start-up, bank within 1 MHz {t_settle * 1e9:.1f} ns after a change ----",
         f".model oscm nagare_osc a={osc['a']:.9e} {bparams}",
+        f"+ {tparams}",
         f"+ {gparams} vlo={osc['vlo']} vstep={osc['vstep']}",
         f"+ vlogic=1.0 vcm={osc['vcm']} vpk={osc['vpk']} tau={osc['tau']:.4e} useed=1e-6",
         "nosc outp outn vctrl b0 b1 b2 b3 b4 b5 en amp flag ph oscm",
@@ -302,23 +328,66 @@ def blocks(fit):
     return lines
 
 
+def ref_edge(n, t_reset):
+    """Time of the reference's n-th rising edge (at the bridge) after rst_n's release, n from 1."""
+    t_ref = 1 / F_REF
+    first = 2 * t_ref + T_EDGE / 2 + PS
+    release = t_reset + 50e-12
+    k = int(np.floor((release - first) / t_ref)) + 1
+    while first + k * t_ref <= release:
+        k += 1
+    return first + (k + n - 1) * t_ref
+
+
+def register_stimulus(writes, t_reset):
+    """The d_source file of register writes [(cycle, addr, data)]: each on the cycle-th reference edge
+    after rst_n's release, address and data set a quarter period before it and held a quarter after."""
+    t_ref = 1 / F_REF
+    cycles = [cycle for cycle, _, _ in writes]
+    if any(c < 1 for c in cycles) or any(b - a < 1 for a, b in zip(cycles, cycles[1:])):
+        raise DeckError(f"register writes need rising cycle numbers from 1 on, one write a cycle: {cycles}")
+    for _, addr, data in writes:
+        if not (0 <= addr < 16 and 0 <= data < 1 << 16):
+            raise DeckError(f"register write {addr}, {data} does not fit 4 address and 16 data bits")
+
+    def row(t, addr, data, we):
+        bits = [(addr >> i) & 1 for i in range(3, -1, -1)] + [(data >> i) & 1 for i in range(15, -1, -1)]
+        return f"{t:.6e} " + " ".join(f"{b}s" for b in bits + [we])
+
+    rows = [row(0.0, 0, 0, 0)]
+    for cycle, addr, data in writes:
+        edge = ref_edge(cycle, t_reset)
+        rows += [row(edge - t_ref / 4, addr, data, 1), row(edge + t_ref / 4, 0, 0, 0)]
+    return "\n".join(rows) + "\n"
+
+
 def loop_deck(fit, includes, osdi, logic_image, logic_ports, cycles, vdd, t_reset=20e-9, record=RECORD,
-              raw="loop.raw", vcd="loop.vcd"):
-    """The deck's text: a cold start from reset, run for `cycles` reference periods.
+              raw="loop.raw", vcd="loop.vcd", writes=None, stimulus="registers.txt", start=None,
+              steps=STEPS_PER_CYCLE, grid=None):
+    """The deck's text: a start from reset, run for `cycles` reference periods.
 
     fit: model/fit.py's parameters; includes: s.includes() of the run (models, netlist with lpf);
     osdi: compiled osc.va; logic_image: the compiled logic, a relative lower-case path (ngspice lowers
-    the case of sim_args); vdd: the corner's supply.
+    the case of sim_args); vdd: the corner's supply. writes: register writes for register_stimulus,
+    whose file `stimulus` the caller puts beside the deck (none: the register port held at zero).
+    start: {node: volts} in place of the cold filter (every other capacitor still starts empty).
+    steps: time steps an oscillator cycle at the bank's top. grid: the raw record on this time grid
+    (s) in place of every time point.
     """
     if logic_image != logic_image.lower() or Path(logic_image).is_absolute():
         raise DeckError(f"the logic image {logic_image!r} must be a relative lower-case path")
+    if not 10 <= steps <= 400:
+        raise DeckError(f"{steps} steps an oscillator cycle is outside 10..400")
     t_ref = 1 / F_REF
     t_stop = cycles * t_ref
-    t_max = 1 / (STEPS_PER_CYCLE * fit["osc"]["f_max"])
+    t_max = 1 / (steps * fit["osc"]["f_max"])
 
-    ins, outs = logic_connections(logic_ports)
+    ins, outs = logic_connections(logic_ports, LOGIC_INPUTS if writes is not None
+                                  else {**LOGIC_INPUTS, **QUIET_REGISTERS})
+    saved = "v(vctrl) v(amp) v(flag) v(ph) v(alock) v(aflock) v(acpen)"
     lines = [
-        "* nagare-spread loop model: cold start from reset (written by model/deck.py)",
+        "* nagare-spread loop model: " + ("cold start from reset" if start is None else "started at the lock point")
+        + " (written by model/deck.py)",
         includes.rstrip(),
         "",
         "* ---- reference: 150 MHz, real edges ----",
@@ -328,6 +397,13 @@ def loop_deck(fit, includes, osdi, logic_image, logic_ports, cycles, vdd, t_rese
         f"abrref [refa rsta] [refd rstn] adcref",
         f".model adcref adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)",
     ]
+    if writes is not None:
+        nodes = [n for name in ("reg_addr", "reg_wdata", "reg_we") for n in REGISTER_NODES[name]]
+        lines += [
+            f"* ---- register writes ({len(writes)}) from {stimulus} ----",
+            f"aregs [{' '.join(nodes)}] regsrc",
+            f".model regsrc d_source(input_file=\"{stimulus}\")",
+        ]
     lines += blocks(fit)
     lines += [
         "",
@@ -335,16 +411,21 @@ def loop_deck(fit, includes, osdi, logic_image, logic_ports, cycles, vdd, t_rese
         f"alogic [{' '.join(ins)}] [{' '.join(outs)}] logicm",
         f".model logicm d_cosim simulation=\"ivlng\" sim_args=[\"{logic_image}\"] delay={LOGIC_T_OUT / PS:.1f}p",
         "",
+    ]
+    if start:
+        lines.append(".ic " + " ".join(f"v({node})={volts:.5f}" for node, volts in start.items()))
+    lines += [
         "",
         ".control",
         "set num_threads=1",
         f"pre_osdi {osdi}",
-        "save v(vctrl) v(amp) v(flag) v(ph) v(alock) v(aflock) v(acpen)",
-        f"tran {t_max:.4e} {t_stop:.6e} 0 {t_max:.4e} uic",
+        f"save {saved}",
+        f"tran {grid or t_max:.4e} {t_stop:.6e} 0 {t_max:.4e} uic",
         "rusage tranpoints traniter trantime",
         f"eprvcd {' '.join(record)} > {vcd}",
+        *(["linearize " + saved] if grid else []),
         "set filetype=binary",
-        f"write {raw} v(vctrl) v(amp) v(flag) v(ph) v(alock) v(aflock) v(acpen)",
+        f"write {raw} {saved}",
         ".endc",
         ".end",
     ]

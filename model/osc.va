@@ -10,6 +10,10 @@
 // Continuous-time only: the phase (in cycles) is idt of f; the outputs are smooth functions of it
 // (no cross, timer, transition, idtmod or absdelay, which OpenVAF compiles wrongly).
 //
+// A bank bit's weight settles first order with its own time constant tb0..tb5, so that the running
+// tank's frequency comes within 1 MHz of its settled value a fixed time after the bit changes (the
+// oscillator bench's bank_settle_ns); tb = 0 makes the bit act at once.
+//
 // Start-up: the normalised amplitude u grows logistically with time constant tau while en is high,
 //     tau * du/dt = e*u*(1 - u) - (1 - e)*u + useed,
 // and decays with tau when en is low; useed keeps u off zero as a cold tank's noise would.
@@ -28,6 +32,7 @@ module nagare_osc(outp, outn, vctrl, b0, b1, b2, b3, b4, b5, en, amp, flag, ph);
     inout outp, outn, vctrl, b0, b1, b2, b3, b4, b5, en, amp, flag, ph;
     electrical outp, outn, vctrl, b0, b1, b2, b3, b4, b5, en, amp, flag, ph;
     electrical u;                           // internal: normalised amplitude
+    electrical s0, s1, s2, s3, s4, s5;      // internal: settled bank weights
 
     // 1/f^2 law, in s^2 (fitted)
     parameter real a   = 4.938e-20;         // 1/f^2 at code 0 and G = 0
@@ -52,6 +57,12 @@ module nagare_osc(outp, outn, vctrl, b0, b1, b2, b3, b4, b5, en, amp, flag, ph);
     parameter real g12 = 0.0;               // G(0.90 V)
     parameter real vlo = 0.30;              // table's first point
     parameter real vstep = 0.05;            // table's spacing (13 points)
+    parameter real tb0 = 0.0;               // bank settling time constants, s
+    parameter real tb1 = 0.0;
+    parameter real tb2 = 0.0;
+    parameter real tb3 = 0.0;
+    parameter real tb4 = 0.0;
+    parameter real tb5 = 0.0;
 
     // Interfaces (not fitted)
     parameter real vlogic = 1.0;            // level of a logic one on b0..b5 and en
@@ -96,7 +107,16 @@ module nagare_osc(outp, outn, vctrl, b0, b1, b2, b3, b4, b5, en, amp, flag, ph);
         w4 = min(max(V(b4) / vlogic, 0.0), 1.0);
         w5 = min(max(V(b5) / vlogic, 0.0), 1.0);
 
-        f = 1.0 / sqrt(a + bk0 * w0 + bk1 * w1 + bk2 * w2 + bk3 * w3 + bk4 * w4 + bk5 * w5 + gv);
+        // the tank's settling after a bank change
+        I(s0) <+ tb0 * ddt(V(s0)) - (w0 - V(s0));
+        I(s1) <+ tb1 * ddt(V(s1)) - (w1 - V(s1));
+        I(s2) <+ tb2 * ddt(V(s2)) - (w2 - V(s2));
+        I(s3) <+ tb3 * ddt(V(s3)) - (w3 - V(s3));
+        I(s4) <+ tb4 * ddt(V(s4)) - (w4 - V(s4));
+        I(s5) <+ tb5 * ddt(V(s5)) - (w5 - V(s5));
+
+        f = 1.0 / sqrt(a + bk0 * V(s0) + bk1 * V(s1) + bk2 * V(s2) + bk3 * V(s3) + bk4 * V(s4)
+                       + bk5 * V(s5) + gv);
 
         // phase in cycles
         V(ph) <+ idt(f, 0.0);

@@ -15,6 +15,8 @@ from benches.measure import MeasureError, phase_errors  # noqa: E402
 from model import deck as D  # noqa: E402
 from model import fit as F  # noqa: E402
 from model import lock as L  # noqa: E402
+from model import longrun as R  # noqa: E402
+from model import noise as N  # noqa: E402
 
 CELLS = ["pfd", "cp", "lpf", "osc_core", "coil", "div_cml23", "div_tspc23", "bias", "outbuf"]
 COLD_CYCLES = 1800           # 12 us of reference
@@ -61,6 +63,56 @@ def cold_start(s, fit, rtl, cycles=COLD_CYCLES, params=()):
     more, codes = cold_figures(folder, fit, cycles)
     figures.update(more)
     return figures, codes
+
+
+def sub_setup(s, name):
+    """A Setup like s working in its own folder under s's."""
+    folder = Path(s.folder) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return spice.Setup(s.corner, s.vdd, s.temp, s.header, s.netlist, folder, s.seed)
+
+
+def long_run(run, s, fit, rtl, params=()):
+    """One of model/longrun.py's runs in s's folder: its figures and cost, or (None, reason) when
+    its record gives no figure (a failed simulation still raises)."""
+    osdi = compile_va("osc", s.folder)
+    image, ports = compile_logic(s.folder, rtl, params)
+    name = Path(s.folder).name
+    try:
+        figures, log, wall = run(s, fit, s.folder, osdi, image, ports)
+    except (R.LongRunError, L.LockError, MeasureError) as err:
+        return None, f"{name}: no figure: {err}"
+    steps, seconds = run_cost(log)
+    figures[f"{name}_steps"] = steps
+    figures[f"{name}_step_cost_us"] = (seconds or wall) / steps * 1e6
+    figures[f"{name}_minutes"] = wall / 60
+    return figures, None
+
+
+def model_runs(s, fit, rtl, cycles=COLD_CYCLES, params=()):
+    """The cold start, the spread and relock runs and the -1 % step, two ngspice runs at a time, the
+    longest first. Returns (figures, search codes, reasons for long-run figures not given)."""
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(2) as pool:
+        cold = pool.submit(cold_start, s, fit, rtl, cycles, params)
+        spread = pool.submit(long_run, R.spread, sub_setup(s, "spread"), fit, rtl, params)
+        relock = pool.submit(long_run, R.relock, sub_setup(s, "relock"), fit, rtl, params)
+        step = pool.submit(model_step, sub_setup(s, "step"), fit)
+        # the jitter row is the typical corner's alone
+        noise = pool.submit(N.jitter, s, fit, *fit.calibration()) if s.corner == "tt" else None
+        figures, codes = cold.result()
+        figures.update(step_figures(step.result()))
+        if noise is not None:
+            figures.update(noise.result())
+        figures["bank_settle_model_ns"] = fit["osc"].get("bank_settle_s", D.BANK_SETTLE) * 1e9
+        missing = []
+        for run in (relock, spread):
+            more, reason = run.result()
+            if reason:
+                missing.append(reason)
+            else:
+                figures.update(more)
+    return figures, codes, missing
 
 
 def cold_figures(folder, fit, cycles=COLD_CYCLES):
@@ -388,8 +440,9 @@ def main(argv):
             lines = F.report(fit)
             cycles = int(rest[rest.index("--cycles") + 1]) if "--cycles" in rest else COLD_CYCLES
             params = rest[rest.index("--param") + 1].split(",") if "--param" in rest else ()
-            figures, codes = cold_start(s, fit, rtl, cycles, params)
-            figures.update(step_figures(model_step(s, fit)))
+            figures, codes, missing = model_runs(s, fit, rtl, cycles, params)
+            for reason in missing:
+                print(reason, file=sys.stderr)
             print("search codes: " + " ".join(f"{c}@{(t - T_RESET) * 1e6:.3f}us" for t, c in codes),
                   file=sys.stderr)
             if "--plot" in rest:
@@ -398,7 +451,8 @@ def main(argv):
                           f"schematic cells (estimated wire loads), {s.corner}; lock "
                           f"{figures['cold_lock_us']:.2f} us")
         figures["run_minutes"] = (time.monotonic() - started) / 60
-    except (spice.SpiceError, F.FitError, L.LockError, D.DeckError, MeasureError, BenchError) as err:
+    except (spice.SpiceError, F.FitError, L.LockError, D.DeckError, MeasureError, BenchError,
+            R.LongRunError, N.NoiseError) as err:
         print(f"{command} bench failed: {err}", file=sys.stderr)
         return 1
     for line in lines:

@@ -152,3 +152,85 @@ def test_counts_between_leaves_out_a_count_past_the_run():
     assert counts == [31, 28]
     with pytest.raises(MeasureError):
         counts_between(tin[:2], tout, 0.0, 1.0)
+
+
+def test_first_latency_and_its_verdict():
+    from benches.divider import first_count_wrong, first_latency
+    release = 4e-9
+    fb = [1e-9, release + 30 * T + 0.9e-9, release + 60 * T + 0.9e-9]
+    assert first_latency(release, fb, T, 30) == pytest.approx(0.9e-9, abs=1e-15)
+    # below 24 the first count is 8 periods longer by design
+    fb16 = [release + 24 * T + 0.9e-9]
+    assert first_latency(release, fb16, T, 16) == pytest.approx(0.9e-9, abs=1e-15)
+    assert not first_count_wrong(0.9e-9, T)
+    late = first_latency(release, [release + 63 * T + 0.9e-9], T, 30)    # the 63-period first count
+    assert first_count_wrong(late, T)
+    assert first_count_wrong(-0.1e-9, T)                                   # fb before N T
+    assert first_latency(release, [1e-9, 2e-9], T, 30) is None
+    assert first_count_wrong(None, T)                                      # missing: wrong
+    with pytest.raises(MeasureError):
+        first_count_wrong(0.9e-9, float("nan"))
+
+
+def test_mash_moduli_known_values():
+    from benches.divider import DividerError, mash_moduli
+    assert mash_moduli(0, 0, 5) == [29] * 5                 # N = 29 with no fraction
+    assert mash_moduli(65535, 0, 6) == [29, 31, 30, 30, 30, 30]
+    assert mash_moduli(55706, 0, 6) == [29, 31, 30, 29, 30, 30]
+    whole = mash_moduli(55706, 0, 1 << 16)
+    assert sum(m - 29 for m in whole) == 55706              # the fraction, exactly, over 2^16 steps
+    assert set(whole) == {28, 29, 30, 31}
+    assert mash_moduli(55706, 224, 32) == whole[224:256]
+    for bad in ((1 << 16, 0, 4), (-1, 0, 4), (1.5, 0, 4), (100, -1, 4), (100, 0, 0)):
+        with pytest.raises(DividerError):
+            mash_moduli(*bad)
+
+
+def test_mash_moduli_against_the_rtl(tmp_path):
+    """The Python sequence against rtl/nagare_mash.sv in Icarus (the test fails without iverilog)."""
+    import shutil
+    import subprocess
+    from pathlib import Path
+    from benches.divider import mash_moduli
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    assert iverilog and vvp, "iverilog and vvp are needed to check the MASH against the RTL"
+    rtl = Path(__file__).resolve().parent.parent / "rtl/nagare_mash.sv"
+    bench = tmp_path / "tb.sv"
+    bench.write_text("""`timescale 1ns/1ps
+module tb;
+    logic clk = 0, clr_n = 1, run = 0;
+    logic [15:0] f;
+    logic [1:0] m;
+    nagare_mash dut (.clk(clk), .clr_n(clr_n), .run(run), .f(f), .m(m));
+    integer k, value;
+    initial begin
+        if (!$value$plusargs("F=%d", value)) $fatal(1, "no F");
+        f = value;
+        #1 clr_n = 0;     // an edge: Icarus sees no negedge from a level held since time 0
+        #1 clr_n = 1;
+        run = 1;
+        for (k = 0; k < 300; k = k + 1) begin
+            #1 $display("%0d", 29 + m - 1);
+            clk = 1; #1 clk = 0;
+        end
+        $finish;
+    end
+endmodule
+""")
+    subprocess.run([iverilog, "-g2012", "-o", str(tmp_path / "tb.vvp"), str(bench), str(rtl)], check=True)
+    for fraction in (55706, 65535, 12345):
+        done = subprocess.run([vvp, "-n", str(tmp_path / "tb.vvp"), f"+F={fraction}"], check=True,
+                              capture_output=True, text=True)
+        got = [int(line) for line in done.stdout.splitlines() if line.strip().isdigit()]
+        assert len(got) == 300
+        assert got == mash_moduli(fraction, 0, 300)
+
+
+def test_sequence_errors():
+    from benches.divider import sequence_errors
+    assert sequence_errors([29, 31, 30], [29, 31, 30]) == 0
+    assert sequence_errors([29, 31, 30], [31, 29, 30]) == 2            # swapped order
+    assert sequence_errors([29, 31, 30], [29, 31]) == 1               # missing count
+    assert sequence_errors([29, 31], [29, 16, 15]) == 2               # extra edges: all wrong
+    with pytest.raises(MeasureError):
+        sequence_errors([], [30])

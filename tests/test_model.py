@@ -535,3 +535,23 @@ def test_scaled_fit_moves_the_whole_law_to_the_measured_frequency():
     assert scaled.frequency(63, 0.3) == pytest.approx(0.999 * fit.frequency(63, 0.3), rel=1e-12)
     with pytest.raises(pll.BenchError):
         pll.scaled_fit(fit, code, v, 2 * fit.frequency(code, v))
+
+
+def test_loop_deck_drives_the_register_port_and_starts_at_the_lock_point():
+    ports = D.module_ports(HEADER)
+    cold = D.loop_deck(small_fit(), ".include x\n", "/tmp/x.osdi", "nagare_ctrl.vvp", ports, 150, 1.2)
+    ins = re.search(r"(?m)^alogic \[(.*?)\]", cold)[1].split()
+    assert ins[3:24] == ["zero"] * 21 and "d_source" not in cold and ".ic" not in cold
+    fit = small_fit()
+    text = D.loop_deck(fit, ".include x\n", "/tmp/x.osdi", "nagare_ctrl.vvp", ports, 150, 1.2,
+                       writes=[(2, 2, 34)], start={"vctrl": 0.63, "vc1": 0.64}, steps=20, grid=1e-9)
+    ins = re.search(r"(?m)^alogic \[(.*?)\]", text)[1].split()
+    assert ins[3:7] == ["ra3", "ra2", "ra1", "ra0"] and ins[7] == "rw15" and ins[23] == "rwe"
+    assert re.search(r"(?m)^aregs \[ra3 .* rw0 rwe\] regsrc$", text)
+    assert 'd_source(input_file="registers.txt")' in text
+    assert ".ic v(vctrl)=0.63000 v(vc1)=0.64000" in text
+    t_max = float(re.search(r"(?m)^tran \S+ \S+ 0 (\S+) uic$", text)[1])
+    assert t_max == pytest.approx(1 / (20 * fit["osc"]["f_max"]), rel=1e-3)
+    assert re.search(r"(?m)^linearize v\(vctrl\) .*v\(ph\)", text)
+    with pytest.raises(D.DeckError):
+        D.loop_deck(fit, "", "/tmp/x.osdi", "nagare_ctrl.vvp", ports, 150, 1.2, steps=5)

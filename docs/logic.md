@@ -84,16 +84,19 @@ decision is taken at ref edge K + 1.
 The divider's k-th edge comes at k N T_vco + b after the release, with b the restart latency. The
 last raced divide cycle is shortened by B_CYC = 5 oscillator periods (p = 9, so p3 stays 1 and the
 change stays inside the divider's 24 to 31 group). That takes B_CYC T_vco out of the race's
-lateness L = t_logic + b + t_early and leaves r = L - B_CYC T_vco. B_CYC periods at the bank's
-slowest must not exceed the least L, and W(g) >= 2 r_max / (g s T_ref) then follows.
+lateness L = t_logic + b + t_early and leaves r = L - B_CYC T_vco. The W-th feedback edge then
+trails ref edge W by r + W N (T_vco - T_out), T_out the period at 4.5 GHz. A slower code only adds
+lateness, because W N grows faster than B_CYC, so the bound is taken where the race is close:
+B_CYC T_out must not exceed the least L. W(g) >= 2 r_max / (g s T_ref) then follows.
 
-| corner | b (divider bench) | t_early (pump bench) | L with t_logic 0.5 ns | slowest period | L_min / period | r at 4.5 GHz |
-|---|---|---|---|---|---|---|
-| tt | 1.178 to 1.511 ns | 14 ps | 1.692 to 2.025 ns | 0.2445 ns | 6.9 | 0.581 to 0.914 ns |
-| ss | 1.381 to 1.603 ns | 25 ps | 1.906 to 2.128 ns | 0.2532 ns | 7.5 | 0.795 to 1.017 ns |
-| ff | 0.674 to 0.896 ns | 14 ps | 1.188 to 1.410 ns | 0.2375 ns | 5.0 | 0.077 to 0.299 ns |
+| corner | b (divider bench, every run) | t_early (pump bench) | L with t_logic 0.5 ns | L_min / T_out | r at 4.5 GHz |
+|---|---|---|---|---|---|
+| tt | 0.728 to 0.950 ns | 14 ps | 1.242 to 1.464 ns | 5.59 | 0.131 to 0.353 ns |
+| ss | 1.369 to 1.591 ns | 25 ps | 1.894 to 2.116 ns | 8.52 | 0.783 to 1.005 ns |
+| ff | 0.672 to 0.895 ns | 14 ps | 1.186 to 1.409 ns | 5.34 | 0.075 to 0.298 ns |
 
-With r_max = 1.017 ns, s = 0.0024 (11 MHz a code) and T_ref = 6.667 ns, W1 must be at least 127.1.
+With r_max = 1.005 ns, s = 0.0024 (11 MHz a code) and T_ref = 6.667 ns, W1 must be at least 125.6,
+so W1 = 128 stands. The b figures are from the divider as mended for the slow corner (docs/divider.md).
 t_logic is an estimate until the routed delay is known, and B_CYC and W are to be derived again
 when b, t_early or t_logic change.
 

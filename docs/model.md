@@ -6,9 +6,59 @@ cell and the logic is `rtl/nagare_ctrl.sv` in Icarus through `d_cosim`. Every pa
 the corner of the run from block simulations made in the same run (`model/fit.py`); nothing is
 cached between benches.
 
-    python3 model/pll.py model [--corner tt|ss|ff]     measure, fit, cold start, step (bench model)
+    python3 model/pll.py model [--corner tt|ss|ff]     measure, fit, cold start, step, relock, spread (bench model)
     python3 model/pll.py loop  [--corner tt|ss|ff]     fits, runs S and T, the model's step (bench loop)
     python3 model/pll.py full  [--corner tt|ss|ff]     fits, deck A (bench loop_full, make loop-full)
+
+## The long runs
+
+The model bench runs the relock and the spread period on their own, started at the lock point, so
+that neither waits behind a search. After the fits, the cold start, the spread run, the relock run
+and the -1 % step run two at a time, each ngspice run on one thread in its own folder
+(`spread/`, `relock/`, `step/` under the run folder), the longest first.
+
+Both long runs start where the search would have left the loop. The code is the calibration (the
+code nearest 4.5 GHz at vmid), and vctrl and C1's top plate start at the vctrl that gives 4.5 GHz
+with it, while every other capacitor starts empty as in the cold start. The logic is told the code
+through its register port, which an XSPICE `d_source` drives from a file of writes beside the deck.
+Each write is set up a quarter reference period before its rising ref_clk edge and held a quarter
+period after it.
+
+| ref edge after rst_n | register | value |
+|---|---|---|
+| 2 | CODE (2) | the calibration code |
+| 3 | CONTROL (1) | skip_search |
+| 300 (2 us) | CONTROL | skip_search with standby (relock run) or with spread_en (spread run) |
+| 450 (3 us) | CONTROL | skip_search (relock run: standby released) |
+
+With skip_search the logic goes from its start-up wait to the phase step and the pump, and locks
+about 0.9 us after reset at tt. A run in which lock is not high at edge 300 gives no figure.
+
+- Relock run, 1275 reference cycles at 50 steps an oscillator cycle. Standby holds the codes and
+  vctrl (pump, oscillator and divider off, preset off) for 1 us. relock_us is lock_time's figure
+  counted from the ref edge that releases standby, using only the edges after it: the later of the
+  last entry into +-50 ps, held 2 us to the run's end, and the rise of lock. The run ends 5.5 us
+  after the release, so a relock of up to 3.5 us still gives a figure. The model has no leakage on
+  vctrl, so it shows no droop in standby (the pump's own leakage is at most 1 nA, about 30 uV on C1
+  in 1 us).
+- Spread run, 6652 reference cycles at 20 steps an oscillator cycle. The output frequency is the
+  oscillator's phase over 0.5 us, on a 10 ns grid of window centres, from 1 us after spread_en.
+  The profile's period runs between the first two falling crossings of the middle of that track
+  (a crossing counts once the track has gone a tenth of its range past the middle). A period
+  outside 31.25 us +-3 % gives no figure. spread_pct is 100 (f_max - f_min) / 4.5 GHz over the
+  averages whose windows lie inside that period. spread_lol_flags counts the rises of lol inside
+  it, plus one if lol already stands at its start. The run covers 1.3 periods of the slowest
+  profile allowed, because the first falling crossing comes a quarter period after spread_en.
+
+In both runs vctrl must stay inside the oscillator's table from the divider's first release.
+
+### Steps an oscillator cycle
+
+The oscillator's phase is an integral of its frequency, so a longer time step costs no frequency
+in the model. What it costs is the time at which the divider sees a zero crossing, which comes up
+to one step late (11 ps at 20 steps and 4.5 GHz, 4.4 ps at 50). This is jitter on the feedback
+edge, well inside the spread run's 0.6 ns lock window. The relock run keeps 50 steps because its
+figure is an entry into +-50 ps.
 
 ## The loop bench
 
@@ -57,6 +107,14 @@ G is a table at vctrl = 0.30, 0.35, ..., 0.90 V with G(0.65 V) = 0, interpolated
 0.30..0.90 V vctrl is clamped and the node `flag` carries how far it went. A run is refused when
 `flag` is non-zero after the search's first divider release (before it the preset is still
 charging the cold filter through 0.30 V).
+
+Bank settling (design review R12). Each bank bit's weight b_i in the law follows the logic's bit
+through a first-order lag, tb_i d(b_i)/dt = bit_i - b_i. Its time constant is set so that the bit's
+own frequency step at 4.5 GHz, df_i, comes within 1 MHz of its end a settling time t_s after the
+change, tb_i = t_s / ln(df_i / 1 MHz) (2.6 ns for the MSB and 6.1 ns for the LSB at tt). t_s is
+the oscillator bench's bank_settle_ns when the fit carries it (`osc.bank_settle_s`), and until then
+15 ns, the bound that every race's wait for the bank is built on. The lag is the same for a bit
+that turns on and one that turns off, although the transistor tank's slow case is a bit turning off.
 
 Divider (16 + p): a 5-bit down-counter clocked by the tank's zero crossings (counted once u > 0.5),
 reloaded with 15 + p at zero; the feedback flop rises k tank cycles before the reload, k the first
@@ -137,6 +195,15 @@ step is d_cosim handing Icarus the step, a thread switch at every accepted time 
 oscillator, the XSPICE logic and the kit devices of the lpf); the step run (static logic, 3.1 us)
 0.81 M steps, 22 s of analysis.
 
+The long runs are sized by the number of accepted time points, which the time step sets. At 50
+steps an oscillator cycle the model takes 258 points a ns at 54 us a point, and at 20 steps 104
+points a ns at 63 us (a cold start's first 3 us at tt, by hand, notes/runs.md). The spread run's
+44.3 us would take about 11.4 M points at 50 steps, so it runs at 20. Under `signoff sim` at tt,
+with other benches sharing the machine, the spread run took 4.69 M points at 56 us a point (4.4
+minutes) and the relock run 2.20 M points at 55 us (2.0 minutes), beside the cold start. The
+bench took 10.9 minutes, 6.1 of them in the fits. Fewer XSPICE nodes and a cheaper d_cosim hand-off
+were not tried.
+
 The loop bench's cost is in notes/cost.md.
 
 ## Runs so far (model, schematic cells with estimated wire loads, by hand)
@@ -166,3 +233,21 @@ Bench runner), mended since; then `signoff sim signoff/pll.toml model --corner s
 FLOCK at 4.13 us on code 25 (26 is the nearest 4.5 GHz at vmid; vctrl 0.606 V in lock), pump at
 4.44 us, **cold_lock_us = 4.66**, crossover 3.47 MHz, phase margin 60.2 deg at Kvco 332 MHz/V, Icp
 221 uA, 9.7 minutes.
+
+### The long runs
+
+Under `signoff sim signoff/pll.toml model` at each corner, one after the other, with the logic's
+register interface and the bank at 15 ns to 1 MHz (notes/runs.md):
+
+| corner | relock_us | spread_pct | spread_lol_flags | profile period | vctrl in the period | bench |
+|---|---|---|---|---|---|---|
+| tt | 0.754 | 0.498 | 0 | 31.23 us | 0.564 to 0.662 V | 10.9 min |
+| ss | 0.754 | 0.498 | 0 | 31.26 us | 0.560 to 0.671 V | 15.8 min |
+| ff | 0.754 | 0.497 | 0 | 31.26 us | 0.579 to 0.664 V | 14.6 min |
+
+At every corner the relock's phase is within +-50 ps 0.513 us after standby is released, and lock
+rises at 0.754 us. Both instants come from the logic's own counts. The spread's 0.5 us averages
+span 4477.6 to 4500.0 MHz. An ideal triangle of 22.5 MHz seen through the same averages gives
+0.492 %. The extra 0.006 % comes from the turns of the profile, either its ends or the loop's
+overshoot there, which these runs do not separate. In the same runs the cold start locked in 4.70 us (tt),
+4.71 us (ss) and 4.62 us (ff).

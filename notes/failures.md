@@ -419,3 +419,103 @@ The loop model (model/) and the logic's race compensation (nagare_ctrl's B_CYC a
   calculation overstate the pump's gain. Fix, not made at this landing: fit the pump's gain as
   charge per cycle against a static phase offset of both signs at the corner, and size Icp from
   that gain; the ff rows stay on the pending list.
+
+## Oscillator bank settling (osc_core; benches/osc.py)
+
+- The MSB switched off in a running tank (tt, lock code 34, vctrl 0.65 V, by hand with the bench's
+  new bit-toggle run) sent both switch nodes to -0.30 V, and they were still -0.28 V 20 ns later,
+  with the frequency creeping 1 MHz/ns. Switched back on, the nodes were still 8 mV above vss after
+  18 ns. Cause: the switch's channel charge kicks the nodes below vss, where the junctions and the
+  switch itself rectify the 0.35 V swing, and the only pull-up was 20 kOhm into about 1 pF to an
+  inverter on voff, a 0.6 V rail from a 60 kOhm divider with 0.15 pF on it. Fix: each node sits on
+  a divider of two equal rhigh resistors (to vss, and to a per-bit inverter on vdd), sized with the
+  bit to 2 kOhm Thevenin at the MSB; bits 0 and 1 stay at 20 kOhm. By hand, bits 3 to 5: 7.8 to
+  8.6 ns at tt, 7.9 to 10.9 ns at ss, 6.4 to 7.4 ns at ff, against 15 ns. Cost: vdd/(2R) a node
+  while off (0.34 mW more at the tt lock code).
+- Logic bench, end codes (R13): with a pin at gain 1 taken as FLOCK on the end code, a target
+  1.5 codes past code 63 at the longest restart latency (b_min 1.91 ns) ended in cal_fail from
+  the phase step instead of locking in the fine range. The oscillator was 0.37 % fast, so the
+  coarse step overshot by two periods and each fine step of one period gained only 0.05 ns
+  against seven cycles of drift, and RT_MAX = 8 ran out. Fix: RT_MAX = 31 (rt five bits). The
+  fine stage still cannot converge above about 0.47 % (two codes).
+- Logic, fb_clk timing: the spread profile first fed the MASH from u through a mux on the go
+  synchroniser, and the profile's saturation compares followed its 22-bit adder. A quick slow
+  corner check (Yosys and abc on the slow Liberty, OpenSTA, ideal clocks, no wire loads, no
+  resizing) gave -0.78 ns at 5.0 ns against +0.19 ns before the profile. Fix: the MASH fraction
+  is a flop, and the saturation flags are set a cycle ahead from the current offset. The same
+  check now gives -0.08 ns on the offset's adder. The flow has not been run.
+- The fixes of notes/divider-ss.patch are now in cells/ and the patch file is gone. With the
+  oscillator bench's present band the bench checks 1.1 x 4.9971 = 5.497 GHz at ss (5.42 before).
+  There `signoff sim signoff/pll.toml divider --corner ss` gives count_errors 15 and
+  first_count_errors 2: after the first restart the first fb edge came 152.8 periods after the
+  release, after the second 38.8 (28 + 6 expected), and the schedule's p changes then missed
+  their windows, so nearly every modulus read wrong. 4.5 GHz (every modulus) and 3.57 GHz (28..31)
+  count right, with first counts of N + 5.5 to N + 6.5 periods. Cause: the restart's retiming
+  clock o0, as in the open entry above, now 1.4 % faster. Not fixed; no limit changed.
+- The race compensation by the rule beside B_CYC, from the patched cells' b (4.5 GHz, N = 30,
+  four release phases: tt 0.728 to 0.950, ss 1.369 to 1.591, ff 0.673 to 0.895 ns): ff's
+  L_min = 1.1869 ns is 0.6 ps short of 5 slowest periods (1.1875 ns), so the rule gives B_CYC = 4,
+  not the 5 in the logic, with a residual r_max of 1.227 ns at ss.
+- Oscillator close-in noise (jitter estimate, model/noise.py, tt by hand): the free-running vco
+  comes to -106.2 dBc/Hz at 1 MHz (estimated) against the osc_core budget of -110 dBc/Hz. Cause:
+  the tail branch's flicker, mostly the bias cell's core PMOS (xmp1, xmp2, 4u/0.5u), mirrored 5 x
+  into ib_osc and 90 x into the tail, is not filtered at 1 MHz by the pass gate and 0.6 pF on the
+  tail's gate, and a slow tail current moves f by 3.57 MHz/mA. Not mended (bias and osc_core
+  cells): a tail-gate filter corner well below 1 MHz or longer bias devices would take it down.
+  Row 5 is not at risk, the loop suppresses it below 3 MHz (0.11 ps of the 0.563 ps total).
+
+## Pump gain in pulses (cp; model/fit.py), third attempt on the ff rows
+
+- Run T at ff answered the -1 % step more slowly than the model at every corner (correction 54.3 %
+  at ff against 55 %, model agreement 25.95 % against 20 %). Measured: the pfd, pump and filter
+  with fb held at a static offset (pump bench lock runs, code 43, ff) gave 123 uA of net charge per
+  cycle and second of offset over 0 to -400 ps, 0.69 of the pump's DC current (178 uA); at tt 0.87
+  to 1.03 over +-120 ps. Cause: while one switch pair alone steers to vctrl, the other pair's
+  whole current flows through the dummy node vdum, which had 0.3 pF and a 10 uA follower: it sagged
+  by about 75 mV in a 120 ps pulse, and the source node's charge given back at the next edge took
+  the difference. Fix: vdum gets 1.9 pF (cap_cmim 36 x 36 um) and a 40 uA follower (nt = 16):
+  0.87 of the DC current over 0 to -400 ps at ff (2 pF alone 0.83, 4 pF alone 0.80); the pump's
+  power rises from 0.41 to 0.53 mW at tt (budget 0.8 mW). The model's pump currents are now scaled
+  by the gain measured the same way at the corner (model/fit.py, measure_pump: net charge at fb
+  +-300 ps, cp_pulse_gain, 0.863 at ff).
+
+## Crossings (signoff/crossings/pll_crossings.toml)
+
+- Pump and buffer benches at ss_cold (ss, 1.14 V, -40 C, wcs): the operating point failed before
+  any transient, every node nan after gmin and source stepping. Cause: Newton's homotopy at ss and
+  -40 C on the pfd's window chain (sg13g2_dlygate4sd2_1 in the SR latch's loop) and on the buffer;
+  the circuits have one DC state, and the same decks converge at -30 C or with ff devices. Fix, not
+  made (the benches are not ours): `noopiter` in the pump's and buffer's decks, as run T has.
+- outbuf at ss_cold: no clock at the pins in three of three samples, clkp held near 0 V and clkn
+  near vdd. Cause: at ss, 1.14 V and -40 C the inverters are slower than at ss hot (threshold up,
+  little overdrive), so the chain no longer grows the 0.5 V CML swing (stage 2 0.44 V, stage 4
+  0.27 V peak to peak at 4.45 GHz) and the pins' cross-coupled pair latches. The tail at its tt
+  current did not restore it, nor did removing the cross-coupled pair (0.41 to 1.09 V at clkp).
+  Fix, not made: more gain in the chain at ss_cold (a second CML stage with its own rppd loads, or
+  fan-out below 1 in stages 2 and 3), then the pins' latch checked again at ss_cold.
+- outbuf at ss_bcs (ss, 1.14 V, 125 C, bcs): sample 2 gave 46.95 % (row 7: 47 to 53 %) in three
+  samples. Cause: not isolated; the bcs rppd raises the bias current 1.3 times over ss and the
+  duty spread at ss was already 47.26 % at worst over 30 samples. Fix: not made, listed.
+- osc_core at ss_cold, seen on the buffer bench: the tank swings 0.50 V differential peak at code 32
+  (budget 0.6 V at ss). Cause: ib_osc falls to 31.3 uA (0.63 of tt) with wcs rppd at -40 C, the
+  beta multiplier's current following the resistor. Fix, not made: a tail reference that does not
+  fall with the rppd's corner, or a tail sized for the ss_cold current.
+- cp at ff_hot (ff, 1.14 V, 125 C, bcs): leakage into vctrl and C1 1.92 nA at vctrl 0.9 V with the
+  cp of 21:00 (budget 1 nA at 125 C), 0.995 nA with the cp of 21:40 (vdum follower nt = 16), of
+  which 0.78 nA into C1's plate. Cause: at 1.14 V the top of the vctrl window is 0.24 V under vdd,
+  where the ff preset gates leak most. Fix: not made; 0.5 % margin left, kept as a crossing case.
+- Pump bench at ss_cold with noopiter and the cp of 21:40: the lock search stopped after four runs
+  (secant between 10.6 and 12.0 ps, where the charge is flat). Cause: a step of 0.07 fC in net
+  charge per cycle between 10 and 12 ps of fb delay; the zero lies at 9.36 ps (0.03 fC, -75.4 dBc
+  by hand). Fix, not made: the bench's search falls back to bisection once it holds a sign change.
+- Correction to the entry above: the bench as it stands gave ff b 0.672 to 0.783 ns, so ff's
+  L_min is 1.186 ns, 1.5 ps short of 5 slowest periods (B_CYC = 4 by the rule). At ss the bench's
+  four restarts gave b 1.369 and 1.481 ns, where a restart after p changes in the earlier timing
+  run gave 1.591: b depends on the chain's history as well as the release phase, over one tank
+  period, so the derivation takes b over every run.
+- Oscillator bench at ss_cold: the held run of code 0 at 0.90 V stopped on its operating point,
+  with noopiter as well. Cause: the same homotopy failure at ss and -40 C. Fix, not made (the bench
+  is not ours): `rshunt=1e12` for that corner, with which every run converged (1 pA a volt).
+- osc_core at ss_cold on its own bench: least tank swing 0.350 V differential peak over the band
+  (largest 0.639 V), under the 0.6 V asked at ss; the bank rows, the fine range and bank settling
+  hold. Cause: ib_osc 31.3 uA (0.63 of tt), as above. Fix, not made: as for the buffer's tank.
