@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/pll.toml
 CORNER ?= tt
 
-.PHONY: all setup build test loop loop-full model osc osc-table divider divider-mash pump buffer bias signoff drift noise clean
+.PHONY: all setup build test loop loop-full model osc osc-table divider divider-mash pump buffer bias signoff drift noise crossings clean
 
 all: build
 
@@ -57,6 +57,11 @@ divider-mash: setup
 # the jitter estimate by hand, with its phase-noise plot
 noise: setup build
 	$(PYTHON) model/noise.py --corner $(CORNER)
+
+# CROSSINGS
+# one bench at one crossing, never in CI: make crossings BENCH=pump CORNER=ss_cold
+crossings: setup build
+	$(SIGNOFF) sim signoff/crossings/pll_crossings.toml $(BENCH) -j 1 --corner $(CORNER) $(if $(filter buffer,$(BENCH)),--samples 3) --out build/signoff/cross_$(BENCH)_$(CORNER)
 
 # SIGN-OFF
 # only a last line SIGNOFF PASS is signed off

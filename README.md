@@ -10,14 +10,16 @@ over: a frequency estimator races reference and divider edges, a binary search h
 each change of direction until FLOCK, and a phase estimator offsets the modulator's fraction to
 pull the feedback edge onto the reference (after An All-Digital Frequency Locked Loop with a Pulse
 Output Direct Digital Frequency Synthesizer and an Adaptive Phase Estimator, sections II and
-III.B). The 0.5 % triangular down-spread runs through the real divider and a MASH 1-1; it is not
-built yet at this landing (see Pending).
+III.B). The 0.5 % triangular down-spread (a saturating triangle offset on the MASH 1-1's
+fraction, period 31.25 us) runs through the real divider and modulator.
 
-This landing closes the loop at every corner in CI (34 to 43 minutes on 8 cores). Every analog block is a first-cut
-transistor schematic with estimated wire loads; the loop bench checks the transistor loop in two
-runs at tt, ss and ff (run S settles from a 1 ns error with the oscillator and divider behavioural,
-run T has every block on transistors and takes a -1 % reference step) against the behavioural loop
-model with the real logic. Nothing is drawn yet.
+Every analog block is a transistor schematic with estimated wire loads; nothing is drawn yet. The
+loop bench checks the transistor loop in two runs at tt, ss and ff (run S settles from a 1 ns
+error with the oscillator and divider behavioural, run T has every block on transistors and takes
+a -1 % reference step) against the behavioural loop model with the real logic through d_cosim.
+The model bench runs the cold start, a relock from standby, a whole spread period and, at tt, the
+jitter estimate. The logic is complete: search, phase step, lock and loss of lock with
+recalibration, standby, the spread profile and a register block (docs/logic.md).
 
 ```
  ref 150 MHz ──┬───────────► pfd ──up/dn──► cp ──► vctrl ──┬── lpf (R, C1 | C2)
@@ -26,7 +28,8 @@ model with the real logic. Nothing is drawn yet.
                │          divider ◄── tank ◄── osc_core + coil ──► outbuf ──► clkp/clkn 4.5 GHz
                │   p[3:0], div_rst ▲           ▲ bank[5:0], osc_en
                └──► nagare_ctrl (SystemVerilog; ref_clk and fb_clk domains)
-                     sequencer · frequency race · binary search · phase step · MASH 1-1 · lock
+                     sequencer · frequency race · binary search · phase step · MASH 1-1
+                     · triangle profile · lock and loss of lock · standby · registers
    bias (beta multiplier) ─► ib_cp, ib_osc, ib_div, ib_buf; vmid 0.65 V to the preset
 ```
 
@@ -45,8 +48,11 @@ verdict: **only SIGNOFF PASS is signed off**; SIGNOFF OPEN means every miss is o
 list, which is the state of this landing.
 
 Longer runs are make targets outside CI, recorded in `notes/runs.md`: `make loop-full CORNER=C`
-(deck A, the whole transistor loop from a 1 ns error, 45 to 70 minutes a corner) and `make
-osc-table CORNER=C` (every code ramped through the vctrl window).
+(deck A, the whole transistor loop from a 1 ns error, 45 to 70 minutes a corner), `make
+osc-table CORNER=C` (every code ramped through the vctrl window), `make divider-mash CORNER=C`
+(the MASH's own modulus sequence on the divider's transistors), `make noise CORNER=C` (the jitter
+estimate and docs/phase_noise.png by hand) and `make crossings BENCH=B CORNER=C` (a block's bench
+at the crossings of process, supply, temperature and passives).
 
 ## Results
 
@@ -122,6 +128,6 @@ against the logic bench). The main open design items:
 | `rtl/` | the logic, `nagare_ctrl` and its modules |
 | `tests/` | pytest; `tests/rtl/` the logic's Icarus benches; `tests/cases/` inputs the project writes |
 | `signoff/` | `pll.toml` (benches, cells), `pll.limits.toml` (the locked rows), `pending` |
-| `docs/` | one page a block, the review table (`review.md`), plots |
-| `doc/design_review.rst` | the cases of the second reading of the plan and where each stands |
+| `docs/` | one page a block, the logic, the model and the noise estimate, plots |
+| `doc/design_review.rst` | the review table: R1 to R21 and the project's own cases, each with its fix, test or run, and state |
 | `notes/` | design failures (`failures.md`), cost of runs and CI (`cost.md`), runs outside CI (`runs.md`) |

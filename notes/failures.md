@@ -519,3 +519,8 @@ The loop model (model/) and the logic's race compensation (nagare_ctrl's B_CYC a
 - osc_core at ss_cold on its own bench: least tank swing 0.350 V differential peak over the band
   (largest 0.639 V), under the 0.6 V asked at ss; the bank rows, the fine range and bank settling
   hold. Cause: ib_osc 31.3 uA (0.63 of tt), as above. Fix, not made: as for the buffer's tank.
+- Oscillator bench at ff_hot: code 36 at 0.90 V never settled within its four held runs (0.391 MHz
+  drift against 0.2 MHz), so the bench gave no figure. Cause: not isolated; ib_osc is 82 uA (1.64
+  of tt) and the tank swings 1.22 to 1.42 V differential peak, so the amplitude still settles when
+  the cycles are read. Fix, not made: the same bias-current spread as at ss_cold sets this case, and
+  the core's oxide stress at ff_hot (not measured) must be read once the bench completes there.

@@ -266,3 +266,10 @@ run converged.
 The three bank rows hold at ss_cold. The least tank swing is 0.35 V differential peak, under the
 0.6 V that the plan asks at ss, because ib_osc is 31.3 uA there (bias bench above). The pump
 bench's cp_dc run at ss_cold with the cp of 21:40 gives mismatch_pct 0.084 (read from its log).
+
+Oscillator bench at ff_hot (plain crossing configuration, 7.7 min): stopped after 73 held runs,
+because code 36 at 0.90 V had not settled in four runs (its pairs of cycles moved +0.391 MHz, the
+bench allows 0.2 MHz), so no figure. The held runs it finished, read from their raw files, swing
+1.22 to 1.42 V differential peak (tt: 0.70 to 1.08 V), with ib_osc at 82 uA. Not run: the
+oscillator bench at ff_wcs and ss_bcs, and the divider bench at any crossing (its BAND, AMPLITUDE
+and LAT_EST tables hold tt, ss and ff only, so it stops on a crossing's name).
