@@ -1,32 +1,3 @@
-"""The loop model's ngspice deck, written from a fit (model/fit.py) and the logic's compiled image.
-
-    oscillator  model/osc.va through OpenVAF: 1/f^2 = a + sum bk_i*b_i + G(vctrl), start-up
-    divider     XSPICE digital, 16 + p[3:0]: a 5-bit down-counter clocked by the tank's zero
-                crossings, reloaded with 15 + p at zero (p sampled there, K cycles after the feedback
-                edge's clock: the first tank edge after the measured window's end, at most 14),
-                held at 15 + p while the restart is on; the restart reaches the counter through the
-                measured latency b; the feedback edge leaves its flop the measured clock-to-output
-                delay after its tank edge
-    pfd         XSPICE digital: two flops (the measured clock-to-output delays) and an AND reset (the
-                measured reset pulse); early = the DN flop sampled on the reference edge, flipping at
-                the measured feedback lead; inwin = UP and DN both over at the reference and at the
-                feedback edge, each delayed by the reset path plus a side of the measured window
-                (narrow, or wide when `wide`), so the window is two-sided
-    cp          the fitted UP and DN currents against vctrl, switched by the pfd's up and dn (gated
-                by cp_en); preset: the measured currents of the preset path (bias cell's vmid
-                through the cp's preset gates) into C1's top plate and into vctrl, each against
-                its node's voltage
-    lpf         the real lpf cell (kit rppd and cap_cmim) from the run's netlist
-    logic       rtl/nagare_ctrl.sv through d_cosim and Icarus, its outputs after one clock-to-output
-                delay (LOGIC_T_OUT, an estimate until the routed delay is known)
-    reference   150 MHz pulse source with 50 ps edges
-
-Every XSPICE delay is set in ps (their default is 1 ns). A run starts with rst_n low and the tank
-still (uic), every capacitor empty or, for the long runs, the filter at a lock point, and is bounded
-by a number of reference cycles. The register port is held at zero or driven from a d_source file of
-writes.
-"""
-
 import re
 from pathlib import Path
 

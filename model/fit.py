@@ -1,25 +1,3 @@
-"""The loop model's parameters, fitted per corner to the block benches' runs.
-
-    oscillator   1/f^2 = a + sum_i bk_i*b_i + G(vctrl), G tabulated at 0.30..0.90 V in 0.05 V steps
-                 (G(vmid) = 0, so a is 1/f^2 at code 0 and vmid); linear in its unknowns, solved by
-                 least squares from the oscillator bench: codes 0, 1, 2, 4, 8, 16, 32, 63 at vmid and
-                 all 13 vctrl points at the code nearest the lock frequency
-    charge pump  UP and DN currents against vctrl and the switch-on time, from the pump bench
-    pfd          clock-to-output delays, reset pulse, early's flip and the lock windows, pump bench
-    divider      clock-to-feedback delay, restart latency b and p window, from the divider bench
-    lpf          R, C1, C2 of the lpf cell, from its impedance in a small .ac run
-    preset       the currents of the bias cell's vmid through the cp's preset gates into vctrl and
-                 into C1's top plate, against their voltage (.dc)
-    vctrl load   the vco's port and the pump's output capacitance at vctrl (.ac), counted in C2
-    loop         crossover and phase margin from the fitted Kvco at the lock point, Icp, N = 30 and the
-                 lpf, with the pump's half-period sampling delay
-
-`measure(s)` runs the benches at the corner of the Setup s (through benches/spice.py, so under signoff
-the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST) and fits; `report(fit)` gives the fits' worst
-errors against the points they were fitted on as figure lines. The fits themselves are pure
-functions of their points; each refuses too few points, and none extrapolates.
-"""
-
 import sys
 from pathlib import Path
 

@@ -1,14 +1,3 @@
-"""Phase noise and integrated jitter of the loop at one corner, an estimate from the cells' own runs.
-
-The oscillator's noise comes from its impulse sensitivity (charge kicks in one held transient against
-a run without them) and from .noise at bias points across its cycle; the pump's from .noise with both
-switches on, weighted by its on-time; the filter resistor's from 4kTR. The divider, the reference and
-the supply enter as stated assumptions. ngspice has no periodic noise analysis and its devices are
-silent in a transient, so every figure here is an estimate.
-
-    python3 model/noise.py [--corner tt] [--fit model_fit.json] [--on-time-ps T] [--pushing-mhz-per-v K]
-"""
-
 import json
 import re
 import sys

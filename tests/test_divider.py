@@ -1,5 +1,3 @@
-"""Known answers for the divider bench's measurements, and inputs they must refuse."""
-
 import numpy as np
 import pytest
 

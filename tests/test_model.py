@@ -1,5 +1,3 @@
-"""The loop model's fits, loop margin, lock-time measure, VCD reader and deck tables."""
-
 import re
 
 import numpy as np
