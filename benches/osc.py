@@ -1,7 +1,9 @@
 import csv
 import re
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -39,6 +41,17 @@ KICK_RANGE = (0.02, 0.08)
 OFFSET_RANGE = (-0.03, 0.0)   # V, vctrl's start below its source
 OFFSET_GAIN = 0.15     # share of vctrl's start offset still left, on average, over the measured cycles
 ATTEMPTS = 4           # runs of one held point before the bench gives up
+
+# bank settling, pushing, stress with the tail high
+SETTLE_AT = 2.5e-9     # s: the bit changes once the held start has settled
+SETTLE_WINDOW = 20e-9  # s after each change
+SETTLE_TAIL = 4e-9     # s at the end of a window whose mean is the settled value
+SETTLE_EDGE = 50e-12   # s, the bit's edge at its source
+F_BAND = 1e6           # Hz
+NODE_BAND = 10e-3      # V
+PUSH_STEP = 0.01       # V either side of the corner's supply
+TAIL_HIGH = 0.10       # share added to the core's bias current
+WORKERS = 2            # ngspice runs at once, one thread each
 
 
 # ---- measurement: pure functions ---------------------------------------------------------------
@@ -333,9 +346,19 @@ def _surroundings(loads, have):
     return "\n".join(lines)
 
 
-def _deck(s, code, title, source, t_stop, tmax, loads, probes, have, kick=KICK, preset=None, stem=None):
+def _boost(current):
+    """Lines that add current to the core's bias input, behind an ammeter (vibm) on the bias cell's output."""
+    if not current:
+        return ""
+    return f"vibm ib_osc ib_core 0\niboost vddr ib_core dc {current:.5e}\n"
+
+
+def _deck(s, code, title, source, t_stop, tmax, loads, probes, have, kick=KICK, preset=None, stem=None, timed=None,
+          boost=0.0):
     have = cells_present() if have is None else have
-    bits = "\n".join(_static(f"b{k}", "{vdd}" if code >> k & 1 else "0") for k in range(6))
+    timed = timed or {}
+    bits = "\n".join(f"vb{k} b{k}_s 0 {timed[k]}\nxrb{k} b{k}_s b{k} 0 rppd {R_STATIC} b=0" if k in timed
+                      else _static(f"b{k}", "{vdd}" if code >> k & 1 else "0") for k in range(6))
     saves = " ".join(["v(outp)", "v(outn)", "v(vctrl)", "i(vddo)", *probes])
     presets = "".join(f".ic v({node})={value:.5f}\n" for node, value in (preset or {}).items())
     return f"""* osc bench: code {code}, {title}
@@ -346,7 +369,7 @@ vddo vddo 0 {{vdd}}
 {_static("osc_en", "{vdd}")}
 vvc vcs 0 {source}
 xrvc vcs vctrl 0 rppd {R_VCTRL} b=0
-xvco outp outn vctrl b0 b1 b2 b3 b4 b5 ib_osc osc_en vddo 0 vco
+{_boost(boost)}xvco outp outn vctrl b0 b1 b2 b3 b4 b5 {"ib_core" if boost else "ib_osc"} osc_en vddo 0 vco
 .ic v(outp)={{vdd+{kick:.5g}}} v(outn)={{vdd-{kick:.5g}}}
 {presets}.save {saves}
 .control
@@ -358,7 +381,7 @@ write {stem or f"osc_c{code}"}.raw {saves}
 """
 
 
-def deck(s, code, v_lo, v_hi, tmax, loads=True, probes=(), have=None, edge=EDGE, preset=None):
+def deck(s, code, v_lo, v_hi, tmax, loads=True, probes=(), have=None, edge=EDGE, preset=None, boost=0.0, stem=None):
     """The deck of one code: kick at v_lo - edge, settle, ramp to v_hi + edge (and on, for vctrl's lag).
 
     preset: {node: volts} held while the operating point is found (the tail, for a settled start)."""
@@ -366,7 +389,7 @@ def deck(s, code, v_lo, v_hi, tmax, loads=True, probes=(), have=None, edge=EDGE,
     t_stop = T_KICK + (stop - start) / RAMP
     source = f"pwl(0 {start:.4f} {T_KICK:.4e} {start:.4f} {t_stop:.4e} {stop:.4f})"
     return _deck(s, code, f"vctrl ramp {start:.3f} to {stop:.3f} V", source, t_stop, tmax, loads, probes, have,
-                 preset=preset)
+                 preset=preset, stem=stem, boost=boost)
 
 
 def hold_deck(s, code, v, tmax, t_stop, kick, preset, probes=(), have=None):
@@ -433,7 +456,7 @@ def _wave(raw, vec, code):
     raise MeasureError(f"code {code}: the run did not write {vec}")
 
 
-def ramp(s, code, points, tmax, loads=True, stress=False, edge=EDGE, tail=None):
+def ramp(s, code, points, tmax, loads=True, stress=False, edge=EDGE, tail=None, boost=0.0):
     """run_code, started with tail = (core node, volts) preset; the fifth result is the tail's mean over
     the first 2 HOLD_PAIRS cycles after T_KICK (None without a preset)."""
     points = sorted(float(v) for v in points)
@@ -443,8 +466,9 @@ def ramp(s, code, points, tmax, loads=True, stress=False, edge=EDGE, tail=None):
     if tail is not None:
         preset = {f"xvco.xcore.{tail[0]}": tail[1]}
         probes = sorted(set(probes) | {f"v(xvco.xcore.{tail[0]})"})
-    raw, seconds = _run(s, deck(s, code, points[0], points[-1], tmax, loads, probes, edge=edge, preset=preset),
-                        f"osc_c{code}")
+    stem = f"osc_c{code}" + ("_boost" if boost else "")
+    raw, seconds = _run(s, deck(s, code, points[0], points[-1], tmax, loads, probes, edge=edge, preset=preset,
+                                boost=boost, stem=stem), stem)
     t, vd, vc, isup = _waves(raw, code)
     freq, vmean, peak, imean = cycles(t, vd, vc, isup, t0=T_KICK)
     _check_steps(freq, tmax, code)
@@ -464,13 +488,13 @@ def ramp(s, code, points, tmax, loads=True, stress=False, edge=EDGE, tail=None):
     return records, result, seconds, len(t), tail_mean
 
 
-def settled_ramp(s, code, points, tmax, node, tail, loads=True, stress=False, edge=EDGE):
+def settled_ramp(s, code, points, tmax, node, tail, loads=True, stress=False, edge=EDGE, boost=0.0):
     """ramp() with the tail preset, run again from the measured tail until the two agree.
 
     Returns records, stress, seconds, steps, runs and the tail's measured mean."""
     seconds, steps_ = 0.0, 0
     for run in range(1, ATTEMPTS + 1):
-        records, result, sec, n, measured = ramp(s, code, points, tmax, loads, stress, edge, (node, tail))
+        records, result, sec, n, measured = ramp(s, code, points, tmax, loads, stress, edge, (node, tail), boost)
         seconds, steps_ = seconds + sec, steps_ + n
         if abs(measured - tail) <= TAIL_TOLERANCE:
             return records, result, seconds, steps_, run, measured
@@ -610,17 +634,255 @@ def _start(points, code, v):
     return {}, 0.8 * F_FIRST
 
 
+class _Aborted(MeasureError):
+    """A chain of held runs stopped because another one failed."""
+
+
 def ends(s, node, codes=CODES, vctrls=ENDS):
     """Held points {(code, vctrl): record} of every code at each of vctrls (rising codes, each from the
-    code below it), with the seconds and steps spent."""
-    points, seconds, steps_ = {}, 0.0, 0
-    for code in sorted(codes):
-        tmax = step_bound({c: points[(c, max(vctrls))]["f"] for c, w in points if w == max(vctrls)}, code)
-        for v in vctrls:
-            guess, f_guess = _start(points, code, v)
-            points[(code, v)], sec, n = hold_point(s, code, v, tmax, node, guess, f_guess)
-            seconds, steps_ = seconds + sec, steps_ + n
-    return points, seconds, steps_
+    code below it), with the seconds and steps spent.
+
+    Each vctrl's chain runs in its own thread. A point waits for the points its start and time step are
+    taken from, so every deck is the one a single chain in order would write."""
+    codes, top = sorted(codes), max(vctrls)
+    points, spent = {}, [0.0, 0]
+    guard = threading.Lock()
+    ready = {(c, v): threading.Event() for c in codes for v in vctrls}
+    failed = threading.Event()
+
+    def wait(key):
+        while not ready[key].wait(0.5):
+            if failed.is_set():
+                raise _Aborted("another chain of held runs failed")
+
+    def chain(index, v):
+        try:
+            for position, code in enumerate(codes):
+                if position:
+                    wait((codes[position - 1], top))
+                if code - 1 not in codes:
+                    for earlier in vctrls[:index]:
+                        wait((code, earlier))
+                with guard:
+                    known = dict(points)
+                tmax = step_bound({c: known[(c, top)]["f"] for c, w in known if w == top}, code)
+                guess, f_guess = _start(known, code, v)
+                record, sec, n = hold_point(s, code, v, tmax, node, guess, f_guess)
+                with guard:
+                    points[(code, v)] = record
+                    spent[0], spent[1] = spent[0] + sec, spent[1] + n
+                ready[(code, v)].set()
+        except BaseException:
+            failed.set()
+            raise
+
+    with ThreadPoolExecutor(len(vctrls)) as pool:
+        jobs = [pool.submit(chain, index, v) for index, v in enumerate(vctrls)]
+    errors = [job.exception() for job in jobs if job.exception() is not None]
+    if errors:
+        raise next((e for e in errors if not isinstance(e, _Aborted)), errors[0])
+    ordered = {(c, v): points[(c, v)] for c in codes for v in vctrls}
+    return ordered, spent[0], spent[1]
+
+
+def together(jobs, workers=WORKERS):
+    """The results of callables run on `workers` threads, in the order given; the first failure is raised
+    once the running ones end, and jobs not yet started are dropped."""
+    pool = ThreadPoolExecutor(workers)
+    futures = [pool.submit(job) for job in jobs]
+    try:
+        return [future.result() for future in futures]
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+
+
+# ---- bank settling, pushing and the tail's stress -----------------------------------------------
+
+class Unsettled(MeasureError):
+    """A record that had not settled by the end of its window."""
+
+
+def settle_time(starts, stops, values, t_change, t_end, band, tail=SETTLE_TAIL, anchor=None):
+    """(seconds from t_change until the values stay within band of their settled value, settled value).
+
+    values[i] belongs to the interval starts[i] to stops[i]; only intervals wholly after t_change and
+    up to t_end count. The settled value is the mean of the intervals that start in the last `tail`
+    seconds, or anchor where one is given, and the tail's mean must then lie within band of it.
+    A value in the tail outside the band raises Unsettled."""
+    starts, stops, values = (np.asarray(a, float) for a in (starts, stops, values))
+    if not (starts.shape == stops.shape == values.shape) or starts.ndim != 1:
+        raise MeasureError("interval starts, ends and values differ in length")
+    if not (np.all(np.isfinite(starts)) and np.all(np.isfinite(stops)) and np.all(np.isfinite(values))):
+        raise MeasureError("an interval or value is not finite")
+    if band <= 0 or tail <= 0 or t_end - tail <= t_change:
+        raise MeasureError(f"window {t_change:g} to {t_end:g} s cannot hold a {tail:g} s tail")
+    inside = (starts >= t_change) & (stops <= t_end)
+    starts, stops, values = starts[inside], stops[inside], values[inside]
+    last = starts >= t_end - tail
+    if last.sum() < 2 or last.all():
+        raise MeasureError(f"{int(last.sum())} intervals in the tail of {int(inside.sum())}: too few to settle on")
+    settled = float(np.mean(values[last]))
+    if anchor is not None:
+        if not abs(settled - anchor) <= band:
+            raise Unsettled(f"settled at {settled:.6g} against {anchor:.6g} before the change")
+        settled = float(anchor)
+    out = np.nonzero(np.abs(values - settled) > band)[0]
+    if len(out) and last[out[-1]]:
+        raise Unsettled(f"still {values[out[-1]] - settled:+.4g} off at {stops[out[-1]]:.4g} s")
+    since = stops[out[-1]] if len(out) else starts[0]
+    return float(since - t_change), settled
+
+
+def pairs(rises):
+    """(starts, ends) of consecutive pairs of cycles: the divider loads alternate cycles differently."""
+    rises = np.asarray(rises, float)
+    count = (len(rises) - 1) // 2
+    if count < 1:
+        raise MeasureError(f"{len(rises)} crossings hold no pair of cycles")
+    return rises[0:2 * count:2], rises[2:2 * count + 1:2]
+
+
+def toggle_settling(t, vd, nodes, t_first, t_back, t_end, start=HOLD_SETTLE):
+    """{"first": seconds, "back": seconds} for a bit changed at t_first and back at t_back, with reasons.
+
+    nodes: {name: waveform} of the bit's switch nodes. Frequency (pairs of cycles) to F_BAND and each
+    node's cycle mean to NODE_BAND; the change back is held to the levels before the first change.
+    A change that has not settled by the end of its window counts its whole window, with its reason."""
+    t, vd = np.asarray(t, float), np.asarray(vd, float)
+    if not nodes:
+        raise MeasureError("no switch node to read")
+    if not start < t_first < t_back < t_end:
+        raise MeasureError(f"the changes at {t_first:g} and {t_back:g} s do not fit between {start:g} and {t_end:g} s")
+    rises = edges(t, vd, 0.0, True, start, None)
+    records = []
+    lo, hi = pairs(rises)
+    records.append((lo, hi, 2.0 / (hi - lo), F_BAND, "frequency"))
+    for name, wave in nodes.items():
+        wave = np.asarray(wave, float)
+        records.append((rises[:-1], rises[1:], _cycle_means(t, wave, rises), NODE_BAND, name))
+    result, reasons = {}, []
+    for label, a, b in (("first", t_first, t_back), ("back", t_back, t_end)):
+        worst = 0.0
+        for lo, hi, values, band, name in records:
+            anchor = None
+            if label == "back":
+                before = (lo >= start) & (hi <= t_first)
+                if before.sum() < 2:
+                    raise MeasureError(f"{int(before.sum())} intervals before the first change: no level to return to")
+                anchor = float(np.mean(values[before]))
+            try:
+                worst = max(worst, settle_time(lo, hi, values, a, b, band, anchor=anchor)[0])
+            except Unsettled as why:
+                worst = b - a
+                reasons.append(f"{label} change, {name}: {why}")
+        result[label] = worst
+    return result, reasons
+
+
+def worst_settle(times):
+    """(seconds, bit, direction) of the slowest change in {(bit, direction): seconds}; the lower bit on a tie."""
+    if not times:
+        raise MeasureError("no bit was switched")
+    for key, value in times.items():
+        if not np.isfinite(value) or value < 0:
+            raise MeasureError(f"bit {key} settled in {value} s")
+    key = max(sorted(times), key=lambda k: times[k])
+    return times[key], key[0], key[1]
+
+
+def pushing(f_low, f_high, vdd_low, vdd_high):
+    """Frequency's slope against the supply, Hz/V, sign kept."""
+    values = np.array([f_low, f_high, vdd_low, vdd_high], float)
+    if not np.all(np.isfinite(values)) or min(f_low, f_high) <= 0:
+        raise MeasureError(f"pushing from {f_low} and {f_high} Hz")
+    if not vdd_high - vdd_low > 0:
+        raise MeasureError(f"the supply steps from {vdd_low} to {vdd_high} V: no rise")
+    return (f_high - f_low) / (vdd_high - vdd_low)
+
+
+def switch_nodes(netlist_text, cell="osc_core"):
+    """{bit: (node, node)}: the two nets that each bank bit's NMOS switch joins, neither a port."""
+    match = re.search(rf"(?ims)^\.subckt\s+{cell}\s+([^\n]*)\n(.*?)^\.ends", netlist_text)
+    if not match:
+        raise MeasureError(f"no .subckt {cell} in the netlist")
+    ports = [p.lower() for p in match[1].split() if "=" not in p]
+    if len(ports) < 9:
+        raise MeasureError(f"{cell} has {len(ports)} ports, not outp outn vctrl b0 to b5 and more")
+    found = {}
+    for line in match[2].split("\n"):
+        tokens = line.lower().split()
+        if len(tokens) >= 6 and tokens[0].startswith("x") and tokens[5] == "sg13_lv_nmos":
+            d, g, s = tokens[1:4]
+            if g in ports[3:9] and d not in ports and s not in ports and d != s:
+                found.setdefault(ports.index(g) - 3, set()).update({d, s})
+    if sorted(found) != list(range(6)) or any(len(v) != 2 for v in found.values()):
+        raise MeasureError(f"not one switch between two internal nets for each bit: {found}")
+    return {bit: tuple(sorted(v)) for bit, v in found.items()}
+
+
+def toggle(s, lock_code, bit, record, tmax, node):
+    """One held run at the lock point with bank bit `bit` changed at SETTLE_AT and back SETTLE_WINDOW later.
+
+    Returns ({"first": s, "back": s}, reasons, seconds, steps)."""
+    pair = switch_nodes(Path(s.netlist).read_text())[bit]
+    probes = [f"xvco.xcore.{n}" for n in pair]
+    was = s.vdd if lock_code >> bit & 1 else 0.0
+    other = s.vdd - was
+    t_back = SETTLE_AT + SETTLE_WINDOW
+    t_end = t_back + SETTLE_WINDOW
+    source = (f"pwl(0 {was} {SETTLE_AT:.4e} {was} {SETTLE_AT + SETTLE_EDGE:.4e} {other} "
+              f"{t_back:.4e} {other} {t_back + SETTLE_EDGE:.4e} {was})")
+    start = {"tail": record["tail"], "kick": next_kick(record), "offset": next_offset(record)}
+    preset = {"vctrl": LOCK_V + start["offset"], f"xvco.xcore.{node}": start["tail"]}
+    stem = f"osc_bit{bit}"
+    text = _deck(s, lock_code, f"bit {bit} switched at {SETTLE_AT:.3g} s and back at {t_back:.3g} s",
+                 f"dc {LOCK_V:.4f}", t_end, tmax, True, [f"v({p})" for p in probes], None, start["kick"], preset,
+                 stem, timed={bit: source})
+    raw, seconds = _run(s, text, stem)
+    t, vd, vc, _ = _waves(raw, lock_code)
+    freq, _, _, _ = cycles(t, vd, vc)
+    _check_steps(freq, tmax, lock_code)
+    nodes = {n: _wave(raw, p, lock_code) for n, p in zip(pair, probes)}
+    result, reasons = toggle_settling(t, vd, nodes, SETTLE_AT, t_back, t_end)
+    return result, reasons, seconds, len(t)
+
+
+def bank_jobs(s, lock_code, record, f_top, node):
+    """One toggle() job a bank bit, bit 0 first, each at the time step of the faster of its two codes."""
+    jobs = []
+    for bit in range(6):
+        other = lock_code ^ (1 << bit)
+        tmax = 1.0 / (STEPS_PER_CYCLE * F_MARGIN * f_top[min(lock_code, other)])
+        jobs.append(lambda bit=bit, tmax=tmax: toggle(s, lock_code, bit, record, tmax, node))
+    return jobs
+
+
+def bank_settling(lock_code, results):
+    """Every bit switched from the lock code and back: ({(bit, "on"/"off"): seconds}, reasons, seconds, steps)
+    from bank_jobs' results."""
+    if len(results) != 6:
+        raise MeasureError(f"{len(results)} bank bits switched, 6 needed")
+    times, reasons, seconds, steps_ = {}, [], 0.0, 0
+    for bit, (result, why, sec, n) in enumerate(results):
+        first = "off" if lock_code >> bit & 1 else "on"
+        times[(bit, first)] = result["first"]
+        times[(bit, "on" if first == "off" else "off")] = result["back"]
+        reasons += [f"bit {bit}: {w}" for w in why]
+        seconds, steps_ = seconds + sec, steps_ + n
+    return times, reasons, seconds, steps_
+
+
+def bias_current(s):
+    """The bias cell's current into the core at the operating point, from an .op run."""
+    text = _deck(s, 0, "operating point for the core's bias current", "dc 0.3", 1e-9, 1e-11, True, (), None,
+                 boost=1e-12).split(".control")[0]
+    text = re.sub(r"(?m)^\.save .*\n", "", text)
+    text += ".control\nop\nlet ibias_core = vibm#branch\nprint ibias_core\n.endc\n.end\n"
+    log = spice.run(text, s.folder, "osc_ibias")
+    current = spice.measures(log, ["ibias_core"])["ibias_core"]
+    if not current > 0:
+        raise MeasureError(f"the bias cell gives the core {current} A")
+    return current
 
 
 # ---- the bench ---------------------------------------------------------------------------------
@@ -653,16 +915,19 @@ def bench(s):
     # ramps: stress at the band's ends, the curve's shape for the lock search
     ramps, stress, ramp_runs = {}, {}, 0
 
-    def full(code, stressed):
+    def full(code, stressed, boost=0.0):
+        return settled_ramp(s, code, VCTRLS, step_bound(f_top, code), node, points[(code, min(ENDS))]["tail"],
+                            True, stressed, boost=boost)
+
+    def keep(code, result):
         nonlocal seconds, steps_, ramp_runs
-        records, st, sec, n, runs, _ = settled_ramp(s, code, VCTRLS, step_bound(f_top, code), node,
-                                                     points[(code, min(ENDS))]["tail"], True, stressed)
+        records, st, sec, n, runs, _ = result
         ramps[code], seconds, steps_, ramp_runs = records, seconds + sec, steps_ + n, ramp_runs + runs - 1
         if st is not None:
             stress[code] = st
 
-    for code in STRESS_CODES:
-        full(code, True)
+    for code, result in zip(STRESS_CODES, together([lambda c=c: full(c, True) for c in STRESS_CODES])):
+        keep(code, result)
 
     # lock code
     shapes = {c: (r[min(ENDS)][0], r[LOCK_V][0], r[max(ENDS)][0]) for c, r in ramps.items()}
@@ -682,8 +947,37 @@ def bench(s):
     lock_code, below, above = fine_range({**table, **{key: r["f"] for key, r in lock.items()}})
     if lock_code != nearest:
         raise MeasureError(f"the lock search chose code {nearest}, the table {lock_code}")
+
+    # from the lock point: bank settling, supply pushing, the lock code's ramp; and the stress with the tail
+    # current high, on the code of the worst channel stress
+    record = lock[(lock_code, LOCK_V)]
+    start = {"tail": record["tail"], "kick": next_kick(record), "offset": next_offset(record)}
+    worst = max(sorted(stress), key=lambda c: stress[c][0])
+    variants = {name: _variant(s, f"push_{name}", vdd=round(s.vdd + step, 6))
+                for name, step in (("low", -PUSH_STEP), ("high", PUSH_STEP))}
+    jobs = [lambda: full(worst, True, TAIL_HIGH * bias_current(s)), *bank_jobs(s, lock_code, record, f_top, node),
+            *[lambda v=v: hold_point(v, lock_code, LOCK_V, step_bound(f_top, lock_code), node, start, record["f"])
+              for v in variants.values()]]
     if lock_code not in ramps:
-        full(lock_code, False)
+        jobs.append(lambda: full(lock_code, False))
+    results = together(jobs)
+
+    settle, late, sec, n = bank_settling(lock_code, results[1:7])
+    seconds, steps_ = seconds + sec, steps_ + n
+    for why in late:
+        print(f"bank settling: {why}", file=sys.stderr)
+    settle_s, settle_bit, _ = worst_settle(settle)
+
+    pushed = dict(zip(variants, results[7:9]))
+    for _, sec, n in pushed.values():
+        seconds, steps_ = seconds + sec, steps_ + n
+    push = pushing(pushed["low"][0]["f"], pushed["high"][0]["f"], s.vdd - PUSH_STEP, s.vdd + PUSH_STEP)
+
+    if lock_code not in ramps:
+        keep(lock_code, results[9])
+
+    _, high_stress, sec, n, runs, _ = results[0]
+    seconds, steps_, ramp_runs = seconds + sec, steps_ + n, ramp_runs + runs - 1
 
     write_points(Path(s.folder) / "osc_points.csv", {**points, **lock})
     held_points = [*points.values(), *lock.values()]
@@ -702,6 +996,11 @@ def bench(s):
         "power_max_mw": max([r["power"] for r in held_points] + [r[3] for r in ramp_points]) * 1e3,
         "vmax_channel_v": max(v[0] for v in stress.values()),
         "vmax_bulk_v": max(v[1] for v in stress.values()),
+        "vmax_channel_tail_v": high_stress[0],
+        "bank_settle_ns": settle_s * 1e9,
+        "bank_settle_bit": settle_bit,
+        "bank_unsettled": len(late),
+        "pushing_mhz_per_v": push / 1e6,
         "end_drift_mhz": max(abs(r["drift"]) for r in held_points) / 1e6,
         "reruns": sum(r["runs"] - 1 for r in held_points) + ramp_runs,
         "run_s": seconds,

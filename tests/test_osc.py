@@ -1,10 +1,11 @@
 import numpy as np
 import pytest
 
+from benches import osc
 from benches.measure import MeasureError
-from benches.osc import (F_LOCK, LOCK_V, at_point, band_edges, bracket, cycles, fine_range, held, least_overlap,
-                         mos_pairs, overlaps, predict_lock, read_csv, steps, tail_node, terminal_stress, unsettled,
-                         write_csv)
+from benches.osc import (F_LOCK, LOCK_V, Unsettled, at_point, band_edges, bracket, cycles, fine_range, held,
+                         least_overlap, mos_pairs, overlaps, pairs, predict_lock, pushing, read_csv, settle_time, steps,
+                         switch_nodes, tail_node, terminal_stress, toggle_settling, unsettled, worst_settle, write_csv)
 
 VS = [round(0.30 + 0.05 * k, 2) for k in range(13)]
 
@@ -401,3 +402,190 @@ def test_tail_node_refuses_a_cell_without_one():
         tail_node(on_a_port, "core")
     with pytest.raises(MeasureError):
         tail_node(CORE, "osc_core")
+
+
+# ---- bank settling ----------------------------------------------------------------------------
+
+def relaxing(t_change, final, offset, tau, t_end=25e-9, width=0.22e-9):
+    """Intervals after t_change whose value relaxes from final + offset to final with time constant tau."""
+    starts = np.arange(t_change, t_end - width, width)
+    stops = starts + width
+    return starts, stops, final + offset * np.exp(-(stops - t_change) / tau)
+
+
+def test_settle_time_of_a_known_relaxation_in_either_direction():
+    for offset in (20e6, -20e6):
+        starts, stops, values = relaxing(3e-9, 4.5e9, offset, 2e-9)
+        seconds, settled = settle_time(starts, stops, values, 3e-9, 25e-9, 1e6)
+        assert seconds == pytest.approx(2e-9 * np.log(20), abs=0.25e-9)    # 5.99 ns; tau 4 ns would give 12
+        assert settled == pytest.approx(4.5e9, abs=0.01e6)
+
+
+def test_settle_time_to_a_given_level():
+    starts, stops, values = relaxing(3e-9, 0.6, -0.9, 1.5e-9)
+    seconds, settled = settle_time(starts, stops, values, 3e-9, 25e-9, 10e-3, anchor=0.6)
+    assert seconds == pytest.approx(1.5e-9 * np.log(90), abs=0.25e-9)
+    assert settled == 0.6
+    with pytest.raises(Unsettled):
+        settle_time(starts, stops, values, 3e-9, 25e-9, 10e-3, anchor=0.63)   # not where it was before
+
+
+def test_settle_time_refuses_a_drift_and_garbage():
+    starts = np.arange(0, 20e-9, 0.2e-9)
+    stops = starts + 0.2e-9
+    with pytest.raises(Unsettled):
+        settle_time(starts, stops, 4.5e9 + 1e6 * stops / 1e-9, 0.0, 20e-9, 1e6)   # 1 MHz/ns to the end
+    values = np.full(len(starts), 4.5e9)
+    with pytest.raises(MeasureError):
+        settle_time(starts, stops, values[:-1], 0.0, 20e-9, 1e6)
+    bad = values.copy()
+    bad[5] = np.nan
+    with pytest.raises(MeasureError):
+        settle_time(starts, stops, bad, 0.0, 20e-9, 1e6)
+    with pytest.raises(MeasureError):
+        settle_time(starts, stops, values, 0.0, 3e-9, 1e6)                     # window shorter than its tail
+    with pytest.raises(MeasureError):
+        settle_time(starts, stops, values, 30e-9, 40e-9, 1e6)                  # nothing in the window
+
+
+def test_pairs_of_cycles():
+    lo, hi = pairs([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    assert list(lo) == [0.0, 2.0] and list(hi) == [2.0, 4.0]
+    with pytest.raises(MeasureError):
+        pairs([0.0, 1.0])
+
+
+def toggled_tank(t1=2.5e-9, t2=22.5e-9, t_end=42.5e-9, step=2e-12):
+    """A tank stepped at t1 and back at t2: frequency 4.5 -> 4.9 GHz then back; one switch node 0 -> 0.57 V -> 0."""
+    t = np.arange(0, t_end, step)
+    f = np.full_like(t, 4.5e9)
+    node = np.zeros_like(t)
+    first, back = (t >= t1) & (t < t2), t >= t2
+    f[first] = 4.9e9 + 10e6 * np.exp(-(t[first] - t1) / 2e-9)        # to 1 MHz: 4.6 ns
+    f[back] = 4.5e9 - 8e6 * np.exp(-(t[back] - t2) / 1e-9)           # 2.1 ns
+    node[first] = 0.57 - 0.9 * np.exp(-(t[first] - t1) / 2e-9)       # to 10 mV: 9.0 ns
+    node[back] = 0.57 * np.exp(-(t[back] - t2) / 1.5e-9)             # 6.1 ns
+    vd = 0.8 * np.sin(2 * np.pi * np.cumsum(f) * step)
+    return t, vd, node
+
+
+def test_toggle_settling_takes_the_slower_of_frequency_and_node():
+    t, vd, node = toggled_tank()
+    result, reasons = toggle_settling(t, vd, {"kp5": node}, 2.5e-9, 22.5e-9, 42.5e-9)
+    assert reasons == []
+    assert result["first"] == pytest.approx(2e-9 * np.log(90), abs=0.4e-9)
+    assert result["back"] == pytest.approx(1.5e-9 * np.log(57), abs=0.4e-9)
+
+
+def test_toggle_settling_counts_a_slow_change_as_its_window():
+    t, vd, node = toggled_tank()
+    slow = node + 0.05 * (t > 22.5e-9)         # never returns to its level before the first change
+    result, reasons = toggle_settling(t, vd, {"kp5": slow}, 2.5e-9, 22.5e-9, 42.5e-9)
+    assert result["back"] == pytest.approx(20e-9)
+    assert len(reasons) == 1 and "back" in reasons[0]
+    with pytest.raises(MeasureError):
+        toggle_settling(t, vd, {}, 2.5e-9, 22.5e-9, 42.5e-9)
+    with pytest.raises(MeasureError):
+        toggle_settling(t, vd, {"kp5": node[:-1]}, 2.5e-9, 22.5e-9, 42.5e-9)
+    with pytest.raises(MeasureError):
+        toggle_settling(t, vd, {"kp5": node}, 22.5e-9, 2.5e-9, 42.5e-9)
+
+
+def test_worst_settle_in_both_orders():
+    a = {(5, "off"): 10e-9, (2, "on"): 12e-9, (0, "off"): 3e-9}
+    b = dict(reversed(list(a.items())))
+    assert worst_settle(a) == worst_settle(b) == (12e-9, 2, "on")
+    tie = {(4, "on"): 9e-9, (1, "off"): 9e-9}
+    assert worst_settle(tie)[1] == worst_settle(dict(reversed(list(tie.items()))))[1] == 1
+    with pytest.raises(MeasureError):
+        worst_settle({})
+    with pytest.raises(MeasureError):
+        worst_settle({(5, "off"): float("nan")})
+
+
+def test_pushing_keeps_its_sign():
+    assert pushing(4.507e9, 4.500e9, 1.19, 1.21) == pytest.approx(-350e6)
+    assert pushing(4.500e9, 4.507e9, 1.19, 1.21) == pytest.approx(350e6)
+    with pytest.raises(MeasureError):
+        pushing(4.507e9, 4.500e9, 1.21, 1.19)
+    with pytest.raises(MeasureError):
+        pushing(float("nan"), 4.5e9, 1.19, 1.21)
+
+
+BANK = """.subckt osc_core outp outn vctrl b0 b1 b2 b3 b4 b5 ibias en vdd vss
+""" + "".join(f"""xs{k} kp{k} b{k} kn{k} vss sg13_lv_nmos w=8u l=0.13u ng=2 m={2 ** k}
+xip{k} o{k} b{k} vbank vdd sg13_lv_pmos w=1u l=0.13u
+xin{k} o{k} b{k} vss vss sg13_lv_nmos w=0.5u l=0.13u
+""" for k in range(6)) + ".ends osc_core\n"
+
+
+def test_switch_nodes_of_each_bit():
+    nodes = switch_nodes(BANK)
+    assert nodes[0] == ("kn0", "kp0") and nodes[5] == ("kn5", "kp5")
+    with pytest.raises(MeasureError):
+        switch_nodes(BANK.replace("xs3 kp3 b3 kn3", "xs3 kp3 b3 vss"))       # bit 3's switch to a port
+    with pytest.raises(MeasureError):
+        switch_nodes("* nothing here\n")
+
+
+# ---- held points in two chains, jobs side by side ---------------------------------------------
+
+def fake_hold(calls, fail_at=None):
+    """A hold_point whose record depends on every argument that sets a deck, logging each call."""
+    def hold_point(s, code, v, tmax, node, guess, f_guess):
+        calls.append((code, v, tmax, tuple(sorted(guess.items())), f_guess))
+        if (code, v) == fail_at:
+            raise MeasureError(f"code {code} at {v} V failed")
+        f = 5.0e9 - 16e6 * code + 300e6 * v + 1e3 * sum(value for _, value in guess.items()) + 1e-6 / tmax
+        record = {"f": f, "tail": 0.3 + 0.001 * code + 0.01 * v, "kick": 0.04, "amp": 0.7 + 0.001 * v,
+                  "first_amp": 0.7, "vctrl": v + 1e-4, "offset": -0.01, "v": v, "runs": 1}
+        return record, 1.0, 100
+    return hold_point
+
+
+def sequential_ends(codes, vctrls):
+    points = {}
+    for code in sorted(codes):
+        tmax = osc.step_bound({c: points[(c, max(vctrls))]["f"] for c, w in points if w == max(vctrls)}, code)
+        for v in vctrls:
+            guess, f_guess = osc._start(points, code, v)
+            points[(code, v)] = osc.hold_point(None, code, v, tmax, "tail", guess, f_guess)[0]
+    return points
+
+
+@pytest.mark.parametrize("codes", [range(6), [0, 1, 3, 4]])
+def test_ends_in_chains_writes_the_decks_of_one_chain(monkeypatch, codes):
+    one, two = [], []
+    monkeypatch.setattr(osc, "hold_point", fake_hold(one))
+    expected = sequential_ends(codes, osc.ENDS)
+    monkeypatch.setattr(osc, "hold_point", fake_hold(two))
+    points, seconds, steps_ = osc.ends(None, "tail", codes)
+    assert points == expected and list(points) == list(expected)
+    assert sorted(one) == sorted(two) and seconds == 2 * len(codes) and steps_ == 200 * len(codes)
+
+
+def test_ends_raises_the_failure_of_either_chain(monkeypatch):
+    for where in ((3, 0.9), (2, 0.3)):
+        monkeypatch.setattr(osc, "hold_point", fake_hold([], fail_at=where))
+        with pytest.raises(MeasureError, match=f"code {where[0]} at {where[1]} V failed"):
+            osc.ends(None, "tail", range(8))
+
+
+def test_together_keeps_order_and_raises():
+    assert osc.together([lambda k=k: k * k for k in range(5)]) == [0, 1, 4, 9, 16]
+
+    def broken():
+        raise MeasureError("broken job")
+    with pytest.raises(MeasureError, match="broken job"):
+        osc.together([lambda: 1, broken, lambda: 3])
+
+
+def test_bank_settling_of_known_results():
+    results = [({"first": (bit + 1) / 1e9, "back": 2e-9}, [f"late {bit}"] if bit == 4 else [], 10.0, 1000)
+               for bit in range(6)]
+    times, reasons, seconds, steps_ = osc.bank_settling(0b100010, results)
+    assert times[(1, "off")] == 2e-9 and times[(1, "on")] == 2e-9 and times[(5, "off")] == 6 / 1e9
+    assert times[(0, "on")] == 1 / 1e9 and times[(0, "off")] == 2e-9
+    assert reasons == ["bit 4: late 4"] and seconds == 60.0 and steps_ == 6000
+    with pytest.raises(MeasureError):
+        osc.bank_settling(34, results[:5])

@@ -15,7 +15,7 @@ input (`div_cml23`) and output buffer (`outbuf`, 50 fF on each output) and biase
    outp |          | outn
         +--+----+--+        xf: 0.39 pF differential (cap_cmim)
         |  |    |  |        varactors: gate on the tank, source/drain on vctrl (0.38 pF to vss)
-        |  bank x6 |        bank: per bit, cap - NMOS switch - cap, switch nodes biased at 0.6 V when off
+        |  bank x6 |        bank: per bit, cap - NMOS switch - cap, switch nodes near vdd/2 when off
         |          |
        xm1 ><  xm2          40u/0.13u cross-coupled pair
           \    /
@@ -23,7 +23,7 @@ input (`div_cml23`) and output buffer (`outbuf`, 50 fF on each output) and biase
 ```
 
 - Frequency falls as the code rises (code c switches in c units) and rises with vctrl.
-- en = 0 grounds the tail mirror's gate and opens the bank's bias divider: the vco then draws
+- en = 0 grounds the tail mirror's gate and unpowers the bank's off-state drive: the vco then draws
   47 nA (tt, operating point) and ibias is still sunk by the core's own diode (0.56 V at 50 uA).
 - The coil's centre tap is on vdd, so the tank swings around vdd.
 
@@ -39,7 +39,7 @@ input (`div_cml23`) and output buffer (`outbuf`, 50 fF on each output) and biase
 | xf | 0.39 pF differential | places the band at 4.09 to 5.1 GHz at tt; layout parasitics come back out of it |
 | bank unit | 3.2u x 3.2u cap_cmim (15.8 fF) each side, 8u/0.13u switch (79 Ohm) | about 11 fF a side per unit: 12 MHz a step at 4.5 GHz; unit Q near 55; 3u switches left 0.33 V at ss |
 | bank trims | bits 0 to 4: +1.75, 0.85, 0.45, 0.2, 0.1 % in side | each switch node has about 1 fF that does not scale with its bit; untrimmed, a carry into the MSB stepped 16 MHz against 12 |
-| off-state bias | 20 kOhm rhigh from each switch node to a per-bit inverter on voff = 0.6 V | off nodes swing 0.6 +- 0.35 V: no forward junction, switch stays off, gate-to-node under 1.5 V; no static current; the inverter output is a virtual ground |
+| off-state drive | each switch node on two equal rhigh resistors, to vss and to a per-bit inverter on vdd; 2 kOhm Thevenin at the MSB, scaled with the bit, 20 kOhm for bits 0 and 1 | off nodes rest near vdd/2 and swing about 0.35 V, so no junction forward-biases and no pair sees 1.5 V; every bit settles within 15 ns of a change (below) |
 | wire loads | 15 fF on each tank rail, 0.5 + 0.3 fF per unit on each switch node, 20 fF vctrl, 10 fF tail | estimates until the layout |
 
 ## Bench
@@ -108,6 +108,34 @@ tie). If code 63 is still above 4.5 GHz, or code 0 below it, that end is the loc
 fails if the measured frequencies do not fall as the code rises. The lock code is then ramped
 unless it is code 0 or 63.
 
+### Bank settling
+
+Each bank bit is switched in a running tank, one held run a bit at the lock code and 0.65 V,
+started from the lock code's own held run. The bit's source changes at 2.5 ns and changes back
+20 ns later, with a 50 ps edge behind the same 1 kOhm as the static bits. After each change we
+read two records:
+
+- the frequency of each pair of cycles, against a band of 1 MHz,
+- each switch node's mean over each cycle, against a band of 10 mV.
+
+After the first change the settled value is the record's mean over the last 4 ns of the window.
+After the change back it is the value before the first change, and the last 4 ns must agree with
+it. The settling time runs from the change to the end of the last pair or cycle outside its band,
+and the slower record counts. A change still outside its band in the last 4 ns counts its whole
+window (20 ns), is named on stderr and is counted in bank_unsettled. The bench finds the switch
+nodes in the netlist as the two internal nets of the NMOS that each bit's port drives.
+
+### Pushing and stress with the tail high
+
+Pushing is read from two held runs of the lock code at 0.65 V with every supply of the bench at
+the corner's vdd less and plus 10 mV, each started from the lock point's own presets. The slope
+keeps its sign.
+
+The code (0 or 63) with the larger vmax_channel_v is ramped again with the core's bias current
+10 % high. An `.op` run measures the bias cell's current into the core, and a current source
+beside the bias cell adds 10 % of it, so the tail's mirror raises the tail current by the same
+share.
+
 ### Figures
 
 Every figure is from the schematic with estimated wire loads.
@@ -126,6 +154,11 @@ Every figure is from the schematic with estimated wire loads.
 | power_max_mw | held and ramps | largest supply power |
 | vmax_channel_v | ramps of codes 0 and 63 | largest \|Vgs\|, \|Vgd\|, \|Vds\| of any core device over the ramp |
 | vmax_bulk_v | ramps of codes 0 and 63 | largest \|Vgb\|, \|Vdb\|, \|Vsb\| of any core device over the ramp |
+| vmax_channel_tail_v | ramp with the tail 10 % high | vmax_channel_v of that ramp |
+| bank_settle_ns | bit switching | slowest settling over the six bits and both directions |
+| bank_settle_bit | bit switching | the bit of bank_settle_ns (the lower bit on a tie) |
+| bank_unsettled | bit switching | changes still outside their band at the end of their window |
+| pushing_mhz_per_v | supply steps | (f at vdd + 10 mV less f at vdd - 10 mV) / 20 mV, lock code at 0.65 V |
 | end_drift_mhz | held | largest change of frequency from the first measured pair of cycles to the last, over every accepted held point (0.2 MHz at most by the acceptance) |
 | reruns | held and ramps | runs beyond the first of each point and ramp |
 | run_s, steps | every run | wall time of the ngspice runs and their accepted time steps |
@@ -162,6 +195,51 @@ loads.
 | vmax_bulk_v | 1.705 | 1.691 | 1.764 | <= 1.5, not met (see below) |
 | end_drift_mhz | 0.198 | 0.200 | 0.199 | |
 | reruns | 14 | 12 | 21 | |
+
+### Bank settling, pushing and stress with the tail high
+
+Sign-off bench with the new off-state drive, `signoff sim signoff/pll.toml osc --corner C --out
+build/signoff/osc_helper_C`, schematic with estimated wire loads. Its band rows are within 6.5 MHz
+of the table above at every corner (f_high_ghz at ff 5.2033 against 5.1962).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| bank_settle_ns (bit, direction) | 9.80 (3, off) | 11.40 (2, off) | 7.39 (5, on) |
+| bank_unsettled | 0 | 0 | 0 |
+| pushing_mhz_per_v | -365.4 | -337.2 | -359.1 |
+| vmax_channel_v | 1.356 | 1.313 | 1.432 |
+| vmax_channel_tail_v | 1.391 | 1.349 | 1.469 |
+| power_mw / power_max_mw | 5.59 / 6.00 | 5.94 / 6.24 | 5.74 / 6.39 |
+| amp_vpk / amp_max_vpk | 0.699 / 1.012 | 0.693 / 1.080 | 0.752 / 1.009 |
+
+Settling by bit and direction (ns), first change / change back from the lock code:
+
+| bit | tt (code 34) | ss (code 26) | ff (code 43) |
+|---|---|---|---|
+| 0 | 2.73 on / 2.54 off | 2.95 on / 2.78 off | 2.06 off / 2.46 on |
+| 1 | 4.92 off / 5.48 on | 5.36 off / 5.70 on | 4.04 off / 4.64 on |
+| 2 | 8.36 on / 9.59 off | 8.82 on / 11.40 off | 7.24 on / 7.37 off |
+| 3 | 8.45 on / 9.80 off | 8.08 off / 8.86 on | 6.38 off / 7.22 on |
+| 4 | 8.15 on / 9.09 off | 7.88 off / 8.52 on | 6.97 on / 7.04 off |
+| 5 | 7.76 off / 8.62 on | 8.74 on / 10.88 off | 6.44 off / 7.39 on |
+
+- The switch nodes set every time. The frequency is within 1 MHz about 5 ns after the MSB changes,
+  and the nodes reach 10 mV with a time constant near 2 ns.
+- With the former drive (20 kOhm to a 0.6 V rail from a 60 kOhm divider), turning the MSB off at
+  tt left both nodes near -0.30 V and the tank creeping 1 MHz/ns for the whole 20 ns window, and
+  turning it back on left the nodes 8 mV high 18 ns later (by hand, same run form). The channel
+  charge kicks the nodes below vss, where the junctions rectify the swing, so the pull-up must be
+  strong. Each node now sits on two equal rhigh resistors, to vss and to a per-bit inverter on
+  vdd, sized with the bit to 2 kOhm Thevenin at the MSB. Bits 0 and 1 keep 20 kOhm.
+- Cost of the mend: an off bit draws vdd/(2R) a node, 0.62 mA with the whole bank off, so the
+  lock point's power rose from 5.29 to 5.59 mW at tt. The resistors load the off nodes, which
+  lowered the top of the band's swing (amp_max_vpk 1.079 to 1.012 V at tt) and with it the
+  varactor's stress (vmax_channel_v 1.462 to 1.432 V at ff). The least swing is on code 63, where
+  every bit is on, and did not move (0.699 V at tt).
+- With the tail 10 % high the worst gate-to-channel voltage at ff is 1.469 V, on the varactor at
+  code 0 near vctrl 0.3 V, under 1.5 V without a change to the tail.
+- Pushing is negative at every corner, close to -Kvco, as the varactor's gate sits at vdd
+  through the coil's centre tap.
 
 In the CI's sign-off run (README, Results) the earlier all-ramp bench printed 4.082 GHz, 5.109 GHz
 and 164 MHz for the first three rows at tt, 3.967, 4.994 and 139 at ss, and 4.204, 5.196 and 173
@@ -200,8 +278,9 @@ The range below 0.65 V is the binding side at ff (97 MHz against 80), so the var
 smaller, and the loop's Icp is to be scaled from these figures. The curves are compressive below 0.45 V
 (Kvco 100 to 200 MHz/V at 0.3 V) and near linear above.
 
-Other checks (tt, by hand, schematic): en = 0 leaves 47 nA in the vco's supply, the ibias port
-sits at 0.56 V at 50 uA, and voff = 0.61 V. `kvco(s, 32, 0.65)` gave 380.8 MHz/V, against 382 from
+Other checks (tt, by hand, schematic, before the bank's drive was changed): en = 0 left 47 nA in
+the vco's supply and the ibias port sat at 0.56 V at 50 uA. The en = 0 current has not been
+measured again with the new drive, whose supply switch (xmh) is off then. `kvco(s, 32, 0.65)` gave 380.8 MHz/V, against 382 from
 the table's fit.
 
 ![tuning curves](osc_tuning.png)
@@ -231,8 +310,9 @@ Command: `python3 benches/osc.py --drift` (tt process, code 32, full window at e
 - Proposed change (not made): 110 fingers a side in place of 100 adds about 4 MHz above the lock
   point after the warm-up (range and drift both scale with the varactor), at 10 % more Kvco
   (tt about 420 MHz/V). Alternatively the architecture's optional recalibration on LOL.
-- Supply: -347 MHz/V at 0.65 V (the tank, and so the varactor's gate, sits at vdd: pushing is
-  about -Kvco). A 5 % supply step after calibration moves the frequency about 21 MHz.
+- Supply: -347 MHz/V at 0.65 V from these runs (the tank, and so the varactor's gate, sits at
+  vdd: pushing is about -Kvco); the sign-off bench's pushing_mhz_per_v is above. A 5 % supply
+  step after calibration moves the frequency about 21 MHz.
 
 ## Voltage stress
 
@@ -260,6 +340,30 @@ architecture's budget. Meeting it literally needs the centre tap below vdd or an
 | sign-off bench | ss | 622.2 s (10 min 23 s) | 117 380 | 12 | 5.30 |
 | sign-off bench | ff | 686.9 s (11 min 28 s) | 130 620 | 21 | 5.26 |
 | earlier all-ramp bench | tt | about 18.5 min | about 277 000 (4322 a code) | | 4.04 |
+| with bit switching, pushing, tail high | tt | 1284 s (21 min 28 s) | 222 500 | 15 | 5.77 |
+| with bit switching, pushing, tail high | ss | 1152 s | 219 370 | 22 | 5.25 |
+| with bit switching, pushing, tail high | ff | 1438 s (24 min 1 s) | 230 330 | 26 | 6.24 |
+| two runs at once | tt | 1028 s (10 min 5 s) | 222 495 | 15 | 4.62 |
+| two runs at once | ss | 1116 s (10 min 52 s) | 219 366 | 22 | 5.09 |
+
+The bit runs add about 87 000 steps a corner (six runs of 42.5 ns at 50 steps a cycle), and the
+bench now takes about twice its former time with the machine full (load about 9 on 8 cores). That
+is over the 15 minutes a corner that keeps it under half its 40-minute limit on a machine twice as
+slow. At 25 steps a cycle the MSB's run stopped on "timestep too small" at tt, so the bit runs keep
+50. The held runs cost about 2.4 s each beyond their steps (ngspice's start and operating point,
+about 140 runs a corner).
+
+The bench therefore keeps two ngspice runs going at once, one thread each. The held runs form two
+chains, one for each end of the window. A point at 0.30 V waits for the code below at 0.90 V,
+whose frequency sets its time step, and code 0 at 0.30 V waits for its own point at 0.90 V, so
+every deck is the one the single chain wrote. The stress ramps of codes 0 and 63 run as a pair.
+After the lock search, the six bit runs, the ramp with the tail high (with its bias operating
+point), the two pushing runs and the lock code's ramp share the two threads. The decks and every
+printed figure of the tt and ss runs are identical to the single-thread runs', and the wall time
+fell from 21.4 to 10.1 minutes at tt and from 19.2 to 10.9 minutes at ss. The tt run saw a load of
+5 to 5.3 on 8 cores (against about 9 before), which made each run about 20 % faster, so at the
+earlier load it would take about 12.6 minutes. The ss run saw a load of 6.4 to 8.3. run_s is now
+the sum of the runs' own times, so it exceeds the command's wall time.
 
 The sign-off bench times are run_s of `signoff sim signoff/pll.toml osc --corner C`, with the
 command's wall time in parentheses. ss and ff ran alongside other simulations. The sign-off bench

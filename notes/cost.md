@@ -131,3 +131,25 @@ the last buffer sample had a core. The loop bench is the critical path. Levers, 
 Every run stays under half of its limit in the slower run: run T 20.6 minutes against its
 45-minute ngspice limit, the loop bench 23.7 against 60, the oscillator bench 14.7 against 40,
 the model bench 13.1 against 40, a buffer sample about 40 s against 30 minutes.
+
+## Benches added in the logic, model and corners landing
+
+Measured by `signoff sim` at one corner at a time, the machine busy with other work (load 5 to
+10), schematic cells of this landing.
+
+| bench | tt | ss | ff | what grew |
+|---|---|---|---|---|
+| model | 15.1 | 15.8 | 14.6 | relock (2.2 M steps, 1.8 to 2.6 min) and spread (4.7 M steps at 20 steps a cycle, 4.4 to 5.8 min) run two at a time with the cold start and the step; jitter at tt (81 k steps, 2.7 min) |
+| osc | 21.5 (10.1) | 19.3 (10.9) | 24.0 | one transient a bank bit (about 87 k steps a corner), pushing, the tail-high ramp; in parentheses with its runs two at a time, same decks and figures |
+| divider | 8.1 | 9.9 | 8.4 | now named by rows: count at 0.9 x and 1.1 x the band, four restarts; ss adds an fmax run |
+| loop (ff) | | | 26.9 | two lock runs of the pump's gain in the fits; run T 23.7 |
+
+Wall minutes. The model bench's fits still run one after the other (about 6 to 9.5 minutes, the
+divider's timing 4.5 of them). The oscillator bench now runs its held runs as two chains (0.90 V and
+0.30 V) and its later runs two at a time: the same decks and figures in about half the wall time,
+on two cores.
+
+Two planted faults in circuits joined the faults check. The replica slip reruns the pump bench at
+every corner (about 3 minutes). The output mirror's 1:1 reruns the model bench at every corner,
+because the relock row is the model bench's: about 15 minutes of wall time at the end of CI, with
+the other cores idle.

@@ -273,3 +273,14 @@ bench allows 0.2 MHz), so no figure. The held runs it finished, read from their 
 1.22 to 1.42 V differential peak (tt: 0.70 to 1.08 V), with ib_osc at 82 uA. Not run: the
 oscillator bench at ff_wcs and ss_bcs, and the divider bench at any crossing (its BAND, AMPLITUDE
 and LAT_EST tables hold tt, ss and ff only, so it stops on a crossing's name).
+
+Oscillator bench with two ngspice runs at once (held runs in two chains, one for each end of the
+window; the ramps of codes 0 and 63 as a pair; the bit runs, tail-high ramp, pushing runs and lock
+ramp side by side), `signoff sim signoff/pll.toml osc --corner C --out build/signoff/oscfast_C`.
+Every deck (143 at each corner) and every printed figure but run_s equal those of
+build/signoff/osc_helper_C.
+
+| corner | wall before | wall now | run_s | steps | reruns | load (1 min) |
+|---|---|---|---|---|---|---|
+| tt | 21.4 min | 10.1 min (604 s) | 1028 | 222 495 | 15 | 4.9 to 5.3, 9.5 at the end |
+| ss | 19.2 min | 10.9 min (652 s) | 1116 | 219 366 | 22 | 6.4 to 8.3 |
