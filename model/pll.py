@@ -274,6 +274,21 @@ def measure(s, provisional=None, force=(), parts=F.PARTS, fit=None):
     return fit
 
 
+def measure_side_by_side(s):
+    """The whole fit, its three slowest groups (oscillator, divider, the rest) at once, each in its
+    own folder; model_fit.json into the run folder."""
+    from concurrent.futures import ThreadPoolExecutor
+    groups = {"osc": ("osc",), "div": ("div",), "rest": ("cp", "pfd", "lpf", "preset", "vctrl_load")}
+    with ThreadPoolExecutor(3) as pool:
+        parts = {name: pool.submit(F.measure, sub_setup(s, "fit_" + name), parts=names)
+                 for name, names in groups.items()}
+        fit = F.Fit(corner=s.corner)
+        for name in groups:
+            fit.update({k: v for k, v in parts[name].result().items() if k != "corner"})
+    (Path(s.folder) / "model_fit.json").write_text(json.dumps(fit, indent=1))
+    return fit
+
+
 def step_figures(step):
     """The figures of model_step's run (model): vctrl's extremes after the step, the output frequency
     over the last window, and the undershoot below it as a share of the step."""
@@ -435,7 +450,7 @@ def main(argv):
                 print("DEVELOPMENT RUN: the fit of", rest[rest.index("--fit") + 1], file=sys.stderr)
             else:
                 s = spice.setup(command, CELLS, rest)
-                fit = measure(s)
+                fit = measure_side_by_side(s)
             print(f"model: fit in {time.monotonic() - started:.0f} s", file=sys.stderr)
             lines = F.report(fit)
             cycles = int(rest[rest.index("--cycles") + 1]) if "--cycles" in rest else COLD_CYCLES
