@@ -61,62 +61,79 @@ behavioural loop fitted to the block benches at that corner. `signoff sim signof
 --corner C` runs the same bench as signoff does.
 
 Every figure below is from one `signoff run signoff/pll.toml`, the one `.ci/run` made on a clean
-clone of commit 2c5f61c (34 min 15 s on 8 cores; a run of 5e7b3f3 printed the same figures in
-42 min 45 s), at the locked corners tt (1.2 V, 27 C), ss
-(1.14 V, 125 C, worst-case passives) and ff (1.26 V, -40 C, best-case passives). Its verdict was
-SIGNOFF OPEN: every miss is on the pending list.
+clone of commit f766455 (CI_WALL on 8 cores), at the locked corners tt (1.2 V, 27 C), ss (1.14 V,
+125 C, worst-case passives) and ff (1.26 V, -40 C, best-case passives). Its verdict was
+CI_VERDICT.
 
 | row | figure (bench, run) | tt | ss | ff | limit | view | state |
 |---|---|---|---|---|---|---|---|
-| 1 cold_lock | cold_lock_us (model) | 3.95 | 4.71 | 4.60 | <= 10 us | model | met (stretch 6 us: met) |
-| 2 relock | relock_us (model) | - | - | - | <= 2 us | model | pending: standby not built |
-| 3 bank_low | f_low_ghz (osc, held ends) | 4.082 | 3.967 | 4.204 | <= 4.4 GHz | schematic | met (schematic; the row asks for extraction) |
-| 3 bank_high | f_high_ghz (osc, held ends) | 5.111 | 4.997 | 5.196 | >= 4.6 GHz | schematic | met (schematic) |
-| 3 bank_overlap | overlap_mhz (osc, held ends) | 165 | 140 | 174 | >= 1 MHz | schematic | met (schematic) |
-| 4 spread, spread_lol | spread_pct, spread_lol_flags (model) | - | - | - | 0.45 to 0.55 %, 0 | model | pending: spread not built |
-| 5 jitter | jitter_ps (model) | - | | | <= 1.5 ps | model (estimate) | pending: noise estimate not built |
-| 6 ref_spur | ref_spur_dbc (pump) | -72.9 | -71.4 | -71.1 | <= -42 dBc | schematic | met (schematic) |
-| 7 duty | duty_pct, 30 samples, clkp and clkn (buffer) | 48.82 to 51.28 | 47.26 to 50.55 | 49.32 to 51.32 | 47 to 53 % | schematic, mismatch | met |
-| 8 power | power_mw (loop, run T) | - | | | <= 36 mW | schematic | pending: the row adds the routed logic's power (no flow yet); the analog blocks alone draw 16.74 mW (power_analog_mw) |
-| lock_typ, lock_corners | residual_ps (loop, run S) | 22.0 | 36.4 | 14.4 | <= 50 ps | schematic, oscillator and divider behavioural | met |
-| freq_typ, freq_corners | fout_mhz (loop, run S) | 4499.72 | 4499.59 | 4499.90 | 4495.5 to 4504.5 MHz | as above | met |
+| 1 cold_lock | cold_lock_us (model) | 4.73 | 4.71 | 4.62 | <= 10 us | model | met (stretch 6 us: met) |
+| 2 relock | relock_us (model, from standby) | 0.754 | 0.754 | 0.754 | <= 2 us | model | met |
+| 3 bank_low | f_low_ghz (osc) | 4.081 | 3.967 | 4.203 | <= 4.4 GHz | schematic | met (schematic; the row asks for extraction) |
+| 3 bank_high | f_high_ghz (osc) | 5.116 | 5.001 | 5.203 | >= 4.6 GHz | schematic | met (schematic) |
+| 3 bank_overlap | overlap_mhz (osc) | 165.6 | 140.3 | 174.4 | >= 1 MHz | schematic | met (schematic) |
+| 4 spread | spread_pct (model, one profile period after lock) | 0.4978 | 0.4983 | 0.4975 | 0.45 to 0.55 % | model | met |
+| 4 spread_lol | spread_lol_flags (model) | 0 | 0 | 0 | 0 | model | met |
+| 5 jitter | jitter_ps (model, estimate) | 0.584 | | | <= 1.5 ps | model (estimate from .noise and ISF kicks) | met (stretch 1.2 ps: met) |
+| 6 ref_spur | ref_spur_dbc (pump) | -72.9 | -70.6 | -70.9 | <= -42 dBc | schematic | met |
+| 7 duty | duty_pct, 30 samples, clkp and clkn (buffer) | 49.12 to 51.21 | 47.47 to 50.54 | 49.66 to 51.37 | 47 to 53 % | schematic, mismatch | met |
+| 8 power | power_mw (loop, run T) | - | | | <= 36 mW | schematic | pending: the row adds the routed logic's power (no flow yet); the analog blocks alone draw 17.46 mW (power_analog_mw) |
+| lock_typ, lock_corners | residual_ps (loop, run S) | 18.3 | 27.9 | 15.2 | <= 50 ps | schematic, oscillator and divider behavioural | met |
+| freq_typ, freq_corners | fout_mhz (loop, run S) | 4499.80 | 4499.72 | 4499.96 | 4495.5 to 4504.5 MHz | as above | met |
 | count_corners | count_errors (loop, run T) | 0 | 0 | 0 | 0 | schematic | met |
-| correction_corners | correction_pct (loop, run T) | 71.8 | 91.3 | 54.3 | >= 55 % | schematic | not met at ff (pending) |
-| model_agreement | step_error_pct (loop, run T and the model from its state) | 19.59 | 19.54 | 25.95 | <= 20 % | schematic and model | not met at ff (pending) |
-| logic_bench, logic_cases, logic_reset | failures, cases, unknown_outputs (logic) | 0, 480, 0 | | | 0, >= 8, 0 | RTL (Icarus) | met |
+| correction_corners | correction_pct (loop, run T) | 81.7 | 94.1 | 69.2 | >= 55 % | schematic | met |
+| model_agreement | step_error_pct (loop, run T and the model from its state) | 4.47 | 7.30 | 2.78 | <= 20 % | schematic and model | met |
+| logic_bench, logic_cases, logic_reset | failures, cases, unknown_outputs (logic) | 0, 518, 0 | | | 0, >= 8, 0 | RTL (Icarus) | met |
 | logic_route, _setup, _hold | flow.* | - | | | 0, >= 0 ns, >= 0 ns | flow | pending: flow not built |
+
+Own rows of signoff/pll.toml (the plan's budgets that a bench measures):
+
+| row | figure (bench) | tt | ss | ff | limit | state |
+|---|---|---|---|---|---|---|
+| cp_mismatch | mismatch_pct (pump) | 0.070 | 0.227 | 0.051 | <= 2 % | met |
+| bank_settle | bank_settle_ns (osc, each bit on and off at the lock point) | 9.80 | 11.40 | 7.39 | <= 15 ns | met |
+| osc_oxide_tail_high | vmax_channel_tail_v (osc, core bias 10 % high) | 1.391 | 1.349 | 1.469 | <= 1.5 V | met |
+| divider_count | count_errors (divider) | 0 | 15 | 0 | 0 | not met at ss (pending) |
+| divider_first_count | first_count_errors (divider) | 0 | 2 | 0 | 0 | not met at ss (pending) |
+| divider_b_min | b_min_ns (divider) | 0.727 | 1.369 | 0.672 | >= 0.6 ns | met |
+| divider_power | power_mw (divider, 4.5 GHz) | 4.86 | | | <= 5.5 mW | met |
 
 Further figures of the same run (not rows):
 
-- Model: crossover 3.04 / 3.49 / 2.77 MHz and phase margin 60.6 / 60.1 / 59.2 deg (tt / ss / ff)
-  of the fitted loop at the lock point.
-- Run S starts 1016 / 1022 / 1012 ps late; `docs/lock_transient.png` is run S at tt, drawn from
-  the run of 5e7b3f3.
-- Run T starts with fb on ref (within 0.2 ps), runs 1.9 / 2.8 / 0.8 MHz above 4.5 GHz over the ten
-  periods before the step, and draws 16.74 / 15.04 / 18.97 mW in the analog blocks. Its oscillator
-  runs 771 / 903 / -28 ppm off the fitted law at T's 30 steps a cycle (the model is scaled by it).
-- Cost: the loop bench took 18.8 / 18.0 / 18.8 minutes (run T 16.6 / 15.8 / 16.5), the oscillator
-  bench 10.9 / 9.8 / 11.4 minutes, with every core busy (notes/cost.md).
+- Model: crossover 2.92 / 3.44 / 2.47 MHz and phase margin 61.0 / 60.0 / 58.8 deg (tt / ss / ff)
+  of the fitted loop at the lock point, with the pump's measured gain in pulses (0.94 / 0.95 /
+  0.86 of its DC current) in the fit.
+- Oscillator: supply pushing -365 / -337 / -359 MHz/V; Kvco at the lock point 396 / 342 / 407
+  MHz/V; lock codes 34 / 26 / 43.
+- Jitter estimate at tt: the pump 0.53 ps, the oscillator 0.12, the filter's resistor 0.12, the
+  assumed reference, divider and supply terms 0.10 to 0.11 each (docs/noise.md, docs/phase_noise.png).
+- Run T: the analog blocks draw 17.46 / 15.68 / 19.78 mW over the ten periods before the step;
+  run T takes about 19 minutes a corner with every core busy.
+- Cost: notes/cost.md.
 
-The model's cold start: `docs/model_cold_tt.png` (model, tt, an earlier run by hand).
+The model's cold start: `docs/model_cold_tt.png` (model, tt, an earlier run by hand);
+`docs/lock_transient.png` is run S at tt from an earlier landing's CI.
 
 ## Pending
 
 `signoff/pending` is the one list of what is not met: every row of the specification not yet met,
-and every part not built yet, each with its reason. One planted fault is built and checked by
-`signoff run` (the search that never halves its gain, `tests/faults/search_gain_fixed.patch`,
-against the logic bench). The main open design items:
+and every part not built yet, each with its reason. Two planted faults are checked by `signoff
+run`, each a patch on a copy: the search that never halves its gain (logic bench) and the pump's
+replica branch with 14 PMOS units for 15 (pump bench, row cp_mismatch). The pump's output mirror
+1:1 for 1:4.93 (`tests/faults/cp_mirror_ratio.patch`) moves the model's relock row only at ff
+and fails none of its rows, so it is listed, not checked; the replica servo's swapped inputs crash
+the pump bench and stay listed. The main open items:
 
-- At ff run T makes up 54.3 % of the step by the tenth period, and the model differs from it by
-  26 %. The transistor loop answers more slowly than the model at every corner; the model's pump
-  gain, taken from DC currents, is the suspect (notes/failures.md).
-- CI took 34.25 and 42.75 minutes on 8 cores in two runs of the same figures, against the 35
-  aimed at (notes/cost.md).
-- The bank's settling in a running tank, supply pushing, the varactor with the tail 10 % high and
-  the divider's own rows are not built; the divider miscounts at ss (a fix measured on copies is
-  in `notes/divider-ss.patch`).
-- The oscillator's fine range after a warm-up from -40 to 125 C is 1.4 MHz short of 30 MHz above
-  lock; its bulk junctions see up to 1.76 V against a 1.5 V budget.
+- The divider miscounts at ss at 1.1 x the bank's top (5.497 GHz): the CML-to-CMOS converter's
+  retiming clock swings only partly there (rows divider_count and divider_first_count at ss).
+- The logic has not been through the OpenROAD flow, so rows logic_route, logic_setup and
+  logic_hold and the logic's part of the power row wait; a quick static timing check misses
+  fb_clk's 5.0 ns by 0.08 ns on the spread offset's adder.
+- At the crossings the output buffer gives no clock at ss and -40 C, and the tank's swing follows
+  the bias cell's resistor too far (0.35 V at ss and -40 C, 1.42 V at ff and 125 C).
+- Deck A (`make loop-full`) stopped on its own time-out at every corner with the machine full.
+- CI takes longer than the 35 minutes aimed at (notes/cost.md).
+- Nothing is drawn yet; the datasheet is not written.
 
 ## Layout of the repository
 

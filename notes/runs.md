@@ -284,3 +284,23 @@ build/signoff/osc_helper_C.
 |---|---|---|---|---|---|---|
 | tt | 21.4 min | 10.1 min (604 s) | 1028 | 222 495 | 15 | 4.9 to 5.3, 9.5 at the end |
 | ss | 19.2 min | 10.9 min (652 s) | 1116 | 219 366 | 22 | 6.4 to 8.3 |
+
+## Deck A (make loop-full) at every corner, cells of the logic, model and corners landing
+
+`signoff sim signoff/pll.toml loop_full --corner C --out build/signoff/full_C`, the three corners
+side by side from 22:19, cells of commit c62cb41 with the pump of 6f0eea0 (every cell of this
+landing), the machine full (load 7 to 16: the helpers' runs, then CI from 23:12). None finished:
+the deck's own 70-minute time-out stopped each run before its 125 reference cycles, so deck A
+gives no residual_ps, fout_mhz or power_mw at this landing. Read from the streamed record
+(deck_a.raw) up to the cut:
+
+| corner | points | reached | ms a point | phase error at the last edges |
+|---|---|---|---|---|
+| tt | 164 790 | 854.7 of 939.8 ns (113 reference edges) | 25.5 | -22 to -12 ps, closing |
+| ss | 169 764 | 909.2 of 939.8 ns (121 edges) | 24.7 | +18 to +19 ps, steady |
+| ff | 166 692 | 849.5 of 939.8 ns (112 edges) | 25.2 | -14 to -12 ps, closing |
+
+The whole transistor loop settles inside +-50 ps at every corner by these records, but the judged
+window (the last 20 of 125 cycles) was not reached, so no row or figure is claimed from them. At
+about 15 ms a point alone (notes/cost.md) the runs need about 42 minutes each; run alone, one at a
+time, they fit the 70 minutes.
