@@ -61,9 +61,12 @@ behavioural loop fitted to the block benches at that corner. `signoff sim signof
 --corner C` runs the same bench as signoff does.
 
 Every figure below is from one `signoff run signoff/pll.toml`, the one `.ci/run` made on a clean
-clone of commit f766455 (CI_WALL on 8 cores), at the locked corners tt (1.2 V, 27 C), ss (1.14 V,
+clone of commit f766455 (64 min 22 s on 8 cores, the machine shared with one deck A run), at the locked corners tt (1.2 V, 27 C), ss (1.14 V,
 125 C, worst-case passives) and ff (1.26 V, -40 C, best-case passives). Its verdict was
-CI_VERDICT.
+SIGNOFF FAIL, on the faults check alone: every row
+it missed is on the pending list, but two planted faults were not caught (the replica slip of 12
+units crashed the pump bench at ss, and the mirror ratio failed no model row). Both were changed
+after that run (Pending); the whole CI has not been rerun since.
 
 | row | figure (bench, run) | tt | ss | ff | limit | view | state |
 |---|---|---|---|---|---|---|---|

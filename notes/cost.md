@@ -153,3 +153,24 @@ Two planted faults in circuits joined the faults check. The replica slip reruns 
 every corner (about 3 minutes). The output mirror's 1:1 reruns the model bench at every corner,
 because the relock row is the model bench's: about 15 minutes of wall time at the end of CI, with
 the other cores idle.
+
+### Clean-clone CI of f766455
+
+`.ci/run` on a clean clone with an empty HOME, 8 cores, with one deck A run (make loop-full, tt)
+started 37 minutes in beside it: 64 min 22 s in all. Install and `make test` (238 tests) about
+1.5 minutes; the rows 2740 s (45.7 min); the faults check 1072 s (17.9 min), most of it the
+output mirror's fault, which reran the model bench at every corner. The loop benches began 23
+minutes in (after the model, osc, pump, buffer and divider benches had taken the slots) and took
+22.2 to 22.4 minutes each, run T 18.8 to 19.0. Model bench 21.2 (tt, with the jitter estimate),
+16.9 (ss), 17.2 (ff) minutes; oscillator bench 2070 to 2229 s of its runs' own time, two at a
+time. The verdict was FAIL on the faults check alone (see README, Pending). Both faults were
+changed after it: the mirror fault is no longer in the faults check, which takes it out of the
+18 minutes; the whole CI was not rerun.
+
+This is over the 35 minutes aimed at, by about 30 minutes. What grew, in core-minutes: the
+divider bench (now named by rows, about 25), the model bench (relock, spread and jitter, about
+40 more), the oscillator's bank runs (about 10 more) and the faults check. Levers, none taken:
+run T at fewer steps a cycle (its oscillator is fitted at T's own steps, so the agreement row
+allows it; about 20 core-minutes), the oscillator's held runs batched in one ngspice process (its
+start-up, about 5 minutes a corner), the divider's timing fit shared by the model and loop
+benches' fits (4.5 minutes of each), and the spread run's cold start of d_cosim.
