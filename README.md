@@ -66,7 +66,8 @@ clone of commit f766455 (64 min 22 s on 8 cores, the machine shared with one dec
 SIGNOFF FAIL, on the faults check alone: every row
 it missed is on the pending list, but two planted faults were not caught (the replica slip of 12
 units crashed the pump bench at ss, and the mirror ratio failed no model row). Both were changed
-after that run (Pending); the whole CI has not been rerun since.
+after that run (Pending), and each planted fault of the new set was seen to fail its row on a
+clean clone (notes/cost.md); the whole CI has not been rerun since.
 
 | row | figure (bench, run) | tt | ss | ff | limit | view | state |
 |---|---|---|---|---|---|---|---|

@@ -174,3 +174,10 @@ run T at fewer steps a cycle (its oscillator is fitted at T's own steps, so the 
 allows it; about 20 core-minutes), the oscillator's held runs batched in one ngspice process (its
 start-up, about 5 minutes a corner), the divider's timing fit shared by the model and loop
 benches' fits (4.5 minutes of each), and the spread run's cold start of d_cosim.
+
+After the two faults were changed (commit 9b1ef05), `signoff run signoff/pll.toml --only faults`
+on a clean clone planted each fault and ran its row: the replica slip of 14 units gave
+cp_mismatch 6.71 to 6.73 % at tt, ss and ff (at most 2 %; 0.05 to 0.23 % clean in the CI run of
+f766455), and the search fault 501 logic bench failures. The check then began its clean baseline,
+which runs every row again (about 45 minutes); it was stopped there for lack of time, so no
+verdict of the faults check after the change was printed.
