@@ -304,3 +304,9 @@ The whole transistor loop settles inside +-50 ps at every corner by these record
 window (the last 20 of 125 cycles) was not reached, so no row or figure is claimed from them. At
 about 15 ms a point alone (notes/cost.md) the runs need about 42 minutes each; run alone, one at a
 time, they fit the 70 minutes.
+
+Deck A at tt, run again alone beside the end of CI (`signoff sim signoff/pll.toml loop_full
+--corner tt --out build/signoff/full1_tt`, commit f766455's cells, 23:49 to 00:53): finished in
+63.3 minutes. Start 1519 ps late (vctrl at the release 10 mV above the calibration), residual_ps
+17.67 (fb early), fout_mhz 4499.6, power_mw 17.46, the whole loop on transistors. ss and ff have
+not been rerun alone.
