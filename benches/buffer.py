@@ -1,37 +1,3 @@
-"""Output buffer bench: duty cycle of clkp and clkn and the buffer's power, driven by the vco's tank.
-
-    python3 benches/buffer.py [--corner tt|ss|ff] [--seed N]
-
-Cells: outbuf, osc_core, coil (through the parent cells/vco.spice), bias, and div_cml23 once
-cells/div_cml23.spice exists (the divider's first cell, the tank's other load). Under signoff,
-SIGNOFF_SEED selects a mismatch sample (benches/spice.py's setup writes the mismatch header); by
-hand, --seed N does the same.
-
-The vco runs at bank code CODE with vctrl at VCTRL (the charge pump's preset level) from a DC source
-through 1 kOhm (rppd) and the core's own decoupling, as on the oscillator bench: in the loop vctrl
-sits on the 15 pF filter, which the bias cell's vmid (4 kOhm) could not mimic;
-the bias cell feeds the vco's, the divider's and the buffer's currents; the tank also carries the
-divider's first cell, dividing by 2 with modin, p and rst held low by a kit tie cell (until
-cells/div_cml23.spice exists, an estimated capacitance on lines marked TEMPORARY). Each output drives 50 fF
-(the serialiser's clock pins). Static controls (en, bank bits) come from DC sources through 1 kOhm
-(rppd). The oscillation starts from an initial-condition kick of the tank; one transient, trap,
-STEPS_PER_CYCLE steps a cycle at F_MAX, bounded by its stop time: the corner's SETTLE for the
-buffer's four AC-coupled bias points (which settle in cascade) to settle, then CYCLES cycles. A run
-whose duty still moves by more than DRIFT between the first and the second half of those cycles
-fails.
-
-Figures (schematic with estimated wire loads):
-  duty_pct   printed twice, clkp then clkn: share of time above vdd/2 over CYCLES cycles from the
-             first rising edge after the corner's SETTLE; an output that does not swing from below 10 % to
-             above 90 % of vdd in every cycle is not a clock and fails the run
-  power_mw   mean power from the buffer's own supply over the same cycles
-  f_ghz      output frequency over those cycles
-  tank_vpk   least half peak-to-peak of the tank's inp side, cycle by cycle, over those cycles
-  duty_drift_pct  printed twice, clkp then clkn: duty of the second half of the cycles less that
-             of the first
-  run_s      wall time of the ngspice run
-"""
-
 import sys
 import time
 from pathlib import Path
@@ -55,6 +21,7 @@ DRIFT = 0.04            # % duty, second half of the cycles against the first; m
 STEPS_PER_CYCLE = 50
 TRTOL = 20              # with 50 steps a cycle, within 0.012 % of the duty at 100 steps and trtol 7
 F_MAX = 5.0e9           # time step bound: above the tank's frequency at this code at every corner (4.7 GHz at ff)
+F_MIN = 4.3e9           # run length bound: below the tank's frequency at this code at every corner (4.41 GHz at ss)
 DIV_LOAD = "20f"        # TEMPORARY until cells/div_cml23.spice exists: divider input, each side
 R_STATIC = "w=1u l=3.6u"  # rppd, about 1 kOhm
 LOW, HIGH = 0.1, 0.9    # rail-to-rail check, share of vdd
@@ -104,6 +71,11 @@ def settle_time(corner):
     return SETTLE.get(corner, max(SETTLE.values()))
 
 
+def stop_time(settle):
+    # a cycle to the first rising edge after settle, CYCLES more, and half a cycle to spare
+    return settle + (CYCLES + 1.5) / F_MIN
+
+
 def tank_peak(t, v, t0, t1):
     """Least half peak-to-peak of v over the whole cycles in [t0, t1] (between rising mean crossings)."""
     t, v = np.asarray(t, float), np.asarray(v, float)
@@ -135,7 +107,8 @@ xdivn outn 0 cparasitic c={DIV_LOAD}
 * TEMPORARY until cells/div_cml23.spice exists: ib_div into the diode its block would give it
 xldiv ib_div ib_div 0 0 sg13_lv_nmos w=5u l=1u"""
     step = 1 / (F_MAX * STEPS_PER_CYCLE)
-    stop = settle + (CYCLES + 3) / 4.0e9
+    stop = stop_time(settle)
+    saved = "v(clkp) v(clkn) v(outp) v(outn) i(vdd)"
     return f"""* buffer bench: outbuf on the vco's tank, code {code}, vctrl {VCTRL} V
 {s.includes()}
 .include "{spice.ROOT / 'cells/vco.spice'}"
@@ -160,9 +133,10 @@ xln clkn 0 cparasitic c=50f
 .ic v(outp)={{vdd+{KICK}}} v(outn)={{vdd-{KICK}}}
 .options method=trap trtol={TRTOL}
 .control
+save {saved}
 tran {step:.4g} {stop:.4g} 0 {step:.4g}
 set filetype=binary
-write buffer.raw v(clkp) v(clkn) v(outp) v(outn) i(vdd)
+write buffer.raw {saved}
 .endc
 """
 

@@ -18,7 +18,9 @@ BAND = {"tt": (4.0815e9, 5.1106e9), "ss": (3.967e9, 4.9971e9), "ff": (4.2035e9, 
 # Tank swing a side (V): about 0.4 V at tt; ss keeps at least 0.6 V differential peak.
 AMPLITUDE = {"tt": 0.4, "ss": 0.3, "ff": 0.4}
 R_SOURCE = 150.0
-STEPS_PER_CYCLE = 50
+STEPS_PER_CYCLE = 50      # runs by hand (cells' power, MASH)
+COUNT_STEPS = 30          # the ss failure at 1.1 x the top reads the same down to 30, not at 25
+TIMING_STEPS = 25         # b, delay and window within 1 ps of 50; at 15 a release slips 4 periods
 F_TIMING = 4.5e9
 N_TIMING = 30
 # fmax: a fixed grid (Hz), searched by bisection next to the count checks' own two frequencies:
@@ -37,9 +39,15 @@ FIRST_LIMIT = 10          # tank periods: a first count longer than N + 10 is wr
 DELTA = 3.5               # p changes this many tank periods after a predicted fb edge
 HOLD_CYCLES = 10         # rst high this long before each release (the gate closes within 6)
 LAT_EST = {"tt": 0.30e-9, "ss": 0.45e-9, "ff": 0.25e-9}   # fb latency guess, for prediction only
-RELEASE_PHASES = (0.0, 0.5, 1.0, 1.5)                        # tank periods, one o0 period in all
+# b is a sawtooth of D1's phase at the release (tank periods since D1's rising edge) with one jump
+# of two periods. At N = 30 (p0 low) D1 divides the tank by two from t = 0 through every restart, so
+# releases 0.1 + these phases after an even tank edge meet D1 a quarter period apart.
+D1_PHASES = tuple(0.25 * k for k in range(8))
+MAX_PHASE_GAP = 0.3       # tank periods between neighbouring D1 phases of a run's releases
 RESTART_WAIT = 8          # tank periods after a predicted first fb edge before the next restart
-LATE_TRIALS = (1.0e-9, 2.5e-9, 4.0e-9, 5.0e-9, 5.5e-9)
+# Changes 5 ns after fb failed at every corner, so the late trials end at 4 ns and the window's end
+# is the latest of them that passed (never later than the divider allows).
+LATE_TRIALS = (1.0e-9, 2.5e-9, 4.0e-9)
 EARLY_TRIALS = (0.0, -0.3e-9, -0.6e-9)
 EDGE = 30e-12            # PWL edges into the kit inverters
 
@@ -122,6 +130,31 @@ def spread(values):
     return float(v.min()), float(v.max())
 
 
+def release_phases(t_releases, d1_rises, period):
+    """D1's phase at each release: tank periods since D1's latest rising edge before it."""
+    rel = np.asarray(t_releases, float)
+    rises = _increasing(d1_rises, "D1 edges")
+    if rel.ndim != 1 or len(rel) == 0 or not np.all(np.isfinite(rel)):
+        raise MeasureError("the releases must be a non-empty list of finite times")
+    if not (np.isfinite(period) and period > 0):
+        raise MeasureError("the tank period must be finite and positive")
+    last = np.searchsorted(rises, rel) - 1
+    if np.any(last < 0):
+        raise MeasureError("a release comes before D1's first rising edge")
+    return (rel - rises[last]) / period
+
+
+def phase_gap(phases, cycle=2.0):
+    """Largest gap (periods) between neighbouring phases around D1's cycle of two tank periods."""
+    p = np.asarray(phases, float)
+    if p.ndim != 1 or len(p) == 0 or not np.all(np.isfinite(p)):
+        raise MeasureError("phase_gap needs a non-empty list of finite phases")
+    if np.any(p < 0) or np.any(p >= cycle):
+        raise MeasureError(f"a phase lies outside 0..{cycle:g} periods: D1 did not divide by two")
+    p = np.sort(p)
+    return float(np.max(np.diff(np.append(p, p[0] + cycle))))
+
+
 def case_errors(expected, counts):
     """Moduli whose counts are wrong: {modulus: True if any of its counts differs or is missing}.
 
@@ -168,15 +201,20 @@ class Schedule:
     def _p(self, t, modulus):
         self.p.append((t, modulus))
 
-    def segment(self, first, changes, phase=0.0):
+    def segment(self, first, changes, phase=0.0, even=False):
         """first: modulus held through the restart and the first count; changes: (modulus, delay s)
-        for each later output period, delay from its predicted starting fb edge."""
+        for each later output period, delay from its predicted starting fb edge. With even, the
+        release lies 0.1 + phase periods (phase 0 to 2) after an even tank edge."""
         T = self.T
         t_hold = self.t
         self.rst.append((t_hold, 1))
         self._p(t_hold + 2 * T, first)
         # release on the tank's grid (its rising crossings are at k T), at a chosen phase
-        t_rel = (np.ceil((t_hold + HOLD_CYCLES * T) / T) + 0.1 + phase) * T
+        earliest = (t_hold + HOLD_CYCLES * T) / T
+        if even:
+            t_rel = (earliest + (0.1 + phase - earliest) % 2.0) * T
+        else:
+            t_rel = (np.ceil(earliest) + 0.1 + phase) * T
         self.rst.append((t_rel, 0))
         warm = 0 if first >= 24 else 8
         fb = t_rel + (first + warm + 3) * T + self.lat
@@ -254,11 +292,11 @@ xwfb fb 0 cparasitic c=20f
 SAVED = "v(inp) v(inn) v(fb) v(rst) v(p0) v(p1) v(p2) v(p3) i(vdiv) v(xdut.ck1) v(xdut.xc0.m1p) v(xdut.xc0.m1n)"
 
 
-def simulate(s, f, sched, stem, amplitude=None):
-    """Run the schedule at frequency f; return (waveforms, cost)."""
+def simulate(s, f, sched, stem, steps=STEPS_PER_CYCLE, amplitude=None):
+    """Run the schedule at frequency f with `steps` time points a tank period; return (waveforms, cost)."""
     amplitude = AMPLITUDE[s.corner] if amplitude is None else amplitude
     T = 1.0 / f
-    step = T / STEPS_PER_CYCLE
+    step = T / steps
     stop = sched.stop()
     deck = (s.includes() + f'.include "{CELLS / "divider.spice"}"\n' + stimulus(s, f, amplitude)
             + "\n".join(sched.pwl()) + f"""
@@ -331,7 +369,7 @@ def count_check(s, f, stem, groups=GROUPS):
     T = 1.0 / f
     for group in groups:
         sched.segment(group[0], [(m, DELTA * T) for m in group[1:]])
-    w, cost = simulate(s, f, sched, stem)
+    w, cost = simulate(s, f, sched, stem, COUNT_STEPS)
     wrong, firsts = {}, []
     ends = [seg["t_hold"] for seg in sched.segments[1:]] + [w["time"][-1]]
     fb = fb_edges(w, s.vdd)
@@ -403,26 +441,50 @@ def _latency(w, vdd, fb_edge):
     return float(fb_edge - k[-1])
 
 
+def timing_schedule(f_in_hz, vdd, lat, modulus=N_TIMING):
+    """The timing run's schedule, with its late and early trials as (modulus, delay) lists. p stays
+    at N until the late trials' release, so the first len(D1_PHASES) releases meet D1 at D1_PHASES
+    plus one offset of the run."""
+    T = 1.0 / f_in_hz
+    sched = Schedule(f_in_hz, vdd, lat)
+    lo, hi = 28, 31
+
+    # restarts for b alone
+    for phase in D1_PHASES[1:]:
+        seg = sched.segment(modulus, [], phase, even=True)
+        sched.t = seg["starts"][0] + RESTART_WAIT * T
+
+    # first count at N, then the late trials (alternating hi, lo)
+    late = [(hi if k % 2 == 0 else lo, d) for k, d in enumerate(LATE_TRIALS)]
+    sched.segment(modulus, late, D1_PHASES[0], even=True)
+
+    # early trials, each p change lands before its predicted fb edge
+    early = [(hi if k % 2 == 0 else lo, d) for k, d in enumerate(EARLY_TRIALS)]
+    sched.segment(modulus, [(lo, DELTA * T)] + early, 0.5)
+    return sched, late, early
+
+
+def d1_cover(w, sched, period):
+    """D1's phase at each release of the run; raises when they leave a gap over MAX_PHASE_GAP."""
+    d1 = edges(w["time"], w["v(xdut.xc0.m1p)"] - w["v(xdut.xc0.m1n)"], 0.0)
+    phases = release_phases([seg["t_release"] for seg in sched.segments], d1, period)
+    gap = phase_gap(phases)
+    if gap > MAX_PHASE_GAP:
+        shown = ", ".join(f"{p:.2f}" for p in phases)
+        raise DividerError(f"the releases met D1 at {shown} periods, a gap of {gap:.2f}: "
+                           "b does not cover D1's cycle")
+    return phases
+
+
 def timing(s, f_in_hz=F_TIMING, modulus=N_TIMING):
     """Restart latency, fb delay and p window at f_in_hz; runs in s.folder, raises on any failure.
 
-    Returns b_s (worst over RELEASE_PHASES), b_min_s, delay_s (tank crossing to fb), window_s
-    (earliest, latest) change of p relative to fb's rising edge that still applies whole to the
-    next count, power_w (N = modulus), and the same as b, delay, window for the model's fit.
+    Returns b_s (worst over releases that cover D1's cycle), b_min_s, delay_s (tank crossing to fb),
+    window_s (earliest, latest) change of p relative to fb's rising edge that still applies whole to
+    the next count, power_w (N = modulus), and the same as b, delay, window for the model's fit.
     """
-    T = 1.0 / f_in_hz
-    sched = Schedule(f_in_hz, s.vdd, LAT_EST[s.corner])
-    lo, hi = 28, 31
-    # restart 1: N, one period at N, then the late trials (alternating lo, hi)
-    late = [(hi if k % 2 == 0 else lo, d) for k, d in enumerate(LATE_TRIALS)]
-    sched.segment(modulus, [(modulus, DELTA * T)] + late, RELEASE_PHASES[0])
-    # restart 2: early trials, each p change lands before its predicted fb edge
-    early = [(hi if k % 2 == 0 else lo, d) for k, d in enumerate(EARLY_TRIALS)]
-    sched.segment(modulus, [(lo, DELTA * T)] + early, RELEASE_PHASES[1])
-    # restarts 3 and 4: b at the remaining release phases
-    for phase in RELEASE_PHASES[2:]:
-        sched.segment(modulus, [], phase)
-    w, cost = simulate(s, f_in_hz, sched, "timing")
+    sched, late, early = timing_schedule(f_in_hz, s.vdd, LAT_EST[s.corner], modulus)
+    w, cost = simulate(s, f_in_hz, sched, "timing", TIMING_STEPS)
     vdd = s.vdd
     fb = fb_edges(w, vdd)
     tank = tank_edges(w)
@@ -438,15 +500,16 @@ def timing(s, f_in_hz=F_TIMING, modulus=N_TIMING):
                            f"wrong first count (b: {bad}); no b or window is measured")
         err.first_errors = first_errors
         raise err
+    phases = d1_cover(w, sched, period)
 
-    # power over the first full count at N after restart 1
-    seg1 = sched.segments[0]
-    mine = fb[(fb > seg1["t_release"]) & (fb < ends[0])]
+    # power over the first full count at N after the late trials' restart
+    seg1 = sched.segments[-2]
+    mine = fb[(fb > seg1["t_release"]) & (fb < ends[-2])]
     if len(mine) < 3:
-        raise DividerError("restart 1 gave fewer than three fb edges")
+        raise DividerError("the late trials' restart gave fewer than three fb edges")
     counts = division_counts(tank, mine)
     if counts[0] != modulus:
-        raise DividerError(f"the count after restart 1 is {counts[0]}, not {modulus}")
+        raise DividerError(f"the count after the late trials' restart is {counts[0]}, not {modulus}")
     tt = w["time"]
     inside = (tt >= mine[0]) & (tt <= mine[1])
     power = -float(np.trapezoid(w["i(vdiv)"][inside], tt[inside]) / (mine[1] - mine[0])) * vdd
@@ -456,7 +519,7 @@ def timing(s, f_in_hz=F_TIMING, modulus=N_TIMING):
     pins = ("v(p0)", "v(p1)")
     late_d, late_ok = [], []
     for k, (mod_new, _) in enumerate(late):
-        t_late, _ = _change_time(w, vdd, seg1["changes"][k + 1], pins)
+        t_late, _ = _change_time(w, vdd, seg1["changes"][k], pins)
         before = mine[mine < t_late]
         if len(before) == 0:
             raise DividerError(f"late trial {k}: no fb edge before the change")
@@ -464,11 +527,11 @@ def timing(s, f_in_hz=F_TIMING, modulus=N_TIMING):
         late_d.append(t_late - before[-1])
         late_ok.append(idx < len(counts) and counts[idx] == mod_new)
     # early trials: the change comes before fb edge j; count j-1 must keep the old modulus
-    seg2 = sched.segments[1]
-    mine2 = fb[(fb > seg2["t_release"]) & (fb < ends[1])]
+    seg2 = sched.segments[-1]
+    mine2 = fb[(fb > seg2["t_release"]) & (fb < ends[-1])]
     counts2 = division_counts(tank, mine2)
     early_d, early_ok = [], []
-    old = lo
+    old = seg2["expected"][1]
     for k, (mod_new, _) in enumerate(early):
         _, t_early = _change_time(w, vdd, seg2["changes"][k + 1], pins)
         after = mine2[mine2 > t_early]
@@ -482,32 +545,42 @@ def timing(s, f_in_hz=F_TIMING, modulus=N_TIMING):
         old = mod_new
     window = (earliest_pass(early_d, early_ok), latest_pass(late_d, late_ok))
     b_min, b_max = spread(bs)
-    out = dict(b_s=b_max, b_min_s=b_min, bs=bs, delay_s=delay, window_s=window, power_w=power,
+    out = dict(b_s=b_max, b_min_s=b_min, bs=bs, d1_phases=list(phases), delay_s=delay, window_s=window,
+               power_w=power,
                trials=dict(late=list(zip(late_d, late_ok)), early=list(zip(early_d, early_ok))),
                cost=cost)
     out.update(b=out["b_s"], delay=delay, window=list(window))
     return out
 
 
-def restarts(s, f_in_hz=F_TIMING, modulus=N_TIMING):
-    """b at each of RELEASE_PHASES, and the power over the first whole count, in one run at f_in_hz:
-    the bench's own lean form of timing(), which the model's fit calls for the p window as well.
-    Returns (first-count latencies, None where missing; power W; cost)."""
+def restart_schedule(f_in_hz, vdd, lat, modulus=N_TIMING):
+    """The restarts run's schedule: a release at each of D1_PHASES, with one whole count after the
+    first for the power."""
     T = 1.0 / f_in_hz
-    sched = Schedule(f_in_hz, s.vdd, LAT_EST[s.corner])
-    sched.segment(modulus, [(modulus, DELTA * T)], RELEASE_PHASES[0])
-    for phase in RELEASE_PHASES[1:]:
+    sched = Schedule(f_in_hz, vdd, lat)
+    seg = sched.segment(modulus, [], D1_PHASES[0], even=True)
+    sched.t = seg["end"] + RESTART_WAIT * T
+    for phase in D1_PHASES[1:]:
         # The next rst comes RESTART_WAIT periods after the predicted first fb edge, mid-count:
         # b needs that edge alone, and a restart of a running chain is a case of its own.
-        seg = sched.segment(modulus, [], phase)
+        seg = sched.segment(modulus, [], phase, even=True)
         sched.t = seg["starts"][0] + RESTART_WAIT * T
-    w, cost = simulate(s, f_in_hz, sched, "restarts")
+    return sched
+
+
+def restarts(s, f_in_hz=F_TIMING, modulus=N_TIMING):
+    """b at each of D1_PHASES, and the power over the first whole count, in one run at f_in_hz:
+    the bench's own lean form of timing(), which the model's fit calls for the p window as well.
+    Returns (first-count latencies, None where missing; D1's phases at the releases; power W; cost)."""
+    sched = restart_schedule(f_in_hz, s.vdd, LAT_EST[s.corner], modulus)
+    w, cost = simulate(s, f_in_hz, sched, "restarts", TIMING_STEPS)
     fb = fb_edges(w, s.vdd)
     tank = tank_edges(w)
     period = float(np.median(np.diff(tank)))
     ends = [seg["t_hold"] for seg in sched.segments[1:]] + [w["time"][-1]]
     bs = [first_latency(seg["t_release"], fb[fb < t_end], period, modulus)
           for seg, t_end in zip(sched.segments, ends)]
+    phases = d1_cover(w, sched, period)
     mine = fb[(fb > sched.segments[0]["t_release"]) & (fb < ends[0])]
     if len(mine) < 2:
         raise DividerError("the first restart gave fewer than two fb edges: no power")
@@ -515,7 +588,7 @@ def restarts(s, f_in_hz=F_TIMING, modulus=N_TIMING):
     inside = (tt >= mine[0]) & (tt <= mine[1])
     power = -float(np.trapezoid(w["i(vdiv)"][inside], tt[inside]) / (mine[1] - mine[0])) * s.vdd
     cost["period"] = period
-    return bs, power, cost
+    return bs, phases, power, cost
 
 
 def cells_power(s, f, modulus=N_TIMING):
@@ -692,11 +765,12 @@ def main(argv=None):
     else:
         fmax = fmax_search(s, f_lo, not any(verdicts["lo"].values()), f_hi, False, costs)
     print(f"fmax_ghz = {fmax / 1e9:.4g}")
-    bs, power, cost = restarts(s)
+    bs, phases, power, cost = restarts(s)
     costs.append(cost)
     firsts += sum(first_count_wrong(b, cost["period"]) for b in bs)
-    print(f"# b at the release phases {RELEASE_PHASES} (tank periods), 4.5 GHz, N = 30 (ns): "
-          + ", ".join("none" if b is None else f"{b * 1e9:.3f}" for b in bs))
+    shown = ("none" if b is None else f"{b * 1e9:.3f}" for b in bs)
+    print("# D1's phase (tank periods) and b (ns) at each release, 4.5 GHz, N = 30: "
+          + ", ".join(f"{p:.2f} {b}" for p, b in zip(phases, shown)))
     print(f"first_count_errors = {firsts}")
     good = [b for b in bs if not first_count_wrong(b, cost["period"])]
     if len(good) < len(bs):

@@ -1,5 +1,7 @@
 import csv
+import os
 import re
+import subprocess
 import sys
 import threading
 import time
@@ -29,6 +31,7 @@ F_FIRST = 5.5e9        # time step bound for a code with no lower code measured 
 F_MARGIN = 1.03        # a code's top stays within this factor of the code below it
 R_VCTRL = "w=2u l=3.6u"   # rppd, about 0.5 kOhm
 LAG_TIME = 1.6e-9      # s: vctrl lags the source by up to 0.9 ns (0.5 kOhm, 1.8 pF at ss): the source ramps on this long
+SHORT_CUT = 0.6e-9     # s a short ramp's run ends before its source (its last fitted cycle ends 0.9 ns before)
 R_STATIC = "w=1u l=3.6u"  # rppd, about 1 kOhm
 
 # held runs
@@ -47,6 +50,8 @@ SETTLE_AT = 2.5e-9     # s: the bit changes once the held start has settled
 SETTLE_WINDOW = 20e-9  # s after each change
 SETTLE_TAIL = 4e-9     # s at the end of a window whose mean is the settled value
 SETTLE_EDGE = 50e-12   # s, the bit's edge at its source
+CHECK_FROM = 5e-9      # s after the change back, the first look at whether it has settled
+CHECK_STEP = 1e-9      # s between looks
 F_BAND = 1e6           # Hz
 NODE_BAND = 10e-3      # V
 PUSH_STEP = 0.01       # V either side of the corner's supply
@@ -103,6 +108,16 @@ def at_point(freq, vmean, v0, n=FIT_CYCLES, others=()):
     c2, c1, c0 = np.polyfit(x, freq[pick], 2)
     means = [float(np.mean(np.asarray(o, float)[pick])) for o in others]
     return (float(c0), float(c1), *means)
+
+
+def fit_closed(vmean, v0, n=FIT_CYCLES):
+    """Whether a later cycle lies further above v0 than every one of the n cycles nearest it, so that a
+    longer run of the same ramp would fit the same cycles."""
+    vmean = np.asarray(vmean, float)
+    if vmean.ndim != 1 or len(vmean) < n or not np.all(np.isfinite(vmean)):
+        raise MeasureError(f"need {n} finite cycle means or more (got {vmean.shape})")
+    pick = np.argsort(np.abs(vmean - v0), kind="stable")[:n]
+    return bool(np.any(vmean[pick.max() + 1:] - v0 > np.abs(vmean[pick] - v0).max()))
 
 
 def _grid(table):
@@ -354,7 +369,7 @@ def _boost(current):
 
 
 def _deck(s, code, title, source, t_stop, tmax, loads, probes, have, kick=KICK, preset=None, stem=None, timed=None,
-          boost=0.0):
+          boost=0.0, nodeset=None):
     have = cells_present() if have is None else have
     timed = timed or {}
     bits = "\n".join(f"vb{k} b{k}_s 0 {timed[k]}\nxrb{k} b{k}_s b{k} 0 rppd {R_STATIC} b=0" if k in timed
@@ -371,7 +386,7 @@ vvc vcs 0 {source}
 xrvc vcs vctrl 0 rppd {R_VCTRL} b=0
 {_boost(boost)}xvco outp outn vctrl b0 b1 b2 b3 b4 b5 {"ib_core" if boost else "ib_osc"} osc_en vddo 0 vco
 .ic v(outp)={{vdd+{kick:.5g}}} v(outn)={{vdd-{kick:.5g}}}
-{presets}.save {saves}
+{presets}{nodeset_lines(nodeset, {"outp", "outn", *(preset or {})})}.save {saves}
 .control
 set filetype=binary
 tran {tmax:.4e} {t_stop:.4e} 0 {tmax:.4e}
@@ -381,25 +396,58 @@ write {stem or f"osc_c{code}"}.raw {saves}
 """
 
 
-def deck(s, code, v_lo, v_hi, tmax, loads=True, probes=(), have=None, edge=EDGE, preset=None, boost=0.0, stem=None):
+def deck(s, code, v_lo, v_hi, tmax, loads=True, probes=(), have=None, edge=EDGE, preset=None, boost=0.0, stem=None,
+         nodeset=None, cut=0.0):
     """The deck of one code: kick at v_lo - edge, settle, ramp to v_hi + edge (and on, for vctrl's lag).
 
-    preset: {node: volts} held while the operating point is found (the tail, for a settled start)."""
+    preset: {node: volts} held while the operating point is found (the tail, for a settled start).
+    cut: seconds by which the run ends before its source's ramp does."""
     start, stop = v_lo - edge, v_hi + edge + RAMP * LAG_TIME
     t_stop = T_KICK + (stop - start) / RAMP
     source = f"pwl(0 {start:.4f} {T_KICK:.4e} {start:.4f} {t_stop:.4e} {stop:.4f})"
-    return _deck(s, code, f"vctrl ramp {start:.3f} to {stop:.3f} V", source, t_stop, tmax, loads, probes, have,
-                 preset=preset, stem=stem, boost=boost)
+    return _deck(s, code, f"vctrl ramp {start:.3f} to {stop:.3f} V", source, t_stop - cut, tmax, loads, probes, have,
+                 preset=preset, stem=stem, boost=boost, nodeset=nodeset)
 
 
-def hold_deck(s, code, v, tmax, t_stop, kick, preset, probes=(), have=None):
+def hold_deck(s, code, v, tmax, t_stop, kick, preset, probes=(), have=None, nodeset=None):
     """The deck of one code at a held vctrl, written to osc_h<code>_<millivolts>.raw."""
     return _deck(s, code, f"vctrl held at {v:.3f} V", f"dc {v:.4f}", t_stop, tmax, True, probes, have, kick, preset,
-                 hold_stem(code, v))
+                 hold_stem(code, v), nodeset=nodeset)
 
 
 def hold_stem(code, v):
     return f"osc_h{code}_{round(v * 1000)}"
+
+
+def operating_point(log):
+    """{node: volts} of the operating point that a batch transient prints before its first step."""
+    start = log.find("Initial Transient Solution")
+    header = re.compile(r"(?m)^Node\s+Voltage\s*\n-+\s+-+\s*\n").search(log, start) if start >= 0 else None
+    if header is None:
+        raise MeasureError("the log holds no initial transient solution")
+    op = {}
+    for line in log[header.end():].split("\n"):
+        fields = line.split()
+        if not fields:
+            break
+        try:
+            name, value = fields
+            value = float(value)
+        except ValueError:
+            raise MeasureError(f"a garbled line in the initial transient solution: {line!r}") from None
+        if not np.isfinite(value):
+            raise MeasureError(f"node {name} starts at {value}")
+        if "#" not in name:
+            op[name.lower()] = value
+    if not op:
+        raise MeasureError("the initial transient solution lists no node")
+    return op
+
+
+def nodeset_lines(op, skip=()):
+    """.nodeset lines from an earlier run's operating point, leaving out the nodes that .ic holds."""
+    pairs = [f"v({name})={value:.6g}" for name, value in sorted((op or {}).items()) if name not in skip]
+    return "".join(".nodeset " + " ".join(pairs[k:k + 8]) + "\n" for k in range(0, len(pairs), 8))
 
 
 BENCH_NODES = ("outp", "outn", "vctrl", "b0", "b1", "b2", "b3", "b4", "b5", "ib_osc", "osc_en", "vddo", "0")
@@ -422,16 +470,78 @@ def _probe_map(s):
 
 def run_code(s, code, points, tmax, loads=True, stress=False, edge=EDGE):
     """Run one code over a ramp through points; returns ({v: (f, kvco, amp, power)}, stress, seconds, steps)."""
-    records, result, seconds, steps_, _ = ramp(s, code, points, tmax, loads, stress, edge)
+    records, result, seconds, steps_, _, _ = ramp(s, code, points, tmax, loads, stress, edge)
     return records, result, seconds, steps_
 
 
 def _run(s, text, stem):
-    """Run a deck of this bench; returns its raw vectors and the seconds it took."""
+    """Run a deck of this bench; returns its raw vectors, the seconds it took and its operating point."""
     began = time.time()
-    spice.run(text, s.folder, stem)
+    log = spice.run(text, s.folder, stem)
     seconds = time.time() - began
-    return spice.read_raw(Path(s.folder) / f"{stem}.raw"), seconds
+    return spice.read_raw(Path(s.folder) / f"{stem}.raw"), seconds, operating_point(log)
+
+
+class Session:
+    """One ngspice process in pipe mode, fed a few commands at a time, so that a run can pause and go on."""
+
+    def __init__(self, folder, stem, minutes=30):
+        self.folder, self.stem = Path(folder).resolve(), stem
+        env = dict(os.environ, PDK="ihp-sg13g2", OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
+        if not os.environ.get("SPICE_USERINIT_DIR"):
+            init = self.folder / f"{stem}.init"
+            init.mkdir(parents=True, exist_ok=True)
+            spice._spiceinit(init)
+            env["SPICE_USERINIT_DIR"] = str(init)
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, env=env, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, errors="replace")
+        self.out, self.err, self.count = [], [], 0
+        self.reader = threading.Thread(target=lambda: self.err.extend(self.process.stderr), daemon=True)
+        self.reader.start()
+        self.timer = threading.Timer(minutes * 60, self.process.kill)
+        self.timer.daemon = True
+        self.timer.start()
+
+    def send(self, *commands):
+        """Run the commands and wait for them; a line of the log that reports an error raises SpiceError."""
+        self.count += 1
+        marker = f"@@done {self.count}"
+        try:
+            self.process.stdin.write("\n".join([*commands, f"echo {marker}"]) + "\n")
+            self.process.stdin.flush()
+        except OSError:
+            raise spice.SpiceError(f"{self.stem}: ngspice has gone") from None
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.process.wait()
+                raise spice.SpiceError(f"{self.stem}: ngspice stopped (exit {self.process.returncode}) before "
+                                       f"{commands[-1]!r} ended")
+            self.out.append(line)
+            if line.strip() == marker:
+                break
+        bad = [x.strip() for x in [*self.out, *self.err] if spice.ERRORS.search(x)]
+        if bad:
+            raise spice.SpiceError(f"{self.stem}: {'; '.join(bad[:3])}")
+
+    def close(self):
+        self.timer.cancel()
+        self.timer = threading.Timer(60, self.process.kill)
+        self.timer.daemon = True
+        self.timer.start()
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except OSError:
+            pass
+        self.out.extend(self.process.stdout)
+        self.process.wait()
+        self.timer.cancel()
+        self.reader.join(5)
+        (self.folder / f"{self.stem}.log").write_text("".join(self.out) + "\n" + "".join(self.err))
+        bad = [x.strip() for x in [*self.out, *self.err] if spice.ERRORS.search(x)]
+        if bad:
+            raise spice.SpiceError(f"{self.stem}: {'; '.join(bad[:3])}")
 
 
 def _waves(raw, code):
@@ -456,9 +566,12 @@ def _wave(raw, vec, code):
     raise MeasureError(f"code {code}: the run did not write {vec}")
 
 
-def ramp(s, code, points, tmax, loads=True, stress=False, edge=EDGE, tail=None, boost=0.0):
+def ramp(s, code, points, tmax, loads=True, stress=False, edge=EDGE, tail=None, boost=0.0, op=None, cut=0.0):
     """run_code, started with tail = (core node, volts) preset; the fifth result is the tail's mean over
-    the first 2 HOLD_PAIRS cycles after T_KICK (None without a preset)."""
+    the first 2 HOLD_PAIRS cycles after T_KICK (None without a preset), the sixth the run's operating point.
+
+    op: an earlier operating point, handed to the solver as its first guess. cut: the run ends this long
+    before its source, and is run again whole unless every point's fit is closed (fit_closed)."""
     points = sorted(float(v) for v in points)
     devices, names = _probe_map(s) if stress else ((), {})
     probes = sorted({f"v({n})" for n in names.values() if n != "0"} - {"v(outp)", "v(outn)", "v(vctrl)"})
@@ -467,11 +580,14 @@ def ramp(s, code, points, tmax, loads=True, stress=False, edge=EDGE, tail=None, 
         preset = {f"xvco.xcore.{tail[0]}": tail[1]}
         probes = sorted(set(probes) | {f"v(xvco.xcore.{tail[0]})"})
     stem = f"osc_c{code}" + ("_boost" if boost else "")
-    raw, seconds = _run(s, deck(s, code, points[0], points[-1], tmax, loads, probes, edge=edge, preset=preset,
-                                boost=boost, stem=stem), stem)
+    raw, seconds, start = _run(s, deck(s, code, points[0], points[-1], tmax, loads, probes, edge=edge, preset=preset,
+                                       boost=boost, stem=stem, nodeset=op, cut=cut), stem)
     t, vd, vc, isup = _waves(raw, code)
     freq, vmean, peak, imean = cycles(t, vd, vc, isup, t0=T_KICK)
     _check_steps(freq, tmax, code)
+    if cut and not all(fit_closed(vmean, v) for v in points):
+        again = ramp(s, code, points, tmax, loads, stress, edge, tail, boost, op)
+        return (*again[:2], seconds + again[2], len(t) + again[3], *again[4:])
     records = {}
     for v in points:
         f, k, amp, cur = at_point(freq, vmean, v, others=(peak, imean))
@@ -485,19 +601,19 @@ def ramp(s, code, points, tmax, loads=True, stress=False, edge=EDGE, tail=None, 
         if len(rises) < 2 * HOLD_PAIRS + 1:
             raise MeasureError(f"code {code}: too few cycles after the kick to read the tail")
         tail_mean = float(_cycle_means(t, _wave(raw, f"xvco.xcore.{tail[0]}", code), rises[[0, -1]])[0])
-    return records, result, seconds, len(t), tail_mean
+    return records, result, seconds, len(t), tail_mean, start
 
 
-def settled_ramp(s, code, points, tmax, node, tail, loads=True, stress=False, edge=EDGE, boost=0.0):
+def settled_ramp(s, code, points, tmax, node, tail, loads=True, stress=False, edge=EDGE, boost=0.0, op=None):
     """ramp() with the tail preset, run again from the measured tail until the two agree.
 
-    Returns records, stress, seconds, steps, runs and the tail's measured mean."""
+    Returns records, stress, seconds, steps, runs, the tail's measured mean and the last operating point."""
     seconds, steps_ = 0.0, 0
     for run in range(1, ATTEMPTS + 1):
-        records, result, sec, n, measured = ramp(s, code, points, tmax, loads, stress, edge, (node, tail), boost)
+        records, result, sec, n, measured, op = ramp(s, code, points, tmax, loads, stress, edge, (node, tail), boost, op)
         seconds, steps_ = seconds + sec, steps_ + n
         if abs(measured - tail) <= TAIL_TOLERANCE:
-            return records, result, seconds, steps_, run, measured
+            return records, result, seconds, steps_, run, measured, op
         tail = measured
     raise MeasureError(f"code {code}: the tail's preset and its measured mean still differ after {ATTEMPTS} ramps")
 
@@ -508,11 +624,11 @@ def step_bound(f_top, code):
     return 1.0 / (STEPS_PER_CYCLE * bound)
 
 
-def sweep_records(s, codes=CODES, vctrls=VCTRLS, loads=True, stress_codes=(), preset=False):
+def sweep_records(s, codes=CODES, vctrls=VCTRLS, loads=True, stress_codes=(), preset=False, cut=0.0):
     """Records {(code, vctrl): (f, kvco, amp, power)}, stress {code: (channel, bulk)}, seconds, steps.
 
     preset: start each ramp with the tail at its running mean (settled_ramp), taken from the code below
-    and, for the first code, from a held run at the first point."""
+    and, for the first code, from a held run at the first point. cut: as for ramp(), without a preset."""
     vctrls = sorted(round(float(v), 6) for v in vctrls)
     if not vctrls or not codes:
         raise MeasureError("nothing to sweep")
@@ -520,18 +636,18 @@ def sweep_records(s, codes=CODES, vctrls=VCTRLS, loads=True, stress_codes=(), pr
         raise MeasureError("a preset start is measured with the loads in place")
     node = tail_node(Path(s.netlist).read_text()) if preset else None
     table, stress, seconds, steps_ = {}, {}, 0.0, 0
-    f_top, tail = {}, None
+    f_top, tail, op = {}, None, None
     for code in sorted(codes):
         tmax = step_bound({c: f for c, f in f_top.items() if c < code}, code)
         edge = EDGE if vctrls[-1] - vctrls[0] >= 0.2 else 0.08   # a short ramp needs room for its fits
         if preset:
             if tail is None:
                 first, sec, n = hold_point(s, code, vctrls[0], tmax, node, {}, 0.8 * F_FIRST)
-                tail, seconds, steps_ = first["tail"], seconds + sec, steps_ + n
-            records, st, sec, n, _, tail = settled_ramp(s, code, vctrls, tmax, node, tail, loads,
-                                                         code in stress_codes, edge)
+                tail, op, seconds, steps_ = first["tail"], first["op"], seconds + sec, steps_ + n
+            records, st, sec, n, _, tail, op = settled_ramp(s, code, vctrls, tmax, node, tail, loads,
+                                                             code in stress_codes, edge, op=op)
         else:
-            records, st, sec, n = run_code(s, code, vctrls, tmax, loads, code in stress_codes, edge)
+            records, st, sec, n, _, op = ramp(s, code, vctrls, tmax, loads, code in stress_codes, edge, op=op, cut=cut)
         f_top[code] = max(r[0] for r in records.values())
         for v, r in records.items():
             table[(code, v)] = r
@@ -542,9 +658,9 @@ def sweep_records(s, codes=CODES, vctrls=VCTRLS, loads=True, stress_codes=(), pr
     return table, stress, seconds, steps_
 
 
-def sweep(s, codes, vctrls, loads=True):
+def sweep(s, codes, vctrls, loads=True, cut=0.0):
     """{(code, vctrl): frequency in Hz} in s.folder; raises on any failed run or measure."""
-    table, _, _, _ = sweep_records(s, codes, vctrls, loads)
+    table, _, _, _ = sweep_records(s, codes, vctrls, loads, cut=cut)
     return {key: r[0] for key, r in table.items()}
 
 
@@ -560,37 +676,43 @@ def kvco(s, code, vctrl, dv=0.025):
 
 # ---- held points -------------------------------------------------------------------------------
 
-def hold(s, code, v, tmax, node, tail, kick, offset, settle, f_guess):
-    """One held run: (record or None, why not, seconds, steps). The run lasts settle and 2 HOLD_PAIRS + 1.5
-    cycles at f_guess; a record holds held()'s figures with power, the first cycle's peak and the start."""
+def hold(s, code, v, tmax, node, tail, kick, offset, settle, f_guess, op=None):
+    """One held run: (record or None, why not, seconds, steps, operating point). The run lasts settle and
+    2 HOLD_PAIRS + 1.5 cycles at f_guess; a record holds held()'s figures with power, the first cycle's peak,
+    the start and the operating point. op: an earlier operating point, the solver's first guess."""
     t_stop = settle + (2 * HOLD_PAIRS + 1.5) / f_guess
     probe = f"xvco.xcore.{node}"
     # The tank's start lifts vctrl by a few mV, which then settles through its 0.5 kOhm in about 0.9 ns:
     # vctrl starts that much low instead.
     preset = {"vctrl": v + offset, **({probe: tail} if tail is not None else {})}
-    raw, seconds = _run(s, hold_deck(s, code, v, tmax, t_stop, kick, preset, (f"v({probe})",)), hold_stem(code, v))
+    raw, seconds, start = _run(s, hold_deck(s, code, v, tmax, t_stop, kick, preset, (f"v({probe})",), nodeset=op),
+                               hold_stem(code, v))
     t, vd, vc, isup = _waves(raw, code)
     freq, _, peak, _ = cycles(t, vd, vc)
     _check_steps(freq, tmax, code)
     try:
         record = held(t, vd, vc, isup, _wave(raw, probe, code), settle)
     except MeasureError as failure:
-        return None, str(failure), seconds, len(t)
+        return None, str(failure), seconds, len(t), start
     record.update(power=record["current"] * s.vdd, first_amp=float(peak[0]), kick=kick, offset=offset, preset=tail,
-                  settle=settle, v=v)
-    return record, "", seconds, len(t)
+                  settle=settle, v=v, op=start)
+    return record, "", seconds, len(t), start
 
 
-def hold_point(s, code, v, tmax, node, guess, f_guess):
+def hold_point(s, code, v, tmax, node, guess, f_guess, nodeset=True):
     """A held point that has settled: (record, seconds, steps), the record with its count of runs.
 
-    guess: {"tail": V, "kick": V}, either missing for a first point. Each new run starts from the tail and
-    the amplitude that the last one measured, settles half as long again after a drift, and runs longer
-    after too few cycles."""
+    guess: {"tail": V, "kick": V, "offset": V, "op": operating point}, any missing for a first point. Each new
+    run starts from the tail, the amplitude and (with nodeset) the operating point that the last one measured,
+    settles half as long again after a drift, and runs longer after too few cycles."""
     tail, kick, offset, settle = guess.get("tail"), guess.get("kick", KICK), guess.get("offset", 0.0), HOLD_SETTLE
+    # Each run hands its operating point to the next as a nodeset: from the default start every operating
+    # point needs gmin stepping, about a fifth of a held run.
+    op = guess.get("op") if nodeset else None
     seconds, steps_, why = 0.0, 0, []
     for run in range(1, ATTEMPTS + 1):
-        record, short, sec, n = hold(s, code, v, tmax, node, tail, kick, offset, settle, f_guess)
+        record, short, sec, n, start = hold(s, code, v, tmax, node, tail, kick, offset, settle, f_guess, op)
+        op = start if nodeset else None
         seconds, steps_ = seconds + sec, steps_ + n
         if record is None:
             why, f_guess = [short], 0.8 * f_guess
@@ -620,7 +742,8 @@ def _start(points, code, v):
     nearest point, else none."""
     below = points.get((code - 1, v))
     if below:
-        return {"tail": below["tail"], "kick": next_kick(below), "offset": next_offset(below)}, 0.99 * below["f"]
+        guess = {"tail": below["tail"], "kick": next_kick(below), "offset": next_offset(below)}
+        return _with_op(guess, below), 0.99 * below["f"]
     own = [w for c, w in points if c == code]
     if own:
         lo = [w for w in own if w <= v]
@@ -630,8 +753,13 @@ def _start(points, code, v):
         mix = {key: a[key] + share * (b[key] - a[key]) for key in ("tail", "f")}
         for key, rule in (("kick", next_kick), ("offset", next_offset)):
             mix[key] = rule(a) + share * (rule(b) - rule(a))
-        return {key: mix[key] for key in ("tail", "kick", "offset")}, 0.9 * mix["f"]
+        return _with_op({key: mix[key] for key in ("tail", "kick", "offset")}, a), 0.9 * mix["f"]
     return {}, 0.8 * F_FIRST
+
+
+def _with_op(guess, record):
+    """guess with the record's operating point, where it has one."""
+    return {**guess, "op": record["op"]} if record.get("op") else guess
 
 
 class _Aborted(MeasureError):
@@ -643,7 +771,11 @@ def ends(s, node, codes=CODES, vctrls=ENDS):
     code below it), with the seconds and steps spent.
 
     Each vctrl's chain runs in its own thread. A point waits for the points its start and time step are
-    taken from, so every deck is the one a single chain in order would write."""
+    taken from, so every deck is the one a single chain in order would write.
+
+    The top of the window sets the time step of every later run to five digits, and a nodeset can move
+    its held frequencies by 0.2 MHz through the step control alone (kvco then by 3 MHz/V). Its points
+    start from the default operating point, so that the steps stay those of the runs without one."""
     codes, top = sorted(codes), max(vctrls)
     points, spent = {}, [0.0, 0]
     guard = threading.Lock()
@@ -667,7 +799,7 @@ def ends(s, node, codes=CODES, vctrls=ENDS):
                     known = dict(points)
                 tmax = step_bound({c: known[(c, top)]["f"] for c, w in known if w == top}, code)
                 guess, f_guess = _start(known, code, v)
-                record, sec, n = hold_point(s, code, v, tmax, node, guess, f_guess)
+                record, sec, n = hold_point(s, code, v, tmax, node, guess, f_guess, v != top)
                 with guard:
                     points[(code, v)] = record
                     spent[0], spent[1] = spent[0] + sec, spent[1] + n
@@ -779,6 +911,15 @@ def toggle_settling(t, vd, nodes, t_first, t_back, t_end, start=HOLD_SETTLE):
     return result, reasons
 
 
+def at_look(t, vd, nodes, t_back, t_end):
+    """toggle_settling() of a run paused at its last time point, and whether the run can end there: once the
+    change back has settled, or at t_end."""
+    t = np.asarray(t, float)
+    done = t[-1] >= t_end * (1 - 1e-9)
+    result, reasons = toggle_settling(t, vd, nodes, SETTLE_AT, t_back, t_end if done else t[-1])
+    return result, reasons, done or not any(why.startswith("back") for why in reasons)
+
+
 def worst_settle(times):
     """(seconds, bit, direction) of the slowest change in {(bit, direction): seconds}; the lower bit on a tie."""
     if not times:
@@ -837,14 +978,32 @@ def toggle(s, lock_code, bit, record, tmax, node):
     stem = f"osc_bit{bit}"
     text = _deck(s, lock_code, f"bit {bit} switched at {SETTLE_AT:.3g} s and back at {t_back:.3g} s",
                  f"dc {LOCK_V:.4f}", t_end, tmax, True, [f"v({p})" for p in probes], None, start["kick"], preset,
-                 stem, timed={bit: source})
-    raw, seconds = _run(s, text, stem)
-    t, vd, vc, _ = _waves(raw, lock_code)
+                 stem, timed={bit: source}, nodeset=record.get("op"))
+    deck_text, control = text.split(".control\n")
+    (Path(s.folder) / f"{stem}.sp").write_text(deck_text + ".end\n")
+    (Path(s.folder) / f"{stem}.raw").unlink(missing_ok=True)
+    tran, write = [line for line in control.split("\n") if line.startswith(("tran ", "write "))]
+
+    # The change back is read at each look, and the run ends at the first look that finds it settled. A
+    # look pauses the run, which then restarts from a short step, so the first look comes after the change.
+    looks = list(np.arange(t_back + CHECK_FROM, t_end - CHECK_STEP / 2, CHECK_STEP))
+    began = time.time()
+    session = Session(s.folder, stem)
+    try:
+        session.send(f"source {stem}.sp", "set filetype=binary", f"stop when time > {looks.pop(0):.6e}", tran, write)
+        while True:
+            raw = spice.read_raw(Path(s.folder) / f"{stem}.raw")
+            t, vd, vc, _ = _waves(raw, lock_code)
+            nodes = {n: _wave(raw, p, lock_code) for n, p in zip(pair, probes)}
+            result, reasons, final = at_look(t, vd, nodes, t_back, t_end)
+            if final:
+                break
+            session.send("delete all", *([f"stop when time > {looks.pop(0):.6e}"] if looks else []), "resume", write)
+    finally:
+        session.close()
     freq, _, _, _ = cycles(t, vd, vc)
     _check_steps(freq, tmax, lock_code)
-    nodes = {n: _wave(raw, p, lock_code) for n, p in zip(pair, probes)}
-    result, reasons = toggle_settling(t, vd, nodes, SETTLE_AT, t_back, t_end)
-    return result, reasons, seconds, len(t)
+    return result, reasons, time.time() - began, len(t)
 
 
 def bank_jobs(s, lock_code, record, f_top, node):
@@ -916,12 +1075,13 @@ def bench(s):
     ramps, stress, ramp_runs = {}, {}, 0
 
     def full(code, stressed, boost=0.0):
-        return settled_ramp(s, code, VCTRLS, step_bound(f_top, code), node, points[(code, min(ENDS))]["tail"],
-                            True, stressed, boost=boost)
+        start = points[(code, min(ENDS))]
+        return settled_ramp(s, code, VCTRLS, step_bound(f_top, code), node, start["tail"], True, stressed,
+                            boost=boost, op=start.get("op"))
 
     def keep(code, result):
         nonlocal seconds, steps_, ramp_runs
-        records, st, sec, n, runs, _ = result
+        records, st, sec, n, runs, _, _ = result
         ramps[code], seconds, steps_, ramp_runs = records, seconds + sec, steps_ + n, ramp_runs + runs - 1
         if st is not None:
             stress[code] = st
@@ -951,7 +1111,7 @@ def bench(s):
     # from the lock point: bank settling, supply pushing, the lock code's ramp; and the stress with the tail
     # current high, on the code of the worst channel stress
     record = lock[(lock_code, LOCK_V)]
-    start = {"tail": record["tail"], "kick": next_kick(record), "offset": next_offset(record)}
+    start = {"tail": record["tail"], "kick": next_kick(record), "offset": next_offset(record), "op": record.get("op")}
     worst = max(sorted(stress), key=lambda c: stress[c][0])
     variants = {name: _variant(s, f"push_{name}", vdd=round(s.vdd + step, 6))
                 for name, step in (("low", -PUSH_STEP), ("high", PUSH_STEP))}
@@ -976,7 +1136,7 @@ def bench(s):
     if lock_code not in ramps:
         keep(lock_code, results[9])
 
-    _, high_stress, sec, n, runs, _ = results[0]
+    _, high_stress, sec, n, runs, _, _ = results[0]
     seconds, steps_, ramp_runs = seconds + sec, steps_ + n, ramp_runs + runs - 1
 
     write_points(Path(s.folder) / "osc_points.csv", {**points, **lock})

@@ -833,6 +833,32 @@ def plots(folder, out):
     plt.close(fig)
 
 
+def vctrl_top(corner):
+    return VCTRL_HI_SS if corner == "ss" else VCTRL_HI
+
+
+def dc_grid(corner):
+    """vctrl points of the held-current sweep: 50 mV steps over the window, and the lock point."""
+    v_hi = vctrl_top(corner)
+    grid = [round(VCTRL_LO + 0.05 * k, 2) for k in range(int(round((v_hi - VCTRL_LO) / 0.05)) + 1)]
+    return sorted(set(grid) | {V_LOCK})
+
+
+def main_dc(argv, began):
+    # BENCH pump_dc: the held-current sweep alone, which the mismatch row needs
+    s = spice.setup(argv[argv.index("--run") + 1] if "--run" in argv else "pump_dc", ["cp", "bias"], argv)
+    missing = [c for c in ("cp", "bias") if c not in netlist_cells(s)]
+    if missing:
+        raise spice.SpiceError(f"the netlist lacks {', '.join(missing)}")
+    currents = cp_currents(s, dc_grid(s.corner))
+    figures = {"mismatch_pct": mismatch_pct(currents, VCTRL_LO, vctrl_top(s.corner)),
+               "icp_ua": float(np.mean(currents[V_LOCK])) * 1e6,
+               "run_s": time.time() - began}
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     if "--plots" in argv:
@@ -841,14 +867,15 @@ def main(argv=None):
         plots(spice.ROOT / "build/run" / run / corner, spice.ROOT / "docs")
         return 0
     began = time.time()
+    if "--dc" in argv:
+        return main_dc(argv, began)
     # by hand, --run NAME puts the run under build/run/NAME/<corner> (default: pump)
     s = spice.setup(argv[argv.index("--run") + 1] if "--run" in argv else "pump", hand_cells(), argv)
     missing = [c for c in ("pfd", "cp", "lpf", "bias", "osc_core", "coil") if c not in netlist_cells(s)]
     if missing:
         raise spice.SpiceError(f"the netlist lacks {', '.join(missing)}")
-    v_hi = VCTRL_HI_SS if s.corner == "ss" else VCTRL_HI
-    grid = [round(VCTRL_LO + 0.05 * k, 2) for k in range(int(round((v_hi - VCTRL_LO) / 0.05)) + 1)]
-    currents = cp_currents(s, sorted(set(grid) | {V_LOCK}))
+    v_hi = vctrl_top(s.corner)
+    currents = cp_currents(s, dc_grid(s.corner))
     icp = float(np.mean(currents[V_LOCK]))
     code, f_code, kvco = lock_code_kvco(s)
     freqs, y = filter_admittance(s, code)

@@ -16,6 +16,11 @@ BEFORE = 10                # reference periods before the step
 AFTER = 25                 # and after it
 TENTH = 10                 # the correction is read in this period after the step
 STEPS_PER_CYCLE = 30       # largest step: 1/30 of an oscillator cycle, as deck A
+# trtol is 100, not deck A's 20, so that the largest step sets almost every point (about 140 points
+# a ns in place of 190), while the tank keeps the warp of 30 steps a cycle. Coarser steps moved the
+# start too far: at 24 steps a cycle the tank ran 8 MHz lower and the correction fell by 13 points,
+# and at 20 the tank ran 20 MHz high.
+TRTOL = 100
 T_RELEASE = 10e-9          # divider released; bias and tank start from the operating point
 B_MAX = 3e-9               # the first run waits this long for the divider's restart
 KICK = 2e-3                # A across the tank for 30 ps after the operating point
@@ -92,7 +97,7 @@ ikick xdut.outn xdut.outp pwl(0 0 20p 0 30p {KICK:.4g} 50p {KICK:.4g} 60p 0)
 .tran {step:.4e} {t_stop:.6e} 0 {step:.4e}
 * batch run: the saved vectors stream to step.raw as the run goes
 .save v(ref) v(fb) v(clkp) v(vctrl) v(xdut.c1) i(vsup)
-.options acct trtol=20 noopiter
+.options acct trtol={TRTOL:g} noopiter
 """
 
 

@@ -332,9 +332,56 @@ def register_stimulus(writes, t_reset):
     return "\n".join(rows) + "\n"
 
 
+SAVED = "v(vctrl) v(amp) v(flag) v(ph) v(alock) v(aflock) v(acpen)"
+LOCK_HIGH = 0.7          # v(alock) over this is a high lock pin, clear of the bridge's 0.5 V for unknown
+
+
+def halt_lines(tran, t_arm, t_after, t_stop):
+    """Control lines that run `tran` and stop it t_after past the first time point from t_arm on at
+    which the lock pin is high, or at t_stop when lock never comes or comes too late.
+
+    ngspice keeps a met stop condition, so each one is deleted before the run resumes. A resumed run
+    prints its progress without a line end, so a bare echo closes the line before rusage.
+    """
+    if not 0 <= t_arm < t_stop or not t_after > 0:
+        raise DeckError(f"the halt needs 0 <= t_arm < t_stop and t_after > 0 (got {t_arm}, {t_after}, {t_stop})")
+    return [
+        f"stop when time > {t_arm:.6e}",
+        tran,
+        "delete all",
+        f"stop when v(alock) > {LOCK_HIGH}",
+        "resume",
+        "let halted = time[length(time) - 1]",
+        f"if halted < {t_stop * (1 - 1e-9):.9e}",
+        f"  let until = halted + {t_after:.6e}",
+        f"  if until > {t_stop:.9e}",
+        f"    let until = {t_stop:.9e}",
+        "  end",
+        "  delete all",
+        "  set until = $&until",
+        "  stop when time > $until",
+        "  resume",
+        "end",
+        "echo",
+    ]
+
+
+def halt_end(lock, t_arm, t_after, t_stop):
+    """Where a run with halt_lines(t_arm, t_after) must have reached, from its lock pin's
+    (times, values): t_after past the first time from t_arm on that lock is high, or t_stop."""
+    times, values = (np.asarray(x) for x in lock)
+    k = np.searchsorted(times, t_arm, side="right") - 1
+    if k >= 0 and values[k] == 1:
+        first = t_arm
+    else:
+        later = times[(times > t_arm) & (values == 1)]
+        first = float(later[0]) if len(later) else None
+    return t_stop if first is None else min(first + t_after, t_stop)
+
+
 def loop_deck(fit, includes, osdi, logic_image, logic_ports, cycles, vdd, t_reset=20e-9, record=RECORD,
               raw="loop.raw", vcd="loop.vcd", writes=None, stimulus="registers.txt", start=None,
-              steps=STEPS_PER_CYCLE, grid=None):
+              steps=STEPS_PER_CYCLE, grid=None, saved=SAVED, halt=None):
     """The deck's text: a start from reset, run for `cycles` reference periods.
 
     fit: model/fit.py's parameters; includes: s.includes() of the run (models, netlist with lpf);
@@ -343,7 +390,8 @@ def loop_deck(fit, includes, osdi, logic_image, logic_ports, cycles, vdd, t_rese
     whose file `stimulus` the caller puts beside the deck (none: the register port held at zero).
     start: {node: volts} in place of the cold filter (every other capacitor still starts empty).
     steps: time steps an oscillator cycle at the bank's top. grid: the raw record on this time grid
-    (s) in place of every time point.
+    (s) in place of every time point. saved: the analog vectors recorded. halt: (t_arm, t_after),
+    the run stops t_after past the first time from t_arm on that lock is high (halt_lines).
     """
     if logic_image != logic_image.lower() or Path(logic_image).is_absolute():
         raise DeckError(f"the logic image {logic_image!r} must be a relative lower-case path")
@@ -352,10 +400,18 @@ def loop_deck(fit, includes, osdi, logic_image, logic_ports, cycles, vdd, t_rese
     t_ref = 1 / F_REF
     t_stop = cycles * t_ref
     t_max = 1 / (steps * fit["osc"]["f_max"])
+    tran = f"tran {grid or t_max:.4e} {t_stop:.6e} 0 {t_max:.4e} uic"
+    if halt is not None:
+        if grid:
+            raise DeckError("a run that halts early cannot be linearized: linearize fills the grid to the stop time")
+        if "v(alock)" not in saved.split():
+            raise DeckError("a run that halts on lock must save v(alock)")
+        tran_lines = halt_lines(tran, *halt, t_stop)
+    else:
+        tran_lines = [tran]
 
     ins, outs = logic_connections(logic_ports, LOGIC_INPUTS if writes is not None
                                   else {**LOGIC_INPUTS, **QUIET_REGISTERS})
-    saved = "v(vctrl) v(amp) v(flag) v(ph) v(alock) v(aflock) v(acpen)"
     lines = [
         "* nagare-spread loop model: " + ("cold start from reset" if start is None else "started at the lock point")
         + " (written by model/deck.py)",
@@ -391,7 +447,7 @@ def loop_deck(fit, includes, osdi, logic_image, logic_ports, cycles, vdd, t_rese
         "set num_threads=1",
         f"pre_osdi {osdi}",
         f"save {saved}",
-        f"tran {grid or t_max:.4e} {t_stop:.6e} 0 {t_max:.4e} uic",
+        *tran_lines,
         "rusage tranpoints traniter trantime",
         f"eprvcd {' '.join(record)} > {vcd}",
         *(["linearize " + saved] if grid else []),

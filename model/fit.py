@@ -304,7 +304,7 @@ def measure_osc(s):
     """The oscillator's law from the oscillator bench: the codes at vmid, then every table point of the
     code nearest the lock frequency (as the codes' own fit of a and bk predicts it)."""
     osc = _bench("osc")
-    first = osc.sweep(s, list(CODES), [VMID])
+    first = osc.sweep(s, list(CODES), [VMID], cut=osc.SHORT_CUT)
     pts = [(c, VMID, first[(c, VMID)]) for c in CODES]
     code = min(range(64), key=lambda c: abs(bank_frequency(pts, c) - F_LOCK))
     second = osc.sweep(s, [code], [float(v) for v in V_TABLE])

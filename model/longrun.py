@@ -26,7 +26,11 @@ GRID = 1e-9                    # raw record of the long runs
 RELOCK_STANDBY = 300           # standby set at 2 us, in lock
 RELOCK_HELD = 150              # 1 us in standby
 RELOCK_AFTER = 825             # 5.5 us after the release: a relock of up to 3.5 us still gives its figure
-RELOCK_STEPS = 50
+RELOCK_STEPS = 20
+# The relock run stops this long after lock is high again from the release on. A halted run that
+# gives no figure is run again to its end.
+RELOCK_HALT = L.HOLD + 0.5e-6
+RELOCK_SAVED = "v(vctrl) v(flag) v(alock)"
 
 # SPREAD RUN
 SPREAD_ON = 300                # spread_en written at 2 us, in lock
@@ -39,11 +43,16 @@ SPREAD_GRID = 10e-9            # spacing of the sliding averages
 # period after spread_en, each told from noise a twentieth of a period later: the run covers 1.3
 # periods of the slowest profile allowed, and half an average.
 SPREAD_AFTER = int(np.ceil((1.3 * SPREAD_PERIOD * (1 + SPREAD_TOLERANCE) + SPREAD_AVG) * F.F_REF))
-SPREAD_STEPS = 20
+SPREAD_STEPS = 12
+SPREAD_SAVED = "v(vctrl) v(flag) v(ph)"
 
 
 class LongRunError(ValueError):
     """A long run gives no figure."""
+
+
+class NoRelock(LongRunError):
+    """The relock run's record gives no relock time."""
 
 
 def relock_writes(standby=RELOCK_STANDBY, held=RELOCK_HELD):
@@ -87,7 +96,7 @@ def relock_figures(waves, t_standby, t_release, t_end):
     try:
         figs = L.lock_time(ref, fb, waves["lock"], t_release, t_end)
     except (L.LockError, MeasureError) as err:
-        raise LongRunError(f"no relock: {err}") from None
+        raise NoRelock(f"no relock: {err}") from None
     # lock held through standby: its rise is the release itself
     rise = max(figs["lock_rise_us"], 0.0)
     return {"relock_us": max(figs["entry_us"], rise), "relock_entry_us": figs["entry_us"],
@@ -189,22 +198,30 @@ def start_point(fit):
     return code, {"vctrl": v0, "vc1": v0}
 
 
-def run_deck(s, fit, folder, osdi, image, ports, writes, cycles, steps, minutes):
-    """Write and run a long run's deck in folder; return (log, wall seconds, raw, waves)."""
+def run_deck(s, fit, folder, osdi, image, ports, writes, cycles, steps, minutes, saved=D.SAVED, halt=None):
+    """Write and run a long run's deck in folder; return (log, wall seconds, raw, waves). halt as
+    loop_deck's; a halted run is recorded at every time point."""
     folder = Path(folder)
     code, start = start_point(fit)
     writes = [(c, a, code if d is None else d) for c, a, d in writes]
     (folder / "registers.txt").write_text(D.register_stimulus(writes, T_RESET))
     deck = D.loop_deck(fit, s.includes(), osdi, image, ports, cycles, s.vdd, t_reset=T_RESET,
-                       writes=writes, start=start, steps=steps, grid=GRID)
+                       writes=writes, start=start, steps=steps, grid=None if halt else GRID, saved=saved,
+                       halt=halt)
     started = time.monotonic()
     log = spice.run(deck, folder, "long", minutes=minutes)
     wall = time.monotonic() - started
     raw = spice.read_raw(folder / "loop.raw")
-    if raw["time"][-1] < cycles / F.F_REF * 0.999:
-        raise LongRunError(f"the run stopped at {raw['time'][-1] * 1e6:.3f} us")
-    # from the divider's first release on, vctrl must stay inside the oscillator's table
     waves = L.read_vcd(folder / "loop.vcd")
+    t_stop = cycles / F.F_REF
+    if halt is not None:
+        if "lock" not in waves:
+            raise LongRunError("the record lacks the lock pin")
+        t_stop = D.halt_end(waves["lock"], *halt, t_stop)
+    if raw["time"][-1] < t_stop - 1e-9:
+        raise LongRunError(f"the run stopped at {raw['time'][-1] * 1e6:.3f} us")
+
+    # from the divider's first release on, vctrl must stay inside the oscillator's table
     restarts = L.falling(waves["divrst"])
     if len(restarts) == 0:
         raise LongRunError("the divider was never released")
@@ -215,20 +232,33 @@ def run_deck(s, fit, folder, osdi, image, ports, writes, cycles, steps, minutes)
 
 
 def relock(s, fit, folder, osdi, image, ports, steps=RELOCK_STEPS):
-    """The relock run: in lock, standby for RELOCK_HELD cycles, then relock and the 2 us hold."""
+    """The relock run: in lock, standby for RELOCK_HELD cycles, then relock and the 2 us hold. Returns
+    (figures, logs, wall seconds)."""
     writes = relock_writes()
     cycles = RELOCK_STANDBY + RELOCK_HELD + RELOCK_AFTER
-    log, wall, raw, waves = run_deck(s, fit, folder, osdi, image, ports, writes, cycles, steps, 30)
     t_standby = D.ref_edge(RELOCK_STANDBY, T_RESET)
     t_release = D.ref_edge(RELOCK_STANDBY + RELOCK_HELD, T_RESET)
-    figures = relock_figures(waves, t_standby, t_release, float(raw["time"][-1]))
-    return figures, log, wall
+    logs, spent = [], 0.0
+    for halt in ((t_release, RELOCK_HALT), None):
+        log, wall, raw, waves = run_deck(s, fit, folder, osdi, image, ports, writes, cycles, steps, 30,
+                                         RELOCK_SAVED, halt)
+        logs.append(log)
+        spent += wall
+        try:
+            figures = relock_figures(waves, t_standby, t_release, float(raw["time"][-1]))
+            break
+        except NoRelock:
+            if halt is None or raw["time"][-1] >= cycles / F.F_REF * 0.999:
+                raise
+    return figures, logs, spent
 
 
 def spread(s, fit, folder, osdi, image, ports, steps=SPREAD_STEPS):
-    """The spread run: in lock, spread_en, then 1.25 profile periods."""
+    """The spread run: in lock, spread_en, then 1.25 profile periods. Returns (figures, logs, wall
+    seconds)."""
     cycles = SPREAD_ON + SPREAD_AFTER
-    log, wall, raw, waves = run_deck(s, fit, folder, osdi, image, ports, spread_writes(), cycles, steps, 30)
+    log, wall, raw, waves = run_deck(s, fit, folder, osdi, image, ports, spread_writes(), cycles, steps, 30,
+                                     SPREAD_SAVED)
     t_on = D.ref_edge(SPREAD_ON, T_RESET)
     figures = spread_figures(raw["time"], raw["v(ph)"], raw["v(vctrl)"], waves, t_on)
-    return figures, log, wall
+    return figures, [log], wall

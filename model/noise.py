@@ -26,7 +26,9 @@ PUSHING_PLACEHOLDER = -347e6   # Hz/V, design review R16, until the oscillator b
 L_COIL = 1.2e-9           # H, the coil's differential inductance, for the ISF's normalisation
 
 # ---- KICK RUN
-STEPS_PER_CYCLE = 200
+# 100 steps a cycle rather than 200. At tt the two gave jitter_ps within 1e-5 ps of each other and
+# Gamma_rms within 0.03 %, because the pump, not the tank, sets the jitter.
+STEPS_PER_CYCLE = 100
 T_SETTLE = 4e-9           # s before the first kick
 SPACING = 4               # cycles from one kick to the next
 TANK_KICKS = 24           # differential kicks, outn to outp

@@ -20,11 +20,25 @@ from model import noise as N  # noqa: E402
 
 CELLS = ["pfd", "cp", "lpf", "osc_core", "coil", "div_cml23", "div_tspc23", "bias", "outbuf"]
 COLD_CYCLES = 1800           # 12 us of reference
+COLD_STEPS = 20
 T_RESET = 20e-9              # rst_n released
+# The cold start stops this long after lock first rises, which covers the phase error's 2 us hold and
+# half a microsecond for an entry after the rise. A halted run that gives no lock figure is run again
+# whole.
+COLD_AFTER = L.HOLD + 0.5e-6
+COLD_SAVED = "v(vctrl) v(flag) v(alock)"
 
 
 class BenchError(RuntimeError):
     """The bench cannot give its figures."""
+
+
+class NoLockFigure(BenchError):
+    """The record gives no lock time; short when the run halted before its stop time."""
+
+    def __init__(self, message, short=False):
+        super().__init__(message)
+        self.short = short
 
 
 def compile_logic(folder, rtl, params=()):
@@ -47,20 +61,27 @@ def compile_logic(folder, rtl, params=()):
     return name, D.module_ports(top.read_text())
 
 
-def cold_start(s, fit, rtl, cycles=COLD_CYCLES, params=()):
+def cold_start(s, fit, rtl, cycles=COLD_CYCLES, params=(), steps=COLD_STEPS):
     """Run the model's cold start at the corner; return its figures (model)."""
     folder = Path(s.folder)
     osdi = compile_va("osc", folder)
     image, ports = compile_logic(folder, rtl, params)
-    deck = D.loop_deck(fit, s.includes(), osdi, image, ports, cycles, s.vdd, t_reset=T_RESET)
-    started = time.monotonic()
-    log = spice.run(deck, folder, "cold", minutes=60)
-    wall = time.monotonic() - started
-    figures = {}
-    steps, seconds = run_cost(log)
-    figures["steps"] = steps
-    figures["step_cost_us"] = (seconds or wall) / steps * 1e6
-    more, codes = cold_figures(folder, fit, cycles)
+    points, seconds = 0, 0.0
+    for halt in ((T_RESET, COLD_AFTER), None):
+        deck = D.loop_deck(fit, s.includes(), osdi, image, ports, cycles, s.vdd, t_reset=T_RESET,
+                           steps=steps, saved=COLD_SAVED, halt=halt)
+        started = time.monotonic()
+        log = spice.run(deck, folder, "cold", minutes=60)
+        wall = time.monotonic() - started
+        count, spent = run_cost(log)
+        points, seconds = points + count, seconds + (spent or wall)
+        try:
+            more, codes = cold_figures(folder, fit, cycles, halt)
+            break
+        except NoLockFigure as err:
+            if not err.short:
+                raise
+    figures = {"steps": points, "step_cost_us": seconds / points * 1e6}
     figures.update(more)
     return figures, codes
 
@@ -79,27 +100,28 @@ def long_run(run, s, fit, rtl, params=()):
     image, ports = compile_logic(s.folder, rtl, params)
     name = Path(s.folder).name
     try:
-        figures, log, wall = run(s, fit, s.folder, osdi, image, ports)
+        figures, logs, wall = run(s, fit, s.folder, osdi, image, ports)
     except (R.LongRunError, L.LockError, MeasureError) as err:
         return None, f"{name}: no figure: {err}"
-    steps, seconds = run_cost(log)
+    steps, seconds = runs_cost(logs, wall)
     figures[f"{name}_steps"] = steps
-    figures[f"{name}_step_cost_us"] = (seconds or wall) / steps * 1e6
+    figures[f"{name}_step_cost_us"] = seconds / steps * 1e6
     figures[f"{name}_minutes"] = wall / 60
     return figures, None
 
 
 def model_runs(s, fit, rtl, cycles=COLD_CYCLES, params=()):
-    """The cold start, the spread and relock runs and the -1 % step, two ngspice runs at a time, the
-    longest first. Returns (figures, search codes, reasons for long-run figures not given)."""
+    """The cold start, the spread and relock runs, the -1 % step and (tt) the jitter estimate, two at
+    a time, the longest first. Returns (figures, search codes, reasons for long-run figures not
+    given)."""
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(2) as pool:
-        cold = pool.submit(cold_start, s, fit, rtl, cycles, params)
         spread = pool.submit(long_run, R.spread, sub_setup(s, "spread"), fit, rtl, params)
-        relock = pool.submit(long_run, R.relock, sub_setup(s, "relock"), fit, rtl, params)
-        step = pool.submit(model_step, sub_setup(s, "step"), fit)
         # the jitter row is the typical corner's alone
         noise = pool.submit(N.jitter, s, fit, *fit.calibration()) if s.corner == "tt" else None
+        cold = pool.submit(cold_start, s, fit, rtl, cycles, params)
+        relock = pool.submit(long_run, R.relock, sub_setup(s, "relock"), fit, rtl, params)
+        step = pool.submit(model_step, sub_setup(s, "step"), fit)
         figures, codes = cold.result()
         figures.update(step_figures(step.result()))
         if noise is not None:
@@ -115,16 +137,21 @@ def model_runs(s, fit, rtl, cycles=COLD_CYCLES, params=()):
     return figures, codes, missing
 
 
-def cold_figures(folder, fit, cycles=COLD_CYCLES):
-    """The cold start's figures from its record (loop.vcd, loop.raw) in folder (model)."""
+def cold_figures(folder, fit, cycles=COLD_CYCLES, halt=None):
+    """The cold start's figures from its record (loop.vcd, loop.raw) in folder (model); halt as the
+    deck's, when the run stops once lock holds."""
     folder = Path(folder)
     figures = {}
     waves = L.read_vcd(folder / "loop.vcd")
     raw = spice.read_raw(folder / "loop.raw")
     t, vctrl, flag = raw["time"], raw["v(vctrl)"], raw["v(flag)"]
     t_end = float(t[-1])
-    if t_end < cycles / F.F_REF * 0.999:
+    t_stop = cycles / F.F_REF
+    if "lock" not in waves:
+        raise BenchError("the record lacks the lock pin")
+    if t_end < (t_stop if halt is None else D.halt_end(waves["lock"], *halt, t_stop)) - 1e-9:
         raise BenchError(f"the run stopped at {t_end * 1e6:.3f} us")
+    figures["cold_run_us"] = t_end * 1e6
     # From the search's first race (the divider's first restart) on, vctrl must stay inside the
     # oscillator's table; before it the preset is still charging the filter from 0 V.
     restarts = L.falling(waves["divrst"])
@@ -145,7 +172,8 @@ def cold_figures(folder, fit, cycles=COLD_CYCLES):
         events = "; ".join(f"{name} rose at {(L.rising(waves[name])[0] - T_RESET) * 1e6:.3f} us"
                            for name in ("flock", "cpen", "lock", "calfail") if len(L.rising(waves[name])))
         codes = " ".join(str(c) for tc, c in L.bank_codes(waves) if tc > 0)
-        raise BenchError(f"no lock figure: {err} (search codes {codes}; {events or 'no flock'})") from None
+        raise NoLockFigure(f"no lock figure: {err} (search codes {codes}; {events or 'no flock'})",
+                           short=t_end < t_stop * 0.999) from None
     figures["cold_lock_us"] = figs["lock_us"]
     figures["phase_entry_us"] = figs["entry_us"]
     figures["lock_rise_us"] = figs["lock_rise_us"]
@@ -266,6 +294,15 @@ def run_cost(log):
     return int(points[1]), float(seconds[1]) if seconds else None
 
 
+def runs_cost(logs, wall):
+    """(time points, seconds) of one or more runs' logs; the wall seconds when a log lacks its time."""
+    costs = [run_cost(log) for log in logs]
+    if not costs:
+        raise BenchError("no run to count")
+    seconds = sum(spent for _, spent in costs) if all(spent for _, spent in costs) else wall
+    return sum(points for points, _ in costs), seconds
+
+
 def measure(s, provisional=None, force=(), parts=F.PARTS, fit=None):
     """Measure the named parts at the corner and fit (into fit when given); write model_fit.json into
     the run folder."""
@@ -276,7 +313,7 @@ def measure(s, provisional=None, force=(), parts=F.PARTS, fit=None):
 
 def measure_side_by_side(s):
     """The whole fit, its three slowest groups (oscillator, divider, the rest) at once, each in its
-    own folder; model_fit.json into the run folder."""
+    own folder; model_fit.json and its netlist key into the run folder."""
     from concurrent.futures import ThreadPoolExecutor
     groups = {"osc": ("osc",), "div": ("div",), "rest": ("cp", "pfd", "lpf", "preset", "vctrl_load")}
     with ThreadPoolExecutor(3) as pool:
@@ -285,7 +322,46 @@ def measure_side_by_side(s):
         fit = F.Fit(corner=s.corner)
         for name in groups:
             fit.update({k: v for k, v in parts[name].result().items() if k != "corner"})
-    (Path(s.folder) / "model_fit.json").write_text(json.dumps(fit, indent=1))
+    write_fit(s, fit)
+    return fit
+
+
+# ---- FIT SHARED WITHIN A SIGN-OFF RUN ---------------------------------------------------------
+
+FIT_FILE, KEY_FILE = "model_fit.json", "model_fit.key"
+
+
+def netlist_key(header, netlist):
+    """A hash of the corner's header and the cells' netlist, their comment lines left out."""
+    import hashlib
+    digest = hashlib.sha256()
+    for text in (Path(header).read_text(), Path(netlist).read_text()):
+        for line in text.splitlines():
+            if not line.lstrip().startswith("*"):
+                digest.update(line.encode() + b"\n")
+        digest.update(b"\0")
+    return digest.hexdigest()
+
+
+def write_fit(s, fit):
+    """model_fit.json, then its key, each by a rename so that a reader never sees half a file."""
+    folder = Path(s.folder)
+    for name, text in ((FIT_FILE, json.dumps(fit, indent=1)), (KEY_FILE, netlist_key(s.header, s.netlist))):
+        part = folder / (name + ".part")
+        part.write_text(text)
+        os.replace(part, folder / name)
+
+
+def shared_fit(s, source):
+    """The whole fit that the bench in folder `source` made for the same header and netlist, or None."""
+    source = Path(source)
+    try:
+        key = (source / KEY_FILE).read_text().strip()
+        fit = F.Fit(json.loads((source / FIT_FILE).read_text()))
+    except (OSError, ValueError):
+        return None
+    if key != netlist_key(s.header, s.netlist) or fit.get("corner") != s.corner or F.missing_parts(fit):
+        return None
     return fit
 
 
@@ -367,22 +443,33 @@ def loop_bench(s):
         folder.mkdir(parents=True, exist_ok=True)
         return spice.Setup(s.corner, s.vdd, s.temp, s.header, s.netlist, folder, s.seed)
 
+    # The model bench of the same sign-off run fits the same netlist at the same corner; its fit is
+    # taken when its key matches, and measured here otherwise.
+    folder = Path(s.folder)
+    fit = shared_fit(s, folder.parent.parent / "model" / folder.name)
+    shared = fit is not None
     groups = {"osc": ("osc",), "div": ("div",), "rest": ("cp", "pfd", "lpf", "preset", "vctrl_load")}
     with ThreadPoolExecutor(3) as pool:
-        parts = {name: pool.submit(F.measure, sub("fit_" + name), parts=names) for name, names in groups.items()}
-        fit = F.Fit(corner=s.corner)
+        if shared:
+            run_t = pool.submit(step.run, sub("run_t"), F.Fit(fit))
+            osdi = compile_va("vcodiv", sub("run_s").folder)
+            run_s = pool.submit(settle.run, sub("run_s"), F.Fit(fit), osdi)
+        else:
+            parts = {name: pool.submit(F.measure, sub("fit_" + name), parts=names) for name, names in groups.items()}
+            fit = F.Fit(corner=s.corner)
 
-        # T needs the calibration alone, S the rest but the divider, the model everything
-        fit.update({k: v for k, v in parts["osc"].result().items() if k != "corner"})
-        run_t = pool.submit(step.run, sub("run_t"), F.Fit(fit))
-        fit.update({k: v for k, v in parts["rest"].result().items() if k != "corner"})
-        osdi = compile_va("vcodiv", sub("run_s").folder)
-        run_s = pool.submit(settle.run, sub("run_s"), F.Fit(fit), osdi)
-        fit.update({k: v for k, v in parts["div"].result().items() if k != "corner"})
-        (Path(s.folder) / "model_fit.json").write_text(json.dumps(fit, indent=1))
+            # T needs the calibration alone, S the rest but the divider, the model everything
+            fit.update({k: v for k, v in parts["osc"].result().items() if k != "corner"})
+            run_t = pool.submit(step.run, sub("run_t"), F.Fit(fit))
+            fit.update({k: v for k, v in parts["rest"].result().items() if k != "corner"})
+            osdi = compile_va("vcodiv", sub("run_s").folder)
+            run_s = pool.submit(settle.run, sub("run_s"), F.Fit(fit), osdi)
+            fit.update({k: v for k, v in parts["div"].result().items() if k != "corner"})
+        write_fit(s, fit)
         figures_t, state = run_t.result()
         figures_s = run_s.result()
     figures = dict(figures_s)
+    figures["fit_shared"] = int(shared)
     figures.update(figures_t)
     model = model_from_state(sub("model_step"), fit, state)
     figures["step_error_pct"] = step.step_error(state["f_after_hz"], model["f_after_hz"])

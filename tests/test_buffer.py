@@ -1,22 +1,20 @@
-"""Known answers for the buffer bench's own measurements, and inputs they must refuse."""
-
 import numpy as np
 import pytest
 
-from benches.buffer import SETTLE, clock_duty, settle_time, settled_duty, tank_peak
+from benches.buffer import CYCLES, F_MIN, SETTLE, clock_duty, settle_time, settled_duty, stop_time, tank_peak
 from benches.measure import MeasureError
 
 VDD = 1.2
 F = 4.5e9
 
 
-def clock(share, low=0.0, high=VDD, edge=30e-12, t_end=10e-9, step=0.5e-12, delay=0.1e-9):
-    """A trapezoidal clock at F with the given high share (at mid-swing) and 10-90 % edge time."""
+def clock(share, low=0.0, high=VDD, edge=30e-12, t_end=10e-9, step=0.5e-12, delay=0.1e-9, f=F):
+    """A trapezoidal clock at f with the given high share (at mid-swing) and 10-90 % edge time."""
     t = np.arange(0, t_end, step)
-    phase = (((t - delay) * F + 0.25) % 1.0 - 0.25) / F   # time from the cycle's rise, -T/4 to 3T/4
+    phase = (((t - delay) * f + 0.25) % 1.0 - 0.25) / f   # time from the cycle's rise, -T/4 to 3T/4
     ramp = edge / 0.8                                    # full ramp time
     up = np.clip((phase + ramp / 2) / ramp, 0, 1)         # rise centred on phase 0
-    down = np.clip((phase - share / F + ramp / 2) / ramp, 0, 1)
+    down = np.clip((phase - share / f + ramp / 2) / ramp, 0, 1)
     return t, low + (high - low) * np.clip(up - down, 0, 1)
 
 
@@ -129,3 +127,16 @@ def test_settled_duty_refuses_odd_cycles_and_garbled_waves():
 def test_an_unlisted_corner_settles_longest():
     assert settle_time("ss") == SETTLE["ss"] > SETTLE["tt"]
     assert settle_time("sf") == max(SETTLE.values())
+
+
+def test_the_run_holds_every_cycle_of_the_slowest_tank_and_no_fewer():
+    settle = SETTLE["ss"]
+    for f in (4.41e9, F_MIN):
+        # a rise just before the settling time puts the first counted one a whole cycle later
+        t, v = clock(0.48, t_end=stop_time(settle), delay=(settle - 1e-12) % (1 / f), f=f)
+        d, drift, first, last = settled_duty(t, v, VDD, settle, CYCLES, 0.04)
+        assert d == pytest.approx(48.0, abs=0.1)
+        assert (last - first) * f == pytest.approx(CYCLES, abs=1e-3)
+    t, v = clock(0.48, t_end=stop_time(settle), delay=(settle - 1e-12) % (1 / 4.0e9), f=4.0e9)
+    with pytest.raises(MeasureError):
+        settled_duty(t, v, VDD, settle, CYCLES, 0.04)

@@ -232,3 +232,121 @@ def test_sequence_errors():
     assert sequence_errors([29, 31], [29, 16, 15]) == 2               # extra edges: all wrong
     with pytest.raises(MeasureError):
         sequence_errors([], [30])
+
+
+def test_timing_schedule_known_releases_and_trials():
+    from benches.divider import DELTA, EARLY_TRIALS, LATE_TRIALS, timing_schedule
+    sched, late, early = timing_schedule(4.5e9, 1.2, 0.3e-9, 30)
+    releases = [seg["t_release"] / T for seg in sched.segments]
+    assert releases == pytest.approx([12.35, 66.6, 120.85, 175.1, 229.35, 283.6, 337.85, 392.1, 560.6],
+                                     abs=1e-6)
+    assert sched.stop() / T == pytest.approx(750.45, abs=1e-6)
+    assert [m for m, _ in late] == [31, 28, 31] and [m for m, _ in early] == [31, 28, 31]
+    first, second = sched.segments[-2], sched.segments[-1]
+    assert first["expected"] == [30, 31, 28, 31]       # the count after the first is a trial
+    for k, delay in enumerate(LATE_TRIALS):
+        assert first["changes"][k] - first["starts"][k + 1] == pytest.approx(delay, abs=1e-15)
+    assert second["changes"][0] - second["starts"][1] == pytest.approx(DELTA * T, abs=1e-15)
+    for k, delay in enumerate(EARLY_TRIALS):
+        assert second["changes"][k + 1] - second["starts"][k + 2] == pytest.approx(delay, abs=1e-15)
+
+
+def test_trials_keep_their_release_against_d1():
+    """The trials' restarts lie an even number of periods from the first release and 168.5 periods
+    apart, where the trials ran before: D1 meets them as it did, so the window stays."""
+    from benches.divider import timing_schedule
+    sched, _, _ = timing_schedule(4.5e9, 1.2, 0.3e-9, 30)
+    late, early = sched.segments[-2]["t_release"] / T, sched.segments[-1]["t_release"] / T
+    assert (late - 12.1) % 2 == pytest.approx(0, abs=1e-6)
+    assert early - late == pytest.approx(168.5, abs=1e-6)
+
+
+def _d1(stop, offset, period):
+    """D1 rising edges of a free divide-by-two: every two tank periods from offset periods."""
+    return period * (offset + 2 * np.arange(int(stop / period / 2) + 2))
+
+
+@pytest.mark.parametrize("f", [4.5e9, 4.0e9, 5.0e9])
+@pytest.mark.parametrize("offset", [0.0, 0.28, 0.363, 1.0, 1.99])
+def test_releases_spread_over_d1s_cycle(f, offset):
+    """Whatever D1's offset, the restarts run and the timing run's first eight releases meet D1 a
+    quarter period apart over its cycle, and p0 stays low until the last of them."""
+    from benches.divider import (D1_PHASES, phase_gap, release_phases, restart_schedule,
+                                 timing_schedule)
+    period = 1.0 / f
+    for sched in (restart_schedule(f, 1.2, 0.3e-9, 30), timing_schedule(f, 1.2, 0.3e-9, 30)[0]):
+        releases = [seg["t_release"] for seg in sched.segments[:len(D1_PHASES)]]
+        phases = release_phases(releases, _d1(sched.stop(), offset, period), period)
+        expected = np.sort((np.array(D1_PHASES) + 0.1 - offset) % 2)
+        assert np.sort(phases) == pytest.approx(expected, abs=1e-6)
+        assert phase_gap(phases) == pytest.approx(0.25, abs=1e-6)
+        assert all(m is None or m % 2 == 0 for t, m in sched.p if t < releases[-1])
+    assert len(restart_schedule(f, 1.2, 0.3e-9, 30).segments) == len(D1_PHASES) == 8
+
+
+def test_release_phases_known_values_and_refusals():
+    from benches.divider import release_phases
+    rises = T * np.array([0.3, 2.3, 4.3, 6.3])
+    got = release_phases(T * np.array([5.1, 2.5, 6.2]), rises, T)
+    assert got == pytest.approx([0.8, 0.2, 1.9], abs=1e-9)
+    assert release_phases([5.1 * T], rises, 2 * T) == pytest.approx([0.4], abs=1e-9)
+    with pytest.raises(MeasureError):
+        release_phases([0.1 * T], rises, T)                 # before D1's first edge
+    with pytest.raises(MeasureError):
+        release_phases([5.1 * T], rises[::-1], T)           # edges out of order
+    with pytest.raises(MeasureError):
+        release_phases([], rises, T)
+    with pytest.raises(MeasureError):
+        release_phases([5.1 * T], rises, float("nan"))
+
+
+def test_phase_gap_in_both_orders_and_refusals():
+    from benches.divider import phase_gap
+    assert phase_gap([0.1, 1.9]) == pytest.approx(1.8)
+    assert phase_gap([1.9, 0.1]) == pytest.approx(1.8)
+    assert phase_gap([0.5, 1.0, 1.25]) == pytest.approx(1.25)     # the gap around the end
+    assert phase_gap([1.25, 0.5, 1.0]) == pytest.approx(1.25)
+    assert phase_gap([0.7]) == pytest.approx(2.0)
+    with pytest.raises(MeasureError):
+        phase_gap([0.5, 2.4])                                # D1 divided by three
+    with pytest.raises(MeasureError):
+        phase_gap([-0.1, 1.0])
+    with pytest.raises(MeasureError):
+        phase_gap([])
+    with pytest.raises(MeasureError):
+        phase_gap([0.5, np.nan])
+
+
+def test_a_run_whose_releases_miss_part_of_d1s_cycle_fails():
+    from benches import divider
+    sched = divider.restart_schedule(4.5e9, 1.2, 0.3e-9, 30)
+    t = np.linspace(0, sched.stop(), 200001)
+    square = np.sign(np.sin(np.pi * (t / T - 0.28)) + 1e-12)     # D1 rises at 0.28 + 2k periods
+    w = {"time": t, "v(xdut.xc0.m1p)": square, "v(xdut.xc0.m1n)": -square}
+    phases = divider.d1_cover(w, sched, T)
+    assert sorted(phases) == pytest.approx(sorted((np.array(divider.D1_PHASES) - 0.18) % 2), abs=2e-3)
+    for seg in sched.segments[1::2]:
+        seg["t_release"] = sched.segments[0]["t_release"]          # four releases at one phase
+    with pytest.raises(divider.DividerError, match="does not cover"):
+        divider.d1_cover(w, sched, T)
+
+
+def test_runs_take_their_own_steps(tmp_path, monkeypatch):
+    import re
+    from benches import divider, spice
+    decks = []
+
+    def stop(deck, folder, stem, **options):
+        decks.append(deck)
+        raise spice.SpiceError("stopped by the test")
+
+    monkeypatch.setattr(divider.spice, "run", stop)
+    s = spice.Setup("tt", 1.2, 27, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    for call, f, steps in ((lambda: divider.timing(s), 4.5e9, divider.TIMING_STEPS),
+                           (lambda: divider.restarts(s), 4.5e9, divider.TIMING_STEPS),
+                           (lambda: divider.count_check(s, 5.5e9, "count"), 5.5e9, divider.COUNT_STEPS)):
+        with pytest.raises(spice.SpiceError):
+            call()
+        step, stop_time, _, most = re.search(r"(?m)^\.tran (\S+) (\S+) (\S+) (\S+)$", decks[-1]).groups()
+        assert float(step) == float(most) == pytest.approx(1 / f / steps, rel=1e-5)
+    assert divider.TIMING_STEPS == 25 and divider.COUNT_STEPS == 30

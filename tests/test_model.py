@@ -504,6 +504,13 @@ def test_run_cost_reads_the_rusage_lines():
     assert pll.run_cost("No. of Data Rows : 3000\n") == (3000, None)
     with pytest.raises(pll.BenchError):
         pll.run_cost("Note: no points\n")
+    halted = "Transient timepoints = 1000\nTransient analysis time = 2.5\n"
+    assert pll.runs_cost([log, halted], 99.0) == (255737, pytest.approx(21.1285))
+    assert pll.runs_cost([log, "No. of Data Rows : 3000\n"], 99.0) == (257737, 99.0)
+    with pytest.raises(pll.BenchError):
+        pll.runs_cost([log, "Reference value :  4.7e-06Transient timepoints = 5\n"], 99.0)
+    with pytest.raises(pll.BenchError):
+        pll.runs_cost([], 99.0)
 
 
 def test_step_figures_of_a_known_step():
@@ -553,3 +560,160 @@ def test_loop_deck_drives_the_register_port_and_starts_at_the_lock_point():
     assert re.search(r"(?m)^linearize v\(vctrl\) .*v\(ph\)", text)
     with pytest.raises(D.DeckError):
         D.loop_deck(fit, "", "/tmp/x.osdi", "nagare_ctrl.vvp", ports, 150, 1.2, steps=5)
+
+
+# ---- halt once lock holds -----------------------------------------------------------------------
+
+def test_halt_end_follows_the_first_lock_from_the_arm():
+    lock = (np.array([0.0, 4.7e-6]), np.array([0, 1]))
+    assert D.halt_end(lock, 20e-9, 2.5e-6, 12e-6) == pytest.approx(7.2e-6)
+    assert D.halt_end((np.array([0.0]), np.array([0])), 20e-9, 2.5e-6, 12e-6) == 12e-6
+    assert D.halt_end((np.array([0.0, 11e-6]), np.array([0, 1])), 20e-9, 2.5e-6, 12e-6) == 12e-6
+    # held through the arm: the halt counts from the arm; a rise before it and a fall count for nothing
+    assert D.halt_end((np.array([0.0, 1e-6]), np.array([0, 1])), 3e-6, 2.5e-6, 12e-6) == pytest.approx(5.5e-6)
+    relock = (np.array([0.0, 1e-6, 2e-6, 3.8e-6]), np.array([0, 1, 0, 1]))
+    assert D.halt_end(relock, 3e-6, 2.5e-6, 12e-6) == pytest.approx(6.3e-6)
+
+
+def test_loop_deck_halts_only_unlinearized_and_on_the_lock_pin():
+    ports = D.module_ports(HEADER)
+    text = D.loop_deck(small_fit(), ".include x\n", "/tmp/x.osdi", "nagare_ctrl.vvp", ports, 1800, 1.2,
+                       saved="v(vctrl) v(flag) v(alock)", halt=(20e-9, 2.5e-6))
+    control = text[text.index(".control"):]
+    assert control.index("stop when time > 2.000000e-08") < control.index("\ntran ") < control.index(
+        "stop when v(alock) > 0.7") < control.index("rusage")
+    assert control.count("delete all") == 2 and control.count("resume") == 2
+    assert "let until = halted + 2.500000e-06" in control and "linearize" not in control
+    assert "save v(vctrl) v(flag) v(alock)" in control and "write loop.raw v(vctrl) v(flag) v(alock)" in control
+    with pytest.raises(D.DeckError):
+        D.loop_deck(small_fit(), "", "/tmp/x.osdi", "nagare_ctrl.vvp", ports, 1800, 1.2, grid=1e-9,
+                    halt=(20e-9, 2.5e-6))
+    with pytest.raises(D.DeckError):
+        D.loop_deck(small_fit(), "", "/tmp/x.osdi", "nagare_ctrl.vvp", ports, 1800, 1.2,
+                    saved="v(vctrl) v(flag)", halt=(20e-9, 2.5e-6))
+    with pytest.raises(D.DeckError):
+        D.halt_lines("tran 1p 1u", 2e-6, 1e-6, 1e-6)
+
+
+@pytest.mark.parametrize("rise, end", [(3e-6, 5e-6), (0.5e-6, 3e-6), (19e-6, 20e-6), (30e-6, 20e-6)])
+def test_halt_lines_stop_ngspice_where_halt_end_says(tmp_path, rise, end):
+    from benches import spice
+    deck = "\n".join([
+        "* halt on a lock pin",
+        f"vl l 0 pwl(0 0 {rise:.6e} 0 {rise + 1e-9:.6e} 1.2)",
+        "abr [l] [lock] adc", ".model adc adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)",
+        "arec [lock] [alock] dac", ".model dac dac_bridge(out_low=0 out_high=1.0 t_rise=20p t_fall=20p)",
+        "rl alock 0 1k",
+        ".control", "save v(alock)",
+        *D.halt_lines("tran 10n 20u 0 10n", 1e-6, 2e-6, 20e-6),
+        "rusage tranpoints", "eprvcd lock > halt.vcd", "write halt.raw v(alock)", ".endc", ".end"])
+    log = spice.run(deck, tmp_path, "halt")
+    t_end = spice.read_raw(tmp_path / "halt.raw")["time"][-1]
+    lock = L.read_vcd(tmp_path / "halt.vcd").get("lock", (np.array([0.0]), np.array([0])))
+    assert t_end == pytest.approx(end, abs=0.03e-6)
+    assert t_end >= D.halt_end(lock, 1e-6, 2e-6, 20e-6) - 1e-9
+    assert re.search(r"(?m)^Transient timepoints = \d+", log)
+
+
+def write_cold_record(folder, t_end, t_entry=4.62e-6, t_lock=4.7e-6):
+    """A cold start's record: the search from 0.227 us, code 35, fb 200 ps late until t_entry and 5 ps
+    after it, lock rising at t_lock, the run ending at t_end."""
+    ref = 2e-9 + np.arange(int((t_end - 2e-9) * 150e6) + 1) / 150e6
+    fb = ref + np.where(ref < t_entry, 200e-12, 5e-12)
+    signals = {"refd": ref, "fbd": fb}
+    changes = {name: [(0.0, 0)] + [(t, 1) for t in times] + [(t + 1 / 300e6, 0) for t in times]
+               for name, times in signals.items()}
+    changes["divrst"] = [(0.0, 1), (0.227e-6, 0)]
+    for name, t in (("lock", t_lock), ("flock", 4.2e-6), ("cpen", 4.48e-6)):
+        changes[name] = [(0.0, 0), (t, 1)]
+    changes["calfail"] = [(0.0, 0)]
+    for bit in range(6):
+        changes[f"bank{bit}"] = [(0.0, (35 >> bit) & 1)]
+    codes = {name: chr(33 + k) for k, name in enumerate(changes)}
+    events = sorted((t, codes[name], v) for name, pairs in changes.items() for t, v in pairs if t <= t_end)
+    lines = ["$timescale 1 fs $end"] + [f"$var wire 1 {c} {name} $end" for name, c in codes.items()]
+    lines += ["$enddefinitions $end"]
+    for t, c, v in events:
+        lines += [f"#{int(round(t * 1e15))}", f"{v}{c}"]
+    (folder / "loop.vcd").write_text("\n".join(lines) + "\n")
+    t = np.linspace(0, t_end, 2001)
+    table = np.stack([t, np.full_like(t, 0.67), np.zeros_like(t), (t >= t_lock).astype(float)], axis=1)
+    head = ("Title: cold\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 4\n"
+            f"No. Points: {len(t)}\nVariables:\n\t0\ttime\ttime\n\t1\tv(vctrl)\tvoltage\n"
+            "\t2\tv(flag)\tvoltage\n\t3\tv(alock)\tvoltage\nBinary:\n")
+    (folder / "loop.raw").write_bytes(head.encode() + table.astype(np.float64).tobytes())
+
+
+def test_cold_figures_of_a_halted_record(tmp_path):
+    from model import pll
+    halt = (pll.T_RESET, pll.COLD_AFTER)
+    write_cold_record(tmp_path, 7.21e-6)
+    figures, _ = pll.cold_figures(tmp_path, small_fit(), pll.COLD_CYCLES, halt)
+    assert figures["cold_lock_us"] == pytest.approx(4.68, abs=1e-3)      # lock rise, from rst_n
+    assert figures["phase_entry_us"] == pytest.approx(4.62 - 0.02, abs=0.007)
+    assert figures["cold_run_us"] == pytest.approx(7.21)
+    assert figures["code"] == 35 and figures["vctrl_lock_v"] == pytest.approx(0.67)
+    # stopped before lock + 2.5 us, or read as a whole 12 us run: no figure
+    write_cold_record(tmp_path, 7.0e-6)
+    with pytest.raises(pll.BenchError, match="stopped"):
+        pll.cold_figures(tmp_path, small_fit(), pll.COLD_CYCLES, halt)
+    write_cold_record(tmp_path, 7.21e-6)
+    with pytest.raises(pll.BenchError, match="stopped"):
+        pll.cold_figures(tmp_path, small_fit(), pll.COLD_CYCLES)
+    # an entry too late for its 2 us hold in the halted record: a short record, run again whole
+    write_cold_record(tmp_path, 7.21e-6, t_entry=5.5e-6)
+    with pytest.raises(pll.NoLockFigure) as failure:
+        pll.cold_figures(tmp_path, small_fit(), pll.COLD_CYCLES, halt)
+    assert failure.value.short
+    write_cold_record(tmp_path, 12e-6, t_entry=10.5e-6)
+    with pytest.raises(pll.NoLockFigure) as failure:
+        pll.cold_figures(tmp_path, small_fit(), pll.COLD_CYCLES)
+    assert not failure.value.short
+
+
+# ---- FIT SHARED WITHIN A SIGN-OFF RUN -----------------------------------------------------------
+
+def _shared_setup(folder, corner="tt", netlist_text=".subckt cp a b\n.ends\n"):
+    from benches import spice
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text("* tt\n.param vdd=1.2\n")
+    (folder / "cells.spice").write_text("* The cells of bench " + folder.name + "\n" + netlist_text)
+    return spice.Setup(corner, 1.2, 27, folder / "header.spice", folder / "cells.spice", folder)
+
+
+def _whole_fit(corner="tt"):
+    from model import fit as F
+    return F.Fit({"corner": corner, **{name: {"value": 1.0} for name in F.PARTS}})
+
+
+def test_netlist_key_ignores_comments_and_sees_content(tmp_path):
+    from model import pll
+    a = _shared_setup(tmp_path / "model")
+    b = _shared_setup(tmp_path / "loop")
+    c = _shared_setup(tmp_path / "other", netlist_text=".subckt cp a c\n.ends\n")
+    assert pll.netlist_key(a.header, a.netlist) == pll.netlist_key(b.header, b.netlist)
+    assert pll.netlist_key(a.header, a.netlist) != pll.netlist_key(c.header, c.netlist)
+
+
+def test_shared_fit_round_trip_and_refusals(tmp_path):
+    from model import pll
+    model = _shared_setup(tmp_path / "model")
+    loop = _shared_setup(tmp_path / "loop")
+    pll.write_fit(model, _whole_fit())
+    assert not list((tmp_path / "model").glob("*.part"))
+    got = pll.shared_fit(loop, model.folder)
+    assert got is not None and got["corner"] == "tt" and got["osc"] == {"value": 1.0}
+
+    # another netlist, another corner, a missing part, a garbled or absent file: measured again
+    other = _shared_setup(tmp_path / "other", netlist_text=".subckt cp a c\n.ends\n")
+    assert pll.shared_fit(other, model.folder) is None
+    ss = _shared_setup(tmp_path / "ss", corner="ss")
+    assert pll.shared_fit(ss, model.folder) is None
+    part = _whole_fit()
+    del part["div"]
+    pll.write_fit(model, part)
+    assert pll.shared_fit(loop, model.folder) is None
+    pll.write_fit(model, _whole_fit())
+    (model.folder / pll.FIT_FILE).write_text('{"corner": "tt", ')
+    assert pll.shared_fit(loop, model.folder) is None
+    assert pll.shared_fit(loop, tmp_path / "nowhere") is None

@@ -1,7 +1,9 @@
+import os
+
 import numpy as np
 import pytest
 
-from benches import osc
+from benches import osc, spice
 from benches.measure import MeasureError
 from benches.osc import (F_LOCK, LOCK_V, Unsettled, at_point, band_edges, bracket, cycles, fine_range, held,
                          least_overlap, mos_pairs, overlaps, pairs, predict_lock, pushing, read_csv, settle_time, steps,
@@ -532,8 +534,8 @@ def test_switch_nodes_of_each_bit():
 
 def fake_hold(calls, fail_at=None):
     """A hold_point whose record depends on every argument that sets a deck, logging each call."""
-    def hold_point(s, code, v, tmax, node, guess, f_guess):
-        calls.append((code, v, tmax, tuple(sorted(guess.items())), f_guess))
+    def hold_point(s, code, v, tmax, node, guess, f_guess, nodeset=True):
+        calls.append((code, v, tmax, tuple(sorted(guess.items())), f_guess, nodeset))
         if (code, v) == fail_at:
             raise MeasureError(f"code {code} at {v} V failed")
         f = 5.0e9 - 16e6 * code + 300e6 * v + 1e3 * sum(value for _, value in guess.items()) + 1e-6 / tmax
@@ -549,7 +551,7 @@ def sequential_ends(codes, vctrls):
         tmax = osc.step_bound({c: points[(c, max(vctrls))]["f"] for c, w in points if w == max(vctrls)}, code)
         for v in vctrls:
             guess, f_guess = osc._start(points, code, v)
-            points[(code, v)] = osc.hold_point(None, code, v, tmax, "tail", guess, f_guess)[0]
+            points[(code, v)] = osc.hold_point(None, code, v, tmax, "tail", guess, f_guess, v != max(vctrls))[0]
     return points
 
 
@@ -589,3 +591,108 @@ def test_bank_settling_of_known_results():
     assert reasons == ["bit 4: late 4"] and seconds == 60.0 and steps_ == 6000
     with pytest.raises(MeasureError):
         osc.bank_settling(34, results[:5])
+
+
+# ---- the operating point as the next run's first guess ------------------------------------------
+
+OP_LOG = """Circuit: * osc bench: code 34, vctrl held at 0.650 v
+
+ Initial Transient Solution
+ --------------------------
+
+Node                                   Voltage
+----                                   -------
+vddo                                       1.2
+xvco.xcore.tail                        0.54183
+xdiv.xcb.1                         7.16395e-07
+vvc#branch                        -4.12827e-05
+
+ Reference value :  0.00000e+00
+No. of Data Rows : 28
+"""
+
+
+def test_operating_point_of_a_log():
+    op = osc.operating_point(OP_LOG)
+    assert op == {"vddo": 1.2, "xvco.xcore.tail": 0.54183, "xdiv.xcb.1": 7.16395e-07}
+    with pytest.raises(MeasureError):
+        osc.operating_point(OP_LOG.replace("Initial Transient Solution", "Transient Analysis"))
+    with pytest.raises(MeasureError):
+        osc.operating_point(OP_LOG.replace("0.54183", "0.54183 V"))
+    with pytest.raises(MeasureError):
+        osc.operating_point(OP_LOG.replace("0.54183", "nan"))
+
+
+def test_nodeset_lines_leave_out_the_held_nodes():
+    op = {f"n{k}": 0.1 * k for k in range(10)} | {"outp": 1.24, "xvco.xcore.tail": 0.54}
+    text = osc.nodeset_lines(op, {"outp", "outn", "xvco.xcore.tail"})
+    lines = text.splitlines()
+    assert len(lines) == 2 and all(line.startswith(".nodeset v(") for line in lines)
+    assert "v(n3)=0.3" in text and "outp" not in text and "tail" not in text
+    assert osc.nodeset_lines(None) == "" and osc.nodeset_lines({}) == ""
+
+
+def test_a_look_ends_the_run_once_the_change_back_has_settled():
+    t, vd, node = toggled_tank()
+    full, _ = toggle_settling(t, vd, {"kp5": node}, 2.5e-9, 22.5e-9, 42.5e-9)
+    cut = t <= 22.5e-9 + 12e-9                      # 6.1 ns to settle and the 4 ns tail
+    result, reasons, final = osc.at_look(t[cut], vd[cut], {"kp5": node[cut]}, 22.5e-9, 42.5e-9)
+    assert final and reasons == [] and result == full
+    early = t <= 22.5e-9 + 8e-9
+    result, reasons, final = osc.at_look(t[early], vd[early], {"kp5": node[early]}, 22.5e-9, 42.5e-9)
+    assert not final and any("back" in why for why in reasons)
+    slow = node + 0.05 * (t > 22.5e-9)
+    assert not osc.at_look(t[cut], vd[cut], {"kp5": slow[cut]}, 22.5e-9, 42.5e-9)[2]
+    result, reasons, final = osc.at_look(t, vd, {"kp5": slow}, 22.5e-9, t[-1])
+    assert final and result["back"] == pytest.approx(t[-1] - 22.5e-9) and "back" in reasons[0]
+
+
+def test_fit_closed_needs_a_cycle_beyond_the_fitted_ones():
+    vmean = 0.57 + 0.0147 * np.arange(20)              # cycle means along a ramp through 0.65 V
+    pick_end = int(np.argsort(np.abs(vmean - 0.65), kind="stable")[:8].max())
+    assert osc.fit_closed(vmean, 0.65)
+    assert not osc.fit_closed(vmean[:pick_end + 1], 0.65)
+    assert osc.fit_closed(vmean[:pick_end + 2], 0.65) and pick_end == 9
+    with pytest.raises(MeasureError):
+        osc.fit_closed(vmean[:5], 0.65)
+    with pytest.raises(MeasureError):
+        osc.fit_closed(np.where(np.arange(20) == 3, np.nan, vmean), 0.65)
+
+
+def fake_ngspice(tmp_path, monkeypatch, body):
+    tool = tmp_path / "bin" / "ngspice"
+    tool.parent.mkdir()
+    tool.write_text("#!/bin/sh\n" + body)
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool.parent}:{os.environ['PATH']}")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+
+
+def test_session_waits_for_each_batch_and_fails_on_an_error(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, """while IFS= read -r line; do
+  case "$line" in
+    "echo "*) echo "${line#echo }";;
+    boom) echo "Error: no such command boom" >&2;;
+    quit) exit 0;;
+  esac
+done
+""")
+    session = osc.Session(tmp_path, "fake")
+    session.send("tran 1p 1n")
+    assert session.count == 1 and session.out[-1].strip() == "@@done 1"
+    session.close()
+    assert (tmp_path / "fake.log").is_file()
+    session = osc.Session(tmp_path, "fake")
+    with pytest.raises(spice.SpiceError, match="no such command"):
+        try:
+            session.send("boom")
+        finally:
+            session.close()
+
+
+def test_session_fails_when_ngspice_stops(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "exit 3\n")
+    session = osc.Session(tmp_path, "gone")
+    with pytest.raises(spice.SpiceError):
+        session.send("tran 1p 1n")
+    session.close()

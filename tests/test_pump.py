@@ -211,3 +211,12 @@ def test_transistor_count_expands_cells():
         transistor_count(NETLIST, "top")          # the kit cell is missing
     with pytest.raises(MeasureError):
         transistor_count(NETLIST, "pfd", KIT)
+
+
+def test_dc_grid_spans_the_window_and_holds_the_lock_point():
+    from benches import pump
+    tt, ss = pump.dc_grid("tt"), pump.dc_grid("ss")
+    assert tt[0] == 0.30 and tt[-1] == 0.90 and len(tt) == 13
+    assert ss[-1] == 0.85 and len(ss) == 12
+    assert pump.V_LOCK in tt and pump.V_LOCK in ss
+    assert all(b - a == pytest.approx(0.05) for a, b in zip(tt, tt[1:]))

@@ -3,6 +3,7 @@
 import numpy as np
 import pytest
 
+from benches import spice
 from benches import step as T
 from benches.measure import MeasureError
 
@@ -51,6 +52,17 @@ def test_reference_pwl_rises_on_its_edges():
         T.reference_pwl([1e-9, 1.1e-9], VDD)                  # no room for 50 ps ramps
     with pytest.raises(MeasureError):
         T.reference_pwl([1e-9], VDD)
+
+
+def test_deck_steps_at_a_thirtieth_of_a_cycle_with_trtol_100(tmp_path):
+    s = spice.Setup("tt", VDD, 27, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    text = T.deck(s, 34, 0.64, T.reference_edges(18e-9), 250e-9, 4.5e9, ("tail", 0.54))
+    tran = [line.split() for line in text.splitlines() if line.startswith(".tran")]
+    options = [line.split() for line in text.splitlines() if line.startswith(".options")]
+    assert len(tran) == 1 and len(options) == 1
+    assert float(tran[0][4]) == pytest.approx(7.407e-12, rel=1e-3)     # 1 / (4.5 GHz x 30)
+    assert float(tran[0][2]) == pytest.approx(250e-9)
+    assert "trtol=100" in options[0] and "noopiter" in options[0]
 
 
 # ---- START -------------------------------------------------------------------------------------

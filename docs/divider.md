@@ -49,8 +49,11 @@ retimed by two flops on o0 (an ungated copy of D1) and a latch that opens the ga
 is low, so the first fb edge comes at N T + b. For 16..23 the first count after a release is 8
 periods longer, and the later counts are right.
 
-The restart latency b varies over one tank period with the phase of the release against the
-tank. It enters the logic's race compensation B_CYC (see below).
+The restart latency b depends on D1's phase at the release (tank periods since D1's rising
+edge). Within D1's cycle of two tank periods the first fb edge waits for one and the same D1
+edge, so b falls by exactly the delay of a later release, and it jumps up by two periods where a
+release just misses the retiming. b therefore covers a range two tank periods wide (0.444 ns at
+4.5 GHz). It enters the logic's race compensation B_CYC (see below).
 
 ## Interface
 
@@ -66,76 +69,115 @@ tank. It enters the logic's race compensation B_CYC (see below).
 
 ## Bench
 
-`signoff sim signoff/pll.toml divider --corner C` runs three transients at the corner, each at 50
-steps a tank cycle, trap, one thread. The clock is a differential sinusoid behind 150 Ohm a side
-(0.4 V a side, 0.3 V at ss), rst and p come from kit inverters, and fb drives a kit flop and a kit
-buffer.
+`signoff sim signoff/pll.toml divider --corner C` runs three transients at the corner, trap, one
+thread. The clock is a differential sinusoid behind 150 Ohm a side (0.4 V a side, 0.3 V at ss),
+rst and p come from kit inverters, and fb drives a kit flop and a kit buffer.
 
-| run | frequency | what is counted |
-|---|---|---|
-| count_hi | 1.1 x the bank's highest | every modulus 16..31 once, in three groups after a restart each |
-| count_lo | 0.9 x the bank's lowest | 28..31 after one restart |
-| restarts | 4.5 GHz, N = 30 | four releases at 0, 0.5, 1 and 1.5 tank periods, and the power over the first count |
+| run | frequency | steps a tank period | what is checked |
+|---|---|---|---|
+| count_hi | 1.1 x the bank's highest | 30 | every modulus 16..31 once, in three groups after a restart each |
+| count_lo | 0.9 x the bank's lowest | 30 | 28..31 after one restart |
+| restarts | 4.5 GHz, N = 30 | 25 | eight releases a quarter of a tank period apart in D1's phase, and the power over the first count |
 
 The bank's edges per corner come from the oscillator bench (schematic): tt 4.0815 to 5.1106 GHz,
 ss 3.967 to 4.9971, ff 4.2035 to 5.1962. Each count is measured from the simulated edges alone.
-p changes 3.5 tank periods after a predicted fb edge.
+p changes 3.5 tank periods after a predicted fb edge. A corner has twelve restarts (three, one
+and eight).
+
+The steps were cut from 50 a period, which is kept for the runs by hand (cells' power, MASH).
+
+- At 25 steps b, the fb delay and the p window agree with 50 steps within 1 ps at every corner. At
+  15 steps a release close to D1's edge slipped by four tank periods.
+- The count runs need 30 steps. At 25 the failing ss restart at 1.1 x the top, which is marginal,
+  gave one wrong first count instead of two.
+
+The releases are placed against D1, not against the tank alone. With p0 low (N = 30) the CML cell
+never swallows, so D1 divides the tank by two from t = 0 through every restart, and a release at
+0.1 + k/4 periods after an even tank edge (k = 0..7) meets D1 at the same k/4 past one offset of
+the run. The bench measures D1's phase at every release and fails when two neighbouring phases lie
+more than 0.3 periods apart. The least and largest b read at these eight phases lie within a
+quarter period (56 ps at 4.5 GHz) of the sawtooth's ends, and the range read is 1.75 periods.
 
 | figure | meaning |
 |---|---|
 | count_errors | moduli whose count is wrong or missing, over both count runs |
-| first_count_errors | restarts whose first fb edge is missing or not at N T + b with 0 < b < 10 tank periods (eight restarts a corner) |
+| first_count_errors | restarts whose first fb edge is missing or not at N T + b with 0 < b < 10 tank periods (twelve a corner) |
 | fmax_ghz | 1.1 x the bank's top when every modulus counts right there (a lower bound); otherwise one bisection run on the grid below it |
-| b_max_ns, b_min_ns | restart latency at 4.5 GHz, N = 30, over the four release phases (b_ns = b_max_ns) |
+| b_max_ns, b_min_ns | restart latency at 4.5 GHz, N = 30, over the eight releases (b_ns = b_max_ns) |
 | power_mw | the divider's supply power at 4.5 GHz, N = 30 |
 
-When count_hi fails, the fmax run adds about 26 k steps. The p window and the fb delay, which the
-model's fit uses, come from `timing()` (`python3 benches/divider.py --corner C --timing`).
+When count_hi fails, the fmax run adds about 15 k steps. The p window and the fb delay, which the
+model's fit uses, come from `timing()` (`python3 benches/divider.py --corner C --timing`). Its run
+has the same eight releases in D1's phase, the last of them followed by the late trials of p, and
+then a ninth restart with the early trials. The trials' restarts meet D1 exactly where they did
+when the run had four restarts, so the p window did not move. The model takes b as the middle of
+the least and the largest.
 
 ## Measured
 
-Commands: `signoff sim signoff/pll.toml divider --corner C --out build/signoff/div_helper_C2`
-(the bench as it stands), and for the p window `python3 benches/divider.py --corner C --timing`
-(figures from the earlier timing run at tt and ss, ff not run).
+The bench was run by `signoff sim signoff/pll.toml divider --corner C --out
+build/signoff/h_divider2_C`, and again by a driver that calls its `main()` and counts ngspice's
+points and iterations, with the same figures. The timing fit is `timing()` as the model's fit
+calls it.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | count_errors | 0 (3.673, 5.622 GHz) | 15 (0 at 3.570; 15 at 5.497 GHz) | 0 (3.783, 5.716 GHz) |
 | first_count_errors | 0 | 2 (both at 5.497 GHz) | 0 |
 | fmax_ghz | 5.622 (lower bound) | 4.5 (grid point; 5.497 failed) | 5.716 (lower bound) |
-| b_min_ns / b_max_ns, 4.5 GHz | 0.7275 / 0.9498 | 1.369 / 1.481 | 0.672 / 0.7831 |
-| b over every run (ns) | 0.7275 to 0.9500 | 1.369 to 1.591 | 0.672 to 0.8951 |
-| power_mw, 4.5 GHz, N = 30 | 4.863 | 4.079 | 5.746 |
-| p_window_ns / p_hold_ns | 4.181 / -0.307 | 3.831 / -0.305 | not run |
-| steps / wall_s | 51 995 / 484 (before the shorter restarts run) | 74 384 / 596 (with the fmax run) | 48 129 / 501 |
+| b_min_ns / b_max_ns, bench | 0.7271 / 1.116 | 1.314 / 1.703 | 0.6732 / 1.062 |
+| b_min / b_max (ns), timing fit | 0.7279 / 1.1168 | not run | 0.6723 / 1.0612 |
+| power_mw, 4.5 GHz, N = 30 | 4.861 | 4.076 | 5.744 |
+| p_window_ns / p_hold_ns | 4.182 / -0.308 | 3.813 / -0.306 (earlier run, four restarts) | 4.177 / -0.315 |
+| fb delay (ns) | 0.4096 | 0.4971 (earlier run, four restarts) | 0.3552 |
 
-The wall times are with every core busy (load 7 to 10 on eight cores, 8 to 10.4 ms a step). A
-passing corner costs about 48 k steps, 6.4 to 8.4 minutes.
+b read at the eight phases is a clean sawtooth at every corner. It falls by 55.5 to 55.6 ps from
+one release to the next and jumps up by 0.389 ns (1.75 periods) once, between D1's phases 1.83
+and 0.08 at tt, 1.57 and 1.82 at ss, and 1.84 and 0.09 at ff. A scan with sixteen releases an eighth
+of a period apart read 0.645 ns at ff, so the true least b there lies between 0.62 and 0.645 ns,
+below the bench's 0.673 and above the 0.6 ns of divider_b_min.
 
-b depends on the release's phase against D1 (period two tank periods) and on what the chain did
-before the restart, so its range is one tank period wide. At ss the four restarts of the bench
-gave 1.369 and 1.481 ns, while a restart after p changes in the earlier timing run gave 1.591 ns.
-The race compensation below therefore takes b over every run.
+Cost, in ngspice points and Newton iterations, against the bench with two releases and the
+timing run with four restarts:
+
+| run | points before / now | iterations before / now |
+|---|---|---|
+| bench, tt | 24 281 / 32 476 | 91 993 / 123 797 |
+| bench, ss (with the fmax run) | 39 986 / 48 156 | 139 425 / 169 099 |
+| bench, ff | 24 268 / 32 113 | 94 391 / 125 207 |
+| timing fit, tt | 12 098 / 18 907 | 48 110 / 74 501 |
+| timing fit, ff | 12 100 / 18 561 | 48 726 / 74 094 |
+
+The restarts run grew from 3.6 k to 11.8 k points and the timing run by 6.6 k. Each release for b
+costs about 54 tank periods (the hold, one count and the wait), or 1.35 k points at 25 steps. On
+this machine a point costs 7 to 8.5 ms with other runs alongside.
 
 At ss the divider counts every modulus right at 4.5 GHz (the fmax run) and 28..31 at 3.57 GHz,
-with first counts of N + 5.5 to N + 6.5 periods. At 5.497 GHz the first counts after the first
-two restarts were 152.8 and 38.8 periods, and the schedule's p changes then missed their windows.
+with first counts of N + 5.5 to N + 6.5 periods. At 5.497 GHz the first count after the first
+restart is missing and the second comes 10.6 periods after N T, so the schedule's p changes then
+miss their windows.
 
 ## Race compensation from b
 
-The logic's rule (beside B_CYC in `rtl/nagare_ctrl.sv`) takes the least lateness
-L = t_logic + b + t_early and the bank's slowest period (code 63, vctrl 0.3 V), and requires
-B_CYC T_slow <= L_min at every corner. With t_logic = 0.5 ns (an estimate) and t_early 14, 25,
-14 ps:
+The logic's rule (docs/logic.md, Frequency race and search) takes the least lateness
+L = t_logic + b + t_early and the output period at 4.5 GHz (T_out = 0.2222 ns), because a slower
+code only adds lateness, and requires B_CYC T_out <= L_min at every corner. With t_logic = 0.5 ns
+(an estimate), t_early 14, 25 and 14 ps and b over the bench and the timing fit (eight phases of D1):
 
-| corner | L_min (ns) | T_slow (ns) | L_min / T_slow | r = L - B_CYC T at 4.5 GHz, B_CYC = 4 (ns) |
+| corner | b (ns) | L (ns) | L_min / T_out | r = L - 5 T_out (ns) |
 |---|---|---|---|---|
-| tt | 1.2415 | 0.2445 | 5.08 | 0.353 to 0.575 |
-| ss | 1.894 | 0.2532 | 7.48 | 1.005 to 1.227 |
-| ff | 1.186 | 0.2375 | 4.994 | 0.297 to 0.520 |
+| tt | 0.7271 to 1.1168 | 1.2411 to 1.6308 | 5.59 | 0.130 to 0.520 |
+| ss | 1.314 to 1.703 | 1.839 to 2.228 | 8.28 | 0.728 to 1.117 |
+| ff | 0.6723 to 1.062 | 1.1863 to 1.576 | 5.34 | 0.075 to 0.465 |
 
-ff sets B_CYC = 4, since 5 periods of 0.2375 ns exceed its L_min by 1.5 ps. The largest residual
-is r_max = 1.227 ns, at ss.
+B_CYC = 5 stands. With the true least b at ff (0.62 ns at worst, between the eight phases) L_min /
+T_out is 5.10. The largest residual is r_max = 1.117 ns, at ss, where it was 1.005 ns with b read at
+fewer phases. The window rule W(g) >= 2 r_max / (g s T_ref) then asks for W1 >= 139.6, against the
+logic's 128, so at ss with the latest restart the search's margin falls from a factor of 2 to 1.83.
+The windows are not changed at this landing (signoff/pending, race_windows).
+
+An earlier form of this section bounded B_CYC with the bank's slowest period (0.2375 ns at ff), which
+gave 4. That bound is stricter than the race needs, and the logic keeps 5.
 
 ## MASH sequence on transistors
 

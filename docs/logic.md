@@ -89,14 +89,16 @@ trails ref edge W by r + W N (T_vco - T_out), T_out the period at 4.5 GHz. A slo
 lateness, because W N grows faster than B_CYC, so the bound is taken where the race is close:
 B_CYC T_out must not exceed the least L. W(g) >= 2 r_max / (g s T_ref) then follows.
 
-| corner | b (divider bench, every run) | t_early (pump bench) | L with t_logic 0.5 ns | L_min / T_out | r at 4.5 GHz |
+| corner | b (divider bench and timing fit, eight D1 phases) | t_early (pump bench) | L with t_logic 0.5 ns | L_min / T_out | r at 4.5 GHz |
 |---|---|---|---|---|---|
-| tt | 0.728 to 0.950 ns | 14 ps | 1.242 to 1.464 ns | 5.59 | 0.131 to 0.353 ns |
-| ss | 1.369 to 1.591 ns | 25 ps | 1.894 to 2.116 ns | 8.52 | 0.783 to 1.005 ns |
-| ff | 0.672 to 0.895 ns | 14 ps | 1.186 to 1.409 ns | 5.34 | 0.075 to 0.298 ns |
+| tt | 0.727 to 1.117 ns | 14 ps | 1.241 to 1.631 ns | 5.59 | 0.130 to 0.520 ns |
+| ss | 1.314 to 1.703 ns | 25 ps | 1.839 to 2.228 ns | 8.28 | 0.728 to 1.117 ns |
+| ff | 0.672 to 1.062 ns | 14 ps | 1.186 to 1.576 ns | 5.34 | 0.075 to 0.465 ns |
 
-With r_max = 1.005 ns, s = 0.0024 (11 MHz a code) and T_ref = 6.667 ns, W1 must be at least 125.6,
-so W1 = 128 stands. The b figures are from the divider as mended for the slow corner (docs/divider.md).
+With r_max = 1.117 ns, s = 0.0024 (11 MHz a code) and T_ref = 6.667 ns, W1 must be at least 139.6,
+against the 128 of the logic, so the margin of the rule falls from 2 to 1.83 at ss with the latest
+restart. The windows are not changed yet (signoff/pending, race_windows). The b figures are from
+the divider as mended for the slow corner, with the releases spread over D1's cycle (docs/divider.md).
 t_logic is an estimate until the routed delay is known, and B_CYC and W are to be derived again
 when b, t_early or t_logic change.
 

@@ -3,8 +3,10 @@
 An ngspice deck of the whole PLL in which the oscillator is Verilog-A (OpenVAF), the divider and the
 PFD are XSPICE digital, the charge pump is its fitted currents, the loop filter is the real `lpf`
 cell and the logic is `rtl/nagare_ctrl.sv` in Icarus through `d_cosim`. Every parameter is fitted at
-the corner of the run from block simulations made in the same run (`model/fit.py`); nothing is
-cached between benches.
+the corner of the run from block simulations made in the same sign-off run (`model/fit.py`). The
+model bench writes its fit with a hash of the corner's header and the cells' netlist beside it, and
+the loop bench of the same run takes that fit when the hash matches its own (`fit_shared = 1`);
+otherwise, as in `signoff sim ... loop` alone, it measures its own.
 
     python3 model/pll.py model [--corner tt|ss|ff]     measure, fit, cold start, step, relock, spread (bench model)
     python3 model/pll.py loop  [--corner tt|ss|ff]     fits, runs S and T, the model's step (bench loop)
@@ -13,9 +15,14 @@ cached between benches.
 ## The long runs
 
 The model bench runs the relock and the spread period on their own, started at the lock point, so
-that neither waits behind a search. After the fits, the cold start, the spread run, the relock run
-and the -1 % step run two at a time, each ngspice run on one thread in its own folder
-(`spread/`, `relock/`, `step/` under the run folder), the longest first.
+that neither waits behind a search. After the fits, the spread run, the jitter estimate (tt), the
+cold start, the relock run and the -1 % step run two at a time, each ngspice run on one thread in
+its own folder (`spread/`, `relock/`, `step/` under the run folder), the longest first.
+
+The cold start and the relock run stop 2.5 us after lock first rises, which covers the 2 us hold
+of the phase error and half a microsecond for an entry after the rise. A halted record that gives
+no figure is run again to the full length (12 us and 5.5 us after the release), so a lock of up to
+10 us still gives its figure.
 
 Both long runs start where the search would have left the loop. The code is the calibration (the
 code nearest 4.5 GHz at vmid), and vctrl and C1's top plate start at the vctrl that gives 4.5 GHz
@@ -34,14 +41,14 @@ period after it.
 With skip_search the logic goes from its start-up wait to the phase step and the pump, and locks
 about 0.9 us after reset at tt. A run in which lock is not high at edge 300 gives no figure.
 
-- Relock run, 1275 reference cycles at 50 steps an oscillator cycle. Standby holds the codes and
+- Relock run, at most 1275 reference cycles at 20 steps an oscillator cycle. Standby holds the codes and
   vctrl (pump, oscillator and divider off, preset off) for 1 us. relock_us is lock_time's figure
   counted from the ref edge that releases standby, using only the edges after it: the later of the
   last entry into +-50 ps, held 2 us to the run's end, and the rise of lock. The run ends 5.5 us
   after the release, so a relock of up to 3.5 us still gives a figure. The model has no leakage on
   vctrl, so it shows no droop in standby (the pump's own leakage is at most 1 nA, about 30 uV on C1
   in 1 us).
-- Spread run, 6652 reference cycles at 20 steps an oscillator cycle. The output frequency is the
+- Spread run, 6652 reference cycles at 12 steps an oscillator cycle. The output frequency is the
   oscillator's phase over 0.5 us, on a 10 ns grid of window centres, from 1 us after spread_en.
   The profile's period runs between the first two falling crossings of the middle of that track
   (a crossing counts once the track has gone a tenth of its range past the middle). A period
@@ -56,16 +63,24 @@ In both runs vctrl must stay inside the oscillator's table from the divider's fi
 
 The oscillator's phase is an integral of its frequency, so a longer time step costs no frequency
 in the model. What it costs is the time at which the divider sees a zero crossing, which comes up
-to one step late (11 ps at 20 steps and 4.5 GHz, 4.4 ps at 50). This is jitter on the feedback
-edge, well inside the spread run's 0.6 ns lock window. The relock run keeps 50 steps because its
-figure is an entry into +-50 ps.
+to one step late (18.5 ps at 12 steps and 4.5 GHz, 11 ps at 20). This is jitter on the feedback
+edge, well inside the spread run's 0.6 ns lock window. On the same fits the figures moved as below
+(notes/runs.md, Model bench: steps a cycle).
+
+| run | steps a cycle | figure at 50 (spread: 20) | figure now |
+|---|---|---|---|
+| cold start, tt | 20 | cold_lock_us 4.7272 | 4.7005 (four reference cycles earlier) |
+| cold start, ss and ff | 20 | 4.7072, 4.6205 | the same |
+| relock, tt, ss, ff | 20 | relock_us 0.75383, 0.75383, 0.75384 | 0.75384 at each |
+| spread, tt, ss, ff | 12 | spread_pct 0.49784, 0.49828, 0.49750 | 0.49881, 0.49775, 0.49817 |
 
 ## The loop bench
 
 The loop bench checks the transistor loop against the model at the corner in two runs, because the
 whole transistor loop from a 1 ns error (deck A) takes 45 to 70 minutes a corner.
 
-- The fits run first, three at once, each in its own folder: the oscillator, the divider, and the
+- The fit is the model bench's of the same sign-off run when its netlist hash matches. Otherwise the
+  fits run first, three at once, each in its own folder: the oscillator, the divider, and the
   rest (pump, pfd, lpf, preset, vctrl load). The calibration (code nearest 4.5 GHz at vmid, and the
   vctrl that gives 4.5 GHz with it) comes from the oscillator's fit.
 - Run S (`benches/settle.py`) has the bias, pfd, cp and lpf cells on transistors. The oscillator and
@@ -187,8 +202,18 @@ errors against the points they were fitted on (`fit_osc_worst_mhz`, `fit_lpf_wor
 
 ## Cost
 
-Measured at tt on this machine (shared with other runs), `python3 model/pll.py model --corner tt`,
-8.9 minutes in all: the block runs 356 s (oscillator sweep about 90 s, pump currents and switch-on
+The bench as it runs now, `signoff sim signoff/pll.toml model --corner C` with other runs sharing the
+machine (load 4 to 7), took 4.9 minutes at tt, 5.2 at ss and 5.0 at ff.
+
+| run (tt) | time points | analysis s |
+|---|---|---|
+| cold start, 20 steps, halted at 7.22 us | 757 683 | 42.5 |
+| relock, 20 steps, halted | 660 577 | 37.4 |
+| spread, 12 steps | 2 874 644 | 159.8 |
+| -1 % step | 808 131 | 24.6 |
+| jitter estimate, kicks at 100 steps | 50 019 | 176 (its runs' wall time) |
+
+An earlier form of the bench, at tt, `python3 model/pll.py model --corner tt`, 8.9 minutes in all: the block runs 356 s (oscillator sweep about 90 s, pump currents and switch-on
 13 s, the pfd's timing bisection 67 s, the divider's timing run 220 s, lpf, preset and vctrl load
 4 s); the cold start 3.11 M accepted steps at 48 us a step (146 s of analysis; about 40 us of each
 step is d_cosim handing Icarus the step, a thread switch at every accepted time point, the rest the

@@ -16,7 +16,7 @@ own run folder.
 ## Oscillator
 
 We hold the vco at the loop's lock point, with the oscillator bench's bias cell, divider input and
-output buffer on it and vctrl fed through its 0.5 kOhm. Two transients of 200 steps a cycle are
+output buffer on it and vctrl fed through its 0.5 kOhm. Two transients of 100 steps a cycle are
 run side by side, one without kicks and one with 36 small current pulses, 4 cycles apart:
 
 - 24 differential kicks of 20 fC from outn into outp, about 2 % of the tank's charge swing,
@@ -142,10 +142,10 @@ With everything else as above, the supply noise density that would take the tota
 
 ## Cost
 
-The estimate costs two kick transients side by side (about 33 000 steps each), two held runs
-with the tail current moved, 17 `.noise` analyses of the vco, one of the pump and the pump's lock
-run. That took 202 s inside `jitter()` on a machine with a load near 8, 81 000 accepted steps in
-all.
+The estimate costs two kick transients side by side, two held runs with the tail current moved,
+17 `.noise` analyses of the vco, one of the pump and the pump's lock run: 50 000 accepted steps in
+all, 176 s of its runs' wall time at a load of 4 to 7. At 200 steps a cycle (81 000 steps) the same
+fit gave jitter_ps 0.58381 against 0.58378 at 100, because the pump and not the tank sets the jitter.
 
 ## Not run
 

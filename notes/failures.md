@@ -524,3 +524,92 @@ The loop model (model/) and the logic's race compensation (nagare_ctrl's B_CYC a
   of tt) and the tank swings 1.22 to 1.42 V differential peak, so the amplitude still settles when
   the cycles are read. Fix, not made: the same bias-current spread as at ss_cold sets this case, and
   the core's oxide stress at ff_hot (not measured) must be read once the bench completes there.
+
+## Model bench, long runs by lock (model/deck.py, model/pll.py, model/longrun.py)
+
+- The first cold start that halts once lock holds gave no figure: run_cost found no "Transient
+  timepoints" line. Cause: after `resume`, ngspice prints its progress ("Reference value") with no
+  line end, so the rusage lines were glued to the end of that line. Fix: halt_lines ends with a
+  bare `echo`, and a test runs a halted deck in ngspice and reads its rusage line.
+- A halted run on the 1 ns record grid would have been read as a run to its stop time: `linearize`
+  fills the grid up to the analysis's stop time, with zeros past the halt (seen on a small deck).
+  Fix: a halted run is recorded at every time point, and loop_deck refuses a grid with a halt.
+
+## Output buffer bench cost (benches/buffer.py)
+
+- The settling could not be shortened from the bench, so the run stays at about 96 % of its old
+  cost, not the 40 % aimed at. Cause: stage 4's self-bias settles with about 1.9 ns at ss, and the
+  start (the output latch and stage 4 held at one level for a nanosecond or more) leaves it far
+  off whatever the kick. Fix, not made: in outbuf, not in the bench (a faster stage 4 self-bias
+  at ss, whose transmission gates are weak at 125 C, would shorten SETTLE directly).
+- A switch across stage 4's self-bias while the run starts made the settling longer. Cause: the
+  switch's ripple moves the stage's bias point, so opening it is a second start. Dropped.
+- A restart with every node preset from a settled run of the same sample rang the tank from 0.3
+  to 1.8 V in its first cycle and did not settle sooner. Cause: not isolated (the coil's currents
+  and the devices' internal nodes are not set by `.ic`). Dropped.
+- The `.ic` kick holds the tank's common mode at vdd rather than at its operating point, which
+  gives a 75 mV common-mode step at t = 0. It does not set the settling: a differential current
+  pulse from the true operating point settled only 1 ns sooner. Not changed.
+
+## Loop bench, run T cost (benches/step.py)
+
+- Run T at 20 steps a cycle (trtol 20) stopped at 2.92 ns with "timestep too small" on xdut.vmid,
+  shortly after the kick. With trtol 100 it ran through, but the tank ran 4523 MHz over 20 to 40 ns
+  where 30 steps a cycle gives 4503 MHz, which is the wrong sign and size for trap's warp. Cause not
+  isolated. Fix: 30 steps a cycle kept.
+- Run T at 24 steps a cycle and trtol 300 put the divider's first edge after its release two output
+  cycles (0.46 ns) later than every other setting did. Not used.
+- Run T at 24 steps a cycle and trtol 100 (by hand on the CI fit, tt) gave correction_pct 68.55
+  against CI's 81.72. The ten periods after the step agree with CI within 0.6 MHz, but f_before fell
+  from 4501.47 to 4496.10 MHz. f_before is averaged over the ten periods from the start, and the
+  start's own transient (4505.5 MHz in the first period, 4500 by the sixth in CI) moves with the
+  tank's warp. Every 0.45 MHz of f_before is one point of correction, so any change of integration
+  moves the figure. Fix: 30 steps a cycle kept and only trtol raised (100), which moved f_before by
+  1.3 MHz. Open for the bench's owner: a start whose transient has died out before the ten periods
+  would make correction_pct depend on the step alone.
+
+## Divider bench and timing fit (benches/divider.py), shorter runs
+
+- Timing run at 15 steps a tank period: the first release at tt gave b 1.729 ns against 0.839 ns
+  at 50 steps (four periods late), and at 10 steps two releases moved. Cause: that release falls
+  0.18 tank periods before a rising edge of D1, and a coarse step carries it across the retiming
+  edge. Fix: the timing and restarts runs take 25 steps, within 1 ps of 50 at every corner.
+- Count at 1.1 x the bank's top at ss (5.497 GHz) at 25 steps: the same 15 moduli were wrong, but
+  one first count was wrong where 50 steps give two (the second group's first count came 8.6
+  periods after N T instead of 11.6). Cause: the failing restart there is marginal, because o0
+  swings only partly, and its first count moves by whole periods with the step. Fix: the count
+  runs take 30 steps, which give 15 and 2 as before (the same first count is 10.6 periods late at
+  30 and at 35 steps).
+- Steps set by the truncation error alone (at most 12 a period, trtol 1): b 1.839 ns at tt in the
+  timing run, and 16 wrong moduli with three wrong first counts at ss. Cause: the error estimate
+  does not see the race at the release. Fix: not used; the steps are fixed as above.
+- b spans one o0 period, and no run measures that span. The releases at 0, 0.5, 1 and 1.5 tank
+  periods are meant to cover o0's period, but where each lands against D1 depends on the tank
+  periods since the last swallow, which the schedule does not control. The bench's four releases
+  met D1 at two phases only at every corner (tt 1.82 and 0.32 periods after D1's rising edge, ss
+  1.99 and 1.49, ff 1.74 and 0.24), and the timing fit's at three. Sixteen releases 1/8 period
+  apart (build/help/divider/scan16, 25 steps) give b as a sawtooth of D1's phase with one jump of
+  two periods: b 0.728 to 1.145 ns at tt and 0.645 to 1.062 ns at ff, against 0.727 to 0.838 ns
+  (bench) and 0.728 to 0.950 ns (timing fit) at tt. Between the samples the least b can lie up
+  to 1/8 period lower (about 0.62 ns at ff, still above the 0.6 ns of divider_b_min), and the
+  largest correspondingly higher. Fix, not made: release against a measured D1 edge, or at eight
+  phases over two periods. That changes b_max, the model's b (the middle of the range, about 0.1
+  ns later) and the race residual r_max, so it is left to the owners of B_CYC and the model.
+- At ss, trtol 100 moved correction_pct from 94.42 to 87.00 (trtol 20 by hand on the same fit).
+  f_before fell 2.05 MHz and the tenth period, on the steepest part of the response, rose 1.29 MHz.
+  The row (55 %) is met either way, but the figure moves by more than the 4 points set as the bound at tt.
+  Not fixed: TRTOL in benches/step.py goes back to 20 if that shift is not accepted.
+- b's range above, fixed. Every release now lies 0.1 + k/4 tank periods after an even tank edge
+  (k = 0 to 7) while p0 stays low, and at N = 30 D1 divides the tank by two from t = 0 through every
+  restart (its rising edges stay at 2j + 0.772 periods at tt and 2j + 0.759 at ff over the whole
+  run). The eight releases therefore meet D1 a quarter period apart whatever its offset, and each
+  run measures D1's phase at its releases and fails on a gap over 0.3 periods. The timing fit's
+  trials keep their own restarts, moved by an even number of periods, so the p window did not
+  move. b now reads 0.727 to 1.116 ns at tt, 1.314 to 1.703 at ss and 0.673 to 1.062 at ff.
+- Eight phases still miss the sawtooth's ends by up to a quarter period (56 ps at 4.5 GHz). At ff
+  the least b read is 0.672 ns where the scan above read 0.645, so the true least there lies
+  between 0.62 and 0.645 ns. Not fixed, because sixteen releases would add another 11 k points to
+  the bench and the timing fit at every corner.
+- The scan's D1 phases above were taken at rst's fall, which comes 0.49 tank periods after the
+  scheduled release at tt and 0.38 at ff. The bench takes them at the scheduled release, so its
+  phases are that much smaller.

@@ -310,3 +310,319 @@ Deck A at tt, run again alone beside the end of CI (`signoff sim signoff/pll.tom
 63.3 minutes. Start 1519 ps late (vctrl at the release 10 mV above the calibration), residual_ps
 17.67 (fb early), fout_mhz 4499.6, power_mw 17.46, the whole loop on transistors. ss and ff have
 not been rerun alone.
+
+## Model bench: steps a cycle, halting on lock, by hand on the CI fits
+
+Hand runs of `model/pll.py`'s cold start, `model/longrun.py`'s relock and spread runs and
+`model/noise.py`'s jitter through a scratch driver (build/help/model), each on the fit of its
+corner written by the last CI run (commit f766455, the same cells, model and logic). One ngspice
+thread a run, at most two at once, the machine shared with other work (load 4 to 9 on eight
+cores). Analysis seconds are ngspice's own (rusage); they move with the load, the points do not.
+
+| run | steps a cycle | stops at | points | analysis s | figures |
+|---|---|---|---|---|---|
+| cold start, tt | 50 | 12 us | 3 109 759 | 183.4 | cold_lock_us 4.7272, crossover 2.92417 MHz, margin 60.961 |
+| cold start, tt | 25 | 12 us | 1 569 205 | 93.7 | 4.7205, 2.92417, 60.961 |
+| cold start, tt | 20 | 12 us | 1 263 102 | 78.4 | 4.7005, 2.92417, 60.961 |
+| cold start, tt | 25 | lock + 2.5 us (7.24 us) | 944 368 | 53.1 | 4.7205, 2.92417, 60.961 |
+| cold start, tt | 20 | lock + 2.5 us (7.22 us) | 757 683 | 46.6 | 4.7005, 2.92417, 60.961 |
+| cold start, ss | 20 | lock + 2.5 us (7.23 us) | 741 237 | 37.3 | 4.7072 (CI 4.7072), 3.43894 (3.43894), 60.016 (60.016) |
+| cold start, ff | 20 | lock + 2.5 us (7.14 us) | 762 362 | 39.9 | 4.6205 (CI 4.6205), 2.47303 (2.47303), 58.799 (58.799) |
+| relock, tt | 50 | 8.5 us | 2 204 309 | 133.9 | relock_us 0.75383, worst tail -7 ps |
+| relock, tt | 25 | relock + 2.5 us (6.27 us) | 820 830 | 45.2 | 0.75384, -10.6 ps |
+| relock, tt | 20 | relock + 2.5 us | 660 578 | 42.2 | 0.75384, -6.7 ps |
+| relock, ss | 20 | relock + 2.5 us | 645 834 | 31.6 | 0.75384 (CI 0.75383) |
+| relock, ff | 20 | relock + 2.5 us | 671 886 | 35.3 | 0.75384 (CI 0.75384) |
+| spread, tt | 20 | 44.35 us | 4 685 757 | 283.9 | spread_pct 0.49784, lol 0 |
+| spread, tt | 15 | 44.35 us | 3 545 227 | 190.3 | 0.49835, lol 0 |
+| spread, tt | 12 | 44.35 us | 2 869 505 | 197.4 | 0.49881, lol 0 |
+| spread, ss | 12 | 44.35 us | 2 801 706 | 168.1 | 0.49775 (CI 0.49828), lol 0 |
+| spread, ff | 12 | 44.35 us | 2 916 040 | 177.5 | 0.49817 (CI 0.49750), lol 0 |
+
+The cold start and the relock now stop 2.5 us after lock is first high, counted from reset and
+from the release of standby. That covers the 2 us hold of the phase error and half a microsecond
+for an entry after the rise. Their figures are the same as over the whole run, and the whole run
+is kept as the fallback when the halted record gives no figure. At 20 steps the cold start's lock came four
+reference cycles earlier at tt (0.027 us), and at ss and ff on the same edge as at 50.
+
+The jitter estimate's kick runs at 100 steps a cycle in place of 200 (tt, same fit): jitter_ps
+0.58382 (CI 0.58381), Gamma_rms 0.73631 (0.73615), osc L at 1 MHz -105.717 dBc/Hz (-105.718),
+the tail ISF's mean 2.20 MHz/mA (2.00); 50 019 points in all (81 383), 107 s wall with its runs
+two at a time.
+
+## Output buffer bench cost (benches/buffer.py)
+
+Runs by hand in build/help/buffer, each with the header signoff writes for that sample and the
+SIGNOFF_ variables set, one ngspice thread a run, two at a time, the machine loaded 4 to 10. They
+reproduce CI's figures to the last digit. At tt sample 1 the run took 20.8 s, of which 19.8 s
+were the transient (5170 time points, 4751 accepted, 3.3 Newton iterations a point, 17.6 s in
+device evaluation) and about 1 s parsing and the operating point. The divider's first cell is half
+of the cost (8.6 s against 17.1 s without it, side by side), but it moves the duty by 0.37 and
+0.64 %, so it stays on the tank.
+
+The bench now saves only the five vectors it reads and stops half a cycle after the last counted
+edge at 4.3 GHz (the slowest tank of the 90 CI samples runs at 4.41 GHz). Every duty and drift of
+seeds 1, 2, 3 and 17 at tt, ss and ff is unchanged to four decimals. `signoff sim signoff/pll.toml
+buffer --corner ss --samples 2 -j 2` gave CI's 47.4675 % at sample 2.
+
+| corner | points before | points now | run_s before, now (side by side) | load |
+|---|---|---|---|---|
+| tt | 4751 | 4560 | 17.2, 16.5 and 18.8, 17.3 | 7 |
+| ss | 6901 | 6712 | 28.4, 28.4 | 9 |
+| ff | 3517 | 3331 | 16.9, 16.7 | 10 |
+
+The settling sets the cost. In a 30 ns run at ss (sample 1) the duty of every stage was followed
+cycle by cycle. Stages 1 to 3 are within 0.01 % of their final duty by 13 ns, while stage 4 and
+the drivers carry a tail of about 1.9 ns (b4p 0.82 % off at 12 ns, 0.011 % at 20 ns). The tail
+starts from the first 5 ns, when the output latch and stage 4 sit at one level for a nanosecond or
+more. We tried the starts below at ss sample 1. None reached today's figures (within 0.03 %, drift
+under 0.04 %) before about 16 ns, against 17 ns for today's start.
+
+| start | settled from |
+|---|---|
+| today's kick (.ic 40 mV a side) | 17 ns |
+| kick of 2 mV, 0.2 mV | 19 ns, 21 ns |
+| differential current pulse from the true operating point, 1, 0.3, 0.03, 0.001 pC | 16, 17, 19, 22 ns |
+| kick reversed | 17 ns |
+| clkp and clkn preset to vdd/2 | 17 ns |
+| 5 kOhm switch across stage 4's self-bias for 4 ns, 9 ns | 18 ns, 17 ns |
+| the same across stages 1, 3 and 4 for 4 ns, 9 ns | 19 ns, not within 21 ns |
+| every node preset (.ic) from a settled run of the same sample | not settled at 8 ns |
+
+Measuring 8 cycles in place of 16 reads within 0.007 % of today at today's settling, but the drift
+check over two halves of 4 cycles lets through a run that is far off: at tt sample 1 from 8 ns it
+reads -0.016 and -0.032 % of drift with the duty 0.074 and 0.066 % above today. CYCLES stays 16.
+A step of 50 a cycle of each corner's fastest tank (4.55, 4.45 and 4.65 GHz in place of 5 GHz)
+saves another 5 to 7 % of the points and keeps every duty within 0.021 % of today, but the drift
+at ss rises to 0.028 % (sample 2, against 0.008 %), too near the 0.04 % bound for 30 samples, so
+it was not taken.
+
+## Loop bench, run T cost (benches/step.py)
+
+We measured run T's cost on the first 40 ns of CI's tt step deck (build/signoff/me_loop_new, a copy
+cut at 40 ns, from the operating point, build/help/runt). Iterations are ngspice's transient
+iterations, which set the cost because the matrix load takes nearly 90 % of the analysis time. The
+frequency is clkp's over 2 to 10 ns, before the divider is released.
+
+| largest step | trtol | points | rejected | iterations | analysis s | f MHz | first fb ns |
+|---|---|---|---|---|---|---|---|
+| 1/30 cycle | 20 (CI) | 9 051 | 1 255 | 33 503 | 152.3 | 4512.47 | 17.9443 |
+| 1/30 cycle | 20, itl4 40 | 9 051 | 1 255 | 33 503 | 155.3 | 4512.47 | 17.9443 |
+| 1/30 cycle | 20, KLU | 9 028 | 1 258 | 33 360 | 131.4 | 4512.35 | 17.9443 |
+| 1/30 cycle | 20, reltol 2e-3 | 7 704 | 965 | 28 932 | 134.5 | 4511.40 | 17.9483 |
+| 1/30 cycle | 40 | 7 643 | 927 | 29 572 | 141.0 | 4511.36 | 17.9483 |
+| 1/30 cycle | 100 | 6 598 | 540 | 26 597 | 106.7 | 4510.09 | 17.9528 |
+| 1/30 cycle | 100, KLU | 6 625 | 568 | 26 659 | 109.3 | 4510.02 | 17.9528 |
+| 1/30 cycle | 300 | 5 840 | 222 | 24 096 | 94.3 | 4509.50 | 17.9553 |
+| 1/27 cycle | 100 | 5 985 | 505 | 24 704 | 103.5 | 4506.57 | 17.9666 |
+| 1/24 cycle | 20 | 9 262 | 1 427 | 34 169 | 168.5 | 4505.79 | 17.9709 |
+| 1/24 cycle | 40 | 6 796 | 905 | 26 986 | 115.3 | 4504.36 | 17.9759 |
+| 1/24 cycle | 100 | 5 644 | 619 | 23 649 | 95.4 | 4502.61 | 17.9829 |
+| 1/24 cycle | 300 | 4 505 | 71 | 20 030 | 83.4 | 4499.83 | 18.4377 |
+| 1/20 cycle | 20 | stopped at 2.92 ns | | | | | |
+| 1/20 cycle | 100 | 3 761 | 20 | 15 835 | 65.2 | 4517.28 | 17.9183 |
+
+With trtol 20 the truncation error sets the step, not the largest step: half the points sit below
+it, and a larger largest step only adds rejected points. itl4 changed nothing, so every rejected
+point is a truncation-error rejection. Saving every node of a 12 ns copy points at the varactors'
+non-quasi-static states (rfmode=1) and at 0.05 to 0.2 and 0.55 to 0.7 of the tank's cycle for the
+short steps. KLU saves the factor and solve time alone (about 4 %).
+
+Whole run T by hand at tt on CI's fit (build/help/runt/hand_t.py, the same cells, header, fit and
+tail preset, model step from T's state), one ngspice thread, the machine at load 4 to 9.
+
+| setting | first run iterations | step points | step rejected | step iterations | step analysis s | count_errors | power_analog_mw | f_before_mhz | correction_pct | step_error_pct |
+|---|---|---|---|---|---|---|---|---|---|---|
+| CI, 1/30, trtol 20 | 17 707 | 56 046 | 8 348 | 210 644 | 1080.7 (full load) | 0 | 17.461 | 4501.47 | 81.72 | 4.47 |
+| 1/30, trtol 100 | 13 645 | 41 223 | 3 408 | 167 794 | 664.9 | 0 | 17.460 | 4500.20 | 78.57 | 4.29 |
+| 1/30, trtol 300 | 12 645 | 36 965 | 1 503 | 154 106 | 632.5 | 0 | 17.459 | 4499.59 | 77.17 | 4.25 |
+| 1/24, trtol 100 | 12 178 | 35 477 | 3 735 | 150 731 | 618.4 | 0 | 17.458 | 4496.10 | 68.55 | 6.57 |
+
+trtol 100 at 30 steps a cycle is kept. It takes run T (both runs) from 228 351 to 181 439
+iterations (79.5 %) and its step deck from 56 046 to 41 223 points, with the figures inside the
+bounds set for them (count 0, power within 0.15 mW, correction within 4 points, step error under 10 %). trtol 300 moves the correction by 4.55 points and 24 steps a cycle by 13, so the
+60 % aim is not reached by integration settings.
+
+### The model bench after the change, under signoff
+
+`signoff sim signoff/pll.toml model --corner tt --out build/signoff/h_model_tt` at 02:15 on the
+working tree (with the oscillator and divider benches' cost changes in it), load 4 to 7: 4.9 minutes
+in all, the fits 107 s. The oscillator's fit moved a little (fit_osc_worst_mhz -1.097, was -1.119).
+
+| figure | CI of f766455 | this run |
+|---|---|---|
+| cold_lock_us | 4.7272 | 4.7005 |
+| relock_us | 0.75383 | 0.75384 |
+| spread_pct | 0.49784 | 0.49954 |
+| spread_lol_flags | 0 | 0 |
+| jitter_ps | 0.58381 | 0.58378 |
+| crossover_mhz, phase_margin_deg | 2.92417, 60.961 | 2.92394, 60.961 |
+
+| run | points | analysis s |
+|---|---|---|
+| cold start (20 steps, halted at 7.22 us) | 757 683 | 42.5 |
+| relock (20 steps, halted) | 660 577 | 37.4 |
+| spread (12 steps) | 2 874 644 | 159.8 |
+| -1 % step (unchanged) | 808 131 | 24.6 |
+| jitter estimate (kicks at 100 steps) | 50 019 | 176 (its runs' wall seconds, summed) |
+| fit of the pump, pfd, lpf, preset and vctrl load (unchanged) | | 107 (wall) |
+
+The spread run at 20 steps on this run's fit gave 0.49817 (4 685 744 points), so 12 steps moved
+the figure by +0.0014 % on this fit and by +0.0010 % on CI's (ss -0.0005, ff +0.0007).
+
+The same bench at ss and ff (`--out build/signoff/h_model_ss`, `h_model_ff`, one after the other,
+load 5 to 7) took 5.2 and 5.0 minutes. ss gave cold_lock_us 4.7072 (CI 4.7072), relock_us 0.75384,
+spread_pct 0.49748 (CI 0.49828), crossover 3.43991 MHz (3.43894), margin 60.02 (60.02), lol 0. ff
+gave cold_lock_us 4.6872 (CI 4.6205), relock_us 0.75384, spread_pct 0.49773 (CI 0.49750), crossover
+2.47418 MHz (2.47303), margin 58.798 (58.799), lol 0. The ff cold start on this run's fit at the old
+setting (50 steps, the whole 12 us, 3 161 465 points) gave 4.6872 as well, with the same search
+codes, so the 0.067 us at ff comes from the fit of the working tree, not from the steps or the halt.
+
+## Divider bench and timing fit, shorter runs (benches/divider.py)
+
+The bench by `signoff sim signoff/pll.toml divider --corner C --out build/signoff/h_divider_C`. For
+the comparisons, the bench before and after and the timing fit as model/fit.py calls it were run by
+a driver in build/help/divider/ that adds `rusage all` to each deck. One ngspice thread a run, at
+most two of ours at a time, load 1.6 to 9.5 on eight cores. Newton iterations do not depend on the
+load, and the analysis time is ngspice's own.
+
+What changed: the count runs take 30 steps a tank period and the restarts and timing runs 25 (see
+failures.md for the limits found). The timing run drops the whole count at N that preceded the late
+trials, and the trials at 5 and 5.5 ns, which failed at every corner and set no figure. Restarts 3
+and 4 stop 9.5 periods after their first fb edge. The restarts run keeps the one count that its
+power needs and releases twice, since its releases at 1 and 1.5 periods repeated the first two.
+Every cut keeps D1's phase at the later releases, so b is unchanged.
+
+Timing fit, 4.5 GHz, N = 30 (before: the clean-clone CI run of an earlier commit with the same
+cells, and at tt a run by hand):
+
+| corner | b_max / b_min (ns) before | now | delay (ns) before / now | window (ns) before | now |
+|---|---|---|---|---|---|
+| tt | 0.9499 / 0.7277 | 0.9502 / 0.7280 | 0.4091 / 0.4096 | -0.3071 / 4.1828 | -0.3076 / 4.1823 |
+| ss | 1.5912 / 1.3689 | 1.5918 / 1.3695 | 0.4966 / 0.4971 | -0.3051 / 3.8136 | -0.3055 / 3.8131 |
+| ff | 0.8943 / 0.6721 | 0.8945 / 0.6723 | 0.3546 / 0.3551 | -0.3143 / 4.1779 | -0.3149 / 4.1772 |
+
+| corner | points before / now | iterations before / now | analysis time before / now (s) |
+|---|---|---|---|
+| tt | 31 045 / 12 098 | 102 392 / 48 110 (47 %) | 205.0 / 100.4 (49 %) |
+| ss | 31 244 / 12 190 | not counted / 45 191 | not run / 95.3 |
+| ff | 31 048 / 12 100 | not counted / 48 726 | not run / 115.2 |
+
+Bench, figures unchanged at every corner (b within 1.5 ps, power within 0.003 mW):
+
+| corner | figures now | points before / now | iterations before / now | CPU before / now (s) |
+|---|---|---|---|---|
+| tt | count 0, first 0, fmax 5.622, b 0.727 to 0.838 ns, 4.861 mW | 48 170 / 24 281 | 157 326 / 91 993 (58 %) | 339.5 / 182.8 (54 %) |
+| ss | count 15, first 2, fmax 4.5, b 1.370 to 1.481 ns, 4.076 mW | 74 384 / 39 986 | 231 878 / 139 425 (60 %) | 481.0 / 283.1 (59 %) |
+| ff | count 0, first 0, fmax 5.716, b 0.6724 to 0.7834 ns, 5.744 mW | 48 129 / 24 268 | 163 199 / 94 391 (58 %) | 332.5 / 189.6 (57 %) |
+
+The signoff runs gave the same figures in 190, 280 and 215 s of CPU (tt, ss, ff). Below 30 steps a
+count run costs hardly less, because each point then needs more iterations (3.3 a point at 30 steps
+against 3.0 at 50). The ss bench therefore sits at the 60 % mark, and its fmax run (54 k iterations)
+is the largest part left after the count at 1.1 x the top.
+
+## Oscillator bench and oscillator fit, cost at tt (benches/osc.py)
+
+Three changes, all in benches/osc.py. A held run hands its operating point to the next run of its
+chain as a `.nodeset`, which spares the gmin stepping that every operating point needed before
+(about 0.4 s of a 2.7 s held run). The window's top (0.90 V) keeps the default start, because its
+frequencies set every later run's time step to five digits. With a nodeset there they moved by up
+to 0.22 MHz, which changed 35 step bounds and moved kvco by 3.0 MHz/V. A bit run now runs in
+ngspice's pipe mode and ends at the first look (every 1 ns from 5 ns after the change back) that
+finds the change back settled, where it ran the whole 20 ns before. The fit's eight short ramps at
+vmid end 0.6 ns before their source, after a check that a later cycle lies beyond the eight fitted
+ones, so they fit the same cycles.
+
+Whole bench at tt, two ngspice runs at a time, CI header of /tmp/ci.HJwK and the working tree's
+cells. The machine was shared with other runs, so the loads differ.
+
+| run | code | load (1 min) | run_s | steps | reruns | wall |
+|---|---|---|---|---|---|---|
+| build/help/osc/base_old (by hand) | before | 3.5 to 7 | 913 | 222 495 | 15 | 9.0 min |
+| h_osc_tt, signoff sim, 02:03 | nodeset at both ends, batch bit runs | 6 to 9 | 867 | 214 904 | 9 | 9.8 min |
+| h_osc_tt, signoff sim, 02:28 | nodeset at both ends, bit looks | 4 to 5 | 798 | 198 732 | 9 | 8.4 min |
+| h_osc_tt, signoff sim, 02:53 | final | 2.5 to 4 | 809 | 206 539 | 15 | 8.3 min |
+
+Old and new code side by side, one ngspice run each, so both saw the same load:
+
+| part | before | after | figures |
+|---|---|---|---|
+| held chain at 0.30 V, codes 0 to 15 (18 runs) | 55.3 s | 48.4 s | equal |
+| bit runs 2 and 5 | 116.0 s, 29 172 points | 96.7 s, 24 891 points | equal (8.361/9.586, 7.763/8.622 ns) |
+| fit (measure_osc) | 89.5 s, 20 741 points | 80.7 s, 18 915 points | points within 0.11 MHz |
+
+Figures of the final run against the clean-clone CI: f_low_ghz 4.08099 and f_high_ghz 5.11627
+(equal), overlap_mhz 165.604 (equal), kvco_mhz_per_v 396.219 (396.169), bank_settle_ns 9.7998 at
+bit 3 (9.7999), pushing_mhz_per_v -363.64 (-365.41), vmax_channel_tail_v 1.39055 (equal),
+vmax_bulk_v 1.67268 (1.67241). No held frequency moved by more than 0.04 MHz. The bit runs ended
+at 29.5 to 36.5 ns of 42.5.
+
+The bench costs about 88 % of what it did, the fit about 90 %. What is left is transient steps.
+A held run is 1.2 ns of settling and five cycles after start-up, and the start-up is now 0.5 s of
+parsing (a `reset` in one long-lived process costs 0.35 s, so chaining the held runs in one process
+gains about 0.15 s a run). The bit runs keep their 20 ns first window, whose last 4 ns give the
+settled level (a 14 ns window moves bit 2 at ss by 0.45 ns). The reruns are step-control noise
+(pairs of cycles 0.2 MHz apart with any start), not a poor start. The kvco figure itself moves by
+2.3 MHz/V when its ramp's step bound changes in the fifth digit (4.2156 to 4.2157 ps), so it cannot
+be held closer than that by any change that touches the held runs at the window's top.
+
+At ss, `signoff sim signoff/pll.toml loop --corner ss --out build/signoff/h_runt_ss` (trtol 100,
+13.8 minutes, load 3 to 5) gave run S as CI (residual_ps 27.96, fout_mhz 4499.72), so its fit is
+CI's. Run T was repeated by hand on that fit at trtol 20 for the comparison.
+
+| ss | first run iterations | step points | step rejected | step iterations | step analysis s | count_errors | power_analog_mw | f_before_mhz | f_tenth_mhz | correction_pct | step_error_pct |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| trtol 20 (by hand) | 16 296 | 56 968 | 9 403 | 205 910 | 869.9 | 0 | 15.677 | 4501.21 | 4458.72 | 94.42 | 7.74 |
+| trtol 100 (signoff) | 12 583 | 40 430 | 3 111 | 157 597 | 678.7 | 0 | 15.677 | 4499.16 | 4460.01 | 87.00 | 7.53 |
+
+At ss trtol 100 costs 76.6 % of the iterations, and the correction falls by 7.4 points: f_before is
+2.05 MHz lower (the start's transient again) and the tenth period after the step 1.29 MHz higher,
+because it falls on the steepest part of the response. The periods after the step differ by 1.8 MHz
+at most.
+
+## Divider bench and timing fit, releases over D1's cycle (benches/divider.py)
+
+The bench and the timing fit were run by hand with the driver build/help/divider2/drive.py (the
+earlier driver with its folder moved, `rusage all` in each deck), results in
+build/help/divider2/new/C. One ngspice thread a run, at most two of ours at a time, load 1.2 to
+5.6 on eight cores. Before: the figures and counts of the shorter runs above.
+
+What changed: every release for b lies 0.1 + k/4 tank periods after an even tank edge, k = 0 to 7,
+with p at 30 throughout, so the releases meet D1 a quarter period apart. The restarts run has
+eight releases (two before), and the timing run eight, the last with the late trials, then its
+early-trials restart (four restarts before). Each run fails when D1's phases at its releases
+leave a gap over 0.3 periods. Steps unchanged (30 for the counts, 25 for restarts and timing).
+
+Bench, 4.5 GHz restarts (b in ns, D1's phase in tank periods after the scheduled release):
+
+| corner | count / first | fmax (GHz) | b before | b now | D1 phases | power (mW) |
+|---|---|---|---|---|---|---|
+| tt | 0 / 0 | 5.622 | 0.727 to 0.838 | 0.7271 to 1.116 | 0.08 to 1.83 | 4.861 |
+| ss | 15 / 2 | 4.5 | 1.370 to 1.481 | 1.314 to 1.703 | 0.07 to 1.82 | 4.076 |
+| ff | 0 / 0 | 5.716 | 0.6724 to 0.7834 | 0.6732 to 1.062 | 0.09 to 1.84 | 5.744 |
+
+| corner | points before / now | iterations before / now | analysis time now (s) |
+|---|---|---|---|
+| tt | 24 281 / 32 476 | 91 993 / 123 797 (+35 %) | 267.9 |
+| ss | 39 986 / 48 156 | 139 425 / 169 099 (+21 %) | 346.4 |
+| ff | 24 268 / 32 113 | 94 391 / 125 207 (+33 %) | 256.4 |
+
+The restarts run alone went from 3 599 to 11 794 points and from 14 749 to 46 553 iterations at
+tt. At ss the count at 5.497 GHz still gives 15 wrong moduli and two wrong first counts (b none and
+1.936 ns), the same as before.
+
+Timing fit, 4.5 GHz, N = 30 (nine restarts):
+
+| corner | b_min / b_max (ns) before | now | delay (ns) now | window (ns) now | points before / now | iterations before / now | analysis time now (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.7280 / 0.9502 | 0.7279 / 1.1168 | 0.4096 | -0.3076 / 4.1823 | 12 098 / 18 907 | 48 110 / 74 501 (+55 %) | 162.6 |
+| ff | 0.6723 / 0.8945 | 0.6723 / 1.0612 | 0.3552 | -0.3149 / 4.1772 | 12 100 / 18 561 | 48 726 / 74 094 (+52 %) | 145.7 |
+
+The delay, window and power are equal to before within 0.1 ps and 0.001 mW, because the trials'
+restarts meet D1 as they did. The model's b (the middle of the range) moves from 0.839 to
+0.922 ns at tt and from 0.783 to 0.867 ns at ff.
+
+The same bench by `signoff sim signoff/pll.toml divider --corner C --out build/signoff/h_divider2_C`
+(03:17 to 03:28, load 2 to 16) gave the figures above at each corner: tt 268.9 s, ss 375.4 s and
+ff 283.2 s of wall time, 32 476, 48 156 and 32 113 points. divider_count and divider_first_count
+are missed at ss (15 and 2), divider_b_min is met at every corner (0.7271, 1.314, 0.6732 ns).
