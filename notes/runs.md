@@ -626,3 +626,18 @@ The same bench by `signoff sim signoff/pll.toml divider --corner C --out build/s
 (03:17 to 03:28, load 2 to 16) gave the figures above at each corner: tt 268.9 s, ss 375.4 s and
 ff 283.2 s of wall time, 32 476, 48 156 and 32 113 points. divider_count and divider_first_count
 are missed at ss (15 and 2), divider_b_min is met at every corner (0.7271, 1.314, 0.6732 ns).
+
+## Run S, largest step (benches/settle.py)
+
+Run S by hand at tt on the fit of a clean-clone CI trial of the working tree (build/help/lead_s,
+three runs side by side, nothing else running), the same header, cells and calibration (code 34,
+vctrl 0.6406 V).
+
+| largest step | points | minutes | residual_ps | fout_mhz |
+|---|---|---|---|---|
+| 20 ps (before) | 43 052 | 3.74 | 18.273 | 4499.801 |
+| 40 ps (kept) | 22 809 | 2.38 | 18.662 | 4499.758 |
+| 60 ps | 16 443 | 2.27 | 19.431 | 4499.756 |
+
+The truncation-error control still resolves the pfd and pump edges at 40 ps; 60 ps saves little
+more and moves the residual by 1.2 ps.
