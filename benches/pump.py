@@ -893,7 +893,7 @@ def main(argv=None):
         "ref_spur_dbc": spur_dbc(kvco, lock["v1"], F_REF),
         "on_time_ps": lock["on_time"] * 1e12,
         "mismatch_pct": mismatch_pct(currents, VCTRL_LO, v_hi),
-        "leak_na": leakage(s, grid) * 1e9,
+        "leak_na": leakage(s, dc_grid(s.corner)) * 1e9,
         "reset_ps": lock["reset"] * 1e12,
         "early_offset_ps": timing["early_offset_s"] * 1e12,
         "power_mw": (lock["pfd_power"] + lock["cp_power"]) * 1e3,

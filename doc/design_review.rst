@@ -142,7 +142,10 @@ or the reason for none, the test or run that covers it, and where it stands now.
        first count after every restart. At ss the CML-to-CMOS retiming clock swings only partly
        at 5.497 GHz, and this is not mended yet.
      - Divider bench, rows ``divider_count`` and ``divider_first_count``: 0 and 0 at tt and ff,
-       15 count errors and 2 first-count errors at ss.
+       15 count errors and 2 first-count errors at ss. The restarts are released at eight phases
+       of the first cell's divided clock a quarter period apart (12 restarts a corner), which
+       widened b to 0.73 to 1.12 ns at tt; the race's residual grew with it (``race_windows``
+       pending).
      - partly (open at ss)
    * - R16, supply pushing as large as the tuning gain. The tank's centre tap is vdd, so supply
        noise reaches the varactor directly.

@@ -86,7 +86,7 @@ whole transistor loop from a 1 ns error (deck A) takes 45 to 70 minutes a corner
 - Run S (`benches/settle.py`) has the bias, pfd, cp and lpf cells on transistors. The oscillator and
   divider are one Verilog-A phase integrator (`model/vcodiv.va`) holding the fitted law at the
   calibration code, whose output is a smooth function of phase/30, so the run steps at the
-  reference's rate (40 ps at most). vctrl and C1 start at the calibration, the first feedback edge
+  reference's rate (20 ps at most). vctrl and C1 start at the calibration, the first feedback edge
   comes 1 ns after the reference's, and the run lasts 125 reference cycles. It prints residual_ps
   (worst phase error of the last 20) and fout_mhz (their mean output frequency, from the phase).
 - Run T (`benches/step.py`) has every block on transistors (nagare_analog). It starts in lock: the

@@ -6,6 +6,10 @@ here is drawn or extracted), made by
 
     python3 benches/pump.py --corner tt      (then ss, ff; signoff runs it as `python3 benches/pump.py`)
     python3 benches/pump.py --plots          docs/pump_lock.png, docs/pump_currents.png from the tt run
+    python3 benches/pump.py --dc --corner tt the held-current sweep alone (bench pump_dc: mismatch_pct, icp_ua)
+
+The mismatch row reads bench pump_dc, the held UP and DN currents over the vctrl window, which
+takes seconds where the whole pump bench takes minutes; the planted replica slip is caught there.
 
 ## pfd: `ref fb up upb dn dnb early inwin wide vdd vss`
 

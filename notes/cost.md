@@ -181,3 +181,43 @@ cp_mismatch 6.71 to 6.73 % at tt, ss and ff (at most 2 %; 0.05 to 0.23 % clean i
 f766455), and the search fault 501 logic bench failures. The check then began its clean baseline,
 which runs every row again (about 45 minutes); it was stopped there for lack of time, so no
 verdict of the faults check after the change was printed.
+
+## Cutting CI towards 30 minutes
+
+The benches were made cheaper one at a time, each measured at one corner against the same fit or
+the same seeds, with the figures held inside set bounds (notes/runs.md has each run).
+
+| bench, run | before | after | what changed |
+|---|---|---|---|
+| model, cold start (tt) | 3.11 M points | 0.76 M | 20 steps a cycle, stops 2.5 us after lock rises |
+| model, relock | 2.20 M | 0.66 M | the same |
+| model, spread period | 4.69 M | 2.87 M | 12 steps a cycle, three saved vectors |
+| model, jitter kicks (tt) | 81 k | 50 k | 100 steps a cycle |
+| model bench alone | 15 to 21 min in CI | 4.9 to 5.2 min (load 4 to 7) | the above |
+| oscillator bench (tt) | 913 s of runs | 809 s | held runs start from the last operating point, bit runs stop once settled |
+| divider bench | 48 to 74 k points | 24 to 40 k | 30 steps a period for counts, 25 for restarts, shorter schedules |
+| divider bench, releases over D1's cycle | | 32 to 48 k | eight releases a quarter period apart (b was read at two phases) |
+| timing fit (model and loop benches) | 31 k points | 19 k | the same steps, trials that set no figure dropped, eight phases |
+| run T, step deck (tt) | 56 k points, 228 k iterations | 41 k, 181 k | trtol 100 at 30 steps a cycle |
+| run S (tt) | 43 k points, 3.7 min | unchanged | 40 ps moved residual_ps by 6 ps at ss, so 20 ps stays |
+| loop bench fits | about 5 core-minutes a corner | none in CI | the model bench's fit of the same run, by netlist hash |
+| faults check, replica slip | the pump bench at three corners (about 4 min) | pump_dc, the held-current sweep alone (7 s a corner) | row cp_mismatch reads pump_dc |
+| buffer samples | 4751 points (tt) | 4560 | run length bound by the slowest tank; the settling of the outbuf's fourth stage sets the rest |
+
+A clean-clone CI of the working tree with the model, oscillator, buffer, run T and first divider
+changes (not yet the later divider releases, the shared fit, pump_dc or run S's step), on this
+machine with two other ngspice runs for its first 8 minutes: 45 min 26 s, the rows 40.6 minutes,
+the faults check 4.1. Its timeline, in minutes from the start of `signoff run`:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| model | 0 to 13.3 | 0 to 11.7 | 0 to 12.1 |
+| osc | 0 to 15.8 | 0 to 15.7 | 0 to 17.3 |
+| pump | 0 to 5.3 | 0 to 6.3 | 5.3 to 9.0 |
+| buffer, 30 samples a corner | 6 to 17.7 in all | | |
+| loop | 17.7 to 40.4 | 17.8 to 40.4 | 17.9 to 40.4 |
+| divider | 17.9 to 25.9 | 18.0 to 26.0 | 18.1 to 26.1 |
+
+Run T's step deck took 18.2 minutes at tt (37.9 k points, 29 ms a point) against about 10 minutes
+alone: three such runs side by side slow each other even with the other benches done, so the
+machine's throughput, not its core count, sets the loop bench's time.

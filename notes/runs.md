@@ -639,5 +639,7 @@ vctrl 0.6406 V).
 | 40 ps (kept) | 22 809 | 2.38 | 18.662 | 4499.758 |
 | 60 ps | 16 443 | 2.27 | 19.431 | 4499.756 |
 
-The truncation-error control still resolves the pfd and pump edges at 40 ps; 60 ps saves little
-more and moves the residual by 1.2 ps.
+At tt the truncation-error control still resolved the pfd and pump edges at 40 ps. At ss it did
+not: the clean-clone CI of commit cd87a64 gave residual_ps 34.06 at ss with 40 ps, against 27.96
+with 20 ps in the runs before (tt 18.66 against 18.27, ff 11.95 against 15.2), so run S went back to
+20 ps.
