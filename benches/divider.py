@@ -1,3 +1,4 @@
+import os
 import sys
 import time
 from pathlib import Path
@@ -292,9 +293,20 @@ xwfb fb 0 cparasitic c=20f
 SAVED = "v(inp) v(inn) v(fb) v(rst) v(p0) v(p1) v(p2) v(p3) i(vdiv) v(xdut.ck1) v(xdut.xc0.m1p) v(xdut.xc0.m1n)"
 
 
+def process_of(s):
+    """The corner whose tables (band, swing, latency guess) serve s: its own, or at a crossing of
+    process, supply, temperature and passives, its process corner's."""
+    if s.corner in BAND:
+        return s.corner
+    process = os.environ.get("SIGNOFF_PROCESS")
+    if process not in BAND:
+        raise DividerError(f"no band, swing or latency guess for corner {s.corner!r} (process {process!r})")
+    return process
+
+
 def simulate(s, f, sched, stem, steps=STEPS_PER_CYCLE, amplitude=None):
     """Run the schedule at frequency f with `steps` time points a tank period; return (waveforms, cost)."""
-    amplitude = AMPLITUDE[s.corner] if amplitude is None else amplitude
+    amplitude = AMPLITUDE[process_of(s)] if amplitude is None else amplitude
     T = 1.0 / f
     step = T / steps
     stop = sched.stop()
@@ -365,7 +377,7 @@ def first_count_wrong(b, period):
 def count_check(s, f, stem, groups=GROUPS):
     """{modulus: wrong} at frequency f, each modulus counted once after its group's restart, and the
     first-count latency b (None: missing) of each restart."""
-    sched = Schedule(f, s.vdd, LAT_EST[s.corner])
+    sched = Schedule(f, s.vdd, LAT_EST[process_of(s)])
     T = 1.0 / f
     for group in groups:
         sched.segment(group[0], [(m, DELTA * T) for m in group[1:]])
@@ -483,7 +495,7 @@ def timing(s, f_in_hz=F_TIMING, modulus=N_TIMING):
     window_s (earliest, latest) change of p relative to fb's rising edge that still applies whole to
     the next count, power_w (N = modulus), and the same as b, delay, window for the model's fit.
     """
-    sched, late, early = timing_schedule(f_in_hz, s.vdd, LAT_EST[s.corner], modulus)
+    sched, late, early = timing_schedule(f_in_hz, s.vdd, LAT_EST[process_of(s)], modulus)
     w, cost = simulate(s, f_in_hz, sched, "timing", TIMING_STEPS)
     vdd = s.vdd
     fb = fb_edges(w, vdd)
@@ -572,7 +584,7 @@ def restarts(s, f_in_hz=F_TIMING, modulus=N_TIMING):
     """b at each of D1_PHASES, and the power over the first whole count, in one run at f_in_hz:
     the bench's own lean form of timing(), which the model's fit calls for the p window as well.
     Returns (first-count latencies, None where missing; D1's phases at the releases; power W; cost)."""
-    sched = restart_schedule(f_in_hz, s.vdd, LAT_EST[s.corner], modulus)
+    sched = restart_schedule(f_in_hz, s.vdd, LAT_EST[process_of(s)], modulus)
     w, cost = simulate(s, f_in_hz, sched, "restarts", TIMING_STEPS)
     fb = fb_edges(w, s.vdd)
     tank = tank_edges(w)
@@ -604,8 +616,8 @@ v2 vd2 0 {vdd}
 v3 vd3 0 {vdd}
 xbias en ibcp ibosc ibias ibbuf vmid vdd 0 bias
 xen en vdd 0 sg13g2_tiehi
-vsp sp 0 sin({vdd} {AMPLITUDE[s.corner]} {f} 0 0 0)
-vsn sn 0 sin({vdd} {-AMPLITUDE[s.corner]} {f} 0 0 0)
+vsp sp 0 sin({vdd} {AMPLITUDE[process_of(s)]} {f} 0 0 0)
+vsn sn 0 sin({vdd} {-AMPLITUDE[process_of(s)]} {f} 0 0 0)
 rsp sp inp {R_SOURCE}
 rsn sn inn {R_SOURCE}
 vrd rstd 0 pwl(0 0 {16 * T:.6e} 0 {16 * T + EDGE:.6e} {vdd})
@@ -672,7 +684,7 @@ def mash_check(s, f=F_TIMING):
     """The MASH's own sequence on the divider at f: one restart a stretch, each p change DELTA tank
     periods after its predicted fb edge. Returns (errors, counts checked, cost)."""
     T = 1.0 / f
-    sched = Schedule(f, s.vdd, LAT_EST[s.corner])
+    sched = Schedule(f, s.vdd, LAT_EST[process_of(s)])
     for fraction, start, count in MASH_STRETCHES:
         moduli = mash_moduli(fraction, start, count)
         sched.segment(moduli[0], [(m, DELTA * T) for m in moduli[1:]])
@@ -723,7 +735,7 @@ def main(argv=None):
             raise DividerError("--cells needs a folder")
         use_cells(s, argv[at])
     if "--cells-power" in argv:
-        low, high = BAND[s.corner]
+        low, high = BAND[process_of(s)]
         for f in (F_TIMING, 1.1 * high):
             for name, v in cells_power(s, f).items():
                 print(f"{name.replace('_mw', '')}_{f / 1e9:.2f}ghz_mw = {v:.4g}")
@@ -746,7 +758,7 @@ def main(argv=None):
         print(f"wall_s = {cost['wall']:.4g}")
         return 0 if errors == 0 else 1
 
-    low, high = BAND[s.corner]
+    low, high = BAND[process_of(s)]
     f_lo, f_hi = 0.9 * low, 1.1 * high
     costs, verdicts, firsts = [], {}, 0
     for tag, f, groups in (("hi", f_hi, GROUPS), ("lo", f_lo, LOW_GROUPS)):

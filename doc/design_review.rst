@@ -132,8 +132,8 @@ or the reason for none, the test or run that covers it, and where it stands now.
      - The loop bench's two runs at every corner, S (oscillator and divider as one Verilog-A phase
        integrator, ``model/vcodiv.va``) and T (every block as transistors, started in lock).
      - Rows ``lock_corners``, ``freq_corners`` and ``count_corners`` met at every corner. CI
-       time is over the 35 minutes aimed at, now that the divider, long model runs, jitter and two
-       circuit faults have joined (``notes/cost.md``).
+       time was 36 min 53 s on a clean clone (commit cdff9e9), 1.9 minutes over the 35 aimed at,
+       after the benches were made cheaper (``notes/cost.md``).
      - partly
    * - R15, the divider miscounts at ss. At 1.1 x the bank's top it drops counts, and some
        restarts give a wrong first count that the race reads as a slow code.

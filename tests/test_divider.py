@@ -350,3 +350,14 @@ def test_runs_take_their_own_steps(tmp_path, monkeypatch):
         step, stop_time, _, most = re.search(r"(?m)^\.tran (\S+) (\S+) (\S+) (\S+)$", decks[-1]).groups()
         assert float(step) == float(most) == pytest.approx(1 / f / steps, rel=1e-5)
     assert divider.TIMING_STEPS == 25 and divider.COUNT_STEPS == 30
+
+
+def test_process_of_takes_the_crossing_s_process_and_refuses_an_unknown(monkeypatch):
+    from benches import divider, spice
+    s = spice.Setup("ss_cold", 1.14, -40, "h", "n", ".")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
+    assert divider.process_of(s) == "ss"
+    assert divider.process_of(spice.Setup("ff", 1.26, -40, "h", "n", ".")) == "ff"
+    monkeypatch.setenv("SIGNOFF_PROCESS", "nokit")
+    with pytest.raises(divider.DividerError):
+        divider.process_of(s)

@@ -61,32 +61,29 @@ behavioural loop fitted to the block benches at that corner. `signoff sim signof
 --corner C` runs the same bench as signoff does.
 
 Every figure below is from one `signoff run signoff/pll.toml`, the one `.ci/run` made on a clean
-clone of commit f766455 (64 min 22 s on 8 cores, the machine shared with one deck A run), at the locked corners tt (1.2 V, 27 C), ss (1.14 V,
-125 C, worst-case passives) and ff (1.26 V, -40 C, best-case passives). Its verdict was
-SIGNOFF FAIL, on the faults check alone: every row
-it missed is on the pending list, but two planted faults were not caught (the replica slip of 12
-units crashed the pump bench at ss, and the mirror ratio failed no model row). Both were changed
-after that run (Pending), and each planted fault of the new set was seen to fail its row on a
-clean clone (notes/cost.md); the whole CI has not been rerun since.
+clone of commit cdff9e9 (36 min 53 s on 8 cores, nothing else running), at the locked corners tt
+(1.2 V, 27 C), ss (1.14 V, 125 C, worst-case passives) and ff (1.26 V, -40 C, best-case passives).
+Its verdict was SIGNOFF OPEN: every row it missed is on the pending list, and both planted faults
+were caught. The commit after it changes documents and notes only.
 
 | row | figure (bench, run) | tt | ss | ff | limit | view | state |
 |---|---|---|---|---|---|---|---|
-| 1 cold_lock | cold_lock_us (model) | 4.73 | 4.71 | 4.62 | <= 10 us | model | met (stretch 6 us: met) |
+| 1 cold_lock | cold_lock_us (model) | 4.76 | 4.71 | 4.69 | <= 10 us | model | met (stretch 6 us: met) |
 | 2 relock | relock_us (model, from standby) | 0.754 | 0.754 | 0.754 | <= 2 us | model | met |
 | 3 bank_low | f_low_ghz (osc) | 4.081 | 3.967 | 4.203 | <= 4.4 GHz | schematic | met (schematic; the row asks for extraction) |
 | 3 bank_high | f_high_ghz (osc) | 5.116 | 5.001 | 5.203 | >= 4.6 GHz | schematic | met (schematic) |
 | 3 bank_overlap | overlap_mhz (osc) | 165.6 | 140.3 | 174.4 | >= 1 MHz | schematic | met (schematic) |
-| 4 spread | spread_pct (model, one profile period after lock) | 0.4978 | 0.4983 | 0.4975 | 0.45 to 0.55 % | model | met |
+| 4 spread | spread_pct (model, one profile period after lock) | 0.5000 | 0.4977 | 0.4980 | 0.45 to 0.55 % | model | met |
 | 4 spread_lol | spread_lol_flags (model) | 0 | 0 | 0 | 0 | model | met |
 | 5 jitter | jitter_ps (model, estimate) | 0.584 | | | <= 1.5 ps | model (estimate from .noise and ISF kicks) | met (stretch 1.2 ps: met) |
 | 6 ref_spur | ref_spur_dbc (pump) | -72.9 | -70.6 | -70.9 | <= -42 dBc | schematic | met |
 | 7 duty | duty_pct, 30 samples, clkp and clkn (buffer) | 49.12 to 51.21 | 47.47 to 50.54 | 49.66 to 51.37 | 47 to 53 % | schematic, mismatch | met |
 | 8 power | power_mw (loop, run T) | - | | | <= 36 mW | schematic | pending: the row adds the routed logic's power (no flow yet); the analog blocks alone draw 17.46 mW (power_analog_mw) |
-| lock_typ, lock_corners | residual_ps (loop, run S) | 18.3 | 27.9 | 15.2 | <= 50 ps | schematic, oscillator and divider behavioural | met |
+| lock_typ, lock_corners | residual_ps (loop, run S) | 18.3 | 28.0 | 15.2 | <= 50 ps | schematic, oscillator and divider behavioural | met |
 | freq_typ, freq_corners | fout_mhz (loop, run S) | 4499.80 | 4499.72 | 4499.96 | 4495.5 to 4504.5 MHz | as above | met |
 | count_corners | count_errors (loop, run T) | 0 | 0 | 0 | 0 | schematic | met |
-| correction_corners | correction_pct (loop, run T) | 81.7 | 94.1 | 69.2 | >= 55 % | schematic | met |
-| model_agreement | step_error_pct (loop, run T and the model from its state) | 4.47 | 7.30 | 2.78 | <= 20 % | schematic and model | met |
+| correction_corners | correction_pct (loop, run T) | 78.5 | 87.0 | 67.2 | >= 55 % | schematic | met |
+| model_agreement | step_error_pct (loop, run T and the model from its state) | 3.87 | 7.54 | 3.31 | <= 20 % | schematic and model | met |
 | logic_bench, logic_cases, logic_reset | failures, cases, unknown_outputs (logic) | 0, 518, 0 | | | 0, >= 8, 0 | RTL (Icarus) | met |
 | logic_route, _setup, _hold | flow.* | - | | | 0, >= 0 ns, >= 0 ns | flow | pending: flow not built |
 
@@ -94,12 +91,12 @@ Own rows of signoff/pll.toml (the plan's budgets that a bench measures):
 
 | row | figure (bench) | tt | ss | ff | limit | state |
 |---|---|---|---|---|---|---|
-| cp_mismatch | mismatch_pct (pump) | 0.070 | 0.227 | 0.051 | <= 2 % | met |
+| cp_mismatch | mismatch_pct (pump_dc) | 0.070 | 0.227 | 0.051 | <= 2 % | met |
 | bank_settle | bank_settle_ns (osc, each bit on and off at the lock point) | 9.80 | 11.40 | 7.39 | <= 15 ns | met |
 | osc_oxide_tail_high | vmax_channel_tail_v (osc, core bias 10 % high) | 1.391 | 1.349 | 1.469 | <= 1.5 V | met |
 | divider_count | count_errors (divider) | 0 | 15 | 0 | 0 | not met at ss (pending) |
 | divider_first_count | first_count_errors (divider) | 0 | 2 | 0 | 0 | not met at ss (pending) |
-| divider_b_min | b_min_ns (divider) | 0.727 | 1.369 | 0.672 | >= 0.6 ns | met |
+| divider_b_min | b_min_ns (divider, eight phases of D1) | 0.727 | 1.314 | 0.673 | >= 0.6 ns | met |
 | divider_power | power_mw (divider, 4.5 GHz) | 4.86 | | | <= 5.5 mW | met |
 
 Further figures of the same run (not rows):
@@ -107,12 +104,15 @@ Further figures of the same run (not rows):
 - Model: crossover 2.92 / 3.44 / 2.47 MHz and phase margin 61.0 / 60.0 / 58.8 deg (tt / ss / ff)
   of the fitted loop at the lock point, with the pump's measured gain in pulses (0.94 / 0.95 /
   0.86 of its DC current) in the fit.
-- Oscillator: supply pushing -365 / -337 / -359 MHz/V; Kvco at the lock point 396 / 342 / 407
+- Oscillator: supply pushing -364 / -336 / -368 MHz/V; Kvco at the lock point 396 / 343 / 407
   MHz/V; lock codes 34 / 26 / 43.
+- Divider: restart latency b 0.727 to 1.116 / 1.314 to 1.703 / 0.673 to 1.062 ns over eight phases
+  of the first cell's divided clock; the model takes the middle (0.92 / 1.51 / 0.87 ns).
 - Jitter estimate at tt: the pump 0.53 ps, the oscillator 0.12, the filter's resistor 0.12, the
   assumed reference, divider and supply terms 0.10 to 0.11 each (docs/noise.md, docs/phase_noise.png).
 - Run T: the analog blocks draw 17.46 / 15.68 / 19.78 mW over the ten periods before the step;
-  run T takes about 19 minutes a corner with every core busy.
+  run T took 14.6 to 16.2 minutes a corner in CI. The loop bench took the model bench's fit of the
+  same run (fit_shared = 1).
 - Cost: notes/cost.md.
 
 The model's cold start: `docs/model_cold_tt.png` (model, tt, an earlier run by hand);
@@ -123,7 +123,7 @@ The model's cold start: `docs/model_cold_tt.png` (model, tt, an earlier run by h
 `signoff/pending` is the one list of what is not met: every row of the specification not yet met,
 and every part not built yet, each with its reason. Two planted faults are checked by `signoff
 run`, each a patch on a copy: the search that never halves its gain (logic bench) and the pump's
-replica branch with 14 PMOS units for 15 (pump bench, row cp_mismatch). The pump's output mirror
+replica branch with 14 PMOS units for 15 (bench pump_dc, row cp_mismatch). The pump's output mirror
 1:1 for 1:4.93 (`tests/faults/cp_mirror_ratio.patch`) moves the model's relock row only at ff
 and fails none of its rows, so it is listed, not checked; the replica servo's swapped inputs crash
 the pump bench and stay listed. The main open items:
@@ -136,7 +136,7 @@ the pump bench and stay listed. The main open items:
 - At the crossings the output buffer gives no clock at ss and -40 C, and the tank's swing follows
   the bias cell's resistor too far (0.35 V at ss and -40 C, 1.42 V at ff and 125 C).
 - Deck A (`make loop-full`) stopped on its own time-out at every corner with the machine full.
-- CI takes longer than the 35 minutes aimed at (notes/cost.md).
+- CI took 36 min 53 s on this machine, over the 35 minutes aimed at (notes/cost.md).
 - Nothing is drawn yet; the datasheet is not written.
 
 ## Layout of the repository

@@ -221,3 +221,30 @@ the faults check 4.1. Its timeline, in minutes from the start of `signoff run`:
 Run T's step deck took 18.2 minutes at tt (37.9 k points, 29 ms a point) against about 10 minutes
 alone: three such runs side by side slow each other even with the other benches done, so the
 machine's throughput, not its core count, sets the loop bench's time.
+
+### Clean-clone CI of cdff9e9
+
+`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else running: **36 min 53 s**.
+Install and `make test` (277 tests) about 1.3 minutes, the rows 1944 s (32.4 min), the faults
+check 220 s (3.7 min: the search fault's logic bench 3.7, the replica slip's pump_dc 10 s). Verdict
+SIGNOFF OPEN, every miss on the pending list, both faults caught. Timeline in minutes from the start
+of `signoff run`:
+
+| bench | tt | ss | ff | wall minutes a corner |
+|---|---|---|---|---|
+| model | 0 to 10.1 | 0 to 8.4 | 0 to 9.3 | 8.4 to 10.1 |
+| osc | 0 to 14.5 | 0 to 14.6 | 0 to 15.9 | 14.5 to 15.9 |
+| pump | 0 to 4.3 | 0 to 5.0 | 4.3 to 8.2 | 3.9 to 5.0 |
+| buffer, 30 samples a corner | from 4.3 to 15.7 in all | | | |
+| loop (fit shared, S and T) | 15.7 to 31.5 | 15.8 to 30.8 | 15.8 to 32.4 | 15.0 to 16.6 |
+| pump_dc | 15.9 to 16.1 | 15.9 to 16.1 | 16.1 to 16.2 | 0.2 |
+| logic | 15.9 to 16.8 | | | 0.9 |
+| divider | 16.1 to 20.0 | 16.1 to 19.9 | 16.1 to 20.3 | 3.8 to 4.2 |
+
+The loop bench is still the critical path: it starts only once the 90 buffer samples have all
+started (15.7 minutes, after the model, oscillator and pump benches), and run T's step deck takes
+14.6 to 16.2 minutes with three of them side by side. The run missed the 35 minutes by 1.9. What is
+left to take, none of it done: the outbuf's fourth stage settles slowly at ss (its self-bias), which
+sets the buffer samples' 12 to 20 ns of settling and with it the loop's start; the search fault's
+logic bench (3.7 minutes, cases running to their cycle bounds); run T itself (about 38 k points at
+16 ms a point alone, 25 ms with three side by side).

@@ -643,3 +643,23 @@ At tt the truncation-error control still resolved the pfd and pump edges at 40 p
 not: the clean-clone CI of commit cd87a64 gave residual_ps 34.06 at ss with 40 ps, against 27.96
 with 20 ps in the runs before (tt 18.66 against 18.27, ff 11.95 against 15.2), so run S went back to
 20 ps.
+
+## Crossings: oscillator at ff_wcs and ss_bcs, divider at every crossing
+
+`make crossings BENCH=B CORNER=C` (signoff/crossings/pll_crossings.toml), commit cdff9e9's cells,
+six runs side by side after CI, nothing else running. The divider bench's band, swing and latency
+tables exist for tt, ss and ff only; at a crossing it now takes its process corner's (the ss or ff
+band and swing), so its count frequencies are those of the process corner's bank, not of the
+crossing's own (which at ff_wcs reaches only 4.953 GHz, against ff's 5.203).
+
+| bench, crossing | figures | rows of pll.toml |
+|---|---|---|
+| osc, ff_wcs (ff, 1.26 V, -40 C, wcs passives) | f 3.909 to 4.953 GHz, overlap 159.7 MHz, lock code 19, Kvco 505 MHz/V, amp 0.48 V, vmax tail-high 1.396 V | bank_settle missed: two bits unsettled after the 20 ns window (bit 2 the worst) |
+| osc, ss_bcs (ss, 1.14 V, 125 C, bcs passives) | f 4.280 to 5.256 GHz, overlap 140.9 MHz, lock code 50, amp 1.05 V, bank_settle 5.17 ns | osc_oxide_tail_high missed: 1.571 V with the tail 10 % high (1.495 V at nominal tail) |
+| divider, ff_hot (ff, 1.14 V, 125 C) | at ff's band: 2 count errors at 5.716 GHz, first counts right, b 0.690 to 1.079 ns, 5.28 mW | divider_count missed |
+| divider, ff_wcs | at ff's band: 11 count errors at 5.716 GHz (fmax 4.5 GHz on the grid), b 0.695 to 1.084 ns, 5.22 mW | divider_count missed, above this crossing's own bank top x 1.1 (5.448 GHz) |
+| divider, ss_bcs | 18 count errors at 1.1 x ss's top; at 3.57 GHz every modulus right; the fmax search found no grid frequency below 0.9 x the bottom counting every modulus | no figure (the bench stops) |
+| divider, ss_cold (ss, 1.14 V, -40 C) | 16 count errors; the first restart gave fewer than two fb edges | no figure (the bench stops) |
+
+The ss_cold divider failure joins the buffer's (no clock at ss_cold): the CML cells' swing at -40 C
+on slow devices. None of these is mended here.
