@@ -25,9 +25,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import spice  # noqa: E402
 from benches.measure import MeasureError, average_power  # noqa: E402
 
-OUTPUTS = ("cp", "osc", "div", "buf")
+OUTPUTS = ("cp", "osc", "div", "buf", "det")
 # Receiving diodes, sized as the blocks' own (about 0.45 to 0.55 V at their nominal current, tt).
-LOAD_W = {"cp": "2u", "osc": "5u", "div": "5u", "buf": "5u"}
+LOAD_W = {"cp": "2u", "osc": "5u", "div": "5u", "buf": "5u", "det": "2u"}
 T_EN, T_PRESET, T_STOP = 50e-9, 600e-9, 2e-6
 SETTLE_TOL, START_TOL = 0.01, 0.05
 
@@ -107,7 +107,7 @@ vdrv vdrv 0 {{vdd}}
 * en through a kit inverter (real edge, real source impedance)
 va a 0 pulse({v} 0 {T_EN}s 50p 50p 10u 20u)
 xie en a vdrv 0 sg13g2_inv_1
-xdut en cp osc div buf vmid vdd 0 bias
+xdut en cp osc div buf det vmid vdd 0 bias
 {loads()}
 * the charge pump's preset: kit transmission gate into the 15 pF loop capacitor, starting at 0 V
 vp pa 0 pulse(0 {v} {T_PRESET}s 50p 50p 10u 20u)
@@ -131,7 +131,7 @@ def ramp_deck(s, ramp):
 {s.includes()}
 vdd vdd 0 pwl(0 0 10n 0 {10e-9 + ramp}s {{vdd}})
 xie en 0 vdd 0 sg13g2_inv_1
-xdut en cp osc div buf vmid vdd 0 bias
+xdut en cp osc div buf det vmid vdd 0 bias
 {loads()}
 .options method=trap
 .control

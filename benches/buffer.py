@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches import spice  # noqa: E402
+from benches import spice, tail  # noqa: E402
 from benches.measure import MeasureError, average_power, duty, edges, frequency  # noqa: E402
 
 DIVIDER = (spice.ROOT / "cells/div_cml23.spice").is_file()
@@ -93,6 +93,7 @@ def deck(s, code, settle):
     bits = [(code >> k) & 1 for k in range(6)]
     statics = "\n".join(f"vb{k} b{k}s 0 {{vdd*{bit}}}\nxrb{k} b{k}s b{k} 0 rppd {R_STATIC} b=0"
                         for k, bit in enumerate(bits))
+    statics += "\n" + tail.sources(s.corner, "{vdd}")
     if DIVIDER:
         divider = """* the divider's first cell on the tank, dividing by 2 (modin, p and rst low through a tie cell)
 xtlo lo vda 0 sg13g2_tielo
@@ -119,12 +120,13 @@ vda vda 0 {{vdd}}
 ven ens 0 {{vdd}}
 xren ens en 0 rppd {R_STATIC} b=0
 {statics}
-xbias en ib_cp ib_osc ib_div ib_buf vmid vda 0 bias
+xbias en ib_cp ib_osc ib_div ib_buf ib_det vmid vda 0 bias
+xmdd ib_det ib_det 0 0 sg13_lv_nmos w=2u l=0.5u
 * the charge pump's bias current sinks into the diode its block would give it
 xlcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u
 vvc vcs 0 {VCTRL}
 xrvc vcs vctrl 0 rppd {R_STATIC} b=0
-xvco outp outn vctrl b0 b1 b2 b3 b4 b5 ib_osc en vda 0 vco
+xvco outp outn vctrl b0 b1 b2 b3 b4 b5 t0 t1 t2 t3 ib_osc en vda 0 vco
 {divider}
 xdut outp outn clkp clkn en ib_buf vdd 0 outbuf
 * the serialiser's clock pins

@@ -40,6 +40,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import measure, spice  # noqa: E402
+from benches import tail as tail_code  # noqa: E402
 
 F_REF = 150e6
 N = 30
@@ -78,8 +79,8 @@ def deck(s, code, vctrl0, t_first_ref, t_stop, f_vco, probe=False):
     osc_en, en, wide 0) are its output rails. preset, cp_en and div_rst, which the logic changes at
     hand-over, come from kit inverters: preset on, pump off and divider held until T_RELEASE.
     """
-    names = [f"b{i}" for i in range(6)] + [f"p{i}" for i in range(4)] + ["osc_en", "en", "wide"]
-    levels = bits(code, 6) + bits(N - 16, 4) + [1, 1, 0]
+    names = [f"b{i}" for i in range(6)] + [f"t{i}" for i in range(4)] + [f"p{i}" for i in range(4)] + ["osc_en", "en", "wide"]
+    levels = bits(code, 6) + tail_code.bits(s.corner) + bits(N - 16, 4) + [1, 1, 0]
     ties = [f"v_{name} {name} 0 {{vdd}}" if level else f"v_{name} {name} 0 0" for name, level in zip(names, levels)]
     step = 1 / (f_vco * STEPS_PER_CYCLE)
     t_half = T_REF / 2
@@ -107,7 +108,7 @@ vpre pren 0 pwl(0 0 {T_RELEASE:.6e} 0 {T_RELEASE + 50e-12:.6e} {{vdd}})
 xipre preset pren vddb 0 sg13g2_inv_1
 vrst rstn 0 pwl(0 0 {T_RELEASE:.6e} 0 {T_RELEASE + 50e-12:.6e} {{vdd}})
 xirst div_rst rstn vddb 0 sg13g2_inv_1
-xdut ref fb clkp clkn vctrl b0 b1 b2 b3 b4 b5 p0 p1 p2 p3 div_rst cp_en preset osc_en en wide early inwin vdd 0 nagare_analog
+xdut ref fb clkp clkn vctrl b0 b1 b2 b3 b4 b5 t0 t1 t2 t3 p0 p1 p2 p3 div_rst cp_en preset osc_en en wide early inwin vdd 0 nagare_analog
 {LOADS}
 .ic v(vctrl)={vctrl0:.4f} v({C1_NODE})={vctrl0:.4f} {' '.join(f'v({n})={vctrl0:.4f}' for group in START_CAPS.values() for n in group)}
 + v(xdut.outp)={s.vdd + 0.1:.3f} v(xdut.outn)={s.vdd - 0.1:.3f}

@@ -266,7 +266,8 @@ def stimulus(s, f, amplitude):
     return f"""vdd vdd 0 {vdd}
 vdiv vddd 0 {vdd}
 * bias: the bias cell sources ib_div; its other outputs go into their blocks' diodes
-xbias en ibcp ibosc ibias ibbuf vmid vdd 0 bias
+xbias en ibcp ibosc ibias ibbuf ibdet vmid vdd 0 bias
+xddet ibdet ibdet 0 0 sg13_lv_nmos w=2u l=0.5u
 xen en vdd 0 sg13g2_tiehi
 xdcp ibcp ibcp 0 0 sg13_lv_nmos w=2u l=0.5u
 xdosc ibosc ibosc 0 0 sg13_lv_nmos w=2u l=0.5u
@@ -614,7 +615,8 @@ v0 vd0 0 {vdd}
 v1 vd1 0 {vdd}
 v2 vd2 0 {vdd}
 v3 vd3 0 {vdd}
-xbias en ibcp ibosc ibias ibbuf vmid vdd 0 bias
+xbias en ibcp ibosc ibias ibbuf ibdet vmid vdd 0 bias
+xddet ibdet ibdet 0 0 sg13_lv_nmos w=2u l=0.5u
 xen en vdd 0 sg13g2_tiehi
 vsp sp 0 sin({vdd} {AMPLITUDE[process_of(s)]} {f} 0 0 0)
 vsn sn 0 sin({vdd} {-AMPLITUDE[process_of(s)]} {f} 0 0 0)

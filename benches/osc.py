@@ -332,7 +332,7 @@ def _surroundings(loads, have):
     lines = ["vddr vddr 0 {vdd}"]
     if "bias" in have:
         lines += [_static("en_bias", "{vdd}"),
-                  "xbias en_bias ib_cp ib_osc ib_div ib_buf vmid vddr 0 bias",
+                  "xbias en_bias ib_cp ib_osc ib_div ib_buf ib_det vmid vddr 0 bias", "xmdd ib_det ib_det 0 0 sg13_lv_nmos w=2u l=0.5u",
                   "* ib_cp goes to the charge pump's diode, estimated as one NMOS of the cp's size",
                   "xmcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.5u"]
     else:

@@ -68,7 +68,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches import spice  # noqa: E402
+from benches import spice, tail  # noqa: E402
 from benches.measure import MeasureError, average_power, edges  # noqa: E402
 
 CELLS = ("pfd", "cp", "lpf", "bias", "osc_core", "coil")
@@ -360,7 +360,8 @@ def hand_cells():
 def _bias(name="", vco=False):
     """A bias cell (en high) feeding ib_cp{name} and vmid{name}; its other outputs go into diodes of
     their blocks' sizes, ib_osc into the vco's own diode when the deck holds the vco."""
-    text = (f"xbias{name} hi ib_cp{name} ib_osc{name} ib_div{name} ib_buf{name} vmid{name} vddx 0 bias\n"
+    text = (f"xbias{name} hi ib_cp{name} ib_osc{name} ib_div{name} ib_buf{name} ib_det{name} vmid{name} vddx 0 bias\n"
+            f"xmde{name} ib_det{name} ib_det{name} 0 0 sg13_lv_nmos w=2u l=0.5u\n"
             f"xmdd{name} ib_div{name} ib_div{name} 0 0 sg13_lv_nmos w=5u l=0.5u\n"
             f"xmdb{name} ib_buf{name} ib_buf{name} 0 0 sg13_lv_nmos w=5u l=0.5u\n")
     if not vco:
@@ -405,6 +406,10 @@ def _pulse(delay, period=T_REF, high=None):
 
 def _code_bits(code):
     return " ".join("hi" if code >> k & 1 else "lo" for k in range(6))
+
+
+def _tail_bits(corner):
+    return " ".join("hi" if bit else "lo" for bit in tail.bits(corner))
 
 
 def _loop_control(stem, values, source, probes):
@@ -523,7 +528,7 @@ def filter_admittance(s, code, f_lo=0.1e6, f_hi=100e6, per_decade=20):
 {_bias(vco=True)}
 xcp lo hi lo hi vctrl c1 vmid lo hi ib_cp vddc 0 cp
 xlpf vctrl c1 0 lpf
-xvco outp outn vctrl {_code_bits(code)} ib_osc lo vddx 0 vco
+xvco outp outn vctrl {_code_bits(code)} {_tail_bits(s.corner)} ib_osc lo vddx 0 vco
 vs vctrl 0 dc {V_LOCK} ac 1
 .control
 set filetype=binary
@@ -683,7 +688,7 @@ vp ps 0 pwl(0 0 {T_PRESET:.6e} 0 {T_PRESET + EDGE:.6e} {{vdd}})
 xbp preset ps vddx 0 sg13g2_buf_1
 xcp lo hi lo hi vctrl c1 vmid preset lo ib_cp vddc 0 cp
 xlpf vctrl c1 0 lpf
-xvco outp outn vctrl {_code_bits(code)} ib_osc lo vddx 0 vco
+xvco outp outn vctrl {_code_bits(code)} {_tail_bits(s.corner)} ib_osc lo vddx 0 vco
 .ic v(vctrl)=0 v(c1)=0
 .control
 set filetype=binary
@@ -718,7 +723,7 @@ xpfd ref fb up upb dn dnb early inwin lo vddp 0 pfd
 vib ib_cp ib_cp_in 0
 xcp up upb dn dnb vctrl c1 vmid lo hi ib_cp_in vddc 0 cp
 xlpf vctrl c1 0 lpf
-xvco outp outn vctrl {_code_bits(code)} ib_osc lo vddx 0 vco
+xvco outp outn vctrl {_code_bits(code)} {_tail_bits(s.corner)} ib_osc lo vddx 0 vco
 .ic v(vctrl)={V_LOCK} v(c1)={V_LOCK}
 .control
 set filetype=binary

@@ -6,6 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import deck_a, measure, spice  # noqa: E402
+from benches import tail as tail_code  # noqa: E402
 
 F_REF = 150e6
 T_REF = 1 / F_REF
@@ -51,8 +52,8 @@ def reference_pwl(edges, vdd, edge=50e-12):
 
 
 def deck(s, code, vctrl0, edges, t_stop, f_vco, tail):
-    names = [f"b{i}" for i in range(6)] + [f"p{i}" for i in range(4)] + ["osc_en", "en", "wide", "preset"]
-    levels = [(code >> i) & 1 for i in range(6)] + [((N - 16) >> i) & 1 for i in range(4)] + [1, 1, 0, 0]
+    names = [f"b{i}" for i in range(6)] + [f"t{i}" for i in range(4)] + [f"p{i}" for i in range(4)] + ["osc_en", "en", "wide", "preset"]
+    levels = [(code >> i) & 1 for i in range(6)] + tail_code.bits(s.corner) + [((N - 16) >> i) & 1 for i in range(4)] + [1, 1, 0, 0]
     t_enable = edges[0] + ENABLE_AFTER
     ties = "\n".join(f"v_{name} {name} 0 {'{vdd}' if level else 0}" for name, level in zip(names, levels))
     step = 1 / (f_vco * STEPS_PER_CYCLE)
@@ -82,7 +83,7 @@ xirst div_rst rstn vddb 0 sg13g2_inv_1
 vgo go_n 0 pwl(0 {{vdd}} {t_enable:.6e} {{vdd}} {t_enable + 50e-12:.6e} 0)
 xigo cp_en go_n vddb 0 sg13g2_inv_1
 
-xdut ref fb clkp clkn vctrl b0 b1 b2 b3 b4 b5 p0 p1 p2 p3 div_rst cp_en preset osc_en en wide early inwin vdd 0 nagare_analog
+xdut ref fb clkp clkn vctrl b0 b1 b2 b3 b4 b5 t0 t1 t2 t3 p0 p1 p2 p3 div_rst cp_en preset osc_en en wide early inwin vdd 0 nagare_analog
 
 {deck_a.LOADS}
 

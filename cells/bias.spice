@@ -11,7 +11,7 @@
 * opens the vmid divider: the cell then draws only leakage.
 * vmid: rppd divider 0.542 * vdd (0.65 V at 1.2 V), about 4 kOhm Thevenin (<= 10 kOhm asked), so
 * the preset charges the 15 pF loop capacitor with a time constant near 60 ns plus the gate's own.
-.subckt bias en ib_cp ib_osc ib_div ib_buf vmid vdd vss
+.subckt bias en ib_cp ib_osc ib_div ib_buf ib_det vmid vdd vss
 * enable inverter: small, it only drives gates
 xmie enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmne enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -29,6 +29,7 @@ xmocp ib_cp pg vdd vdd sg13_lv_pmos w=4u l=0.5u m=2
 xmoosc ib_osc pg vdd vdd sg13_lv_pmos w=4u l=0.5u m=5
 xmodiv ib_div pg vdd vdd sg13_lv_pmos w=4u l=0.5u m=5
 xmobuf ib_buf pg vdd vdd sg13_lv_pmos w=4u l=0.5u m=5
+xmodet ib_det pg vdd vdd sg13_lv_pmos w=4u l=0.5u m=2   $ amp_det, 20 uA
 * start-up: MS1 sources well under 1 uA (10 um long); MS2 sinks several uA once n1 is up
 xms1 sx enb vdd vdd sg13_lv_pmos w=0.3u l=10u
 xms2 sx n1 vss vss sg13_lv_nmos w=1u l=0.5u

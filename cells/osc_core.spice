@@ -11,7 +11,7 @@
 *
 * en = 0: the tail mirror's gate is grounded (the tail is off, the tank rests at vdd) and the
 * bank's off-state drive is unpowered; ibias is still sunk by xmd.
-.subckt osc_core outp outn vctrl b0 b1 b2 b3 b4 b5 ibias en vdd vss
+.subckt osc_core outp outn vctrl b0 b1 b2 b3 b4 b5 t0 t1 t2 t3 ibias en vdd vss
 .param cu=3.2u wsw=8u cfix=16.2u
 
 * ---- cross-coupled pair: 40 um a side keeps the loop gain above 2 at ss (125 C, 1.14 V) on
@@ -25,7 +25,16 @@ xm2 outn outp tail vss sg13_lv_nmos w=40u l=0.13u ng=20
 * under 1.5 V (1.48 V) and the ss tank above 0.7 V differential. l=0.5u for output resistance
 * and lower flicker; the diode and the tail share the unit 2u/0.5u (ibias port at 0.56 V, tt).
 xmd ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-xmt tail tg vss vss sg13_lv_nmos w=20u l=0.5u ng=10 m=9
+xmt tail tg vss vss sg13_lv_nmos w=20u l=0.5u ng=10 m=5
+* tail code t[3:0]: groups of 5, 10, 20 and 40 units switched in their drains, gates on tg
+xmt0 d0 tg vss vss sg13_lv_nmos w=10u l=0.5u ng=5
+xst0 tail t0 d0 vss sg13_lv_nmos w=5u l=0.13u ng=1
+xmt1 d1 tg vss vss sg13_lv_nmos w=20u l=0.5u ng=10
+xst1 tail t1 d1 vss sg13_lv_nmos w=10u l=0.13u ng=2
+xmt2 d2 tg vss vss sg13_lv_nmos w=20u l=0.5u ng=10 m=2
+xst2 tail t2 d2 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xmt3 d3 tg vss vss sg13_lv_nmos w=20u l=0.5u ng=10 m=4
+xst3 tail t3 d3 vss sg13_lv_nmos w=40u l=0.13u ng=8
 * en: pass gate from the diode to the tail's gate, pull-down when off. With xct (0.6 pF) the
 * pass gate filters the diode's and the bias cell's noise before the 90x mirror.
 xmp ibias en tg vss sg13_lv_nmos w=1u l=0.13u

@@ -262,7 +262,7 @@ def measure_preset(s):
         s.includes().rstrip(),
         f"vsup vdd 0 {s.vdd}",
         "xen en vdd 0 sg13g2_tiehi",
-        "xbias en ib_cp ib_osc ib_div ib_buf vmid vdd 0 bias",
+        "xbias en ib_cp ib_osc ib_div ib_buf ib_det vmid vdd 0 bias", "xldet ib_det ib_det 0 0 sg13_lv_nmos w=2u l=0.5u",
         "xlosc ib_osc ib_osc 0 0 sg13_lv_nmos w=5u l=1u",
         "xldiv ib_div ib_div 0 0 sg13_lv_nmos w=5u l=1u",
         "xlbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=5u l=1u",
@@ -523,9 +523,9 @@ def measure_vctrl_load(s, f=10e6):
     The vco at code 32 and the pump (en 1, preset 0, up and dn 0) biased by the bias cell; each port
     has its own source. The varactor's capacitance is taken at the operating point, not averaged over
     the oscillation: an estimate."""
-    from benches import spice
+    from benches import spice, tail
     ties = [f"xt{n} {n} vdd 0 sg13g2_tie{'hi' if lvl else 'lo'}" for n, lvl in
-            [(f"b{i}", (32 >> i) & 1) for i in range(6)] + [("en", 1), ("up", 0), ("upb", 1),
+            [(f"b{i}", (32 >> i) & 1) for i in range(6)] + [(f"t{i}", bit) for i, bit in enumerate(tail.bits(s.corner))] + [("en", 1), ("up", 0), ("upb", 1),
                                                             ("dn", 0), ("dnb", 1), ("pre", 0)]]
     steps = []
     for v in LOAD_V:
@@ -539,10 +539,10 @@ def measure_vctrl_load(s, f=10e6):
         f'.include "{ROOT}/cells/vco.spice"',
         f"vsup vdd 0 {s.vdd}",
         *ties,
-        "xbias en ib_cp ib_osc ib_div ib_buf vmid vdd 0 bias",
+        "xbias en ib_cp ib_osc ib_div ib_buf ib_det vmid vdd 0 bias", "xldet ib_det ib_det 0 0 sg13_lv_nmos w=2u l=0.5u",
         "xldiv ib_div ib_div 0 0 sg13_lv_nmos w=5u l=1u",
         "xlbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=5u l=1u",
-        "xvco outp outn vctrl_v b0 b1 b2 b3 b4 b5 ib_osc en vdd 0 vco",
+        "xvco outp outn vctrl_v b0 b1 b2 b3 b4 b5 t0 t1 t2 t3 ib_osc en vdd 0 vco",
         "xcp up upb dn dnb vctrl_c vmid vmid pre en ib_cp vdd 0 cp",
         "vv vctrl_v 0 dc 0.65 ac 1",
         "vc vctrl_c 0 dc 0.65 ac 1",

@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import spice  # noqa: E402
+from benches import spice, tail  # noqa: E402
 from benches.measure import MeasureError, edges  # noqa: E402
 from model import fit as F  # noqa: E402
 
@@ -362,7 +362,8 @@ def _vco_lines(s, code, vctrl_source):
         bits,
         osc._static("osc_en", "{vdd}"),
         vctrl_source,
-        "xcore outp outn vctrl b0 b1 b2 b3 b4 b5 ib_osc osc_en vddo 0 tailn osc_core_tap",
+        tail.sources(s.corner),
+        "xcore outp outn vctrl b0 b1 b2 b3 b4 b5 t0 t1 t2 t3 ib_osc osc_en vddo 0 tailn osc_core_tap",
         "xcoil outp outn vddo coil"])
 
 
@@ -466,7 +467,8 @@ vupb upb 0 0
 vdn dn 0 {{vdd}}
 vdnb dnb 0 0
 vpre preset 0 0
-xbias en ib_cp ib_osc ib_div ib_buf vmid vdd 0 bias
+xbias en ib_cp ib_osc ib_div ib_buf ib_det vmid vdd 0 bias
+xldet ib_det ib_det 0 0 sg13_lv_nmos w=2u l=0.5u
 xlosc ib_osc ib_osc 0 0 sg13_lv_nmos w=5u l=1u
 xldiv ib_div ib_div 0 0 sg13_lv_nmos w=5u l=1u
 xlbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=5u l=1u

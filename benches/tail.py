@@ -1,0 +1,27 @@
+"""The oscillator core's tail code t[3:0] at each corner and crossing, where the amplitude
+calibration leaves it (code 63, the least swing). Decks that hold the tank at a fixed tail take it
+from here; the oscillator bench calibrates its own and refuses a table that disagrees."""
+
+# CALIBRATED CODES
+CODE = {
+    "tt": 8, "ss": 8, "ff": 8,
+    "ss_cold": 8, "ff_hot": 8, "ff_wcs": 8, "ss_bcs": 8,
+}
+
+
+def code(corner):
+    base = corner.split("_s")[0] if corner not in CODE else corner
+    if base not in CODE:
+        raise KeyError(f"no tail code for corner {corner!r}")
+    return CODE[base]
+
+
+def bits(corner):
+    """t0..t3 as a list of 0 and 1, LSB first."""
+    value = code(corner)
+    return [value >> k & 1 for k in range(4)]
+
+
+def sources(corner, supply="{vdd}", prefix="t"):
+    """Static sources for the tail bits t0..t3 at the corner's code."""
+    return "\n".join(f"v{prefix}{k} {prefix}{k} 0 {supply if bit else 0}" for k, bit in enumerate(bits(corner)))
