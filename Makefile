@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/pll.toml
 CORNER ?= tt
 
-.PHONY: all setup build test loop loop-full model osc osc-table divider divider-mash pump buffer bias signoff drift noise crossings clean
+.PHONY: all setup build test loop loop-full model osc osc-table divider divider-mash pump pump_dc buffer bias amp_det signoff drift warmup noise crossings clean
 
 all: build
 
@@ -26,18 +26,17 @@ test: setup build
 	$(PYTHON) -m pytest -q
 
 # MAIN JOB
-# the loop bench at one corner (runs S and T, the model's step), and run S's lock transient
+# The loop bench at one corner (runs S and T, the model's step) and run S's lock transient, all
+# under build/. It stops on a failed run; the rows are judged by signoff (make signoff, or
+# signoff sim $(CONFIG) loop --corner $(CORNER)).
 loop: setup build
-	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
-	$(PYTHON) docs/plot_lock.py build/signoff/pll.sim.loop/spec/loop/$(CORNER)/run_s docs/lock_transient.png "signoff sim signoff/pll.toml loop --corner $(CORNER)"
+	$(PYTHON) model/pll.py loop --corner $(CORNER)
+	$(PYTHON) docs/plot_lock.py build/run/loop/$(CORNER)/run_s build/lock_transient_$(CORNER).png "python3 model/pll.py loop --corner $(CORNER)"
 
 # ONE BENCH AT ONE CORNER
 # CORNER=ss make osc
-model osc divider pump buffer: setup build
+model osc divider pump pump_dc buffer bias amp_det: setup build
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
-
-bias: setup
-	$(PYTHON) benches/bias.py --corner $(CORNER)
 
 # LONG RUNS
 # recorded in notes/runs.md, never in CI
@@ -49,6 +48,10 @@ osc-table: setup
 
 drift: setup
 	$(PYTHON) benches/osc.py --drift
+
+# calibrated at one end of -40 to 125 C, the tank at the other with its codes held
+warmup: setup
+	$(PYTHON) benches/osc.py --warmup --corner $(CORNER)
 
 # the MASH's own modulus sequence on the divider's transistors, 4.5 GHz
 divider-mash: setup

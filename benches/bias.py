@@ -1,4 +1,4 @@
-"""Bias cell bench: output currents, vmid, power, settling from en, start-up from two supply ramps.
+"""Bias cell bench: output currents against tt, vmid, power, settling from en, start-up from two supply ramps.
 
     python3 benches/bias.py [--corner tt|ss|ff] [--seed N]
 
@@ -6,14 +6,17 @@ Cells: bias only. Each current output is sunk by a diode-connected kit NMOS, as 
 blocks, through a 0 V ammeter; vmid sees a kit transmission gate into 15 pF (cap_cmim), as in the
 charge pump's preset. en comes from a kit inverter driven by a pulse source.
 
-Three transient runs, bounded by their stop times:
+Four transient runs, bounded by their stop times:
   enable: supply steady, en rises at 50 ns, the preset gate closes at 600 ns, stop at 2 us;
+  enable again at tt (typical models and passives, 1.2 V, 27 C), nominal, for the reference currents;
   ramp10u, ramp100n: the supply ramps from 0 in 10 us or 100 ns with en tied high through the
   inverter; each must end within 5 % of the enable run's settled currents and vmid.
-Prints ib_cp_ua, ib_osc_ua, ib_div_ua, ib_buf_ua, vmid_v, power_mw, settle_ns (the latest output to
-stay within 1 % of its final value, from en), vmid_preset_ns (vmid back within 1 % after the preset
-gate closes onto 15 pF at 0 V), off_ua (supply current with en low) and start_ok (1 when both ramps
-start). A failed run or a measure it cannot make exits non-zero and prints no figure.
+Prints ib_cp_ua, ib_osc_ua, ib_div_ua, ib_buf_ua, ib_det_ua, current_ratio_min and
+current_ratio_max (the lowest and highest of the five outputs' currents over their own tt values),
+vmid_v, power_mw, settle_ns (the latest output to stay within 1 % of its final value, from en),
+vmid_preset_ns (vmid back within 1 % after the preset gate closes onto 15 pF at 0 V), off_ua
+(supply current with en low) and start_ok (1 when both ramps start). A failed run or a measure it
+cannot make exits non-zero and prints no figure.
 """
 
 import sys
@@ -86,6 +89,38 @@ def started(values, reference, tol):
     return all(abs(values[name] - ref) <= tol * abs(ref) for name, ref in reference.items())
 
 
+def current_ratios(values, reference):
+    """{output: value / reference} for outputs given as {name: current}; both sides must name the same outputs."""
+    if not reference or set(values) != set(reference):
+        raise MeasureError(f"ratios need the same outputs on both sides ({sorted(values)}, {sorted(reference)})")
+    ratios = {}
+    for name, ref in reference.items():
+        value = values[name]
+        if not (np.isfinite(value) and np.isfinite(ref)):
+            raise MeasureError(f"no usable current for {name}")
+        if ref <= 0 or value < 0:
+            raise MeasureError(f"{name} flows the wrong way ({value:.4g} against {ref:.4g})")
+        ratios[name] = value / ref
+    return ratios
+
+
+def ratio_span(ratios):
+    """The lowest and the highest of the ratios."""
+    if not ratios:
+        raise MeasureError("no ratio to judge")
+    return min(ratios.values()), max(ratios.values())
+
+
+def reference_setup(s):
+    """The tt point for the same cells, run in a folder of its own inside this run's folder."""
+    folder = Path(s.folder) / "tt_reference"
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(spice.hand_header("tt"))
+    _, vdd, temp, _ = spice.CORNERS["tt"]
+    return spice.Setup("tt", vdd, temp, header, s.netlist, folder)
+
+
 def loads():
     lines = []
     for name in OUTPUTS:
@@ -121,7 +156,7 @@ xclf vc 0 cap_cmim w=100u l=100u
 .control
 tran 0.1n {T_STOP}s 0 0.5n uic
 set filetype=binary
-write enable.raw {probes()} i(vdd) v(en) v(xdut.pg) v(xdut.n1) v(xdut.sx) v(xdut.nr)
+write enable.raw {probes()} i(vdd) v(en) v(xdut.pg) v(xdut.n1) v(xdut.sx) v(xdut.nr) v(xdut.ps) v(xdut.d) v(xdut.r)
 .endc
 """
 
@@ -164,6 +199,14 @@ def main():
         steady[name] = window_mean(t, values[name], w0, w1)
         figures[f"ib_{name}_ua"] = steady[name] * 1e6
     steady["vmid"] = window_mean(t, values["vmid"], w0, w1)
+
+    reference = reference_setup(s)
+    spice.run(enable_deck(reference), reference.folder, "enable")
+    t_ref, values_ref, _ = read(reference.folder, "enable")
+    typical = {name: window_mean(t_ref, values_ref[name], w0, w1) for name in OUTPUTS}
+    ratios = current_ratios({name: steady[name] for name in OUTPUTS}, typical)
+    figures["current_ratio_min"], figures["current_ratio_max"] = ratio_span(ratios)
+
     figures["vmid_v"] = window_mean(t, values["vmid"], T_STOP - 100e-9, T_STOP)
     figures["power_mw"] = average_power(t, -raw["i(vdd)"], s.vdd, w0, w1) * 1e3
     figures["off_ua"] = -window_mean(t, raw["i(vdd)"], T_EN - 30e-9, T_EN - 5e-9) * 1e6

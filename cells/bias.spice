@@ -1,49 +1,67 @@
-* bias: constant-gm (beta-multiplier) reference with start-up, PMOS mirror outputs and vmid.
-*
-* Core: MN1 (1 unit) and MN2 (4 units) share a gate; RB degenerates MN2, so the loop settles where
-* the 4:1 current density difference equals I*RB: I = 2/(un*Cox*(W/L)*RB^2) * (1 - 1/sqrt(4))^2,
-* about 10 uA a branch at tt. MP1 and MP2 close the loop 1:1. Outputs mirror MP2 (10 uA unit):
-* ib_cp 2 units (20 uA), ib_osc, ib_div, ib_buf 5 units (50 uA) each, sourced into the receiving
-* block's diode-connected NMOS (node 0.35 to 0.7 V).
-* Start-up: MS1 (weak, long) pulls sx up while the core is off; MS3 then draws current out of the
-* PMOS diode into MN1; once MN1 carries its current, MS2 pulls sx down and MS3 turns off.
-* en = 0: MPOFF ties the PMOS gate line to vdd, MNOFF grounds MN1's gate, MS4 holds sx low and MPV
-* opens the vmid divider: the cell then draws only leakage.
-* vmid: rppd divider 0.542 * vdd (0.65 V at 1.2 V), about 4 kOhm Thevenin (<= 10 kOhm asked), so
-* the preset charges the 15 pF loop capacitor with a time constant near 60 ns plus the gate's own.
 .subckt bias en ib_cp ib_osc ib_div ib_buf ib_det vmid vdd vss
-* enable inverter: small, it only drives gates
-xmie enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* ENABLE
+xmie enb en vdd vdd sg13_lv_pmos w=1u l=0.13u   $ drives gates only
 xmne enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
-* core NMOS: long (2 um) for matching and low lambda; 4u/2u keeps MN1 near moderate inversion at 10 uA
-xmn1 n1 n1 vss vss sg13_lv_nmos w=4u l=2u
+
+* PTAT CORE
+* Beta multiplier with a 4:1 density ratio, 10 uA a branch at tt.
+xmn1 n1 n1 vss vss sg13_lv_nmos w=4u l=2u   $ long for matching and low lambda
 xmn2 pg n1 nr vss sg13_lv_nmos w=4u l=2u m=4
-* RB sets the current (about 10 kOhm, rppd 260 Ohm/sq at tt)
-xrb nr vss vss rppd w=1u l=39.2u b=0
-* core PMOS: W/L 8 puts Vsg near 0.51 V at 10 uA (tt), leaving headroom for the outputs at ss;
-* 0.5 um long keeps the gate line (18 units) near 0.3 pF, so the cell settles in under 100 ns
-xmp1 n1 pg vdd vdd sg13_lv_pmos w=4u l=0.5u
+xrb nr vss vss rppd w=1u l=39.2u b=0   $ about 10 kOhm, sets the core current
+xmp1 n1 pg vdd vdd sg13_lv_pmos w=4u l=0.5u   $ W/L 8, Vsg near 0.51 V at 10 uA
 xmp2 pg pg vdd vdd sg13_lv_pmos w=4u l=0.5u
-* output mirrors: units of MP2 (each output moves about 4 % between 0.35 and 0.7 V)
-xmocp ib_cp pg vdd vdd sg13_lv_pmos w=4u l=0.5u m=2
-xmoosc ib_osc pg vdd vdd sg13_lv_pmos w=4u l=0.5u m=5
-xmodiv ib_div pg vdd vdd sg13_lv_pmos w=4u l=0.5u m=5
-xmobuf ib_buf pg vdd vdd sg13_lv_pmos w=4u l=0.5u m=5
-xmodet ib_det pg vdd vdd sg13_lv_pmos w=4u l=0.5u m=2   $ amp_det, 20 uA
-* start-up: MS1 sources well under 1 uA (10 um long); MS2 sinks several uA once n1 is up
-xms1 sx enb vdd vdd sg13_lv_pmos w=0.3u l=10u
-xms2 sx n1 vss vss sg13_lv_nmos w=1u l=0.5u
+
+* CTAT BRANCH
+* MNA's gate-source voltage, biased by one core unit, is copied onto R2 by the follower MNB, so
+* R2 carries Vgs/R2 into the summing diode. MNA is wide enough to sit deep in weak inversion,
+* where its Vgs falls by about 0.7 mV/K from 0.13 V at tt. At ff and 125 C it is down to 35 mV
+* and this share nearly vanishes, which is intended: it offsets the core's rise with temperature.
+xmpa d pg vdd vdd sg13_lv_pmos w=4u l=0.5u   $ one core unit, 10 uA at tt
+xmna d r vss vss sg13_lv_nmos w=80u l=1u   $ W/L 80 for a steep Vgs against temperature
+xmnb ps d r vss sg13_lv_nmos w=4u l=0.5u   $ keeps d under 0.65 V, MPA in saturation at ss cold
+xr2 r vss vss rppd w=1u l=104u b=0   $ about 27 kOhm, 5 uA at tt
+
+* SUM
+* Half a core unit of PTAT current joins the CTAT current in the diode MPS, 10 uA at tt.
+xmnc ps n1 vss vss sg13_lv_nmos w=2u l=2u   $ half of MN1, 5 uA at tt
+xmps ps ps vdd vdd sg13_lv_pmos w=4u l=0.5u   $ one output unit
+
+* OUTPUTS
+* Units of MPS sourced into each block's diode-connected NMOS (0.35 to 0.7 V). An output moves
+* about 4 % across that range.
+xmocp ib_cp ps vdd vdd sg13_lv_pmos w=4u l=0.5u m=2   $ 20 uA
+xmoosc ib_osc ps vdd vdd sg13_lv_pmos w=4u l=0.5u m=5   $ 50 uA
+xmodiv ib_div ps vdd vdd sg13_lv_pmos w=4u l=0.5u m=5   $ 50 uA
+xmobuf ib_buf ps vdd vdd sg13_lv_pmos w=4u l=0.5u m=5   $ 50 uA
+xmodet ib_det ps vdd vdd sg13_lv_pmos w=4u l=0.5u m=2   $ 20 uA
+
+* START-UP
+* MS1 pulls sx up while MN1 is off, MS3 then draws current from the PMOS diode into MN1, and
+* once MN1 conducts MS2 pulls sx down and MS3 turns off.
+xms1 sx enb vdd vdd sg13_lv_pmos w=0.3u l=10u   $ well under 1 uA
+xms2 sx n1 vss vss sg13_lv_nmos w=1u l=0.5u   $ several uA once n1 is up
 xms3 pg sx n1 vss sg13_lv_nmos w=2u l=0.13u
 xms4 sx enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-* off switches
+
+* OFF STATE
 xmpoff pg en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmpoffs ps en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmnoff n1 enb vss vss sg13_lv_nmos w=1u l=0.13u
-* vmid divider (75 uA), switched at the top by a wide PMOS (about 50 Ohm on, counted in the ratio)
+xmnoffd d enb vss vss sg13_lv_nmos w=1u l=0.13u
+
+* VMID
+* Divider of 0.542 vdd, about 4 kOhm Thevenin, 75 uA. The switch is wide so that its 50 Ohm
+* barely moves the ratio.
 xmpv vt enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4
 xrt vt vmid vss rppd w=1u l=28.3u b=0
 xrbt vmid vss vss rppd w=1u l=34u b=0
-* estimated wire loads
+
+* WIRE LOADS
 xw1 pg vss cparasitic c=10f
 xw2 n1 vss cparasitic c=5f
 xw3 vmid vss cparasitic c=5f
+xw4 ps vss cparasitic c=10f
+xw5 d vss cparasitic c=3f
+xw6 r vss cparasitic c=3f
 .ends bias

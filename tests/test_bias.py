@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from benches.bias import settle_time, started, window_mean
+from benches import spice
+from benches.bias import current_ratios, ratio_span, reference_setup, settle_time, started, window_mean
 from benches.measure import MeasureError
 
 
@@ -74,3 +75,56 @@ def test_started_judges_each_output_in_either_order():
         started({"cp": 20e-6}, reference, 0.05)
     with pytest.raises(MeasureError):
         started({"cp": 20e-6, "buf": np.nan}, reference, 0.05)
+
+
+def test_ratios_of_known_currents():
+    ratios = current_ratios({"cp": 18e-6, "osc": 60e-6}, {"cp": 20e-6, "osc": 50e-6})
+    assert ratios == pytest.approx({"cp": 0.9, "osc": 1.2}, rel=1e-9)
+    assert ratio_span(ratios) == pytest.approx((0.9, 1.2), rel=1e-9)
+
+
+def test_ratio_span_in_either_order():
+    first = current_ratios({"cp": 18e-6, "osc": 60e-6}, {"cp": 20e-6, "osc": 50e-6})
+    second = current_ratios({"osc": 45e-6, "cp": 24e-6}, {"osc": 50e-6, "cp": 20e-6})
+    assert ratio_span(first) == pytest.approx((0.9, 1.2), rel=1e-9)
+    assert ratio_span(second) == pytest.approx((0.9, 1.2), rel=1e-9)
+
+
+def test_ratio_is_value_over_reference():
+    assert current_ratios({"cp": 40e-6}, {"cp": 20e-6})["cp"] == pytest.approx(2.0)
+    assert current_ratios({"cp": 20e-6}, {"cp": 40e-6})["cp"] == pytest.approx(0.5)
+
+
+def test_a_dead_output_gives_a_zero_ratio():
+    assert ratio_span(current_ratios({"cp": 0.0, "osc": 50e-6}, {"cp": 20e-6, "osc": 50e-6})) == (0.0, 1.0)
+
+
+@pytest.mark.parametrize("values, reference", [
+    ({"cp": 20e-6}, {"cp": 20e-6, "osc": 50e-6}),
+    ({"cp": 20e-6, "osc": 50e-6, "buf": 50e-6}, {"cp": 20e-6, "osc": 50e-6}),
+    ({}, {}),
+    ({"cp": np.nan}, {"cp": 20e-6}),
+    ({"cp": 20e-6}, {"cp": np.inf}),
+    ({"cp": -20e-6}, {"cp": 20e-6}),
+    ({"cp": 20e-6}, {"cp": 0.0}),
+    ({"cp": 20e-6}, {"cp": -20e-6}),
+])
+def test_ratios_refuse_garbled_input(values, reference):
+    with pytest.raises(MeasureError):
+        current_ratios(values, reference)
+
+
+def test_ratio_span_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        ratio_span({})
+
+
+def test_reference_is_the_typical_corner(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    corner = spice.Setup("ss_cold", 1.14, -40, tmp_path / "header.spice", netlist, tmp_path)
+    reference = reference_setup(corner)
+    header = reference.header.read_text()
+    assert (reference.corner, reference.vdd, reference.temp) == ("tt", 1.2, 27)
+    assert reference.netlist == netlist and reference.folder != corner.folder
+    assert "mos_tt" in header and "res_typ" in header and "mismatch" not in header
+    assert ".temp 27" in header and "vdd=1.2" in header
