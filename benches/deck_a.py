@@ -47,10 +47,11 @@ N = 30
 T_REF = 1 / F_REF
 LATE = 1e-9                 # fb starts this much after ref
 SETTLE_CYCLES = 125         # reference cycles from the first edge pair to the end (833 ns)
-LOADS = """* loads: the logic's inputs (fb_clk, early, inwin) and the serialiser's clock pins
+LOADS = """* loads: the logic's inputs (fb_clk, early, inwin, amp_high) and the serialiser's clock pins
 xlfb fbl fb vddb 0 sg13g2_buf_1
 xlea eal early vddb 0 sg13g2_buf_1
 xlin inl inwin vddb 0 sg13g2_buf_1
+xlam aml amp_high vddb 0 sg13g2_buf_1
 cclkp clkp 0 50f
 cclkn clkn 0 50f"""
 LAST = 20                   # reference cycles judged at the end
@@ -108,7 +109,7 @@ vpre pren 0 pwl(0 0 {T_RELEASE:.6e} 0 {T_RELEASE + 50e-12:.6e} {{vdd}})
 xipre preset pren vddb 0 sg13g2_inv_1
 vrst rstn 0 pwl(0 0 {T_RELEASE:.6e} 0 {T_RELEASE + 50e-12:.6e} {{vdd}})
 xirst div_rst rstn vddb 0 sg13g2_inv_1
-xdut ref fb clkp clkn vctrl b0 b1 b2 b3 b4 b5 t0 t1 t2 t3 p0 p1 p2 p3 div_rst cp_en preset osc_en en wide early inwin vdd 0 nagare_analog
+xdut ref fb clkp clkn vctrl b0 b1 b2 b3 b4 b5 t0 t1 t2 t3 p0 p1 p2 p3 div_rst cp_en preset osc_en en wide early inwin amp_high vdd 0 nagare_analog
 {LOADS}
 .ic v(vctrl)={vctrl0:.4f} v({C1_NODE})={vctrl0:.4f} {' '.join(f'v({n})={vctrl0:.4f}' for group in START_CAPS.values() for n in group)}
 + v(xdut.outp)={s.vdd + 0.1:.3f} v(xdut.outn)={s.vdd - 0.1:.3f}

@@ -83,7 +83,7 @@ xirst div_rst rstn vddb 0 sg13g2_inv_1
 vgo go_n 0 pwl(0 {{vdd}} {t_enable:.6e} {{vdd}} {t_enable + 50e-12:.6e} 0)
 xigo cp_en go_n vddb 0 sg13g2_inv_1
 
-xdut ref fb clkp clkn vctrl b0 b1 b2 b3 b4 b5 t0 t1 t2 t3 p0 p1 p2 p3 div_rst cp_en preset osc_en en wide early inwin vdd 0 nagare_analog
+xdut ref fb clkp clkn vctrl b0 b1 b2 b3 b4 b5 t0 t1 t2 t3 p0 p1 p2 p3 div_rst cp_en preset osc_en en wide early inwin amp_high vdd 0 nagare_analog
 
 {deck_a.LOADS}
 

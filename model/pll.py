@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import spice  # noqa: E402
+from benches import tail as tail_table  # noqa: E402
 from benches.measure import MeasureError, phase_errors  # noqa: E402
 from model import deck as D  # noqa: E402
 from model import fit as F  # noqa: E402
@@ -18,7 +19,7 @@ from model import lock as L  # noqa: E402
 from model import longrun as R  # noqa: E402
 from model import noise as N  # noqa: E402
 
-CELLS = ["pfd", "cp", "lpf", "osc_core", "coil", "div_cml23", "div_tspc23", "bias", "outbuf"]
+CELLS = ["pfd", "cp", "lpf", "osc_core", "coil", "div_cml23", "div_tspc23", "bias", "outbuf", "amp_det"]
 COLD_CYCLES = 1800           # 12 us of reference
 COLD_STEPS = 20
 T_RESET = 20e-9              # rst_n released
@@ -68,8 +69,8 @@ def cold_start(s, fit, rtl, cycles=COLD_CYCLES, params=(), steps=COLD_STEPS):
     image, ports = compile_logic(folder, rtl, params)
     points, seconds = 0, 0.0
     for halt in ((T_RESET, COLD_AFTER), None):
-        deck = D.loop_deck(fit, s.includes(), osdi, image, ports, cycles, s.vdd, t_reset=T_RESET,
-                           steps=steps, saved=COLD_SAVED, halt=halt)
+        deck = D.loop_deck(fit, s.includes(), osdi, image, ports, cycles, s.vdd, tail_table.code(s.corner),
+                           t_reset=T_RESET, steps=steps, saved=COLD_SAVED, halt=halt)
         started = time.monotonic()
         log = spice.run(deck, folder, "cold", minutes=60)
         wall = time.monotonic() - started
@@ -192,6 +193,14 @@ def cold_figures(folder, fit, cycles=COLD_CYCLES, halt=None):
         raise BenchError("the pump was never enabled")
     after = t >= cpen[0]
     figures["cp_en_us"] = (cpen[0] - T_RESET) * 1e6
+    # the amplitude searches: at code 63 before flock, at the baseline before cp_en
+    tails = L.tail_codes(waves)
+    for name, at in (("tail_code_63", flock[0]), ("tail_code", t_end)):
+        known = [c for tc, c in tails if tc <= at]
+        if not known:
+            raise BenchError(f"the tail code is unknown at {(at - T_RESET) * 1e6:.3f} us")
+        figures[name] = known[-1]
+    figures["tail_steps_pump"] = sum(1 for tc, _ in tails if tc > cpen[0])
     figures["vctrl_min_v"] = float(np.min(vctrl[after]))
     figures["vctrl_max_v"] = float(np.max(vctrl[after]))
     last = t >= t_end - 1e-6
