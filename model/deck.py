@@ -16,11 +16,16 @@ LOGIC_T_OUT = 0.5e-9
 # every race's wait for the bank is built on.
 BANK_SETTLE = 15e-9
 BANK_SETTLE_HZ = 1e6
+# The amplitude detector's held node, from a tail step to its new level. An estimate until the
+# detector's bench measures it; the logic reads the comparator 16 reference cycles (107 ns) after
+# each step, so any value below that gives the same search.
+DETECTOR_SETTLE = 90e-9
+DETECTOR_T_OUT = 100e-12     # comparator's clock-to-output after the reference's rising edge
 
 # Digital nodes that the run records (VCD) for the measures.
 RECORD = ("refd", "fbd", "rstn", "upg", "dng", "early", "inwin", "divrst", "cpen", "preset", "oscen",
           "lock", "lol", "flock", "calfail", "wide", "bank5", "bank4", "bank3", "bank2", "bank1",
-          "bank0", "p3", "p2", "p1", "p0")
+          "bank0", "p3", "p2", "p1", "p0", "tail3", "tail2", "tail1", "tail0", "amphigh")
 
 
 class DeckError(ValueError):
@@ -55,11 +60,12 @@ def module_ports(text, name="nagare_ctrl"):
 REGISTER_NODES = {"reg_addr": [f"ra{i}" for i in range(3, -1, -1)],
                   "reg_wdata": [f"rw{i}" for i in range(15, -1, -1)], "reg_we": ["rwe"]}
 LOGIC_INPUTS = {"ref_clk": ["refd"], "fb_clk": ["fbd"], "rst_n": ["rstn"], **REGISTER_NODES,
-                "early": ["early"], "inwin": ["inwin"]}
+                "early": ["early"], "inwin": ["inwin"], "amp_high": ["amphigh"]}
 QUIET_REGISTERS = {name: ["zero"] * len(nodes) for name, nodes in REGISTER_NODES.items()}
 LOGIC_OUTPUTS = {"reg_rdata": [f"rd{i}" for i in range(15, -1, -1)],
                  "bank": ["bank5", "bank4", "bank3", "bank2", "bank1", "bank0"],
-                 "p": ["p3", "p2", "p1", "p0"], "div_rst": ["divrst"], "cp_en": ["cpen"],
+                 "p": ["p3", "p2", "p1", "p0"], "tail": ["tail3", "tail2", "tail1", "tail0"],
+                 "div_rst": ["divrst"], "cp_en": ["cpen"],
                  "preset": ["preset"], "osc_en": ["oscen"], "lock": ["lock"], "lol": ["lol"],
                  "flock": ["flock"], "cal_fail": ["calfail"], "wide": ["wide"]}
 
@@ -226,6 +232,30 @@ def pfd_lines(pfd):
     return lines
 
 
+def amplitude_table(code):
+    """d_lut table of the amplitude comparator. Inputs, LSB first: tail0..tail3, the tank grown (ok);
+    1 when the tank is grown and the tail code is at least `code`."""
+    if not 0 <= code <= 16:
+        raise DeckError(f"the comparator's threshold code {code!r} is outside 0..16")
+    return "".join(str(int(index >> 4 and (index & 15) >= code)) for index in range(32))
+
+
+def detector_lines(code, t_settle=DETECTOR_SETTLE):
+    """Deck lines of the amplitude detector: digital tail0..tail3, ampok2, refd in; amphigh out."""
+    if not t_settle > 0:
+        raise DeckError(f"the detector's settling {t_settle!r} is not a positive time")
+    return [
+        f"* ---- amplitude detector: high from tail code {code} on, {t_settle * 1e9:.0f} ns after a tail step;"
+        " latched on the reference ----",
+        "aampc [tail0 tail1 tail2 tail3 ampok2] ampc lutamp",
+        f".model lutamp d_lut(table_values=\"{amplitude_table(code)}\" rise_delay=1p fall_delay=1p)",
+        "aampd ampc ampd bufdet",
+        f".model bufdet d_buffer(rise_delay={t_settle / PS:.0f}p fall_delay={t_settle / PS:.0f}p)",
+        "aampl ampd refd null null amphigh amphighb dffamp",
+        f".model dffamp d_dff(clk_delay={DETECTOR_T_OUT / PS:.0f}p rise_delay=1p fall_delay=1p ic=0)",
+    ]
+
+
 def blocks(fit):
     """Deck lines of the oscillator, divider, pfd, charge pump and filter, from a fit.
 
@@ -379,15 +409,17 @@ def halt_end(lock, t_arm, t_after, t_stop):
     return t_stop if first is None else min(first + t_after, t_stop)
 
 
-def loop_deck(fit, includes, osdi, logic_image, logic_ports, cycles, vdd, t_reset=20e-9, record=RECORD,
-              raw="loop.raw", vcd="loop.vcd", writes=None, stimulus="registers.txt", start=None,
-              steps=STEPS_PER_CYCLE, grid=None, saved=SAVED, halt=None):
+def loop_deck(fit, includes, osdi, logic_image, logic_ports, cycles, vdd, tail_code, t_reset=20e-9,
+              record=RECORD, raw="loop.raw", vcd="loop.vcd", writes=None, stimulus="registers.txt",
+              start=None, steps=STEPS_PER_CYCLE, grid=None, saved=SAVED, halt=None):
     """The deck's text: a start from reset, run for `cycles` reference periods.
 
     fit: model/fit.py's parameters; includes: s.includes() of the run (models, netlist with lpf);
     osdi: compiled osc.va; logic_image: the compiled logic, a relative lower-case path (ngspice lowers
-    the case of sim_args); vdd: the corner's supply. writes: register writes for register_stimulus,
-    whose file `stimulus` the caller puts beside the deck (none: the register port held at zero).
+    the case of sim_args); vdd: the corner's supply; tail_code: the least tail code at which the
+    amplitude comparator reads high (the corner's calibrated code). writes: register writes for
+    register_stimulus, whose file `stimulus` the caller puts beside the deck (none: the register port
+    held at zero).
     start: {node: volts} in place of the cold filter (every other capacitor still starts empty).
     steps: time steps an oscillator cycle at the bank's top. grid: the raw record on this time grid
     (s) in place of every time point. saved: the analog vectors recorded. halt: (t_arm, t_after),
@@ -432,6 +464,7 @@ def loop_deck(fit, includes, osdi, logic_image, logic_ports, cycles, vdd, t_rese
             f".model regsrc d_source(input_file=\"{stimulus}\")",
         ]
     lines += blocks(fit)
+    lines += ["", *detector_lines(tail_code)]
     lines += [
         "",
         f"* ---- logic through d_cosim and Icarus; outputs {LOGIC_T_OUT * 1e12:.0f} ps after their clock ----",

@@ -111,10 +111,19 @@ def lock_time(ref, fb, lock, t_release, t_end, window=WINDOW, hold=HOLD):
 def bank_codes(waves, settle=1e-9):
     """[(time, code)] each time the bank code bank5..bank0 takes a new value; bits that change within
     `settle` of each other count as one change (the last time). An unknown bit gives no code."""
+    return bus_codes(waves, "bank", 6, settle)
+
+
+def tail_codes(waves, settle=1e-9):
+    """[(time, code)] of the tail code tail3..tail0, as bank_codes."""
+    return bus_codes(waves, "tail", 4, settle)
+
+
+def bus_codes(waves, name, width, settle=1e-9):
     try:
-        bits = [waves[f"bank{i}"] for i in range(6)]
+        bits = [waves[f"{name}{i}"] for i in range(width)]
     except KeyError as missing:
-        raise LockError(f"the record lacks the bank bit {missing}") from None
+        raise LockError(f"the record lacks the {name} bit {missing}") from None
     times = np.unique(np.concatenate([b[0] for b in bits]))
     codes = []
     for t in times:

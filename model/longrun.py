@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import spice
+from benches import tail as tail_table
 from benches.measure import MeasureError
 from model import deck as D
 from model import fit as F
@@ -99,8 +100,17 @@ def relock_figures(waves, t_standby, t_release, t_end):
         raise NoRelock(f"no relock: {err}") from None
     # lock held through standby: its rise is the release itself
     rise = max(figs["lock_rise_us"], 0.0)
+    # the amplitude code found before standby is the one the relock runs on
+    try:
+        tails = L.tail_codes(waves)
+    except L.LockError as err:
+        raise LongRunError(str(err)) from None
+    before = [c for tc, c in tails if tc <= t_standby]
+    if not before or any(tc > t_standby for tc, _ in tails):
+        raise LongRunError("the tail code was unknown at standby or changed after it")
     return {"relock_us": max(figs["entry_us"], rise), "relock_entry_us": figs["entry_us"],
-            "relock_lock_rise_us": rise, "relock_tail_ps": figs["worst_tail_ps"]}
+            "relock_lock_rise_us": rise, "relock_tail_ps": figs["worst_tail_ps"],
+            "relock_tail_code": before[-1]}
 
 
 def frequency_track(t, ph, t0, t1, average=SPREAD_AVG, grid=SPREAD_GRID):
@@ -205,9 +215,9 @@ def run_deck(s, fit, folder, osdi, image, ports, writes, cycles, steps, minutes,
     code, start = start_point(fit)
     writes = [(c, a, code if d is None else d) for c, a, d in writes]
     (folder / "registers.txt").write_text(D.register_stimulus(writes, T_RESET))
-    deck = D.loop_deck(fit, s.includes(), osdi, image, ports, cycles, s.vdd, t_reset=T_RESET,
-                       writes=writes, start=start, steps=steps, grid=None if halt else GRID, saved=saved,
-                       halt=halt)
+    deck = D.loop_deck(fit, s.includes(), osdi, image, ports, cycles, s.vdd, tail_table.code(s.corner),
+                       t_reset=T_RESET, writes=writes, start=start, steps=steps,
+                       grid=None if halt else GRID, saved=saved, halt=halt)
     started = time.monotonic()
     log = spice.run(deck, folder, "long", minutes=minutes)
     wall = time.monotonic() - started

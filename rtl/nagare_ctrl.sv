@@ -19,6 +19,8 @@ module nagare_ctrl #(
     parameter int          NOLOCK     = 600,    // 4 us
     parameter int          WIDE_HOLD  = 256,    // wide window kept after the spread ends
     parameter int          RECAL_HOLD = 4800,   // lock held before a recalibration counts as good
+    parameter int          AMP_WAIT   = 16,     // tail step to comparator reading, ref cycles
+    parameter logic [3:0]  TAIL_RESET = 4'd8,   // tail code out of reset
     parameter int          SPR_DEPTH  = 9829,
     parameter int          SPR_STEP   = 1073    // 4.19 in 1/256
 ) (
@@ -31,8 +33,10 @@ module nagare_ctrl #(
     output logic [15:0] reg_rdata,
     input  logic        early,
     input  logic        inwin,
+    input  logic        amp_high,
     output logic [5:0]  bank,
     output logic [3:0]  p,
+    output logic [3:0]  tail,
     output logic        div_rst,
     output logic        cp_en,
     output logic        preset,
@@ -47,7 +51,8 @@ module nagare_ctrl #(
     localparam logic [15:0] F_PH_MAX = 16'd34734;    // offset of at least 0.47
 
     typedef enum logic [3:0] {
-        S_START, S_WARM, S_CRST, S_CRUN, S_PRST, S_PRUN, S_PFINE, S_CP, S_FAIL, S_STBY, S_WAKE
+        S_START, S_WARM, S_CRST, S_CRUN, S_PRST, S_PRUN, S_PFINE, S_CP, S_FAIL, S_STBY, S_WAKE,
+        S_AMP
     } state_t;
 
     localparam int C_SPREAD = 0, C_STANDBY = 1, C_RECAL = 2, C_SKIP = 3;
@@ -74,6 +79,11 @@ module nagare_ctrl #(
     logic        recal;
     logic        spr_run, spr_busy;
     logic [8:0]  wide_cnt;
+    logic        amp_q;              // comparator reading, one ref cycle after its latch
+    logic        amp_base;           // amplitude search at the baseline, not at code 63
+    logic        amp_zero;           // the last step, code 0 on trial
+    logic [1:0]  amp_bit;
+    logic [3:0]  amp_keep;
 
     // REGISTERS
     logic [3:0]  ctrl;
@@ -84,6 +94,9 @@ module nagare_ctrl #(
     logic [5:0]  lock_run_reg, lol_run_reg;
     logic [3:0]  lol_diff_reg;
     logic [9:0]  nolock_reg;
+    logic [3:0]  tail_reg;
+    logic        tail_hold;          // tail_reg in force, no amplitude search
+    logic [5:0]  amp_wait_reg;
     logic        ph_busy, spr_locked;
 
     function automatic logic [15:0] clamp(input logic [15:0] v, input logic [15:0] lo,
@@ -102,6 +115,7 @@ module nagare_ctrl #(
             depth_reg <= 14'(SPR_DEPTH); step_reg <= 12'(SPR_STEP);
             lock_run_reg <= 6'(LOCK_RUN); lol_run_reg <= 6'(LOL_RUN);
             lol_diff_reg <= 4'(LOL_DIFF); nolock_reg <= 10'(NOLOCK);
+            tail_reg <= TAIL_RESET; tail_hold <= 1'b0; amp_wait_reg <= 6'(AMP_WAIT);
         end else if (reg_we)
             case (reg_addr)
                 4'd1: ctrl         <= reg_wdata[3:0];
@@ -113,6 +127,8 @@ module nagare_ctrl #(
                 4'd7: lol_run_reg  <= 6'(clamp(reg_wdata, 16'd8, 16'd63));
                 4'd8: lol_diff_reg <= 4'(clamp(reg_wdata, 16'd2, 16'd15));
                 4'd9: nolock_reg   <= 10'(clamp(reg_wdata, 16'd150, 16'd1023));
+                4'd10: begin tail_reg <= reg_wdata[3:0]; tail_hold <= reg_wdata[4]; end
+                4'd11: amp_wait_reg <= 6'(clamp(reg_wdata, 16'd4, 16'd63));
                 default: ;
             endcase
 
@@ -129,6 +145,8 @@ module nagare_ctrl #(
             4'd7: reg_rdata = {10'd0, lol_run_reg};
             4'd8: reg_rdata = {12'd0, lol_diff_reg};
             4'd9: reg_rdata = {6'd0, nolock_reg};
+            4'd10: reg_rdata = {10'd0, state == S_AMP, tail_hold, tail};
+            4'd11: reg_rdata = {10'd0, amp_wait_reg};
             default: reg_rdata = '0;
         endcase
 
@@ -159,16 +177,25 @@ module nagare_ctrl #(
         if (!rst_ref_n) begin e_neg <= 1'b0; i_neg <= 1'b0; end
         else            begin e_neg <= early; i_neg <= inwin; end
 
-    // BANK SETTLING
-    // Every race and phase step waits BANK_WAIT edges after any change of the code, whatever
-    // path changed it, because a bit switched off leaves the tank low for a while.
+    // amp_high leaves a comparator latched by this same rising edge, so it is synchronous and
+    // has a whole period to settle: one flop, no synchroniser.
     always_ff @(posedge ref_clk or negedge rst_ref_n)
-        if (!rst_ref_n) begin code_d <= 6'd32; bank_age <= '1; end
+        if (!rst_ref_n) amp_q <= 1'b0;
+        else            amp_q <= amp_high;
+
+    // BANK SETTLING
+    // Every race and phase step waits BANK_WAIT edges after any change of the code or the tail,
+    // whatever path changed it, because a bit switched off leaves the tank low for a while.
+    logic [3:0] tail_d;
+    always_ff @(posedge ref_clk or negedge rst_ref_n)
+        if (!rst_ref_n) begin code_d <= 6'd32; tail_d <= TAIL_RESET; bank_age <= '1; end
         else begin
             code_d   <= code;
-            bank_age <= (code != code_d) ? 4'd1 : (bank_age == 4'hf) ? bank_age : bank_age + 1'b1;
+            tail_d   <= tail;
+            bank_age <= (code != code_d || tail != tail_d) ? 4'd1 :
+                        (bank_age == 4'hf) ? bank_age : bank_age + 1'b1;
         end
-    assign bank_ok = (code == code_d) && (bank_age >= 4'(BANK_WAIT - 1));
+    assign bank_ok = (code == code_d) && (tail == tail_d) && (bank_age >= 4'(BANK_WAIT - 1));
 
     // RACE PARAMETERS
     function automatic logic [7:0] w_of(input logic [2:0] g);
@@ -212,25 +239,60 @@ module nagare_ctrl #(
             flock <= 1'b0; cal_fail <= 1'b0; go <= 1'b0; recal <= 1'b0;
             ret_tog <= 1'b0; ret_dir <= 1'b0; seen1 <= 1'b0; rt <= '0;
             ew <= 1'b0; eprev <= 1'b1; g0 <= '0; nw <= '0; race_last <= '0;
+            tail <= TAIL_RESET; amp_base <= 1'b0; amp_zero <= 1'b0; amp_bit <= '0; amp_keep <= '0;
         end else begin
             cnt <= cnt + 1'b1;
             case (state)
-                S_START: begin
+                S_START: begin                   // at code 63 for the amplitude search
                     osc_en <= 1'b1;
-                    code   <= code_reg;
+                    code   <= 6'd63;
                     if (cnt >= 10'(T_START - WARM - 1) && bank_ok) begin
                         div_rst <= 1'b0; cnt <= '0; state <= S_WARM;
                     end
                 end
 
-                S_WARM: begin                    // fb domain leaves reset
-                    code <= code_reg;
+                S_WARM:                          // fb domain leaves reset
                     if (cnt == 10'(WARM - 1)) begin
-                        div_rst <= 1'b1; cnt <= '0;
-                        if (ctrl[C_SKIP]) begin flock <= 1'b1; state <= S_PRST; end
-                        else state <= S_CRST;
+                        div_rst <= 1'b1; cnt <= '0; state <= S_AMP;
+                        amp_bit <= 2'd3; amp_keep <= '0; amp_zero <= 1'b0;
+                        if (!tail_hold) tail <= 4'd8;
+                        if (ctrl[C_SKIP]) begin
+                            flock <= 1'b1; code <= code_reg; amp_base <= 1'b1;
+                        end else
+                            amp_base <= 1'b0;
                     end
-                end
+
+                // Successive approximation from the MSB: a trial that reads 0 is kept, so the
+                // search ends on the largest code below the threshold, and one code up is the
+                // result. Code 15 reading 0 or code 0 reading 1 is cal_fail.
+                S_AMP:
+                    if (tail_hold) begin
+                        cnt <= '0;
+                        if (amp_base) state <= S_PRST;
+                        else begin code <= code_reg; state <= S_CRST; end
+                    end else if (cnt >= {4'd0, amp_wait_reg} + 10'd1) begin
+                        cnt <= '0;
+                        if (amp_zero) begin
+                            if (amp_q) state <= S_FAIL;
+                            else begin
+                                tail <= 4'd1;
+                                if (amp_base) state <= S_PRST;
+                                else begin code <= code_reg; state <= S_CRST; end
+                            end
+                        end else if (amp_bit != 2'd0) begin
+                            amp_keep <= amp_q ? amp_keep : tail;
+                            tail     <= (amp_q ? amp_keep : tail) | (4'd1 << (amp_bit - 2'd1));
+                            amp_bit  <= amp_bit - 2'd1;
+                        end else if (!amp_q && tail == 4'd15)
+                            state <= S_FAIL;
+                        else if (amp_q && amp_keep == 4'd0) begin
+                            amp_zero <= 1'b1; tail <= 4'd0;
+                        end else begin
+                            tail <= (amp_q ? amp_keep : tail) + 4'd1;
+                            if (amp_base) state <= S_PRST;
+                            else begin code <= code_reg; state <= S_CRST; end
+                        end
+                    end
 
                 S_CRST, S_PRST: begin
                     if (cnt == 10'd1)            // fb domain in clear
@@ -251,10 +313,14 @@ module nagare_ctrl #(
                         else if (gi == 3'd4 && change) begin
                             flock <= 1'b1;       // baseline: the slow code of the last two
                             if (fast && code != 6'd63) code <= code + 6'd1;
-                            div_rst <= 1'b1; state <= S_PRST;
+                            div_rst <= 1'b1; amp_base <= 1'b1; state <= S_AMP;
+                            amp_bit <= 2'd3; amp_keep <= '0; amp_zero <= 1'b0;
+                            if (!tail_hold) tail <= 4'd8;
                         end else if (gi == 3'd4 && pin) begin
                             flock <= 1'b1;       // end code: the fine range reaches past it
-                            div_rst <= 1'b1; state <= S_PRST;
+                            div_rst <= 1'b1; amp_base <= 1'b1; state <= S_AMP;
+                            amp_bit <= 2'd3; amp_keep <= '0; amp_zero <= 1'b0;
+                            if (!tail_hold) tail <= 4'd8;
                         end else begin
                             code <= next_code;
                             if (change || pin) gi <= gi + 1'b1;
@@ -290,9 +356,11 @@ module nagare_ctrl #(
                     if (lose && recal)
                         state <= S_FAIL;         // lost again straight after a recalibration
                     else if (lose && ctrl[C_RECAL]) begin
-                        code <= code_reg; gi <= '0; dir_valid <= 1'b0; flock <= 1'b0;
+                        code <= 6'd63; gi <= '0; dir_valid <= 1'b0; flock <= 1'b0;
                         preset <= 1'b1; cp_en <= 1'b0; div_rst <= 1'b1; recal <= 1'b1;
-                        cnt <= '0; state <= S_CRST;
+                        cnt <= '0; amp_base <= 1'b0; state <= S_AMP;
+                        amp_bit <= 2'd3; amp_keep <= '0; amp_zero <= 1'b0;
+                        if (!tail_hold) tail <= 4'd8;
                     end else if (ctrl[C_STANDBY]) begin
                         // preset stays 0 so that vctrl holds its locked value on the filter
                         osc_en <= 1'b0; div_rst <= 1'b1; cp_en <= 1'b0; preset <= 1'b0;
@@ -319,6 +387,7 @@ module nagare_ctrl #(
 
                 default: state <= S_FAIL;
             endcase
+            if (tail_hold) tail <= tail_reg;
         end
 
     assign bank = code;

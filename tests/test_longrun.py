@@ -106,16 +106,18 @@ def test_garbled_or_missing_records_fail():
 
 # ---- RELOCK ------------------------------------------------------------------------------------
 
-def relock_waves(t_standby, t_release, t_entry, t_rise, t_end=9e-6, error=8e-12):
+def relock_waves(t_standby, t_release, t_entry, t_rise, t_end=9e-6, error=8e-12,
+                 tails=((0.0, 8), (0.5e-6, 11))):
     """Edges and lock pin of a relock: fb 400 ps late until t_entry, then `error` late; no fb edge
-    in standby; lock falls at standby and rises at t_rise."""
+    in standby; lock falls at standby and rises at t_rise; the tail code's changes `tails`."""
     ref = np.arange(20e-9, t_end, T_REF)
     fb = ref[(ref < t_standby) | (ref > t_release + 0.2e-6)]
     fb = fb + np.where(fb < t_entry, 400e-12, error)
     toggles = lambda edges: (np.sort(np.concatenate([edges, edges + T_REF / 2])), np.tile([1, 0], len(edges)))
     return {"refd": toggles(ref), "fbd": toggles(fb),
             "lock": pin((0.0, 0), (1e-6, 1), (t_standby + 10e-9, 0), (t_rise, 1)),
-            "oscen": pin((0.0, 0), (40e-9, 1), (t_standby + 10e-9, 0), (t_release + 10e-9, 1))}
+            "oscen": pin((0.0, 0), (40e-9, 1), (t_standby + 10e-9, 0), (t_release + 10e-9, 1)),
+            **{f"tail{b}": pin(*[(t, code >> b & 1) for t, code in tails]) for b in range(4)}}
 
 
 def test_relock_is_the_later_of_entry_and_lock_in_both_orders():
@@ -127,6 +129,18 @@ def test_relock_is_the_later_of_entry_and_lock_in_both_orders():
     figures = R.relock_figures(waves, 2.5e-6, 3.5e-6, 9e-6)
     assert figures["relock_us"] == pytest.approx(1.8, abs=T_REF * 1e6 + 1e-9)
     assert figures["relock_lock_rise_us"] == pytest.approx(1.4, abs=1e-9)
+    assert figures["relock_tail_code"] == 11
+
+
+def test_relock_refuses_a_tail_code_moved_or_missing():
+    waves = relock_waves(2.5e-6, 3.5e-6, t_entry=4.7e-6, t_rise=5.1e-6,
+                         tails=((0.0, 8), (0.5e-6, 11), (3.6e-6, 8), (3.7e-6, 11)))
+    with pytest.raises(R.LongRunError, match="tail code"):
+        R.relock_figures(waves, 2.5e-6, 3.5e-6, 9e-6)
+    waves = relock_waves(2.5e-6, 3.5e-6, t_entry=4.7e-6, t_rise=5.1e-6)
+    del waves["tail2"]
+    with pytest.raises(R.LongRunError, match="tail bit"):
+        R.relock_figures(waves, 2.5e-6, 3.5e-6, 9e-6)
 
 
 def test_relock_refuses_a_run_out_of_lock_or_too_short():

@@ -139,7 +139,8 @@ def test_preset_table_finds_vmid_and_refuses_a_wrong_table():
 
 def test_loop_deck_presets_c1_and_vctrl_each_from_its_own_table():
     fit = small_fit()
-    text = D.loop_deck(fit, ".include x\n", "/tmp/x.osdi", "nagare_ctrl.vvp", D.module_ports(HEADER), 150, 1.2)
+    text = D.loop_deck(fit, ".include x\n", "/tmp/x.osdi", "nagare_ctrl.vvp", D.module_ports(HEADER),
+                       150, 1.2, 8)
     c1 = re.search(r"(?m)^bpre 0 vc1 I = v\(prea\)\*pwl\(v\(vc1\), (.*)\)$", text)
     vc = re.search(r"(?m)^bprv 0 vctrl I = v\(prea\)\*pwl\(v\(vctrl\), (.*)\)$", text)
     assert c1 and vc
@@ -309,9 +310,10 @@ module nagare_ctrl #(parameter int W = 4) (
     input  logic [15:0] reg_wdata,
     input  logic        reg_we,
     output logic [15:0] reg_rdata,
-    input  logic        early, inwin,
+    input  logic        early, inwin, amp_high,
     output logic [5:0]  bank,
     output logic [3:0]  p,
+    output logic [3:0]  tail,
     output logic        div_rst, cp_en, preset, osc_en, lock, lol, flock, cal_fail, wide
 );
 endmodule
@@ -322,11 +324,13 @@ def test_logic_ports_map_in_declaration_order():
     ports = D.module_ports(HEADER)
     assert ports[:3] == [("input", 1, "ref_clk"), ("input", 1, "fb_clk"), ("input", 1, "rst_n")]
     ins, outs = D.logic_connections(ports)
-    assert ins[:3] == ["refd", "fbd", "rstn"] and ins[-2:] == ["early", "inwin"] and len(ins) == 26
+    assert ins[:3] == ["refd", "fbd", "rstn"] and ins[-3:] == ["early", "inwin", "amphigh"] and len(ins) == 27
     assert outs[16:22] == ["bank5", "bank4", "bank3", "bank2", "bank1", "bank0"]
-    assert outs[-1] == "wide" and len(outs) == 16 + 6 + 4 + 9
-    with pytest.raises(D.DeckError):
-        D.logic_connections([p for p in ports if p[2] != "inwin"])
+    assert outs[26:30] == ["tail3", "tail2", "tail1", "tail0"]
+    assert outs[-1] == "wide" and len(outs) == 16 + 6 + 4 + 4 + 9
+    for name in ("inwin", "amp_high", "tail"):
+        with pytest.raises(D.DeckError):
+            D.logic_connections([p for p in ports if p[2] != name])
     with pytest.raises(D.DeckError):
         D.logic_connections(ports + [("output", 1, "extra")])
     with pytest.raises(D.DeckError):
@@ -370,7 +374,7 @@ def small_fit():
 
 def test_loop_deck_sets_every_digital_delay_in_ps():
     text = D.loop_deck(small_fit(), ".include x\n", "/tmp/x.osdi", "nagare_ctrl.vvp",
-                       D.module_ports(HEADER), 150, 1.2)
+                       D.module_ports(HEADER), 150, 1.2, 8)
     models = re.findall(r"(?m)^\.model\s+(\S+)\s+(d_\w+|adc_bridge|dac_bridge)\((.*)\)$", text)
     assert len(models) >= 15
     for name, kind, params in models:
@@ -387,7 +391,7 @@ def test_loop_deck_sets_every_digital_delay_in_ps():
     assert "andrst d_and(rise_delay=390.00p" in text
     assert 'sim_args=["nagare_ctrl.vvp"]' in text
     with pytest.raises(D.DeckError):
-        D.loop_deck(small_fit(), "", "/tmp/x.osdi", "Build/Nagare.vvp", D.module_ports(HEADER), 150, 1.2)
+        D.loop_deck(small_fit(), "", "/tmp/x.osdi", "Build/Nagare.vvp", D.module_ports(HEADER), 150, 1.2, 8)
 
 
 def test_fit_answers_a_transistor_deck():
@@ -497,6 +501,49 @@ def test_divider_lines_sample_p_inside_the_window():
         D.divider_lines({"b": 0.87e-9, "delay": 0.215e-9, "window": [-0.36e-9, 0.3e-9]}, 4.5e9)
 
 
+def test_amplitude_table_reads_high_from_the_code():
+    table = D.amplitude_table(8)
+    assert len(table) == 32 and table[:16] == "0" * 16          # tank not grown: low at every code
+    assert table[16 + 7] == "0" and table[16 + 8] == "1" and table[16 + 15] == "1"
+    assert D.amplitude_table(0)[16:] == "1" * 16 and D.amplitude_table(16) == "0" * 32
+    for bad in (-1, 17):
+        with pytest.raises(D.DeckError):
+            D.amplitude_table(bad)
+    with pytest.raises(D.DeckError):
+        D.detector_lines(8, 0.0)
+
+
+def test_detector_model_reads_the_code_late_and_on_the_reference(tmp_path):
+    from benches import spice
+    # codes 1 (t0 alone) and 7 lie below 8 and 14 and 15 above it if the bit order were swapped;
+    # code 8 from 300 ns, the tank stopped at 800 ns
+    steps = [(0.0, 1, 1), (100e-9, 7, 1), (300e-9, 8, 1), (600e-9, 15, 1), (800e-9, 15, 0)]
+    sources = []
+    for k, node in enumerate(["t0", "t1", "t2", "t3", "ok"]):
+        level = (lambda code, ok: ok) if node == "ok" else (lambda code, ok, k=k: code >> k & 1)
+        pts = ["0 %.2g" % (1.2 * level(*steps[0][1:]))]
+        for t, code, ok in steps[1:]:
+            before = float(pts[-1].split()[1])
+            pts += [f"{t - 5e-12:.6e} {before:.2g}", f"{t + 5e-12:.6e} {1.2 * level(code, ok):.2g}"]
+        sources.append(f"v{node} {node}a 0 pwl({' '.join(pts)})")
+    deck = "\n".join([
+        "* amplitude detector model",
+        f"vr ra 0 pulse(0 1.2 2n 50p 50p {1 / 300e6 - 50e-12:.6e} {1 / 150e6:.9e})",
+        *sources,
+        "abr [ra t0a t1a t2a t3a oka] [refd tail0 tail1 tail2 tail3 ampok2] adc",
+        ".model adc adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)",
+        *D.detector_lines(8, 90e-9),
+        "rz z 0 1", "vz z 0 0",
+        ".control", "tran 20p 1u 0 20p", "eprvcd refd amphigh > det.vcd", ".endc", ".end"])
+    spice.run(deck, tmp_path, "det")
+    waves = L.read_vcd(tmp_path / "det.vcd")
+    ref = L.rising(waves["refd"])
+    rise, fall = L.rising(waves["amphigh"]), L.falling(waves["amphigh"])
+    assert len(rise) == 1 and len(fall) == 1
+    assert rise[0] == pytest.approx(ref[ref > 390e-9][0] + D.DETECTOR_T_OUT, abs=25e-12)
+    assert fall[0] == pytest.approx(ref[ref > 890e-9][0] + D.DETECTOR_T_OUT, abs=25e-12)
+
+
 def test_run_cost_reads_the_rusage_lines():
     from model import pll
     log = "No. of Data Rows : 12\nTransient timepoints = 254737\n\nTransient analysis time = 18.6285\n"
@@ -544,11 +591,11 @@ def test_scaled_fit_moves_the_whole_law_to_the_measured_frequency():
 
 def test_loop_deck_drives_the_register_port_and_starts_at_the_lock_point():
     ports = D.module_ports(HEADER)
-    cold = D.loop_deck(small_fit(), ".include x\n", "/tmp/x.osdi", "nagare_ctrl.vvp", ports, 150, 1.2)
+    cold = D.loop_deck(small_fit(), ".include x\n", "/tmp/x.osdi", "nagare_ctrl.vvp", ports, 150, 1.2, 8)
     ins = re.search(r"(?m)^alogic \[(.*?)\]", cold)[1].split()
     assert ins[3:24] == ["zero"] * 21 and "d_source" not in cold and ".ic" not in cold
     fit = small_fit()
-    text = D.loop_deck(fit, ".include x\n", "/tmp/x.osdi", "nagare_ctrl.vvp", ports, 150, 1.2,
+    text = D.loop_deck(fit, ".include x\n", "/tmp/x.osdi", "nagare_ctrl.vvp", ports, 150, 1.2, 8,
                        writes=[(2, 2, 34)], start={"vctrl": 0.63, "vc1": 0.64}, steps=20, grid=1e-9)
     ins = re.search(r"(?m)^alogic \[(.*?)\]", text)[1].split()
     assert ins[3:7] == ["ra3", "ra2", "ra1", "ra0"] and ins[7] == "rw15" and ins[23] == "rwe"
@@ -559,7 +606,7 @@ def test_loop_deck_drives_the_register_port_and_starts_at_the_lock_point():
     assert t_max == pytest.approx(1 / (20 * fit["osc"]["f_max"]), rel=1e-3)
     assert re.search(r"(?m)^linearize v\(vctrl\) .*v\(ph\)", text)
     with pytest.raises(D.DeckError):
-        D.loop_deck(fit, "", "/tmp/x.osdi", "nagare_ctrl.vvp", ports, 150, 1.2, steps=5)
+        D.loop_deck(fit, "", "/tmp/x.osdi", "nagare_ctrl.vvp", ports, 150, 1.2, 8, steps=5)
 
 
 # ---- halt once lock holds -----------------------------------------------------------------------
@@ -577,7 +624,7 @@ def test_halt_end_follows_the_first_lock_from_the_arm():
 
 def test_loop_deck_halts_only_unlinearized_and_on_the_lock_pin():
     ports = D.module_ports(HEADER)
-    text = D.loop_deck(small_fit(), ".include x\n", "/tmp/x.osdi", "nagare_ctrl.vvp", ports, 1800, 1.2,
+    text = D.loop_deck(small_fit(), ".include x\n", "/tmp/x.osdi", "nagare_ctrl.vvp", ports, 1800, 1.2, 8,
                        saved="v(vctrl) v(flag) v(alock)", halt=(20e-9, 2.5e-6))
     control = text[text.index(".control"):]
     assert control.index("stop when time > 2.000000e-08") < control.index("\ntran ") < control.index(
@@ -586,10 +633,10 @@ def test_loop_deck_halts_only_unlinearized_and_on_the_lock_pin():
     assert "let until = halted + 2.500000e-06" in control and "linearize" not in control
     assert "save v(vctrl) v(flag) v(alock)" in control and "write loop.raw v(vctrl) v(flag) v(alock)" in control
     with pytest.raises(D.DeckError):
-        D.loop_deck(small_fit(), "", "/tmp/x.osdi", "nagare_ctrl.vvp", ports, 1800, 1.2, grid=1e-9,
+        D.loop_deck(small_fit(), "", "/tmp/x.osdi", "nagare_ctrl.vvp", ports, 1800, 1.2, 8, grid=1e-9,
                     halt=(20e-9, 2.5e-6))
     with pytest.raises(D.DeckError):
-        D.loop_deck(small_fit(), "", "/tmp/x.osdi", "nagare_ctrl.vvp", ports, 1800, 1.2,
+        D.loop_deck(small_fit(), "", "/tmp/x.osdi", "nagare_ctrl.vvp", ports, 1800, 1.2, 8,
                     saved="v(vctrl) v(flag)", halt=(20e-9, 2.5e-6))
     with pytest.raises(D.DeckError):
         D.halt_lines("tran 1p 1u", 2e-6, 1e-6, 1e-6)
@@ -615,9 +662,14 @@ def test_halt_lines_stop_ngspice_where_halt_end_says(tmp_path, rise, end):
     assert re.search(r"(?m)^Transient timepoints = \d+", log)
 
 
-def write_cold_record(folder, t_end, t_entry=4.62e-6, t_lock=4.7e-6):
+# the tail: 9 from the search at code 63, 7 from the one at the baseline before cp_en (4.48 us)
+TAILS = [(0.0, 8), (0.40e-6, 12), (0.52e-6, 10), (0.64e-6, 9),
+         (4.22e-6, 8), (4.34e-6, 4), (4.40e-6, 6), (4.46e-6, 7)]
+
+
+def write_cold_record(folder, t_end, t_entry=4.62e-6, t_lock=4.7e-6, tails=TAILS, tail_bits=4):
     """A cold start's record: the search from 0.227 us, code 35, fb 200 ps late until t_entry and 5 ps
-    after it, lock rising at t_lock, the run ending at t_end."""
+    after it, lock rising at t_lock, the run ending at t_end; the tail code's changes `tails`."""
     ref = 2e-9 + np.arange(int((t_end - 2e-9) * 150e6) + 1) / 150e6
     fb = ref + np.where(ref < t_entry, 200e-12, 5e-12)
     signals = {"refd": ref, "fbd": fb}
@@ -629,6 +681,8 @@ def write_cold_record(folder, t_end, t_entry=4.62e-6, t_lock=4.7e-6):
     changes["calfail"] = [(0.0, 0)]
     for bit in range(6):
         changes[f"bank{bit}"] = [(0.0, (35 >> bit) & 1)]
+    for bit in range(tail_bits):
+        changes[f"tail{bit}"] = [(t, code >> bit & 1) for t, code in tails]
     codes = {name: chr(33 + k) for k, name in enumerate(changes)}
     events = sorted((t, codes[name], v) for name, pairs in changes.items() for t, v in pairs if t <= t_end)
     lines = ["$timescale 1 fs $end"] + [f"$var wire 1 {c} {name} $end" for name, c in codes.items()]
@@ -653,6 +707,13 @@ def test_cold_figures_of_a_halted_record(tmp_path):
     assert figures["phase_entry_us"] == pytest.approx(4.62 - 0.02, abs=0.007)
     assert figures["cold_run_us"] == pytest.approx(7.21)
     assert figures["code"] == 35 and figures["vctrl_lock_v"] == pytest.approx(0.67)
+    assert (figures["tail_code_63"], figures["tail_code"], figures["tail_steps_pump"]) == (9, 7, 0)
+    write_cold_record(tmp_path, 7.21e-6, tails=TAILS + [(5.0e-6, 8), (5.5e-6, 7)])
+    figures, _ = pll.cold_figures(tmp_path, small_fit(), pll.COLD_CYCLES, halt)
+    assert (figures["tail_code_63"], figures["tail_code"], figures["tail_steps_pump"]) == (9, 7, 2)
+    write_cold_record(tmp_path, 7.21e-6, tail_bits=3)
+    with pytest.raises(L.LockError, match="tail bit"):
+        pll.cold_figures(tmp_path, small_fit(), pll.COLD_CYCLES, halt)
     # stopped before lock + 2.5 us, or read as a whole 12 us run: no figure
     write_cold_record(tmp_path, 7.0e-6)
     with pytest.raises(pll.BenchError, match="stopped"):

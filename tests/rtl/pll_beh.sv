@@ -3,6 +3,7 @@
 module pll_beh (
     input  logic [5:0] bank,
     input  logic [3:0] p,
+    input  logic [3:0] tail,
     input  logic       div_rst,
     input  logic       cp_en,
     input  logic       preset,
@@ -11,7 +12,8 @@ module pll_beh (
     output logic       ref_clk,
     output logic       fb_clk,
     output logic       early,
-    output logic       inwin
+    output logic       inwin,
+    output logic       amp_high
 );
     // SETTINGS, SET BY THE BENCH BEFORE EACH CASE
     real t_ref     = 1000.0 / 150.0;  // ns
@@ -32,6 +34,13 @@ module pll_beh (
     bit  dead      = 0;               // divider never gives an edge
     real f_stuck   = 0.0;             // if not 0, the pump has no effect and vctrl sits at a rail
     integer inwin_force = -1;         // -1 from the phase, else inwin held at 0 or 1
+    // The detector reads high from tail code amp_target on at code 63, and from
+    // amp_per_code fewer codes a bank code below 63, since the swing grows as the bank empties.
+    integer amp_target  = 8;
+    real    amp_per_code = 0.0;
+    integer amp_stuck   = -1;         // -1 from the code, else amp_high held at 0 or 1
+    real    t_det       = 90.0;       // tail step to the held node's new level, ns
+    real    kt          = 0.0;        // GHz per tail code, from the tail's pull on the tank
 
     // OBSERVATIONS
     real    last_lag = 0.0;           // last fb edge minus the nearest ref edge
@@ -43,6 +52,8 @@ module pll_beh (
     integer bank_wait_bad = 0;        // divider released under 15 ns after a code change
     real    bank_wait_min = 1.0e9;
     integer releases = 0;
+    integer tail_steps = 0;           // every change of the tail code
+    integer tail_steps_pump = 0;      // those while the pump is on
 
     // REFERENCE
     integer k_ref = 0;
@@ -62,7 +73,7 @@ module pll_beh (
     // OSCILLATOR AND DIVIDER
     // With preset low and the pump off, vctrl holds its last value: f_hold.
     function automatic real f_code();
-        f_code = f0 + kc * (c_star - bank);
+        f_code = f0 + kc * (c_star - bank) + kt * (tail - 8.0);
     endfunction
 
     function automatic real f_now();
@@ -82,11 +93,13 @@ module pll_beh (
     always @(div_rst) rst_d <= #(b_min - t_out + 1.0 / f0) div_rst;
 
     integer cnt = 0, nmod = 30;
+    bit     osc_up = 0;
     initial begin
         fb_clk = 1'b0;
         forever begin
             wait (osc_en === 1'b1);
             #(t_startup + vco_ph);
+            osc_up = 1;
             while (osc_en === 1'b1) begin
                 f_last = f_now();
                 #(1.0 / f_last);
@@ -99,12 +112,29 @@ module pll_beh (
                     if (cnt >= nmod) begin fb_clk <= #(t_out) 1'b1; cnt = 0; end
                 end
             end
+            osc_up = 0;
         end
+    end
+
+    // AMPLITUDE DETECTOR
+    // The held node follows the tail t_det late; the comparator latches on the ref edge.
+    logic [3:0] tail_held = 4'd8;
+    integer     target_now;
+    initial amp_high = 1'b0;
+    always @(tail) begin
+        tail_held <= #(t_det) tail;
+        tail_steps = tail_steps + 1;
+        if (cp_en === 1'b1) tail_steps_pump = tail_steps_pump + 1;
+    end
+    always @(posedge ref_clk) begin
+        target_now = amp_target - $rtoi(amp_per_code * (63 - bank));
+        if (amp_stuck >= 0) amp_high <= #(0.3) (amp_stuck == 1);
+        else amp_high <= #(0.3) osc_up && (int'(tail_held) >= target_now);
     end
 
     // BANK SETTLING CHECK
     real t_bank = -1.0e9;
-    always @(bank) t_bank = $realtime;
+    always @(bank or tail) t_bank = $realtime;
     always @(negedge div_rst)
         if ($realtime > 1.0) begin
             releases = releases + 1;

@@ -27,6 +27,7 @@ BENCHES = {
     "phase_f0": (["pll_beh.sv", "tb_phase.sv"], {"tb_phase.F_PH": "0", "tb_phase.LABEL": '"F0"'}),
     "reset": (["tb_reset.sv"], {}),
     "loop": (["pll_beh.sv", "tb_loop.sv"], {}),
+    "amp": (["pll_beh.sv", "tb_amp.sv"], {}),
     "spread": (["pll_beh.sv", "tb_spread.sv"], {}),
 }
 

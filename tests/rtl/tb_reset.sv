@@ -3,9 +3,9 @@
 module tb_reset;
     logic ref_clk = 1'b0, fb_clk = 1'b0, fb_run = 1'b0, rst_n;
     logic [3:0] reg_addr = 4'd0; logic [15:0] reg_wdata = 16'd0; logic reg_we = 1'b0;
-    logic early = 1'b0, inwin = 1'b0;
+    logic early = 1'b0, inwin = 1'b0, amp_high = 1'b0;
     logic [15:0] reg_rdata;
-    logic [5:0] bank; logic [3:0] p;
+    logic [5:0] bank; logic [3:0] p, tail;
     logic div_rst, cp_en, preset, osc_en, lock, lol, flock, cal_fail, wide;
 
     nagare_ctrl dut (.*);
@@ -26,6 +26,7 @@ module tb_reset;
         if (!known(reg_rdata, 16)) u++;
         if (!known({10'd0, bank}, 16)) u++;
         if (!known({12'd0, p}, 16)) u++;
+        if (!known({12'd0, tail}, 16)) u++;
         if (!known(div_rst, 1)) u++;
         if (!known(cp_en, 1)) u++;
         if (!known(preset, 1)) u++;
@@ -38,15 +39,15 @@ module tb_reset;
         unknown = unknown + u;
         cases++;
         // values held in reset: oscillator off, divider held at N = 30, pump off, vctrl preset
-        if (u != 0 || (in_reset && !(bank === 6'd32 && p === 4'd14 && div_rst === 1'b1 &&
+        if (u != 0 || (in_reset && !(bank === 6'd32 && p === 4'd14 && tail === 4'd8 && div_rst === 1'b1 &&
                 cp_en === 1'b0 && preset === 1'b1 && osc_en === 1'b0 && lock === 1'b0 &&
                 lol === 1'b0 && flock === 1'b0 && cal_fail === 1'b0 && wide === 1'b0 &&
                 reg_rdata === 16'h0520)) || (!in_reset && (p !== 4'd14 || cp_en !== 1'b0 || preset !== 1'b1))) begin
             failures++;
-            $display("FAIL reset %s: %0d unknown outputs; bank %b p %b div_rst %b cp_en %b preset %b osc_en %b lock %b flock %b cal_fail %b rdata %h",
-                     name, u, bank, p, div_rst, cp_en, preset, osc_en, lock, flock, cal_fail, reg_rdata);
+            $display("FAIL reset %s: %0d unknown outputs; bank %b p %b tail %b div_rst %b cp_en %b preset %b osc_en %b lock %b flock %b cal_fail %b rdata %h",
+                     name, u, bank, p, tail, div_rst, cp_en, preset, osc_en, lock, flock, cal_fail, reg_rdata);
         end else
-            $display("case reset %s: all 12 output ports known ok", name);
+            $display("case reset %s: all 13 output ports known ok", name);
     endtask
 
     initial begin

@@ -7,10 +7,11 @@ module tb_spread;
     logic [3:0] reg_addr = 4'd0; logic [15:0] reg_wdata = 16'd0; logic reg_we = 1'b0;
     logic [15:0] reg_rdata;
     logic ref_clk, fb_clk, early, inwin;
-    logic [5:0] bank; logic [3:0] p;
+    logic [5:0] bank; logic [3:0] p, tail; logic amp_high;
     logic div_rst, cp_en, preset, osc_en, lock, lol, flock, cal_fail, wide;
 
-    pll_beh m (.bank, .p, .div_rst, .cp_en, .preset, .osc_en, .wide, .ref_clk, .fb_clk, .early, .inwin);
+    pll_beh m (.bank, .p, .tail, .div_rst, .cp_en, .preset, .osc_en, .wide, .ref_clk, .fb_clk, .early, .inwin,
+               .amp_high);
     nagare_ctrl dut (.*);
 
     integer failures = 0, cases = 0;

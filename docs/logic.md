@@ -1,9 +1,9 @@
 # Control logic
 
-The logic calibrates the oscillator's bank, lines the feedback up with the reference, turns the
-pump on and watches lock. It runs in two clock domains. The ref domain (ref_clk, 150 MHz) holds
-the sequencer, the frequency race and search, the phase step, the lock detector and the
-registers. The fb domain (fb_clk, the divider's output, up to 200 MHz) holds the Gray count of
+The logic calibrates the oscillator's amplitude and bank, lines the feedback up with the reference,
+turns the pump on and watches lock. It runs in two clock domains. The ref domain (ref_clk, 150 MHz)
+holds the sequencer, the amplitude and frequency searches, the phase step, the lock detector and
+the registers. The fb domain (fb_clk, the divider's output, up to 200 MHz) holds the Gray count of
 feedback edges, the spread profile, the MASH 1-1 and the p[3:0] register, so the modulus changes
 right after a feedback edge. The two clocks are asynchronous. The RTL is synthesisable
 SystemVerilog for sg13g2_stdcell in `rtl/` (`nagare_ctrl.sv` is the top), and every module has a
@@ -20,8 +20,10 @@ timescale because d_cosim with Icarus needs one.
 | reg_rdata | out | 16 | the register at reg_addr |
 | early | in | 1 | pfd DN state sampled on the ref edge |
 | inwin | in | 1 | pfd phase window flag (0.15 ns, or 0.6 ns with wide) |
+| amp_high | in | 1 | amplitude comparator, latched on the rising edge of ref_clk: 1 when the tank's differential peak is above its threshold |
 | bank | out | 6 | oscillator bank code |
 | p | out | 4 | divider modulus minus 16 |
+| tail | out | 4 | oscillator tail code (t3..t0) |
 | div_rst | out | 1 | divider held and fb domain cleared |
 | cp_en | out | 1 | pump on |
 | preset | out | 1 | vctrl driven to vmid |
@@ -48,8 +50,10 @@ flop holds its reset value until it is written, so its release cannot meet a cha
 | 7 | LOL_RUN | [5:0] consecutive inwin-low cycles for loss of lock | 32 | 8 to 63 |
 | 8 | LOL_DIFF | [3:0] count difference in 64 cycles for loss of lock | 2 | 2 to 15 |
 | 9 | NOLOCK | [9:0] cycles from cp_en to cal_fail without lock | 600 (4 us) | 150 to 1023 |
+| 10 | TAIL | [3:0] tail code, [4] hold, [5] amplitude search running (read only) | 0x0008 | a write with hold 1 puts [3:0] in force and skips the amplitude searches; hold 0 returns the code to them, and the code in force stays until the next search. [3:0] reads the code in force |
+| 11 | AMP_WAIT | [5:0] reference cycles from a tail step to the comparator reading it | 16 | 4 to 63 |
 
-Addresses 10 to 15 read 0. A refused write leaves the register as it was, and the read-back
+Addresses 12 to 15 read 0. A refused write leaves the register as it was, and the read-back
 shows it. We refuse these writes because the fb domain reads the values as quasi-static data
 without a handshake.
 
@@ -57,17 +61,48 @@ without a handshake.
 
 | step | outputs | length |
 |---|---|---|
-| reset | osc_en 0, div_rst 1, preset 1, cp_en 0, code 32, p 14 | |
-| start-up | osc_en 1, code follows CODE; the divider runs for the last WARM cycles so the fb domain leaves reset | T_START = 45 cycles (0.3 us) |
-| search | preset 1, cp_en 0, races as below | 2.5 to 5.5 us |
+| reset | osc_en 0, div_rst 1, preset 1, cp_en 0, code 32, tail 8, p 14 | |
+| start-up | osc_en 1, code 63; the divider runs for the last WARM cycles so the fb domain leaves reset | T_START = 45 cycles (0.3 us) |
+| amplitude at code 63 | divider held, tail searched on amp_high | 72 cycles (0.48 us), 90 when the result is 1 |
+| search | preset 1, cp_en 0, code from CODE, races as below | 2.5 to 5.5 us |
+| amplitude at the baseline | divider held, tail searched again | 72 or 90 cycles |
 | phase step | coarse then fine, below | up to 0.5 us |
 | pump | preset 0, cp_en 1 | lock in about 0.25 us |
 | lock | lock 1, loss of lock watched | |
 
 skip_search and CODE written by ref edge 40 after the release of rst_n are taken when the
-start-up wait ends. The search is then skipped, flock rises and the phase step starts on the
-stored code. This is how a chip keeps its calibration, and the model's long runs start near lock
-with it. cal_fail stops the sequence with preset 1 and cp_en 0 and holds until reset.
+start-up wait ends. The frequency search and the amplitude search at code 63 are then skipped,
+flock rises, the amplitude is searched at the stored code and the phase step starts on it. This is
+how a chip keeps its calibration, and the model's long runs start near lock with it. A TAIL write
+with hold set skips the amplitude searches as well. cal_fail stops the sequence with preset 1 and
+cp_en 0 and holds until reset.
+
+### Amplitude calibration
+
+The tank's swing is set by the tail code. The comparator amp_high reads 1 when the tank's
+differential peak is above its threshold (about 0.75 V), and the logic looks for the least code
+that reads 1. It searches twice. The first search runs at code 63, where the bank is fullest and
+the swing least, so that every code the frequency search visits swings at least as much. The
+second runs at the baseline after FLOCK, before the phase step. The tail's pull on the tank
+frequency (about 0.45 MHz a code) falls within the search's residual of half a bank step, so the
+baseline is not searched again.
+
+The search is a successive approximation from the MSB. Each step sets a trial code, waits
+AMP_WAIT + 2 reference cycles and reads amp_high. A trial that reads 0 is kept, so after four
+steps the search holds the largest code that reads 0, and the result is one code above it. When
+every trial read 1, code 0 is read in a fifth step. The search ends in cal_fail when code 15 still
+reads 0 (the tank cannot reach the threshold, or the comparator is stuck low) or when code 0
+already reads 1 (stuck high), with preset held as for the other causes.
+
+AMP_WAIT covers the tail's step, the tank's envelope and the detector's held node, and is to be
+set from the detector's measured settling. amp_high leaves a comparator latched on the same
+rising edge of ref_clk, so a single flop takes it one cycle later and no synchroniser is needed.
+The decision of a step therefore reads the comparator's latch of AMP_WAIT cycles after the trial.
+
+The code is held in lock, in standby and through a relock from standby. We do not track in lock:
+with one threshold the code would toggle between two neighbours every count, a frequency
+modulation that neither the lock detector nor the noise estimate would see. A recalibration after
+loss of lock (recal_en) searches the amplitude at code 63 and at the new baseline again.
 
 ### Frequency race and search
 
@@ -98,9 +133,9 @@ B_CYC T_out must not exceed the least L. W(g) >= 2 r_max / (g s T_ref) then foll
 With r_max = 1.117 ns, s = 0.0024 (11 MHz a code) and T_ref = 6.667 ns, W1 must be at least 139.6,
 against the 128 of the logic, so the margin of the rule falls from 2 to 1.83 at ss with the latest
 restart. The windows are not changed yet (signoff/pending, race_windows). The b figures are from
-the divider as mended for the slow corner, with the releases spread over D1's cycle (docs/divider.md).
-t_logic is an estimate until the routed delay is known, and B_CYC and W are to be derived again
-when b, t_early or t_logic change.
+the divider as mended for the slow corner, with the releases spread over D1's cycle
+(docs/divider.md). t_logic is an estimate until the routed delay is known, and B_CYC and W are to
+be derived again when b, t_early or t_logic change.
 
 Fast raises the code. The search starts at CODE with gain 16, and the gain halves on each change
 of direction and on a pin at 0 or 63. A change of direction at gain 1 is FLOCK, with the slow code
@@ -113,10 +148,11 @@ cal_fail.
 
 A bank bit switched off leaves the tank low for a while, so the divider is never released within
 BANK_WAIT = 3 ref cycles (20 ns, covering the 15 ns allowed for the bank to settle) of a code
-change. The wait is taken from a counter of ref edges since the code last changed, whatever
-changed it, so the search's moves, FLOCK's +1, a recalibration's start code, skip_search's stored
-code and a CODE write during start-up all pass through it. A relock keeps its code and waits only
-for the oscillator. Every bench checks each release of the divider against the last code change.
+change. The wait is taken from a counter of ref edges since the code or the tail last changed,
+whatever changed it, so the search's moves, FLOCK's +1, a recalibration's start code, skip_search's
+stored code and the last step of an amplitude search all pass through it. This assumes the tail's
+own step settles within the same 15 ns. A relock keeps its code and waits only for the oscillator.
+Every bench checks each release of the divider against the last code change.
 
 ### Phase step
 
@@ -179,17 +215,23 @@ relock that cannot lock then ends in NOLOCK. Clearing standby relocks. The oscil
 - div_rst clears the MASH, p and the race cycle count asynchronously. It is raised and released
   while fb_clk is stopped, so its release cannot meet a feedback edge.
 - early and inwin are taken on the falling edge of ref_clk, half a period from their change.
+- amp_high is taken by one flop on the rising edge of ref_clk, a whole period after the
+  comparator's latch on the edge before.
+- tail and bank are quasi-static controls of the analog, changed only by ref_clk flops.
 
 ## Timing
 
 | budget | steps | total |
 |---|---|---|
-| cold lock | start-up 0.3 + search 5.2 (worst measured, start-up taken off, bank waits in) + phase 0.5 + pump and qualification 0.6 us | 6.6 us against 10 us |
+| cold lock | start-up 0.3 + amplitude 0.6 + search 5.2 (worst measured, start-up taken off, bank waits in) + amplitude 0.6 + phase 0.5 + pump and qualification 0.6 us | 7.8 us against 10 us |
 | relock | start-up 0.2 + phase 0.4 + pump 0.8 + qualification 0.3 us | 1.7 us against 2 us |
 
-A race costs RST_CYC (which covers BANK_WAIT) plus W + 2 ref cycles. The search takes 7 to 12
-races (60 random targets at b_min 1.91 ns), so the bank waits add at most 0.24 us. The search misses the 6 us stretch row of cold lock
-because one B_CYC serves corners whose lateness differs by 0.94 ns.
+An amplitude search costs four steps of AMP_WAIT + 2 cycles (72 cycles, 0.48 us), or five (0.6 us)
+when the result is 1. A race costs RST_CYC (which covers BANK_WAIT) plus W + 2 ref cycles. The
+search takes 7 to 12 races (60 random targets at b_min 1.91 ns), so the bank waits add at most 0.24
+us. The cold start can miss the 6 us stretch row, because one B_CYC serves corners whose lateness
+differs by 0.94 ns and the two amplitude searches add 0.96 us (the loop model gives 6.23 us at tt,
+5.62 at ss and 5.65 at ff).
 
 fb_clk is timed at 5.0 ns. The MASH takes its fraction from a flop, and the profile's
 saturation flags are set a cycle ahead, so the longest fb paths are the MASH's three-input sum on
@@ -208,8 +250,10 @@ fails. Outputs go to `build/run/logic/`. Every bench is bounded in ref cycles an
 seeds. `tests/rtl/pll_beh.sv` is the behavioural analog. Its oscillator falls 11 MHz a code, its
 divider restarts with latency b_min plus the wait for an oscillator edge, its pump is
 proportional (optionally with an integral term) and clamped to a fine range, and vctrl holds its
-last value while preset and cp_en are both 0. It checks every release of the divider against the
-last code change.
+last value while preset and cp_en are both 0. Its amplitude comparator reads 1 from a target tail
+code on, with the held node following the tail 90 ns late (under the 107 ns of AMP_WAIT), and can
+be stuck at either level. It checks every release of the divider against the last code or tail
+change.
 
 | bench | cases | checks |
 |---|---|---|
@@ -217,8 +261,9 @@ last code change.
 | tb_search, at b_min 1.19 and 1.91 ns | 31 + 31 | targets across the bank, a steep bank, a dead divider, end codes on, beyond by a fraction, 1.5 codes and beyond the fine range, bank waits |
 | tb_search_stat, both b_min | 200 + 200 | seeded random targets, all within one code |
 | tb_phase, F_PH 34734 and 0 | 11 + 11 | cold start from several phases, step end, lock, stuck pump |
-| tb_reset | 5 | no unknown output through reset and release |
+| tb_reset | 5 | no unknown output (tail included) through reset and release |
 | tb_loop | 16 | registers, status, skip_search, standby and relock, loss of lock three ways, recalibration, cal_fail after it, a second recalibration after RECAL_HOLD, aligned crossing, bank waits |
+| tb_amp | 17 | amplitude targets 1, 7, 8 and 15 at both searches, with their lengths; target 0, a target beyond code 15 and a comparator stuck high or low end in cal_fail; a lower target at the baseline than at code 63; 4000 cycles in lock with the comparator moved both ways and no tail step; the code kept through standby and relock; the searches again on a recalibration; TAIL and AMP_WAIT reset values, clamps and a longer wait; the TAIL override from start-up and in lock; bank and tail waits |
 | tb_spread | 4 | two periods at full depth and a shallow profile, clearing on the way up, bank waits |
 
 The crossing case holds the feedback on the reference and resolves each Gray bit that changes
@@ -226,17 +271,18 @@ within 0.2 ns of a ref edge to its old or new value at random with a fixed seed.
 
 ## Results
 
-From the run of these defaults (behavioural model, not a figure of the circuits), all 518 cases
+From the run of these defaults (behavioural model, not a figure of the circuits), all 535 cases
 pass and no output is unknown after reset.
 
 | figure | value |
 |---|---|
-| code error over 200 random targets | -0.16 to +0.91 (b_min 1.19 ns), -0.94 to +0.59 (1.91 ns) |
-| search, reset release to FLOCK | mean 499 and 561, worst 700 and 823 cycles (4.67 and 5.49 us) |
-| phase step end after the reference | 0.02 to 0.27 ns |
-| cold start to lock | 5.06 us at most, ideal pump |
+| code error over 200 random targets | -0.21 to +0.92 (b_min 1.19 ns), -0.86 to +0.57 (1.91 ns) |
+| reset release to FLOCK, amplitude search at code 63 included | mean 569 and 635, worst 794 and 895 cycles (5.29 and 5.97 us) |
+| amplitude search | 72 cycles (0.48 us), 90 (0.60 us) when the result is 1 |
+| phase step end after the reference | 0.00 to 0.28 ns |
+| cold start to lock | 6.03 us at most, ideal pump |
 | relock after standby | 0.70 us |
 | spread period, mean N | 31.28 us, 29.92498 against 29.92500 from F |
-| synthesis | 2175 cells, 34 400 um² (typ Liberty, Yosys and abc) |
+| synthesis | 2355 cells, 37 300 um² (typ Liberty, Yosys and abc) |
 
 The OpenROAD flow (both clocks, the output delay on p, the crossing constraints) has not been run.

@@ -38,11 +38,13 @@ period after it.
 | 300 (2 us) | CONTROL | skip_search with standby (relock run) or with spread_en (spread run) |
 | 450 (3 us) | CONTROL | skip_search (relock run: standby released) |
 
-With skip_search the logic goes from its start-up wait to the phase step and the pump, and locks
-about 0.9 us after reset at tt. A run in which lock is not high at edge 300 gives no figure.
+With skip_search the logic goes from its start-up wait to the amplitude search at the stored
+code (0.48 us), the phase step and the pump, and locks about 1.4 us after reset at tt. A run in
+which lock is not high at edge 300 gives no figure.
 
 - Relock run, at most 1275 reference cycles at 20 steps an oscillator cycle. Standby holds the codes and
-  vctrl (pump, oscillator and divider off, preset off) for 1 us. relock_us is lock_time's figure
+  vctrl (pump, oscillator and divider off, preset off) for 1 us, the tail code included: a run in
+  which the tail code changes after standby gives no figure. relock_us is lock_time's figure
   counted from the ref edge that releases standby, using only the edges after it: the later of the
   last entry into +-50 ps, held 2 us to the run's end, and the rise of lock. The run ends 5.5 us
   after the release, so a relock of up to 3.5 us still gives a figure. The model has no leakage on
@@ -107,7 +109,8 @@ whole transistor loop from a 1 ns error (deck A) takes 45 to 70 minutes a corner
 Deck A (`benches/deck_a.py`) stays as `make loop-full CORNER=...`, outside CI.
 
 Files: `model/osc.va` (oscillator), `model/deck.py` (deck writers), `model/fit.py` (fits, block runs,
-loop margin), `model/lock.py` (VCD reader, lock time, bank codes), `model/pll.py` (the benches).
+loop margin), `model/lock.py` (VCD reader, lock time, bank and tail codes), `model/pll.py` (the
+benches).
 OpenVAF and Icarus compile into the run folder on every run.
 
 ## Equations
@@ -149,6 +152,15 @@ an AND whose delay makes the measured reset pulse; early = DN sampled on the ref
 flipping at the measured feedback lead; inwin = (UP over at ref + t_DN + reset + lag) and (DN over
 at fb + t_UP + reset + lead), with the measured (lead, lag) of the narrow window, or the wide one
 when `wide`.
+
+Amplitude detector (design review R26): amp_high = ok (tail >= t_c), where t_c is the corner's
+calibrated tail code (`benches/tail.py`, the code the oscillator bench calibrates at code 63) and
+ok is the tank grown past half its amplitude. The result passes a 90 ns delay, the detector's
+held node (an estimate until the detector's bench measures it, under the logic's 107 ns wait),
+and a flop clocked by the reference with 100 ps clock-to-output, as the clocked comparator. The
+logic's two amplitude searches therefore end on t_c, and their time (72 reference cycles each,
+90 when t_c is 1) is in the cold start. The cold start prints the two results (tail_code_63,
+tail_code) and the tail changes after cp_en (tail_steps_pump, 0 by design).
 
 Charge pump: I = up Iup(vctrl) - dn Idn(vctrl), the bench's tables, switched by the PFD's UP and DN
 gated by cp_en, each a linear ramp that reaches 90 % at the measured switch-on time. Preset: into
@@ -197,6 +209,9 @@ errors against the points they were fitted on (`fit_osc_worst_mhz`, `fit_lpf_wor
   with the same vctrl load); no bench repeats the comparison.
 - The divider's per-stage sampling of p (one sampling instant stands for the window) and the change
   of its restart latency with the tank frequency during the search.
+- The tail's effect on the tank. The model's oscillator keeps its frequency and amplitude at any
+  tail code, so the searches give t_c at code 63 and at the baseline alike, and the tail's pull
+  on the frequency (about 0.45 MHz a code) is left out.
 - The logic's timing beyond one clock-to-output delay on every output (0.5 ns, an estimate until the
   routed delay is known; it adds to the divider's restart latency in every race).
 
@@ -207,7 +222,8 @@ machine (load 4 to 7), took 4.9 minutes at tt, 5.2 at ss and 5.0 at ff.
 
 | run (tt) | time points | analysis s |
 |---|---|---|
-| cold start, 20 steps, halted at 7.22 us | 757 683 | 42.5 |
+| cold start, 20 steps, halted at 7.22 us (before the amplitude calibration) | 757 683 | 42.5 |
+| cold start with the amplitude calibration, halted at 8.75 us | 917 119 | 42.0 |
 | relock, 20 steps, halted | 660 577 | 37.4 |
 | spread, 12 steps | 2 874 644 | 159.8 |
 | -1 % step | 808 131 | 24.6 |
@@ -276,3 +292,22 @@ span 4477.6 to 4500.0 MHz. An ideal triangle of 22.5 MHz seen through the same a
 0.492 %. The extra 0.006 % comes from the turns of the profile, either its ends or the loop's
 overshoot there, which these runs do not separate. In the same runs the cold start locked in 4.70 us (tt),
 4.71 us (ss) and 4.62 us (ff).
+
+### With the amplitude calibration
+
+Under `signoff sim signoff/pll.toml model` at each corner, one after the other, on the cells of
+commit 84bb511 (the core before its tail code, benches/tail.py's code 8 at every corner) with the
+logic's amplitude calibration and this model. Both searches end on code 8 at every corner, and the
+tail never moves once the pump is on.
+
+| corner | cold_lock_us (before) | FLOCK | code | relock_us | spread_pct | bench |
+|---|---|---|---|---|---|---|
+| tt | 6.227 (4.701) | 5.18 us | 35 | 0.774 | 0.4987 | 5.8 min |
+| ss | 5.621 (4.707) | 4.61 us | 25 | 0.754 | 0.4974 | 4.9 min |
+| ff | 5.647 (4.687) | 4.58 us | 45 | 0.754 | 0.4974 | 5.5 min |
+
+The two searches take 0.96 us. At tt the cold start grew by 1.53 us and missed the 6 us stretch,
+because the frequency search, which starts 0.48 us later than before, also walked up at gain 1
+(32, 33, 34, 35) and ended on 35, where 34 is nearest 4.5 GHz at vmid. The relock at tt rose by
+three reference cycles, from a phase step that started at another phase.
+
