@@ -13,9 +13,10 @@ CELLS = ("outbuf", "osc_core", "coil", "bias") + (("div_cml23",) if DIVIDER else
 CODE = 32               # bank code: near 4.5 GHz at 0.65 V on the oscillator bench at tt
 VCTRL = 0.65
 KICK = 0.04             # V either side of the tank's operating point at t = 0
-# The four AC-coupled bias points settle in cascade, slowest at ss (a tail near 2 ns). Each time
-# leaves at most 0.015 % of duty against a 30 to 40 ns run; a corner not listed gets the longest.
-SETTLE = {"tt": 12e-9, "ss": 20e-9, "ff": 8e-9}
+# The AC-coupled bias points settle in cascade after the tank starts, slowest at ss. Each time is
+# about 1.5 ns past the last sample seen within 0.02 % of a 30 ns run; a corner not listed gets
+# the longest.
+SETTLE = {"tt": 5.5e-9, "ss": 10.5e-9, "ff": 3.5e-9}
 CYCLES = 16
 DRIFT = 0.04            # % duty, second half of the cycles against the first; more fails the run
 STEPS_PER_CYCLE = 50

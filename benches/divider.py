@@ -12,12 +12,16 @@ from benches.measure import MeasureError, edges  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"         # the divider's cells; --cells DIR points the bench at other copies
 
-# Bank edges a corner (GHz), oscillator bench on the schematic (osc_core with the divider's and
-# buffer's inputs): code 63 at vctrl 0.3 V and code 0 at 0.9 V. Update from the oscillator datasheet
-# when its figures change; the divider is checked from 0.9 x the lowest to 1.1 x the highest.
+# Bank edges (Hz) of each corner and crossing, from the oscillator bench at that same point
+# (f_low_ghz, f_high_ghz at its calibrated tail code): the divider is checked from 0.9 x the lowest
+# to 1.1 x the highest. A point with no band of its own gets no figure.
 BAND = {"tt": (4.0815e9, 5.1106e9), "ss": (3.967e9, 4.9971e9), "ff": (4.2035e9, 5.1962e9)}
-# Tank swing a side (V): about 0.4 V at tt; ss keeps at least 0.6 V differential peak.
-AMPLITUDE = {"tt": 0.4, "ss": 0.3, "ff": 0.4}
+# The least tank swing the amplitude calibration can leave: the detector's threshold 10 % under its
+# 0.75 V differential target, the tail one code under the code it picks, at code 63.
+TARGET_VPK = 0.75
+THRESHOLD_LOW = 0.90
+TAIL_STEP = 0.06           # swing's relative step a tail code at code 63 (oscillator bench)
+LEAST_SWING = TARGET_VPK * THRESHOLD_LOW * (1 - TAIL_STEP)
 R_SOURCE = 150.0
 STEPS_PER_CYCLE = 50      # runs by hand (cells' power, MASH)
 COUNT_STEPS = 30          # the ss failure at 1.1 x the top reads the same down to 30, not at 25
@@ -295,19 +299,25 @@ SAVED = "v(inp) v(inn) v(fb) v(rst) v(p0) v(p1) v(p2) v(p3) i(vdiv) v(xdut.ck1) 
 
 
 def process_of(s):
-    """The corner whose tables (band, swing, latency guess) serve s: its own, or at a crossing of
-    process, supply, temperature and passives, its process corner's."""
-    if s.corner in BAND:
+    """The corner whose latency guess serves s: its own, or at a crossing, its process corner's."""
+    if s.corner in LAT_EST:
         return s.corner
     process = os.environ.get("SIGNOFF_PROCESS")
-    if process not in BAND:
-        raise DividerError(f"no band, swing or latency guess for corner {s.corner!r} (process {process!r})")
+    if process not in LAT_EST:
+        raise DividerError(f"no latency guess for corner {s.corner!r} (process {process!r})")
     return process
+
+
+def band_of(s):
+    """The bank's edges at the corner or crossing of s, never another point's."""
+    if s.corner not in BAND:
+        raise DividerError(f"no bank edges for {s.corner!r}: run the oscillator bench there first")
+    return BAND[s.corner]
 
 
 def simulate(s, f, sched, stem, steps=STEPS_PER_CYCLE, amplitude=None):
     """Run the schedule at frequency f with `steps` time points a tank period; return (waveforms, cost)."""
-    amplitude = AMPLITUDE[process_of(s)] if amplitude is None else amplitude
+    amplitude = LEAST_SWING / 2 if amplitude is None else amplitude
     T = 1.0 / f
     step = T / steps
     stop = sched.stop()
@@ -618,8 +628,8 @@ v3 vd3 0 {vdd}
 xbias en ibcp ibosc ibias ibbuf ibdet vmid vdd 0 bias
 xddet ibdet ibdet 0 0 sg13_lv_nmos w=2u l=0.5u
 xen en vdd 0 sg13g2_tiehi
-vsp sp 0 sin({vdd} {AMPLITUDE[process_of(s)]} {f} 0 0 0)
-vsn sn 0 sin({vdd} {-AMPLITUDE[process_of(s)]} {f} 0 0 0)
+vsp sp 0 sin({vdd} {LEAST_SWING / 2} {f} 0 0 0)
+vsn sn 0 sin({vdd} {-LEAST_SWING / 2} {f} 0 0 0)
 rsp sp inp {R_SOURCE}
 rsn sn inn {R_SOURCE}
 vrd rstd 0 pwl(0 0 {16 * T:.6e} 0 {16 * T + EDGE:.6e} {vdd})
@@ -737,7 +747,7 @@ def main(argv=None):
             raise DividerError("--cells needs a folder")
         use_cells(s, argv[at])
     if "--cells-power" in argv:
-        low, high = BAND[process_of(s)]
+        low, high = band_of(s)
         for f in (F_TIMING, 1.1 * high):
             for name, v in cells_power(s, f).items():
                 print(f"{name.replace('_mw', '')}_{f / 1e9:.2f}ghz_mw = {v:.4g}")
@@ -760,7 +770,7 @@ def main(argv=None):
         print(f"wall_s = {cost['wall']:.4g}")
         return 0 if errors == 0 else 1
 
-    low, high = BAND[process_of(s)]
+    low, high = band_of(s)
     f_lo, f_hi = 0.9 * low, 1.1 * high
     costs, verdicts, firsts = [], {}, 0
     for tag, f, groups in (("hi", f_hi, GROUPS), ("lo", f_lo, LOW_GROUPS)):

@@ -11,10 +11,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches import spice  # noqa: E402
+from benches import spice, tail  # noqa: E402
 from benches.measure import MeasureError, edges  # noqa: E402
 
-CELLS = ("osc_core", "coil", "div_cml23", "outbuf", "bias")
+CELLS = ("osc_core", "coil", "div_cml23", "outbuf", "bias", "amp_det")
 VCTRLS = tuple(round(0.30 + 0.05 * k, 2) for k in range(13))
 ENDS = (0.90, 0.30)
 CODES = tuple(range(64))
@@ -57,6 +57,20 @@ NODE_BAND = 10e-3      # V
 PUSH_STEP = 0.01       # V either side of the corner's supply
 TAIL_HIGH = 0.10       # share added to the core's bias current
 WORKERS = 2            # ngspice runs at once, one thread each
+
+# amplitude calibration
+CAL_BANK = 63          # the least swing of the bank
+VMID_SHARE = 0.542     # vmid over vdd, where the search leaves vctrl
+AMP_TARGET = 0.75      # V differential peak, the detector's threshold
+TAIL_CODES = tuple(range(16))
+AMP_BAND = 3e-3        # V, largest change of a calibration point's swing from its first measured pair to its last
+
+# tail steps across the carries
+TAIL_WINDOW = 8e-9     # s after each change
+SWING_SHARE = 0.01     # swing band, share of its settled value
+
+# stress
+VT_ON = 0.5            # V beyond which a channel is taken to have formed; above the lv devices' threshold at every corner
 
 
 # ---- measurement: pure functions ---------------------------------------------------------------
@@ -215,6 +229,49 @@ def terminal_stress(devices, volts):
     return channel, bulk
 
 
+def mos_kinds(netlist_text, cell="osc_core"):
+    """{device name: "n" or "p"} of the kit MOS devices in a subcircuit."""
+    match = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends", netlist_text)
+    if not match:
+        raise MeasureError(f"no .subckt {cell} in the netlist")
+    kinds = {}
+    for line in match[0].split("\n"):
+        tokens = line.lower().split()
+        found = re.fullmatch(r"sg13_(?:lv|hv)_([np])mos", tokens[5]) if len(tokens) >= 6 and tokens[0].startswith("x") else None
+        if found:
+            kinds[tokens[0]] = found[1]
+    if not kinds:
+        raise MeasureError(f"no kit MOS device in {cell}")
+    return kinds
+
+
+def oxide_stress(devices, kinds, volts, vt=VT_ON):
+    """(largest oxide voltage, largest reverse junction voltage, largest |Vds|) over devices, volts = {node: array}.
+
+    The oxide sees gate to channel while a channel has formed (gate beyond the nearer of source and
+    drain by more than vt), and gate to bulk otherwise. Gate to channel is read at the channel's end
+    farther from the gate's potential. A junction is drain or source against bulk, reverse only."""
+    oxide, junction, vds = 0.0, 0.0, 0.0
+    for name, d, g, s, b in devices:
+        if kinds.get(name) not in ("n", "p"):
+            raise MeasureError(f"no device kind for {name}")
+        try:
+            vd, vg, vs, vb = (np.asarray(volts[n], float) for n in (d, g, s, b))
+        except KeyError as missing:
+            raise MeasureError(f"no waveform for node {missing}") from None
+        if kinds[name] == "n":
+            inverted = vg - np.minimum(vd, vs) > vt
+            reverse = np.maximum(vd, vs) - vb
+        else:
+            inverted = np.maximum(vd, vs) - vg > vt
+            reverse = vb - np.minimum(vd, vs)
+        channel = np.maximum(np.abs(vg - vs), np.abs(vg - vd))
+        oxide = max(oxide, float(np.max(np.where(inverted, channel, np.abs(vg - vb)))))
+        junction = max(junction, float(np.max(reverse)))
+        vds = max(vds, float(np.max(np.abs(vd - vs))))
+    return oxide, max(junction, 0.0), vds
+
+
 def tail_node(netlist_text, cell="osc_core"):
     """The net that joins the sources of the core's cross-coupled pair (drain and gate on the first two ports)."""
     ports, devices = mos_pairs(netlist_text, cell)
@@ -247,14 +304,18 @@ def held(t, vd, vc, current, tail, t0, pairs=HOLD_PAIRS):
     pair_f = 2.0 / (periods[0::2] + periods[1::2])
     span = rises[[0, -1]]
     vmean, imean, tmean = (float(_cycle_means(t, w, span)[0]) for w in waves)
-    peak = np.mean([np.max(vd[(t > a) & (t < b)], initial=0.0) for a, b in zip(rises[:-1], rises[1:])])
+    peaks = np.array([np.max(vd[(t > a) & (t < b)], initial=0.0) for a, b in zip(rises[:-1], rises[1:])])
+    pair_amp = (peaks[0::2] + peaks[1::2]) / 2
     return {"f": n / (span[1] - span[0]), "drift": float(pair_f[-1] - pair_f[0]), "vctrl": vmean,
-            "current": imean, "tail": tmean, "amp": float(peak)}
+            "current": imean, "tail": tmean, "amp": float(np.mean(peaks)), "amp_drift": float(pair_amp[-1] - pair_amp[0])}
 
 
-def unsettled(record, v, tail_preset):
-    """Why a held run cannot be read (an empty list when it can)."""
+def unsettled(record, v, tail_preset, amp_band=None):
+    """Why a held run cannot be read (an empty list when it can). amp_band: the largest change of the swing
+    from the first pair of cycles to the last, where the swing itself is judged."""
     reasons = []
+    if amp_band is not None and not abs(record["amp_drift"]) <= amp_band:
+        reasons.append(f"its swing moved {record['amp_drift'] * 1e3:+.1f} mV")
     if not abs(record["drift"]) <= HOLD_DRIFT:
         reasons.append(f"its pairs of cycles moved {record['drift'] / 1e6:+.3f} MHz")
     if not abs(record["vctrl"] - v) <= VCTRL_TOLERANCE:
@@ -316,11 +377,19 @@ def present(name):
 
 
 def cells_present():
-    """Under signoff every cell of CELLS; by hand, those whose file exists."""
-    import os
-    if os.environ.get("SIGNOFF_HEADER"):
-        return list(CELLS)
-    return [c for c in CELLS if present(c)]
+    """Under signoff the cells of CELLS that its netlist holds, all but amp_det required; by hand, those
+    whose file exists."""
+    if not os.environ.get("SIGNOFF_HEADER"):
+        return [c for c in CELLS if present(c)]
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    have = [c for c in CELLS if re.search(rf"(?im)^\.subckt\s+{c}\s", text)]
+    missing = [c for c in CELLS if c not in have and c != "amp_det"]
+    if missing:
+        raise MeasureError(f"the bench's netlist lacks {', '.join(missing)}: list them in the osc bench's cells")
+    if "amp_det" not in have and present("amp_det"):
+        print("osc bench: amp_det is not among the bench's cells, so its bias diode stands in for the detector's "
+              "input load", file=sys.stderr)
+    return have
 
 
 def _static(name, level):
@@ -332,12 +401,13 @@ def _surroundings(loads, have):
     lines = ["vddr vddr 0 {vdd}"]
     if "bias" in have:
         lines += [_static("en_bias", "{vdd}"),
-                  "xbias en_bias ib_cp ib_osc ib_div ib_buf ib_det vmid vddr 0 bias", "xmdd ib_det ib_det 0 0 sg13_lv_nmos w=2u l=0.5u",
+                  "xbias en_bias ib_cp ib_osc ib_div ib_buf ib_det vmid vddr 0 bias",
                   "* ib_cp goes to the charge pump's diode, estimated as one NMOS of the cp's size",
                   "xmcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.5u"]
     else:
         lines += ["* TEMPORARY until cells/bias.spice exists",
-                  "iosc vddr ib_osc dc 50u", "idiv vddr ib_div dc 50u", "ibuf vddr ib_buf dc 50u"]
+                  "iosc vddr ib_osc dc 50u", "idiv vddr ib_div dc 50u", "ibuf vddr ib_buf dc 50u",
+                  "idet vddr ib_det dc 20u"]
     if loads and "div_cml23" in have:
         lines += [_static("div_p", "0"), _static("div_modin", "0"), _static("div_rst", "0"),
                   "xdiv outp outn div_modin div_modout div_p div_out div_rst ib_div vddr 0 div_cml23",
@@ -358,6 +428,16 @@ def _surroundings(loads, have):
                   "xlbp outp 0 cparasitic c=15f", "xlbn outn 0 cparasitic c=15f"]
     if "outbuf" not in have or not loads:
         lines += ["* the buffer's bias current, into a diode of its size", "xmbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=5u l=0.5u"]
+    if loads and "amp_det" in have:
+        lines += [_static("en_det", "{vdd}"),
+                  "* the reference through 50 Ohm into a kit buffer clocks the detector",
+                  "vref ref_s 0 pulse(0 {vdd} 1n 50p 50p 3.2833n 6.6667n)", "rref ref_s ref 50",
+                  "xrefbuf det_clk ref vddr 0 sg13g2_buf_2",
+                  "xdet outp outn det_clk en_det ib_det amp_high vddr 0 amp_det",
+                  "* amp_high drives one flop input of the logic",
+                  "xwah amp_high 0 cparasitic c=5f"]
+    else:
+        lines += ["* the detector's bias current, into a diode of its size", "xmdd ib_det ib_det 0 0 sg13_lv_nmos w=2u l=0.5u"]
     return "\n".join(lines)
 
 
@@ -368,23 +448,36 @@ def _boost(current):
     return f"vibm ib_osc ib_core 0\niboost vddr ib_core dc {current:.5e}\n"
 
 
+def tail_code_of(s):
+    """The tail code a run of this Setup holds (set by the calibration or taken from benches/tail.py)."""
+    code = getattr(s, "tail_code", None)
+    if code not in TAIL_CODES:
+        raise MeasureError(f"no tail code set for the runs in {s.folder}")
+    return code
+
+
+def _bit_lines(prefix, count, value, timed):
+    return "\n".join(f"v{prefix}{k} {prefix}{k}_s 0 {timed[k]}\nxr{prefix}{k} {prefix}{k}_s {prefix}{k} 0 rppd {R_STATIC} b=0"
+                     if k in timed else _static(f"{prefix}{k}", "{vdd}" if value >> k & 1 else "0") for k in range(count))
+
+
 def _deck(s, code, title, source, t_stop, tmax, loads, probes, have, kick=KICK, preset=None, stem=None, timed=None,
-          boost=0.0, nodeset=None):
+          boost=0.0, nodeset=None, tail_timed=None):
     have = cells_present() if have is None else have
-    timed = timed or {}
-    bits = "\n".join(f"vb{k} b{k}_s 0 {timed[k]}\nxrb{k} b{k}_s b{k} 0 rppd {R_STATIC} b=0" if k in timed
-                      else _static(f"b{k}", "{vdd}" if code >> k & 1 else "0") for k in range(6))
+    bits = _bit_lines("b", 6, code, timed or {}) + "\n" + _bit_lines("t", 4, tail_code_of(s), tail_timed or {})
     saves = " ".join(["v(outp)", "v(outn)", "v(vctrl)", "i(vddo)", *probes])
     presets = "".join(f".ic v({node})={value:.5f}\n" for node, value in (preset or {}).items())
-    return f"""* osc bench: code {code}, {title}
+    return f"""* osc bench: code {code}, tail code {tail_code_of(s)}, {title}
 {s.includes()}.include "{spice.ROOT}/cells/vco.spice"
+* The operating point at ss, 1.14 V, -40 C fails source stepping without a path to ground on every node.
+.option rshunt=1e12
 vddo vddo 0 {{vdd}}
 {_surroundings(loads, have)}
 {bits}
 {_static("osc_en", "{vdd}")}
 vvc vcs 0 {source}
 xrvc vcs vctrl 0 rppd {R_VCTRL} b=0
-{_boost(boost)}xvco outp outn vctrl b0 b1 b2 b3 b4 b5 {"ib_core" if boost else "ib_osc"} osc_en vddo 0 vco
+{_boost(boost)}xvco outp outn vctrl b0 b1 b2 b3 b4 b5 t0 t1 t2 t3 {"ib_core" if boost else "ib_osc"} osc_en vddo 0 vco
 .ic v(outp)={{vdd+{kick:.5g}}} v(outn)={{vdd-{kick:.5g}}}
 {presets}{nodeset_lines(nodeset, {"outp", "outn", *(preset or {})})}.save {saves}
 .control
@@ -450,7 +543,8 @@ def nodeset_lines(op, skip=()):
     return "".join(".nodeset " + " ".join(pairs[k:k + 8]) + "\n" for k in range(0, len(pairs), 8))
 
 
-BENCH_NODES = ("outp", "outn", "vctrl", "b0", "b1", "b2", "b3", "b4", "b5", "ib_osc", "osc_en", "vddo", "0")
+BENCH_NODES = ("outp", "outn", "vctrl", "b0", "b1", "b2", "b3", "b4", "b5", "t0", "t1", "t2", "t3", "ib_osc", "osc_en",
+               "vddo", "0")
 
 
 def _probe_map(s):
@@ -594,7 +688,14 @@ def ramp(s, code, points, tmax, loads=True, stress=False, edge=EDGE, tail=None, 
         records[v] = (f, k, amp, cur * s.vdd)
     result = None
     if stress:
-        result = terminal_stress(devices, {n: _wave(raw, vec, code) for n, vec in names.items()})
+        # Read inside the window only: the ramp runs past 0.9 V for its fits, and there the varactor's
+        # gate sits less than VT_ON above vctrl, which the rule would read as gate to bulk.
+        inside = (vc >= min(VCTRLS)) & (vc <= max(VCTRLS))
+        if not inside.any():
+            raise MeasureError(f"code {code}: vctrl never inside the window")
+        volts = {n: _wave(raw, vec, code)[inside] for n, vec in names.items()}
+        oxide, junction, vds = oxide_stress(devices, mos_kinds(Path(s.netlist).read_text()), volts)
+        result = (oxide, terminal_stress(devices, volts)[1], junction, vds)
     tail_mean = None
     if tail is not None:
         rises = edges(t, vd, 0.0, True, T_KICK, None)[:2 * HOLD_PAIRS + 1]
@@ -625,7 +726,7 @@ def step_bound(f_top, code):
 
 
 def sweep_records(s, codes=CODES, vctrls=VCTRLS, loads=True, stress_codes=(), preset=False, cut=0.0):
-    """Records {(code, vctrl): (f, kvco, amp, power)}, stress {code: (channel, bulk)}, seconds, steps.
+    """Records {(code, vctrl): (f, kvco, amp, power)}, stress {code: (oxide, bulk, junction, vds)}, seconds, steps.
 
     preset: start each ramp with the tail at its running mean (settled_ramp), taken from the code below
     and, for the first code, from a held run at the first point. cut: as for ramp(), without a preset."""
@@ -699,7 +800,7 @@ def hold(s, code, v, tmax, node, tail, kick, offset, settle, f_guess, op=None):
     return record, "", seconds, len(t), start
 
 
-def hold_point(s, code, v, tmax, node, guess, f_guess, nodeset=True):
+def hold_point(s, code, v, tmax, node, guess, f_guess, nodeset=True, amp_band=None):
     """A held point that has settled: (record, seconds, steps), the record with its count of runs.
 
     guess: {"tail": V, "kick": V, "offset": V, "op": operating point}, any missing for a first point. Each new
@@ -717,11 +818,11 @@ def hold_point(s, code, v, tmax, node, guess, f_guess, nodeset=True):
         if record is None:
             why, f_guess = [short], 0.8 * f_guess
             continue
-        why = unsettled(record, v, tail)
+        why = unsettled(record, v, tail, amp_band)
         if not why:
             record["runs"] = run
             return record, seconds, steps_
-        if abs(record["drift"]) > HOLD_DRIFT or abs(record["vctrl"] - v) > VCTRL_TOLERANCE:
+        if abs(record["drift"]) > HOLD_DRIFT or abs(record["vctrl"] - v) > VCTRL_TOLERANCE or any("swing" in w for w in why):
             settle *= 1.5
         tail, kick, offset = record["tail"], next_kick(record), next_offset(record)
     raise MeasureError(f"code {code} at {v} V has not settled in {ATTEMPTS} runs: {'; '.join(why)}")
@@ -1044,6 +1145,191 @@ def bias_current(s):
     return current
 
 
+# ---- amplitude calibration and tail steps -------------------------------------------------------
+
+def vmid(s):
+    return round(VMID_SHARE * s.vdd, 4)
+
+
+def tail_search(measure, target=AMP_TARGET, top=TAIL_CODES[-1]):
+    """(code, {code: swing} of the codes tried) as the logic searches: successive approximation from the
+    MSB, a trial below target kept, the code one above the last kept trial. Code 0 reaching target, or
+    code 15 below it, fails as the logic's cal_fail does, and so do swings that fall as the code rises."""
+    seen = {}
+
+    def reaches(code):
+        if code not in seen:
+            swing = float(measure(code))
+            if not np.isfinite(swing) or swing < 0:
+                raise MeasureError(f"tail code {code} gives a swing of {swing}")
+            seen[code] = swing
+        return seen[code] >= target
+
+    keep, bit = 0, (top + 1) >> 1
+    while bit:
+        if not reaches(keep | bit):
+            keep |= bit
+        bit >>= 1
+    if keep == top:
+        raise MeasureError(f"tail code {top} swings {seen[top]:.3f} V, below {target} V")
+    if keep == 0 and reaches(0):
+        raise MeasureError(f"tail code 0 already swings {seen[0]:.3f} V, above {target} V")
+    code = keep + 1
+    reaches(code)
+    order = sorted(seen)
+    if any(seen[a] >= seen[b] for a, b in zip(order[:-1], order[1:])):
+        raise MeasureError(f"the swing does not rise with the tail code: {seen}")
+    return code, seen
+
+
+def calibrate(s, node):
+    """The tail code the logic would hold at this corner: (code, {code: held record}, seconds, steps).
+
+    Each trial is a held run of bank code 63 at vmid, its swing settled to AMP_BAND, in its own folder."""
+    records, spent = {}, [0.0, 0]
+    v = vmid(s)
+
+    def measure(code):
+        last = records[max(records)] if records else None
+        guess = {"tail": last["tail"], "kick": next_kick(last), "offset": next_offset(last)} if last else {}
+        f_bound = F_MARGIN * max(r["f"] for r in records.values()) if records else F_FIRST
+        record, sec, n = hold_point(_variant(s, f"tail{code}", tail_code=code), CAL_BANK, v,
+                                    1.0 / (STEPS_PER_CYCLE * f_bound), node, guess,
+                                    last["f"] if last else 0.8 * F_FIRST, amp_band=AMP_BAND)
+        records[code] = record
+        spent[0], spent[1] = spent[0] + sec, spent[1] + n
+        return record["amp"]
+
+    code, _ = tail_search(measure)
+    return code, records, spent[0], spent[1]
+
+
+def carries(code, top=TAIL_CODES[-1]):
+    """[(low, high)]: for each carry into bits 1 to 3, the step low -> low + 1 nearest code (lower on a tie)."""
+    out = []
+    k = 1
+    while 1 << k <= top:
+        highs = [h for h in range(1 << k, top + 1, 1 << (k + 1))]
+        high = min(highs, key=lambda h: (abs(h - 0.5 - code), h))
+        out.append((high - 1, high))
+        k += 1
+    return out
+
+
+def step_settling(t, vd, t_first, t_back, t_end, start=HOLD_SETTLE):
+    """A tail step at t_first and back at t_back: ({"first": s, "back": s}, reasons, least swing, largest
+    frequency excursion, dip).
+
+    Frequency by pairs of cycles to F_BAND, each cycle's peak to SWING_SHARE of its settled value; the
+    change back is held to the levels before the first change, and a change still outside its band in
+    its last SETTLE_TAIL counts its whole window. The excursion is the largest distance of a pair's
+    frequency from its level before the first change; the least swing is over every cycle after it, and the
+    dip is how far it lies under the lower of the swing's levels before the change and at the end of the
+    first window, as a share of that level."""
+    t, vd = np.asarray(t, float), np.asarray(vd, float)
+    if not start < t_first < t_back < t_end:
+        raise MeasureError(f"the changes at {t_first:g} and {t_back:g} s do not fit between {start:g} and {t_end:g} s")
+    rises = edges(t, vd, 0.0, True, start, None)
+    lo, hi = pairs(rises)
+    peaks = np.array([np.max(vd[(t > a) & (t < b)], initial=0.0) for a, b in zip(rises[:-1], rises[1:])])
+    records = [(lo, hi, 2.0 / (hi - lo), None, "frequency"), (rises[:-1], rises[1:], peaks, SWING_SHARE, "swing")]
+    result, reasons, levels = {}, [], []
+    for label, a, b in (("first", t_first, t_back), ("back", t_back, t_end)):
+        worst = 0.0
+        for starts, stops, values, share, name in records:
+            before = (starts >= start) & (stops <= t_first)
+            if before.sum() < 2:
+                raise MeasureError(f"{int(before.sum())} intervals before the first change: no level to return to")
+            anchor = float(np.mean(values[before])) if label == "back" else None
+            if share is None:
+                band = F_BAND
+            else:
+                tail_ = (starts >= b - SETTLE_TAIL) & (stops <= b)
+                level = anchor if anchor is not None else float(np.mean(values[tail_])) if tail_.any() else np.nan
+                if not np.isfinite(level):
+                    raise MeasureError(f"no cycle in the last {SETTLE_TAIL:g} s before {b:g} s")
+                band = share * level
+                levels.append(level)
+            try:
+                worst = max(worst, settle_time(starts, stops, values, a, b, band, anchor=anchor)[0])
+            except Unsettled as why:
+                worst = b - a
+                reasons.append(f"{label} change, {name}: {why}")
+        result[label] = worst
+    after = lo >= t_first
+    before = (lo >= start) & (hi <= t_first)
+    excursion = float(np.max(np.abs(2.0 / (hi - lo)[after] - np.mean(2.0 / (hi - lo)[before])))) if after.any() else np.nan
+    late = rises[:-1] >= t_first
+    if not late.any() or not np.isfinite(excursion):
+        raise MeasureError("no cycle after the first change")
+    least = float(np.min(peaks[late]))
+    return result, reasons, least, excursion, max(0.0, 1.0 - least / min(levels))
+
+
+def step_look(t, vd, t_back, t_end):
+    """step_settling() of a run paused at its last point, and whether the run can end there: once the change
+    back has settled, or at t_end."""
+    t = np.asarray(t, float)
+    done = t[-1] >= t_end * (1 - 1e-9)
+    result, reasons, least, excursion, dip = step_settling(t, vd, SETTLE_AT, t_back, t_end if done else t[-1])
+    return result, reasons, least, excursion, dip, done or not any(why.startswith("back") for why in reasons)
+
+
+def tail_step(s, low, high, record, f_bound, node):
+    """One held run of bank code 63 at vmid, the tail code stepped from low to high at SETTLE_AT and back
+    TAIL_WINDOW later: (settling {"first", "back"}, reasons, least swing, excursion, dip, seconds, steps)."""
+    run = _variant(s, f"step{low}_{high}", tail_code=low)
+    tmax = 1.0 / (STEPS_PER_CYCLE * f_bound)
+    t_back = SETTLE_AT + TAIL_WINDOW
+    t_end = t_back + TAIL_WINDOW
+    timed = {}
+    for k in range(4):
+        was, now = (low >> k & 1) * s.vdd, (high >> k & 1) * s.vdd
+        if was != now:
+            timed[k] = (f"pwl(0 {was} {SETTLE_AT:.4e} {was} {SETTLE_AT + SETTLE_EDGE:.4e} {now} "
+                        f"{t_back:.4e} {now} {t_back + SETTLE_EDGE:.4e} {was})")
+    start = {"tail": record["tail"], "kick": next_kick(record), "offset": next_offset(record)}
+    preset = {"vctrl": vmid(s) + start["offset"], f"xvco.xcore.{node}": start["tail"]}
+    stem = f"osc_tail{low}_{high}"
+    text = _deck(run, CAL_BANK, f"tail code {low} to {high} at {SETTLE_AT:.3g} s and back at {t_back:.3g} s",
+                 f"dc {vmid(s):.4f}", t_end, tmax, True, (), None, start["kick"], preset, stem,
+                 nodeset=record.get("op"), tail_timed=timed)
+    deck_text, control = text.split(".control\n")
+    folder = Path(run.folder)
+    (folder / f"{stem}.sp").write_text(deck_text + ".end\n")
+    (folder / f"{stem}.raw").unlink(missing_ok=True)
+    tran, write = [line for line in control.split("\n") if line.startswith(("tran ", "write "))]
+
+    looks = list(np.arange(t_back + CHECK_FROM, t_end - CHECK_STEP / 2, CHECK_STEP))
+    began = time.time()
+    session = Session(folder, stem)
+    try:
+        session.send(f"source {stem}.sp", "set filetype=binary", f"stop when time > {looks.pop(0):.6e}", tran, write)
+        while True:
+            raw = spice.read_raw(folder / f"{stem}.raw")
+            t, vd, vc, _ = _waves(raw, CAL_BANK)
+            result, reasons, least, excursion, dip, final = step_look(t, vd, t_back, t_end)
+            if final:
+                break
+            session.send("delete all", *([f"stop when time > {looks.pop(0):.6e}"] if looks else []), "resume", write)
+    finally:
+        session.close()
+    freq, _, _, _ = cycles(t, vd, vc)
+    _check_steps(freq, tmax, CAL_BANK)
+    return result, reasons, least, excursion, dip, time.time() - began, len(t)
+
+
+def tail_table_check(corner, code):
+    """An empty string when benches/tail.py holds code for corner, else why not."""
+    try:
+        held_code = tail.code(corner)
+    except KeyError as missing:
+        return f"benches/tail.py has no tail code for {corner} ({missing}); the calibration picks {code}"
+    if held_code != code:
+        return f"benches/tail.py holds tail code {held_code} for {corner}, the calibration picks {code}"
+    return ""
+
+
 # ---- the bench ---------------------------------------------------------------------------------
 
 def write_csv(path, table):
@@ -1064,10 +1350,13 @@ def write_points(path, points):
 
 
 def bench(s):
-    """The figures of the sign-off run: every code held at both ends of the window, ramps of codes 0 and 63
-    and of the code nearest F_LOCK at LOCK_V, found by holding LOCK_V on the codes around it."""
+    """The figures of the sign-off run, at the tail code the calibration picks: every code held at both ends
+    of the window, ramps of codes 0 and 63 and of the code nearest F_LOCK at LOCK_V, found by holding LOCK_V
+    on the codes around it, and the tail stepped across its carries."""
     node = tail_node(Path(s.netlist).read_text())
-    points, seconds, steps_ = ends(s, node)
+    s.tail_code, probes, seconds, steps_ = calibrate(s, node)
+    points, sec, n = ends(s, node)
+    seconds, steps_ = seconds + sec, steps_ + n
     table = {key: r["f"] for key, r in points.items()}
     f_top = {c: f for (c, v), f in table.items() if v == max(ENDS)}
 
@@ -1120,7 +1409,30 @@ def bench(s):
               for v in variants.values()]]
     if lock_code not in ramps:
         jobs.append(lambda: full(lock_code, False))
+    f_cal = F_MARGIN * max(r["f"] for r in probes.values())
+
+    def step_job(low, high):
+        def job():
+            record, sec0, n0 = probes.get(low), 0.0, 0
+            if record is None:
+                near = probes[min(probes, key=lambda c: (abs(c - low), c))]
+                guess = _with_op({"tail": near["tail"], "kick": next_kick(near), "offset": next_offset(near)}, near)
+                record, sec0, n0 = hold_point(_variant(s, f"tail{low}", tail_code=low), CAL_BANK, vmid(s),
+                                              1.0 / (STEPS_PER_CYCLE * f_cal), node, guess, near["f"], amp_band=AMP_BAND)
+            *figures, sec, n = tail_step(s, low, high, record, f_cal, node)
+            return (*figures, sec + sec0, n + n0)
+        return job
+
+    steps_run = carries(s.tail_code)
+    jobs += [step_job(low, high) for low, high in steps_run]
     results = together(jobs)
+    stepped = dict(zip(steps_run, results[len(results) - len(steps_run):]))
+    step_late = []
+    for (low, high), (_, why, _, _, _, sec, n) in stepped.items():
+        seconds, steps_ = seconds + sec, steps_ + n
+        step_late += [f"tail {low} to {high}: {w}" for w in why]
+    for why in step_late:
+        print(f"tail steps: {why}", file=sys.stderr)
 
     settle, late, sec, n = bank_settling(lock_code, results[1:7])
     seconds, steps_ = seconds + sec, steps_ + n
@@ -1156,7 +1468,18 @@ def bench(s):
         "power_max_mw": max([r["power"] for r in held_points] + [r[3] for r in ramp_points]) * 1e3,
         "vmax_channel_v": max(v[0] for v in stress.values()),
         "vmax_bulk_v": max(v[1] for v in stress.values()),
+        "vmax_junction_v": max(v[2] for v in stress.values()),
+        "vmax_vds_v": max(v[3] for v in stress.values()),
         "vmax_channel_tail_v": high_stress[0],
+        "tail_code": s.tail_code,
+        "det_loaded": int("amp_det" in cells_present()),
+        "tail_amp_vpk": probes[s.tail_code]["amp"],
+        "tail_below_vpk": probes[s.tail_code - 1]["amp"],
+        "tail_settle_ns": max(max(r[0].values()) for r in stepped.values()) * 1e9,
+        "tail_unsettled": len(step_late),
+        "tail_step_min_vpk": min(r[2] for r in stepped.values()),
+        "tail_step_df_mhz": max(r[3] for r in stepped.values()) / 1e6,
+        "tail_step_dip_pct": max(r[4] for r in stepped.values()) * 100,
         "bank_settle_ns": settle_s * 1e9,
         "bank_settle_bit": settle_bit,
         "bank_unsettled": len(late),
@@ -1192,6 +1515,8 @@ def table_figures(s):
         "power_max_mw": max(r[3] for r in table.values()) * 1e3,
         "vmax_channel_v": max(v[0] for v in stress.values()),
         "vmax_bulk_v": max(v[1] for v in stress.values()),
+        "vmax_junction_v": max(v[2] for v in stress.values()),
+        "vmax_vds_v": max(v[3] for v in stress.values()),
         "run_s": seconds,
         "steps": steps_,
     }
@@ -1203,15 +1528,26 @@ def main(argv=None):
         return drift(argv)
     if "--plot" in argv:
         return plot(argv)
+    if "--warmup" in argv:
+        return warmup(argv)
     s = spice.setup("osc", cells_present(), [a for a in argv if a != "--table"])
-    figures = table_figures(s) if "--table" in argv else bench(s)
+    if "--table" in argv:
+        s.tail_code = tail.code(s.corner)
+        figures = table_figures(s)
+    else:
+        figures = bench(s)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    why = "" if "--table" in argv else tail_table_check(s.corner, figures["tail_code"])
+    if why:
+        print(f"osc bench failed: {why}", file=sys.stderr)
+        return 1
     return 0
 
 
-def _variant(s, name, temp=None, vdd=None):
-    """A copy of s with its header's temperature or supply changed, in its own folder."""
+def _variant(s, name, temp=None, vdd=None, tail_code=None):
+    """A copy of s with its header's temperature or supply changed, in its own folder, holding s's tail code
+    or the one given."""
     folder = Path(s.folder) / name
     folder.mkdir(parents=True, exist_ok=True)
     text = Path(s.header).read_text()
@@ -1224,8 +1560,10 @@ def _variant(s, name, temp=None, vdd=None):
         if n != 1:
             raise MeasureError("the header has no single .param vdd line")
     (folder / "header.spice").write_text(text)
-    return spice.Setup(s.corner, vdd if vdd is not None else s.vdd, temp if temp is not None else s.temp,
+    copy = spice.Setup(s.corner, vdd if vdd is not None else s.vdd, temp if temp is not None else s.temp,
                        folder / "header.spice", s.netlist, folder, s.seed)
+    copy.tail_code = tail_code if tail_code is not None else getattr(s, "tail_code", None)
+    return copy
 
 
 def drift(argv):
@@ -1233,6 +1571,7 @@ def drift(argv):
     if "--corner" in argv and argv[argv.index("--corner") + 1] != "tt":
         raise SystemExit("--drift runs at the typical process only")
     s = spice.setup("osc", cells_present(), ["--corner", "tt"])
+    s.tail_code = tail.code("tt")
     cases = {"m40c": dict(temp=-40), "27c": dict(temp=27), "125c": dict(temp=125),
              "1v14": dict(vdd=1.14), "1v26": dict(vdd=1.26)}
     rows, seconds = {}, 0.0
@@ -1263,6 +1602,43 @@ def drift(argv):
         "cool_below_left_mhz": (f["125c"] - step - cold[lo][0]) / 1e6,
         "run_s": seconds,
     })
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def warmup(argv):
+    """Calibrated at -40 C and run at 125 C with the tail code held, and the reverse, at the corner's process,
+    supply and passives: the least swing (code 63, vctrl 0.30 V) and the stress of code 0's ramp at both
+    ends. The bank's two ends bound whichever code is held."""
+    corner = argv[argv.index("--corner") + 1] if "--corner" in argv else "tt"
+    if corner not in ("tt", "ss", "ff"):
+        raise SystemExit("--warmup runs at the process corners tt, ss and ff")
+    s = spice.setup("osc_warmup", cells_present(), ["--corner", corner])
+    node = tail_node(Path(s.netlist).read_text())
+    ends_ = {"m40c": -40, "125c": 125}
+    began = time.time()
+    calibrated = together([lambda temp=temp, name=name: calibrate(_variant(s, f"warm_cal_{name}", temp=temp), node)
+                           for name, temp in ends_.items()])
+    codes = {name: result[0] for name, result in zip(ends_, calibrated)}
+    start = {name: result[1][result[0]] for name, result in zip(ends_, calibrated)}
+    tmax = 1.0 / (STEPS_PER_CYCLE * F_FIRST)
+
+    def measure(cal, at):
+        run = _variant(s, f"warm_{cal}_at_{at}", temp=ends_[at], tail_code=codes[cal])
+        guess = {"tail": start[cal]["tail"], "kick": next_kick(start[cal]), "offset": next_offset(start[cal])}
+        least, _, _ = hold_point(run, CAL_BANK, min(VCTRLS), tmax, node, guess, 0.98 * start[cal]["f"])
+        top, _, _ = hold_point(run, 0, min(VCTRLS), tmax, node, {"tail": least["tail"]}, 1.2 * least["f"])
+        _, stress, _, _, _, _, _ = settled_ramp(run, 0, VCTRLS, tmax, node, top["tail"], True, True, op=top.get("op"))
+        return least["amp"], stress
+
+    pairs_ = [(cal, at) for cal in ends_ for at in ends_]
+    figures = {f"tail_code_cal_{name}": code for name, code in codes.items()}
+    for (cal, at), (amp, stress) in zip(pairs_, together([lambda p=p: measure(*p) for p in pairs_])):
+        figures[f"amp_vpk_cal_{cal}_at_{at}"] = amp
+        figures[f"vmax_channel_v_cal_{cal}_at_{at}"] = stress[0]
+        figures[f"vmax_junction_v_cal_{cal}_at_{at}"] = stress[2]
+    figures["wall_s"] = time.time() - began
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -20,23 +20,27 @@
 xm1 outp outn tail vss sg13_lv_nmos w=40u l=0.13u ng=20
 xm2 outn outp tail vss sg13_lv_nmos w=40u l=0.13u ng=20
 
-* ---- tail: 90 units of the ibias diode (50 uA -> 4.5 mA, 5.4 mW at tt). 100 units put the
-* varactor's gate 1.53 V from its channel at ff (tank top 1.83 V, vctrl 0.3 V); 90 keep it
-* under 1.5 V (1.48 V) and the ss tank above 0.7 V differential. l=0.5u for output resistance
-* and lower flicker; the diode and the tail share the unit 2u/0.5u (ibias port at 0.56 V, tt).
+* ---- tail: units of the ibias diode (2u/0.5u, 50 uA), 62 fixed and groups of 6, 12, 24 and 48
+* switched in their drains by t[3:0], so 62 + 6 t units. Every unit's gate stays on tg: switching
+* gates would share tg's charge with the empty gates and starve the tank for several ns. A unit
+* carries 0.85 to 0.95 of ibias (the tail node sits 0.1 to 0.2 V below the diode). Code 63 at vmid
+* swings 0.75 V differential with about 73 (ff) to 129 (ss) units at the bias cell's ib_osc, and
+* 65 to 143 with the detector's threshold 10 % off, so code 0 (62) stays under the target and
+* code 15 (152) above it. A step of 6 units moves code 63's swing by about 0.05 V.
 xmd ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-xmt tail tg vss vss sg13_lv_nmos w=20u l=0.5u ng=10 m=5
-* tail code t[3:0]: groups of 5, 10, 20 and 40 units switched in their drains, gates on tg
-xmt0 d0 tg vss vss sg13_lv_nmos w=10u l=0.5u ng=5
-xst0 tail t0 d0 vss sg13_lv_nmos w=5u l=0.13u ng=1
-xmt1 d1 tg vss vss sg13_lv_nmos w=20u l=0.5u ng=10
-xst1 tail t1 d1 vss sg13_lv_nmos w=10u l=0.13u ng=2
-xmt2 d2 tg vss vss sg13_lv_nmos w=20u l=0.5u ng=10 m=2
-xst2 tail t2 d2 vss sg13_lv_nmos w=20u l=0.13u ng=4
-xmt3 d3 tg vss vss sg13_lv_nmos w=20u l=0.5u ng=10 m=4
-xst3 tail t3 d3 vss sg13_lv_nmos w=40u l=0.13u ng=8
+xmt tail tg vss vss sg13_lv_nmos w=4u l=0.5u ng=2 m=31   $ 62 fixed units, two fingers share a drain
+xmt0 d0 tg vss vss sg13_lv_nmos w=4u l=0.5u ng=2 m=3      $ 6 units
+xmt1 d1 tg vss vss sg13_lv_nmos w=4u l=0.5u ng=2 m=6      $ 12 units
+xmt2 d2 tg vss vss sg13_lv_nmos w=4u l=0.5u ng=2 m=12     $ 24 units
+xmt3 d3 tg vss vss sg13_lv_nmos w=4u l=0.5u ng=2 m=24     $ 48 units
+* drain switches, 1.5 um a unit: a drop of a few tens of mV at the group's current leaves the
+* units saturated, and the channel charge stays small against the tail node's
+xst0 tail t0 d0 vss sg13_lv_nmos w=9u l=0.13u ng=2
+xst1 tail t1 d1 vss sg13_lv_nmos w=18u l=0.13u ng=4
+xst2 tail t2 d2 vss sg13_lv_nmos w=36u l=0.13u ng=8
+xst3 tail t3 d3 vss sg13_lv_nmos w=72u l=0.13u ng=16
 * en: pass gate from the diode to the tail's gate, pull-down when off. With xct (0.6 pF) the
-* pass gate filters the diode's and the bias cell's noise before the 90x mirror.
+* pass gate filters the diode's and the bias cell's noise before the mirror.
 xmp ibias en tg vss sg13_lv_nmos w=1u l=0.13u
 xmo tg enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xct tg vss cap_cmim w=20u l=20u
@@ -149,6 +153,10 @@ xin5 o5 b5 vss vss sg13_lv_nmos w=4u l=0.13u
 xwop outp vss cparasitic c=15f
 xwon outn vss cparasitic c=15f
 xwt tail vss cparasitic c=10f
+xwd0 d0 vss cparasitic c=1f
+xwd1 d1 vss cparasitic c=1.5f
+xwd2 d2 vss cparasitic c=2.5f
+xwd3 d3 vss cparasitic c=4.5f
 xwv vctrl vss cparasitic c=20f
 xwg tg vss cparasitic c=5f
 xwp0 kp0 vss cparasitic c=0.8f

@@ -361,3 +361,19 @@ def test_process_of_takes_the_crossing_s_process_and_refuses_an_unknown(monkeypa
     monkeypatch.setenv("SIGNOFF_PROCESS", "nokit")
     with pytest.raises(divider.DividerError):
         divider.process_of(s)
+
+
+def test_band_is_the_point_s_own_and_never_another_corner_s(monkeypatch):
+    from benches import divider, spice
+    monkeypatch.setattr(divider, "BAND", {"ss": (4.0e9, 5.0e9), "ss_cold": (3.9e9, 4.8e9)})
+    assert divider.band_of(spice.Setup("ss_cold", 1.14, -40, "h", "n", ".")) == (3.9e9, 4.8e9)
+    assert divider.band_of(spice.Setup("ss", 1.14, 125, "h", "n", ".")) == (4.0e9, 5.0e9)
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
+    with pytest.raises(divider.DividerError):
+        divider.band_of(spice.Setup("ss_bcs", 1.14, 125, "h", "n", "."))
+
+
+def test_least_swing_is_the_threshold_ten_percent_low_less_one_tail_step():
+    from benches import divider
+    assert divider.LEAST_SWING == pytest.approx(0.75 * 0.9 * (1 - divider.TAIL_STEP))
+    assert 0.5 < divider.LEAST_SWING < 0.675

@@ -696,3 +696,176 @@ def test_session_fails_when_ngspice_stops(tmp_path, monkeypatch):
     with pytest.raises(spice.SpiceError):
         session.send("tran 1p 1n")
     session.close()
+
+
+# ---- stress under the oxide rule ---------------------------------------------------------------
+
+STRESSED = """.subckt core outp outn vctrl tail vdd vss
+xv vctrl outp vctrl vss sg13_lv_nmos w=2u l=0.13u ng=1 m=100 rfmode=1
+xm outp outn tail vss sg13_lv_nmos w=40u l=0.13u ng=20
+xp vss outn vdd vdd sg13_lv_pmos w=1u l=0.13u
+.ends core
+"""
+
+
+def swinging(top=1.2, half=0.5, vctrl=0.3, tail=0.3):
+    t = np.linspace(0, 1e-9, 2001)
+    wave = half * np.sin(2 * np.pi * 4.5e9 * t)
+    return {"outp": top + wave, "outn": top - wave, "vctrl": np.full_like(t, vctrl), "tail": np.full_like(t, tail),
+            "vdd": np.full_like(t, 1.2), "vss": np.zeros_like(t)}
+
+
+def test_oxide_stress_reads_gate_to_channel_where_a_channel_forms():
+    _, devices = mos_pairs(STRESSED, "core")
+    kinds = osc.mos_kinds(STRESSED, "core")
+    assert kinds == {"xv": "n", "xm": "n", "xp": "p"}
+    oxide, junction, vds = osc.oxide_stress(devices, kinds, swinging())
+    # varactor and pair: gate at 1.7 V over a channel at 0.3 V; bulk reading would be 1.7
+    assert oxide == pytest.approx(1.4, abs=2e-3)
+    # the pair's drain at 1.7 V over vss
+    assert junction == pytest.approx(1.7, abs=2e-3)
+    # the pair's drain at 1.7 V over its source at 0.3 V
+    assert vds == pytest.approx(1.4, abs=2e-3)
+    assert osc.oxide_stress(devices[::-1], kinds, swinging()) == (oxide, junction, vds)
+    # no channel: a varactor whose gate never rises vt above vctrl sees gate to bulk
+    alone = [d for d in devices if d[0] == "xv"]
+    low = swinging(top=0.9, half=0.2, vctrl=0.9)
+    assert osc.oxide_stress(alone, kinds, low)[0] == pytest.approx(1.1, abs=2e-3)
+    assert osc.oxide_stress(alone, kinds, swinging(top=1.2, half=0.6, vctrl=0.3))[0] == pytest.approx(1.5, abs=2e-3)
+
+
+def test_oxide_stress_of_a_pmos_and_refusals():
+    _, devices = mos_pairs(STRESSED, "core")
+    kinds = osc.mos_kinds(STRESSED, "core")
+    pmos = [d for d in devices if d[0] == "xp"]
+    volts = swinging()
+    volts["outn"] = np.full_like(volts["outn"], 1.0)        # gate 0.2 V below its source: no channel
+    assert osc.oxide_stress(pmos, kinds, volts) == (pytest.approx(0.2), pytest.approx(1.2), pytest.approx(1.2))
+    volts["outn"] = np.zeros_like(volts["outn"])             # on: gate to channel 1.2 V, drain at vss
+    assert osc.oxide_stress(pmos, kinds, volts) == (pytest.approx(1.2), pytest.approx(1.2), pytest.approx(1.2))
+    with pytest.raises(MeasureError):
+        osc.oxide_stress(devices, {"xv": "n", "xm": "n"}, swinging())
+    volts = swinging()
+    del volts["tail"]
+    with pytest.raises(MeasureError):
+        osc.oxide_stress(devices, kinds, volts)
+    with pytest.raises(MeasureError):
+        osc.mos_kinds(STRESSED, "other")
+
+
+# ---- amplitude calibration and tail steps ------------------------------------------------------
+
+def linear_swing(base=0.45, step=0.04):
+    calls = []
+
+    def measure(code):
+        calls.append(code)
+        return base + step * code
+    return measure, calls
+
+
+def test_tail_search_finds_the_least_code_that_reaches_the_target():
+    measure, calls = linear_swing()                           # 0.45 + 0.04 c: 0.75 first reached at code 8
+    code, seen = osc.tail_search(measure, 0.75)
+    assert code == 8 and calls[0] == 8 and seen[8] >= 0.75 and seen[7] < 0.75
+    measure, calls = linear_swing(base=0.30, step=0.035)      # 12.86: code 13
+    assert osc.tail_search(measure, 0.75)[0] == 13
+    measure, calls = linear_swing(base=0.74, step=0.001)      # just under at 0, 0.75 at 10
+    assert osc.tail_search(measure, 0.75)[0] == 10
+    measure, calls = linear_swing(base=0.70, step=0.01)       # code 5 reaches exactly
+    assert osc.tail_search(measure, 0.75)[0] == 5
+    # the logic's trial order: 8, then 12 (8 below), then 14 or 10 ...
+    measure, calls = linear_swing(base=0.40, step=0.03)
+    assert osc.tail_search(measure, 0.75)[0] == 12 and calls[:3] == [8, 12, 10]
+
+
+def test_tail_search_fails_as_the_logic_does():
+    with pytest.raises(MeasureError, match="code 15"):
+        osc.tail_search(linear_swing(base=0.3, step=0.02)[0], 0.75)
+    with pytest.raises(MeasureError, match="code 0"):
+        osc.tail_search(linear_swing(base=0.76, step=0.02)[0], 0.75)
+    with pytest.raises(MeasureError, match="does not rise"):
+        osc.tail_search(lambda c: 0.80 if c == 6 else 0.45 + 0.04 * c, 0.75)     # code 6 above code 8
+    with pytest.raises(MeasureError):
+        osc.tail_search(lambda c: float("nan"), 0.75)
+
+
+def test_carries_around_a_code():
+    assert osc.carries(8) == [(9, 10), (11, 12), (7, 8)]
+    assert osc.carries(3) == [(1, 2), (3, 4), (7, 8)]
+    assert osc.carries(14) == [(13, 14), (11, 12), (7, 8)]
+    assert osc.carries(4) == [(5, 6), (3, 4), (7, 8)]
+
+
+def stepped_tank(t1=2.5e-9, t2=14.5e-9, t_end=26.5e-9, step=2e-12, dip=0.3, tau=1.0e-9):
+    """Tank at 4.2 GHz and 0.78 V stepped at t1 to 4.2012 GHz and 0.84 V, and back at t2, each with a dip in
+    swing that recovers with tau."""
+    t = np.arange(0, t_end, step)
+    f = np.full_like(t, 4.2e9)
+    amp = np.full_like(t, 0.78)
+    first, back = (t >= t1) & (t < t2), t >= t2
+    f[first] = 4.2012e9 + 3e6 * np.exp(-(t[first] - t1) / tau)
+    amp[first] = 0.84 - dip * np.exp(-(t[first] - t1) / tau)
+    f[back] = 4.2e9 - 2e6 * np.exp(-(t[back] - t2) / tau)
+    amp[back] = 0.78 + 0.1 * np.exp(-(t[back] - t2) / tau)
+    return t, amp * np.sin(2 * np.pi * np.cumsum(f) * step)
+
+
+def test_step_settling_of_a_known_step():
+    t, vd = stepped_tank()
+    result, reasons, least, excursion, dip = osc.step_settling(t, vd, 2.5e-9, 14.5e-9, 26.5e-9)
+    assert reasons == []
+    # swing: 0.3 V dip to 1 % of 0.84 V takes tau ln(0.3/0.0084) = 3.6 ns; frequency 3 MHz to 1 MHz, 1.1 ns
+    assert result["first"] == pytest.approx(1e-9 * np.log(0.3 / 0.0084), abs=0.4e-9)
+    # back: 0.1 V over 0.78 V to 1 %: 2.55 ns
+    assert result["back"] == pytest.approx(1e-9 * np.log(0.1 / 0.0078), abs=0.4e-9)
+    # the dip is read per cycle, after a quarter period of recovery at most: 0.84 - 0.3 exp(-0.12) = 0.57
+    assert least == pytest.approx(0.58, abs=0.02)
+    # the first pair after the step: 1.2 MHz plus 3 MHz decayed over its half-nanosecond
+    assert excursion == pytest.approx(2.9e6, abs=0.4e6)
+    # under the lower level, 0.78 V
+    assert dip == pytest.approx(1 - least / 0.78, abs=0.005) and dip == pytest.approx(0.26, abs=0.03)
+    assert osc.step_settling(*stepped_tank(dip=0.0), 2.5e-9, 14.5e-9, 26.5e-9)[4] < 0.002
+    slow = osc.step_settling(*stepped_tank(tau=4e-9), 2.5e-9, 14.5e-9, 26.5e-9)
+    assert slow[0]["first"] > result["first"] and slow[1]
+
+
+def test_step_settling_refuses_garbage():
+    t, vd = stepped_tank()
+    with pytest.raises(MeasureError):
+        osc.step_settling(t, vd, 14.5e-9, 2.5e-9, 26.5e-9)
+    with pytest.raises(MeasureError):
+        osc.step_settling(t, vd[:-1], 2.5e-9, 14.5e-9, 26.5e-9)
+    with pytest.raises(MeasureError):
+        osc.step_settling(t, np.zeros_like(vd), 2.5e-9, 14.5e-9, 26.5e-9)
+
+
+def test_tail_table_check_names_the_disagreement(monkeypatch):
+    monkeypatch.setattr(osc.tail, "CODE", {"tt": 9, "ss": 11})
+    assert osc.tail_table_check("tt", 9) == ""
+    assert "holds tail code 11 for ss, the calibration picks 10" in osc.tail_table_check("ss", 10)
+    assert "no tail code" in osc.tail_table_check("ff", 9)
+
+
+def test_held_reads_the_swing_settling():
+    t, vd, vc, current, tail = tank(4.5e9)
+    growing = vd * (1 + 0.05 * t / 1e-9)                     # 5 %/ns: pairs 0.44 ns apart
+    assert held(t, vd, vc, current, tail, 1.2e-9)["amp_drift"] == pytest.approx(0.0, abs=1e-4)
+    assert held(t, growing, vc, current, tail, 1.2e-9)["amp_drift"] == pytest.approx(0.7 * 0.05 * 0.444, rel=0.05)
+    assert held(t, -growing[::-1], vc, current, tail, 1.2e-9)["amp_drift"] < 0
+    record = {"drift": 0.0, "vctrl": 0.65, "tail": 0.32, "amp_drift": 4e-3}
+    assert unsettled(record, 0.65, 0.32) == []
+    assert "swing moved +4.0 mV" in unsettled(record, 0.65, 0.32, 3e-3)[0]
+    assert unsettled({**record, "amp_drift": -2e-3}, 0.65, 0.32, 3e-3) == []
+
+
+def test_deck_holds_the_tail_code(tmp_path):
+    (tmp_path / "h.spice").write_text(".temp 27\n.param vdd=1.2\n")
+    s = spice.Setup("tt", 1.2, 27, tmp_path / "h.spice", tmp_path / "n.spice", tmp_path)
+    with pytest.raises(MeasureError):
+        osc.hold_deck(s, 63, 0.65, 4e-12, 2e-9, 0.04, {}, have=[])
+    s.tail_code = 9
+    text = osc.hold_deck(s, 63, 0.65, 4e-12, 2e-9, 0.04, {}, have=[])
+    assert "vt0 t0_s 0 {vdd}" in text and "vt1 t1_s 0 0" in text and "vt3 t3_s 0 {vdd}" in text
+    assert "b5 t0 t1 t2 t3 ib_osc" in text and "rshunt" in text
+    assert osc._variant(s, "copy").tail_code == 9 and osc._variant(s, "other", tail_code=4).tail_code == 4

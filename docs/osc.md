@@ -1,10 +1,11 @@
 # Oscillator: vco = osc_core + coil
 
 Cells: `cells/osc_core.spice` (drawn later), `cells/coil.spice` (never drawn), parent
-`cells/vco.spice`. Bench: `benches/osc.py`, its measurements tested in `tests/test_osc.py`.
-Every figure here is from the schematic with estimated wire loads, loaded by the real divider
-input (`div_cml23`) and output buffer (`outbuf`, 50 fF on each output) and biased by the real
-`bias` cell, unless it says otherwise. Nothing here is from an extracted layout yet.
+`cells/vco.spice`. Bench: `benches/osc.py`, its measurements tested in `tests/test_osc.py`. The
+tail codes that the decks hold are in `benches/tail.py`. Every figure here is from the schematic
+with estimated wire loads, loaded by the real divider input (`div_cml23`), output buffer (`outbuf`,
+50 fF on each output) and amplitude detector (`amp_det`) and biased by the real `bias` cell, unless
+it says otherwise. Nothing here is from an extracted layout yet.
 
 ## Topology
 
@@ -19,7 +20,7 @@ input (`div_cml23`) and output buffer (`outbuf`, 50 fF on each output) and biase
         |          |
        xm1 ><  xm2          40u/0.13u cross-coupled pair
           \    /
-           tail             90 x (2u/0.5u) mirror of the ibias diode: 4.5 mA at tt
+           tail             62 + 6 t units (2u/0.5u) of the ibias diode, t = t[3:0]
 ```
 
 - Frequency falls as the code rises (code c switches in c units) and rises with vctrl.
@@ -33,7 +34,8 @@ input (`div_cml23`) and output buffer (`outbuf`, 50 fF on each output) and biase
 |---|---|---|
 | coil | 1.2 nH diff., Q = 10 at 4.5 GHz, 40 fF a end | the architecture's pi model; the spiral's substrate capacitance returns to ct, an AC ground |
 | pair | 2 x 40u/0.13u | loop gain above 2 at ss on code 63 (3.95 GHz, lowest coil Rp): 0.71 V diff. there; 24u gave 0.5 V |
-| tail | 90 units of the 2u/0.5u diode | 4.5 mA: 5.4 mW at tt; 100 units put the varactor's gate 1.53 V from its channel at ff |
+| tail, fixed | 62 units of the 2u/0.5u diode | code 0 stays under the 0.75 V target at ff with the detector's threshold 10 % low (below) |
+| tail, switched | groups of 6, 12, 24 and 48 units, each behind an NMOS in its drain (1.5u/0.13u a unit) | 6 units a code, about 0.05 V of code 63's swing; gates stay on tg (below) |
 | varactor | 100 x 2u/0.13u a side, rfmode=1 | enough range below the 0.65 V lock point at every corner; l = 0.13u puts the kit's C-V step 0.1 V lower in vctrl than 0.3u (Q near 70 in inversion) |
 | vctrl decoupling | 0.38 pF cap_cmim | the varactors' even-order C-V draws a 2f current; it holds vctrl's ripple to 0.05 to 0.15 V pp |
 | xf | 0.39 pF differential | places the band at 4.09 to 5.1 GHz at tt; layout parasitics come back out of it |
@@ -41,6 +43,77 @@ input (`div_cml23`) and output buffer (`outbuf`, 50 fF on each output) and biase
 | bank trims | bits 0 to 4: +1.75, 0.85, 0.45, 0.2, 0.1 % in side | each switch node has about 1 fF that does not scale with its bit; untrimmed, a carry into the MSB stepped 16 MHz against 12 |
 | off-state drive | each switch node on two equal rhigh resistors, to vss and to a per-bit inverter on vdd; 2 kOhm Thevenin at the MSB, scaled with the bit, 20 kOhm for bits 0 and 1 | off nodes rest near vdd/2 and swing about 0.35 V, so no junction forward-biases and no pair sees 1.5 V; every bit settles within 15 ns of a change (below) |
 | wire loads | 15 fF on each tank rail, 0.5 + 0.3 fF per unit on each switch node, 20 fF vctrl, 10 fF tail | estimates until the layout |
+
+## Tail and amplitude code
+
+No open-loop bias holds the tank between its swing floor at the slow corners and the varactor's
+oxide limit at the fast ones (design review R26), so the tail current is set by a code. The tail
+is built from units of the ibias diode (2u/0.5u). 62 units are always on, and groups of 6, 12, 24
+and 48 units are switched by t0 to t3, so code t gives 62 + 6t units. Each group has an NMOS switch
+in its drain, and every unit's gate stays on the filtered mirror line tg. Switching the gates
+instead would share tg's charge with the empty gates and starve the tank for several ns (R28).
+
+The logic finds the code with the bank at code 63, where the swing is least, and vctrl preset to
+vmid (0.542 vdd). Its successive approximation from the MSB keeps a trial whose swing is below the
+detector's threshold (amp_high low), and the code held is one above the last trial kept: the least
+code whose swing at code 63 reaches 0.75 V differential peak. Code 0 reaching the threshold, or
+code 15 missing it, ends in cal_fail. The code is held in lock and in standby.
+
+The sizes come from the current that code 63 needs for 0.75 V at vmid at each corner and crossing,
+and from the bias cell's ib_osc there (docs/bias.md, Results). A unit carries 0.85 to 0.95 of
+ibias, because the tail node sits 0.1 to 0.2 V below the diode. About 73 units are needed at ff
+and 129 at ss, and 65 to 143 with the detector's threshold 10 % off. 62 fixed units keep code 0
+below the target everywhere, and code 15 (152 units) reaches it everywhere. Over this 2.3 to 1
+span a step of 6 units is as fine as four bits allow, and it moves code 63's swing by about
+0.05 V.
+
+The drain switches are sized at 1.5 um a unit, so their drop at the group's current is a few tens of mV
+and the units stay saturated. When a group is switched on, its drain node charges from vss to the
+tail node, a few tens of fF against the pair's sources.
+
+The codes below are held in `benches/tail.py`. tt, ss and ff come from the bench's own
+calibration (`python3 benches/osc.py --corner C`, amp_det loading the tank). The four crossings
+are estimates from the current that code 63 needs and the bias cell's ib_osc, until their bench
+runs.
+
+| point | ib_osc (uA) | tail_code | units | tail_amp_vpk | tail_below_vpk | source |
+|---|---|---|---|---|---|---|
+| tt | 50.3 | 5 | 92 | 0.757 | 0.704 | bench |
+| ss | 44.3 | 11 | 128 | 0.784 | 0.746 | bench |
+| ff | 57.4 | 2 | 74 | 0.777 | 0.714 | bench |
+| ss_cold | 50.5 | 7 | 104 | | | estimate |
+| ff_hot | 50.5 | 5 | 92 | | | estimate |
+| ff_wcs | 45.2 | 7 | 104 | | | estimate |
+| ss_bcs | 58.5 | 3 | 80 | | | estimate |
+
+## Results at the calibrated code
+
+Command `python3 benches/osc.py --corner C` (by hand, two ngspice runs at once, machine load 7 to
+9 on 8 cores), schematic with estimated wire loads and the amp_det cell of the same hour.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| f_low_ghz / f_high_ghz | 4.0649 / 5.0855 | 3.9519 / 4.9673 | 4.1874 / 5.1763 |
+| overlap_mhz | 159.8 | 133.3 | 170.9 |
+| lock_code, kvco_mhz_per_v | 32, 388 | 24, 328 | 41, 403 |
+| fine_below_mhz / fine_above_mhz (at 0.65 V) | 109.4 / 94.3 | 103.2 / 76.5 | 101.2 / 102.6 |
+| amp_vpk / amp_max_vpk | 0.726 / 1.028 | 0.753 / 1.137 | 0.747 / 0.993 |
+| power_mw / power_max_mw | 5.71 / 6.10 | 6.33 / 6.59 | 5.67 / 6.29 |
+| vmax_channel_v / vmax_channel_tail_v | 1.392 / 1.291 | 1.384 / 1.392 | 1.393 / 1.395 |
+| vmax_junction_v / vmax_vds_v | 1.663 / 1.208 | 1.667 / 1.256 | 1.700 / 1.268 |
+| tail_settle_ns / tail_unsettled | 1.71 / 0 | 2.09 / 0 | 1.35 / 0 |
+| tail_step_min_vpk / tail_step_dip_pct / tail_step_df_mhz | 0.648 / 2.4 / 2.15 | 0.611 / 2.1 / 1.42 | 0.707 / 1.0 / 2.70 |
+| bank_settle_ns (bit) | 10.03 (2) | 12.27 (2) | 7.37 (2) |
+| pushing_mhz_per_v | -361.3 | -339.4 | -360.1 |
+| steps, run_s, wall | 227 283, 1342 s, 13.9 min | 221 876, 1292 s | 233 834, 1381 s |
+
+At tt, ss and ff vmax_channel_v is the varactor read as gate to bulk near vctrl 0.9 V, where the rule
+bounds it at 1.4 V. vmax_channel_tail_v at tt is lower because that ramp went on code 63. The
+tail-high ramp's code is picked by vmax_channel_v. tail_step_min_vpk is the settled swing of the
+lowest code stepped (code 3 at tt), and the dips stay within 2.4 %. Every run printed its figures
+and then failed on the earlier table, which held code 8. The crossings and the warm-up were not
+run.
+
 
 ## Bench
 
@@ -53,7 +126,19 @@ zero crossings of the differential tank voltage gives a frequency, the mean of v
 cycle, the cycle's differential peak and its mean supply current.
 
 The sign-off run (`python3 benches/osc.py --corner C`, which `signoff sim signoff/pll.toml osc
---corner C` calls) is made of held runs at the window's ends, three ramps and a lock search.
+--corner C` calls) first finds the tail code as the logic would. Every later run holds that code.
+They are held runs at the window's ends, three ramps, a lock search, the bank bits and the tail
+switched in a running tank, and two supply steps. The bench decks carry `.option rshunt=1e12`,
+because at ss, 1.14 V, -40 C the operating point otherwise fails source stepping.
+
+### Amplitude calibration
+
+The bench runs the logic's search on held runs of code 63 with vctrl's source at vmid (0.542 vdd).
+Each trial is accepted as a held point below, and in addition its swing must move by 3 mV or less
+from the first measured pair of cycles to the last. A trial's swing is the mean differential peak
+of its four measured cycles, and it is compared with 0.75 V. The code found is printed as
+tail_code. If `benches/tail.py` holds another code for the corner, the bench still prints every
+figure and then fails, naming both codes.
 
 ### Held runs
 
@@ -125,6 +210,15 @@ and the slower record counts. A change still outside its band in the last 4 ns c
 window (20 ns), is named on stderr and is counted in bank_unsettled. The bench finds the switch
 nodes in the netlist as the two internal nets of the NMOS that each bit's port drives.
 
+### Tail steps
+
+The tail code is stepped across a carry and back in a running tank, one held run a carry, at code
+63 and vmid: the carry into bit 3 (7 to 8), and the carries into bits 1 and 2 nearest the
+calibrated code. Each run starts from the held trial of its lower code and steps up 2.5 ns later
+and back 8 ns after that, every changed bit through the same 1 kOhm with a 50 ps edge. After each
+change we read the frequency of each pair of cycles against 1 MHz and each cycle's peak against
+1 % of its settled value, as for the bank bits.
+
 ### Pushing and stress with the tail high
 
 Pushing is read from two held runs of the lock code at 0.65 V with every supply of the bench at
@@ -150,11 +244,21 @@ Every figure is from the schematic with estimated wire loads.
 | fine_above_mhz | held, lock code | the lock code's frequency at 0.90 V less 4.5 GHz |
 | kvco_mhz_per_v | ramp of the lock code | slope of the fit at 0.65 V |
 | power_mw | ramp of the lock code | the vco's supply power at 0.65 V |
-| amp_vpk, amp_max_vpk | held and ramps | least and largest differential tank peak, averaged over a held point's four cycles or over the fit's cycles at a ramp's grid point |
+| amp_vpk, amp_max_vpk | held and ramps | least and largest differential tank peak, averaged over a held point's four cycles or over the fit's cycles at a ramp's grid point, every code at the calibrated tail |
 | power_max_mw | held and ramps | largest supply power |
-| vmax_channel_v | ramps of codes 0 and 63 | largest \|Vgs\|, \|Vgd\|, \|Vds\| of any core device over the ramp |
-| vmax_bulk_v | ramps of codes 0 and 63 | largest \|Vgb\|, \|Vdb\|, \|Vsb\| of any core device over the ramp |
+| vmax_channel_v | ramps of codes 0 and 63 | largest oxide voltage of any core device while vctrl is in the window, under the rule below |
+| vmax_bulk_v | ramps of codes 0 and 63 | largest \|Vgb\|, \|Vdb\|, \|Vsb\| of any core device, the former reading, kept for comparison |
+| vmax_junction_v | ramps of codes 0 and 63 | largest reverse voltage of any drain or source junction |
+| vmax_vds_v | ramps of codes 0 and 63 | largest \|Vds\| of any core device |
 | vmax_channel_tail_v | ramp with the tail 10 % high | vmax_channel_v of that ramp |
+| tail_code | calibration | the least code whose swing at code 63 and vmid reaches 0.75 V |
+| det_loaded | | 1 when amp_det loads the tank, 0 when its bias diode stands in |
+| tail_amp_vpk, tail_below_vpk | calibration | the swing of that trial and of the code below it |
+| tail_settle_ns | tail steps | slowest settling over the carries and both directions, frequency to 1 MHz and swing to 1 % |
+| tail_unsettled | tail steps | changes still outside their band at the end of their window |
+| tail_step_min_vpk | tail steps | least cycle peak after the first change, over every carry |
+| tail_step_dip_pct | tail steps | how far that peak lies under the lower of its run's two settled swings |
+| tail_step_df_mhz | tail steps | largest distance of a pair's frequency from its value before the first change |
 | bank_settle_ns | bit switching | slowest settling over the six bits and both directions |
 | bank_settle_bit | bit switching | the bit of bank_settle_ns (the lower bit on a tie) |
 | bank_unsettled | bit switching | changes still outside their band at the end of their window |
@@ -316,21 +420,34 @@ Command: `python3 benches/osc.py --drift` (tt process, code 32, full window at e
 
 ## Voltage stress
 
-The bench reads every terminal of every kit MOS device of the core on codes 0 and 63 over the
-whole ramp (vctrl from 0.27 V to about 0.97 V, a little beyond the window). Channel pairs (gate
-to source, gate to drain, drain to source) stay under 1.5 V at every corner. In the full tables the
-largest is the varactor's gate to its source/drain at code 0, vctrl near 0.3 V, ff (1.48 V, with
-the tank's top at 1.77 V). The tail was cut from 100 to 90 units for it. The sign-off bench's
-ramps, which start with the tail preset, read 0.01 to 0.02 V less (1.46 V at ff).
+The coil's centre tap is on vdd, so the tank's top is vdd plus half the differential swing, 1.575 V
+at tt and 1.635 V at ff at the 0.75 V target and more on the low codes. Held against 1.5 V as gate
+to bulk, no allowed swing would pass. At the tank's top, however, the pair's gate and the
+varactor's gate lie far above their source and drain, the channel is inverted and screens the
+bulk, and the oxide sees gate to channel (design review R29). The bench therefore reads the
+stress as follows, at every time point of the ramps of codes 0 and 63 while vctrl is inside the
+window (0.30 to 0.90 V):
 
-The pairs with the bulk do not stay under 1.5 V. The tank's top is vdd plus half the differential
-amplitude, so the pair's and the varactor's gate to bulk and the pair's drain to bulk reach 1.71
-to 1.77 V in the full tables (1.69 to 1.76 V in the sign-off bench). With the centre tap on vdd this
-follows from the amplitude asked at ss, because 0.6 V differential puts the top at 1.44 V there,
-and tt and ff swing more. When a pair device's gate is high its channel is on, and the varactor's
-channel is inverted, so the oxide sees the channel pairs above. The junctions (drain to bulk) are
-reverse biased. Whether 1.77 V from gate or drain to bulk is allowed is a question for the
-architecture's budget. Meeting it literally needs the centre tap below vdd or an amplitude loop.
+- A channel has formed when the gate lies more than 0.5 V beyond the nearer of source and drain
+  (above, for an NMOS). 0.5 V is above the lv devices' threshold at every corner.
+- With a channel, the oxide voltage is the larger of gate to source and gate to drain. Without
+  one, it is gate to bulk.
+- A junction's voltage is drain or source against bulk, reverse bias only.
+
+The oxide figures are held to the plan's 1.5 V. The process specification (SG13G2 Process
+Specification, Rev. 1.2, section 2.1, NMOS process control parameters) gives a junction
+breakdown (BVNPW) of at least 12 V, a drain-to-source breakdown (BVDSSN013) of at least 2.0 V at
+L = 0.13 um, and the NMOS gate at VGS up to 1.65 V at 125 C. The junctions are held to the
+breakdown, and vmax_vds_v is shown against the 2.0 V. Note that the kit's lv MOS model cards also
+carry safe-operating-area parameters of 1.6 V on every terminal pair (VDB_MAX and VSB_MAX among
+them), which ngspice can flag. The tank's top passes 1.6 V on the low codes at tt and ff, so those
+flags would fire on the pair's drain junction. A centre tap below vdd (the regulator of R16) is the
+only route if that reading must hold.
+
+The ramps run to about 1.0 V for their fits, and the stress is read inside the window only. There
+the varactor's gate lies less than 0.5 V above vctrl near the tank's top, which the rule reads as
+gate to bulk. Inside the window the same reading bounds the varactor at vctrl plus 0.5 V, so at
+most 1.4 V. The largest gate-to-channel reading is the varactor at code 0 near vctrl 0.30 V.
 
 ## Cost of the bench (for CI)
 

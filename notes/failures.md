@@ -613,3 +613,73 @@ The loop model (model/) and the logic's race compensation (nagare_ctrl's B_CYC a
 - The scan's D1 phases above were taken at rst's fall, which comes 0.49 tank periods after the
   scheduled release at tt and 0.38 at ff. The bench takes them at the scheduled release, so its
   phases are that much smaller.
+
+## Bias cell over corners and crossings (bias; benches/bias.py)
+
+- The beta multiplier alone spanned 0.63 to 1.64 of tt over the crossings (ib_osc 31.3 uA at
+  ss_cold, 82.0 uA at ff_hot, by an operating point on the old cell). Cause: the current goes as
+  1/(µ RB²), so it rises with temperature and follows RB to a power near -1.33. Fix: a CTAT share
+  (MNA's Vgs in weak inversion, copied onto rppd R2) summed with half a core unit in a new diode
+  MPS that the outputs mirror. The seven points now read 0.880 to 1.162.
+- A resistor across MN1 as the CTAT path missed at every value tried (rppd 1u by 100u, 200u and
+  400u): 0.73 to 1.22, 0.77 to 1.23 and 1.00 to 2.05. Cause: MN1 loses the resistor's share of the
+  branch current and falls into weak inversion at ff and 125 C (n1 at 0.17 V), so the loop's
+  density ratio, not the resistor, sets the current. Dropped for a separate Vgs/R branch.
+- The first Vgs/R branch used MNA 2u/2u, biased from the core. Its Vgs barely moved with
+  temperature (0.45 V at tt and at ss_cold), because its bias current rises with temperature and
+  its overdrive with it, and the sum held 0.76 to 1.36 at best. Fix: MNA 80u/1u, deep in weak inversion,
+  where Vgs falls by about 0.7 mV/K.
+
+## Logic: amplitude calibration
+
+- The tail output took two assignments in one cycle when an override was held at the search's
+  entry (the trial 8, then the held code). Icarus applies both, so the tail went 8 and back to the
+  held code at one instant, which the bench's tail-step count saw (3 changes for one write) and
+  which d_cosim would hand to the analog as events. Fix: the entries into the search set the trial
+  only while no override holds, so the tail takes one assignment a cycle.
+- Row cold_lock_stretch (6 us) missed at tt in the loop model, 6.23 us (ss 5.62, ff 5.65; row 1
+  met). Cause: the two amplitude searches add 0.96 us at AMP_WAIT 16, and at tt the frequency
+  search, which now starts 0.48 us later with vctrl settled at vmid, walked up at gain 1 (32, 33,
+  34, 35). Not mended: a shorter AMP_WAIT from the detector's measured settling or a faster search
+  (design review R19) would recover it.
+
+## Amplitude detector (amp_det)
+
+- A StrongARM latch straight on the held node kicked hs and rep by about 40 mV at each clock edge, and their unequal recovery left 10 to 30 mV of offset against a 13 mV signal (10 % of the threshold). A resistor-loaded preamp in front still saw a 350 mV kick on its outputs. Fixed by a continuous-time comparator (NMOS pair, PMOS mirror, PMOS common source) sampled by a kit flop on clk's falling edge.
+- 0.5 um wide rppd in the divider and small followers gave 5 to 7 % threshold shifts in single mismatch samples at tt. Fixed by 1 um rppd, larger followers and comparator pair, and a replica pair.
+- A replica at 8 times the followers' current density moved the threshold 19 % from -40 to 125 C (ff_hot -9 %, ss_cold +2 %); at 2 times it rose 3 %. 2.5 times was kept.
+- Followers of 8u/0.25u squeezed the gate swing by their channel capacitance at the valley: ff read 5 % above ss and bcs 5 % above wcs. 4u/0.13u halved both.
+- An output stage of 2u/0.13u after the mirror gave +-2 mV of corner-dependent offset; an 8u/2u one made the comparator take 40 ns. 2u/1u at the mirror's density was kept. xc1 then drew 2.8 uA in standby until bo was pulled up with en low.
+
+## Output buffer, settling and ss margin (outbuf, benches/buffer.py)
+
+- With the flattened bias and the new core (code 8, 110 units) the buffer of cdff9e9 missed row 7 at ss: 46.41 % (sample 27, clkn), 46.41 to 51.20 % over 30 samples. Cause: a half-strength cross-coupled pair at the pins turned a skew between the two chains into a duty difference of up to 4 % between clkp and clkn, and stage 2 (2u/3u) left b2 at 37 to 41 % with its high level near 0.8 V. Fix: cross-coupled pair at a quarter of the drivers, stage 2 at 2u/4u, driver PMOS 23u to re-centre.
+- Widening a self-bias transmission gate or cutting its rppd alone moved the settled duty by 1 to 2 % (ss). Cause: the DC balance of the feedback depends on the ratio of the rppd to the gate's nonlinear resistance near vdd/2. Fix: halve the rppd and double the gate together (stages 1, 3, 4), and shrink the coupling caps (150, 100, 200 fF).
+- Removing the CML tail's decoupling cap (xctg) more than doubled the clkp/clkn difference at ss. Cause: 2f ripple on tg. Fix: xctg kept, pass gate 4u so tg recovers in about 2 ns.
+- Not fixed: ss_cold with the final cell gives no rail-to-rail clock in 3 of 3 samples (clkp -0.002 to 0.73 V at 10.6 ns, tail code 7).
+
+## Divider at ss with the flattened bias (div_cml23)
+
+- ss, 4.5 GHz, LEAST_SWING: no fb edge at all. The CML latches' tails sat at 0.20 V (mirror out of
+  saturation with 44 uA of ib_div), D1 swung 0.23 V a side, yb 0.19 to 0.84 V, o0 only to 0.27 V,
+  so the retiming flops never saw a clock and the gate stayed shut. Tails 1.2 x with the ibias diode
+  and every tail doubled in width (lower Vdsat), and u1's NMOS at 1 um: D1 0.37 V a side, o0 full
+  swing, ss counts at 4.5 GHz.
+- The gate latch clocked by o0 opened 0.6 period after yb fell and gb rose across yb's high phase.
+  At tt gb rose, fell back while floating and rose again one D1 cycle later (b 2 periods late); the
+  old b at tt had relied on a half-period runt being counted. Latches clocked from u1 or with a
+  buffered gb were too slow at ss (gb still rising when yb rose). Kept on copies: gb pulled up
+  directly by a PMOS stack on s2z (10 um) and yb (4 um), rst pulling gb down (4 um), a keeper, s2z
+  from a flop of doubled devices. A 6 um yb device narrowed out's high phase to 0.72 period at ss,
+  5.497 GHz, and the first TSPC cell miscounted p1 (10 count errors); 4 um gives 0.89 period.
+- With the first rst flop on o0's falling edge, b fell one period (tt 0.493 ns, under 0.6), so both
+  flops stay on o0's rising edge.
+- Open: the copy with these changes (build/run_divider/vQ) counts every modulus at ss, but its ff
+  count run stopped at the operating point (source stepping failed), and tt was not run on it.
+  Not in cells/.
+
+## Oscillator core: tail in switched units
+
+- The first sizing sweep ramped ibias under a fixed 100-unit tail and read the swing cycle by cycle. It asked about 10 % more current than the bench's held runs later needed (tt: code 3 of 74 + 6 t units already gave 0.76 V), because the envelope lags the ramp. With the bias cell's final ib_osc (57.4 uA at ff) 74 fixed units would have reached the target at ff on code 0, which the logic ends in cal_fail. Fix: 62 fixed units and steps of 6 (62 to 152 units), sized from the bench's own calibrations.
+- The stress rule first read the whole ramp, which runs to about 1.0 V for its fits. There the varactor's gate sits less than 0.5 V above vctrl at the tank's top, so the rule read gate to bulk and gave 1.519 V at tt. Fix: the stress is read while vctrl is inside the window (0.30 to 0.90 V), where the same reading is bounded at 1.4 V.
+- Exploration decks with vctrl on an ideal source failed on "timestep too small" at vctrl 0.3 V, and at ss_cold the operating point failed source stepping. The bench keeps vctrl behind its 0.5 kOhm and now carries .option rshunt=1e12.

@@ -663,3 +663,117 @@ crossing's own (which at ff_wcs reaches only 4.953 GHz, against ff's 5.203).
 
 The ss_cold divider failure joins the buffer's (no clock at ss_cold): the CML cells' swing at -40 C
 on slow devices. None of these is mended here.
+
+## Bias cell with the CTAT branch, seven points (benches/bias.py)
+
+`signoff sim signoff/crossings/pll_crossings.toml bias --corner C --out build/signoff/bias_C`,
+final cell, two runs side by side. Each corner runs four transients (enable 4051 points, the tt
+reference 4051, ramp 10 us 1120, ramp 100 ns 2240), 5.3 to 6.3 s wall on one thread.
+
+| point | ratio min | ratio max | ib_osc_ua | settle_ns | power_mw | vmid_v | off_ua | start_ok |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.000 | 1.000 | 50.34 | 42.7 | 0.367 | 0.650 | 0.063 | 1 |
+| ss | 0.880 | 0.881 | 44.33 | 59.5 | 0.315 | 0.617 | 0.190 | 1 |
+| ff | 1.140 | 1.140 | 57.40 | 32.2 | 0.436 | 0.684 | 0.042 | 1 |
+| ss_cold | 1.002 | 1.003 | 50.51 | 42.8 | 0.326 | 0.614 | 0.044 | 1 |
+| ff_hot | 1.003 | 1.004 | 50.49 | 51.9 | 0.375 | 0.618 | 1.028 | 1 |
+| ff_wcs | 0.898 | 0.898 | 45.21 | 35.4 | 0.346 | 0.684 | 0.042 | 1 |
+| ss_bcs | 1.161 | 1.162 | 58.49 | 55.5 | 0.408 | 0.616 | 0.190 | 1 |
+
+Mismatch by hand, `python3 benches/bias.py --corner C --seed N`, seeds 1 to 3 at tt, ss and ff
+(ratios against the nominal tt): tt 0.939 to 1.036, ss 0.825 to 0.906, ff 1.071 to 1.188, settle
+32.5 to 61.5 ns, start_ok 1 in all nine. Each about 6 s.
+
+## Logic: the amplitude calibration (rtl/nagare_ctrl.sv, tests/rtl/tb_amp.sv)
+
+The logic bench by `python3 tests/rtl/run_benches.py` (run folders under build/run_logic/), the
+bench of the previous commit beside it in a scratch copy at the same load, one process each.
+
+| run | cases | failures | unknown_outputs | benches wall | synthesis |
+|---|---|---|---|---|---|
+| before (518 cases), load 4 | 518 | 0 | 0 | 31.0 to 32.3 s | 1.7 to 1.8 s, 2175 cells |
+| with the amplitude calibration, load 4 | 535 | 0 | 0 | 37.4 to 39.4 s (tb_amp 1.6 to 1.8 s) | 2.0 s, 2355 cells, 37 319 um² |
+| the same two at load 9 | | | | 37.5 s against 47.7 s | 3.3 s against 2.1 s |
+
+That is +18 % at load 4 and +22 % at load 9, benches and synthesis together. `signoff sim
+signoff/pll.toml logic --out build/signoff/logic_logic` read failures 0, cases 535, unknown_outputs
+0 (45 s). tests/faults/search_gain_fixed.patch, regenerated, applied with `patch -p1` to a copy of
+rtl, tests and the Makefile, made the bench count 513 failures of 535 (amp 11 of 17), 3 min 26 s
+against 3 min 9 s for the patch on the previous commit's logic, side by side (+9 %); 3 min 55 s
+alone later at load 9.
+
+The model bench could not run on the working tree: the oscillator bench, mid-change for the tail
+code, stopped the fit ("no tail code set for the runs"), and the committed oscillator bench does
+not wire t0..t3 to the vco ("Too few parameters for subcircuit type vco"). The figures below are
+from `signoff sim signoff/pll.toml model --corner C --out build/signoff/logic_model[_C]` in a copy
+of commit 84bb511 (cells and benches before the tail ports) with this logic, model/deck.py,
+lock.py, longrun.py, pll.py (its CELLS without amp_det) and benches/tail.py (code 8 at every
+corner). Load 6 to 9.
+
+| corner | cold_lock_us (CI before) | FLOCK | code | tail at 63 / baseline | relock_us | spread_pct | cold points, analysis s | relock points | spread points | bench |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 6.2272 (4.7005) | 5.181 us | 35 | 8 / 8 | 0.77384 | 0.49869 | 917 119, 42.0 | 661 899 | 2 871 161 | 5.8 min |
+| ss | 5.6205 (4.7072) | 4.614 us | 25 | 8 / 8 | 0.75384 | 0.49735 | 834 571, 43.2 | 645 499 | 2 800 950 | 4.9 min |
+| ff | 5.6472 (4.6872) | 4.581 us | 45 | 8 / 8 | 0.75384 | 0.49737 | 871 604, 42.9 | 671 277 | 2 918 770 | 5.5 min |
+
+tail_steps_pump 0 at each corner; jitter_ps 0.5838 at tt. The cold start's points grew by 21 % at
+tt (757 683 before); the relock and spread runs are unchanged in length. The relock run's first
+lock comes 1.39 us after reset at tt, 0.6 us before standby. The tt search visited 32 48 40 32 36
+34 32 33 34 35 and ended on 35 (34 nearest 4.5 GHz at vmid). cold_lock_stretch (6 us) missed at tt.
+The loop bench (runs S and T) was not run.
+
+## Amplitude detector bench (benches/amp_det.py), by hand
+
+`python3 benches/amp_det.py --corner C`, the cell as left at the end (divider 120.8/25.47/33.73 um), one thread a run, two runs side by side. About 78 k points (coarse ramp 29 k at 15 ps, fine ramp 37 k at 10 ps, steps 13 k), 133 to 146 s a corner.
+
+| corner | threshold_v | error % | settle_ns | cycles | power_mw | input_c_ff | off_ua |
+|---|---|---|---|---|---|---|---|
+| tt | 0.7502 | +0.03 | 14.1 | 3 | 0.087 | 16.2 | 0.20 |
+| ss | 0.7070 | -5.74 | 17.0 | 4 | 0.072 | 17.6 | 0.26 |
+| ff | 0.7959 | +6.12 | 12.3 | 3 | 0.107 | 14.9 | 0.16 |
+| ss_cold | 0.6982 | -6.91 | 12.5 | 3 | 0.076 | 17.7 | 0.19 |
+
+ff_hot, ff_wcs and ss_bcs were run only on the cell before the last divider change (rmid 25.05 um, 1.9 % lower everywhere): ff_hot -4.51 %, ff_wcs +2.11 %, ss_bcs not run; with the change they would be near -2.6 % and +4.0 %. The mismatch samples (seeds 1 to 3 at tt) were run on an earlier cell only (v4: +0.24, +0.24, 0.00 % against nominal, within the 0.24 % resolution) and are not valid for this cell.
+
+## Output buffer bench, faster self-bias (benches/buffer.py, cells/outbuf.spice)
+
+`signoff sim signoff/pll.toml buffer --corner C -j 2 --out build/signoff/buffer_buffer_C`, 30 samples, two runs at once, machine loaded 7 to 9. SETTLE tt 5.5, ss 10.5, ff 3.5 ns (was 12, 20, 8).
+
+| corner | tail code | clkp % | clkn % | power mW | tank V | drift % | points a sample | s a sample |
+|---|---|---|---|---|---|---|---|---|
+| tt | 5 | 50.34 to 52.49 | 50.04 to 52.29 | 5.36 to 5.55 | 0.44 to 0.52 | -0.010 to 0.001 | 2713 | 12.2 |
+| ss | 11 | 48.34 to 52.13 | 47.88 to 51.74 | 3.81 to 4.04 | 0.46 to 0.53 | -0.007 to 0.014 | 4112 | 15.9 |
+| ff | 2 | 50.02 to 51.83 | 49.80 to 51.87 | 6.72 to 6.95 | 0.44 to 0.52 | -0.004 to 0.004 | 2091 | 9.4 |
+| ss, old cell and settling | 8 | 47.31 to 50.56 | 46.41 to 51.20 | 4.40 to 4.57 | 0.40 to 0.47 | | 6597 | 24.9 |
+
+Against 30 ns runs of the same deck: ss sample 18 50.601/47.882 against 50.604/47.889, tt sample 13 52.495/51.335 against 52.491/51.335. Crossing ss_cold (`make crossings BENCH=buffer CORNER=ss_cold`, tail code 7): no clock in 3 of 3 samples. ff_hot, ff_wcs, ss_bcs not run.
+
+## Divider at ss with the flattened bias (copies in build/run_divider, not cells/)
+
+| copy | corner | count_errors | first_count_errors | b_min / b_max (ns) | power_mw | points, wall |
+|---|---|---|---|---|---|---|
+| cells/ today | ss | 16 (5.497 GHz) | no figure | no figure | no figure | lead's run |
+| vG (tails 1.2 x, diode 2 x, u1 1 um) | tt | 0 | 0 | 1.209 / 1.598 | 5.293 | 32 476, 297 s |
+| vG | ss | 2 (19, 23 at 5.497 GHz) | 3 (b over 10 periods at 5.497 GHz) | 1.754 / 2.143 | 4.228 | 48 156, 397 s |
+| vO (yb-clocked gate, first flop on o0's fall) | tt | 0 | 0 | 0.493 / 0.882 | 5.334 | 32 476, 343 s |
+| vO | ss | 10 (5.497 GHz) | 0 | 0.596 / 0.985 | 4.257 | 48 156, 482 s |
+| vQ (vO, both flops on o0's rise, yb device 4 um) | ss | 0 | 0 | 0.871 / 1.260 | 4.252 | 32 589, 227 s |
+| vQ | ff | operating point failed | | | | |
+
+Command: `python3 build/run_divider/bench.py CORNER COPY TAG`, which runs benches/divider.py's
+main() on the copy. Short runs (one restart, 4.5 or 5.497 GHz, 25 steps a period) cost 4.4 k points
+and 35 to 45 s.
+
+## Oscillator bench at the calibrated tail code (switched tail, 62 + 6 t units)
+
+`python3 benches/osc.py --corner C`, by hand, with the bias cell after its flattening and amp_det on the tank (the cells of 09:28 to 09:58 UTC), two ngspice runs at once, machine load 7 to 9 on 8 cores.
+
+| corner | tail_code | amp_vpk | vmax_channel_v / tail high | vmax_junction_v | tail_settle_ns | bank_settle_ns | power_mw | steps | run_s | wall |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 5 | 0.726 | 1.392 / 1.291 | 1.663 | 1.71 | 10.03 | 5.71 | 227 283 | 1342 | 13.9 min |
+| ss | 11 | 0.753 | 1.384 / 1.392 | 1.667 | 2.09 | 12.27 | 6.33 | 221 876 | 1292 | about 14 min |
+| ff | 2 | 0.747 | 1.393 / 1.395 | 1.700 | 1.35 | 7.37 | 5.67 | 233 834 | 1381 | about 14.5 min |
+
+Cost against the former bench (206 539 steps at tt): the calibration adds about 9 500 steps (four or five held trials, the first one run three times), the three tail-step runs about 13 000, so about 10 % more steps; no cut was made yet. Not run: the four crossings (the ss_cold run was started at 11:47 and stopped at the deadline) and the warm-up.
+
+Sizing sweep (build/run_core/explore, by hand): ibias ramped 30 to 80 uA over 50 ns into a 100-unit tail with tg tied to the diode, real divider and buffer inputs, vctrl at vmid through 500 Ohm; 13 runs of 60 ns, about 1 minute each. Current for 0.75 V at code 63: tt 4.70, ss 5.35, ff 4.35, ss_cold 4.96, ff_hot 4.65, ff_wcs 5.06, ss_bcs 4.46 mA (about 10 % high, see notes/failures.md); a unit carries 0.83 to 0.95 of ibias.
