@@ -2,7 +2,7 @@ Design review
 =============
 
 The architecture's design review found R1 to R11 on the plan in its first round and R12 to R21
-after the first closed loop in its second. P1 to P6 are the project's own cases, found on a second
+after the first closed loop in its second, and R22 to R29 after the corners landing in its third. P1 to P6 are the project's own cases, found on a second
 reading of the plan and the specification. Each row gives the failing case, its severity, the fix
 or the reason for none, the test or run that covers it, and where it stands now.
 
@@ -191,6 +191,58 @@ or the reason for none, the test or run that covers it, and where it stands now.
        layout yet.
      - Row ``core_swing`` with the rails in, not run.
      - open
+   * - R22, the IP stops at a legal operating point. The beta multiplier follows mobility, so
+       at ss, 1.14 V, -40 C with wcs passives ib_osc was 31 uA and the tank swung 0.35 V.
+     - high
+     - A falling share (a weak-inversion Vgs over rppd) summed with the core's current. Outputs
+       0.880 to 1.162 of tt at tt, ss, ff and the four crossings. Note that ss lost about a
+       quarter of its former current, which the divider does not yet take (R15 below).
+     - Bias bench at seven points; rows ``bias_ratio_min`` and ``bias_ratio_max`` at tt, ss, ff.
+     - covered for the bias; the divider at ss open (``pll:spec:divider_b_min`` and the ss rows)
+   * - R23, the fine range carries no drift after calibration.
+     - high
+     - Not taken at this landing.
+     - ``osc_drift``.
+     - open
+   * - R24, the model's planted slip fails no row.
+     - medium
+     - Not taken at this landing.
+     - ``fault_cp_ratio``.
+     - open
+   * - R25, the divider at a crossing judged against another corner's band.
+     - medium
+     - The divider bench takes the bank's edges of its own corner or crossing only and gives no
+       figure where there are none (``band_of``).
+     - ``tests/test_divider.py``; the crossings' bands wait for the oscillator bench there.
+     - fixed in the bench; crossings open (``crossings``)
+   * - R26, no open-loop bias holds the tank between its swing floor and its oxide limit.
+     - high
+     - amp_det (peak detector, clocked comparator against a vdd-ratioed replica at 0.75 V
+       differential peak) and a tail of 62 + 6t units. The logic searches t[3:0] at code 63,
+       again at the baseline, and holds it. Calibrated codes tt 5, ss 11, ff 2.
+     - amp_det bench (threshold -5.74 to +6.12 % at tt, ss, ff, row ``amp_det_threshold``);
+       oscillator bench ``amp_vpk`` 0.726 / 0.753 / 0.747 V (row ``osc_swing_floor``); logic
+       bench ``tb_amp`` (17 cases, stuck comparator ends in cal_fail); divider bench at the least
+       swing (0.317 V a side).
+     - covered at tt, ss, ff; crossings and warm-up open
+   * - R27, the fine range measured at the wrong vctrl.
+     - medium
+     - Not taken at this landing.
+     - ``osc_drift``.
+     - open
+   * - R28, a tail step at the units' gates starves the tank.
+     - high
+     - Units switched in their drains, every gate on tg.
+     - Oscillator bench ``tail_settle_ns`` 1.71 / 2.09 / 1.35 ns, dip 1.0 to 2.4 % (row
+       ``tail_settle``).
+     - covered
+   * - R29, the stress rule read junctions as oxides.
+     - medium
+     - The oxide is gate to channel where a channel forms, gate to bulk elsewhere; junctions are
+       held against the process specification's breakdown (docs/osc.md).
+     - ``vmax_channel_tail_v`` 1.291 / 1.392 / 1.395 V (row ``osc_oxide_tail_high``);
+       ``vmax_junction_v`` 1.66 to 1.70 V, over the model cards' 1.6 V flag.
+     - covered for the oxide; ``osc_junction_soa`` open
    * - P1, inwin blind to an early fb. If inwin looked only past the reference edge, a feedback
        edge early by any amount would read as in the window.
      - high

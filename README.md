@@ -4,7 +4,8 @@ A 4.5 GHz fractional-N charge-pump PLL for the half-rate transmit clock of a 9 G
 on IHP SG13G2 (1.2 V +-5 %, -40 to 125 C), from a 150 MHz reference: an NMOS cross-coupled LC
 oscillator with a MOS varactor and a 6-bit cap_cmim bank, a CML 2/3 cell and three TSPC 2/3 cells
 dividing 16 to 31, a tristate PFD, a current-steering charge pump with a replica amplifier, a
-passive second-order filter, a beta-multiplier bias and a CML-to-CMOS output buffer, all
+passive second-order filter, a beta-multiplier bias, a CML-to-CMOS output buffer and an amplitude
+detector that sets the oscillator's tail code, all
 hand-written SPICE on the kit's devices. A digital front end sets the bank before the pump takes
 over: a frequency estimator races reference and divider edges, a binary search halves its gain on
 each change of direction until FLOCK, and a phase estimator offsets the modulator's fraction to
@@ -26,22 +27,24 @@ recalibration, standby, the spread profile and a register block (docs/logic.md).
                │   early, inwin ▲  ▲ wide    ▲ preset, cp_en │    C1 plate ◄── cp (preset)
                │             fb │  │         │              ▼
                │          divider ◄── tank ◄── osc_core + coil ──► outbuf ──► clkp/clkn 4.5 GHz
-               │   p[3:0], div_rst ▲           ▲ bank[5:0], osc_en
+               │   p[3:0], div_rst ▲           ▲ bank[5:0], tail[3:0], osc_en
+               │                               └──► amp_det ──► amp_high
                └──► nagare_ctrl (SystemVerilog; ref_clk and fb_clk domains)
-                     sequencer · frequency race · binary search · phase step · MASH 1-1
-                     · triangle profile · lock and loss of lock · standby · registers
-   bias (beta multiplier) ─► ib_cp, ib_osc, ib_div, ib_buf; vmid 0.65 V to the preset
+                     sequencer · tail search · frequency race · binary search · phase step
+                     · MASH 1-1 · triangle profile · lock and loss of lock · standby · registers
+   bias (beta multiplier with a falling share) ─► ib_cp, ib_osc, ib_div, ib_buf, ib_det; vmid
 ```
 
 ## The two commands
 
     make loop     # the main job: the loop bench at tt (runs S and T, the model's step), its
-                  # figures, and run S's lock transient docs/lock_transient.png
+                  # figures, and run S's lock transient build/lock_transient_tt.png
     make test     # the tests (pytest: measurement code, benches' known answers, model, logic)
 
 Both start by installing what the project imports (`pip install -r requirements.txt`). The tools
 come from the machine: ngspice 45, OpenVAF, Icarus Verilog, Yosys, the IHP SG13G2 kit under
-`$PDK_ROOT`, and **`signoff`**, the project's sign-off tool, which `make loop` and CI run. CI
+`$PDK_ROOT`, and **`signoff`**, the project's sign-off tool, which judges the rows. `make loop`
+runs the bench script by hand and stops only on a failed run; its rows are judged by `signoff`. CI
 (`.ci/run`) installs the Python packages, runs `make test`, runs `signoff run signoff/pll.toml`
 whole, prints `signoff/pending` and its own wall time. The last line of `signoff run` is its
 verdict: **only SIGNOFF PASS is signed off**; SIGNOFF OPEN means every miss is on the pending
@@ -54,13 +57,39 @@ osc-table CORNER=C` (every code ramped through the vctrl window), `make divider-
 estimate and docs/phase_noise.png by hand) and `make crossings BENCH=B CORNER=C` (a block's bench
 at the crossings of process, supply, temperature and passives).
 
+## Amplitude control and the flattened bias
+
+The tank's amplitude is now calibrated: amp_det (a peak detector and a comparator clocked by the
+reference, threshold 0.75 V differential peak) and a tail of 62 + 6t units switched in their drains
+by tail[3:0]. The logic searches the tail code at bank code 63 after start-up and again at the
+baseline after FLOCK, and holds it in lock and standby (register TAIL, with an override). The
+bias cell sums a falling share with the beta multiplier's current, which holds its outputs within
+0.880 to 1.162 of tt at every corner and crossing. Figures of this landing, each from a bench run
+by hand at one corner on the schematic (notes/runs.md):
+
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| bias current_ratio min / max | 1.000 / 1.000 | 0.880 / 0.881 | 1.140 / 1.140 | bias bench |
+| amp_det threshold error | +0.03 % | -5.74 % | +6.12 % | amp_det bench |
+| tail code at code 63 | 5 | 11 | 2 | oscillator bench |
+| least swing over the bank (amp_vpk) | 0.726 V | 0.753 V | 0.747 V | oscillator bench |
+| oxide with 10 % more tail (vmax_channel_tail_v) | 1.291 V | 1.392 V | 1.395 V | oscillator bench |
+| tail step settling across a carry | 1.71 ns | 2.09 ns | 1.35 ns | oscillator bench |
+| duty, 30 samples, clkp and clkn | 50.04 to 52.49 % | 47.88 to 52.13 % | 49.80 to 51.87 % | buffer bench |
+| cold_lock_us, relock_us (model, on the earlier cells) | 6.23, 0.774 | 5.62, 0.754 | 5.65, 0.754 | model bench |
+
+The divider does not work at ss on the flattened bias (44 uA for 59): it gives no feedback edge
+after a restart at 4.5 GHz, so the model's and the loop bench's rows at ss have no figure and
+stand on the pending list. A mended first cell counts right at ss on a copy and is not landed yet.
+
 ## Results
 
 View: *schematic* = the transistor cells with estimated wire loads (no layout yet), *model* = the
 behavioural loop fitted to the block benches at that corner. `signoff sim signoff/pll.toml BENCH
 --corner C` runs the same bench as signoff does.
 
-Every figure below is from one `signoff run signoff/pll.toml`, the one `.ci/run` made on a clean
+The table below is the previous landing's, before the amplitude control and the flattened bias.
+Every figure in it is from one `signoff run signoff/pll.toml`, the one `.ci/run` made on a clean
 clone of commit cdff9e9 (36 min 53 s on 8 cores, nothing else running), at the locked corners tt
 (1.2 V, 27 C), ss (1.14 V, 125 C, worst-case passives) and ff (1.26 V, -40 C, best-case passives).
 Its verdict was SIGNOFF OPEN: every row it missed is on the pending list, and both planted faults
@@ -120,6 +149,7 @@ The model's cold start: `docs/model_cold_tt.png` (model, tt, an earlier run by h
 
 ## Pending
 
+
 `signoff/pending` is the one list of what is not met: every row of the specification not yet met,
 and every part not built yet, each with its reason. Two planted faults are checked by `signoff
 run`, each a patch on a copy: the search that never halves its gain (logic bench) and the pump's
@@ -128,13 +158,13 @@ replica branch with 14 PMOS units for 15 (bench pump_dc, row cp_mismatch). The p
 and fails none of its rows, so it is listed, not checked; the replica servo's swapped inputs crash
 the pump bench and stay listed. The main open items:
 
-- The divider miscounts at ss at 1.1 x the bank's top (5.497 GHz): the CML-to-CMOS converter's
-  retiming clock swings only partly there (rows divider_count and divider_first_count at ss).
+- The divider gives no feedback edge at ss on the flattened bias, so every row at ss that needs
+  it (the model's, the loop bench's and the divider's) waits for the mended first cell.
 - The logic has not been through the OpenROAD flow, so rows logic_route, logic_setup and
   logic_hold and the logic's part of the power row wait; a quick static timing check misses
   fb_clk's 5.0 ns by 0.08 ns on the spread offset's adder.
-- At the crossings the output buffer gives no clock at ss and -40 C, and the tank's swing follows
-  the bias cell's resistor too far (0.35 V at ss and -40 C, 1.42 V at ff and 125 C).
+- At the crossings only the bias and amp_det benches have run on these cells; the output buffer
+  still gives no clock at ss and -40 C.
 - Deck A (`make loop-full`) stopped on its own time-out at every corner with the machine full.
 - CI took 36 min 53 s on this machine, over the 35 minutes aimed at (notes/cost.md).
 - Nothing is drawn yet; the datasheet is not written.
