@@ -451,6 +451,9 @@ def _boost(current):
 def tail_code_of(s):
     """The tail code a run of this Setup holds (set by the calibration or taken from benches/tail.py)."""
     code = getattr(s, "tail_code", None)
+    if code is None:
+        from benches import tail
+        code = tail.code(s.corner)
     if code not in TAIL_CODES:
         raise MeasureError(f"no tail code set for the runs in {s.folder}")
     return code
