@@ -861,9 +861,13 @@ def test_held_reads_the_swing_settling():
 
 def test_deck_holds_the_tail_code(tmp_path):
     (tmp_path / "h.spice").write_text(".temp 27\n.param vdd=1.2\n")
+    unknown = spice.Setup("nokit", 1.2, 27, tmp_path / "h.spice", tmp_path / "n.spice", tmp_path)
+    with pytest.raises(KeyError):
+        osc.hold_deck(unknown, 63, 0.65, 4e-12, 2e-9, 0.04, {}, have=[])
     s = spice.Setup("tt", 1.2, 27, tmp_path / "h.spice", tmp_path / "n.spice", tmp_path)
-    with pytest.raises(MeasureError):
-        osc.hold_deck(s, 63, 0.65, 4e-12, 2e-9, 0.04, {}, have=[])
+    from benches import tail
+    table = osc.hold_deck(s, 63, 0.65, 4e-12, 2e-9, 0.04, {}, have=[])
+    assert all(f"vt{k} t{k}_s 0 {'{vdd}' if bit else 0}" in table for k, bit in enumerate(tail.bits("tt")))
     s.tail_code = 9
     text = osc.hold_deck(s, 63, 0.65, 4e-12, 2e-9, 0.04, {}, have=[])
     assert "vt0 t0_s 0 {vdd}" in text and "vt1 t1_s 0 0" in text and "vt3 t3_s 0 {vdd}" in text
