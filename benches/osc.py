@@ -43,7 +43,7 @@ TAIL_TOLERANCE = 2e-3  # V between the tail's preset and its measured mean
 KICK_RANGE = (0.02, 0.08)
 OFFSET_RANGE = (-0.03, 0.0)   # V, vctrl's start below its source
 OFFSET_GAIN = 0.15     # share of vctrl's start offset still left, on average, over the measured cycles
-ATTEMPTS = 4           # runs of one held point before the bench gives up
+ATTEMPTS = 6           # runs of one held point before the bench gives up (code 36 at 0.9 V at ss needs more than 4)
 
 # bank settling, pushing, stress with the tail high
 SETTLE_AT = 2.5e-9     # s: the bit changes once the held start has settled
