@@ -61,7 +61,7 @@ v_wide wide 0 0
 
 * BLOCKS ON TRANSISTORS
 xbias en ib_cp ib_osc ib_div ib_buf ib_det vmid vdd 0 bias
-xmdd ib_det ib_det 0 0 sg13_lv_nmos w=2u l=0.5u
+xmde ib_det ib_det 0 0 sg13_lv_nmos w=2u l=0.5u
 xpfd ref fb up upb dn dnb early inwin wide vdd 0 pfd
 xcp up upb dn dnb vctrl c1 vmid preset cp_en ib_cp vdd 0 cp
 xlpf vctrl c1 0 lpf
