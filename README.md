@@ -76,7 +76,9 @@ by hand at one corner on the schematic (notes/runs.md):
 | oxide with 10 % more tail (vmax_channel_tail_v) | 1.291 V | 1.392 V | 1.395 V | oscillator bench |
 | tail step settling across a carry | 1.71 ns | 2.09 ns | 1.35 ns | oscillator bench |
 | duty, 30 samples, clkp and clkn | 50.04 to 52.49 % | 47.88 to 52.13 % | 49.80 to 51.87 % | buffer bench |
-| cold_lock_us, relock_us (model, on the earlier cells) | 6.23, 0.774 | 5.62, 0.754 | 5.65, 0.754 | model bench |
+| cold_lock_us, relock_us (model) | 5.75, 0.774 | no figure | not run | `signoff sim signoff/pll.toml model --corner tt` |
+| run S residual_ps, fout_mhz | 18.24, 4499.80 | no figure | not run | `signoff sim signoff/pll.toml loop --corner tt` |
+| run T count_errors, correction_pct, step_error_pct, power_analog_mw | 0, 88.29, 10.28, 17.15 | no figure | not run | the same run |
 
 The divider does not work at ss on the flattened bias (44 uA for 59): it gives no feedback edge
 after a restart at 4.5 GHz, so the model's and the loop bench's rows at ss have no figure and
