@@ -1,4 +1,3 @@
-import os
 import sys
 import time
 from pathlib import Path
@@ -16,14 +15,6 @@ T_REF = 1 / 150e6
 R_SOURCE = 50           # ohm a side, tank and clock alike
 EDGE = 50e-12
 FIT_PERIODS = 2         # tank periods in each amplitude fit
-
-# crossings of process, supply, temperature and passives: (process, vdd, temp, passives)
-CROSSINGS = {
-    "ss_cold": ("ss", 1.14, -40, "wcs"),
-    "ff_hot": ("ff", 1.14, 125, "bcs"),
-    "ff_wcs": ("ff", 1.26, -40, "wcs"),
-    "ss_bcs": ("ss", 1.14, 125, "bcs"),
-}
 
 # amplitude ramps, up then down: (span as a share of the centre, cycles each way, largest step)
 WARM_CYCLES = 3
@@ -160,30 +151,12 @@ def error_pct(value, target):
 
 # ---- DECKS
 
-def crossing_setup(corner, seed):
-    process, vdd, temp, passive = CROSSINGS[corner]
-    end = "_mismatch" if seed else ""
-    lines = [f".lib {spice.MODELS}/cornerMOSlv.lib mos_{process}{end}",
-             f".lib {spice.MODELS}/cornerMOShv.lib mos_{process}{end}",
-             f".lib {spice.MODELS}/cornerRES.lib res_{passive}{end}",
-             f".lib {spice.MODELS}/cornerCAP.lib cap_{passive}{end}",
-             f".lib {spice.MODELS}/cornerHBT.lib hbt_{passive}{end}",
-             f".lib {spice.MODELS}/cornerDIO.lib dio_{process}",
-             f".option seed={seed or 1}", f".temp {temp}", f".param vdd={vdd}"]
-    folder = spice.ROOT / "build/run/amp_det" / (corner + (f"_s{seed}" if seed else ""))
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text("\n".join(lines) + "\n")
-    (folder / "cells.spice").write_text("\n".join((spice.ROOT / "cells" / f"{c}.spice").read_text() for c in CELLS))
-    return spice.Setup(corner, vdd, temp, folder / "header.spice", folder / "cells.spice", folder, seed)
-
-
-def setup(argv):
-    if not os.environ.get("SIGNOFF_HEADER") and "--corner" in argv:
-        corner = argv[argv.index("--corner") + 1]
-        if corner in CROSSINGS:
-            seed = int(argv[argv.index("--seed") + 1]) if "--seed" in argv else None
-            return crossing_setup(corner, seed)
-    return spice.setup("amp_det", CELLS, argv)
+# the bias cell, its other outputs into diodes of their blocks' sizes
+BIAS = """xbias vlogic ib_cp ib_osc ib_div ib_buf ib_det vmid vlogic 0 bias
+xlcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u
+xlosc ib_osc ib_osc 0 0 sg13_lv_nmos w=5u l=1u
+xldiv ib_div ib_div 0 0 sg13_lv_nmos w=5u l=1u
+xlbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=5u l=1u"""
 
 
 def testbench(s, envelope, en_low_at=None):
@@ -196,11 +169,7 @@ def testbench(s, envelope, en_low_at=None):
 vdd vdd 0 {v}
 vlogic vlogic 0 {v}
 * BIAS
-xbias vlogic ib_cp ib_osc ib_div ib_buf ib_det vmid vlogic 0 bias
-xlcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u
-xlosc ib_osc ib_osc 0 0 sg13_lv_nmos w=5u l=1u
-xldiv ib_div ib_div 0 0 sg13_lv_nmos w=5u l=1u
-xlbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=5u l=1u
+{BIAS}
 videt ib_det ibias 0
 * TANK
 venv envelope 0 pwl({points})
@@ -240,11 +209,7 @@ def ac_deck(s):
 {s.includes()}
 vdd vdd 0 {v}
 vlogic vlogic 0 {v}
-xbias vlogic ib_cp ib_osc ib_div ib_buf ib_det vmid vlogic 0 bias
-xlcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u
-xlosc ib_osc ib_osc 0 0 sg13_lv_nmos w=5u l=1u
-xldiv ib_div ib_div 0 0 sg13_lv_nmos w=5u l=1u
-xlbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=5u l=1u
+{BIAS}
 vtp inp 0 dc {v} ac 0.5
 vtn inn 0 dc {v} ac 0.5 180
 vclk clk 0 0
@@ -352,7 +317,7 @@ def input_capacitance(s):
 
 
 def main(argv):
-    s = setup(argv)
+    s = spice.setup("amp_det", CELLS, argv)
     start = time.time()
     figures = {}
     coarse, _, _, raw, (t0, t1) = ramp(s, TARGET, COARSE, "coarse")

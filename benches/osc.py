@@ -1083,31 +1083,43 @@ def toggle(s, lock_code, bit, record, tmax, node):
     text = _deck(s, lock_code, f"bit {bit} switched at {SETTLE_AT:.3g} s and back at {t_back:.3g} s",
                  f"dc {LOCK_V:.4f}", t_end, tmax, True, [f"v({p})" for p in probes], None, start["kick"], preset,
                  stem, timed={bit: source}, nodeset=record.get("op"))
-    deck_text, control = text.split(".control\n")
-    (Path(s.folder) / f"{stem}.sp").write_text(deck_text + ".end\n")
-    (Path(s.folder) / f"{stem}.raw").unlink(missing_ok=True)
-    tran, write = [line for line in control.split("\n") if line.startswith(("tran ", "write "))]
+    def look(t, vd, raw):
+        nodes = {n: _wave(raw, p, lock_code) for n, p in zip(pair, probes)}
+        result, reasons, final = at_look(t, vd, nodes, t_back, t_end)
+        return final, (result, reasons)
 
-    # The change back is read at each look, and the run ends at the first look that finds it settled. A
-    # look pauses the run, which then restarts from a short step, so the first look comes after the change.
+    (result, reasons), t, vd, vc, seconds = watched(s.folder, stem, text, t_back, t_end, lock_code, look)
+    freq, _, _, _ = cycles(t, vd, vc)
+    _check_steps(freq, tmax, lock_code)
+    return result, reasons, seconds, len(t)
+
+
+def watched(folder, stem, text, t_back, t_end, code, look):
+    """A held run with a change at SETTLE_AT and back at t_back, paused at each look after the change back
+    until look(t, vd, raw) -> (final, payload) says it can end: (payload, t, vd, vc, seconds).
+
+    The run ends at the first look that finds the change back settled. A look pauses the run, which then
+    restarts from a short step, so the first look comes after the change."""
+    folder = Path(folder)
+    deck_text, control = text.split(".control\n")
+    (folder / f"{stem}.sp").write_text(deck_text + ".end\n")
+    (folder / f"{stem}.raw").unlink(missing_ok=True)
+    tran, write = [line for line in control.split("\n") if line.startswith(("tran ", "write "))]
     looks = list(np.arange(t_back + CHECK_FROM, t_end - CHECK_STEP / 2, CHECK_STEP))
     began = time.time()
-    session = Session(s.folder, stem)
+    session = Session(folder, stem)
     try:
         session.send(f"source {stem}.sp", "set filetype=binary", f"stop when time > {looks.pop(0):.6e}", tran, write)
         while True:
-            raw = spice.read_raw(Path(s.folder) / f"{stem}.raw")
-            t, vd, vc, _ = _waves(raw, lock_code)
-            nodes = {n: _wave(raw, p, lock_code) for n, p in zip(pair, probes)}
-            result, reasons, final = at_look(t, vd, nodes, t_back, t_end)
+            raw = spice.read_raw(folder / f"{stem}.raw")
+            t, vd, vc, _ = _waves(raw, code)
+            final, payload = look(t, vd, raw)
             if final:
                 break
             session.send("delete all", *([f"stop when time > {looks.pop(0):.6e}"] if looks else []), "resume", write)
     finally:
         session.close()
-    freq, _, _, _ = cycles(t, vd, vc)
-    _check_steps(freq, tmax, lock_code)
-    return result, reasons, time.time() - began, len(t)
+    return payload, t, vd, vc, time.time() - began
 
 
 def bank_jobs(s, lock_code, record, f_top, node):
@@ -1297,29 +1309,14 @@ def tail_step(s, low, high, record, f_bound, node):
     text = _deck(run, CAL_BANK, f"tail code {low} to {high} at {SETTLE_AT:.3g} s and back at {t_back:.3g} s",
                  f"dc {vmid(s):.4f}", t_end, tmax, True, (), None, start["kick"], preset, stem,
                  nodeset=record.get("op"), tail_timed=timed)
-    deck_text, control = text.split(".control\n")
-    folder = Path(run.folder)
-    (folder / f"{stem}.sp").write_text(deck_text + ".end\n")
-    (folder / f"{stem}.raw").unlink(missing_ok=True)
-    tran, write = [line for line in control.split("\n") if line.startswith(("tran ", "write "))]
+    def look(t, vd, raw):
+        *payload, final = step_look(t, vd, t_back, t_end)
+        return final, payload
 
-    looks = list(np.arange(t_back + CHECK_FROM, t_end - CHECK_STEP / 2, CHECK_STEP))
-    began = time.time()
-    session = Session(folder, stem)
-    try:
-        session.send(f"source {stem}.sp", "set filetype=binary", f"stop when time > {looks.pop(0):.6e}", tran, write)
-        while True:
-            raw = spice.read_raw(folder / f"{stem}.raw")
-            t, vd, vc, _ = _waves(raw, CAL_BANK)
-            result, reasons, least, excursion, dip, final = step_look(t, vd, t_back, t_end)
-            if final:
-                break
-            session.send("delete all", *([f"stop when time > {looks.pop(0):.6e}"] if looks else []), "resume", write)
-    finally:
-        session.close()
+    payload, t, vd, vc, seconds = watched(run.folder, stem, text, t_back, t_end, CAL_BANK, look)
     freq, _, _, _ = cycles(t, vd, vc)
     _check_steps(freq, tmax, CAL_BANK)
-    return result, reasons, least, excursion, dip, time.time() - began, len(t)
+    return (*payload, seconds, len(t))
 
 
 def tail_table_check(corner, code):

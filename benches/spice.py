@@ -2,8 +2,8 @@
 
 Under `signoff` a command bench gets the corner's model header in $SIGNOFF_HEADER, the listed cells in
 $SIGNOFF_NETLIST and its run folder in $SIGNOFF_DIR. Run by hand (`python3 benches/X.py --corner tt`),
-the same three are written here from the corner table below, which repeats the locked corners of the
-specification (typical, slow-hot-low, fast-cold-high).
+the same three are written here from the corner tables below, which repeat the locked corners of the
+specification (typical, slow-hot-low, fast-cold-high) and the crossings of its ranges.
 
 Every run is one ngspice process with one thread; a run that reports an error, stops early or leaves
 no output raises SpiceError, never a figure.
@@ -28,6 +28,14 @@ CORNERS = {
     "ss": ("ss", 1.14, 125, "wcs"),
     "ff": ("ff", 1.26, -40, "bcs"),
 }
+# the crossings of process, supply, temperature and passives, as in signoff/crossings
+CROSSINGS = {
+    "ss_cold": ("ss", 1.14, -40, "wcs"),
+    "ff_hot": ("ff", 1.14, 125, "bcs"),
+    "ff_wcs": ("ff", 1.26, -40, "wcs"),
+    "ss_bcs": ("ss", 1.14, 125, "bcs"),
+}
+POINTS = {**CORNERS, **CROSSINGS}
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
                     r"no such command|unable to open|undefined parameter|too (few|many) parameters|"
@@ -52,7 +60,7 @@ class Setup:
 
 
 def hand_header(corner, seed=None):
-    process, vdd, temp, passive = CORNERS[corner]
+    process, vdd, temp, passive = POINTS[corner]
     end = "_mismatch" if seed else ""
     lines = [f".lib {MODELS}/cornerMOSlv.lib mos_{process}{end}",
              f".lib {MODELS}/cornerMOShv.lib mos_{process}{end}",
@@ -73,8 +81,8 @@ def setup(name, cells, argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     corner = argv[argv.index("--corner") + 1] if "--corner" in argv else "tt"
     seed = int(argv[argv.index("--seed") + 1]) if "--seed" in argv else None
-    if corner not in CORNERS:
-        raise SystemExit(f"unknown corner {corner!r}; the corners are {', '.join(CORNERS)}")
+    if corner not in POINTS:
+        raise SystemExit(f"unknown corner {corner!r}; the corners are {', '.join(POINTS)}")
     folder = ROOT / "build/run" / name / (corner + (f"_s{seed}" if seed else ""))
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(hand_header(corner, seed))
@@ -85,7 +93,7 @@ def setup(name, cells, argv=None):
             raise SystemExit(f"cells/{cell}.spice is missing")
         texts.append(path.read_text())
     (folder / "cells.spice").write_text("\n".join(texts))
-    _, vdd, temp, _ = CORNERS[corner]
+    _, vdd, temp, _ = POINTS[corner]
     return Setup(corner, vdd, temp, folder / "header.spice", folder / "cells.spice", folder, seed)
 
 

@@ -217,12 +217,12 @@ def test_a_crossing_writes_its_own_corner(monkeypatch, tmp_path):
         (tmp_path / "cells" / f"{cell}.spice").write_text(f"* {cell}\n")
     monkeypatch.setattr(spice, "ROOT", tmp_path)
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    s = amp_det.setup(["--corner", "ss_cold"])
+    s = spice.setup("amp_det", amp_det.CELLS, ["--corner", "ss_cold"])
     header = s.header.read_text()
     assert "mos_ss\n" in header and "res_wcs\n" in header and "cap_wcs\n" in header
     assert ".temp -40" in header and ".param vdd=1.14" in header
     assert (s.vdd, s.temp) == (1.14, -40)
-    s = amp_det.setup(["--corner", "ff_hot", "--seed", "2"])
+    s = spice.setup("amp_det", amp_det.CELLS, ["--corner", "ff_hot", "--seed", "2"])
     header = s.header.read_text()
     assert "mos_ff_mismatch" in header and "res_bcs_mismatch" in header and ".temp 125" in header
     assert ".option seed=2" in header

@@ -873,3 +873,27 @@ def test_deck_holds_the_tail_code(tmp_path):
     assert "vt0 t0_s 0 {vdd}" in text and "vt1 t1_s 0 0" in text and "vt3 t3_s 0 {vdd}" in text
     assert "b5 t0 t1 t2 t3 ib_osc" in text and "rshunt" in text
     assert osc._variant(s, "copy").tail_code == 9 and osc._variant(s, "other", tail_code=4).tail_code == 4
+
+
+def test_watched_run_looks_until_settled_and_closes_its_session(monkeypatch, tmp_path):
+    sent, closed = [], []
+
+    class FakeSession:
+        def __init__(self, folder, stem):
+            pass
+
+        def send(self, *lines):
+            sent.append(lines)
+
+        def close(self):
+            closed.append(True)
+
+    reads = iter([1, 2, 3])
+    monkeypatch.setattr(osc, "Session", FakeSession)
+    monkeypatch.setattr(osc.spice, "read_raw", lambda path: next(reads))
+    monkeypatch.setattr(osc, "_waves", lambda raw, code: ([raw], [raw], [raw], None))
+    text = "* deck\n.control\ntran 1p 10n\nwrite x.raw v(outp)\n.endc\n"
+    payload, t, vd, vc, seconds = osc.watched(tmp_path, "x", text, 5e-9, 25e-9, 63, lambda t, vd, raw: (raw == 2, raw * 10))
+    assert payload == 20 and t == [2] and closed == [True]
+    assert sent[0][-2:] == ("tran 1p 10n", "write x.raw v(outp)") and sent[1][-1] == "write x.raw v(outp)"
+    assert (tmp_path / "x.sp").read_text().endswith(".end\n")
