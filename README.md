@@ -64,8 +64,9 @@ reference, threshold 0.75 V differential peak) and a tail of 62 + 6t units switc
 by tail[3:0]. The logic searches the tail code at bank code 63 after start-up and again at the
 baseline after FLOCK, and holds it in lock and standby (register TAIL, with an override). The
 bias cell sums a falling share with the beta multiplier's current, which holds its outputs within
-0.880 to 1.162 of tt at every corner and crossing. Figures of this landing, each from a bench run
-by hand at one corner on the schematic (notes/runs.md):
+0.880 to 1.162 of tt at every corner and crossing. Figures of this landing on the schematic: the rows
+marked CI from the clean-clone CI run of commit de49f92 (39 min 40 s, SIGNOFF OPEN), the others from a
+bench run by hand at one corner (notes/runs.md):
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
@@ -76,9 +77,9 @@ by hand at one corner on the schematic (notes/runs.md):
 | oxide with 10 % more tail (vmax_channel_tail_v) | 1.291 V | 1.392 V | 1.395 V | oscillator bench |
 | tail step settling across a carry | 1.71 ns | 2.09 ns | 1.35 ns | oscillator bench |
 | duty, 30 samples, clkp and clkn | 50.04 to 52.49 % | 47.88 to 52.13 % | 49.80 to 51.87 % | buffer bench |
-| cold_lock_us, relock_us (model) | 5.75, 0.774 | no figure | not run | `signoff sim signoff/pll.toml model --corner tt` |
-| run S residual_ps, fout_mhz | 18.24, 4499.80 | no figure | not run | `signoff sim signoff/pll.toml loop --corner tt` |
-| run T count_errors, correction_pct, step_error_pct, power_analog_mw | 0, 88.29, 10.28, 17.15 | no figure | not run | the same run |
+| cold_lock_us, relock_us (model) | 5.75, 0.774 | no figure | 3.81, 0.847 | model bench, CI |
+| run S residual_ps, fout_mhz | 18.24, 4499.80 | no figure | 16.24, 4499.95 | loop bench, CI |
+| run T count_errors, correction_pct, step_error_pct, power_analog_mw | 0, 88.29, 10.28, 17.15 | no figure | 0, 83.94, 4.04, 19.87 | loop bench, CI |
 
 The divider does not work at ss on the flattened bias (44 uA for 59): it gives no feedback edge
 after a restart at 4.5 GHz, so the model's and the loop bench's rows at ss have no figure and
