@@ -57,3 +57,26 @@ def test_synthesis_is_small():
     s = rb.synth()
     print(f"cells = {s['cells']}, area_um2 = {s['area_um2']:.0f}")
     assert 0 < s["cells"] < 3000, s
+
+
+def test_shards_cover_every_case_once():
+    firsts = [int(extra["tb_search_stat.FIRST"]) for _, extra in rb.shards("search_stat")]
+    counts = {int(extra["tb_search_stat.N_CASES"]) for _, extra in rb.shards("search_stat")}
+    assert firsts == list(range(0, rb.TOTAL_CASES, rb.SHARD_CASES)) and counts == {rb.SHARD_CASES}
+    assert rb.shards("phase") == [("phase", {})]
+
+
+def test_merge_adds_shards_and_keeps_a_failing_one():
+    good = dict(rb.judge(GOOD), log="a")
+    bad = dict(rb.judge("FAIL stat 3: off\nfailures = 1\ncases = 2\nFAIL\n"), log="b")
+    for parts in ([good, bad], [bad, good]):
+        res = rb.merge(parts)
+        assert res["cases"] == 4 and res["failures"] == 1 and not res["passed"]
+        assert "FAIL stat 3: off" in res["fail_lines"]
+    assert rb.merge([good, good])["passed"]
+
+
+def test_a_shard_runs_its_own_cases():
+    (run, extra), = rb.shards("search_stat")[-1:]
+    res = rb.run_bench("search_stat", run, {**extra, "tb_search_stat.N_CASES": "3"})
+    assert res["passed"] and res["cases"] == 3

@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -30,6 +31,11 @@ BENCHES = {
     "amp": (["pll_beh.sv", "tb_amp.sv"], {}),
     "spread": (["pll_beh.sv", "tb_spread.sv"], {}),
 }
+
+# the random-target benches run as shards of 50 cases side by side
+SHARDED = {"search_stat": "tb_search_stat", "search_stat_ss": "tb_search_stat"}
+SHARD_CASES = 50
+TOTAL_CASES = 200
 
 
 class BenchError(RuntimeError):
@@ -60,23 +66,47 @@ def judge(text):
     return res
 
 
-def run_bench(name):
+def shards(name):
+    """(run name, extra parameters) for each process a bench runs as."""
+    if name not in SHARDED:
+        return [(name, {})]
+    top = SHARDED[name]
+    return [(f"{name}_{first}", {f"{top}.FIRST": str(first), f"{top}.N_CASES": str(SHARD_CASES)})
+            for first in range(0, TOTAL_CASES, SHARD_CASES)]
+
+
+def merge(parts):
+    """One bench's result from its shards' results, in shard order."""
+    if len(parts) == 1:
+        return parts[0]
+    res = {"failures": sum(p["failures"] for p in parts), "cases": sum(p["cases"] for p in parts),
+           "passed": all(p["passed"] for p in parts),
+           "fail_lines": [line for p in parts for line in p["fail_lines"]],
+           "log": "".join(p["log"] for p in parts)}
+    if any("unknown_outputs" in p for p in parts):
+        res["unknown_outputs"] = sum(p.get("unknown_outputs", 0) for p in parts)
+    return res
+
+
+def run_bench(name, run=None, extra=None):
     files, params = BENCHES[name]
+    params = {**params, **(extra or {})}
+    run = run or name
     RUN.mkdir(parents=True, exist_ok=True)
-    vvp = RUN / f"{name}.vvp"
+    vvp = RUN / f"{run}.vvp"
     cmd = ["iverilog", "-g2012", "-o", str(vvp)]
     for k, v in params.items():
         cmd.append(f"-P{k}={v}")
     cmd += [str(f) for f in RTL] + [str(TB / f) for f in files]
     comp = subprocess.run(cmd, capture_output=True, text=True)
     if comp.returncode != 0:
-        raise BenchError(f"{name}: iverilog failed:\n{comp.stderr}")
+        raise BenchError(f"{run}: iverilog failed:\n{comp.stderr}")
     sim = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, cwd=RUN)
-    (RUN / f"{name}.log").write_text(sim.stdout + sim.stderr)
+    (RUN / f"{run}.log").write_text(sim.stdout + sim.stderr)
     if sim.returncode != 0:
-        raise BenchError(f"{name}: vvp exited {sim.returncode}:\n{sim.stderr}")
+        raise BenchError(f"{run}: vvp exited {sim.returncode}:\n{sim.stderr}")
     if "$finish called" not in sim.stdout + sim.stderr:
-        raise BenchError(f"{name}: the bench did not reach $finish")
+        raise BenchError(f"{run}: the bench did not reach $finish")
     res = judge(sim.stdout)
     res["log"] = sim.stdout
     return res
@@ -128,27 +158,35 @@ def bench_failures(res):
 def main():
     total = {"failures": 0, "cases": 0, "unknown_outputs": 0}
     crashed = False
-    for name in BENCHES:
+
+    # every shard and the synthesis side by side, results in the benches' order
+    with ThreadPoolExecutor(min(8, os.cpu_count() or 1)) as pool:
+        runs = {name: [pool.submit(run_bench, name, run, extra) for run, extra in shards(name)]
+                for name in BENCHES}
+        synthesis = pool.submit(synth)
+        for name, futures in runs.items():
+            try:
+                res = merge([future.result() for future in futures])
+                if name in SHARDED and res["cases"] != TOTAL_CASES:
+                    raise BenchError(f"its shards ran {res['cases']} cases of {TOTAL_CASES}")
+            except BenchError as e:
+                print(f"FAIL {name}: {e}")
+                crashed = True
+                continue
+            for line in res["fail_lines"]:
+                print(line)
+            print(f"bench {name}: failures = {res['failures']}, cases = {res['cases']}"
+                  + (f", unknown_outputs = {res['unknown_outputs']}" if "unknown_outputs" in res else "")
+                  + (" PASS" if res["passed"] else " FAIL"))
+            for k in total:
+                total[k] += bench_failures(res) if k == "failures" else res.get(k, 0)
         try:
-            res = run_bench(name)
+            s = synthesis.result()
+            print(f"cells = {s['cells']}")
+            print(f"area_um2 = {s['area_um2']:.0f}")
         except BenchError as e:
-            print(f"FAIL {name}: {e}")
+            print(f"FAIL synthesis: {e}")
             crashed = True
-            continue
-        for line in res["fail_lines"]:
-            print(line)
-        print(f"bench {name}: failures = {res['failures']}, cases = {res['cases']}"
-              + (f", unknown_outputs = {res['unknown_outputs']}" if "unknown_outputs" in res else "")
-              + (" PASS" if res["passed"] else " FAIL"))
-        for k in total:
-            total[k] += bench_failures(res) if k == "failures" else res.get(k, 0)
-    try:
-        s = synth()
-        print(f"cells = {s['cells']}")
-        print(f"area_um2 = {s['area_um2']:.0f}")
-    except BenchError as e:
-        print(f"FAIL synthesis: {e}")
-        crashed = True
     if not crashed:
         for k, v in total.items():
             print(f"{k} = {v}")

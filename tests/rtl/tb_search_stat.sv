@@ -2,6 +2,7 @@
 `timescale 1ns/1fs
 module tb_search_stat;
     parameter int N_CASES = 200;
+    parameter int FIRST   = 0;      // a shard: the draws of the cases before it are skipped
     parameter int SEED    = 20240611;
     parameter real B_MIN  = 1.19;   // the race's lateness without the wait (see pll_beh)
     parameter      LABEL  = "ff";
@@ -24,9 +25,10 @@ module tb_search_stat;
     initial begin
         seed = SEED;
         #(0.1);
-        for (i = 0; i < N_CASES; i++) begin
+        for (i = 0; i < FIRST + N_CASES; i++) begin
             r = $random(seed); cs = 1.5 + 60.0 * ((r & 32'h7fffffff) % 100000) / 100000.0;
             r = $random(seed); m.vco_ph = 0.25 * ((r & 32'h7fffffff) % 1000) / 1000.0;
+            if (i < FIRST) continue;
             m.c_star = cs; m.b_min = B_MIN;
             rst_n = 1'b0;
             repeat (4) @(posedge ref_clk);
