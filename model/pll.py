@@ -193,9 +193,11 @@ def cold_figures(folder, fit, cycles=COLD_CYCLES, halt=None):
         raise BenchError("the pump was never enabled")
     after = t >= cpen[0]
     figures["cp_en_us"] = (cpen[0] - T_RESET) * 1e6
-    # the amplitude searches: at code 63 before flock, at the baseline before cp_en
+    # the amplitude searches: at code 63 before flock, at the baseline before cp_en. The logic sets
+    # the second search's first trial (8) on the edge that raises flock, so the first search's code
+    # is read half a reference period before it.
     tails = L.tail_codes(waves)
-    for name, at in (("tail_code_63", flock[0]), ("tail_code", t_end)):
+    for name, at in (("tail_code_63", flock[0] - 0.5 / F.F_REF), ("tail_code", t_end)):
         known = [c for tc, c in tails if tc <= at]
         if not known:
             raise BenchError(f"the tail code is unknown at {(at - T_RESET) * 1e6:.3f} us")

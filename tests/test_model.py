@@ -711,6 +711,10 @@ def test_cold_figures_of_a_halted_record(tmp_path):
     write_cold_record(tmp_path, 7.21e-6, tails=TAILS + [(5.0e-6, 8), (5.5e-6, 7)])
     figures, _ = pll.cold_figures(tmp_path, small_fit(), pll.COLD_CYCLES, halt)
     assert (figures["tail_code_63"], figures["tail_code"], figures["tail_steps_pump"]) == (9, 7, 2)
+    # the second search's first trial set on the edge that raises flock, as the logic does
+    write_cold_record(tmp_path, 7.21e-6, tails=[(t if t != 4.22e-6 else 4.2e-6, c) for t, c in TAILS])
+    figures, _ = pll.cold_figures(tmp_path, small_fit(), pll.COLD_CYCLES, halt)
+    assert (figures["tail_code_63"], figures["tail_code"]) == (9, 7)
     write_cold_record(tmp_path, 7.21e-6, tail_bits=3)
     with pytest.raises(L.LockError, match="tail bit"):
         pll.cold_figures(tmp_path, small_fit(), pll.COLD_CYCLES, halt)
