@@ -13,16 +13,16 @@ CELLS = ("outbuf", "osc_core", "coil", "bias") + (("div_cml23",) if DIVIDER else
 CODE = 32               # bank code: near 4.5 GHz at 0.65 V on the oscillator bench at tt
 VCTRL = 0.65
 KICK = 0.04             # V either side of the tank's operating point at t = 0
-# The AC-coupled bias points settle in cascade after the tank starts, slowest at ss. Each time is
+# The AC-coupled bias points settle in cascade after the tank starts, slowest at ss_cold. Each time is
 # about 1.5 ns past the last sample seen within 0.02 % of a 30 ns run; a corner not listed gets
 # the longest.
-SETTLE = {"tt": 5.5e-9, "ss": 10.5e-9, "ff": 3.5e-9}
+SETTLE = {"tt": 7e-9, "ss": 12e-9, "ff": 3.5e-9, "ss_cold": 16e-9}
 CYCLES = 16
 DRIFT = 0.04            # % duty, second half of the cycles against the first; more fails the run
 STEPS_PER_CYCLE = 50
 TRTOL = 20              # with 50 steps a cycle, within 0.012 % of the duty at 100 steps and trtol 7
-F_MAX = 5.0e9           # time step bound: above the tank's frequency at this code at every corner (4.7 GHz at ff)
-F_MIN = 4.3e9           # run length bound: below the tank's frequency at this code at every corner (4.41 GHz at ss)
+F_MAX = 5.0e9           # time step bound: above the tank's frequency at this code at every corner (4.74 GHz at ss_bcs)
+F_MIN = 4.3e9           # run length bound: below the tank's frequency at this code at every corner (4.33 GHz at ff_wcs)
 DIV_LOAD = "20f"        # TEMPORARY until cells/div_cml23.spice exists: divider input, each side
 R_STATIC = "w=1u l=3.6u"  # rppd, about 1 kOhm
 LOW, HIGH = 0.1, 0.9    # rail-to-rail check, share of vdd
@@ -134,6 +134,9 @@ xdut outp outn clkp clkn en ib_buf vdd 0 outbuf
 xlp clkp 0 cparasitic c=50f
 xln clkn 0 cparasitic c=50f
 .ic v(outp)={{vdd+{KICK}}} v(outn)={{vdd-{KICK}}}
+* At ss, 1.14 V, -40 C the operating point failed gmin and source stepping without a path to ground
+* on every node.
+.option rshunt=1e12
 .options method=trap trtol={TRTOL}
 .control
 save {saved}

@@ -2,29 +2,31 @@
 *
 * CML stage: the tank (DC about vdd, 0.3 to 0.6 V peak a side) is AC coupled (cap_cmim) onto an
 * NMOS pair biased at vb = 0.6 vdd, so the pair works below the tank's DC and the tank sees only
-* a coupling cap in series with the pair's gate (31 fF a side at 4.5 GHz, tt). Tail 20 x ibias.
+* a coupling cap in series with the pair's gate (32 fF a side at 4.5 GHz, tt). Tail 20 x ibias.
 * Its outputs, about 0.7 V peak to peak at ss, drive one chain of inverters a side:
 *   1  AC coupled, self-biased (rppd from output to input), 4u/6u, loaded lightly (fan-out 0.6):
 *      at ss an inverter turns a 0.6 V sine into a near-rail wave only when its load is small;
 *   2  DC coupled, 2u/4u;
 *   3  AC coupled, self-biased, 6u/9u (fan-out 2.5 for stage 2, which is driven rail to rail);
 *   4  AC coupled, self-biased, 10u/15u (fan-out 1.7);
-*   5  DC coupled drivers, 16u/23u (fan-out 1.6), for the 50 fF pins, the two sides cross-coupled.
+*   5  DC coupled drivers, 16u/24u (fan-out 1.6), for the 50 fF pins, the two sides cross-coupled.
 * A self-biased stage sits at the mean of its own output: a wave that comes in with a duty error
 * crosses the trip point off the middle of its edges, which shrinks the error (by about 1 - 4 t_edge/T
 * a stage), so stages 3 and 4 take out most of what the earlier stages' mismatch adds. The
 * cross-coupled inverters at the pins (a quarter of the drivers' strength) pull each edge of clkp
 * to the opposite edge of clkn, which removes the error common to both sides.
-* Each self-bias loop (coupling cap and 2.5 kOhm with its transmission gate) settles in about a
-* nanosecond at ss, so the outputs reach their settled duty about 9 ns after the tank starts at ss
-* and 4.5 ns at tt. The feedback's DC balance depends on the ratio of the rppd to the gate's
-* nonlinear resistance: resize both together, or the duty moves by a percent or more.
+* Each self-bias loop is 2.5 kOhm rppd and a 0.5u transmission gate. The outputs reach their
+* settled duty about 5.5 ns after the tank starts at tt, 10.5 ns at ss and 14.5 ns at ss_cold.
+* The feedback's DC balance depends on the ratio of the rppd to the gate's nonlinear resistance:
+* resize both together, or the duty moves by a percent or more.
+* Keep the gates at 0.5u. At ss, 1.14 V, -40 C the inverters carry about 5 uA/um at their trip
+* point, and with 1u gates stages 2 to 4 settled at 0.6 V peak to peak and never reached the rails.
 * Wp/Wn = 1.5 in the self-biased stages: trip point within 8 mV of vdd/2 at tt, ss and ff.
 * Only L = 0.13 um is fast enough at ss.
 * en = 0: the tail mirror's gate is grounded, the vb divider opens, each self-biased stage's
 * feedback opens (transmission gate) and its input is pulled to a rail (stage 4: p side up, n side
 * down), so clkp rests high and clkn low, the cross-coupled pair agrees, and no current flows
-* (8 nA at tt, 48 nA at ss). The ibias diode still sinks ib_buf while the bias cell is on.
+* (8 nA at tt, 46 nA at ss). The ibias diode still sinks ib_buf while the bias cell is on.
 * clkp follows inp.
 .subckt outbuf inp inn clkp clkn en ibias vdd vss
 * ---- enable inverter
@@ -60,20 +62,20 @@ xmoff tg enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmt tail tg vss vss sg13_lv_nmos w=4u l=0.5u m=20
 xctg tg vss cap_cmim w=10u l=10u
 * ---- stage 1: AC coupled (150 fF against ~25 fF: 85 % passes), self-biased through 2.5 kOhm rppd
-* and a 1u transmission gate; off, the input is grounded.
+* and a 0.5u transmission gate; off, the input is grounded.
 xc1p a1p ca cap_cmim w=10u l=10u
 xp1p b1p a1p vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4
 xn1p b1p a1p vss vss sg13_lv_nmos w=4u l=0.13u ng=4
 xf1p b1p f1p vss rppd w=0.5u l=4.75u b=0
-xt1pn f1p en a1p vss sg13_lv_nmos w=1u l=0.13u
-xt1pp f1p enb a1p vdd sg13_lv_pmos w=1u l=0.13u
+xt1pn f1p en a1p vss sg13_lv_nmos w=0.5u l=0.13u
+xt1pp f1p enb a1p vdd sg13_lv_pmos w=0.5u l=0.13u
 xk1p a1p enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xc1n a1n cb cap_cmim w=10u l=10u
 xp1n b1n a1n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4
 xn1n b1n a1n vss vss sg13_lv_nmos w=4u l=0.13u ng=4
 xf1n b1n f1n vss rppd w=0.5u l=4.75u b=0
-xt1nn f1n en a1n vss sg13_lv_nmos w=1u l=0.13u
-xt1np f1n enb a1n vdd sg13_lv_pmos w=1u l=0.13u
+xt1nn f1n en a1n vss sg13_lv_nmos w=0.5u l=0.13u
+xt1np f1n enb a1n vdd sg13_lv_pmos w=0.5u l=0.13u
 xk1n a1n enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 * ---- stage 2: DC coupled, 2u/4u (fan-out 0.6 for stage 1). The wide PMOS holds b2 near 50 % and
 * near the rails at ss, where 3u gave 37 to 41 % with the high level at 0.8 V.
@@ -86,15 +88,15 @@ xc3p a3p b2p cap_cmim w=8u l=8u
 xp3p b3p a3p vdd vdd sg13_lv_pmos w=9u l=0.13u ng=2
 xn3p b3p a3p vss vss sg13_lv_nmos w=6u l=0.13u ng=2
 xf3p b3p f3p vss rppd w=0.5u l=4.75u b=0
-xt3pn f3p en a3p vss sg13_lv_nmos w=1u l=0.13u
-xt3pp f3p enb a3p vdd sg13_lv_pmos w=1u l=0.13u
+xt3pn f3p en a3p vss sg13_lv_nmos w=0.5u l=0.13u
+xt3pp f3p enb a3p vdd sg13_lv_pmos w=0.5u l=0.13u
 xk3p a3p enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xc3n a3n b2n cap_cmim w=8u l=8u
 xp3n b3n a3n vdd vdd sg13_lv_pmos w=9u l=0.13u ng=2
 xn3n b3n a3n vss vss sg13_lv_nmos w=6u l=0.13u ng=2
 xf3n b3n f3n vss rppd w=0.5u l=4.75u b=0
-xt3nn f3n en a3n vss sg13_lv_nmos w=1u l=0.13u
-xt3np f3n enb a3n vdd sg13_lv_pmos w=1u l=0.13u
+xt3nn f3n en a3n vss sg13_lv_nmos w=0.5u l=0.13u
+xt3np f3n enb a3n vdd sg13_lv_pmos w=0.5u l=0.13u
 xk3n a3n enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 * ---- stage 4: AC coupled (200 fF against ~37 fF), self-biased, 10u/15u. Off, a4p is pulled up
 * and a4n down, each side carrying the other's pull device as an off dummy (equal loads).
@@ -102,25 +104,25 @@ xc4p a4p b3p cap_cmim w=11.5u l=11.5u
 xp4p b4p a4p vdd vdd sg13_lv_pmos w=15u l=0.13u ng=4
 xn4p b4p a4p vss vss sg13_lv_nmos w=10u l=0.13u ng=4
 xf4p b4p f4p vss rppd w=0.5u l=4.75u b=0
-xt4pn f4p en a4p vss sg13_lv_nmos w=1u l=0.13u
-xt4pp f4p enb a4p vdd sg13_lv_pmos w=1u l=0.13u
+xt4pn f4p en a4p vss sg13_lv_nmos w=0.5u l=0.13u
+xt4pp f4p enb a4p vdd sg13_lv_pmos w=0.5u l=0.13u
 xk4p a4p en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xd4p a4p vss vss vss sg13_lv_nmos w=0.3u l=0.13u
 xc4n a4n b3n cap_cmim w=11.5u l=11.5u
 xp4n b4n a4n vdd vdd sg13_lv_pmos w=15u l=0.13u ng=4
 xn4n b4n a4n vss vss sg13_lv_nmos w=10u l=0.13u ng=4
 xf4n b4n f4n vss rppd w=0.5u l=4.75u b=0
-xt4nn f4n en a4n vss sg13_lv_nmos w=1u l=0.13u
-xt4np f4n enb a4n vdd sg13_lv_pmos w=1u l=0.13u
+xt4nn f4n en a4n vss sg13_lv_nmos w=0.5u l=0.13u
+xt4np f4n enb a4n vdd sg13_lv_pmos w=0.5u l=0.13u
 xk4n a4n enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xd4n a4n vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-* ---- stage 5: drivers, 16u/23u for the 50 fF pins; cross-coupled inverters at a quarter of
+* ---- stage 5: drivers, 16u/24u for the 50 fF pins; cross-coupled inverters at a quarter of
 * their strength. At half strength the pair turned a skew between the sides into a duty
-* difference of up to 4 % between clkp and clkn at ss. 23u in place of 24u takes 0.3 to 0.7 % off
-* the duty, which the weaker pair had raised.
-xp5p clkp b4p vdd vdd sg13_lv_pmos w=23u l=0.13u ng=9
+* difference of up to 4 % between clkp and clkn at ss. The 0.5u feedback gates lowered the duty
+* at ss by about 1 %, and 24u in place of 23u raises it again (up to 1.6 % at ss, 0.2 % at tt).
+xp5p clkp b4p vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8
 xn5p clkp b4p vss vss sg13_lv_nmos w=16u l=0.13u ng=8
-xp5n clkn b4n vdd vdd sg13_lv_pmos w=23u l=0.13u ng=9
+xp5n clkn b4n vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8
 xn5n clkn b4n vss vss sg13_lv_nmos w=16u l=0.13u ng=8
 xxp5a clkn clkp vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 xxn5a clkn clkp vss vss sg13_lv_nmos w=4u l=0.13u ng=2

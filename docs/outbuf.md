@@ -1,123 +1,147 @@
 # outbuf: output buffer
 
-`cells/outbuf.spice`, `.subckt outbuf inp inn clkp clkn en ibias vdd vss`. From the oscillator's
-tank to rail-to-rail clkp/clkn at 4.5 GHz into 50 fF each (the serialiser's clock pins).
-clkp follows inp. en = 0 turns it off: clkp rests high, clkn low; the supply draws 8 nA at tt
-(48 nA at ss), while the ibias diode still sinks the 50 uA of ib_buf from the bias cell.
+The buffer takes the oscillator's tank to rail-to-rail clkp and clkn at 4.5 GHz for the serialiser's
+clock pins (50 fF each). A CML stage AC coupled to the tank is followed on each side by a chain of
+CMOS inverters, three of which are AC coupled and self-biased. The cell is `cells/outbuf.spice`.
+
+| port | direction | use |
+|---|---|---|
+| inp, inn | in | tank (outp, outn of the vco); clkp follows inp |
+| clkp, clkn | out | rail-to-rail clock, 50 fF each |
+| en | in | high to run; low turns the buffer off |
+| ibias | in | ib_buf from the bias cell (50 uA), into the tail mirror's diode |
+| vdd, vss | supply | the buffer's own supply |
 
 ## Topology
 
 ```
 tank ─┬─ 150 fF ─ gp ─┐                 per side (p shown):
-      │   5k to vb    ├─ CML pair 16u, tail 20 x ibias, 1.3k rppd loads ─ ca ─ 216 fF ─┐
+      │   5k to vb    ├─ CML pair 16u, tail 20 x ibias, 1.3k rppd loads ─ ca ─ 150 fF ─┐
       └─ (inn alike) ─┘                                                                │
    ┌───────────────────────────────────────────────────────────────────────────────────┘
-   └─ [1] 4u/6u self-biased ─ [2] 2u/3u ─ 150 fF ─ [3] 6u/9u self-biased ─ 290 fF ─
-      [4] 10u/15u self-biased ─ [5] 16u/24u driver ─ clkp  (cross-coupled 8u/12u with clkn)
+   └─ [1] 4u/6u self-biased ─ [2] 2u/4u ─ 100 fF ─ [3] 6u/9u self-biased ─ 200 fF ─
+      [4] 10u/15u self-biased ─ [5] 16u/24u driver ─ clkp  (cross-coupled 4u/6u with clkn)
 ```
 
-- CML stage. The tank sits at vdd with 0.3 to 0.6 V peak a side, too high for an NMOS pair, so
-  it is AC coupled (cap_cmim, 150 fF, bottom plate on the tank) onto gates biased at
-  vb = 0.6 vdd (rppd divider, 2.4 kOhm Thevenin). The tank sees the coupling cap in series with
-  the pair's gate: 31 fF a side at 4.5 GHz (tt, small signal, differential drive; 29 fF at ss).
-  Tail 1 mA (20 x ib_buf), loads 1.3 kOhm: outputs 0.3 to 1.0 V at ss. The 1.14 V supply caps
-  this swing near 0.7 V: below vb + swing - Vt the pair leaves saturation.
-- Stage 1, self-biased (5 kOhm rppd from output to input), is loaded at fan-out 0.5: at ss
-  (1.14 V, 125 C) an inverter biased at vdd/2 turns a 0.6 V sine into a near-rail wave only with a
-  small load; at fan-out 1 or 2 a chain of such stages holds about 0.6 V and never reaches the rails.
-- Stage 2 (DC coupled) and then fan-out 2: from a near-rail wave the edges are sharp enough.
+- CML stage. The tank sits at vdd with 0.3 to 0.6 V peak a side, too high for an NMOS pair, so it
+  is AC coupled (cap_cmim, 150 fF, bottom plate on the tank) onto gates biased at vb = 0.6 vdd
+  (rppd divider, 2.4 kOhm Thevenin). The tank sees the coupling cap in series with the pair's
+  gate, 31.6 fF a side at 4.5 GHz (tt, small signal, differential drive; 28.9 fF at ss). Tail 1 mA
+  (20 x ib_buf), loads 1.3 kOhm, outputs about 0.3 to 1.0 V at ss. The 4u pass gate on the tail
+  mirror lets tg recover in about 2 ns from the kick it gets when the pair starts switching.
+- Stage 1 is self-biased and loaded at fan-out 0.6, so it turns the CML stage's 0.7 V swing into a
+  near-rail wave at ss. Stage 2 is DC coupled, with a wide PMOS (4u against 2u) that holds b2 near
+  50 % at ss.
 - Stages 3 and 4 are AC coupled and self-biased. A self-biased stage sits at the mean of its own
-  output, so a wave with a duty error crosses its trip point off the middle of its edges, which
-  shrinks the error by about 1 - 4 t_edge/T a stage; this is what takes out most of the duty error
-  that mismatch adds in the stages before. (With one self-biased stage and four DC-coupled ones the
-  spread was 1.2 % rms at tt and a sample fell to 46.6 %: notes/failures.md.)
-- Stage 5 drives the pins; inverters at half its strength cross-couple clkp and clkn, which pulls
-  each edge of one to the opposite edge of the other and removes the duty error common to both.
-  Cross-coupling is kept out of every self-bias loop: a latch inside one made a relaxation
-  oscillator at ss.
-- Wp/Wn = 1.5 everywhere puts the trip point within 8 mV of vdd/2 at tt, ss and ff. Every inverter
-  is at L = 0.13 um: 0.18 um PMOS (which would cut the kit's length mismatch threefold) stops the
-  chain at ss.
-- Off: the tail mirror's gate is grounded, the vb divider opens, each self-biased stage's feedback
-  opens (transmission gate) and its input goes to a rail (stage 4 p side up, n side down, each side
-  carrying the other's pull device as an off dummy), so the two sides rest complementary and the
-  cross-coupled pair agrees.
-- Estimated wire loads on every node, plus about 3 % of each coupling cap as bottom-plate
-  parasitic on its driving side.
+  output, so a wave with a duty error crosses its trip point off the middle of its edges. This
+  shrinks the error by about 1 - 4 t_edge/T a stage and takes out most of what mismatch adds in
+  the stages before.
+- Stage 5 drives the pins. Inverters at a quarter of its strength cross-couple clkp and clkn, which
+  pulls each edge of one to the opposite edge of the other and removes the duty error common to
+  both sides. At half strength the pair turned a skew between the sides into up to 4 % of duty
+  difference at ss.
+- Every self-bias loop is a 2.5 kOhm rppd in series with a transmission gate of 0.5u devices. The
+  feedback's DC balance depends on the ratio of the two, so they must be resized together.
+- Wp/Wn = 1.5 in the self-biased stages puts the trip point within 8 mV of vdd/2 at tt, ss and ff.
+  Every inverter is at L = 0.13 um, because longer devices stop the chain at ss.
+- Off (en = 0), the tail mirror's gate is grounded, the vb divider opens, each self-bias loop opens
+  and each self-biased input goes to a rail (stage 4 p side up, n side down, each side carrying the
+  other's pull device as an off dummy). clkp rests high and clkn low, so the cross-coupled pair
+  agrees. The supply then draws 7.6 nA at tt and 46 nA at ss, while the ibias diode still sinks
+  ib_buf.
+- Every node carries an estimated wire load, and each coupling cap puts about 3 % of its value as
+  bottom-plate parasitic on its driving side.
+
+### The feedback gates at ss_cold
+
+At ss, 1.14 V and -40 C an inverter carries only about 5 uA/um at its trip point (16 uA/um at ss,
+125 C), so the chain has little gain there. With 1u gates in the self-bias loops, stages 2 to 4
+settled at about 0.6 V peak to peak around their trip points and the cross-coupled pair latched
+clkp low and clkn high, in 3 of 3 samples. We tried wider stages 3 and 4, the larger coupling caps
+of the first cut, 5 and 10 kOhm rppd, a 3u stage-2 PMOS and a half-strength cross-coupled pair, and
+none of them clocked. Halving the gates to 0.5u did, and neither half of the gate alone was enough.
+The narrower gates lowered the ss duty by about 1 % and slowed the settling, so the drivers' PMOS
+went from 23u back to 24u and the bench now settles longer (see below). The CML stage did not
+change, and the tank's load moved from 31.7 to 31.6 fF a side at tt (28.9 fF at ss either way).
 
 ## Bench
 
-`benches/buffer.py` (command bench; signoff runs it with SIGNOFF_SEED for each of 30 samples):
+`benches/buffer.py` is a command bench. Signoff runs it once for each mismatch sample.
 
-    python3 benches/buffer.py --corner tt|ss|ff [--seed N]
+    signoff sim signoff/pll.toml buffer --corner tt|ss|ff -j 2 --out DIR
+    make crossings BENCH=buffer CORNER=ss_cold|ff_hot|ff_wcs|ss_bcs
 
-The vco (cells/vco.spice: osc_core + coil) at code 32, vctrl 0.65 V through 1 kOhm, biased by the
-bias cell, drives the buffer; the divider's first cell (div_cml23, dividing by 2) is the tank's
-other load; 50 fF on each output. One transient from an initial-condition kick of the tank,
-trap, 50 steps a cycle at 5 GHz with trtol = 20, then 16 cycles after a settling time that
-depends on the corner: 12 ns at tt, 20 ns at ss and 8 ns at ff. Duty is the share above vdd/2
-over those 16 cycles. An output that does not swing below 10 % and above 90 % of vdd in every one
-of them fails the run, and so does one whose duty moves by more than 0.04 % from the first 8
-cycles to the last 8 (printed as `duty_drift_pct`).
+The vco (osc_core and coil) at bank code 32 and vctrl 0.65 V drives the buffer, with the tail code
+of the corner from `benches/tail.py` and the bias cell on. The divider's first cell (div_cml23,
+dividing by 2) is the tank's other load, and 50 fF sits on each output. One transient starts from a
+kick of the tank, with trap, 50 steps a cycle at 5 GHz and trtol = 20. Duty is the share above
+vdd/2 over 16 cycles after a settling time. An output that does not swing below 10 % and above
+90 % of vdd in every cycle fails the run, and so does one whose duty moves by more than 0.04 % from
+the first 8 cycles to the last 8 (`duty_drift_pct`). The deck carries `.option rshunt=1e12`,
+because at ss_cold the operating point of some cell variants failed gmin and source stepping.
 
-The four AC-coupled bias points (gate bias, stages 1, 3, 4) settle in cascade once the tank
-starts. At ss they leave a tail with a time constant near 2 ns, and the duty reads high until it
-has gone. We measured the error of the 16-cycle duty against the settled duty of runs of 30 and
-40 ns (100 steps a cycle, trtol 7; tt seeds 1 and 13, ss seeds 1, 4, 13, 15, 20 and 30, ff seeds
-1 and 29):
+The four AC-coupled bias points settle in cascade once the tank starts. We ran one sample a corner
+of the same deck for 30 ns and compared the 16-cycle duty from each start time with the duty at the end of the run.
+The settling time is set about 1.5 ns past the last start whose error was above 0.02 %. A
+corner that is not listed (ff_hot, ff_wcs, ss_bcs) gets the longest. At ff the drift check reads up
+to 0.026 % (samples 7 and 25) while the duty is already within 0.017 % of its settled value.
 
-| settling | tt error % | ss error % | ff error % |
+| corner (sample) | last start off by more than 0.02 % | settling | error at the settling time, at most |
 |---|---|---|---|
-| 8 ns | 0.085 at most | 1.5 to 1.9 | 0.010 at most |
-| 12 ns | 0.010 at most | 0.39 to 0.49 | 0.002 at most |
-| 16 ns | 0.001 at most | 0.044 to 0.074 | 0.001 at most |
-| 18 ns | 0.001 at most | 0.015 to 0.030 | 0.001 at most |
-| 20 ns | | 0.013 at most | |
+| tt (13) | 4.5 ns | 7 ns | 0.006 % |
+| ss (18) | 9.5 ns | 12 ns | 0.014 % |
+| ff (7, 15, 25) | none from 3.5 ns | 3.5 ns | 0.017 % |
+| ss_cold (1) | 13.5 ns | 16 ns | 0.013 % |
 
-At ss the drift between the two halves came to 0.84 to 1.05 times this error, so the 0.04 % limit
-holds the error near 0.05 % at most. We settle ss for 20 ns: at 18 ns a healthy sample drifted
-0.032 % (seed 4), too near the limit, and at 20 ns the drift was 0.009 % at most. Presetting the coupling caps by `.ic` at their settled levels
-(CML outputs, stage 2 and 3 outputs) did not shorten the ss tail, because the start of switching
-disturbs them again. With 50 steps a cycle
-and trtol = 20 the duty stayed within 0.012 % of the duty at 100 steps and trtol 7 (same seeds,
-settled and at 16 ns). 100 and 200 steps a cycle had agreed to 0.01 %.
+## Results (schematic with estimated wire loads)
 
-Cost: 18 to 19 s a sample at tt, 21 to 24 s at ss and 14 s at ff (one thread, two runs at once
-on this machine), about 28 min of one core for the 90 samples of signoff. The earlier settings
-(100 steps a cycle, trtol 7, 16 ns at every corner) took 32 to 36 s a sample under the same load,
-about 50 min. The 30 ss samples under `signoff sim -j 2` took 343 s. The divider's cell is about
-half of a run's cost; with the estimated 20 fF in its place the duty moved 0.02 % (earlier
-settings).
-
-## Figures (schematic with estimated wire loads)
-
-Nominal (no mismatch), `python3 benches/buffer.py --corner C`, with the settings above:
+Nominal runs (no mismatch) of `python3 benches/buffer.py --corner C`:
 
 | corner | clkp % | clkn % | power mW | f GHz | tank peak V |
 |---|---|---|---|---|---|
-| tt | 50.25 | 50.20 | 6.06 | 4.528 | 0.49 |
-| ss | 49.18 | 49.07 | 4.67 | 4.418 | 0.50 |
-| ff | 50.50 | 50.52 | 7.26 | 4.625 | 0.50 |
+| tt | 50.57 | 50.56 | 5.50 | 4.519 | 0.47 |
+| ss | 49.42 | 49.41 | 4.12 | 4.409 | 0.49 |
+| ff | 50.59 | 50.66 | 6.76 | 4.618 | 0.47 |
+| ss_cold | 50.28 | 50.22 | 3.98 | 4.416 | 0.52 |
 
-The frequency reads about 0.2 % below the 100-step runs (4.536, 4.425 and 4.634 GHz), as trap
-does at 50 steps a cycle. It only places the edges here.
+The frequency reads about 0.2 % below a run at 100 steps a cycle, as trap does at 50. It only places
+the edges here.
 
-Seeds 1 to 30 at each corner (row 7: 47 to 53 % on every output), tt and ff by
-`python3 benches/buffer.py --corner C --seed N`, ss by
-`signoff sim -j 2 signoff/pll.toml buffer --corner ss` (the same samples as a hand run). The ss row
-was made with 18 ns of settling; the 20 ns now used reads up to 0.02 % lower:
+Seeds 1 to 30 at each corner, by `signoff sim signoff/pll.toml buffer --corner C -j 2`. Row 7 asks
+47 to 53 % on every output.
 
-| corner | clkp range % | clkn range % | mean % | rms % | worst % (seed, output) | power mW |
+| corner | clkp range % | clkn range % | mean % | rms % | worst % (seed, output) | power mW | drift % |
+|---|---|---|---|---|---|---|---|
+| tt | 49.90 to 51.44 | 49.57 to 51.75 | 50.68 | 0.43 | 51.75 (3, clkn) | 5.40 to 5.57 | -0.011 to -0.001 |
+| ss | 48.54 to 50.63 | 47.81 to 51.07 | 49.53 | 0.61 | 47.81 (6, clkn) | 4.01 to 4.18 | -0.003 to 0.012 |
+| ff | 49.97 to 51.38 | 49.97 to 51.63 | 50.73 | 0.37 | 51.63 (3, clkn) | 6.64 to 6.86 | -0.023 to 0.026 |
+
+The crossings ask the same duty in three samples each. They were run as `make crossings` runs them
+(`signoff sim signoff/crossings/pll_crossings.toml buffer -j 1 --corner C --samples 3`).
+
+| crossing | tail code | clkp % (seeds 1, 2, 3) | clkn % (seeds 1, 2, 3) | power mW | f GHz | tank peak V |
 |---|---|---|---|---|---|---|
-| tt | 49.20 to 51.28 | 48.82 to 50.95 | 50.18 | 0.51 | 51.28 (15, clkp) | 5.97 to 6.12 |
-| ss | 47.51 to 50.56 | 47.27 to 50.27 | 49.07 | 0.71 | 47.27 (15, clkn) | 4.62 to 4.72 |
-| ff | 49.67 to 51.32 | 49.32 to 51.19 | 50.48 | 0.45 | 51.32 (15, clkp) | 7.12 to 7.37 |
+| ss_cold | 7 | 50.36, 49.96, 49.01 | 50.79, 51.40, 52.24 | 3.93 to 3.97 | 4.417 to 4.422 | 0.51 to 0.52 |
+| ff_hot | 5 | 50.66, 50.13, 49.91 | 50.24, 50.99, 51.58 | 5.38 to 5.42 | 4.657 to 4.662 | 0.42 to 0.44 |
+| ff_wcs | 7 | 50.88, 50.42, 50.30 | 50.84, 51.47, 51.74 | 6.37 to 6.41 | 4.325 to 4.329 | 0.48 to 0.50 |
+| ss_bcs | 3 | 49.37, 48.94, 47.99 | 49.26, 49.99, 51.09 | 4.10 to 4.15 | 4.738 to 4.743 | 0.42 to 0.44 |
 
-![duty of 30 samples at tt, ss, ff](outbuf_duty.png)
+![duty of 30 samples at tt, ss, ff and 3 at each crossing](outbuf_duty.png)
 
-The ss corner has the least margin (0.27 % at seed 15): its mean sits 0.9 % low. The drift check
-read -0.032 to +0.007 % at ss, -0.017 to -0.001 % at tt and -0.015 to +0.003 % at ff. Power is
-the buffer's own supply only (its 50 uA of ib_buf comes from the bias cell); budget 9 mW.
+The figure is drawn by `python3 docs/outbuf_duty.py docs/outbuf_duty.png "RUN" DIR...` from the
+signoff output folders of the runs above.
 
-Not run: sf/fs corners (not among the locked corners), the extracted layout (not drawn), a
-supply-noise or a ground-bounce case, other bank codes than 32 (4.43 to 4.63 GHz here).
+The least margins are 0.76 % at ss_cold (seed 3, clkn) and 0.81 % at ss (seed 6, clkn). Sample 3 has the largest difference between
+clkp and clkn at every crossing (3.2 % at ss_cold and 3.1 % at ss_bcs). Power is the buffer's own
+supply only, since its 50 uA of ib_buf comes from the bias cell. Against the cell with 1u gates it
+rose by less than 0.05 mW at tt and by about 0.2 mW at ss, and fell by about 0.1 mW at ff.
+
+The runs cost 3125 points a sample at tt, 4539 at ss, 2091 at ff and 5300 to 5600 at the crossings.
+With two runs at once on a loaded machine (load 7 to 8 on 8 cores) a corner of 30 samples took 305 s
+at tt, 348 s at ss and 178 s at ff, and a crossing of 3 samples 77 to 85 s with one run at a time.
+
+The input capacitance and the off current come from an AC analysis and an operating point of the
+cell alone (inputs at vdd, 50 uA into ibias, 50 fF on each output).
+
+Not run: sf and fs corners (not among the locked corners), the extracted layout (not drawn), a
+supply-noise or ground-bounce case, and bank codes other than 32.
