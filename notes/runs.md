@@ -777,3 +777,92 @@ and 35 to 45 s.
 Cost against the former bench (206 539 steps at tt): the calibration adds about 9 500 steps (four or five held trials, the first one run three times), the three tail-step runs about 13 000, so about 10 % more steps; no cut was made yet. Not run: the four crossings (the ss_cold run was started at 11:47 and stopped at the deadline) and the warm-up.
 
 Sizing sweep (build/run_core/explore, by hand): ibias ramped 30 to 80 uA over 50 ns into a 100-unit tail with tg tied to the diode, real divider and buffer inputs, vctrl at vmid through 500 Ohm; 13 runs of 60 ns, about 1 minute each. Current for 0.75 V at code 63: tt 4.70, ss 5.35, ff 4.35, ss_cold 4.96, ff_hot 4.65, ff_wcs 5.06, ss_bcs 4.46 mA (about 10 % high, see notes/failures.md); a unit carries 0.83 to 0.95 of ibias.
+
+## Output buffer at the crossings, 0.5u feedback gates (benches/buffer.py, cells/outbuf.spice)
+
+All figures are from the schematic with estimated wire loads (transistor level, no model). Outputs in build/run_h2. Cell: feedback transmission gates 0.5u in stages 1, 3 and 4 (were 1u), driver PMOS 24u ng=8 (was 23u ng=9). Bench: `.option rshunt=1e12`, SETTLE tt 7, ss 12, ff 3.5, ss_cold 16 ns (others take 16). Tail codes from benches/tail.py as committed (ss_cold 7, ff_hot 5, ff_wcs 7, ss_bcs 3), unchanged during the runs. Machine load 7 to 8 on 8 cores.
+
+Before the change, `signoff sim signoff/crossings/pll_crossings.toml buffer -j 1 --corner ss_cold --samples 3 --out build/run_h2/cross_buffer_ss_cold_before` (the command of `make crossings`, output folder moved): 3 of 3 samples not rail to rail (sample 1 clkp -0.002 to 0.73 V), as recorded before.
+
+`signoff sim signoff/pll.toml buffer --corner C -j 2 --out build/run_h2/buf_C`, 30 samples:
+
+| corner | clkp % | clkn % | power mW | tank V | drift % | points a sample | s a sample | wall |
+|---|---|---|---|---|---|---|---|---|
+| tt | 49.90 to 51.44 | 49.57 to 51.75 | 5.40 to 5.57 | 0.44 to 0.52 | -0.011 to -0.001 | 3125 | 19.4 | 305 s |
+| ss | 48.54 to 50.63 | 47.81 to 51.07 | 4.01 to 4.18 | 0.46 to 0.53 | -0.003 to 0.012 | 4539 | 22.5 | 348 s |
+| ff | 49.97 to 51.38 | 49.97 to 51.63 | 6.64 to 6.86 | 0.44 to 0.52 | -0.023 to 0.026 | 2091 | 11.3 | 178 s |
+
+`signoff sim signoff/crossings/pll_crossings.toml buffer -j 1 --corner C --samples 3 --out build/run_h2/cross_buffer_C`:
+
+| crossing | clkp % | clkn % | power mW | f GHz | drift % | points a sample | wall |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 49.01 to 50.36 | 50.79 to 52.24 | 3.93 to 3.97 | 4.417 to 4.422 | -0.006 to 0.004 | 5343 | 80 s |
+| ff_hot | 49.91 to 50.66 | 50.24 to 51.58 | 5.38 to 5.42 | 4.657 to 4.662 | -0.001 to 0.002 | 5342 | 77 s |
+| ff_wcs | 50.30 to 50.88 | 50.84 to 51.74 | 6.37 to 6.41 | 4.325 to 4.329 | -0.003 to 0.003 | 5532 | 85 s |
+| ss_bcs | 47.99 to 49.37 | 49.26 to 51.09 | 4.10 to 4.15 | 4.738 to 4.743 | -0.001 to 0.002 | 5624 | 84 s |
+
+Nominal (no seed), the committed bench and cell with the hand header, outputs in build/run_h2/hand: tt 50.57/50.56 %, 5.50 mW; ss 49.42/49.41 %, 4.12 mW; ff 50.59/50.66 %, 6.76 mW; ss_cold 50.28/50.22 %, 3.98 mW.
+
+Exploration (by hand, build/run_h2/var.py on signoff's ss_cold sample 1 deck with the cell swapped): 1u gates with wider stages 3 and 4, the first cut's coupling caps, 5 or 10 kOhm rppd, a 3u stage-2 PMOS, no or a half-strength cross-coupled pair all gave no clock; 0.5u gates (2.5 or 1.25 kOhm) clocked. Settling from 30 ns runs of one sample a corner (tt 13, ss 18, ff 15, ss_cold 1; the variant file differed from the cell only in the enable inverter's PMOS, 0.5u): last start off the settled duty by more than 0.02 % at 4.5, 9.5, none and 13.5 ns. With the gates alone (23u drivers) the 30 ss samples read 47.48 to 50.47 %, hence the 24u drivers.
+
+Not run: the loop and model benches with this cell (the buffer is one of their loads; its power moved by under 0.05 mW at tt), the buffer's input capacitance and off current (CML stage and off paths unchanged; tt sample 13 ran at 4.5257 GHz with either cell), sf/fs, layout.
+
+## Output buffer: input load and off current, 0.5u feedback gates
+
+Schematic, the cell alone by hand (decks build/run_h2/dc/off.sp and cin.sp: inputs at vdd, 50 uA into ibias, 50 fF on each output; `PDK=ihp-sg13g2 ngspice -b DECK`). Input capacitance a side at 4.5 GHz, differential AC drive: tt 31.58 fF (cell with 1u gates 31.66), ss 28.87 fF (28.90). Supply current with en = 0: tt 7.6 nA (7.8), ss 46 nA (47). Not run: ff, the crossings.
+
+## Output buffer: settling at ff, 0.5u feedback gates
+
+By hand, build/run_h2/var.py with cells/outbuf.spice on the decks of ff samples 7 and 25 (the largest drifts of the 30 ff samples, 0.020/-0.023 and 0.026 %), run to 30 ns; schematic. The 16-cycle duty from 3.5 ns is within 0.017 % of the settled duty (clkn of sample 7) and within 0.007 % from 4.5 ns. SETTLE at ff stays 3.5 ns.
+
+## Pump and amplitude detector at the crossings, current cells (run h4)
+
+Every figure is from the schematic with estimated wire loads. One ngspice thread a run, at most two of these runs at once, beside other helpers' runs (load 3 to 9 on 8 cores).
+
+Amplitude detector, `signoff sim signoff/crossings/pll_crossings.toml amp_det -j 1 --corner C --out build/run_h4/cross_amp_det_C` (the command of `make crossings`, with the out folder under the run folder). The cell is unchanged since ceebf7b, and ss_cold was run again through signoff to check the path.
+
+| corner | threshold_v | error % | settle_ns, cycles | power_mw | input_c_ff | off_ua | run_s |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 0.6982 | -6.91 | 12.5, 3 | 0.076 | 17.7 | 0.19 | 157 |
+| ff_hot | 0.7281 | -2.92 | 18.1, 4 | 0.085 | 14.8 | 0.45 | 140 |
+| ff_wcs | 0.7777 | +3.70 | 14.5, 3 | 0.088 | 17.7 | 0.20 | 140 |
+| ss_bcs | 0.7188 | -4.16 | 14.6, 3 | 0.089 | 14.8 | 0.23 | 144 |
+
+Row amp_det_threshold (at most 10 %) is met at all four crossings.
+
+Amplitude detector mismatch at tt: `signoff sim build/run_h4/amp_det_samples.toml amp_det -j 1 --corner tt --samples 3 --out build/run_h4/amp_det_samples_tt`. The scratch configuration includes signoff/pll.toml and adds one row on the same figure with samples = 3 at tt, so signoff writes the mismatch libraries and seeds 1 to 3. Nominal 0.7502 V (+0.03 %). Samples: seed 1 0.7539 V (+0.52 %), seed 2 0.7548 V (+0.64 %), seed 3 0.7447 V (-0.71 %), hysteresis 14.4 to 16.2 mV, settling 14.1 to 14.7 ns.
+
+Pump, `signoff sim signoff/crossings/pll_crossings.toml pump pump_dc -j 1 --corner C --out build/run_h4/cross_pump_C`. ss_cold and ss_bcs ran with the bench's operating-point retry and bracketed lock search (benches/pump.py of this run); ff_hot and ff_wcs ran before that change and converged in two lock runs, where the two searches take the same steps. tt, ss and ff were run for comparison on the same cells through the bench's signoff interface with hand-written headers (build/run_h4/mend/run.sh base C).
+
+| corner | ref_spur_dbc (row ref_spur, <= -42) | mismatch_pct (row cp_mismatch, pump_dc, <= 2) | leak_na (budget 1, no row) | icp_ua | kvco, code | crossover_mhz, pm_deg | switch_on_ps | static_offset_ps, lock runs | preset_ns | cp_power_mw |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -73.2 | 0.069 | 0.49 | 189.1 | 369, 34 | 3.02, 60.6 | 182 | 1.1, 2 | 91 | 0.529 |
+| ss | -72.2 | 0.195 | 0.50 | 168.6 | 315, 25 | 2.60, 62.9 | 256 | 3.3, 2 | 120 | 0.431 |
+| ff | -71.3 | 0.036 | 0.60 | 214.8 | 398, 42 | 3.28, 58.1 | 131 | -6.6, 2 | 69 | 0.667 |
+| ss_cold | -74.4 | 0.030 | 0.50 | 186.2 | 336, 26 | 2.96, 63.0 | 246 | 8.8, 3 | 172 | 0.437 |
+| ff_hot | -65.0 | 0.266 | **1.78** | 196.8 | 385, 45 | 3.03, 59.3 | 193 | -2.8, 2 | 71 | 0.538 |
+| ff_wcs | -72.5 | 0.037 | 0.56 | 169.3 | 357, 19 | 2.81, 60.2 | 137 | -6.2, 2 | 98 | 0.538 |
+| ss_bcs | -67.0 | 0.217 | 0.53 | 221.2 | 366, 52 | 3.25, 60.5 | 238 | -4.2, 2 | 88 | 0.546 |
+
+Rows met at every crossing: ref_spur and cp_mismatch. Not met: the pump's leakage budget at ff_hot (1.78 nA at vctrl 0.9 V, 1.02 into vctrl and 0.76 into C1; 0.58 nA at 0.85 V), which no row of signoff/pll.toml reads. At ss_cold the pfd, switch and lock decks needed the noopiter retry; the first ss_cold attempt, before it, stopped on the timing deck's operating point. Each pump run took 134 to 308 s and about 21.3 k accepted steps.
+
+Leakage decks (build/run_h4/leak_dbg, build/run_h4/leak_var): the bench's leak deck at ff_hot on edited copies of cp, op points 0.3 to 0.9 V, seconds each. Worst idle or off sum: as is 1.78 nA; vdum follower ideal, vctrl 1.26 nA the other way; m follower ideal, C1 0.13 nA; xfm at nt = 4, 1.90; UP switches at 0.18 um 1.14, at 0.25 um 0.76 (vctrl 0.004); xc1p at 10 um 1.47, at 0.25 um 1.37, left out 1.16; UP switches 0.15 / 0.16 / 0.18 um with the preset PMOS at 0.25 um 0.95 / 0.79 / 0.58 (replica switch with them). Well of the UP switches on p1: 1.20 nA at 0.3 V (junction).
+
+Candidate mend A (UP output, dummy and replica switches 0.2u/0.18u, xc1p and xv1p at 0.25 um; build/run_h4/mend/A.sed), the whole pump bench on the copy:
+
+| corner | ref_spur_dbc | leak_na | switch_on_ps | mismatch_pct | preset_ns |
+|---|---|---|---|---|---|
+| tt | -63.3 | 0.52 | 207 | 0.069 | 95 |
+| ss | -60.0 | 0.51 | 311 | 0.195 | 124 |
+| ff | -64.6 | 0.66 | 166 | 0.036 | 72 |
+| ff_hot | -58.8 | 0.58 | 243 | 0.391 | 74 |
+
+Not run: the pump at the crossings with mismatch samples; mend A at ss_cold, ff_wcs and ss_bcs; the model and loop benches, which read the pump's cells and would need a rerun after any cp change.
+
+## The main job on a fresh clone (make loop, tt)
+
+`make loop` on a clean clone of bdf77d1 with ../shared beside it and an empty HOME, the machine
+loaded 5 to 8 by other benches: it ran to its end (exit 0) in 20.5 minutes and wrote
+build/lock_transient_tt.png. Run S residual_ps 18.24, fout_mhz 4499.8; run T count_errors 0,
+correction_pct 88.29, step_error_pct 10.28, power_analog_mw 17.153, 37 683 points in 17.7 minutes
+(schematic cells of bdf77d1, the output buffer before its 0.5u gates).
