@@ -35,9 +35,9 @@ at 150 MHz is within 10 % of it, tt). Runs, each bounded by its stop time or its
   preset    bias + cp (en = 0, as in the search) + lpf + vco, vctrl and C1 from 0 V, preset rising
             at T_PRESET, PRESET_RUN beyond it: the time to within PRESET_TOL of the final vmid.
   lock      pfd + cp + lpf + vco, SETTLE + WINDOW reference cycles from 0.65 V on C1 and vctrl;
-            fb's delay is searched (Newton, then secant, at most LOCK_RUNS runs) until the net
-            charge per cycle, from C1's drift, is under Q_TOL_PS of Icp; that run gives the spur,
-            on-time, reset and power.
+            fb's delay is searched (Newton, then secant, bracketed once the charge changes sign, at
+            most LOCK_RUNS runs) until the net charge per cycle, from C1's drift, is under Q_TOL_PS
+            of Icp; that run gives the spur, on-time, reset and power.
 
 Figures (schematic with estimated wire loads):
   ref_spur_dbc     20 log10(Kvco V1 / (2 f_ref)), V1 the 150 MHz amplitude of vctrl over WINDOW
@@ -82,7 +82,7 @@ VCTRL_LO, VCTRL_HI, VCTRL_HI_SS = 0.30, 0.90, 0.85
 EDGE = 50e-12              # rise and fall of the pulse sources ahead of the kit buffers
 T0 = 1e-9                  # first reference edge
 SETTLE, WINDOW = 3, 6      # reference cycles before and inside the measuring window
-LOCK_RUNS = 4
+LOCK_RUNS = 6
 Q_TOL_PS = 1.0             # net charge per cycle under this many ps of Icp counts as zero
 KVCO_RUNS = 5
 T_TIMING = 4e-9            # cycle of the timing deck
@@ -347,6 +347,18 @@ def bisect(lo, hi, state_at_mid, state_lo):
 
 # ---- decks -------------------------------------------------------------------------------------
 
+def _run(deck, folder, stem):
+    """spice.run, and once more with noopiter where the operating point failed."""
+    try:
+        return spice.run(deck, folder, stem)
+    except spice.SpiceError as error:
+        if not any(word in str(error) for word in ("operating point", "source stepping", "op failed")):
+            raise
+    # At ss, 1.14 V, -40 C the first Newton iteration of the pfd decks sends source stepping
+    # nowhere; noopiter goes straight to gmin stepping, which converges there.
+    return spice.run(deck.replace("\n.control\n", "\n.option noopiter\n.control\n", 1), folder, stem)
+
+
 def netlist_cells(s):
     """Names of the subcircuits the run's netlist defines."""
     return {m.lower() for m in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(s.netlist).read_text())}
@@ -454,7 +466,7 @@ vau vs nu 0
 vad nd vs 0
 {_loop_control("cpdc", vctrls, "vs", ["i(vau)", "i(vad)"])}
 """
-    log = spice.run(deck, s.folder, "cp_dc")
+    log = _run(deck, s.folder, "cp_dc")
     rows = _read_loop(log, "cpdc", len(vctrls), 2)
     # A source's current flows from its + node through it: UP pushes current out of its pump
     # (nu to vs through vau, i(vau) < 0); DN draws current into its pump (vs to nd, i(vad) < 0).
@@ -478,7 +490,7 @@ vaci nci vs 0
 vaco nco vs 0
 {_loop_control("leak", vctrls, "vs", ["i(vai)", "i(vao)", "i(vaci)", "i(vaco)"])}
 """
-    log = spice.run(deck, s.folder, "leak")
+    log = _run(deck, s.folder, "leak")
     if not re.search(r"TEMP = 125", log):
         raise spice.SpiceError("the leakage run did not run at 125 C")
     rows = _read_loop(log, "leak", len(vctrls), 4)
@@ -494,7 +506,7 @@ def lock_code_kvco(s):
 
     def measure(code):
         deck = osc.deck(s, code, V_LOCK - 0.025, V_LOCK + 0.025, tmax, True, (), have=have)
-        spice.run(deck, s.folder, f"kvco_c{code}")
+        _run(deck, s.folder, f"kvco_c{code}")
         raw = spice.read_raw(Path(s.folder) / f"osc_c{code}.raw")
         t = raw["time"]
         freq, vmean, _, _ = osc.cycles(t, raw["v(outp)"] - raw["v(outn)"], raw["v(vctrl)"], None, t0=osc.T_KICK)
@@ -536,7 +548,7 @@ ac dec {per_decade} {f_lo:.6e} {f_hi:.6e}
 write filter.raw i(vs)
 .endc
 """
-    spice.run(deck, s.folder, "filter")
+    _run(deck, s.folder, "filter")
     raw = spice.read_raw(Path(s.folder) / "filter.raw")
     # i(vs) flows from vctrl into the source: the circuit's admittance is -i(vs) / 1 V
     return np.real(raw["frequency"]), -raw["i(vs)"]
@@ -571,7 +583,7 @@ write timing.raw v(ref) v(fb) v(up) v(dn) v(early) v(inwin) v(wide)
 
 
 def _timing_run(s, cycles, stem):
-    spice.run(_timing_deck(s, cycles), s.folder, stem)
+    _run(_timing_deck(s, cycles), s.folder, stem)
     raw = spice.read_raw(Path(s.folder) / "timing.raw")
     t = raw["time"]
     half = s.vdd / 2
@@ -655,7 +667,7 @@ tran 10p {T0 + 1.5 * T_REF:.6e} 0 {TMAX:.3e}
 write switch.raw v(up) v(dn) i(va)
 .endc
 """
-    spice.run(deck, s.folder, "switch")
+    _run(deck, s.folder, "switch")
     raw = spice.read_raw(Path(s.folder) / "switch.raw")
     t, i = raw["time"], raw["i(va)"]     # current from the pump into vctrl: UP positive
     half = s.vdd / 2
@@ -696,7 +708,7 @@ tran 0.1n {stop:.6e} 0 0.2n
 write preset.raw v(vctrl) v(c1) v(vmid) v(preset)
 .endc
 """
-    spice.run(deck, s.folder, "preset")
+    _run(deck, s.folder, "preset")
     raw = spice.read_raw(Path(s.folder) / "preset.raw")
     t = raw["time"]
     rise = edges(t, raw["v(preset)"], s.vdd / 2, True, T_PRESET - 1e-9, T_PRESET + 5e-9)
@@ -735,7 +747,7 @@ write lock.raw v(ref) v(fb) v(up) v(dn) v(vctrl) v(c1) i(vddp) i(vddc) i(vib)
 
 def lock_run(s, code, delay, c_total):
     """Figures of one lock run: net charge per cycle (C), V1, on-time, reset, powers, steps."""
-    spice.run(lock_deck(s, code, delay), s.folder, "lock")
+    _run(lock_deck(s, code, delay), s.folder, "lock")
     raw = spice.read_raw(Path(s.folder) / "lock.raw")
     t = raw["time"]
     w0, w1 = T0 + SETTLE * T_REF - 0.1e-9, T0 + (SETTLE + WINDOW) * T_REF - 0.1e-9
@@ -757,8 +769,30 @@ def lock_run(s, code, delay, c_total):
             "steps": len(t)}
 
 
+def next_delay(tried, icp):
+    """The next fb delay of the lock search from the runs so far, [(delay, charge)].
+
+    Newton from the last run with dQ/d(delay) = Icp, then secant; once two runs hold charges of
+    both signs, the secant of the nearest pair around zero, or their midpoint where that secant
+    falls within 2 % of either end or the last two runs fell on one side (a stalled secant).
+    """
+    below = [p for p in tried if p[1] < 0]
+    above = [p for p in tried if p[1] > 0]
+    if below and above:
+        (da, qa) = max(below, key=lambda p: p[1])
+        (db, qb) = min(above, key=lambda p: p[1])
+        delay = da - qa * (db - da) / (qb - qa)
+        share = (delay - da) / (db - da)
+        stalled = len(tried) >= 3 and np.sign(tried[-1][1]) == np.sign(tried[-2][1])
+        return delay if 0.02 <= share <= 0.98 and not stalled else (da + db) / 2
+    if len(tried) >= 2 and tried[-1][1] != tried[-2][1]:
+        (da, qa), (db, qb) = tried[-2], tried[-1]
+        return db - qb * (db - da) / (qb - qa)
+    return tried[-1][0] - tried[-1][1] / icp
+
+
 def search_lock(s, code, icp, c_total):
-    """fb delay of zero net charge: Newton from 0 with dQ/d(delay) = Icp, then secant."""
+    """fb delay of zero net charge, by next_delay's steps."""
     tried = []
     delay = 0.0
     for _ in range(LOCK_RUNS):
@@ -766,11 +800,7 @@ def search_lock(s, code, icp, c_total):
         tried.append((delay, result["charge"]))
         if abs(result["charge"]) < Q_TOL_PS * 1e-12 * icp:
             return delay, result, tried
-        if len(tried) >= 2 and tried[-1][1] != tried[-2][1]:
-            (da, qa), (db, qb) = tried[-2], tried[-1]
-            delay = db - qb * (db - da) / (qb - qa)
-        else:
-            delay = delay - result["charge"] / icp
+        delay = next_delay(tried, icp)
         if abs(delay) > 0.5e-9:
             raise MeasureError(f"lock search: fb delay {delay * 1e12:.1f} ps is out of range ({tried})")
     raise MeasureError(f"lock search did not reach {Q_TOL_PS} ps of charge in {LOCK_RUNS} runs: {tried}")

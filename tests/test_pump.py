@@ -220,3 +220,30 @@ def test_dc_grid_spans_the_window_and_holds_the_lock_point():
     assert ss[-1] == 0.85 and len(ss) == 12
     assert pump.V_LOCK in tt and pump.V_LOCK in ss
     assert all(b - a == pytest.approx(0.05) for a, b in zip(tt, tt[1:]))
+
+
+def test_next_delay_newton_then_secant_on_a_line():
+    from benches import pump
+    icp = 100e-6
+    zero = 40e-12
+
+    def charge(delay):
+        return 0.8 * icp * (delay - zero)
+
+    tried = [(0.0, charge(0.0))]
+    first = pump.next_delay(tried, icp)
+    assert first == pytest.approx(-charge(0.0) / icp)
+    tried.append((first, charge(first)))
+    assert pump.next_delay(tried, icp) == pytest.approx(zero, rel=1e-9)
+
+
+def test_next_delay_stays_inside_a_bracket():
+    from benches import pump
+    icp = 100e-6
+    # charges of both signs, in either order: the step stays between them
+    for tried in ([(10e-12, -2e-15), (50e-12, 6e-15)], [(50e-12, 6e-15), (10e-12, -2e-15)]):
+        delay = pump.next_delay(tried, icp)
+        assert delay == pytest.approx(20e-12, rel=1e-9)
+    # a stalled secant (the last two on one side) takes the midpoint
+    tried = [(10e-12, -2e-15), (50e-12, 6e-15), (30e-12, 1e-15), (29e-12, 0.9e-15)]
+    assert pump.next_delay(tried, icp) == pytest.approx((10e-12 + 29e-12) / 2, rel=1e-9)

@@ -7,6 +7,7 @@ here is drawn or extracted), made by
     python3 benches/pump.py --corner tt      (then ss, ff; signoff runs it as `python3 benches/pump.py`)
     python3 benches/pump.py --plots          docs/pump_lock.png, docs/pump_currents.png from the tt run
     python3 benches/pump.py --dc --corner tt the held-current sweep alone (bench pump_dc: mismatch_pct, icp_ua)
+    make crossings BENCH=pump CORNER=ff_hot  one crossing (also BENCH=pump_dc)
 
 The mismatch row reads bench pump_dc, the held UP and DN currents over the vctrl window, which
 takes seconds where the whole pump bench takes minutes; the planted replica slip is caught there.
@@ -58,10 +59,10 @@ takes seconds where the whole pump bench takes minutes; the planted replica slip
   through its own transmission gate to a middle node m, m to vmid through a third; while preset is
   high a stiff resistive divider (0.5 kOhm Thevenin, rppd in the bias cell's ratio, about 0.55 mA)
   holds vmid. From 0 V, vctrl and C1 are within 5 mV of vmid 91 ns after preset rises at tt (120
-  ss, 69 ff), against about 0.5 us through vmid's own 4 kOhm and the filter's R. In lock a follower
-  of vctrl holds m at vctrl, so the gates see no drain-source voltage and their wells no junction
-  bias: leakage into vctrl and C1 together 0.54 nA at 125 C with tt devices, 0.53 ss, 0.64 ff.
-  en = 0 steers both currents into vdum.
+  ss, 69 ff, 172 ss_cold), against about 0.5 us through vmid's own 4 kOhm and the filter's R. In
+  lock a follower of vctrl holds m at vctrl, so the gates see no drain-source voltage and their
+  wells no junction bias: leakage into vctrl and C1 together 0.49 nA at 125 C with tt devices,
+  0.50 ss, 0.60 ff, and 1.78 nA at ff_hot (below). en = 0 steers both currents into vdum.
 
 ## lpf: `vctrl c1 vss`
 
@@ -81,34 +82,37 @@ sampling delay (`loop_margin_z`); R, C1 and C2 are fitted to the same impedance 
 
 The pfd + cp + lpf + vco (osc_en low, lock code on its bank) + bias at lock: ref from a 150 MHz
 pulse through `sg13g2_buf_2`, fb through a matched buffer with the same loads, fb's delay searched
-(Newton, then secant) until C1's drift is under 1 ps of Icp a cycle, 3 settling and 6 measured
+(Newton, then secant, kept inside the first pair of runs whose charges differ in sign) until C1's
+drift is under 1 ps of Icp a cycle, 3 settling and 6 measured
 reference cycles from 0.65 V. Kvco is measured on the vco (benches/osc.py's deck, with div_cml23
 and outbuf on the tank when the netlist holds them) at the code nearest 4.5 GHz at 0.65 V.
 
-| figure | tt | ss | ff | limit |
-|---|---|---|---|---|
-| ref_spur_dbc | -72.9 | -71.4 | -71.1 | <= -42 |
-| V1 at 150 MHz (mV) | 0.18 | 0.26 | 0.21 | |
-| Kvco (MHz/V), lock code | 373, 34 | 317, 26 | 393, 43 | |
-| Icp at 0.65 V (uA) | 188 | 221 | 178 | |
-| crossover (MHz), phase margin (deg) | 3.03, 60.7 | 3.34, 61.2 | 2.75, 58.4 | 3.0; >= 60 tt, >= 50 |
-| R, C1, C2 in all (fitted) | 8.61k, 28.0p, 1.51p | 9.68k, 30.8p, 1.42p | 7.68k, 25.2p, 1.64p | |
-| on_time_ps | 373 | 533 | 271 | |
-| reset_ps (both high at lock) | 366 | 522 | 262 | >= switch-on |
-| switch_on_ps | 189 | 258 | 139 | |
-| static offset (fb delay of zero charge, ps) | -1.4 | 0.0 | -10.7 | |
-| mismatch_pct | 0.067 | 0.226 | 0.046 | <= 2 |
-| leak_na (125 C) | 0.54 | 0.53 | 0.64 | <= 1 |
-| early_offset_ps | 13.7 | 25.4 | 13.7 | |
-| ref_to_up / fb_to_dn (ps) | 381 / 386 | 535 / 542 | 273 / 277 | |
-| window_ps_0 / _1 | 157 / 634 | 212 / 922 | 113 / 400 | ~150 / ~600 |
-| preset_ns (vctrl and C1 from 0 V to within 5 mV) | 91 | 120 | 69 | |
-| power_mw (pfd + cp + ib_cp) | 0.51 | 0.53 | 0.53 | |
-| pfd_power_mw | 0.098 | 0.088 | 0.112 | <= 0.3 |
-| cp_power_mw (with ib_cp) | 0.409 | 0.443 | 0.416 | <= 0.8 |
-| run time (s), accepted steps | 127, 21392 | 121, 20988 | 124, 21383 | |
+| figure | tt | ss | ff | ss_cold | ff_hot | ff_wcs | ss_bcs | limit |
+|---|---|---|---|---|---|---|---|---|
+| ref_spur_dbc | -73.2 | -72.2 | -71.3 | -74.4 | -65.0 | -72.5 | -67.5 | <= -42 |
+| V1 at 150 MHz (mV) | 0.18 | 0.23 | 0.21 | 0.17 | 0.44 | 0.20 | 0.37 |  |
+| Kvco (MHz/V), lock code | 369, 34 | 315, 25 | 398, 42 | 336, 26 | 385, 45 | 357, 19 | 345, 52 |  |
+| Icp at 0.65 V (uA) | 189 | 169 | 215 | 186 | 197 | 169 | 221 |  |
+| crossover (MHz), phase margin (deg) | 3.02, 60.6 | 2.60, 62.9 | 3.28, 58.1 | 2.96, 63.0 | 3.03, 59.3 | 2.81, 60.2 | 3.09, 60.6 | 3.0; >= 60 tt, >= 50 |
+| R, C1, C2 in all (fitted) | 8.65k, 28.0p, 1.53p | 9.73k, 30.8p, 1.45p | 7.71k, 25.2p, 1.65p | 9.42k, 30.8p, 1.36p | 7.95k, 25.2p, 1.53p | 9.42k, 30.8p, 1.74p | 7.95k, 25.2p, 1.36p |  |
+| on_time_ps | 374 | 535 | 267 | 523 | 345 | 273 | 523 |  |
+| reset_ps (both high at lock) | 365 | 520 | 264 | 500 | 341 | 269 | 516 | >= switch-on |
+| switch_on_ps | 182 | 256 | 131 | 246 | 193 | 137 | 238 |  |
+| static offset (fb delay of zero charge, ps) | 1.1 | 3.3 | -6.6 | 8.8 | -2.8 | -6.2 | -4.2 |  |
+| mismatch_pct | 0.069 | 0.195 | 0.036 | 0.030 | 0.266 | 0.037 | 0.217 | <= 2 |
+| leak_na (125 C) | 0.49 | 0.50 | 0.60 | 0.50 | 1.78 | 0.56 | 0.53 | <= 1 |
+| early_offset_ps | 13.7 | 25.4 | 13.7 | 21.5 | 21.5 | 13.7 | 25.4 |  |
+| ref_to_up / fb_to_dn (ps) | 381 / 386 | 535 / 542 | 273 / 277 | 523 / 530 | 338 / 342 | 279 / 283 | 523 / 530 |  |
+| window_ps_0 / _1 | 157 / 634 | 212 / 922 | 113 / 400 | 98 / 715 | 219 / 571 | 113 / 454 | 223 / 814 | ~150 / ~600 |
+| preset_ns (vctrl and C1 from 0 V to within 5 mV) | 91 | 120 | 69 | 172 | 71 | 98 | 88 |  |
+| power_mw (pfd + cp + ib_cp) | 0.63 | 0.52 | 0.78 | 0.52 | 0.63 | 0.65 | 0.63 |  |
+| pfd_power_mw | 0.098 | 0.088 | 0.111 | 0.087 | 0.093 | 0.114 | 0.086 | <= 0.3 |
+| cp_power_mw (with ib_cp) | 0.529 | 0.431 | 0.667 | 0.437 | 0.538 | 0.538 | 0.546 | <= 0.8 |
+| run time (s), accepted steps | 169, 21384 | 190, 21248 | 166, 21392 | 308, 21217 | 134, 21335 | 178, 21375 | 189, 21256 |  |
 
-Run time is one core, ngspice 45, one thread, with other runs beside it on the machine.
+Run time is one core, ngspice 45, one thread, with other runs beside it on the machine. The
+crossings are the runs of `make crossings`. Any deck whose operating point fails is run once more
+with `noopiter`, which the pfd, switch and lock decks need at ss_cold.
 
 For the model (`model/fit.py` imports them): `cp_currents(s, vctrls)` -> {vctrl: (i_up, i_dn)}
 (needs cp and bias in the netlist), `switch_on(s, icp)` -> (seconds, steps), and `pfd_timing(s)`
@@ -122,3 +126,28 @@ current the oscillating varactors put on vctrl (2.2 mA rms, tt) is not in the sp
 
 Plots: `pump_lock.png` (UP, DN, vctrl and C1 at lock, tt), `pump_currents.png` (UP and DN held,
 and their mismatch, over vctrl, tt).
+
+## Leakage at ff_hot
+
+At ff_hot (ff, 1.14 V, 125 C, bcs) the idle pump draws 1.02 nA from vctrl and 0.76 nA from C1
+at vctrl 0.9 V, so 1.78 nA against the 1 nA budget. At 0.85 V the sum is 0.58 nA. Every other
+corner and crossing stays under 0.61 nA. The top of the window is only 0.24 V under vdd there,
+so the PMOS devices whose gates sit at vdd are barely off:
+
+- The UP output switch (74 units of 0.2u/0.13u) sees psw 18 mV under vctrl, because the vdum
+  follower sits 46 mV low at that level. With an ideal follower psw sits 25 mV above vctrl and
+  vctrl receives 1.26 nA instead, so the switch's off conductance, not the follower, sets it.
+- The preset gates on C1 and vctrl see m 21 mV under vctrl, the offset of m's follower. With m
+  held ideally, C1's share falls from 0.76 to 0.13 nA.
+
+We measured a mend on copies of the cell. UP switches (output, dummy and replica) at 0.18 um
+and the preset PMOS on C1 and vctrl at 0.25 um bring ff_hot to 0.58 nA. However the spur rises
+by 6 to 12 dB (-63.3 dBc tt, -60.0 ss, -64.6 ff, -58.8 ff_hot) and the switch-on time by 14 to
+26 %. The UP switch's gate grows by 40 % on the same drive, whose weak pull-up was sized for the
+shorter switch; the spur's cause was not isolated further. The replica line is also context of
+the planted fault tests/faults/cp_replica_units.patch, which `git apply` then refuses. With the
+replica's switch left at 0.13 um the fault still applies, but the replica no longer matches the
+output and the mismatch grows to 0.87 % at ff_hot and 1.33 % at ss_bcs (spur -56.3 dBc there).
+Neither version is in cells/cp.spice. A UP pull-up of 0.4u or 0.5u in place of 0.3u brings the
+tt spur back to -71.4 or -92.0 dBc, at a static offset of 19.5 or 33.1 ps, which leaves more
+than the 2 fC of net charge at zero phase error that the drive was sized for.
