@@ -333,7 +333,16 @@ write {stem}.raw {SAVED}
 .endc
 """)
     t0 = time.time()
-    spice.run(deck, s.folder, stem, minutes=30)
+    try:
+        spice.run(deck, s.folder, stem, minutes=30)
+    except spice.SpiceError as err:
+        if not any(key in str(err) for key in ("operating point", "stepping failed", "op failed")):
+            raise
+        # The cell's operating point can end in NaN under every stepping, depending on small
+        # changes to the cell. A second try with a 1 TOhm shunt on every node (1 pA at 1 V) takes
+        # another path.
+        spice.run(deck.replace(".option klu method=trap", ".option klu method=trap rshunt=1e12"),
+                  s.folder, stem, minutes=30)
     wall = time.time() - t0
     w = spice.read_raw(Path(s.folder) / f"{stem}.raw")
     return w, dict(steps=len(w["time"]), wall=wall)

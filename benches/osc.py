@@ -46,7 +46,12 @@ OFFSET_GAIN = 0.15     # share of vctrl's start offset still left, on average, o
 ATTEMPTS = 6           # runs of one held point before the bench gives up (code 36 at 0.9 V at ss needs more than 4)
 
 # bank settling, pushing, stress with the tail high
-SETTLE_AT = 2.5e-9     # s: the bit changes once the held start has settled
+SETTLE_AT = 2.5e-9     # s: the tail step comes once the held start has settled
+# A bank bit changes at 6 ns and the level it must return to is read over the 2 ns before, because the off
+# switch nodes start at vdd/2 from the operating point and fall about 20 mV to their level under the swing
+# with a time constant near 3 ns (ss_cold).
+BIT_AT = 6e-9          # s
+BIT_LEVEL = 2e-9       # s
 SETTLE_WINDOW = 20e-9  # s after each change
 SETTLE_TAIL = 4e-9     # s at the end of a window whose mean is the settled value
 SETTLE_EDGE = 50e-12   # s, the bit's edge at its source
@@ -67,6 +72,7 @@ AMP_BAND = 3e-3        # V, largest change of a calibration point's swing from i
 
 # tail steps across the carries
 TAIL_WINDOW = 8e-9     # s after each change
+TAIL_WINDOW_LONG = 19e-9  # a step unsettled in TAIL_WINDOW is run again: the row's 15 ns and SETTLE_TAIL
 SWING_SHARE = 0.01     # swing band, share of its settled value
 
 # stress
@@ -1015,12 +1021,12 @@ def toggle_settling(t, vd, nodes, t_first, t_back, t_end, start=HOLD_SETTLE):
     return result, reasons
 
 
-def at_look(t, vd, nodes, t_back, t_end):
+def at_look(t, vd, nodes, t_back, t_end, t_first=SETTLE_AT, start=HOLD_SETTLE):
     """toggle_settling() of a run paused at its last time point, and whether the run can end there: once the
     change back has settled, or at t_end."""
     t = np.asarray(t, float)
     done = t[-1] >= t_end * (1 - 1e-9)
-    result, reasons = toggle_settling(t, vd, nodes, SETTLE_AT, t_back, t_end if done else t[-1])
+    result, reasons = toggle_settling(t, vd, nodes, t_first, t_back, t_end if done else t[-1], start)
     return result, reasons, done or not any(why.startswith("back") for why in reasons)
 
 
@@ -1066,26 +1072,26 @@ def switch_nodes(netlist_text, cell="osc_core"):
 
 
 def toggle(s, lock_code, bit, record, tmax, node):
-    """One held run at the lock point with bank bit `bit` changed at SETTLE_AT and back SETTLE_WINDOW later.
+    """One held run at the lock point with bank bit `bit` changed at BIT_AT and back SETTLE_WINDOW later.
 
     Returns ({"first": s, "back": s}, reasons, seconds, steps)."""
     pair = switch_nodes(Path(s.netlist).read_text())[bit]
     probes = [f"xvco.xcore.{n}" for n in pair]
     was = s.vdd if lock_code >> bit & 1 else 0.0
     other = s.vdd - was
-    t_back = SETTLE_AT + SETTLE_WINDOW
+    t_back = BIT_AT + SETTLE_WINDOW
     t_end = t_back + SETTLE_WINDOW
-    source = (f"pwl(0 {was} {SETTLE_AT:.4e} {was} {SETTLE_AT + SETTLE_EDGE:.4e} {other} "
+    source = (f"pwl(0 {was} {BIT_AT:.4e} {was} {BIT_AT + SETTLE_EDGE:.4e} {other} "
               f"{t_back:.4e} {other} {t_back + SETTLE_EDGE:.4e} {was})")
     start = {"tail": record["tail"], "kick": next_kick(record), "offset": next_offset(record)}
     preset = {"vctrl": LOCK_V + start["offset"], f"xvco.xcore.{node}": start["tail"]}
     stem = f"osc_bit{bit}"
-    text = _deck(s, lock_code, f"bit {bit} switched at {SETTLE_AT:.3g} s and back at {t_back:.3g} s",
+    text = _deck(s, lock_code, f"bit {bit} switched at {BIT_AT:.3g} s and back at {t_back:.3g} s",
                  f"dc {LOCK_V:.4f}", t_end, tmax, True, [f"v({p})" for p in probes], None, start["kick"], preset,
                  stem, timed={bit: source}, nodeset=record.get("op"))
     def look(t, vd, raw):
         nodes = {n: _wave(raw, p, lock_code) for n, p in zip(pair, probes)}
-        result, reasons, final = at_look(t, vd, nodes, t_back, t_end)
+        result, reasons, final = at_look(t, vd, nodes, t_back, t_end, BIT_AT, BIT_AT - BIT_LEVEL)
         return final, (result, reasons)
 
     (result, reasons), t, vd, vc, seconds = watched(s.folder, stem, text, t_back, t_end, lock_code, look)
@@ -1095,7 +1101,7 @@ def toggle(s, lock_code, bit, record, tmax, node):
 
 
 def watched(folder, stem, text, t_back, t_end, code, look):
-    """A held run with a change at SETTLE_AT and back at t_back, paused at each look after the change back
+    """A held run with a change and a change back at t_back, paused at each look after the change back
     until look(t, vd, raw) -> (final, payload) says it can end: (payload, t, vd, vc, seconds).
 
     The run ends at the first look that finds the change back settled. A look pauses the run, which then
@@ -1290,13 +1296,13 @@ def step_look(t, vd, t_back, t_end):
     return result, reasons, least, excursion, dip, done or not any(why.startswith("back") for why in reasons)
 
 
-def tail_step(s, low, high, record, f_bound, node):
+def tail_step(s, low, high, record, f_bound, node, window=TAIL_WINDOW):
     """One held run of bank code 63 at vmid, the tail code stepped from low to high at SETTLE_AT and back
-    TAIL_WINDOW later: (settling {"first", "back"}, reasons, least swing, excursion, dip, seconds, steps)."""
+    window later: (settling {"first", "back"}, reasons, least swing, excursion, dip, seconds, steps)."""
     run = _variant(s, f"step{low}_{high}", tail_code=low)
     tmax = 1.0 / (STEPS_PER_CYCLE * f_bound)
-    t_back = SETTLE_AT + TAIL_WINDOW
-    t_end = t_back + TAIL_WINDOW
+    t_back = SETTLE_AT + window
+    t_end = t_back + window
     timed = {}
     for k in range(4):
         was, now = (low >> k & 1) * s.vdd, (high >> k & 1) * s.vdd
@@ -1420,6 +1426,11 @@ def bench(s):
                 record, sec0, n0 = hold_point(_variant(s, f"tail{low}", tail_code=low), CAL_BANK, vmid(s),
                                               1.0 / (STEPS_PER_CYCLE * f_cal), node, guess, near["f"], amp_band=AMP_BAND)
             *figures, sec, n = tail_step(s, low, high, record, f_cal, node)
+            if figures[1]:
+                # At ff, -40 C with wcs passives the mirror line recovers over about 10 ns after a step
+                # down; the short window is kept for the corners where it suffices.
+                *figures, sec1, n1 = tail_step(s, low, high, record, f_cal, node, TAIL_WINDOW_LONG)
+                sec, n = sec + sec1, n + n1
             return (*figures, sec + sec0, n + n0)
         return job
 
@@ -1536,6 +1547,9 @@ def main(argv=None):
         figures = table_figures(s)
     else:
         figures = bench(s)
+    if figures.get("tail_unsettled"):
+        # An unsettled tail step would read as its window, under the row's limit, so it gives no figure.
+        del figures["tail_settle_ns"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     why = "" if "--table" in argv else tail_table_check(s.corner, figures["tail_code"])
@@ -1610,7 +1624,8 @@ def drift(argv):
 def warmup(argv):
     """Calibrated at -40 C and run at 125 C with the tail code held, and the reverse, at the corner's process,
     supply and passives: the least swing (code 63, vctrl 0.30 V) and the stress of code 0's ramp at both
-    ends. The bank's two ends bound whichever code is held."""
+    ends, and the frequency's drift with the codes held (code 63 at 0.30 V, code 0 at LOCK_V). The bank's
+    two ends bound whichever code is held."""
     corner = argv[argv.index("--corner") + 1] if "--corner" in argv else "tt"
     if corner not in ("tt", "ss", "ff"):
         raise SystemExit("--warmup runs at the process corners tt, ss and ff")
@@ -1629,15 +1644,24 @@ def warmup(argv):
         guess = {"tail": start[cal]["tail"], "kick": next_kick(start[cal]), "offset": next_offset(start[cal])}
         least, _, _ = hold_point(run, CAL_BANK, min(VCTRLS), tmax, node, guess, 0.98 * start[cal]["f"])
         top, _, _ = hold_point(run, 0, min(VCTRLS), tmax, node, {"tail": least["tail"]}, 1.2 * least["f"])
-        _, stress, _, _, _, _, _ = settled_ramp(run, 0, VCTRLS, tmax, node, top["tail"], True, True, op=top.get("op"))
-        return least["amp"], stress
+        records, stress, _, _, _, _, _ = settled_ramp(run, 0, VCTRLS, tmax, node, top["tail"], True, True,
+                                                      op=top.get("op"))
+        return least["amp"], stress, least["f"], records[LOCK_V][0]
 
     pairs_ = [(cal, at) for cal in ends_ for at in ends_]
     figures = {f"tail_code_cal_{name}": code for name, code in codes.items()}
-    for (cal, at), (amp, stress) in zip(pairs_, together([lambda p=p: measure(*p) for p in pairs_])):
+    freqs = {}
+    for (cal, at), (amp, stress, f_low, f_top) in zip(pairs_, together([lambda p=p: measure(*p) for p in pairs_])):
         figures[f"amp_vpk_cal_{cal}_at_{at}"] = amp
         figures[f"vmax_channel_v_cal_{cal}_at_{at}"] = stress[0]
         figures[f"vmax_junction_v_cal_{cal}_at_{at}"] = stress[2]
+        freqs[(cal, at)] = (f_low, f_top)
+
+    # frequency at the far end less that at the calibration's end, bank and tail codes held
+    for cal, at in pairs_:
+        if cal != at:
+            figures[f"drift_mhz_c63_cal_{cal}_at_{at}"] = (freqs[(cal, at)][0] - freqs[(cal, cal)][0]) / 1e6
+            figures[f"drift_mhz_c0_cal_{cal}_at_{at}"] = (freqs[(cal, at)][1] - freqs[(cal, cal)][1]) / 1e6
     figures["wall_s"] = time.time() - began
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

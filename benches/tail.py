@@ -3,11 +3,10 @@ calibration leaves it (code 63, the least swing). Decks that hold the tank at a 
 from here; the oscillator bench calibrates its own and refuses a table that disagrees."""
 
 # CALIBRATED CODES
-# tt, ss and ff from the oscillator bench's calibration; the four crossings are estimates from the
-# swing against tail current at code 63 and the bias cell's ib_osc, until their bench runs.
+# every corner and crossing from the oscillator bench's own calibration
 CODE = {
     "tt": 5, "ss": 11, "ff": 2,
-    "ss_cold": 7, "ff_hot": 5, "ff_wcs": 7, "ss_bcs": 3,
+    "ss_cold": 7, "ff_hot": 5, "ff_wcs": 7, "ss_bcs": 4,
 }
 
 

@@ -1,102 +1,85 @@
 * div_cml23: first cell of the 16..31 modular divider, a CML 2/3 cell clocked by the oscillator tank.
 *
-* inp/inn sit on the tank (DC about vdd, about +-0.4 V each side). The tank is AC-coupled into the
-* clock pairs, which are biased at vcb (replica of one clock device at the crossing, over 0.3 V of
-* tail headroom), because a 3-high CML stack cannot take its clock at vdd.
+* Tank rising edges: Q1 <= NOR(Q1, Q2), Q2 <= Q1 & modin & p. The masters are plain CML latches;
+* the logic is a forcing pair on each master's true output, outside the three-high clock stack.
+* out (the next cell's clock) and o0 come from the Q1 master (D1), half a tank period ahead of Q1.
+* modout (fb) rises on the first rising edge of out after this cell has served its swallow.
 *
-* Logic (Q1 is the output phase, Q2 the swallow state; tank rising edges):
-*   Q1 <= NOR(Q1, Q2)        /2 normally, held low one extra period after a swallow request
-*   Q2 <= Q1 & modin & p     the request is read at the edge where Q1 is high, once per cycle
-* The masters are plain CML latches (Q1's samples NOT Q1, Q2's samples Q1); the logic is a forcing
-* pair on each master's true output, outside the clock stack: it steers 1.5 I into that output
-* while its input says "0" (Q2 for Q1's master, NOT (modin & p) for Q2's) and into vdd otherwise, so the
-* sample phase ends at least 0.5 I R on the 0 side and the hold phase regenerates it to full swing.
-* Fully differential inputs keep the latches' swing at speed (a pseudo-differential OR against a
-* reference lost its margin above 5 GHz); no device is more than three high at 1.14 V.
-* modin and p steer the second forcing pair directly at CMOS levels (two dump devices in series
-* against one forcing device on vfr): no gate between the token and the CML.
-* The Q1 master (D1, half a tank period ahead of Q1) goes to CMOS through a mirror-load amplifier:
-* out = NOT NAND(yb, gb) (gated, the next cell's clock) and o0 (ungated, for the rst flops).
-*
-* Restart (R3): rst (asynchronous, high) shuts the gate at once, which holds out low; the TSPC
-* cells are forced at the same time to the state that follows a feedback edge. Its release is
-* retimed by two flops on o0 and opens the gate on an o0 edge, so the first feedback edge comes a
-* count later, at N T + b for every modulus 24..31 (b 0.73 to 0.95 ns at tt, 4.5 GHz, N = 30;
-* docs/divider.md).
-*
-* modout (fb): A0 holds modin from out's falling edges (the token's last period), O0 <= A0 on out
-* rising: O0 rises on the first rising edge of out after this cell has served its swallow, the
-* last action of the count. O0 is high one out period (2 tank periods) a cycle.
-*
-* Power at tt, 4.5 GHz, N = 30: 3.77 mW (benches/divider.py --cells-power); budget 4 mW.
+* Restart: rst (asynchronous, high) shuts the gate (gb low) at once, and the TSPC cells are forced
+* to the state that follows a feedback edge. The release is retimed by two flops on o0, and gb then
+* rises while D1 is low, so the first feedback edge comes at N T + b (docs/divider.md).
 
-* ---- helper: CML latch, transparent while ck is high -----------------------------------------
-.subckt div_cml23_lat dp dn qp qn ck ckb vb vdd vss
-xr1 qp vdd vss rppd w=1u l=5.9u b=0
+* ---- CML LATCH, TRANSPARENT WHILE CK IS HIGH ---------------------------------------------------
+.subckt div_cml23_lat dp dn qp qn ck ckb vb vdd vss wt=40u nt=8
 * 1.6 kOhm loads: 250 uA gives 0.4 V single-ended swing
+xr1 qp vdd vss rppd w=1u l=5.9u b=0
 xr2 qn vdd vss rppd w=1u l=5.9u b=0
-xd1 qn dp s1 vss sg13_lv_nmos w=4u l=0.13u ng=2
 * input pair wide (low overdrive) so 0.2 V steers most of the tail at the body-raised Vth
+xd1 qn dp s1 vss sg13_lv_nmos w=4u l=0.13u ng=2
 xd2 qp dn s1 vss sg13_lv_nmos w=4u l=0.13u ng=2
-xc1 qn qp s2 vss sg13_lv_nmos w=4u l=0.13u ng=2
 * cross pair: gm well above 1/R at 125 uA a side and 125 C (2 um did not regenerate at 4.5 GHz,
 * 3 um left Q1 at +-0.12 V at ss)
+xc1 qn qp s2 vss sg13_lv_nmos w=4u l=0.13u ng=2
 xc2 qp qn s2 vss sg13_lv_nmos w=4u l=0.13u ng=2
-xk1 s1 ck t vss sg13_lv_nmos w=6u l=0.13u ng=2
 * clock pair: switches with little Vds on the tank's +-0.3 V at ss
+xk1 s1 ck t vss sg13_lv_nmos w=6u l=0.13u ng=2
 xk2 s2 ckb t vss sg13_lv_nmos w=6u l=0.13u ng=2
-xt t vb vss vss sg13_lv_nmos w=10u l=0.5u ng=2
-* tail: 5 x the ibias diode, 250 uA, saturated above 0.25 V
+* tail: 5 x the ibias diode (250 uA) at wt=40u. Four times the first cut's width, so it stays
+* near saturation on the 0.2 V left under the stack at ss, 1.14 V, 125 C.
+xt t vb vss vss sg13_lv_nmos w={wt} l=0.5u ng={nt}
 xwp qp vss cparasitic c=2f
 xwn qn vss cparasitic c=2f
 .ends div_cml23_lat
 
-* ---- helper: forcing pair; 1.5 I into node y while a is high, into vdd while ab is high -----
+* ---- FORCING PAIR, THE TAIL INTO Y WHILE A IS HIGH, INTO VDD WHILE AB IS HIGH ----------------
 .subckt div_cml23_force y a ab vb vdd vss
 xa y a s vss sg13_lv_nmos w=4u l=0.13u ng=2
 xb vdd ab s vss sg13_lv_nmos w=4u l=0.13u ng=2
-xt s vb vss vss sg13_lv_nmos w=15u l=0.5u ng=3
-* tail: 7.5 x the ibias diode, 375 uA: 1.5 x the latch's, so the forced side wins by I R / 2
+* tail: 7.5 x the ibias diode, 375 uA, 1.25 x the Q1 master's, so the forced side wins by I R / 4
+* and the hold phase regenerates it (1.5 x cost 0.1 mW more at tt)
+xt s vb vss vss sg13_lv_nmos w=60u l=0.5u ng=12
 .ends div_cml23_force
 
-* ---- helper: forcing of node y unless both d1 and d2 are high (CMOS levels) -----------------
+* ---- FORCING OF Y UNLESS BOTH D1 AND D2 ARE HIGH (CMOS LEVELS) --------------------------------
 * The dump path (two devices in series from vdd) wins when both gates are at vdd; otherwise the
-* forcing device, held at vref (vfr, 0.75 vdd), takes the 375 uA. No logic gate on the path.
+* forcing device, held at vref (vfr, 0.75 vdd), takes the tail. No logic gate on the path.
 .subckt div_cml23_force2 y d1 d2 vref vb vdd vss
 xf y vref s vss sg13_lv_nmos w=4u l=0.13u ng=2
 xd1 vdd d1 m vss sg13_lv_nmos w=10u l=0.13u ng=5
 xd2 m d2 s vss sg13_lv_nmos w=10u l=0.13u ng=5
-xt s vb vss vss sg13_lv_nmos w=15u l=0.5u ng=3
+xt s vb vss vss sg13_lv_nmos w=50u l=0.5u ng=10    $ 1.25 x the Q2 master's tail, 310 uA
 .ends div_cml23_force2
 
-* ---- helper: TSPC positive-edge flop, z = NOT d sampled at the rising edge of ck --------------
-.subckt div_cml23_dffp d z ck vdd vss
-xp1 n1 d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xp2 x ck n1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xn1 x d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xp3 y ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xn2 y x n2 vss sg13_lv_nmos w=1u l=0.13u ng=1
-xn3 n2 ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xp4 z y vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-xn4 z ck n3 vss sg13_lv_nmos w=1u l=0.13u ng=1
-xn5 n3 y vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* ---- TSPC FLOP, Z = NOT D SAMPLED AT THE RISING EDGE OF CK -----------------------------------
+.subckt div_cml23_dffp d z ck vdd vss k=1
+xp1 n1 d vdd vdd sg13_lv_pmos w={k*1u} l=0.13u ng=1
+xp2 x ck n1 vdd sg13_lv_pmos w={k*1u} l=0.13u ng=1
+xn1 x d vss vss sg13_lv_nmos w={k*0.5u} l=0.13u ng=1
+xp3 y ck vdd vdd sg13_lv_pmos w={k*1u} l=0.13u ng=1
+xn2 y x n2 vss sg13_lv_nmos w={k*1u} l=0.13u ng=1
+xn3 n2 ck vss vss sg13_lv_nmos w={k*1u} l=0.13u ng=1
+xp4 z y vdd vdd sg13_lv_pmos w={k*1.5u} l=0.13u ng=1
+xn4 z ck n3 vss sg13_lv_nmos w={k*1u} l=0.13u ng=1
+xn5 n3 y vss vss sg13_lv_nmos w={k*1u} l=0.13u ng=1
 xwx x vss cparasitic c=0.5f
 xwy y vss cparasitic c=0.5f
 xwz z vss cparasitic c=1f
 .ends div_cml23_dffp
 
-* ---- helper: small inverter ------------------------------------------------------------------
+* ---- SMALL INVERTER ---------------------------------------------------------------------------
 .subckt div_cml23_inv y a vdd vss
 xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends div_cml23_inv
 
-* ---- the cell ---------------------------------------------------------------------------------
+* ---- THE CELL --------------------------------------------------------------------------------
 .subckt div_cml23 inp inn modin modout p out rst ibias vdd vss
-* bias: ibias (50 uA at tt) sinks into its own diode; every tail mirrors it
-xmb ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+* BIAS
+* ibias (50 uA at tt, 44 at ss) sinks into its own diode, which every tail mirrors. Diode and
+* tails are four times the first cut's width for a lower Vdsat at the same density.
+xmb ibias ibias vss vss sg13_lv_nmos w=8u l=0.5u ng=4
 * vcb: a clock device replica at its crossing density (25 uA in 1.2 um) over 0.3 V (12 kOhm)
-xmp0 pd ibias vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+xmp0 pd ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=2    $ half the diode: 25 uA
 xpp0 pd pd vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
 xpp1 vcb pd vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
 xmc vcb vcb vcr vss sg13_lv_nmos w=1.2u l=0.13u ng=1
@@ -108,7 +91,8 @@ xrr1 vfr vdd vss rppd w=0.5u l=19u b=0
 xrr2 vfr vss vss rppd w=0.5u l=58u b=0
 xcr vfr vss cap_cmim w=8u l=8u
 
-* tank coupling: 300 fF against about 40 fF of clock gates and wiring keeps 88 % of the swing
+* TANK COUPLING
+* 300 fF against about 40 fF of clock gates and wiring keeps 88 % of the swing
 * (+-0.26 V at ss from the tank's +-0.3 V); 21 kOhm to vcb puts the high-pass corner near 25 MHz
 xcp inp ckp cap_cmim w=14u l=14u
 xcn inn ckn cap_cmim w=14u l=14u
@@ -119,19 +103,24 @@ xwin inn vss cparasitic c=4f
 xwcp ckp vss cparasitic c=6f
 xwcn ckn vss cparasitic c=6f
 
+* CML CORE
 * Q1 flop: master transparent while ckn is high, slave while ckp is high (tank rising edge);
 * the master samples NOT Q1 and is forced to 0 while Q2 is high: D1 = NOR(Q1, Q2)
-xm1 q1n q1p m1p m1n ckn ckp ibias vdd vss div_cml23_lat
+* The Q1 master and the Q2 slave run 1.2 I (wt=48u). At ss with 44 uA of ibias, 1.0 I left D1
+* at +-0.26 V and out high for 0.7 tank period at 5.5 GHz. Q2's swing sets how fully xf1 dumps
+* into vdd: at 1.0 I its xa leaked into m1p and skewed D1.
+xm1 q1n q1p m1p m1n ckn ckp ibias vdd vss div_cml23_lat wt=48u nt=8
 xf1 m1p q2p q2n ibias vdd vss div_cml23_force
 xs1 m1p m1n q1p q1n ckp ckn ibias vdd vss div_cml23_lat
 * Q2 flop: the master samples Q1 and is forced to 0 unless modin and p: D2 = Q1 & modin & p
 xm2 q1p q1n m2p m2n ckn ckp ibias vdd vss div_cml23_lat
 xf2 m2p modin p vfr ibias vdd vss div_cml23_force2
-xs2 m2p m2n q2p q2n ckp ckn ibias vdd vss div_cml23_lat
+xs2 m2p m2n q2p q2n ckp ckn ibias vdd vss div_cml23_lat wt=48u nt=8
 
 xwmi modin vss cparasitic c=2f
 
-* CML to CMOS, from the Q1 master (m1p = D1 = the next Q1, half a tank period ahead of Q1, and
+* CML TO CMOS
+* From the Q1 master (m1p = D1 = the next Q1, half a tank period ahead of Q1, and
 * clean: the Q2 force only ever agrees with what the master holds): NMOS pair with a PMOS
 * mirror; ya is the diode side, yb follows D1. Taking the master hides half a period of
 * the converter's delay on the modin loop (tank edge -> out -> first TSPC cell -> modin -> this
@@ -163,32 +152,40 @@ xwn1 n1 vss cparasitic c=2f
 xpo1 out n1 vdd vdd sg13_lv_pmos w=18u l=0.13u ng=9
 xno1 out n1 vss vss sg13_lv_nmos w=10u l=0.13u ng=5
 xwout out vss cparasitic c=5f
-* ungated copies: u1 = NOT D1, o0 = D1 for the rst flops and the gate latch, x = NOT o0
+* ungated copy for the rst flops: u1 = NOT D1, o0 = D1
 xpu1 u1 yb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xnu1 u1 yb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnu1 u1 yb vss vss sg13_lv_nmos w=1u l=0.13u ng=1     $ 1 um: o0 swings fully at ss on yb's smaller swing
 xpo o0 u1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xno o0 u1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xwo o0 vss cparasitic c=2f
-xpx x o0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xnx x o0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xwx x vss cparasitic c=1f
 
-* rst retimed on o0: s1z = NOT rst, s2z = rst, two o0 rising edges late
+* RESTART
+* rst retimed on o0: s1z = NOT rst, s2z = rst, two o0 rising edges late. Both flops take o0's
+* rising edge: with the first on the falling edge, b at tt fell under 0.6 ns.
 xs1f rst s1z o0 vdd vss div_cml23_dffp
-xs2f s1z s2z o0 vdd vss div_cml23_dffp
-* gate latch, transparent while o0 is low: gb = NOT s2z, frozen while o0 is high (gb low: shut).
-* Release: gb rises only while D1 is low, when n1 is high and out low whatever gb: no runt clock.
-* Closing is asynchronous: rst pulls gb low at once (xngr; xpgr cuts the pull-up), so the forced
-* state of the TSPC cells, which ripples from cell to cell through their clocks, starts settling
-* with rst and not two o0 edges later (closed on s2z, the forced state was not settled after 10
-* tank periods of rst at ss). A runt on out while rst is high is harmless: the TSPC cells are
-* forced then, and A0 and O0 are cleared by gb.
-xpgr gb0 rst vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xpg1 gb1 s2z gb0 vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xpg2 gb o0 gb1 vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xng2 gb x gb2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xng1 gb2 s2z vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xngr gb rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xs2f s1z s2z o0 vdd vss div_cml23_dffp k=2          $ s2z must fall early in yb's low phase at ss
+* Gate: gb is pulled up while s2z and yb are both low, so it rises only while D1 is low, when n1
+* is high and out low whatever gb. The pull-up is timed by yb itself because o0 lags yb by up to
+* a tank period at ss, and a gate clocked from o0 opened across yb's high phase.
+* rst pulls gb low at once, so the forced state of the TSPC cells, which ripples from cell to
+* cell through their clocks, settles while rst is high. Until s2z rises the pull-up fights xngr
+* in yb's low phases. xngr outweighs the two series PMOS, and a runt on out is harmless while the
+* TSPC cells are forced.
+xpg1 gb1 s2z vdd vdd sg13_lv_pmos w=10u l=0.13u ng=5  $ gb rises within one low phase of yb at ss
+xpg2 gb yb gb1 vdd sg13_lv_pmos w=4u l=0.13u ng=2   $ 6 um loaded yb and left out high 0.72 period at ss
+xngr gb rst vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+* keeper on gb (floats while yb is high): kb = NAND(gb, NOT rst), so rst breaks the loop and
+* the operating point with rst high has one solution
+xirb rstb rst vdd vss div_cml23_inv
+xpk1 kb gb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xpk2 kb rstb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xnk1 kb gb nk vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnk2 nk rstb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xpkf gb kb vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+xnkf gb kb vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
+xwgb gb vss cparasitic c=1f
+
+* TOKEN AND MODOUT
 * token, clocked by out (the first TSPC cell's clock, which launched it): a0z = NOT modin through
 * a clocked inverter open while out is high, so it holds modin's value from out's falling edge
 * (modin moves a whole token delay later) and has two tank periods less that delay to settle.

@@ -647,6 +647,17 @@ def test_a_look_ends_the_run_once_the_change_back_has_settled():
     assert final and result["back"] == pytest.approx(t[-1] - 22.5e-9) and "back" in reasons[0]
 
 
+def test_a_look_reads_the_level_to_return_to_just_before_the_change():
+    t1 = osc.BIT_AT
+    t2, t_end = t1 + 20e-9, t1 + 40e-9
+    t, vd, node = toggled_tank(t1, t2, t_end)
+    start = node + 0.06 * np.exp(-t / 2e-9)        # the held start, 60 mV high, still falling
+    _, reasons, final = osc.at_look(t, vd, {"kp5": start}, t2, t_end, t1, t1 - osc.BIT_LEVEL)
+    assert final and reasons == []
+    _, reasons = toggle_settling(t, vd, {"kp5": start}, t1, t2, t_end)
+    assert any(why.startswith("back") for why in reasons)
+
+
 def test_fit_closed_needs_a_cycle_beyond_the_fitted_ones():
     vmean = 0.57 + 0.0147 * np.arange(20)              # cycle means along a ramp through 0.65 V
     pick_end = int(np.argsort(np.abs(vmean - 0.65), kind="stable")[:8].max())

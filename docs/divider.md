@@ -18,9 +18,13 @@ div_cml23 (tank rising edges):
 
     Q1 <= NOR(Q1, Q2)          Q2 <= Q1 & modin & p
 
-- Four CML latches, 250 uA each, 1.6 kOhm loads (0.4 V), no device more than three high. The
-  logic is a forcing pair on each master's true output (1.5 I). The Q2 master is forced to 0
-  unless modin and p are both high, so modin reaches the CML through no gate.
+- Four CML latches with 1.6 kOhm loads, no device more than three high. The Q1 master and the Q2
+  slave have 300 uA tails at tt (6 times ib_div), the other two 250 uA. The logic is a forcing
+  pair on each master's true output with 1.25 times that master's tail. The Q2 master is forced
+  to 0 unless modin and p are both high, so modin reaches the CML through no gate.
+- The tails and the ibias diode are four times the first cut's width. At ss (1.14 V, 125 C, 44 uA
+  of ib_div) about 0.2 V is left under the stack, and the first cut's tails were out of
+  saturation there.
 - The tank is AC-coupled through 300 fF into the clock pairs, which are biased at vcb (a replica
   of one clock device at its crossing density over 0.3 V).
 - CML to CMOS from the Q1 master (D1, half a tank period ahead of Q1): a mirror-load pair with a
@@ -45,9 +49,12 @@ is high each TSPC flop is forced to a value set by its own clock level and modin
 Q2 = 0, A = 0, P = 0, modout = modin AND NOT clk), which is the state that follows a feedback edge
 for moduli 24..31. Because the forcing depends on levels alone, the state settles as the chain's
 clocks stop one cell after the other, about 6 tank periods after rst at ss. The release is
-retimed by two flops on o0 (an ungated copy of D1) and a latch that opens the gate only while D1
-is low, so the first fb edge comes at N T + b. For 16..23 the first count after a release is 8
-periods longer, and the later counts are right.
+retimed by two flops on o0 (an ungated copy of D1), both on its rising edge. gb is then pulled up
+through two PMOS gated by the second flop's output and by yb (D1 after the converter), so it rises
+only while D1 is low, when `out` is low whatever gb. A keeper holds gb while yb is high. Its
+loop is a NAND with NOT rst, so with rst high gb has one value at the operating point. The first
+fb edge comes at N T + b. For 16..23 the first count after a release is 8 periods longer, and the
+later counts are right.
 
 The restart latency b depends on D1's phase at the release (tank periods since D1's rising
 edge). Within D1's cycle of two tank periods the first fb edge waits for one and the same D1
@@ -115,27 +122,29 @@ the least and the largest.
 
 ## Measured
 
-The bench was run by `signoff sim signoff/pll.toml divider --corner C --out
-build/signoff/h_divider2_C`, and again by a driver that calls its `main()` and counts ngspice's
-points and iterations, with the same figures. The timing fit is `timing()` as the model's fit
-calls it.
+The bench was run by a driver that calls `main()` of `benches/divider.py` on the
+corner's hand-written header, with the cell as it stands in `cells/`. The timing fit is `timing()`
+as the model's fit calls it (`--timing`). Every figure is from the schematic.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| count_errors | 0 (3.673, 5.622 GHz) | 15 (0 at 3.570; 15 at 5.497 GHz) | 0 (3.783, 5.716 GHz) |
-| first_count_errors | 0 | 2 (both at 5.497 GHz) | 0 |
-| fmax_ghz | 5.622 (lower bound) | 4.5 (grid point; 5.497 failed) | 5.716 (lower bound) |
-| b_min_ns / b_max_ns, bench | 0.7271 / 1.116 | 1.314 / 1.703 | 0.6732 / 1.062 |
-| b_min / b_max (ns), timing fit | 0.7279 / 1.1168 | not run | 0.6723 / 1.0612 |
-| power_mw, 4.5 GHz, N = 30 | 4.861 | 4.076 | 5.744 |
-| p_window_ns / p_hold_ns | 4.182 / -0.308 | 3.813 / -0.306 (earlier run, four restarts) | 4.177 / -0.315 |
-| fb delay (ns) | 0.4096 | 0.4971 (earlier run, four restarts) | 0.3552 |
+| count_errors | 0 (3.673, 5.622 GHz) | 0 (3.570, 5.497 GHz) | 0 (3.783, 5.716 GHz) |
+| first_count_errors | 0 | 0 | 0 |
+| fmax_ghz | 5.622 (lower bound) | 5.497 (lower bound) | 5.716 (lower bound) |
+| b_min_ns / b_max_ns, bench | 0.7689 / 1.158 | 0.9258 / 1.315 | 0.7077 / 1.097 |
+| b_min / b_max (ns), timing fit | 0.7706 / 1.160 | 0.9252 / 1.314 | 0.7092 / 1.098 |
+| power_mw, 4.5 GHz, N = 30 | 5.099 | 4.125 | 6.25 |
+| p_window_ns / p_hold_ns | 4.195 / -0.144 | 4.258 / -0.458 | 4.198 / -0.139 |
+| fb delay (ns) | 0.3971 | 0.4968 | 0.3336 |
 
-b read at the eight phases is a clean sawtooth at every corner. It falls by 55.5 to 55.6 ps from
-one release to the next and jumps up by 0.389 ns (1.75 periods) once, between D1's phases 1.83
-and 0.08 at tt, 1.57 and 1.82 at ss, and 1.84 and 0.09 at ff. A scan with sixteen releases an eighth
-of a period apart read 0.645 ns at ff, so the true least b there lies between 0.62 and 0.645 ns,
-below the bench's 0.673 and above the 0.6 ns of divider_b_min.
+b read at the eight phases is a clean sawtooth at every corner. It falls by 55.5 to 56 ps from
+one release to the next and jumps up by 0.389 ns (1.75 periods) once, between D1's phases 1.60
+and 1.85 at tt, 1.33 and 1.58 at ss, and 1.62 and 1.87 at ff. The true least b lies at most one
+step (56 ps) under the least read, so at ff it is above 0.65 ns.
+
+The p window's early end moved at tt and ff. The next early trial, 0.3 ns earlier, now fails
+there, so p_hold is the latest trial, 0.14 ns before fb (-0.31 ns with the former cell). At ss
+the trial 0.46 ns before fb passes. The model's fit takes these figures from `timing()`.
 
 Cost, in ngspice points and Newton iterations, against the bench with two releases and the
 timing run with four restarts:
@@ -152,10 +161,10 @@ The restarts run grew from 3.6 k to 11.8 k points and the timing run by 6.6 k. E
 costs about 54 tank periods (the hold, one count and the wait), or 1.35 k points at 25 steps. On
 this machine a point costs 7 to 8.5 ms with other runs alongside.
 
-At ss the divider counts every modulus right at 4.5 GHz (the fmax run) and 28..31 at 3.57 GHz,
-with first counts of N + 5.5 to N + 6.5 periods. At 5.497 GHz the first count after the first
-restart is missing and the second comes 10.6 periods after N T, so the schedule's p changes then
-miss their windows.
+The power at tt is 0.24 mW above the former cell's 4.86 mW. Most of it comes from the wider tails,
+whose mirrors stay saturated at tt and deliver about 13 % more than the narrow ones did (271
+against 239 uA in a 1.0 I latch at the operating point), and the rest from the two latches at
+1.2 I. The forcing pairs at 1.25 times their master's tail instead of 1.5 take about 140 uA less.
 
 ## Race compensation from b
 
@@ -166,15 +175,14 @@ code only adds lateness, and requires B_CYC T_out <= L_min at every corner. With
 
 | corner | b (ns) | L (ns) | L_min / T_out | r = L - 5 T_out (ns) |
 |---|---|---|---|---|
-| tt | 0.7271 to 1.1168 | 1.2411 to 1.6308 | 5.59 | 0.130 to 0.520 |
-| ss | 1.314 to 1.703 | 1.839 to 2.228 | 8.28 | 0.728 to 1.117 |
-| ff | 0.6723 to 1.062 | 1.1863 to 1.576 | 5.34 | 0.075 to 0.465 |
+| tt | 0.7689 to 1.158 | 1.2829 to 1.672 | 5.77 | 0.172 to 0.561 |
+| ss | 0.9252 to 1.315 | 1.4502 to 1.840 | 6.53 | 0.339 to 0.729 |
+| ff | 0.7077 to 1.097 | 1.2217 to 1.611 | 5.50 | 0.111 to 0.500 |
 
-B_CYC = 5 stands. With the true least b at ff (0.62 ns at worst, between the eight phases) L_min /
-T_out is 5.10. The largest residual is r_max = 1.117 ns, at ss, where it was 1.005 ns with b read at
-fewer phases. The window rule W(g) >= 2 r_max / (g s T_ref) then asks for W1 >= 139.6, against the
-logic's 128, so at ss with the latest restart the search's margin falls from a factor of 2 to 1.83.
-The windows are not changed at this landing (signoff/pending, race_windows).
+B_CYC = 5 stands. With the true least b at ff (0.652 ns at worst, one step under the least read)
+L_min / T_out is 5.25. The largest residual is r_max = 0.729 ns, at ss. The window rule
+W(g) >= 2 r_max / (g s T_ref) then asks for W1 >= 91.1, against the logic's 128, so the search
+keeps more than its factor of 2 at every corner.
 
 An earlier form of this section bounded B_CYC with the bank's slowest period (0.2375 ns at ff), which
 gave 4. That bound is stricter than the race needs, and the logic keeps 5.
@@ -189,8 +197,8 @@ for CI and runs by hand.
 
 | corner | counts | mash_errors | steps / wall_s |
 |---|---|---|---|
-| tt | 44 | 0 | 70 893 / 653 |
-| ss | 44 | 0 | 70 975 / 598 |
+| tt (former cell) | 44 | 0 | 70 893 / 653 |
+| ss | 44 | 0 | 70 975 / 524 |
 
 ## Power
 
@@ -198,18 +206,22 @@ Per cell (`python3 benches/divider.py --corner tt --cells-power`, N = 30):
 
 | cell | 4.5 GHz (mW) | 5.622 GHz (mW) |
 |---|---|---|
-| div_cml23 | 3.774 | 3.919 |
-| first div_tspc23 | 0.668 | 0.831 |
+| div_cml23 | 4.011 | 4.235 |
+| first div_tspc23 | 0.669 | 0.832 |
 | second div_tspc23 | 0.312 | 0.389 |
-| third div_tspc23 | 0.105 | 0.131 |
+| third div_tspc23 | 0.105 | 0.132 |
 
-The first TSPC cell is over its 0.5 mW budget. It was sized for 2.75 GHz at ss, where the divider
-already fails at 1.1 x the bank's top, so it is not made smaller.
+div_cml23 is 0.011 mW over its 4 mW budget at 4.5 GHz, and the first TSPC cell is over its
+0.5 mW. The TSPC cell was sized for 2.75 GHz at ss and is not made smaller.
 
 ## Open
 
-- ss, 1.1 x the bank's top (5.497 GHz): the restart. o0 swings only partly at that corner and
-  frequency, so the retiming flops barely switch and the gate opens during a high phase of D1
-  (notes/failures.md). A converter whose yb swings fully, or a release retimed in the CML domain,
-  is needed.
-- Not run: the crossings, mismatch samples, supply ramps, the MASH sequence at ff, extraction.
+- The operating point is fragile. A sweep of plain operating points (tt, ss, ff and the four
+  crossings, moduli 16, 24 and 28 to 31) failed 3 of 42 on this cell, all at ss_cold, where every
+  stepping ended in NaN. The former cell failed none of about 40 such points. Small changes to
+  the cell moved the failures to other points, so no single device was found to cause them. The bench retries a run once with a 1 TOhm shunt on
+  every node when its operating point fails. The oscillator and buffer benches carry that shunt
+  already, while the pump and loop decks have none.
+- The power at tt is 5.10 mW, 0.4 mW under the row but above the 5.0 mW aimed at.
+- Not run: the crossings, mismatch samples, supply ramps, the MASH sequence at tt and ff on
+  this cell, extraction.

@@ -71,20 +71,20 @@ The drain switches are sized at 1.5 um a unit, so their drop at the group's curr
 and the units stay saturated. When a group is switched on, its drain node charges from vss to the
 tail node, a few tens of fF against the pair's sources.
 
-The codes below are held in `benches/tail.py`. tt, ss and ff come from the bench's own
-calibration (`python3 benches/osc.py --corner C`, amp_det loading the tank). The four crossings
-are estimates from the current that code 63 needs and the bias cell's ib_osc, until their bench
-runs.
+The codes below are held in `benches/tail.py`. Every one comes from the bench's own calibration,
+with amp_det loading the tank (`python3 benches/osc.py --corner C` for tt, ss and ff, `make
+crossings BENCH=osc CORNER=C` for the crossings). The earlier estimates for the crossings were
+right except at ss_bcs, where the bench picks 4 against the estimated 3.
 
 | point | ib_osc (uA) | tail_code | units | tail_amp_vpk | tail_below_vpk | source |
 |---|---|---|---|---|---|---|
 | tt | 50.3 | 5 | 92 | 0.757 | 0.704 | bench |
 | ss | 44.3 | 11 | 128 | 0.784 | 0.746 | bench |
 | ff | 57.4 | 2 | 74 | 0.777 | 0.714 | bench |
-| ss_cold | 50.5 | 7 | 104 | | | estimate |
-| ff_hot | 50.5 | 5 | 92 | | | estimate |
-| ff_wcs | 45.2 | 7 | 104 | | | estimate |
-| ss_bcs | 58.5 | 3 | 80 | | | estimate |
+| ss_cold | 50.5 | 7 | 104 | 0.774 | 0.725 | bench |
+| ff_hot | 50.5 | 5 | 92 | 0.774 | 0.724 | bench |
+| ff_wcs | 45.2 | 7 | 104 | 0.757 | 0.712 | bench |
+| ss_bcs | 58.5 | 4 | 86 | 0.802 | 0.745 | bench |
 
 ## Results at the calibrated code
 
@@ -111,8 +111,59 @@ At tt, ss and ff vmax_channel_v is the varactor read as gate to bulk near vctrl 
 bounds it at 1.4 V. vmax_channel_tail_v at tt is lower because that ramp went on code 63. The
 tail-high ramp's code is picked by vmax_channel_v. tail_step_min_vpk is the settled swing of the
 lowest code stepped (code 3 at tt), and the dips stay within 2.4 %. Every run printed its figures
-and then failed on the earlier table, which held code 8. The crossings and the warm-up were not
-run.
+and then failed on the earlier table, which held code 8.
+
+## Crossings
+
+Command `signoff sim signoff/crossings/pll_crossings.toml osc -j 1 --corner C`, as `make crossings
+BENCH=osc CORNER=C` runs it, one crossing at a time with other simulations on the machine. These
+runs used the bench before its bank bits were moved to 6 ns (Bench, Bank settling), so the bits
+changed at 2.5 ns and the level to return to was read from 1.2 ns.
+
+| figure | ss_cold | ff_hot | ff_wcs | ss_bcs |
+|---|---|---|---|---|
+| tail_code | 7 | 5 | 7 | 4 |
+| f_low_ghz / f_high_ghz | 3.9506 / 4.9887 | 4.2076 / 5.2019 | 3.8980 / 4.8854 | 4.2591 / 5.2786 |
+| overlap_mhz | 143.0 | 170.6 | 137.4 | 168.3 |
+| lock_code, kvco_mhz_per_v | 25, 364 | 44, 390 | 18, 374 | 50, 353 |
+| fine_below_mhz / fine_above_mhz | 116.8 / 75.6 | 109.2 / 91.4 | 102.6 / 91.0 | 112.8 / 78.0 |
+| amp_vpk / amp_max_vpk | 0.742 / 1.116 | 0.744 / 0.990 | 0.724 / 1.033 | 0.774 / 1.062 |
+| power_mw / power_max_mw | 5.69 / 5.92 | 5.51 / 6.20 | 6.35 / 6.56 | 5.46 / 6.24 |
+| vmax_channel_v / vmax_channel_tail_v | 1.388 / 1.378 | 1.390 / 1.393 | 1.401 / 1.450 | 1.392 / 1.391 |
+| vmax_junction_v / vmax_vds_v | 1.641 / 1.211 | 1.602 / 1.151 | 1.719 / 1.265 | 1.633 / 1.186 |
+| tail_settle_ns / tail_unsettled | 2.08 / 0 | 1.58 / 0 | 8 / 1 | 1.75 / 0 |
+| tail_step_min_vpk / tail_step_dip_pct / tail_step_df_mhz | 0.583 / 3.3 / 2.66 | 0.664 / 0.8 / 3.82 | 0.563 / 1.8 / 5.42 | 0.743 / 2.2 / 3.00 |
+| bank_settle_ns (bit) / bank_unsettled | 20 (2) / 4 | 5.41 (5) / 0 | 20 (2) / 6 | 5.15 (5) / 0 |
+| pushing_mhz_per_v | -387.8 | -366.5 | -333.3 | -361.1 |
+| steps, run_s, wall | 249 680, 1467 s, 14.2 min | 200 730, 1332 s, 13.5 min | 235 410, 1746 s, 17.7 min | 226 184, 1639 s, 17.2 min |
+
+- Band, swing and oxide hold at every crossing. The band is lowest at ff_wcs (3.898 to 4.885 GHz)
+  and highest at ss_bcs (4.259 to 5.279 GHz), because the passives move the tank's capacitance
+  more than the process does. The lock code follows from 18 to 50. The largest oxide voltage is
+  1.450 V at ff_wcs with the tail 10 % high. Kvco at the lock point is 353 to 390 MHz/V, above
+  the 250 to 350 aimed at, as at tt and ff.
+- At ss_bcs the rows were not read, because `benches/tail.py` still held the estimate 3 and the
+  bench stops on a disagreement. Its printed figures meet every row, and the table now holds 4.
+- bank_settle failed at ss_cold and ff_wcs (20 ns, the whole window). In every case it was the
+  change back of an off bit (2, 3 or 5) whose switch nodes returned 13 to 14 mV from the level
+  read before the change. That level had not settled (Bench, Bank settling). Re-read by hand from
+  the same waveforms, with the level to return to taken as the record's own mean over its last
+  4 ns, the slowest change is 12.20 ns at ss_cold and 12.45 ns at ff_wcs (bit 2, first change,
+  which the bench reads the same way).
+- tail_settle at ff_wcs read 8 ns, the whole window, and so met its row. After the step from code
+  3 to 4 and back the swing came to rest 5.0 mV (0.9 %) under its level before the step, with
+  single cycles beyond the 1 % band (5.7 mV), and was still there when the run ended. In the
+  rerun below the level before the step was flat from 2 to 6 ns, so the start is not the cause.
+  A held run of the same step with a 32 ns window after the step back (by hand, schematic) shows
+  tg, the mirror line, kicked 1.3 mV low by the switched drains and recovering with a time
+  constant of about 10 ns, and the swing with it. The swing stays within the 1 % band from about
+  7 ns after the step back. The 8 ns window with its 4 ns tail cannot show that, so the bench now
+  gives no tail_settle_ns for such a step, and the row is not measured at ff_wcs.
+
+A rerun at ff_wcs with the bits, and in that run also the tail steps, at 6 ns (241 509 steps) gave
+the same band, swing and stress figures and bank_settle_ns 12.86 (bit 2, none unsettled). The tail
+step 3 to 4 was again unsettled, so it printed no tail_settle_ns. The tail steps were then put back
+at 2.5 ns, because the later start did not change them.
 
 
 ## Bench
@@ -196,7 +247,7 @@ unless it is code 0 or 63.
 ### Bank settling
 
 Each bank bit is switched in a running tank, one held run a bit at the lock code and 0.65 V,
-started from the lock code's own held run. The bit's source changes at 2.5 ns and changes back
+started from the lock code's own held run. The bit's source changes at 6 ns and changes back
 20 ns later, with a 50 ps edge behind the same 1 kOhm as the static bits. After each change we
 read two records:
 
@@ -204,11 +255,18 @@ read two records:
 - each switch node's mean over each cycle, against a band of 10 mV.
 
 After the first change the settled value is the record's mean over the last 4 ns of the window.
-After the change back it is the value before the first change, and the last 4 ns must agree with
-it. The settling time runs from the change to the end of the last pair or cycle outside its band,
-and the slower record counts. A change still outside its band in the last 4 ns counts its whole
-window (20 ns), is named on stderr and is counted in bank_unsettled. The bench finds the switch
-nodes in the netlist as the two internal nets of the NMOS that each bit's port drives.
+After the change back it is the record's mean over the 2 ns before the first change, and the last
+4 ns must agree with it. The settling time runs from the change to the end of the last pair or
+cycle outside its band, and the slower record counts. A change still outside its band in the last
+4 ns counts its whole window (20 ns), is named on stderr and is counted in bank_unsettled. The
+bench finds the switch nodes in the netlist as the two internal nets of the NMOS that each bit's
+port drives.
+
+The held start needs the 6 ns. From the operating point an off switch node sits at vdd/2 and
+falls to its level under the swing, about 20 mV lower at ss_cold, with a time constant near 3 ns
+(a 25 ns held run of the lock point). With the change at 2.5 ns and the level read from 1.2 ns,
+the nodes of the off bits at ss_cold and ff_wcs came back 13 to 14 mV away from that early level.
+This read as 20 ns and failed bank_settle, although they settled in 11.5 ns.
 
 ### Tail steps
 
@@ -217,7 +275,9 @@ The tail code is stepped across a carry and back in a running tank, one held run
 calibrated code. Each run starts from the held trial of its lower code and steps up 2.5 ns later
 and back 8 ns after that, every changed bit through the same 1 kOhm with a 50 ps edge. After each
 change we read the frequency of each pair of cycles against 1 MHz and each cycle's peak against
-1 % of its settled value, as for the bank bits.
+1 % of its settled value, as for the bank bits, with the level to return to read from 1.2 ns. A
+change still outside its band at the end of its 8 ns window gives no tail_settle_ns, so the row
+fails. Counted as its window it would read 8 ns, under the 15 ns limit.
 
 ### Pushing and stress with the tail high
 
@@ -276,6 +336,8 @@ Every figure is from the schematic with estimated wire loads.
   step_max_mhz and step_min_mhz, the largest and smallest f(c) - f(c+1) at 0.65 V. It costs 64 ramps, about 18.5 min a corner or
   more.
 - `python3 benches/osc.py --drift` gives the drift after calibration (below).
+- `python3 benches/osc.py --warmup --corner C` (tt, ss or ff) gives the warm-up with the codes held
+  (below).
 - `python3 benches/osc.py --plot` draws `docs/osc_tuning.png` from the corners' tables
   (`build/run/osc/<corner>/osc_table.csv`).
 
@@ -418,6 +480,34 @@ Command: `python3 benches/osc.py --drift` (tt process, code 32, full window at e
   vdd: pushing is about -Kvco); the sign-off bench's pushing_mhz_per_v is above. A 5 % supply
   step after calibration moves the frequency about 21 MHz.
 
+## Warm-up with the codes held
+
+Command: `python3 benches/osc.py --warmup --corner tt` (`make warmup`), tt process, 1.2 V, typical
+passives. The tail code is calibrated at -40 C and at 125 C as in the sign-off bench. Each code is
+then held at both temperatures, code 63 held at 0.30 V for the least swing and code 0 ramped
+through the window for the stress. The whole run took 3.3 minutes.
+
+| calibrated at | run at | tail_code | amp_vpk, code 63 at 0.30 V | vmax_channel_v, code 0 | vmax_junction_v |
+|---|---|---|---|---|---|
+| -40 C | -40 C | 4 | 0.725 | 1.385 | 1.660 |
+| -40 C | 125 C | 4 | 0.609 | 1.392 | 1.610 |
+| 125 C | 125 C | 7 | 0.754 | 1.382 | 1.687 |
+| 125 C | -40 C | 7 | 0.880 | 1.411 | 1.756 |
+
+The frequency at the far end less that at the calibration's end, with bank and tail codes held:
+
+| direction | code 63 at 0.30 V | code 0 at 0.65 V |
+|---|---|---|
+| calibrated at -40 C, run at 125 C | +7.3 MHz | -7.5 MHz |
+| calibrated at 125 C, run at -40 C | -4.5 MHz | +0.8 MHz |
+
+- Both directions hold the swing floor (0.6 V) and the oxide limit (1.5 V).
+- Warming is the tight direction. The hot tank needs three codes (18 units) more for the same
+  swing, so a code calibrated cold leaves 0.609 V at 125 C, 9 mV above the floor.
+- Cooling raises the least swing to 0.88 V and the varactor's oxide voltage to 1.411 V.
+- The warm-up reads the bank's two ends only. The lock point's drift is the drift run's (code 32,
+  -29 MHz at 0.65 V, above).
+
 ## Voltage stress
 
 The coil's centre tap is on vdd, so the tank's top is vdd plus half the differential swing, 1.575 V
@@ -495,6 +585,17 @@ because it has no code below to start from. The three corners can run side by si
 Under `signoff sim` each corner started at the same time needs its own `--out`, because a second
 run into the same folder is refused. `--drift` takes about 2 min, and `--table` about as long as
 the earlier bench.
+
+With the bank bits at 6 ns the tt run (`signoff sim signoff/pll.toml osc --corner tt`, 15.4 min
+with other simulations running) took 234 588 steps against 227 283 before. Every row's figure is
+within 0.3 % of the earlier run except bank_settle_ns, 8.50 ns (bit 3) against 10.03 ns (bit 2),
+which the settled level to return to lowers, and vmax_channel_tail_v, 1.381 V against 1.291 V.
+The tail-high ramp went on code 0 this time, because codes 0 and 63 tie on vmax_channel_v at
+1.392 V. The steps go to the held ends and lock points (100 k), the bit runs (75 k), the tail
+steps (15 k), the ramps (16 k) and the calibration (6 k). No cut was found that keeps every row's
+reading. The first bit window must reach the 15 ns limit plus its 4 ns tail, the change back
+already ends at the first look that finds it settled, and the held runs' 1.2 ns settling sets
+every band figure.
 
 ## Not done here
 

@@ -683,3 +683,55 @@ The loop model (model/) and the logic's race compensation (nagare_ctrl's B_CYC a
 - The first sizing sweep ramped ibias under a fixed 100-unit tail and read the swing cycle by cycle. It asked about 10 % more current than the bench's held runs later needed (tt: code 3 of 74 + 6 t units already gave 0.76 V), because the envelope lags the ramp. With the bias cell's final ib_osc (57.4 uA at ff) 74 fixed units would have reached the target at ff on code 0, which the logic ends in cal_fail. Fix: 62 fixed units and steps of 6 (62 to 152 units), sized from the bench's own calibrations.
 - The stress rule first read the whole ramp, which runs to about 1.0 V for its fits. There the varactor's gate sits less than 0.5 V above vctrl at the tank's top, so the rule read gate to bulk and gave 1.519 V at tt. Fix: the stress is read while vctrl is inside the window (0.30 to 0.90 V), where the same reading is bounded at 1.4 V.
 - Exploration decks with vctrl on an ideal source failed on "timestep too small" at vctrl 0.3 V, and at ss_cold the operating point failed source stepping. The bench keeps vctrl behind its 0.5 kOhm and now carries .option rshunt=1e12.
+
+## Output buffer: no clock at ss_cold
+
+- At ss_cold (ss, 1.14 V, -40 C, wcs passives, tail code 7) the buffer gave no clock in 3 of 3 samples (clkp -0.002 to 0.73 V, clkn 0.53 to 1.15 V). The CML stage and stage 1 still swung (ca 0.25 to 1.01 V, b1p 0.06 to 1.00 V), but stage 2 came out at 0.31 to 1.05 V and stages 3 and 4 settled at about 0.6 V peak to peak around their trip points, where a cold ss inverter carries only 4.6 uA/um (16 uA/um at ss, 125 C). The cross-coupled pair then latched clkp low and clkn high with a small ripple on top.
+- Cause: the faster self-bias had widened the feedback transmission gates from 0.5u to 1u. With the 1u gates the chain has less than unity large-signal gain per stage at 4.4 GHz in the cold slow corner. Widening stages 3 and 4 by a third, restoring the old coupling caps, 5 or 10 kOhm rppd with 1u gates, a 3u stage-2 PMOS or a half-strength cross-coupled pair did not clock it. Gates of 0.5u did, at 2.5 kOhm and at 1.25 kOhm, and neither half of the gate alone was enough.
+- Fix: feedback gates at 0.5u in stages 1, 3 and 4, rppd kept at 2.5 kOhm. That lowered the ss duty by about 1 % (30 samples 47.48 to 50.47 %), so the drivers' PMOS went back from 23u to 24u. Settling got slower, so SETTLE is now tt 7, ss 12 and ss_cold 16 ns, and the other crossings get the longest.
+- Exploration variants at ss_cold failed the operating point (gmin and source stepping) without a path to ground on every node. The bench now carries .option rshunt=1e12, as the oscillator bench does.
+
+## Pump at the crossings (run h4)
+
+- cp at ff_hot (ff, 1.14 V, 125 C, bcs): leakage into vctrl and C1 1.78 nA at vctrl 0.9 V against the 1 nA budget (0.995 nA with the bias before its flattening). Cause: 0.24 V under vdd the PMOS devices whose gates sit at vdd are barely off. The UP output switch sees psw 18 mV under vctrl (the vdum follower is 46 mV low there) and gives 1.02 nA, and the preset PMOS gates see m 21 mV under vctrl (m's follower) and give most of C1's 0.76 nA. Measured on the schematic with the followers replaced by ideal sources. Fix, not made: 0.18 um UP switches and 0.25 um preset PMOS bring it to 0.58 nA but cost 6 to 12 dB of spur (-63.3 dBc at tt) and 14 to 26 % of switch-on time, and the replica line they change is context of tests/faults/cp_replica_units.patch.
+- Pump bench at ss_cold: the pfd timing deck's operating point failed ("source stepping failed"). Cause: the known ss, 1.14 V, -40 C start; noopiter converges. Fix: benches/pump.py runs a deck once more with noopiter when its operating point fails (convergence aid).
+- Pump bench lock search: the secant could leave a bracket it already held and stop after four runs (ss_cold, earlier cp). Fix: once two runs give charges of both signs the search stays inside them, by secant or by halving when the secant stalls, at most six runs (convergence aid). ss_cold now locks in three runs at 8.83 ps.
+
+## Pump leakage mend B (run h4)
+
+- cp mend B on a copy (mend A with the replica switch left at 0.13 um so that the planted fault still applies): ff_hot leakage 0.69 nA, but the unmatched replica takes the mismatch to 0.87 % at ff_hot and 1.33 % at ss_bcs (0.27 and 0.22 % as is). Cause: the replica no longer copies the output switch's drop. Fix: not landed; a matched replica (mend A) needs the fault patch's context updated.
+
+## Divider at ss with the flattened bias: the mend landed (div_cml23)
+
+Figures from the schematic, exploration decks in build/run_h1 (one restart, 25 steps a period).
+
+- Tails out of saturation at ss (44 uA of ib_div): the tail's Vdsat was 0.32 V with 0.2 V left
+  under the stack. Diode and tails four times wider (Vdsat about 0.2 V); the replica's mirror
+  xmp0 widened with the diode to keep 25 uA. With 1.0 I the cell then counted at ss, 4.5 GHz.
+- ss, 5.497 GHz, 1.0 I: D1 +-0.26 V, o0 stopped swinging once out ran, and out stayed high only
+  0.70 tank period, so the first TSPC cell counted 30 as 32. The Q1 master at 1.2 I alone gave
+  D1 -0.38 / +0.31 V (skewed): with Q2's smaller swing xf1's xa leaked into m1p. Q1 master and Q2
+  slave at 1.2 I: out high 0.90 to 1.0 period, D1 symmetric.
+- Forcing pairs at 1.25 x their master's tail instead of 1.5 x, for power: every modulus still
+  counts at ss, 5.497 GHz.
+- The converter's tail at 300 Ohm (for 0.05 mW) made the swallow late at ss, 5.497 GHz: 10 count
+  errors (every odd modulus, and 28 and 30). Kept at 240 Ohm. Q1 slave and Q2 master at 0.9 I
+  narrowed out's high phase to 0.815 period at ss: not taken.
+- The gate latch clocked by o0 took 1 ns to pull gb up at ss (three 2 um PMOS in series), and o0
+  lagged yb by about a tank period. As on copy vQ: gb pulled up by s2z (10 um) and yb (4 um), rst
+  pulls it down (4 um), s2z from a flop of doubled devices. The keeper on gb is kb = NAND(gb,
+  NOT rst), so rst breaks its loop.
+- Operating point: with the vfr divider at 15 uA the restarts run at ff failed (NaN under gmin and
+  source stepping); back at 30 uA it passed. A sweep of plain operating points over tt, ss, ff and
+  the crossings (42) failed 3 on the landed cell (ss_cold) and none on the former one; each single
+  change tried moved the failures instead of removing them. The divider bench now retries a run
+  once with rshunt=1e12 when its operating point fails (a convergence aid; none of the landed
+  cell's runs needed it).
+- Open: tt power 5.10 mW (aimed at 5.0), div_cml23 alone 4.011 mW at tt, 4.5 GHz (budget 4 mW);
+  p_hold at tt and ff moved from -0.31 to -0.14 ns.
+
+## Oscillator bench at the crossings: settling read against an unsettled level
+
+- bank_settle read 20 ns (the whole window) at ss_cold and ff_wcs, with 4 and 6 changes unsettled. Every one was the change back of an off bit (2, 3 or 5), whose switch nodes came back 13 to 14 mV from the level read before the change (10 mV band). Cause: the bench, not the tank. From the operating point an off switch node sits at vdd/2 and falls about 20 mV to its level under the swing with a time constant near 3 ns (a 25 ns held run of the lock point at ss_cold, schematic), and the level was read from 1.2 to 2.5 ns. Re-read by hand against each record's own last 4 ns, the slowest change was 12.20 ns (ss_cold) and 12.45 ns (ff_wcs). Fix: a bank bit changes at 6 ns (BIT_AT) and the level to return to is read over the 2 ns before the change. The ff_wcs rerun reads 12.86 ns with none unsettled, tt 8.50 ns.
+- tail_settle at ff_wcs read 8 ns and met its 15 ns row, although the step back from code 4 to 3 had not settled. An unsettled change counted its whole window, which is shorter than the limit. Fix: an unsettled tail step prints no tail_settle_ns, so the row fails as not measured.
+- Still open: that step at ff_wcs leaves the swing 5 mV (0.9 %) low, with single cycles beyond the 1 % band. A longer held run (schematic, by hand) shows the switched drains kick tg 1.3 mV low and tg recover with a time constant of about 10 ns, and the swing stays within its band from about 7 ns after the step. The 8 ns window with its 4 ns tail cannot read that. Proposed: TAIL_WINDOW of at least 19 ns (the limit plus the tail), about 8 k steps a corner; not made.

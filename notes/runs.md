@@ -866,3 +866,81 @@ loaded 5 to 8 by other benches: it ran to its end (exit 0) in 20.5 minutes and w
 build/lock_transient_tt.png. Run S residual_ps 18.24, fout_mhz 4499.8; run T count_errors 0,
 correction_pct 88.29, step_error_pct 10.28, power_analog_mw 17.153, 37 683 points in 17.7 minutes
 (schematic cells of bdf77d1, the output buffer before its 0.5u gates).
+
+## Pump mend B on a copy (run h4)
+
+Mend A without the replica switch (xmpr3 kept at 0.2u/0.13u so that tests/faults/cp_replica_units.patch still applies; build/run_h4/mend/B.sed), the whole pump bench on the copy through `build/run_h4/mend/run.sh B C` (schematic):
+
+| corner | ref_spur_dbc | mismatch_pct | leak_na | switch_on_ps | static_offset_ps, lock runs | preset_ns |
+|---|---|---|---|---|---|---|
+| tt | -63.3 | 0.077 | 0.52 | 207 | 1.8, 2 | 95 |
+| ss | -59.9 | 0.272 | 0.51 | 311 | 0.0, 1 | 124 |
+| ff | -64.6 | 0.045 | 0.66 | 166 | -4.1, 2 | 72 |
+| ss_cold | -65.3 | 0.099 | 0.51 | 246 | 9.0, 5 | 168 |
+| ff_hot | -58.8 | 0.868 | 0.69 | 243 | -4.7, 2 | 74 |
+| ff_wcs | -66.8 | 0.044 | 0.61 | 173 | -1.6, 2 | 100 |
+| ss_bcs | -56.3 | 1.326 | 0.55 | 305 | -8.8, 3 | 92 |
+
+The unmatched replica takes the mismatch to 1.33 % at ss_bcs (0.22 % as is), so B is not landed either. With B and the UP output pull-up (xgpo wpa) at 0.4u or 0.5u in place of 0.3u, tt gives -71.4 / -92.0 dBc at a static offset of 19.5 / 33.1 ps (3.7 / 6.3 fC of net charge at zero phase error, against the drive's 2 fC aim); not run at other corners.
+
+## Pump at ss_bcs with tail code 4 (run h4)
+
+benches/tail.py in the working tree moved ss_bcs from tail code 3 to 4 at 22:12, after the crossing run above. `signoff sim signoff/crossings/pll_crossings.toml pump pump_dc -j 1 --corner ss_bcs --out build/run_h4/cross_pump_ss_bcs_t4` (schematic): ref_spur_dbc -67.5 (was -67.0 on code 3), Kvco 345.3 MHz/V at code 52 (365.6), crossover 3.09 MHz at 60.6 degrees (3.25, 60.5), mismatch_pct 0.217 and leak_na 0.534 unchanged, 189 s. docs/pump.md carries this run. Mend B's ss_bcs run in the section above used code 4, its other runs the same codes as the crossing runs.
+
+## Divider at ss with the flattened bias: the landed cell (div_cml23)
+
+By hand with `python3 build/run_h1/driver.py MODE CORNER landed TAG`, which writes the corner's
+hand header (spice.hand_header) and the netlist with the landed div_cml23 into build/run_h1/TAG
+and calls `main()` of benches/divider.py (full: no flag, timing: `--timing`, mash: `--mash`,
+cells-power: `--cells-power`). Schematic figures, one ngspice thread a run, at most two at once.
+No run needed the bench's new retry with rshunt.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| count_errors (hi, lo GHz) | 0 (5.622, 3.673) | 0 (5.497, 3.570) | 0 (5.716, 3.783) |
+| first_count_errors | 0 | 0 | 0 |
+| fmax_ghz | 5.622 | 5.497 | 5.716 |
+| b_min_ns / b_max_ns | 0.7689 / 1.158 | 0.9258 / 1.315 | 0.7077 / 1.097 |
+| power_mw | 5.099 | 4.125 | 6.25 |
+| points, wall | 32 476, 298 s | 32 589, 274 s | 32 113, 300 s |
+| timing fit b_min / b_max (ns) | 0.7706 / 1.160 | 0.9252 / 1.314 | 0.7092 / 1.098 |
+| timing fit p_window / p_hold (ns) | 4.195 / -0.144 | 4.258 / -0.458 | 4.198 / -0.139 |
+| timing fit fb delay (ps) | 397.1 | 496.8 | 333.6 |
+
+- MASH at ss: 44 counts, 0 errors, 70 975 points, 524 s.
+- Cells' power at tt (N = 30), 4.5 / 5.622 GHz: div_cml23 4.011 / 4.235, first TSPC 0.669 /
+  0.832, second 0.312 / 0.389, third 0.105 / 0.132 mW.
+- Copies on the way (build/run_h1/vN): v13 (converter tail 300 Ohm) gave 10 count errors at ss,
+  5.497 GHz (b 0.928 to 1.317 ns, 4.107 mW); v17 (vfr at 15 uA) passed ss and tt (tt 5.081 mW)
+  and failed the ff restarts run at its operating point.
+- Not run: crossings, the MASH sequence at tt and ff, the benches that load the tank with
+  div_cml23 (osc, pump, buffer) and the model and loop benches on this cell.
+
+## Oscillator bench at the four crossings, the warm-up, and the bit runs at 6 ns
+
+`signoff sim signoff/crossings/pll_crossings.toml osc -j 1 --corner C --out build/run_h3/cross_osc_C` (the command of `make crossings BENCH=osc CORNER=C`, another --out), one crossing at a time, other helpers' simulations on the machine (load 4 to 8 on 8 cores). Schematic with estimated wire loads, amp_det on the tank. Bits changed at 2.5 ns in these four runs.
+
+| figure | ss_cold | ff_hot | ff_wcs | ss_bcs |
+|---|---|---|---|---|
+| tail_code (table held) | 7 (7) | 5 (5) | 7 (7) | 4 (3) |
+| f_low_ghz / f_high_ghz | 3.9506 / 4.9887 | 4.2076 / 5.2019 | 3.8980 / 4.8854 | 4.2591 / 5.2786 |
+| amp_vpk | 0.742 | 0.744 | 0.724 | 0.774 |
+| vmax_channel_tail_v | 1.378 | 1.393 | 1.450 | 1.391 |
+| bank_settle_ns (bit) | 20 (2), 4 unsettled | 5.41 (5) | 20 (2), 6 unsettled | 5.15 (5) |
+| tail_settle_ns | 2.08 | 1.58 | 8, 1 unsettled | 1.75 |
+| power_mw, kvco_mhz_per_v | 5.69, 364 | 5.51, 390 | 6.35, 374 | 5.46, 353 |
+| steps, wall | 249 680, 14.2 min | 200 730, 13.5 min | 235 410, 17.7 min | 226 184, 17.2 min |
+
+Rows: ss_cold bank_settle missed, the rest met. ff_hot every row met. ff_wcs bank_settle missed, tail_settle met at its window. ss_bcs no row read (the table held 3, the bench exits 1); its printed figures meet every row. The full figures are in docs/osc.md, Crossings. The bank and tail misreadings are in notes/failures.md.
+
+Warm-up, `python3 benches/osc.py --warmup --corner tt` with its folder under build/run_h3/warmup_tt (signoff's variables set to a hand header, tools/warmup_here.py), 3.3 min: codes 4 (calibrated at -40 C) and 7 (125 C). Least swing (code 63, 0.30 V) 0.725 / 0.609 V for the cold code at -40 / 125 C, 0.754 / 0.880 V for the hot code at 125 / -40 C. vmax_channel_v (code 0 ramp) 1.385 / 1.392 and 1.382 / 1.411 V. Drift with the codes held, far end less the calibration's end: cold code warmed +7.3 MHz (code 63, 0.30 V) and -7.5 MHz (code 0, 0.65 V); hot code cooled -4.5 and +0.8 MHz.
+
+With bank bits at 6 ns and the level read over the 2 ns before: ff_wcs (`--out build/run_h3/cross_osc_ff_wcs_fix`, its tail steps also at 6 ns, 17.4 min, 241 509 steps) bank_settle_ns 12.86 (bit 2, none unsettled), tail 3 to 4 unsettled so no tail_settle_ns, other figures as before. tt (`signoff sim signoff/pll.toml osc --corner tt --out build/run_h3/osc_tt_fix`, final code, 15.4 min, 234 588 steps against 227 283): bank_settle_ns 8.50 (bit 3) against 10.03, vmax_channel_tail_v 1.381 against 1.291 (codes 0 and 63 tie at 1.392, the ramp went on code 0), every other row within 0.3 %.
+
+By hand, schematic: a 25 ns held run of the ss_cold lock point (off switch nodes 0.566 / 0.530 V at 1.2 ns, 0.549 V settled, within 3 mV after 5.3 ns); a held run of the ff_wcs tail step 3 to 4 and back with a 32 ns window after the step back (tg 1.3 mV low after it, time constant about 10 ns). Not run: ss_bcs again with the table's new code, ss_cold and ff_hot with the bits at 6 ns, the warm-up at ss and ff. No step cut was made.
+
+## Divider bench: the operating-point retry exercised
+
+`python3 build/run_h1/driver.py explore ff v17 v17_ff_retry 4.5e9 "" 30` (one restart, N = 30,
+25 steps a period) on copy v17, whose operating point fails at ff: the first run failed, the retry
+with rshunt=1e12 ran (3 607 points, 45 s, three counts of 30, b 0.763 ns). Schematic.
