@@ -15,7 +15,9 @@ CELLS = ROOT / "cells"         # the divider's cells; --cells DIR points the ben
 # Bank edges (Hz) of each corner and crossing, from the oscillator bench at that same point
 # (f_low_ghz, f_high_ghz at its calibrated tail code): the divider is checked from 0.9 x the lowest
 # to 1.1 x the highest. A point with no band of its own gets no figure.
-BAND = {"tt": (4.0815e9, 5.1106e9), "ss": (3.967e9, 4.9971e9), "ff": (4.2035e9, 5.1962e9)}
+BAND = {"tt": (4.0646e9, 5.0852e9), "ss": (3.967e9, 4.9971e9), "ff": (4.2035e9, 5.1962e9),
+        "ss_cold": (3.9506e9, 4.9887e9), "ff_hot": (4.2076e9, 5.2019e9),
+        "ff_wcs": (3.8980e9, 4.8854e9), "ss_bcs": (4.2582e9, 5.2763e9)}
 # The least tank swing the amplitude calibration can leave: the detector's threshold 10 % under its
 # 0.75 V differential target, the tail one code under the code it picks, at code 63.
 TARGET_VPK = 0.75

@@ -195,10 +195,13 @@ or the reason for none, the test or run that covers it, and where it stands now.
        at ss, 1.14 V, -40 C with wcs passives ib_osc was 31 uA and the tank swung 0.35 V.
      - high
      - A falling share (a weak-inversion Vgs over rppd) summed with the core's current. Outputs
-       0.880 to 1.162 of tt at tt, ss, ff and the four crossings. Note that ss lost about a
-       quarter of its former current, which the divider does not yet take (R15 below).
-     - Bias bench at seven points; rows ``bias_ratio_min`` and ``bias_ratio_max`` at tt, ss, ff.
-     - covered for the bias; the divider at ss open (``pll:spec:divider_b_min`` and the ss rows)
+       0.880 to 1.162 of tt at tt, ss, ff and the four crossings. ss lost about a quarter of its
+       former current, so the first divider cell's tails were widened four times and its Q1
+       master and Q2 slave raised to 1.2 I (docs/divider.md).
+     - Bias bench at seven points; rows ``bias_ratio_min`` and ``bias_ratio_max`` at tt, ss, ff;
+       divider bench at ss 0 count errors, b 0.926 to 1.315 ns; model and loop benches at ss by
+       hand (cold_lock 4.24 us, residual_ps 35.4).
+     - covered
    * - R23, the fine range carries no drift after calibration.
      - high
      - Not taken at this landing.
@@ -213,8 +216,10 @@ or the reason for none, the test or run that covers it, and where it stands now.
      - medium
      - The divider bench takes the bank's edges of its own corner or crossing only and gives no
        figure where there are none (``band_of``).
-     - ``tests/test_divider.py``; the crossings' bands wait for the oscillator bench there.
-     - fixed in the bench; crossings open (``crossings``)
+     - ``tests/test_divider.py``; bands of the four crossings from the oscillator bench there.
+       Divider at ss_cold, ff_hot and ff_wcs: 0 count errors; at ss_bcs it miscounts at 1.1 x
+       its top (5.806 GHz) and at 0.9 x its bottom (3.833 GHz).
+     - fixed in the bench; ss_bcs open (``crossings``)
    * - R26, no open-loop bias holds the tank between its swing floor and its oxide limit.
      - high
      - amp_det (peak detector, clocked comparator against a vdd-ratioed replica at 0.75 V
@@ -224,7 +229,9 @@ or the reason for none, the test or run that covers it, and where it stands now.
        oscillator bench ``amp_vpk`` 0.726 / 0.753 / 0.747 V (row ``osc_swing_floor``); logic
        bench ``tb_amp`` (17 cases, stuck comparator ends in cal_fail); divider bench at the least
        swing (0.317 V a side).
-     - covered at tt, ss, ff; crossings and warm-up open
+       Crossings (oscillator bench): least swing 0.724 to 0.774 V, oxide with the tail high
+       1.378 to 1.450 V. Warm-up at tt: 0.609 V after calibrating at -40 C and running at 125 C.
+     - covered at tt, ss, ff and the crossings; warm-up at ss and ff open (``osc_warmup``)
    * - R27, the fine range measured at the wrong vctrl.
      - medium
      - Not taken at this landing.

@@ -81,9 +81,11 @@ bench run by hand at one corner (notes/runs.md):
 | run S residual_ps, fout_mhz | 18.24, 4499.80 | no figure | 16.24, 4499.95 | loop bench, CI |
 | run T count_errors, correction_pct, step_error_pct, power_analog_mw | 0, 88.29, 10.28, 17.15 | no figure | 0, 83.94, 4.04, 19.87 | loop bench, CI |
 
-The divider does not work at ss on the flattened bias (44 uA for 59): it gives no feedback edge
-after a restart at 4.5 GHz, so the model's and the loop bench's rows at ss have no figure and
-stand on the pending list. A mended first cell counts right at ss on a copy and is not landed yet.
+The first divider cell was mended for the flattened bias (44 uA for 59 at ss): its tails are four
+times wider and its Q1 master and Q2 slave run 1.2 I, so it counts every modulus at ss, and the
+model's and the loop bench's rows at ss are met again (notes/runs.md, Model and loop benches on
+the mended divider). At the four crossings every block's bench has run (`make crossings`); what
+still fails there is on the pending list (the divider at ss_bcs, the pump's leakage at ff_hot).
 
 ## Results
 
@@ -161,13 +163,11 @@ replica branch with 14 PMOS units for 15 (bench pump_dc, row cp_mismatch). The p
 and fails none of its rows, so it is listed, not checked; the replica servo's swapped inputs crash
 the pump bench and stay listed. The main open items:
 
-- The divider gives no feedback edge at ss on the flattened bias, so every row at ss that needs
-  it (the model's, the loop bench's and the divider's) waits for the mended first cell.
 - The logic has not been through the OpenROAD flow, so rows logic_route, logic_setup and
   logic_hold and the logic's part of the power row wait; a quick static timing check misses
   fb_clk's 5.0 ns by 0.08 ns on the spread offset's adder.
-- At the crossings only the bias and amp_det benches have run on these cells; the output buffer
-  still gives no clock at ss and -40 C.
+- At the crossings the divider miscounts at ss, 125 C with best-case passives (at both ends of
+  its band), and the pump leaks 1.78 nA at ff, 1.14 V, 125 C against 1 nA.
 - Deck A (`make loop-full`) stopped on its own time-out at every corner with the machine full.
 - CI took 36 min 53 s on this machine, over the 35 minutes aimed at (notes/cost.md).
 - Nothing is drawn yet; the datasheet is not written.

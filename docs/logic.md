@@ -126,16 +126,17 @@ B_CYC T_out must not exceed the least L. W(g) >= 2 r_max / (g s T_ref) then foll
 
 | corner | b (divider bench and timing fit, eight D1 phases) | t_early (pump bench) | L with t_logic 0.5 ns | L_min / T_out | r at 4.5 GHz |
 |---|---|---|---|---|---|
-| tt | 0.727 to 1.117 ns | 14 ps | 1.241 to 1.631 ns | 5.59 | 0.130 to 0.520 ns |
-| ss | 1.314 to 1.703 ns | 25 ps | 1.839 to 2.228 ns | 8.28 | 0.728 to 1.117 ns |
-| ff | 0.672 to 1.062 ns | 14 ps | 1.186 to 1.576 ns | 5.34 | 0.075 to 0.465 ns |
+| tt | 0.769 to 1.158 ns | 14 ps | 1.283 to 1.672 ns | 5.77 | 0.172 to 0.561 ns |
+| ss | 0.925 to 1.315 ns | 25 ps | 1.450 to 1.840 ns | 6.53 | 0.339 to 0.729 ns |
+| ff | 0.708 to 1.097 ns | 14 ps | 1.222 to 1.611 ns | 5.50 | 0.111 to 0.500 ns |
 
-With r_max = 1.117 ns, s = 0.0024 (11 MHz a code) and T_ref = 6.667 ns, W1 must be at least 139.6,
-against the 128 of the logic, so the margin of the rule falls from 2 to 1.83 at ss with the latest
-restart. The windows are not changed yet (signoff/pending, race_windows). The b figures are from
-the divider as mended for the slow corner, with the releases spread over D1's cycle
-(docs/divider.md). t_logic is an estimate until the routed delay is known, and B_CYC and W are to
-be derived again when b, t_early or t_logic change.
+With r_max = 0.729 ns, s = 0.0024 (11 MHz a code) and T_ref = 6.667 ns, W1 must be at least 91.1,
+against the 128 of the logic, so the rule keeps more than its factor of 2 at every corner. The b
+figures are from the divider as mended for the flattened bias, with the releases spread over D1's
+cycle (docs/divider.md). The logic bench's search cases still take a lateness of 1.19 and 1.91 ns,
+from the cell before that mend, which bracket L above. t_logic
+is an estimate until the routed delay is known, and B_CYC and W are to be derived again when b,
+t_early or t_logic change.
 
 Fast raises the code. The search starts at CODE with gain 16, and the gain halves on each change
 of direction and on a pin at 0 or 63. A change of direction at gain 1 is FLOCK, with the slow code

@@ -341,10 +341,13 @@ Every figure is from the schematic with estimated wire loads.
 - `python3 benches/osc.py --plot` draws `docs/osc_tuning.png` from the corners' tables
   (`build/run/osc/<corner>/osc_table.csv`).
 
-## Measured
+## Earlier measurements
 
-Sign-off bench, `signoff sim signoff/pll.toml osc --corner C`, schematic with estimated wire
-loads.
+The tables of this section and the tuning-curve plot are from the core before the amplitude
+control (fixed tail of 100 units, the bias cell before its flattening). They are kept because the
+plot is drawn from them; the current figures are in Results at the calibrated code and Crossings
+above. Sign-off bench, `signoff sim signoff/pll.toml osc --corner C`, schematic with estimated
+wire loads.
 
 | figure | tt (1.2 V, 27 C) | ss (1.14 V, 125 C) | ff (1.26 V, -40 C) | aim |
 |---|---|---|---|---|

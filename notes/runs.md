@@ -944,3 +944,47 @@ By hand, schematic: a 25 ns held run of the ss_cold lock point (off switch nodes
 `python3 build/run_h1/driver.py explore ff v17 v17_ff_retry 4.5e9 "" 30` (one restart, N = 30,
 25 steps a period) on copy v17, whose operating point fails at ff: the first run failed, the retry
 with rshunt=1e12 ran (3 607 points, 45 s, three counts of 30, b 0.763 ns). Schematic.
+
+## Model and loop benches on the mended divider (by hand, schematic and model)
+
+`signoff sim signoff/pll.toml model loop --corner C -j 2 --out build/run_lead/ml_C` at tt and ff,
+and `signoff sim signoff/pll.toml model --corner ss` and `... loop --corner ss` as two runs, on the
+cells of 4e6ab03 (the divider mended for ss, the output buffer with 0.5u gates), the machine
+loaded 8 to 16 by other benches. Each loop bench measured its own fit.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| cold_lock_us (model) | 4.48 | 4.24 | 5.18 |
+| relock_us (model) | 0.774 | 0.774 | 0.734 |
+| spread_pct (model) | 0.4980 | 0.4975 | 0.4987 |
+| jitter_ps (model, estimate) | 0.582 | | |
+| tail_code_63 / tail_code (model) | 5 / 5 | 11 / 11 | 2 / 2 |
+| residual_ps, fout_mhz (run S) | 18.07, 4499.80 | 35.38, 4499.55 | 15.68, 4499.95 |
+| count_errors, correction_pct (run T) | 0, 88.30 | 0, 80.44 | 0, 85.13 |
+| step_error_pct (run T and model) | 10.57 | 6.19 | 4.55 |
+| power_analog_mw (run T) | 17.41 | 15.46 | 19.99 |
+| run T points, minutes | 37 615, 20.7 | 37 692, 15.3 | 37 373, 20.5 |
+
+Every row these benches feed is met at the three corners. The cold start now reads the first
+amplitude search's code before flock (5 at tt, as the table), where it read the second search's
+first trial (8) before.
+
+## Crossings after the divider mend (by hand, schematic)
+
+`signoff sim signoff/crossings/pll_crossings.toml BENCH -j 1 --corner C --out
+build/run_lead/cross_BENCH_C` (the command of `make crossings` with its own output folder), cells
+of 4e6ab03.
+
+| bench, crossing | figures |
+|---|---|
+| divider, ss_cold | count_errors 0, first_count_errors 0, b_min 0.912 ns, 4.273 mW |
+| divider, ff_hot | count_errors 0, first_count_errors 0, b_min 0.757 ns, 4.997 mW |
+| divider, ff_wcs | count_errors 0, first_count_errors 0, b_min 0.673 ns, 5.637 mW |
+| divider, ss_bcs (band of the tail code 3 run) | 12 count errors: at 5.806 GHz (1.1 x the top) moduli 17, 19, 21, 23, 25, 27 to 31; at 3.833 GHz (0.9 x the bottom) moduli 29 and 31; no figure |
+| osc, ff_wcs (unsettled tail step run again over 19 ns) | bank 3.896 to 4.883 GHz, overlap 137.2 MHz, bank_settle 12.75 ns, oxide with the tail high 1.446 V, least swing 0.724 V, tail_settle 11.83 ns |
+| osc, ss_bcs (tail code 4) | bank 4.258 to 5.276 GHz, overlap 168.3 MHz, bank_settle 5.21 ns, oxide 1.387 V, least swing 0.774 V, tail_settle 1.79 ns |
+| osc, tt (signoff/pll.toml) | bank 4.065 to 5.085 GHz, overlap 159.7 MHz, bank_settle 8.50 ns, oxide 1.381 V, least swing 0.726 V, tail_settle 1.72 ns, tail code 5 |
+
+The divider at ss_bcs miscounting at 0.9 x the bottom is new: ss at 125 C with wcs passives counts
+at 3.57 GHz. It was not analysed. The divider's power row is a tt row; the figure printed at
+ff_wcs (5.637 mW) is over 5.5 mW.
