@@ -735,3 +735,20 @@ Figures from the schematic, exploration decks in build/run_h1 (one restart, 25 s
 - bank_settle read 20 ns (the whole window) at ss_cold and ff_wcs, with 4 and 6 changes unsettled. Every one was the change back of an off bit (2, 3 or 5), whose switch nodes came back 13 to 14 mV from the level read before the change (10 mV band). Cause: the bench, not the tank. From the operating point an off switch node sits at vdd/2 and falls about 20 mV to its level under the swing with a time constant near 3 ns (a 25 ns held run of the lock point at ss_cold, schematic), and the level was read from 1.2 to 2.5 ns. Re-read by hand against each record's own last 4 ns, the slowest change was 12.20 ns (ss_cold) and 12.45 ns (ff_wcs). Fix: a bank bit changes at 6 ns (BIT_AT) and the level to return to is read over the 2 ns before the change. The ff_wcs rerun reads 12.86 ns with none unsettled, tt 8.50 ns.
 - tail_settle at ff_wcs read 8 ns and met its 15 ns row, although the step back from code 4 to 3 had not settled. An unsettled change counted its whole window, which is shorter than the limit. Fix: an unsettled tail step prints no tail_settle_ns, so the row fails as not measured.
 - Still open: that step at ff_wcs leaves the swing 5 mV (0.9 %) low, with single cycles beyond the 1 % band. A longer held run (schematic, by hand) shows the switched drains kick tg 1.3 mV low and tg recover with a time constant of about 10 ns, and the swing stays within its band from about 7 ns after the step. The 8 ns window with its 4 ns tail cannot read that. Proposed: TAIL_WINDOW of at least 19 ns (the limit plus the tail), about 8 k steps a corner; not made.
+
+## Divider at ss, 125 C with best-case passives (ss_bcs crossing)
+
+- The divider bench at ss_bcs (band 4.258 to 5.276 GHz from that crossing's oscillator run)
+  miscounts at 1.1 x the top, 5.804 GHz (ten moduli), as the plan expected, and also at 0.9 x
+  the bottom, 3.832 GHz: moduli 29 and 31 counted 31 and 33, and every lower grid frequency down
+  to 3.0 GHz fails too. ss with worst-case passives at 125 C counts at 3.57 GHz.
+- Seen in a run with D1, Q1, Q2 and the first TSPC cell's clock saved: in the cycle of the swallow
+  (p0 = 1) D1 comes out of the Q2-forced period only 0.08 V apart (0.94 / 0.86 V) and the Q1
+  loop hangs near balance for about two tank periods, so out loses one pulse (a 5-period gap
+  on ck1) and the count is two long. The best-case rppd loads (lower R) give the latches less
+  gain and the forcing pair less margin.
+- Attempt 1: both forcing pairs back to 1.5 x their master's tail (1.25 x since the ss mend),
+  +0.16 mW at tt. ss_bcs then failed at 3.832 GHz on 29, 30 and 31 and at 5.804 GHz on every
+  modulus; tt, ss and ff still counted right. Not kept (build/run_lead/f15_div_*).
+- Open: two more attempts (load resistance or latch current set against the bcs resistor, the
+  swallow's hold phase) before the miss can be listed as out of reach.

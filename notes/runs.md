@@ -988,3 +988,11 @@ of 4e6ab03.
 The divider at ss_bcs miscounting at 0.9 x the bottom is new: ss at 125 C with wcs passives counts
 at 3.57 GHz. It was not analysed. The divider's power row is a tt row; the figure printed at
 ff_wcs (5.637 mW) is over 5.5 mW.
+
+## Divider forcing pairs at 1.5 x (attempt at ss_bcs, not kept)
+
+`signoff sim signoff/pll.toml divider -j 1 --corner C --out build/run_lead/f15_div_C` (tt, ss, ff)
+and the crossings configuration at ss_bcs, the first cell's forcing pairs at 1.5 x their master's
+tail (schematic). tt: 0 errors, b_min 0.769 ns, 5.254 mW; ss: 0 errors, b_min 0.927 ns, 4.232 mW;
+ff: 0 errors, b_min 0.708 ns; ss_bcs: 3.832 GHz wrong on 29, 30 and 31, 5.804 GHz wrong on every
+modulus, no figure. The cell was put back as it was.
