@@ -59,33 +59,16 @@ at the crossings of process, supply, temperature and passives).
 
 ## Amplitude control and the flattened bias
 
-The tank's amplitude is now calibrated: amp_det (a peak detector and a comparator clocked by the
+The tank's amplitude is calibrated: amp_det (a peak detector and a comparator clocked by the
 reference, threshold 0.75 V differential peak) and a tail of 62 + 6t units switched in their drains
 by tail[3:0]. The logic searches the tail code at bank code 63 after start-up and again at the
 baseline after FLOCK, and holds it in lock and standby (register TAIL, with an override). The
 bias cell sums a falling share with the beta multiplier's current, which holds its outputs within
-0.880 to 1.162 of tt at every corner and crossing. Figures of this landing on the schematic: the rows
-marked CI from the clean-clone CI run of commit de49f92 (39 min 40 s, SIGNOFF OPEN), the others from a
-bench run by hand at one corner (notes/runs.md):
-
-| figure | tt | ss | ff | run |
-|---|---|---|---|---|
-| bias current_ratio min / max | 1.000 / 1.000 | 0.880 / 0.881 | 1.140 / 1.140 | bias bench |
-| amp_det threshold error | +0.03 % | -5.74 % | +6.12 % | amp_det bench |
-| tail code at code 63 | 5 | 11 | 2 | oscillator bench |
-| least swing over the bank (amp_vpk) | 0.726 V | 0.753 V | 0.747 V | oscillator bench |
-| oxide with 10 % more tail (vmax_channel_tail_v) | 1.291 V | 1.392 V | 1.395 V | oscillator bench |
-| tail step settling across a carry | 1.71 ns | 2.09 ns | 1.35 ns | oscillator bench |
-| duty, 30 samples, clkp and clkn | 50.04 to 52.49 % | 47.88 to 52.13 % | 49.80 to 51.87 % | buffer bench |
-| cold_lock_us, relock_us (model) | 5.75, 0.774 | no figure | 3.81, 0.847 | model bench, CI |
-| run S residual_ps, fout_mhz | 18.24, 4499.80 | no figure | 16.24, 4499.95 | loop bench, CI |
-| run T count_errors, correction_pct, step_error_pct, power_analog_mw | 0, 88.29, 10.28, 17.15 | no figure | 0, 83.94, 4.04, 19.87 | loop bench, CI |
-
-The first divider cell was mended for the flattened bias (44 uA for 59 at ss): its tails are four
-times wider and its Q1 master and Q2 slave run 1.2 I, so it counts every modulus at ss, and the
-model's and the loop bench's rows at ss are met again (notes/runs.md, Model and loop benches on
-the mended divider). At the four crossings every block's bench has run (`make crossings`); what
-still fails there is on the pending list (the divider at ss_bcs, the pump's leakage at ff_hot).
+0.880 to 1.162 of tt at every corner and crossing. The first divider cell was mended for the
+flattened bias (44 uA for 59 at ss): its tails are four times wider and its Q1 master and Q2 slave
+run 1.2 I, so it counts every modulus at ss again. At the four crossings every block's bench has
+run (`make crossings`, notes/runs.md); what still fails there is on the pending list (the divider
+at ss, 125 C with best-case passives, and the pump's leakage at ff, 1.14 V, 125 C).
 
 ## Results
 
@@ -93,59 +76,63 @@ View: *schematic* = the transistor cells with estimated wire loads (no layout ye
 behavioural loop fitted to the block benches at that corner. `signoff sim signoff/pll.toml BENCH
 --corner C` runs the same bench as signoff does.
 
-The table below is the previous landing's, before the amplitude control and the flattened bias.
-Every figure in it is from one `signoff run signoff/pll.toml`, the one `.ci/run` made on a clean
-clone of commit cdff9e9 (36 min 53 s on 8 cores, nothing else running), at the locked corners tt
+Every figure below is from one `signoff run signoff/pll.toml`, the one `.ci/run` made on a clean
+clone of commit 49bfc2a (38 min 31 s on 8 cores, nothing else running), at the locked corners tt
 (1.2 V, 27 C), ss (1.14 V, 125 C, worst-case passives) and ff (1.26 V, -40 C, best-case passives).
-Its verdict was SIGNOFF OPEN: every row it missed is on the pending list, and both planted faults
-were caught. The commit after it changes documents and notes only.
+Its verdict was SIGNOFF OPEN: 33 of 37 rows met, the four it missed (power and the three flow
+rows) on the pending list, and both planted faults caught. The commit after it changes documents
+and notes only.
 
 | row | figure (bench, run) | tt | ss | ff | limit | view | state |
 |---|---|---|---|---|---|---|---|
-| 1 cold_lock | cold_lock_us (model) | 4.76 | 4.71 | 4.69 | <= 10 us | model | met (stretch 6 us: met) |
-| 2 relock | relock_us (model, from standby) | 0.754 | 0.754 | 0.754 | <= 2 us | model | met |
-| 3 bank_low | f_low_ghz (osc) | 4.081 | 3.967 | 4.203 | <= 4.4 GHz | schematic | met (schematic; the row asks for extraction) |
-| 3 bank_high | f_high_ghz (osc) | 5.116 | 5.001 | 5.203 | >= 4.6 GHz | schematic | met (schematic) |
-| 3 bank_overlap | overlap_mhz (osc) | 165.6 | 140.3 | 174.4 | >= 1 MHz | schematic | met (schematic) |
-| 4 spread | spread_pct (model, one profile period after lock) | 0.5000 | 0.4977 | 0.4980 | 0.45 to 0.55 % | model | met |
+| 1 cold_lock | cold_lock_us (model) | 4.48 | 4.24 | 5.18 | <= 10 us | model | met (stretch 6 us: met) |
+| 2 relock | relock_us (model, from standby) | 0.774 | 0.774 | 0.734 | <= 2 us | model | met |
+| 3 bank_low | f_low_ghz (osc) | 4.065 | 3.952 | 4.185 | <= 4.4 GHz | schematic | met (schematic; the row asks for extraction) |
+| 3 bank_high | f_high_ghz (osc) | 5.085 | 4.967 | 5.174 | >= 4.6 GHz | schematic | met (schematic) |
+| 3 bank_overlap | overlap_mhz (osc) | 159.7 | 133.4 | 170.8 | >= 1 MHz | schematic | met (schematic) |
+| 4 spread | spread_pct (model, one profile period after lock) | 0.4980 | 0.4975 | 0.4987 | 0.45 to 0.55 % | model | met |
 | 4 spread_lol | spread_lol_flags (model) | 0 | 0 | 0 | 0 | model | met |
-| 5 jitter | jitter_ps (model, estimate) | 0.584 | | | <= 1.5 ps | model (estimate from .noise and ISF kicks) | met (stretch 1.2 ps: met) |
-| 6 ref_spur | ref_spur_dbc (pump) | -72.9 | -70.6 | -70.9 | <= -42 dBc | schematic | met |
-| 7 duty | duty_pct, 30 samples, clkp and clkn (buffer) | 49.12 to 51.21 | 47.47 to 50.54 | 49.66 to 51.37 | 47 to 53 % | schematic, mismatch | met |
-| 8 power | power_mw (loop, run T) | - | | | <= 36 mW | schematic | pending: the row adds the routed logic's power (no flow yet); the analog blocks alone draw 17.46 mW (power_analog_mw) |
-| lock_typ, lock_corners | residual_ps (loop, run S) | 18.3 | 28.0 | 15.2 | <= 50 ps | schematic, oscillator and divider behavioural | met |
-| freq_typ, freq_corners | fout_mhz (loop, run S) | 4499.80 | 4499.72 | 4499.96 | 4495.5 to 4504.5 MHz | as above | met |
+| 5 jitter | jitter_ps (model, estimate) | 0.582 | | | <= 1.5 ps | model (estimate from .noise and ISF kicks) | met (stretch 1.2 ps: met) |
+| 6 ref_spur | ref_spur_dbc (pump) | -73.2 | -72.3 | -71.3 | <= -42 dBc | schematic | met |
+| 7 duty | duty_pct, 30 samples, clkp and clkn (buffer) | 49.50 to 51.36 | 48.18 to 50.60 | 49.70 to 51.47 | 47 to 53 % | schematic, mismatch | met |
+| 8 power | power_mw (loop, run T) | - | | | <= 36 mW | schematic | pending: the row adds the routed logic's power (no flow yet); the analog blocks alone draw 17.41 mW (power_analog_mw) |
+| lock_typ, lock_corners | residual_ps (loop, run S) | 18.1 | 35.4 | 15.7 | <= 50 ps | schematic, oscillator and divider behavioural | met |
+| freq_typ, freq_corners | fout_mhz (loop, run S) | 4499.80 | 4499.55 | 4499.95 | 4495.5 to 4504.5 MHz | as above | met |
 | count_corners | count_errors (loop, run T) | 0 | 0 | 0 | 0 | schematic | met |
-| correction_corners | correction_pct (loop, run T) | 78.5 | 87.0 | 67.2 | >= 55 % | schematic | met |
-| model_agreement | step_error_pct (loop, run T and the model from its state) | 3.87 | 7.54 | 3.31 | <= 20 % | schematic and model | met |
-| logic_bench, logic_cases, logic_reset | failures, cases, unknown_outputs (logic) | 0, 518, 0 | | | 0, >= 8, 0 | RTL (Icarus) | met |
+| correction_corners | correction_pct (loop, run T) | 88.3 | 80.4 | 85.1 | >= 55 % | schematic | met |
+| model_agreement | step_error_pct (loop, run T and the model from its state) | 10.57 | 6.19 | 4.55 | <= 20 % | schematic and model | met |
+| logic_bench, logic_cases, logic_reset | failures, cases, unknown_outputs (logic) | 0, 535, 0 | | | 0, >= 8, 0 | RTL (Icarus) | met |
 | logic_route, _setup, _hold | flow.* | - | | | 0, >= 0 ns, >= 0 ns | flow | pending: flow not built |
 
 Own rows of signoff/pll.toml (the plan's budgets that a bench measures):
 
 | row | figure (bench) | tt | ss | ff | limit | state |
 |---|---|---|---|---|---|---|
-| cp_mismatch | mismatch_pct (pump_dc) | 0.070 | 0.227 | 0.051 | <= 2 % | met |
-| bank_settle | bank_settle_ns (osc, each bit on and off at the lock point) | 9.80 | 11.40 | 7.39 | <= 15 ns | met |
-| osc_oxide_tail_high | vmax_channel_tail_v (osc, core bias 10 % high) | 1.391 | 1.349 | 1.469 | <= 1.5 V | met |
-| divider_count | count_errors (divider) | 0 | 15 | 0 | 0 | not met at ss (pending) |
-| divider_first_count | first_count_errors (divider) | 0 | 2 | 0 | 0 | not met at ss (pending) |
-| divider_b_min | b_min_ns (divider, eight phases of D1) | 0.727 | 1.314 | 0.673 | >= 0.6 ns | met |
-| divider_power | power_mw (divider, 4.5 GHz) | 4.86 | | | <= 5.5 mW | met |
+| cp_mismatch | mismatch_pct (pump_dc) | 0.069 | 0.195 | 0.036 | <= 2 % | met |
+| cp_leak | leak_na (pump, idle or off, 125 C) | 0.489 | 0.497 | 0.604 | <= 1 nA | met (ff, 1.14 V, 125 C: 1.78 nA, pending) |
+| bank_settle | bank_settle_ns (osc, each bit on and off at the lock point) | 8.50 | 8.89 | 7.44 | <= 15 ns | met |
+| osc_oxide_tail_high | vmax_channel_tail_v (osc, tail 10 % high) | 1.381 | 1.391 | 1.394 | <= 1.5 V | met |
+| osc_swing_floor | amp_vpk (osc, least over the bank at the calibrated code) | 0.726 | 0.754 | 0.745 | >= 0.6 V | met |
+| tail_settle | tail_settle_ns (osc, a step across each carry) | 1.72 | 2.34 | 1.36 | <= 15 ns | met |
+| divider_count | count_errors (divider) | 0 | 0 | 0 | 0 | met |
+| divider_first_count | first_count_errors (divider) | 0 | 0 | 0 | 0 | met |
+| divider_b_min | b_min_ns (divider, eight phases of D1) | 0.769 | 0.926 | 0.708 | >= 0.6 ns | met |
+| divider_power | power_mw (divider, 4.5 GHz) | 5.099 | | | <= 5.5 mW | met |
+| bias_ratio_min, _max | current_ratio_min, _max (bias) | 1.000 | 0.880 | 1.140 | 0.8 to 1.25 | met |
+| amp_det_threshold | threshold_error_pct (amp_det) | +0.03 | -5.74 | +6.12 | within 10 % | met |
 
 Further figures of the same run (not rows):
 
-- Model: crossover 2.92 / 3.44 / 2.47 MHz and phase margin 61.0 / 60.0 / 58.8 deg (tt / ss / ff)
-  of the fitted loop at the lock point, with the pump's measured gain in pulses (0.94 / 0.95 /
-  0.86 of its DC current) in the fit.
-- Oscillator: supply pushing -364 / -336 / -368 MHz/V; Kvco at the lock point 396 / 343 / 407
-  MHz/V; lock codes 34 / 26 / 43.
-- Divider: restart latency b 0.727 to 1.116 / 1.314 to 1.703 / 0.673 to 1.062 ns over eight phases
-  of the first cell's divided clock; the model takes the middle (0.92 / 1.51 / 0.87 ns).
-- Jitter estimate at tt: the pump 0.53 ps, the oscillator 0.12, the filter's resistor 0.12, the
+- Model: crossover 2.91 / 2.51 / 2.90 MHz and phase margin 60.6 / 62.8 / 58.8 deg (tt / ss / ff)
+  of the fitted loop at the lock point; Icp 178 / 160 / 184 uA.
+- Oscillator: supply pushing -367 / -340 / -366 MHz/V; Kvco at the lock point 386 / 327 / 403
+  MHz/V; lock codes 32 / 24 / 41; tail codes 5 / 11 / 2, the model's searches ending on the same.
+- Divider: restart latency b 0.769 to 1.158 / 0.926 to 1.315 / 0.708 to 1.097 ns over eight phases
+  of the first cell's divided clock; the model takes the middle (0.97 / 1.12 / 0.90 ns).
+- Jitter estimate at tt: the pump 0.52 ps, the oscillator 0.14, the filter's resistor 0.11, the
   assumed reference, divider and supply terms 0.10 to 0.11 each (docs/noise.md, docs/phase_noise.png).
-- Run T: the analog blocks draw 17.46 / 15.68 / 19.78 mW over the ten periods before the step;
-  run T took 14.6 to 16.2 minutes a corner in CI. The loop bench took the model bench's fit of the
+- Run T: the analog blocks draw 17.41 / 15.46 / 19.99 mW over the ten periods before the step;
+  run T took 20.8 to 21.7 minutes a corner in CI. The loop bench took the model bench's fit of the
   same run (fit_shared = 1).
 - Cost: notes/cost.md.
 
@@ -153,7 +140,6 @@ The model's cold start: `docs/model_cold_tt.png` (model, tt, an earlier run by h
 `docs/lock_transient.png` is run S at tt from an earlier landing's CI.
 
 ## Pending
-
 
 `signoff/pending` is the one list of what is not met: every row of the specification not yet met,
 and every part not built yet, each with its reason. Two planted faults are checked by `signoff
@@ -169,19 +155,19 @@ the pump bench and stay listed. The main open items:
 - At the crossings the divider miscounts at ss, 125 C with best-case passives (at both ends of
   its band), and the pump leaks 1.78 nA at ff, 1.14 V, 125 C against 1 nA.
 - Deck A (`make loop-full`) stopped on its own time-out at every corner with the machine full.
-- CI took 36 min 53 s on this machine, over the 35 minutes aimed at (notes/cost.md).
+- CI took 38 min 31 s on this machine, over the 35 minutes aimed at (notes/cost.md).
 - Nothing is drawn yet; the datasheet is not written.
 
 ## Layout of the repository
 
 | folder | what |
 |---|---|
-| `cells/` | one block a file: pfd, cp, lpf, osc_core, coil, div_cml23, div_tspc23, bias, outbuf (the leaves signoff lists), and the parents vco, divider, nagare_analog |
-| `benches/` | the block benches (osc, divider, pump, buffer, bias), runs S and T of the loop bench and deck A, the shared ngspice runner and the measurement code |
+| `cells/` | one block a file: pfd, cp, lpf, osc_core, coil, div_cml23, div_tspc23, bias, outbuf, amp_det (the leaves signoff lists), and the parents vco, divider, nagare_analog |
+| `benches/` | the block benches (osc, divider, pump, buffer, bias, amp_det, and the tail codes in tail.py), runs S and T of the loop bench and deck A, the shared ngspice runner and the measurement code |
 | `model/` | the loop model: `osc.va`, `vcodiv.va` (run S's oscillator and divider), the fits, the decks, `pll.py` (the `model`, `loop` and `loop_full` benches) |
 | `rtl/` | the logic, `nagare_ctrl` and its modules |
 | `tests/` | pytest; `tests/rtl/` the logic's Icarus benches; `tests/cases/` inputs the project writes |
 | `signoff/` | `pll.toml` (benches, cells), `pll.limits.toml` (the locked rows), `pending` |
 | `docs/` | one page a block, the logic, the model and the noise estimate, plots |
-| `doc/design_review.rst` | the review table: R1 to R21 and the project's own cases, each with its fix, test or run, and state |
+| `doc/design_review.rst` | the review table: R1 to R29 and the project's own cases, each with its fix, test or run, and state |
 | `notes/` | design failures (`failures.md`), cost of runs and CI (`cost.md`), runs outside CI (`runs.md`) |

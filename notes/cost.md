@@ -248,3 +248,37 @@ left to take, none of it done: the outbuf's fourth stage settles slowly at ss (i
 sets the buffer samples' 12 to 20 ns of settling and with it the loop's start; the search fault's
 logic bench (3.7 minutes, cases running to their cycle bounds); run T itself (about 38 k points at
 16 ms a point alone, 25 ms with three side by side).
+
+## Logic bench side by side
+
+The logic bench (`tests/rtl/run_benches.py`) ran its eleven Icarus benches one after the other,
+and the two random-target benches (200 cases each) were most of it. The faults check reruns it
+with the planted search fault at the end of CI, with the other cores idle, where every case runs to
+its cycle bound: 3 min 47 s. The benches now run side by side (a thread pool of at most eight
+processes), and the random-target benches as four shards of 50 cases each, which skip the draws
+of the cases before them and so run the same targets. By hand on this machine: clean 46.6 s to
+8.6 s (0 failures, 535 cases), faulted 3 min 47 s to 35 s (519 failures).
+
+### Clean-clone CI of 49bfc2a
+
+`.ci/run` on a clean clone beside a copy of ../shared, empty HOME, 8 cores, nothing else running:
+**38 min 31 s**, SIGNOFF OPEN (33 of 37 rows met, the four misses on the pending list), faults
+check 43 s (was 3.7 minutes), make test 341 passed. Timeline in minutes from the start of
+`signoff run`:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| model | 0 to 10.2 | 0 to 8.2 | 0 to 8.9 |
+| osc | 0 to 25.6 | 0 to 24.7 | 0 to 26.9 |
+| pump | 0 to 4.5 | 0 to 5.0 | 4.5 to 8.9 |
+| buffer, 30 samples a corner | from 5.5 to 14.7 in all | | |
+| loop | 14.4 to 36.8 | 14.6 to 36.3 | 14.6 to 36.9 |
+| divider | 15.2 to 24.2 | 15.3 to 24.0 | 24.0 to 29.6 |
+| amp_det | 24.6 to 27.4 | 24.7 to 27.6 | 25.6 to 28.1 |
+
+The loop bench is the critical path (run T 20.8 to 21.7 minutes with the oscillator benches and
+their two runs each beside it). Against the CI of de49f92 (39 min 40 s) the faults check is 3
+minutes shorter; the oscillator bench (bank bits at 6 ns, the tail step's rerun where unsettled)
+and the buffer's longer settling took back part of it. What is left to take: run T (one ngspice
+process, about 11 minutes alone), the oscillator bench's 235 k steps a corner, which share the
+machine with run T for its first ten minutes.

@@ -996,3 +996,14 @@ and the crossings configuration at ss_bcs, the first cell's forcing pairs at 1.5
 tail (schematic). tt: 0 errors, b_min 0.769 ns, 5.254 mW; ss: 0 errors, b_min 0.927 ns, 4.232 mW;
 ff: 0 errors, b_min 0.708 ns; ss_bcs: 3.832 GHz wrong on 29, 30 and 31, 5.804 GHz wrong on every
 modulus, no figure. The cell was put back as it was.
+
+## Clean-clone CI of 49bfc2a
+
+`d=$(mktemp -d) && cp -r ../shared $d/shared && git clone -q . $d/main && cd $d/main &&
+HOME=$(mktemp -d) bash .ci/run`: green, 38 min 31 s, make test 341 passed, `signoff run
+signoff/pll.toml` SIGNOFF OPEN with 33 of 37 rows met (power and the three flow rows on the
+pending list), faults 2 of 2 caught in 43 s. Figures in the README's Results (schematic and model).
+The oscillator bench's band in this run is 15 MHz (ss) and 18 to 22 MHz (ff) lower than the bands
+the divider bench holds for ss and ff (from an earlier oscillator run); the divider's check points
+at those corners are therefore up to 0.4 % off the band's own 0.9 x and 1.1 x, and were not moved
+in this landing.
