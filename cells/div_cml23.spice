@@ -11,9 +11,10 @@
 
 * ---- CML LATCH, TRANSPARENT WHILE CK IS HIGH ---------------------------------------------------
 .subckt div_cml23_lat dp dn qp qn ck ckb vb vdd vss wt=40u nt=8
-* 1.6 kOhm loads: 250 uA gives 0.4 V single-ended swing
-xr1 qp vdd vss rppd w=1u l=5.9u b=0
-xr2 qn vdd vss rppd w=1u l=5.9u b=0
+* 1.75 kOhm loads: 250 uA gives 0.44 V single-ended swing. At 1.6 kOhm the best-case rppd at ss,
+* 125 C left too little gain: D1 came out of a swallow 0.08 V apart and the Q1 loop hung.
+xr1 qp vdd vss rppd w=1u l=6.5u b=0
+xr2 qn vdd vss rppd w=1u l=6.5u b=0
 * input pair wide (low overdrive) so 0.2 V steers most of the tail at the body-raised Vth
 xd1 qn dp s1 vss sg13_lv_nmos w=4u l=0.13u ng=2
 xd2 qp dn s1 vss sg13_lv_nmos w=4u l=0.13u ng=2

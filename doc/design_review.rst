@@ -217,9 +217,9 @@ or the reason for none, the test or run that covers it, and where it stands now.
      - The divider bench takes the bank's edges of its own corner or crossing only and gives no
        figure where there are none (``band_of``).
      - ``tests/test_divider.py``; bands of the four crossings from the oscillator bench there.
-       Divider at ss_cold, ff_hot and ff_wcs: 0 count errors; at ss_bcs it miscounts at 1.1 x
-       its top (5.806 GHz) and at 0.9 x its bottom (3.833 GHz).
-     - fixed in the bench; ss_bcs open (``crossings``)
+       Divider at the four crossings: 0 count errors, ss_bcs after the latch loads were
+       lengthened to 1.75 kOhm (it had miscounted at both ends of its band).
+     - fixed in the bench; divider counts at every crossing
    * - R26, no open-loop bias holds the tank between its swing floor and its oxide limit.
      - high
      - amp_det (peak detector, clocked comparator against a vdd-ratioed replica at 0.75 V

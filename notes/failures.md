@@ -752,3 +752,8 @@ Figures from the schematic, exploration decks in build/run_h1 (one restart, 25 s
   modulus; tt, ss and ff still counted right. Not kept (build/run_lead/f15_div_*).
 - Open: two more attempts (load resistance or latch current set against the bcs resistor, the
   swallow's hold phase) before the miss can be listed as out of reach.
+- Attempt 2 (copy build/run_h1/a2): the Q1 slave also at 1.2 I. ss_bcs still wrong at 3.832 GHz
+  (29, 31) and at 5.804 GHz (ten moduli). Not kept.
+- Attempt 3 (copy build/run_h1/a3): every latch's load rppd 5.9 to 6.5 um long (1.6 to 1.75
+  kOhm, 0.44 V single-ended swing). ss_bcs counts every modulus at 5.804 and 3.832 GHz (b_min
+  0.902 ns, 4.52 mW); tt, ss, ff and the other three crossings still count right. Kept: cells/.

@@ -1007,3 +1007,20 @@ The oscillator bench's band in this run is 15 MHz (ss) and 18 to 22 MHz (ff) low
 the divider bench holds for ss and ff (from an earlier oscillator run); the divider's check points
 at those corners are therefore up to 0.4 % off the band's own 0.9 x and 1.1 x, and were not moved
 in this landing.
+
+## Divider load resistors 6.5 um (attempt 3 at ss_bcs, landed)
+
+`SIGNOFF_PROCESS=P python3 build/run_h1/driver.py full C a3 a3run` (benches/divider.py's main()
+on a copy of the cell with every latch load rppd 6.5 um long, the bench's own band of C), schematic.
+
+| point | count_errors | first_count_errors | b_min_ns | power_mw | check points (GHz) |
+|---|---|---|---|---|---|
+| tt | 0 | 0 | 0.772 | 5.048 | 5.594, 3.658 |
+| ss | 0 | 0 | 0.926 | 4.087 | 5.497, 3.570 |
+| ff | 0 | 0 | 0.711 | 6.183 | 5.716, 3.783 |
+| ss_cold | 0 | 0 | 0.920 | 4.236 | 5.488, 3.556 |
+| ff_hot | 0 | 0 | 0.756 | 4.933 | 5.722, 3.787 |
+| ff_wcs | 0 | 0 | 0.677 | 5.580 | 5.374, 3.508 |
+| ss_bcs | 0 | 0 | 0.902 | 4.523 | 5.804, 3.832 |
+
+Attempt 2 (the Q1 slave at 1.2 I, copy a2) at ss_bcs: 12 count errors (3.832 GHz: 29, 31).
