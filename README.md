@@ -65,10 +65,11 @@ by tail[3:0]. The logic searches the tail code at bank code 63 after start-up an
 baseline after FLOCK, and holds it in lock and standby (register TAIL, with an override). The
 bias cell sums a falling share with the beta multiplier's current, which holds its outputs within
 0.880 to 1.162 of tt at every corner and crossing. The first divider cell was mended for the
-flattened bias (44 uA for 59 at ss): its tails are four times wider and its Q1 master and Q2 slave
-run 1.2 I, so it counts every modulus at ss again. At the four crossings every block's bench has
-run (`make crossings`, notes/runs.md); what still fails there is on the pending list (the divider
-at ss, 125 C with best-case passives, and the pump's leakage at ff, 1.14 V, 125 C).
+flattened bias (44 uA for 59 at ss): its tails are four times wider, its Q1 master and Q2 slave
+run 1.2 I and its latch loads are 1.75 kOhm, so it counts every modulus at every corner and
+crossing. At the four crossings every block's bench has run (notes/runs.md); what still fails
+there is on the pending list (the pump's leakage at ff, 1.14 V, 125 C, and the oscillator's bank
+settling at ss, -40 C, not rerun with the bench's mended reading).
 
 ## Results
 
@@ -77,7 +78,7 @@ behavioural loop fitted to the block benches at that corner. `signoff sim signof
 --corner C` runs the same bench as signoff does.
 
 Every figure below is from one `signoff run signoff/pll.toml`, the one `.ci/run` made on a clean
-clone of commit 49bfc2a (38 min 31 s on 8 cores, nothing else running), at the locked corners tt
+clone of commit 33fd861 (36 min 36 s on 8 cores, nothing else running), at the locked corners tt
 (1.2 V, 27 C), ss (1.14 V, 125 C, worst-case passives) and ff (1.26 V, -40 C, best-case passives).
 Its verdict was SIGNOFF OPEN: 33 of 37 rows met, the four it missed (power and the three flow
 rows) on the pending list, and both planted faults caught. The commit after it changes documents
@@ -85,22 +86,22 @@ and notes only.
 
 | row | figure (bench, run) | tt | ss | ff | limit | view | state |
 |---|---|---|---|---|---|---|---|
-| 1 cold_lock | cold_lock_us (model) | 4.48 | 4.24 | 5.18 | <= 10 us | model | met (stretch 6 us: met) |
-| 2 relock | relock_us (model, from standby) | 0.774 | 0.774 | 0.734 | <= 2 us | model | met |
+| 1 cold_lock | cold_lock_us (model) | 4.48 | 4.23 | 5.18 | <= 10 us | model | met (stretch 6 us: met) |
+| 2 relock | relock_us (model, from standby) | 0.781 | 0.774 | 0.754 | <= 2 us | model | met |
 | 3 bank_low | f_low_ghz (osc) | 4.065 | 3.952 | 4.185 | <= 4.4 GHz | schematic | met (schematic; the row asks for extraction) |
 | 3 bank_high | f_high_ghz (osc) | 5.085 | 4.967 | 5.174 | >= 4.6 GHz | schematic | met (schematic) |
-| 3 bank_overlap | overlap_mhz (osc) | 159.7 | 133.4 | 170.8 | >= 1 MHz | schematic | met (schematic) |
-| 4 spread | spread_pct (model, one profile period after lock) | 0.4980 | 0.4975 | 0.4987 | 0.45 to 0.55 % | model | met |
+| 3 bank_overlap | overlap_mhz (osc) | 159.8 | 133.3 | 170.9 | >= 1 MHz | schematic | met (schematic) |
+| 4 spread | spread_pct (model, one profile period after lock) | 0.4968 | 0.4976 | 0.4985 | 0.45 to 0.55 % | model | met |
 | 4 spread_lol | spread_lol_flags (model) | 0 | 0 | 0 | 0 | model | met |
 | 5 jitter | jitter_ps (model, estimate) | 0.582 | | | <= 1.5 ps | model (estimate from .noise and ISF kicks) | met (stretch 1.2 ps: met) |
 | 6 ref_spur | ref_spur_dbc (pump) | -73.2 | -72.3 | -71.3 | <= -42 dBc | schematic | met |
-| 7 duty | duty_pct, 30 samples, clkp and clkn (buffer) | 49.50 to 51.36 | 48.18 to 50.60 | 49.70 to 51.47 | 47 to 53 % | schematic, mismatch | met |
-| 8 power | power_mw (loop, run T) | - | | | <= 36 mW | schematic | pending: the row adds the routed logic's power (no flow yet); the analog blocks alone draw 17.41 mW (power_analog_mw) |
+| 7 duty | duty_pct, 30 samples, clkp and clkn (buffer) | 49.50 to 51.36 | 48.17 to 50.60 | 49.70 to 51.47 | 47 to 53 % | schematic, mismatch | met |
+| 8 power | power_mw (loop, run T) | - | | | <= 36 mW | schematic | pending: the row adds the routed logic's power (no flow yet); the analog blocks alone draw 17.36 mW (power_analog_mw) |
 | lock_typ, lock_corners | residual_ps (loop, run S) | 18.1 | 35.4 | 15.7 | <= 50 ps | schematic, oscillator and divider behavioural | met |
 | freq_typ, freq_corners | fout_mhz (loop, run S) | 4499.80 | 4499.55 | 4499.95 | 4495.5 to 4504.5 MHz | as above | met |
 | count_corners | count_errors (loop, run T) | 0 | 0 | 0 | 0 | schematic | met |
-| correction_corners | correction_pct (loop, run T) | 88.3 | 80.4 | 85.1 | >= 55 % | schematic | met |
-| model_agreement | step_error_pct (loop, run T and the model from its state) | 10.57 | 6.19 | 4.55 | <= 20 % | schematic and model | met |
+| correction_corners | correction_pct (loop, run T) | 88.4 | 80.4 | 85.2 | >= 55 % | schematic | met |
+| model_agreement | step_error_pct (loop, run T and the model from its state) | 10.66 | 6.31 | 4.53 | <= 20 % | schematic and model | met |
 | logic_bench, logic_cases, logic_reset | failures, cases, unknown_outputs (logic) | 0, 535, 0 | | | 0, >= 8, 0 | RTL (Icarus) | met |
 | logic_route, _setup, _hold | flow.* | - | | | 0, >= 0 ns, >= 0 ns | flow | pending: flow not built |
 
@@ -110,14 +111,14 @@ Own rows of signoff/pll.toml (the plan's budgets that a bench measures):
 |---|---|---|---|---|---|---|
 | cp_mismatch | mismatch_pct (pump_dc) | 0.069 | 0.195 | 0.036 | <= 2 % | met |
 | cp_leak | leak_na (pump, idle or off, 125 C) | 0.489 | 0.497 | 0.604 | <= 1 nA | met (ff, 1.14 V, 125 C: 1.78 nA, pending) |
-| bank_settle | bank_settle_ns (osc, each bit on and off at the lock point) | 8.50 | 8.89 | 7.44 | <= 15 ns | met |
-| osc_oxide_tail_high | vmax_channel_tail_v (osc, tail 10 % high) | 1.381 | 1.391 | 1.394 | <= 1.5 V | met |
+| bank_settle | bank_settle_ns (osc, each bit on and off at the lock point) | 8.43 | 8.89 | 7.44 | <= 15 ns | met |
+| osc_oxide_tail_high | vmax_channel_tail_v (osc, tail 10 % high) | 1.394 | 1.395 | 1.419 | <= 1.5 V | met |
 | osc_swing_floor | amp_vpk (osc, least over the bank at the calibrated code) | 0.726 | 0.754 | 0.745 | >= 0.6 V | met |
-| tail_settle | tail_settle_ns (osc, a step across each carry) | 1.72 | 2.34 | 1.36 | <= 15 ns | met |
+| tail_settle | tail_settle_ns (osc, a step across each carry) | 1.71 | 2.34 | 1.36 | <= 15 ns | met |
 | divider_count | count_errors (divider) | 0 | 0 | 0 | 0 | met |
 | divider_first_count | first_count_errors (divider) | 0 | 0 | 0 | 0 | met |
-| divider_b_min | b_min_ns (divider, eight phases of D1) | 0.769 | 0.926 | 0.708 | >= 0.6 ns | met |
-| divider_power | power_mw (divider, 4.5 GHz) | 5.099 | | | <= 5.5 mW | met |
+| divider_b_min | b_min_ns (divider, eight phases of D1) | 0.772 | 0.926 | 0.711 | >= 0.6 ns | met |
+| divider_power | power_mw (divider, 4.5 GHz) | 5.048 | | | <= 5.5 mW | met |
 | bias_ratio_min, _max | current_ratio_min, _max (bias) | 1.000 | 0.880 | 1.140 | 0.8 to 1.25 | met |
 | amp_det_threshold | threshold_error_pct (amp_det) | +0.03 | -5.74 | +6.12 | within 10 % | met |
 
@@ -125,14 +126,14 @@ Further figures of the same run (not rows):
 
 - Model: crossover 2.91 / 2.51 / 2.90 MHz and phase margin 60.6 / 62.8 / 58.8 deg (tt / ss / ff)
   of the fitted loop at the lock point; Icp 178 / 160 / 184 uA.
-- Oscillator: supply pushing -367 / -340 / -366 MHz/V; Kvco at the lock point 386 / 327 / 403
+- Oscillator: supply pushing -367 / -341 / -357 MHz/V; Kvco at the lock point 389 / 327 / 405
   MHz/V; lock codes 32 / 24 / 41; tail codes 5 / 11 / 2, the model's searches ending on the same.
-- Divider: restart latency b 0.769 to 1.158 / 0.926 to 1.315 / 0.708 to 1.097 ns over eight phases
-  of the first cell's divided clock; the model takes the middle (0.97 / 1.12 / 0.90 ns).
+- Divider: restart latency b 0.772 to 1.161 / 0.926 to 1.315 / 0.711 to 1.100 ns over eight phases
+  of the first cell's divided clock; the model takes the middle (0.97 / 1.12 / 0.91 ns).
 - Jitter estimate at tt: the pump 0.52 ps, the oscillator 0.14, the filter's resistor 0.11, the
   assumed reference, divider and supply terms 0.10 to 0.11 each (docs/noise.md, docs/phase_noise.png).
-- Run T: the analog blocks draw 17.41 / 15.46 / 19.99 mW over the ten periods before the step;
-  run T took 20.8 to 21.7 minutes a corner in CI. The loop bench took the model bench's fit of the
+- Run T: the analog blocks draw 17.36 / 15.43 / 19.92 mW over the ten periods before the step;
+  run T took 19.9 to 20.7 minutes a corner in CI. The loop bench took the model bench's fit of the
   same run (fit_shared = 1).
 - Cost: notes/cost.md.
 
@@ -152,10 +153,10 @@ the pump bench and stay listed. The main open items:
 - The logic has not been through the OpenROAD flow, so rows logic_route, logic_setup and
   logic_hold and the logic's part of the power row wait; a quick static timing check misses
   fb_clk's 5.0 ns by 0.08 ns on the spread offset's adder.
-- At the crossings the divider miscounts at ss, 125 C with best-case passives (at both ends of
-  its band), and the pump leaks 1.78 nA at ff, 1.14 V, 125 C against 1 nA.
+- At the crossings the pump leaks 1.78 nA at ff, 1.14 V, 125 C against 1 nA (three attempts on
+  copies, none landed).
 - Deck A (`make loop-full`) stopped on its own time-out at every corner with the machine full.
-- CI took 38 min 31 s on this machine, over the 35 minutes aimed at (notes/cost.md).
+- CI took 36 min 36 s on this machine, over the 35 minutes aimed at (notes/cost.md).
 - Nothing is drawn yet; the datasheet is not written.
 
 ## Layout of the repository

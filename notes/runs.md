@@ -1024,3 +1024,11 @@ on a copy of the cell with every latch load rppd 6.5 um long, the bench's own ba
 | ss_bcs | 0 | 0 | 0.902 | 4.523 | 5.804, 3.832 |
 
 Attempt 2 (the Q1 slave at 1.2 I, copy a2) at ss_bcs: 12 count errors (3.832 GHz: 29, 31).
+
+## Clean-clone CI of 33fd861 (the divider's latch loads at 1.75 kOhm)
+
+The same command as for 49bfc2a: green, 36 min 36 s, make test 341 passed, SIGNOFF OPEN with 33 of
+37 rows met (power and the three flow rows pending), faults 2 of 2 caught in 45 s. Divider
+0 count errors at tt, ss, ff, b_min 0.772 / 0.926 / 0.711 ns, 5.048 mW at tt; run S residual_ps
+18.07 / 35.43 / 15.69; run T correction_pct 88.4 / 80.4 / 85.2, step_error_pct 10.66 / 6.31 /
+4.53; model cold_lock_us 4.48 / 4.23 / 5.18, relock_us 0.781 / 0.774 / 0.754. README, Results.
