@@ -182,6 +182,8 @@ xpk1 kb gb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xpk2 kb rstb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xnk1 kb gb nk vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xnk2 nk rstb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* feedback pair weak (0.3u/0.5u) so that xngr and the 10u/4u pull-up stack overturn gb at once;
+* it only holds gb against leakage while yb is high
 xpkf gb kb vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 xnkf gb kb vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
 xwgb gb vss cparasitic c=1f
