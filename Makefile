@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/pll.toml
 CORNER ?= tt
 
-.PHONY: all setup build test loop loop-full model osc osc-table divider divider-mash pump pump_dc buffer bias amp_det signoff drift warmup noise crossings clean
+.PHONY: all setup build test loop loop-full model margin osc osc-table divider divider-mash pump pump_dc buffer bias amp_det signoff drift warmup noise crossings clean
 
 all: build
 
@@ -35,7 +35,7 @@ loop: setup build
 
 # ONE BENCH AT ONE CORNER
 # CORNER=ss make osc
-model osc divider pump pump_dc buffer bias amp_det: setup build
+model margin osc divider pump pump_dc buffer bias amp_det: setup build
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # LONG RUNS

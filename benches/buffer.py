@@ -8,8 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import spice, tail  # noqa: E402
 from benches.measure import MeasureError, average_power, duty, edges, frequency  # noqa: E402
 
-DIVIDER = (spice.ROOT / "cells/div_cml23.spice").is_file()
-CELLS = ("outbuf", "osc_core", "coil", "bias") + (("div_cml23",) if DIVIDER else ())
+CELLS = ("outbuf", "osc_core", "coil", "bias", "div_cml23")
 CODE = 32               # bank code: near 4.5 GHz at 0.65 V on the oscillator bench at tt
 VCTRL = 0.65
 KICK = 0.04             # V either side of the tank's operating point at t = 0
@@ -23,7 +22,6 @@ STEPS_PER_CYCLE = 50
 TRTOL = 20              # with 50 steps a cycle, within 0.012 % of the duty at 100 steps and trtol 7
 F_MAX = 5.0e9           # time step bound: above the tank's frequency at this code at every corner (4.74 GHz at ss_bcs)
 F_MIN = 4.3e9           # run length bound: below the tank's frequency at this code at every corner (4.33 GHz at ff_wcs)
-DIV_LOAD = "20f"        # TEMPORARY until cells/div_cml23.spice exists: divider input, each side
 R_STATIC = "w=1u l=3.6u"  # rppd, about 1 kOhm
 LOW, HIGH = 0.1, 0.9    # rail-to-rail check, share of vdd
 
@@ -95,19 +93,12 @@ def deck(s, code, settle):
     statics = "\n".join(f"vb{k} b{k}s 0 {{vdd*{bit}}}\nxrb{k} b{k}s b{k} 0 rppd {R_STATIC} b=0"
                         for k, bit in enumerate(bits))
     statics += "\n" + tail.sources(s.corner, "{vdd}")
-    if DIVIDER:
-        divider = """* the divider's first cell on the tank, dividing by 2 (modin, p and rst low through a tie cell)
+    divider = """* the divider's first cell on the tank, dividing by 2 (modin, p and rst low through a tie cell)
 xtlo lo vda 0 sg13g2_tielo
 xdiv outp outn lo dmod lo dout lo ib_div vda 0 div_cml23
 * its outputs' loads, estimated: the next TSPC cell's clock, the modulus line
 xwdo dout 0 cparasitic c=5f
 xwdm dmod 0 cparasitic c=3f"""
-    else:
-        divider = f"""* TEMPORARY until cells/div_cml23.spice exists: the divider's input, estimated
-xdivp outp 0 cparasitic c={DIV_LOAD}
-xdivn outn 0 cparasitic c={DIV_LOAD}
-* TEMPORARY until cells/div_cml23.spice exists: ib_div into the diode its block would give it
-xldiv ib_div ib_div 0 0 sg13_lv_nmos w=5u l=1u"""
     step = 1 / (F_MAX * STEPS_PER_CYCLE)
     stop = stop_time(settle)
     saved = "v(clkp) v(clkn) v(outp) v(outn) i(vdd)"

@@ -78,6 +78,10 @@ SWING_SHARE = 0.01     # swing band, share of its settled value
 # stress
 VT_ON = 0.5            # V beyond which a channel is taken to have formed; above the lv devices' threshold at every corner
 
+# fine range after a temperature drift
+DRIFT_TEMPS = {"cold": -40.0, "hot": 125.0}
+FINE_BELOW, FINE_ABOVE = 80e6, 30e6   # Hz the fine range keeps below and above the lock point (R8)
+
 
 # ---- measurement: pure functions ---------------------------------------------------------------
 
@@ -203,6 +207,53 @@ def fine_range(table, f_lock=F_LOCK, v=LOCK_V):
         raise MeasureError(f"no code was measured at {v} V")
     code = min(have, key=lambda c: (abs(rows[c][key] - f_lock), c))
     return code, f_lock - min(rows[code].values()), max(rows[code].values()) - f_lock
+
+
+def search_step(measured, code, f_target=F_LOCK):
+    """The bank step between code and its measured neighbour across f_target in {code: f}: the most that a
+    search ending on code can leave between the tank and f_target."""
+    if code not in measured:
+        raise MeasureError(f"code {code} was not measured")
+    high = measured[code] >= f_target
+    other = code + 1 if high else code - 1
+    if other not in measured or (measured[other] >= f_target) == high:
+        raise MeasureError(f"code {code} has no measured neighbour across {f_target / 1e9:g} GHz")
+    step = abs(measured[code] - measured[other])
+    if not np.isfinite(step) or step <= 0:
+        raise MeasureError(f"codes {code} and {other} step by {step} Hz")
+    return step
+
+
+def fine_drift(runs, steps_, v_mid, f_lock=F_LOCK, low=min(ENDS), high=max(ENDS)):
+    """Figures of the fine range left after a temperature drift, in MHz.
+
+    runs: {(calibrated, run): {vctrl: f}} with calibrated and run each "cold" or "hot", the codes held those
+    found at the calibration's temperature: (c, c) at v_mid, (c, other) at low, high and v_mid.
+    steps_: {calibrated: the bank step at its held code}. A direction is calibrated cold and run hot (warm)
+    or the reverse (cool); above and below are what the held code still reaches beyond f_lock after a full
+    step of search residual on the same side."""
+    figures, above, below = {}, [], []
+    for cal, at, label in (("cold", "hot", "warm"), ("hot", "cold", "cool")):
+        try:
+            home = runs[(cal, cal)][round(v_mid, 6)]
+            away = runs[(cal, at)]
+            mid, top, bottom = (away[round(v, 6)] for v in (v_mid, high, low))
+            step = steps_[cal]
+        except KeyError as missing:
+            raise MeasureError(f"calibrated {cal}, run {at}: no figure for {missing}") from None
+        values = np.array([home, mid, top, bottom, step], float)
+        if not np.all(np.isfinite(values)) or min(home, mid, top, bottom) <= 0 or step <= 0:
+            raise MeasureError(f"calibrated {cal}, run {at}: {values}")
+        above.append(top - f_lock - step)
+        below.append(f_lock - step - bottom)
+        figures[f"drift_{label}_mhz"] = (mid - home) / 1e6
+        figures[f"drift_step_{cal}_mhz"] = step / 1e6
+        figures[f"fine_above_{label}_mhz"] = above[-1] / 1e6
+        figures[f"fine_below_{label}_mhz"] = below[-1] / 1e6
+    figures["fine_margin_above_mhz"] = (min(above) - FINE_ABOVE) / 1e6
+    figures["fine_margin_below_mhz"] = (min(below) - FINE_BELOW) / 1e6
+    figures["fine_drift_margin_mhz"] = min(figures["fine_margin_above_mhz"], figures["fine_margin_below_mhz"])
+    return figures
 
 
 def mos_pairs(netlist_text, cell="osc_core"):
@@ -356,9 +407,10 @@ def bracket(measured, f_target=F_LOCK, codes=CODES):
 
 
 def predict_lock(ends, shapes):
-    """{code: f at LOCK_V} from each code's ends and the shape of the ramps run, interpolated over the code.
+    """{code: f at the lock point} from each code's ends and the shape of the ramps run, interpolated over the code.
 
-    ends: {(code, vctrl): f} at the window's ends; shapes: {code: (f at the low end, at LOCK_V, at the high end)}.
+    ends: {(code, vctrl): f} at the window's ends; shapes: {code: (f at the low end, at the lock point, at the
+    high end)}.
     """
     lo, hi = min(ENDS), max(ENDS)
     if not shapes:
@@ -810,7 +862,8 @@ def hold(s, code, v, tmax, node, tail, kick, offset, settle, f_guess, op=None):
 
 
 def hold_point(s, code, v, tmax, node, guess, f_guess, nodeset=True, amp_band=None):
-    """A held point that has settled: (record, seconds, steps), the record with its count of runs.
+    """A held point that has settled: (record, seconds, steps), the record with its count of runs and the
+    reasons each earlier run was refused.
 
     guess: {"tail": V, "kick": V, "offset": V, "op": operating point}, any missing for a first point. Each new
     run starts from the tail, the amplitude and (with nodeset) the operating point that the last one measured,
@@ -819,18 +872,20 @@ def hold_point(s, code, v, tmax, node, guess, f_guess, nodeset=True, amp_band=No
     # Each run hands its operating point to the next as a nodeset: from the default start every operating
     # point needs gmin stepping, about a fifth of a held run.
     op = guess.get("op") if nodeset else None
-    seconds, steps_, why = 0.0, 0, []
+    seconds, steps_, why, refused = 0.0, 0, [], []
     for run in range(1, ATTEMPTS + 1):
         record, short, sec, n, start = hold(s, code, v, tmax, node, tail, kick, offset, settle, f_guess, op)
         op = start if nodeset else None
         seconds, steps_ = seconds + sec, steps_ + n
         if record is None:
             why, f_guess = [short], 0.8 * f_guess
+            refused.append(short)
             continue
         why = unsettled(record, v, tail, amp_band)
         if not why:
-            record["runs"] = run
+            record["runs"], record["refused"] = run, refused
             return record, seconds, steps_
+        refused.append("; ".join(why))
         if abs(record["drift"]) > HOLD_DRIFT or abs(record["vctrl"] - v) > VCTRL_TOLERANCE or any("swing" in w for w in why):
             settle *= 1.5
         tail, kick, offset = record["tail"], next_kick(record), next_offset(record)
@@ -1072,7 +1127,8 @@ def switch_nodes(netlist_text, cell="osc_core"):
 
 
 def toggle(s, lock_code, bit, record, tmax, node):
-    """One held run at the lock point with bank bit `bit` changed at BIT_AT and back SETTLE_WINDOW later.
+    """One held run at the lock point (the record's vctrl) with bank bit `bit` changed at BIT_AT and back
+    SETTLE_WINDOW later.
 
     Returns ({"first": s, "back": s}, reasons, seconds, steps)."""
     pair = switch_nodes(Path(s.netlist).read_text())[bit]
@@ -1084,10 +1140,11 @@ def toggle(s, lock_code, bit, record, tmax, node):
     source = (f"pwl(0 {was} {BIT_AT:.4e} {was} {BIT_AT + SETTLE_EDGE:.4e} {other} "
               f"{t_back:.4e} {other} {t_back + SETTLE_EDGE:.4e} {was})")
     start = {"tail": record["tail"], "kick": next_kick(record), "offset": next_offset(record)}
-    preset = {"vctrl": LOCK_V + start["offset"], f"xvco.xcore.{node}": start["tail"]}
+    v = record["v"]
+    preset = {"vctrl": v + start["offset"], f"xvco.xcore.{node}": start["tail"]}
     stem = f"osc_bit{bit}"
     text = _deck(s, lock_code, f"bit {bit} switched at {BIT_AT:.3g} s and back at {t_back:.3g} s",
-                 f"dc {LOCK_V:.4f}", t_end, tmax, True, [f"v({p})" for p in probes], None, start["kick"], preset,
+                 f"dc {v:.4f}", t_end, tmax, True, [f"v({p})" for p in probes], None, start["kick"], preset,
                  stem, timed={bit: source}, nodeset=record.get("op"))
     def look(t, vd, raw):
         nodes = {n: _wave(raw, p, lock_code) for n, p in zip(pair, probes)}
@@ -1203,16 +1260,19 @@ def tail_search(measure, target=AMP_TARGET, top=TAIL_CODES[-1]):
     return code, seen
 
 
-def calibrate(s, node):
+def calibrate(s, node, start=None):
     """The tail code the logic would hold at this corner: (code, {code: held record}, seconds, steps).
 
-    Each trial is a held run of bank code 63 at vmid, its swing settled to AMP_BAND, in its own folder."""
+    Each trial is a held run of bank code 63 at vmid, its swing settled to AMP_BAND, in its own folder.
+    start(code, trials so far) gives a trial's start guess in place of the highest code tried so far."""
     records, spent = {}, [0.0, 0]
     v = vmid(s)
 
     def measure(code):
         last = records[max(records)] if records else None
         guess = {"tail": last["tail"], "kick": next_kick(last), "offset": next_offset(last)} if last else {}
+        if start is not None:
+            guess = start(code, records)
         f_bound = F_MARGIN * max(r["f"] for r in records.values()) if records else F_FIRST
         record, sec, n = hold_point(_variant(s, f"tail{code}", tail_code=code), CAL_BANK, v,
                                     1.0 / (STEPS_PER_CYCLE * f_bound), node, guess,
@@ -1336,6 +1396,132 @@ def tail_table_check(corner, code):
     return ""
 
 
+# ---- fine range after a temperature drift ------------------------------------------------------
+
+def _moved(record, tail_shift=0.0, swing=1.0):
+    """A held point's start guess from a record, its tail moved by tail_shift and its kick scaled by swing."""
+    kick = float(np.clip(next_kick(record) * swing, *KICK_RANGE))
+    return _with_op({"tail": record["tail"] + tail_shift, "kick": kick, "offset": next_offset(record)}, record)
+
+
+def _common_shift(trials_to, trials_from, code):
+    """The tail node's change from one calibration's trials to another's at tail code `code`, interpolated
+    over the codes tried in both (code 8, the first trial, always is) and held beyond them."""
+    common = sorted(set(trials_to) & set(trials_from))
+    if not common:
+        raise MeasureError("the two calibrations share no tail code")
+    return float(np.interp(code, common, [trials_to[c]["tail"] - trials_from[c]["tail"] for c in common]))
+
+
+def _common_swing(trials_to, trials_from, code):
+    """The swing's ratio between two calibrations' trials at tail code `code`, as _common_shift."""
+    common = sorted(set(trials_to) & set(trials_from))
+    if not common:
+        raise MeasureError("the two calibrations share no tail code")
+    return float(np.interp(code, common, [trials_to[c]["amp"] / trials_from[c]["amp"] for c in common]))
+
+
+def _along(trials, code, key="tail"):
+    """A trial figure at tail code `code`, linear over the codes tried (extrapolated from the nearest two)."""
+    known = sorted(trials)
+    if len(known) < 2:
+        return trials[known[0]][key]
+    lower = max([c for c in known[:-1] if c <= code] or [known[0]])
+    upper = known[known.index(lower) + 1]
+    a, b = trials[lower][key], trials[upper][key]
+    return a + (b - a) * (code - lower) / (upper - lower)
+
+
+def trial_start(probes):
+    """calibrate()'s start at another temperature: the corner's own trials along the tail code, moved by the
+    change that this calibration's trials so far show against them, with their kick and vctrl offset.
+
+    A trial's tail node moves by several mV a code and with temperature, both more than its 2 mV
+    tolerance, so the code below or the corner's trial alone would start most trials a run short."""
+    def start(code, trials):
+        near = probes[min(probes, key=lambda c: (abs(c - code), c))]
+        corner = {c: {"tail": _along(probes, c), "amp": _along(probes, c, "amp")} for c in trials}
+        shift = _common_shift(trials, corner, code) if trials else 0.0
+        swing = _common_swing(trials, corner, code) if trials else 1.0
+        kick = float(np.clip(next_kick(near) * swing * _along(probes, code, "amp") / near["amp"], *KICK_RANGE))
+        return {"tail": _along(probes, code) + shift, "kick": kick, "offset": next_offset(near)}
+    return start
+
+
+def search_at(run, code, v, f_top, node, start, f_guess):
+    """Held runs at v from code towards F_LOCK, each from the last, until two adjacent codes bracket it:
+    ({code: record}, the code found, seconds, steps)."""
+    found, seconds, steps_ = {}, 0.0, 0
+    for _ in CODES:
+        record, sec, n = hold_point(run, code, v, step_bound(f_top, code), node, start, f_guess)
+        found[code], seconds, steps_ = record, seconds + sec, steps_ + n
+        nearest, code = bracket({c: r["f"] for c, r in found.items()})
+        if nearest is not None:
+            return found, nearest, seconds, steps_
+        start, f_guess = _moved(record), 0.99 * record["f"]
+    raise MeasureError(f"the search at {run.temp:g} C did not close")
+
+
+def drift_calibration(s, node, name, temp, lock_code, lock_record, probes, f_top):
+    """The logic's calibration at temp: the tail search at code 63 and vmid, then the bank code at vmid.
+
+    Returns {"tail": code, "trials": {tail code: record}, "found": {bank code: record at vmid}, "code": bank
+    code, "seconds", "steps"}. The search starts from the lock point at the corner's temperature."""
+    run = _variant(s, f"drift_{name}", temp=temp)
+    run.tail_code, trials, seconds, steps_ = calibrate(run, node, trial_start(probes))
+    shift = trials[run.tail_code]["tail"] - probes[s.tail_code]["tail"]
+    swing = trials[run.tail_code]["amp"] / probes[s.tail_code]["amp"]
+    found, code, sec, n = search_at(run, lock_code, vmid(s), f_top, node, _moved(lock_record, shift, swing),
+                                    0.99 * lock_record["f"])
+    return {"tail": run.tail_code, "trials": trials, "found": found, "code": code, "seconds": seconds + sec,
+            "steps": steps_ + n}
+
+
+def drift_run(s, node, cal, at, calibrated, known, reference, f_top):
+    """The bank and tail codes calibrated at `cal` held at temperature `at`: ({vctrl: record} at vmid and the
+    window's ends, seconds, steps, reruns).
+
+    known: {(temp, tail code, bank code, vctrl): record} of runs already made, reused where one is the same
+    run. reference: the corner's held ends and lock points {(code, vctrl): record} at its own tail code,
+    whose change from vmid to each end starts the ends here."""
+    tail_code, code = calibrated[cal]["tail"], calibrated[cal]["code"]
+    temp, v_mid = DRIFT_TEMPS[at], vmid(s)
+    run = _variant(s, f"drift_{cal}_at_{at}", temp=temp, tail_code=tail_code)
+    home = calibrated[cal]["found"][code]
+    records, seconds, steps_, reruns = {}, 0.0, 0, 0
+
+    def held_at(v, start, f_guess):
+        nonlocal seconds, steps_, reruns
+        key = (temp, tail_code, code, round(v, 6))
+        if key in known:
+            return known[key]
+        record, sec, n = hold_point(run, code, v, step_bound(f_top, code), node, start, f_guess)
+        seconds, steps_, reruns = seconds + sec, steps_ + n, reruns + record["runs"] - 1
+        return record
+
+    shift = _common_shift(calibrated[at]["trials"], calibrated[cal]["trials"], tail_code)
+    swing = _common_swing(calibrated[at]["trials"], calibrated[cal]["trials"], tail_code)
+    middle = held_at(v_mid, _moved(home, shift, swing), 0.99 * home["f"])
+    records[round(v_mid, 6)] = middle
+    near = reference[min((c for c, w in reference if w == round(v_mid, 6)), key=lambda c: (abs(c - code), c)),
+                     round(v_mid, 6)]
+    for v in sorted(ENDS, reverse=True):
+        end = reference[(code, v)]
+        kick = float(np.clip(next_kick(end) * middle["amp"] / near["amp"], *KICK_RANGE))
+        start = _with_op({"tail": middle["tail"] + end["tail"] - near["tail"], "kick": kick,
+                          "offset": next_offset(end)}, middle)
+        records[v] = held_at(v, start, 0.97 * end["f"])
+    return records, seconds, steps_, reruns
+
+
+def guarded(job):
+    """job()'s result, or the text of the simulation or measurement failure that stopped it."""
+    try:
+        return job()
+    except (spice.SpiceError, MeasureError) as failure:
+        return f"{type(failure).__name__}: {failure}"
+
+
 # ---- the bench ---------------------------------------------------------------------------------
 
 def write_csv(path, table):
@@ -1357,9 +1543,12 @@ def write_points(path, points):
 
 def bench(s):
     """The figures of the sign-off run, at the tail code the calibration picks: every code held at both ends
-    of the window, ramps of codes 0 and 63 and of the code nearest F_LOCK at LOCK_V, found by holding LOCK_V
-    on the codes around it, and the tail stepped across its carries."""
+    of the window, ramps of codes 0 and 63 and of the code nearest F_LOCK at vmid, found by holding vmid
+    on the codes around it, the tail stepped across its carries, and the fine range left after calibrating
+    at one end of the temperature range and running at the other."""
     node = tail_node(Path(s.netlist).read_text())
+    v_lock = vmid(s)
+    grid = sorted(set(VCTRLS) | {v_lock})
     s.tail_code, probes, seconds, steps_ = calibrate(s, node)
     points, sec, n = ends(s, node)
     seconds, steps_ = seconds + sec, steps_ + n
@@ -1371,13 +1560,18 @@ def bench(s):
 
     def full(code, stressed, boost=0.0):
         start = points[(code, min(ENDS))]
-        return settled_ramp(s, code, VCTRLS, step_bound(f_top, code), node, start["tail"], True, stressed,
+        return settled_ramp(s, code, grid, step_bound(f_top, code), node, start["tail"], True, stressed,
                             boost=boost, op=start.get("op"))
+
+    # The lock point is read off the same ramps; the grid's figures keep to the grid.
+    at_lock = {}
 
     def keep(code, result):
         nonlocal seconds, steps_, ramp_runs
         records, st, sec, n, runs, _, _ = result
-        ramps[code], seconds, steps_, ramp_runs = records, seconds + sec, steps_ + n, ramp_runs + runs - 1
+        ramps[code] = {v: r for v, r in records.items() if v in VCTRLS}
+        at_lock[code] = records[v_lock]
+        seconds, steps_, ramp_runs = seconds + sec, steps_ + n, ramp_runs + runs - 1
         if st is not None:
             stress[code] = st
 
@@ -1385,13 +1579,13 @@ def bench(s):
         keep(code, result)
 
     # lock code
-    shapes = {c: (r[min(ENDS)][0], r[LOCK_V][0], r[max(ENDS)][0]) for c, r in ramps.items()}
+    shapes = {c: (r[min(ENDS)][0], at_lock[c][0], r[max(ENDS)][0]) for c, r in ramps.items()}
     guess = predict_lock(table, shapes)
     code = min(guess, key=lambda c: (abs(guess[c] - F_LOCK), c))
     lock = {}
     for _ in CODES:
-        start = _start(points, code, LOCK_V)[0]
-        lock[(code, LOCK_V)], sec, n = hold_point(s, code, LOCK_V, step_bound(f_top, code), node, start,
+        start = _start(points, code, v_lock)[0]
+        lock[(code, v_lock)], sec, n = hold_point(s, code, v_lock, step_bound(f_top, code), node, start,
                                                   0.99 * guess[code])
         seconds, steps_ = seconds + sec, steps_ + n
         nearest, code = bracket({c: r["f"] for (c, _), r in lock.items()})
@@ -1399,22 +1593,30 @@ def bench(s):
             break
     else:
         raise MeasureError("the lock search did not close")
-    lock_code, below, above = fine_range({**table, **{key: r["f"] for key, r in lock.items()}})
+    lock_code, below, above = fine_range({**table, **{key: r["f"] for key, r in lock.items()}}, v=v_lock)
     if lock_code != nearest:
         raise MeasureError(f"the lock search chose code {nearest}, the table {lock_code}")
 
     # from the lock point: bank settling, supply pushing, the lock code's ramp; and the stress with the tail
     # current high, on the code of the worst channel stress
-    record = lock[(lock_code, LOCK_V)]
+    record = lock[(lock_code, v_lock)]
     start = {"tail": record["tail"], "kick": next_kick(record), "offset": next_offset(record), "op": record.get("op")}
     worst = max(sorted(stress), key=lambda c: stress[c][0])
     variants = {name: _variant(s, f"push_{name}", vdd=round(s.vdd + step, 6))
                 for name, step in (("low", -PUSH_STEP), ("high", PUSH_STEP))}
     jobs = [lambda: full(worst, True, TAIL_HIGH * bias_current(s)), *bank_jobs(s, lock_code, record, f_top, node),
-            *[lambda v=v: hold_point(v, lock_code, LOCK_V, step_bound(f_top, lock_code), node, start, record["f"])
+            *[lambda v=v: hold_point(v, lock_code, v_lock, step_bound(f_top, lock_code), node, start, record["f"])
               for v in variants.values()]]
     if lock_code not in ramps:
         jobs.append(lambda: full(lock_code, False))
+
+    # drift: the calibrations at the temperature range's ends, the corner's own where it is one of them
+    home = {"tail": s.tail_code, "trials": probes, "found": {c: r for (c, _), r in lock.items()}, "code": lock_code,
+            "seconds": 0.0, "steps": 0}
+    away = [name for name, temp in DRIFT_TEMPS.items() if temp != s.temp]
+    first = len(jobs)
+    jobs += [lambda name=name: guarded(lambda: drift_calibration(s, node, name, DRIFT_TEMPS[name], lock_code, record,
+                                                                 probes, f_top)) for name in away]
     f_cal = F_MARGIN * max(r["f"] for r in probes.values())
 
     def step_job(low, high):
@@ -1437,6 +1639,8 @@ def bench(s):
     steps_run = carries(s.tail_code)
     jobs += [step_job(low, high) for low, high in steps_run]
     results = together(jobs)
+    calibrated = {name: home for name in DRIFT_TEMPS if name not in away}
+    calibrated.update(zip(away, results[first:first + len(away)]))
     stepped = dict(zip(steps_run, results[len(results) - len(steps_run):]))
     step_late = []
     for (low, high), (_, why, _, _, _, sec, n) in stepped.items():
@@ -1459,6 +1663,52 @@ def bench(s):
     if lock_code not in ramps:
         keep(lock_code, results[9])
 
+    drift_figures, drift_failed, drift_steps, drift_reruns = {}, "", 0, 0
+    failures = [c for c in calibrated.values() if isinstance(c, str)]
+    if failures:
+        drift_failed = failures[0]
+    else:
+        for c in calibrated.values():
+            seconds, drift_steps = seconds + c["seconds"], drift_steps + c["steps"]
+        known = {(s.temp, s.tail_code, c, v): r for (c, v), r in {**points, **lock}.items()}
+        for name in away:
+            known.update({(DRIFT_TEMPS[name], calibrated[name]["tail"], c, v_lock): r
+                          for c, r in calibrated[name]["found"].items()})
+        directions = [("cold", "hot"), ("hot", "cold")]
+        crossed = together([lambda d=d: guarded(lambda: drift_run(s, node, *d, calibrated, known, {**points, **lock},
+                                                                  f_top)) for d in directions])
+        failures = [c for c in crossed if isinstance(c, str)]
+        if failures:
+            drift_failed = failures[0]
+        else:
+            freqs = {(name, name): {v_lock: calibrated[name]["found"][calibrated[name]["code"]]["f"]}
+                     for name in DRIFT_TEMPS}
+            for (cal, at), (records, sec, n, again) in zip(directions, crossed):
+                freqs[(cal, at)] = {v: r["f"] for v, r in records.items()}
+                seconds, drift_steps, drift_reruns = seconds + sec, drift_steps + n, drift_reruns + again
+            try:
+                drift_figures = fine_drift(freqs, {name: search_step({c: r["f"] for c, r in c_["found"].items()},
+                                                                     c_["code"]) for name, c_ in calibrated.items()},
+                                           v_lock)
+            except MeasureError as failure:
+                drift_failed = f"MeasureError: {failure}"
+            for name, c_ in calibrated.items():
+                drift_figures[f"drift_tail_code_{name}"] = c_["tail"]
+                drift_figures[f"drift_lock_code_{name}"] = c_["code"]
+            drift_reruns += sum(r["runs"] - 1 for c_ in calibrated.values() if c_ is not home
+                                for r in [*c_["trials"].values(), *c_["found"].values()])
+            for name, c_ in calibrated.items():
+                if c_ is not home:
+                    for label, group in (("tail", c_["trials"]), ("bank", c_["found"])):
+                        for code, r in group.items():
+                            for why in r.get("refused", []):
+                                print(f"drift rerun, {name} {label} code {code}: {why}", file=sys.stderr)
+            for (cal, at), (records, _, _, _) in zip(directions, crossed):
+                for v, r in records.items():
+                    for why in r.get("refused", []):
+                        print(f"drift rerun, {cal} codes at {at}, {v:.4f} V: {why}", file=sys.stderr)
+        steps_ += drift_steps
+
     _, high_stress, sec, n, runs, _, _ = results[0]
     seconds, steps_, ramp_runs = seconds + sec, steps_ + n, ramp_runs + runs - 1
 
@@ -1469,13 +1719,13 @@ def bench(s):
         "f_low_ghz": band_edges(table)[0] / 1e9,
         "f_high_ghz": band_edges(table)[1] / 1e9,
         "overlap_mhz": least_overlap(table) / 1e6,
-        "kvco_mhz_per_v": ramps[lock_code][LOCK_V][1] / 1e6,
+        "kvco_mhz_per_v": at_lock[lock_code][1] / 1e6,
         "lock_code": lock_code,
         "fine_below_mhz": below / 1e6,
         "fine_above_mhz": above / 1e6,
         "amp_vpk": min([r["amp"] for r in held_points] + [r[2] for r in ramp_points]),
         "amp_max_vpk": max([r["amp"] for r in held_points] + [r[2] for r in ramp_points]),
-        "power_mw": ramps[lock_code][LOCK_V][3] * 1e3,
+        "power_mw": at_lock[lock_code][3] * 1e3,
         "power_max_mw": max([r["power"] for r in held_points] + [r[3] for r in ramp_points]) * 1e3,
         "vmax_channel_v": max(v[0] for v in stress.values()),
         "vmax_bulk_v": max(v[1] for v in stress.values()),
@@ -1497,8 +1747,13 @@ def bench(s):
         "pushing_mhz_per_v": push / 1e6,
         "end_drift_mhz": max(abs(r["drift"]) for r in held_points) / 1e6,
         "reruns": sum(r["runs"] - 1 for r in held_points) + ramp_runs,
+        "vmid_v": v_lock,
+        **drift_figures,
+        "drift_reruns": drift_reruns,
+        "drift_steps": drift_steps,
         "run_s": seconds,
         "steps": steps_,
+        **({"drift_failed": drift_failed} if drift_failed else {}),
     }
 
 
@@ -1535,6 +1790,7 @@ def table_figures(s):
 
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
+    spice.background()
     if "--drift" in argv:
         return drift(argv)
     if "--plot" in argv:
@@ -1550,9 +1806,12 @@ def main(argv=None):
     if figures.get("tail_unsettled"):
         # An unsettled tail step would read as its window, under the row's limit, so it gives no figure.
         del figures["tail_settle_ns"]
+    drift_failed = figures.pop("drift_failed", "")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     why = "" if "--table" in argv else tail_table_check(s.corner, figures["tail_code"])
+    if drift_failed:
+        why = "; ".join(w for w in (why, f"the drift runs failed ({drift_failed})") if w)
     if why:
         print(f"osc bench failed: {why}", file=sys.stderr)
         return 1

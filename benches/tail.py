@@ -1,9 +1,7 @@
-"""The oscillator core's tail code t[3:0] at each corner and crossing, where the amplitude
-calibration leaves it (code 63, the least swing). Decks that hold the tank at a fixed tail take it
-from here; the oscillator bench calibrates its own and refuses a table that disagrees."""
-
 # CALIBRATED CODES
-# every corner and crossing from the oscillator bench's own calibration
+# The tail code t[3:0] where the amplitude calibration leaves it (code 63, least swing), from the
+# oscillator bench at each corner and crossing. That bench refuses a table that disagrees with its
+# own calibration; decks that hold the tank at a fixed tail read it here.
 CODE = {
     "tt": 5, "ss": 11, "ff": 2,
     "ss_cold": 7, "ff_hot": 5, "ff_wcs": 7, "ss_bcs": 4,

@@ -209,9 +209,14 @@ or the reason for none, the test or run that covers it, and where it stands now.
      - open
    * - R24, the model's planted slip fails no row.
      - medium
-     - Not taken at this landing.
-     - ``fault_cp_ratio``.
-     - open
+     - A short bench of the fitted loop (``model/margin.py``) gives its phase margin at the lock
+       point from the model bench's fit, or from the parts it needs measured alone (about a
+       minute a corner). Own row ``loop_margin`` (at least 50 deg, every corner). The planted slip
+       enters C1 a tenth. The pump's mirror slip stays listed.
+     - Row ``loop_margin``: 60.6 / 62.8 / 58.4 deg at tt, ss, ff by hand (model). Fault
+       ``tests/faults/lpf_c1_tenth.patch`` takes it to 14.4 / 16.9 / 10.9 deg, a fit and a
+       figure at every corner. ``tests/test_margin.py``. ``fault_cp_ratio`` on the pending list.
+     - covered by the margin row; the mirror slip open
    * - R25, the divider at a crossing judged against another corner's band.
      - medium
      - The divider bench takes the bank's edges of its own corner or crossing only and gives no
@@ -230,8 +235,10 @@ or the reason for none, the test or run that covers it, and where it stands now.
        bench ``tb_amp`` (17 cases, stuck comparator ends in cal_fail); divider bench at the least
        swing (0.317 V a side).
        Crossings (oscillator bench): least swing 0.724 to 0.774 V, oxide with the tail high
-       1.378 to 1.450 V. Warm-up at tt: 0.609 V after calibrating at -40 C and running at 125 C.
-     - covered at tt, ss, ff and the crossings; warm-up at ss and ff open (``osc_warmup``)
+       1.378 to 1.450 V. Warm-up at tt, ss and ff: seven of eight cases hold the floor and the
+       oxide limit; at ss a code calibrated at -40 C leaves 0.594 V at 125 C. Holding one code
+       more meets every case (0.637 V at ss, 1.486 V of oxide at ff, by warm-up runs).
+     - covered at tt, ss, ff and the crossings; the warm-up at ss open (``osc_warmup``)
    * - R27, the fine range measured at the wrong vctrl.
      - medium
      - Not taken at this landing.

@@ -113,6 +113,68 @@ tail-high ramp's code is picked by vmax_channel_v. tail_step_min_vpk is the sett
 lowest code stepped (code 3 at tt), and the dips stay within 2.4 %. Every run printed its figures
 and then failed on the earlier table, which held code 8.
 
+## Lock point at vmid and drift after calibration
+
+The logic's frequency search leaves vctrl at vmid (0.542 vdd), so the bench takes the lock code,
+Kvco, the fine range, the bank bits and the pushing there (Bench, Lock search). At ss and tt the
+lock code is unchanged from the former 0.65 V point. At ff vmid is 0.683 V, the lock code moves
+from 41 to 42, and the range above the lock point falls by 13.5 MHz.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| vmid (V) | 0.6504 | 0.6179 | 0.6829 |
+| lock_code, at 0.65 V / at vmid | 32 / 32 | 24 / 24 | 41 / 42 |
+| kvco_mhz_per_v, at 0.65 V / at vmid | 388 / 388.7 | 328 / 330.0 | 403 / 412.3 |
+| fine_below_mhz, at 0.65 V / at vmid | 109.4 / 109.5 | 103.2 / 103.0 | 101.2 / 113.7 |
+| fine_above_mhz, at 0.65 V / at vmid | 94.3 / 94.1 | 76.5 / 76.4 | 102.6 / 89.1 |
+| pushing_mhz_per_v at vmid | -368.2 | -327.2 | -380.1 |
+
+The figures at 0.65 V are those of Results at the calibrated code, from the bench before the change.
+
+The drift after calibration is run by the bench itself at every corner (Bench, Drift after
+calibration). A tank calibrated at one end of the temperature range keeps its tail and bank codes
+while the die moves to the other end, and the loop must then still reach 4.5 GHz inside the
+window with a full bank step of search residual on the same side.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| tail code / bank code, calibrated at -40 C | 4 / 32 | 7 / 24 | 2 / 42 |
+| tail code / bank code, calibrated at 125 C | 7 / 32 | 11 / 24 | 4 / 41 |
+| drift_warm_mhz (cold codes, -40 to 125 C, at vmid) | -5.9 | -1.7 | -7.5 |
+| drift_cool_mhz (hot codes, 125 to -40 C, at vmid) | +1.1 | -4.1 | +4.4 |
+| bank step at the held code, cold / hot (MHz) | 12.2 / 14.6 | 13.6 / 15.7 | 11.0 / 11.2 |
+| fine range above, warmed / cooled (MHz) | 83.2 / 63.2 | 77.5 / 53.7 | 73.5 / 76.4 |
+| fine range below, warmed / cooled (MHz) | 95.3 / 94.7 | 94.8 / 85.2 | 90.2 / 92.3 |
+| fine_margin_above_mhz (over 30 MHz) | 33.2 | 23.7 | 43.5 |
+| fine_margin_below_mhz (over 80 MHz) | 14.7 | 5.2 | 10.2 |
+| fine_drift_margin_mhz | 14.7 | 5.2 | 10.2 |
+
+- Every figure is from the schematic with estimated wire loads, from the runs
+  `signoff sim signoff/pll.toml osc --corner C` in notes/runs.md. The ff run came before the
+  last change to the drift runs' start guesses. Earlier runs with other start guesses agree with
+  the tt column within 0.3 MHz and with the ss column within 0.6 MHz (the range below, cooled),
+  which is how far a held point moves with its start.
+- The drift at vmid is a few MHz each way. The earlier drift run (Drift after calibration, below)
+  found 29 MHz with one tail held at every temperature and no calibration at either end. The
+  warm-up run with the codes held moved code 0 by -7.5 MHz at 0.65 V, in line with these figures.
+- The range below the lock point binds at every corner. At tt and ss the hot calibration, run
+  cold, leaves the least range above (63.2 and 53.7 MHz), and at ff the cold calibration run hot.
+  Below, the full bank step (11 to 16 MHz) is a larger deduction than the drift.
+
+The margins that remain bound the slow supply drift after calibration, at the pushing measured
+at vmid. A supply that rises lowers the frequency and takes range above the lock point, and one
+that falls takes range below.
+
+| corner | supply rise allowed (mV) | supply fall allowed (mV) |
+|---|---|---|
+| tt | 90 | 40 |
+| ss | 72 | 16 |
+| ff | 114 | 27 |
+
+These hold on top of the worse temperature direction and a full step of residual. At ss a slow
+supply fall of 16 mV (1.4 % of 1.14 V) after a hot calibration and a cold run uses the rest of the
+range below.
+
 ## Crossings
 
 Command `signoff sim signoff/crossings/pll_crossings.toml osc -j 1 --corner C`, as `make crossings
@@ -177,10 +239,11 @@ zero crossings of the differential tank voltage gives a frequency, the mean of v
 cycle, the cycle's differential peak and its mean supply current.
 
 The sign-off run (`python3 benches/osc.py --corner C`, which `signoff sim signoff/pll.toml osc
---corner C` calls) first finds the tail code as the logic would. Every later run holds that code.
-They are held runs at the window's ends, three ramps, a lock search, the bank bits and the tail
-switched in a running tank, and two supply steps. The bench decks carry `.option rshunt=1e12`,
-because at ss, 1.14 V, -40 C the operating point otherwise fails source stepping.
+--corner C` calls) first finds the tail code as the logic would. Every later run but the drift's
+holds that code. They are held runs at the window's ends, three ramps, a lock search, the bank bits
+and the tail switched in a running tank, two supply steps, and the drift's own calibrations and
+held runs at -40 C and 125 C. The bench decks carry `.option rshunt=1e12`, because at ss, 1.14 V,
+-40 C the operating point otherwise fails source stepping.
 
 ### Amplitude calibration
 
@@ -235,10 +298,13 @@ core's kit MOS devices for the stress figures.
 
 ### Lock search
 
-The frequency of every code at 0.65 V is first predicted from its two held ends and the shape of
-the ramped curves. The shape is the share of a code's range that lies below 0.65 V, taken from the
-ramps of codes 0 and 63 and interpolated linearly over the code. The code predicted nearest
-4.5 GHz is then held at 0.65 V as above, and its neighbours one at a time towards 4.5 GHz, until
+The lock point is vmid (0.542 vdd: 0.6504 V at tt, 0.6179 V at ss, 0.6829 V at ff), where the
+logic's frequency search leaves vctrl. The frequency of every code at vmid is first predicted from
+its two held ends and the shape of the ramped curves. The shape is the share of a code's range that
+lies below vmid, taken from the ramps of codes 0 and 63 and interpolated linearly over the code. The
+ramps' fits are read at vmid as well as at the grid points, and the grid's figures keep to the grid.
+The code predicted nearest 4.5 GHz is then held at vmid as above, and its neighbours one at a time
+towards 4.5 GHz, until
 two adjacent codes bracket 4.5 GHz. The nearer of the two is the lock code (the lower code on a
 tie). If code 63 is still above 4.5 GHz, or code 0 below it, that end is the lock code. The search
 fails if the measured frequencies do not fall as the code rises. The lock code is then ramped
@@ -246,7 +312,7 @@ unless it is code 0 or 63.
 
 ### Bank settling
 
-Each bank bit is switched in a running tank, one held run a bit at the lock code and 0.65 V,
+Each bank bit is switched in a running tank, one held run a bit at the lock code and vmid,
 started from the lock code's own held run. The bit's source changes at 6 ns and changes back
 20 ns later, with a 50 ps edge behind the same 1 kOhm as the static bits. After each change we
 read two records:
@@ -281,7 +347,7 @@ fails. Counted as its window it would read 8 ns, under the 15 ns limit.
 
 ### Pushing and stress with the tail high
 
-Pushing is read from two held runs of the lock code at 0.65 V with every supply of the bench at
+Pushing is read from two held runs of the lock code at the corner's vmid with every supply of the bench at
 the corner's vdd less and plus 10 mV, each started from the lock point's own presets. The slope
 keeps its sign.
 
@@ -289,6 +355,25 @@ The code (0 or 63) with the larger vmax_channel_v is ramped again with the core'
 10 % high. An `.op` run measures the bias cell's current into the core, and a current source
 beside the bias cell adds 10 % of it, so the tail's mirror raises the tail current by the same
 share.
+
+### Drift after calibration
+
+The bench calibrates the tank as the logic would at -40 C and at 125 C, with the corner's process,
+supply and passives. At each temperature the tail search runs at code 63 and vmid as above, and a
+lock search at vmid then starts from the corner's lock code and walks towards 4.5 GHz until two
+adjacent codes bracket it. The nearer code is held, and the step to its neighbour across 4.5 GHz
+is the most that the search can leave. Each pair of codes is then held at the other temperature,
+at vmid and at both ends of the window. Where the corner's own temperature is one of the two, its
+calibration, lock search and held ends are the same runs and are reused.
+
+The fine range left after the drift is taken with a full step of residual on the side being read:
+
+- above = f(run temperature, 0.90 V) - 4.5 GHz - step,
+- below = 4.5 GHz - step - f(run temperature, 0.30 V).
+
+The least above, less 30 MHz, and the least below, less 80 MHz, are the two margins, and the lesser
+is fine_drift_margin_mhz. A failed drift run leaves these figures out and fails the bench after the
+other figures are printed.
 
 ### Figures
 
@@ -299,11 +384,11 @@ Every figure is from the schematic with estimated wire loads.
 | f_low_ghz | held | lowest frequency of the held ends (code 63, 0.30 V) |
 | f_high_ghz | held | highest frequency of the held ends (code 0, 0.90 V) |
 | overlap_mhz | held | least over c of f(c+1, 0.90 V) - f(c, 0.30 V), the top of code c+1's range less the bottom of code c's, negative for a gap |
-| lock_code | lock search | the code nearest 4.5 GHz at 0.65 V |
+| lock_code | lock search | the code nearest 4.5 GHz at vmid |
 | fine_below_mhz | held, lock code | 4.5 GHz less the lock code's frequency at 0.30 V |
 | fine_above_mhz | held, lock code | the lock code's frequency at 0.90 V less 4.5 GHz |
-| kvco_mhz_per_v | ramp of the lock code | slope of the fit at 0.65 V |
-| power_mw | ramp of the lock code | the vco's supply power at 0.65 V |
+| kvco_mhz_per_v | ramp of the lock code | slope of the fit at vmid |
+| power_mw | ramp of the lock code | the vco's supply power at vmid |
 | amp_vpk, amp_max_vpk | held and ramps | least and largest differential tank peak, averaged over a held point's four cycles or over the fit's cycles at a ramp's grid point, every code at the calibrated tail |
 | power_max_mw | held and ramps | largest supply power |
 | vmax_channel_v | ramps of codes 0 and 63 | largest oxide voltage of any core device while vctrl is in the window, under the rule below |
@@ -322,9 +407,21 @@ Every figure is from the schematic with estimated wire loads.
 | bank_settle_ns | bit switching | slowest settling over the six bits and both directions |
 | bank_settle_bit | bit switching | the bit of bank_settle_ns (the lower bit on a tie) |
 | bank_unsettled | bit switching | changes still outside their band at the end of their window |
-| pushing_mhz_per_v | supply steps | (f at vdd + 10 mV less f at vdd - 10 mV) / 20 mV, lock code at 0.65 V |
+| pushing_mhz_per_v | supply steps | (f at vdd + 10 mV less f at vdd - 10 mV) / 20 mV, lock code at vmid |
 | end_drift_mhz | held | largest change of frequency from the first measured pair of cycles to the last, over every accepted held point (0.2 MHz at most by the acceptance) |
-| reruns | held and ramps | runs beyond the first of each point and ramp |
+| reruns | held and ramps | runs beyond the first of each point and ramp, drift runs apart |
+| vmid_v | | the lock point's vctrl, 0.542 vdd |
+| drift_tail_code_cold, _hot | drift | the tail code calibrated at -40 C and at 125 C |
+| drift_lock_code_cold, _hot | drift | the bank code nearest 4.5 GHz at vmid at that temperature |
+| drift_warm_mhz | drift | f at 125 C less f at -40 C, at vmid with the codes calibrated at -40 C |
+| drift_cool_mhz | drift | f at -40 C less f at 125 C, at vmid with the codes calibrated at 125 C |
+| drift_step_cold_mhz, _hot | drift | the bank step between the held code and its neighbour across 4.5 GHz, at vmid and the calibration's temperature |
+| fine_above_warm_mhz, _cool | drift | f at the run's temperature and 0.90 V, codes held, less 4.5 GHz and the step |
+| fine_below_warm_mhz, _cool | drift | 4.5 GHz less the step and f at the run's temperature and 0.30 V, codes held |
+| fine_margin_above_mhz | drift | the lesser of the two above, less 30 MHz |
+| fine_margin_below_mhz | drift | the lesser of the two below, less 80 MHz |
+| fine_drift_margin_mhz | drift | the lesser of the two margins |
+| drift_reruns, drift_steps | drift | the drift runs' reruns and accepted time steps (in steps as well) |
 | run_s, steps | every run | wall time of the ngspice runs and their accepted time steps |
 
 ### By hand
@@ -456,6 +553,9 @@ the table's fit.
 
 ## Drift after calibration
 
+This run holds one tail at every temperature, with no calibration at either end. The sign-off
+bench now runs the drift itself (Lock point at vmid and drift after calibration).
+
 Command: `python3 benches/osc.py --drift` (tt process, code 32, full window at each case;
 `build/run/osc/tt/osc_drift.csv`). Frequency at 0.65 V:
 
@@ -510,6 +610,28 @@ The frequency at the far end less that at the calibration's end, with bank and t
 - Cooling raises the least swing to 0.88 V and the varactor's oxide voltage to 1.411 V.
 - The warm-up reads the bank's two ends only. The lock point's drift is the drift run's (code 32,
   -29 MHz at 0.65 V, above).
+
+The same run at ss (1.14 V, wcs passives) and ff (1.26 V, bcs passives), `make warmup CORNER=ss`
+and `CORNER=ff`, schematic:
+
+| corner | calibrated at | run at | tail_code | amp_vpk, code 63 at 0.30 V | vmax_channel_v, code 0 | vmax_junction_v |
+|---|---|---|---|---|---|---|
+| ss | -40 C | -40 C | 7 | 0.744 | 1.395 | 1.644 |
+| ss | -40 C | 125 C | 7 | 0.594 | 1.385 | 1.573 |
+| ss | 125 C | 125 C | 11 | 0.758 | 1.386 | 1.669 |
+| ss | 125 C | -40 C | 11 | 0.917 | 1.395 | 1.757 |
+| ff | -40 C | -40 C | 2 | 0.746 | 1.387 | 1.699 |
+| ff | -40 C | 125 C | 2 | 0.658 | 1.380 | 1.666 |
+| ff | 125 C | 125 C | 4 | 0.770 | 1.398 | 1.718 |
+| ff | 125 C | -40 C | 4 | 0.863 | 1.451 | 1.772 |
+
+- At ss a code calibrated cold leaves 0.594 V when hot, 6 mV under the floor. This is the one
+  warm-up case that misses.
+- Holding one code more than the first that reaches the target fixes it (0.637 V at ss) and
+  keeps cooling at ff under the oxide limit (1.486 V), by warm-up runs with the calibration
+  changed in a driver. It moves the held code at every corner, so it waits for the next change
+  of the core, when every bench and crossing is run again.
+- A target a few percent higher moves no code, because a tail code is about 8 % of swing.
 
 ## Voltage stress
 
@@ -599,6 +721,18 @@ steps (15 k), the ramps (16 k) and the calibration (6 k). No cut was found that 
 reading. The first bit window must reach the 15 ns limit plus its 4 ns tail, the change back
 already ends at the first look that finds it settled, and the held runs' 1.2 ns settling sets
 every band figure.
+
+The drift at tt (`signoff sim signoff/pll.toml osc --corner tt`, 16.5 min with other simulations
+on the machine) took 22 065 steps, 9.4 % of the 234 588 of the bench before it, and the whole run
+258 445. Its 18 held points (8 tail trials, 4 lock points, and 3 points a direction at the other
+temperature) needed 10 reruns. Most of the cost is those reruns. The tail node
+moves by several mV a tail code and with temperature, more than the 2 mV that a held run allows
+between its preset and its mean, so each drift run starts from the corner's own trials and lock
+point moved by the change seen so far at the new temperature, with the kick scaled by the swing.
+From the code below or the corner's run alone, as the corner's own calibration starts, the same
+drift took 34 666 steps and 22 reruns. At ss and ff the corner's temperature is one end of the
+range, its calibration and lock search are reused, and the drift took 16 157 steps at ss and
+16 721 at ff (before the kick scaling). No cut elsewhere was made.
 
 ## Not done here
 

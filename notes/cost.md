@@ -282,3 +282,27 @@ minutes shorter; the oscillator bench (bank bits at 6 ns, the tail step's rerun 
 and the buffer's longer settling took back part of it. What is left to take: run T (one ngspice
 process, about 11 minutes alone), the oscillator bench's 235 k steps a corner, which share the
 machine with run T for its first ten minutes.
+
+## Margin bench
+
+The margin bench reads the model bench's fit when that bench fitted the same netlist at the same
+corner in the same sign-off run, so in the main run it costs no simulation. The rows of
+signoff/pll.toml come last, so its three runs start long after the model bench's fits are
+written. Elsewhere (`signoff sim`, the faults check) it measures the four parts that the loop's
+equations read, two ngspice runs at a time.
+
+| corner | fit_minutes | wall (signoff sim) |
+|---|---|---|
+| tt | 0.90 | 56 s |
+| ss | 1.08 | 66 s |
+| ff | 0.92 | 56 s |
+
+The pump's two lock runs for its pulse gain set the time. The oscillator costs two to four short
+ramps at vmid and one table ramp, where the model's own `measure_osc` takes eight ramps and the
+table (98 s at tt against about 40 s).
+
+In the faults check the planted C1 fault reran the row at three corners in 241 s with the corners
+one after another (-j 1). In CI the check gives each of its three faults two of the eight cores,
+so two corners run side by side and then the third: about two bench runs, 2 to 3 minutes against
+the 45 s of the check today. The check runs last, so this adds about 2 minutes to CI. Not yet
+measured in a CI run.

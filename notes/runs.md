@@ -1032,3 +1032,168 @@ The same command as for 49bfc2a: green, 36 min 36 s, make test 341 passed, SIGNO
 0 count errors at tt, ss, ff, b_min 0.772 / 0.926 / 0.711 ns, 5.048 mW at tt; run S residual_ps
 18.07 / 35.43 / 15.69; run T correction_pct 88.4 / 80.4 / 85.2, step_error_pct 10.66 / 6.31 /
 4.53; model cold_lock_us 4.48 / 4.23 / 5.18, relock_us 0.781 / 0.774 / 0.754. README, Results.
+
+## Oscillator at ss_cold with the mended bank-settle reading, and the warm-up at ss and ff
+
+`make crossings BENCH=osc CORNER=ss_cold` (schematic, 18 minutes with two warm-up runs beside it,
+262 901 steps, 26 reruns): every row met.
+
+| row | figure |
+|---|---|
+| bank_low, bank_high | 3.9498, 4.9871 GHz |
+| bank_overlap | 143.0 MHz |
+| bank_settle | 12.79 ns (bit 2, none unsettled) |
+| osc_oxide_tail_high | 1.384 V |
+| osc_swing_floor | 0.742 V (tail code 7) |
+| tail_settle | 2.08 ns |
+
+The tail step's least swing is 0.582 V (tail_step_min_vpk, no row): the dip lasts while the search
+steps across a carry at code 63, before the search reads amp_high.
+
+`make warmup CORNER=ss` and `CORNER=ff` (schematic, 2.4 and 2.3 minutes):
+
+| corner | calibrated at | run at | tail code | least swing (V) | vmax_channel_v | vmax_junction_v |
+|---|---|---|---|---|---|---|
+| ss | -40 C | -40 C | 7 | 0.744 | 1.395 | 1.644 |
+| ss | -40 C | 125 C | 7 | **0.594** | 1.385 | 1.573 |
+| ss | 125 C | 125 C | 11 | 0.758 | 1.386 | 1.669 |
+| ss | 125 C | -40 C | 11 | 0.917 | 1.395 | 1.757 |
+| ff | -40 C | -40 C | 2 | 0.746 | 1.387 | 1.699 |
+| ff | -40 C | 125 C | 2 | 0.658 | 1.380 | 1.666 |
+| ff | 125 C | 125 C | 4 | 0.770 | 1.398 | 1.718 |
+| ff | 125 C | -40 C | 4 | 0.863 | 1.451 | 1.772 |
+
+Drift with the codes held (far end less the calibration's end): ss -1.3 MHz (code 63, 0.30 V) and
++0.4 MHz (code 0, 0.65 V) warming, +2.7 and -6.6 MHz cooling; ff +10.6 and -11.6 MHz warming,
+-10.3 and +6.4 MHz cooling.
+
+At ss a code calibrated at -40 C leaves 0.594 V at 125 C, 6 mV under the 0.6 V floor. The other
+seven cases hold the floor and the oxide limit. Attempts, each the warm-up bench at ss and ff on the
+committed cells with the calibration changed in a driver (build/run_lead/warm_try.py):
+
+1. Hold the code one above the first that reaches the target: ss cold code 8 leaves 0.637 V at
+   125 C; ff hot code 5 gives 1.486 V of oxide at -40 C (limit 1.5). Both directions hold, with
+   14 mV of oxide margin. Not landed: it moves the held code at every corner and crossing, and with
+   it the operating point of every bench (tail.py, the logic, the model, run S and T).
+2. Target 0.765 V for 0.75: the calibration picks the same codes at ss and ff (7/11, 2/4), so
+   nothing moves; a code is about 8 % of swing, and a target change smaller than that is lost in
+   the code's step.
+3. Not run: tracking in lock with two thresholds a code apart, which the one comparator of amp_det
+   cannot give.
+
+## Margin bench: the fitted loop's phase margin, clean and with C1 a tenth (run h1)
+
+`signoff sim signoff/pll.toml margin --corner C --out build/run_h1/margin_C`, one corner at a
+time, the machine loaded 2 to 8 by other work. The bench (`python3 model/margin.py`) measured its
+own parts in every run here (no model bench beside it): the oscillator's lock code found by
+bracketing at vmid and that code's table, the pump with its pulse gain, the filter and the vctrl
+loads. Figures from the model fitted to the schematic cells (estimated wire loads).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| phase_margin_deg | 60.65 | 62.82 | 58.41 |
+| crossover_mhz | 2.906 | 2.498 | 2.891 |
+| kvco_mhz_per_v | 377.4 | 319.5 | 403.3 |
+| icp_ua | 177.9 | 159.8 | 184.1 |
+| c1_pf / c2_pf (C2 with the vco, pump and wire) | 27.96 / 1.556 | 30.77 / 1.480 | 25.17 / 1.656 |
+| code, vctrl_v | 32, 0.6403 | 24, 0.6406 | 41, 0.6556 |
+| codes run at vmid | 32, 33 | 32, 23, 24, 25 | 32, 40, 41 |
+| fit_minutes, signoff sim wall | 0.90, 56 s | 1.08, 66 s | 0.92, 56 s |
+
+The same bench on a copy of the project with tests/faults/lpf_c1_tenth.patch applied
+(build/run_h1/copy/main, `--out build/run_h1/c1_C`): C1 fitted 2.827 / 3.108 / 2.547 pF,
+phase_margin_deg 14.41 / 16.87 / 10.87 at tt / ss / ff, crossover 3.99 / 3.38 / 4.25 MHz, the
+same codes and lock vctrl. The pump's pulse gain rose to 1.013 / 0.994 / 0.937 (0.941 / 0.948 /
+0.857 clean) because its lock runs charge the smaller filter, so icp_ua read 191.5 / 167.5 / 201.3.
+Every run gave a fit and a figure. Walls 55, 70 and 63 s.
+
+The bracketing against the model's own oscillator fit at tt: `F.measure_osc` (eight codes at vmid
+and code 32's table) on the same header and netlist took 98 s and gave code 32, vctrl 0.64037 V,
+Kvco 377.33 MHz/V and a phase margin of 60.649 degrees with the same pump, filter and loads,
+against 60.648 degrees from the bracketing (build/run_h1/compare_tt).
+
+Faults check, run on a scratch configuration that holds the corners, this bench, the loop_margin
+row and this fault alone (build/run_h1/faults_margin.toml, a copy of pll.toml's entries), so that
+its clean baseline reruns this row only: `signoff run build/run_h1/faults_margin.toml --only faults
+-j 1 --out build/run_h1/faults_margin`: PASS, "lpf_c1_tenth: caught by spec:loop_margin: 10.8743
+deg (at least 50) at ff; 3 values from 10.874 to 16.869, 3 outside", 449 s (planted 241 s, clean
+baseline 206 s, corners one after another).
+
+Not run: `signoff run signoff/pll.toml --only faults`, whose clean baseline without a main run
+reruns every row (about 45 minutes on eight cores, more ngspice runs at once than one helper
+may start); the margin bench in a whole sign-off run, where it takes the model bench's fit (that
+path is covered by tests/test_margin.py only); the model bench on the patched copy.
+
+## Margin bench: the model bench's fit taken (by hand, no simulation)
+
+A whole fit written by `pll.write_fit` beside a margin run folder with the same header and
+netlist (build/run_h1/shared_check: the tt parts of the runs above with `F.measure_osc`'s law,
+and pfd, div and preset from an earlier model run, which the margin does not read), then
+`margin.bench()`: fit_shared 1, no run, code 32, vctrl 0.64037 V, phase_margin_deg 60.649,
+crossover_mhz 2.906 (model). Not yet seen in a whole sign-off run.
+
+## Divider at the four crossings by make crossings
+
+`make crossings BENCH=divider CORNER=C` for each crossing, on the committed cells (latch loads
+1.75 kOhm), schematic, four runs side by side:
+
+| crossing | count_errors | first_count_errors | b_min_ns | fmax_ghz | power_mw |
+|---|---|---|---|---|---|
+| ss_cold | 0 | 0 | 0.920 | 5.488 | 4.236 |
+| ff_hot | 0 | 0 | 0.756 | 5.722 | 4.933 |
+| ff_wcs | 0 | 0 | 0.677 | 5.374 | 5.580 |
+| ss_bcs | 0 | 0 | 0.902 | 5.804 | 4.523 |
+
+The divider counts right over its band at every crossing. signoff prints row divider_power as
+missed at ff_wcs (5.58 mW); that row is set at tt alone (5.048 mW in CI), and ff_wcs, with fast
+devices at 1.26 V, -40 C, is its highest power.
+
+## Oscillator bench: lock point at vmid and the drift after calibration
+
+`signoff sim signoff/pll.toml osc -j 1 --corner C --out build/run_h2/osc_C` with benches/osc.py as
+changed here (lock point at vmid, drift run by the bench), one corner at a time, other helpers'
+simulations on the machine (load 5 to 8 on 8 cores). Schematic with estimated wire loads, amp_det
+on the tank, cells of the working tree (divider latch loads at 6.5 um). Final code: tt
+(`osc_tt3`) and ss (`osc_ss2`); ff (`osc_ff`) ran before the drift's kick scaling, which changes
+only the drift runs' start guesses.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| vmid_v | 0.6504 | 0.6179 | 0.6829 |
+| lock_code, old (0.65 V) / new (vmid) | 32 / 32 | 24 / 24 | 41 / 42 |
+| kvco_mhz_per_v, old / new | 388 / 388.72 | 328 / 330.01 | 403 / 412.33 |
+| fine_below_mhz, old / new | 109.4 / 109.52 | 103.2 / 102.98 | 101.2 / 113.67 |
+| fine_above_mhz, old / new | 94.3 / 94.14 | 76.5 / 76.40 | 102.6 / 89.14 |
+| pushing_mhz_per_v, old / new | -361.3 / -368.18 | -339.4 / -327.17 | -360.1 / -380.11 |
+| power_mw, new | 5.7135 | 6.3297 | 5.6755 |
+| bank_settle_ns (bit), new | 8.50 (3) | 8.91 (2) | 7.42 (5) |
+| vmax_channel_tail_v, new | 1.3936 | 1.3952 | 1.4189 |
+| drift_tail_code / drift_lock_code, cold | 4 / 32 | 7 / 24 | 2 / 42 |
+| drift_tail_code / drift_lock_code, hot | 7 / 32 | 11 / 24 | 4 / 41 |
+| drift_warm_mhz / drift_cool_mhz | -5.896 / +1.072 | -1.652 / -4.072 | -7.522 / +4.390 |
+| drift_step_cold_mhz / _hot | 12.161 / 14.615 | 13.620 / 15.655 | 11.038 / 11.192 |
+| fine_above_warm / _cool (MHz) | 83.157 / 63.177 | 77.486 / 53.706 | 73.486 / 76.411 |
+| fine_below_warm / _cool (MHz) | 95.253 / 94.748 | 94.761 / 85.162 | 90.184 / 92.343 |
+| fine_margin_above_mhz / _below | 33.177 / 14.748 | 23.706 / 5.161 | 43.486 / 10.184 |
+| fine_drift_margin_mhz | 14.748 | 5.161 | 10.184 |
+| drift_steps, drift_reruns | 22 065, 10 | 16 157, 7 | 16 721, 10 |
+| steps, run_s, wall | 258 445, 1609 s, 16.5 min | 238 273, 1486 s, 14.8 min | 258 106, 1793 s, 18.4 min |
+
+- "old" is the bench at 0.65 V (docs/osc.md, Results at the calibrated code). Against
+  `build/run_h3/osc_tt_fix` (234 588 steps, the last tt run of the committed bench) every row's
+  figure at tt is within 0.3 % but vmax_channel_tail_v, 1.3936 against 1.3811 V: codes 0 and 63
+  tie on vmax_channel_v and the tail-high ramp went on code 0 this time. kvco (386.13 to 388.72)
+  and pushing (-366.55 to -368.18) move with the lock point, tail_step_df_mhz and _dip_pct by
+  2.7 %. The stress ramps' decks differ from that run's only in the divider cell (latch
+  loads 5.9 to 6.5 um, 33fd861) and 0.03 mV in the tail preset. The ss and ff rows' figures are the
+  first since the bank bits moved to 6 ns (bank_settle 12.27 and 7.37 ns before).
+- Every osc row met at the three corners. fine_drift_margin_mhz (proposed row, min 0) is met:
+  14.7, 5.2 and 10.2 MHz. The range below binds everywhere.
+- Cost at tt: the drift adds 22 065 steps, 9.4 % of 234 588; the whole run is 10.2 % over it
+  (the held lock points at 0.6504 V make up the rest). Earlier versions of the drift's start
+  guesses: `osc_tt` (from the code below, as calibrate() starts) 34 666 steps, 22 reruns, margin
+  14.882 MHz; `osc_tt2` (tail moved, kick not scaled) 32 668 steps, 20 reruns, 14.882 MHz;
+  `osc_ss` (first guesses) 24 782 steps, margin 5.739 MHz, the range below cooled 85.739 against
+  85.162 MHz. No cut elsewhere in the bench was made.
+- Not run: the crossings with the changed bench, the --table, --drift and --warmup modes (their
+  code is unchanged but for the shared functions), and ff with the final start guesses.
