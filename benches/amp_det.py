@@ -318,7 +318,6 @@ def input_capacitance(s):
 
 def main(argv):
     s = spice.setup("amp_det", CELLS, argv)
-    spice.background()
     start = time.time()
     figures = {}
     coarse, _, _, raw, (t0, t1) = ramp(s, TARGET, COARSE, "coarse")

@@ -752,7 +752,6 @@ def use_cells(s, folder):
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     s = spice.setup("divider", ["div_cml23", "div_tspc23", "bias"], argv)
-    spice.background()
     if "--cells" in argv:
         at = argv.index("--cells") + 1
         if at >= len(argv):

@@ -1790,7 +1790,6 @@ def table_figures(s):
 
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
-    spice.background()
     if "--drift" in argv:
         return drift(argv)
     if "--plot" in argv:

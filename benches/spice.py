@@ -97,19 +97,6 @@ def setup(name, cells, argv=None):
     return Setup(corner, vdd, temp, folder / "header.spice", folder / "cells.spice", folder, seed)
 
 
-# ---- PRIORITY
-# In a sign-off run every bench shares the cores, and the loop bench's run T (one ngspice process of
-# about 11 minutes alone, started only once the 90 buffer samples have cores) is the critical path.
-# Benches whose figures nothing waits for lower their own priority, so that the kernel's fair share
-# leaves run T and the benches ahead of it a whole core each. On an idle machine it changes nothing.
-BACKGROUND_NICE = 10
-
-
-def background():
-    """Lower this bench's priority (its ngspice runs inherit it) by BACKGROUND_NICE."""
-    os.nice(BACKGROUND_NICE)
-
-
 def _spiceinit(folder, osdi=()):
     """A start-up file for runs outside signoff: the kit's compiled models, one thread."""
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10",

@@ -204,9 +204,13 @@ or the reason for none, the test or run that covers it, and where it stands now.
      - covered
    * - R23, the fine range carries no drift after calibration.
      - high
-     - Not taken at this landing.
-     - ``osc_drift``.
-     - open
+     - The oscillator bench calibrates at -40 C and at 125 C, holds the codes and runs the tank at
+       the other end. The fine range left after that drift and a full bank step of residual must
+       cover 80 MHz below and 30 MHz above the lock point. No resize was needed.
+     - Own row ``osc_fine_drift``: 14.7 / 5.2 / 10.2 MHz of margin at tt, ss, ff by hand
+       (schematic), the range below binding. ``tests/test_osc_drift.py``. Slow supply drift still
+       allowed, from the pushing: down 40 / 16 / 27 mV (docs/osc.md).
+     - covered
    * - R24, the model's planted slip fails no row.
      - medium
      - A short bench of the fitted loop (``model/margin.py``) gives its phase margin at the lock
@@ -241,9 +245,12 @@ or the reason for none, the test or run that covers it, and where it stands now.
      - covered at tt, ss, ff and the crossings; the warm-up at ss open (``osc_warmup``)
    * - R27, the fine range measured at the wrong vctrl.
      - medium
-     - Not taken at this landing.
-     - ``osc_drift``.
-     - open
+     - The lock search, Kvco, fine range, bank bits and pushing are taken at the corner's vmid
+       (0.6504 / 0.6179 / 0.6829 V).
+     - Oscillator bench: at ff the lock code moves from 41 to 42 and the range above from 102.6
+       to 89.1 MHz; tt and ss within 0.2 MHz. ``tests/test_osc_drift.py`` (fine range off the
+       0.05 V grid).
+     - covered
    * - R28, a tail step at the units' gates starves the tank.
      - high
      - Units switched in their drains, every gate on tg.

@@ -45,8 +45,8 @@ Both start by installing what the project imports (`pip install -r requirements.
 come from the machine: ngspice 45, OpenVAF, Icarus Verilog, Yosys, the IHP SG13G2 kit under
 `$PDK_ROOT`, and **`signoff`**, the project's sign-off tool, which judges the rows. `make loop`
 runs the bench script by hand and stops only on a failed run; its rows are judged by `signoff`. CI
-(`.ci/run`) installs the Python packages, runs `make test`, runs `signoff run signoff/pll.toml`
-whole, prints `signoff/pending` and its own wall time. The last line of `signoff run` is its
+(`.ci/run`) installs the Python packages, runs `make test` beside `signoff run signoff/pll.toml`
+(run whole), prints `signoff/pending` and its own wall time. The last line of `signoff run` is its
 verdict: **only SIGNOFF PASS is signed off**; SIGNOFF OPEN means every miss is on the pending
 list, which is the state of this landing.
 
@@ -68,8 +68,16 @@ bias cell sums a falling share with the beta multiplier's current, which holds i
 flattened bias (44 uA for 59 at ss): its tails are four times wider, its Q1 master and Q2 slave
 run 1.2 I and its latch loads are 1.75 kOhm, so it counts every modulus at every corner and
 crossing. At the four crossings every block's bench has run (notes/runs.md); what still fails
-there is on the pending list (the pump's leakage at ff, 1.14 V, 125 C, and the oscillator's bank
-settling at ss, -40 C, not rerun with the bench's mended reading).
+there is on the pending list (the pump's leakage at ff, 1.14 V, 125 C).
+
+## Lock point and fine range
+
+The frequency search leaves vctrl at vmid (0.542 vdd), so the oscillator bench takes the lock
+code, Kvco and fine range there at each corner. It also calibrates at -40 C and at 125 C, holds
+the codes and runs the tank at the other end. Row osc_fine_drift asks that the fine range still
+cover 80 MHz below and 30 MHz above the lock point after that drift and a full bank step of search
+residual. Row loop_margin is the fitted loop's phase margin at the lock point (at least 50 deg),
+from a short bench of its own (`model/margin.py`).
 
 ## Results
 
@@ -143,18 +151,22 @@ The model's cold start: `docs/model_cold_tt.png` (model, tt, an earlier run by h
 ## Pending
 
 `signoff/pending` is the one list of what is not met: every row of the specification not yet met,
-and every part not built yet, each with its reason. Two planted faults are checked by `signoff
-run`, each a patch on a copy: the search that never halves its gain (logic bench) and the pump's
-replica branch with 14 PMOS units for 15 (bench pump_dc, row cp_mismatch). The pump's output mirror
-1:1 for 1:4.93 (`tests/faults/cp_mirror_ratio.patch`) moves the model's relock row only at ff
-and fails none of its rows, so it is listed, not checked; the replica servo's swapped inputs crash
-the pump bench and stay listed. The main open items:
+and every part not built yet, each with its reason. Three planted faults are checked by `signoff
+run`, each a patch on a copy: the search that never halves its gain (logic bench), the pump's
+replica branch with 14 PMOS units for 15 (bench pump_dc, row cp_mismatch) and the loop filter's C1
+entered a tenth (bench margin, row loop_margin, at every corner). The pump's output mirror 1:1 for
+1:4.93 (`tests/faults/cp_mirror_ratio.patch`) moves the model's relock row only at ff and fails
+none of its rows, so it is listed, not checked; the replica servo's swapped inputs crash the pump
+bench and stay listed. The main open items:
 
 - The logic has not been through the OpenROAD flow, so rows logic_route, logic_setup and
   logic_hold and the logic's part of the power row wait; a quick static timing check misses
   fb_clk's 5.0 ns by 0.08 ns on the spread offset's adder.
 - At the crossings the pump leaks 1.78 nA at ff, 1.14 V, 125 C against 1 nA (three attempts on
   copies, none landed).
+- Warmed from -40 C to 125 C at ss with its tail code held, the tank swings 0.594 V against the
+  0.6 V floor. Holding one code more meets every warm-up case, but it moves the operating point of
+  every bench, so it waits for the next change of the core.
 - Deck A (`make loop-full`) stopped on its own time-out at every corner with the machine full.
 - CI took 36 min 36 s on this machine, over the 35 minutes aimed at (notes/cost.md).
 - Nothing is drawn yet; the datasheet is not written.
@@ -165,7 +177,7 @@ the pump bench and stay listed. The main open items:
 |---|---|
 | `cells/` | one block a file: pfd, cp, lpf, osc_core, coil, div_cml23, div_tspc23, bias, outbuf, amp_det (the leaves signoff lists), and the parents vco, divider, nagare_analog |
 | `benches/` | the block benches (osc, divider, pump, buffer, bias, amp_det, and the tail codes in tail.py), runs S and T of the loop bench and deck A, the shared ngspice runner and the measurement code |
-| `model/` | the loop model: `osc.va`, `vcodiv.va` (run S's oscillator and divider), the fits, the decks, `pll.py` (the `model`, `loop` and `loop_full` benches) |
+| `model/` | the loop model: `osc.va`, `vcodiv.va` (run S's oscillator and divider), the fits, the decks, `pll.py` (the `model`, `loop` and `loop_full` benches), `margin.py` (the fitted loop's phase margin) |
 | `rtl/` | the logic, `nagare_ctrl` and its modules |
 | `tests/` | pytest; `tests/rtl/` the logic's Icarus benches; `tests/cases/` inputs the project writes |
 | `signoff/` | `pll.toml` (benches, cells), `pll.limits.toml` (the locked rows), `pending` |

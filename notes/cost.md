@@ -306,3 +306,37 @@ one after another (-j 1). In CI the check gives each of its three faults two of 
 so two corners run side by side and then the third: about two bench runs, 2 to 3 minutes against
 the 45 s of the check today. The check runs last, so this adds about 2 minutes to CI. Not yet
 measured in a CI run.
+
+### Clean-clone CI of 82d1b1e: lower priority beside run T (taken back)
+
+82d1b1e ran the oscillator, divider and amp_det benches at nice 10, so that run T would keep a
+core, and `make test` beside the sign-off run. `.ci/run` on a clean clone beside a copy of
+../shared, empty HOME, 8 cores, nothing else running: **40 min 6 s**, SIGNOFF OPEN (35 of 39 rows
+met, the four misses on the pending list), faults 3 of 3 caught in 161 s, make test 399 passed
+(108 s, beside the rows). Timeline in minutes from the start of `signoff run`:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| model | 0 to 9.1 | 0 to 7.8 | 0 to 8.2 |
+| osc (nice 10) | 0 to 37.3 | 0 to 35.4 | 0 to 37.2 |
+| pump | 0 to 4.0 | 0 to 4.7 | 4.0 to 7.4 |
+| buffer, 30 samples a corner | from 4.7 to 13.3 in all | | |
+| loop | 13.0 to 33.8 | 13.0 to 33.7 | 13.0 to 32.8 |
+| divider (nice 10) | 13.4 to 23.6 | 13.6 to 23.4 | 23.4 to 33.8 |
+| amp_det (nice 10) | 23.9 to 28.5 | 28.5 to 33.9 | 32.8 to 36.1 |
+| margin (the model bench's fit) | 33.7 | 33.7 | 33.7 to 33.8 |
+
+- The loop bench started 1.5 minutes earlier (13.0 against 14.5), because the model and buffer
+  runs had the cores. Run T still took 20.8 minutes, as it did with every bench at the same
+  priority, so its slowdown beside the other runs is not the kernel's share of a core. We take it
+  to be the machine's (8 virtual cores that share caches and memory bandwidth).
+- The oscillator bench, starved early on, ended 3.5 minutes after the loop bench and became the
+  critical path. The divider and amp_det benches also ended later.
+- The priorities were taken back in the next commit. The tests beside the rows stay, because they
+  take 1 to 2 minutes off the wall time.
+- The rows take about 37 minutes whatever the order, so the machine's throughput bounds them. What
+  would cut them is less work: the oscillator bench (about 250 k steps a corner with the drift
+  runs, some 80 core-minutes in all), the 90 buffer samples (about 34) and the model bench (about
+  30). Run T (37.6 k points) is set by its 35 reference periods and 30 steps a cycle.
+- The faults check grew from 45 s to 161 s with the margin bench's three corners, each measuring
+  its own fit on the copy.
