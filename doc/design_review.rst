@@ -207,8 +207,8 @@ or the reason for none, the test or run that covers it, and where it stands now.
      - The oscillator bench calibrates at -40 C and at 125 C, holds the codes and runs the tank at
        the other end. The fine range left after that drift and a full bank step of residual must
        cover 80 MHz below and 30 MHz above the lock point. No resize was needed.
-     - Own row ``osc_fine_drift``: 14.7 / 5.2 / 10.2 MHz of margin at tt, ss, ff by hand
-       (schematic), the range below binding. ``tests/test_osc_drift.py``. Slow supply drift still
+     - Own row ``osc_fine_drift``: 14.7 / 5.2 / 10.2 MHz of margin at tt, ss, ff (schematic,
+       clean-clone CI of a847690), the range below binding. ``tests/test_osc_drift.py``. Slow supply drift still
        allowed, from the pushing: down 40 / 16 / 27 mV (docs/osc.md).
      - covered
    * - R24, the model's planted slip fails no row.
@@ -217,9 +217,9 @@ or the reason for none, the test or run that covers it, and where it stands now.
        point from the model bench's fit, or from the parts it needs measured alone (about a
        minute a corner). Own row ``loop_margin`` (at least 50 deg, every corner). The planted slip
        enters C1 a tenth. The pump's mirror slip stays listed.
-     - Row ``loop_margin``: 60.6 / 62.8 / 58.4 deg at tt, ss, ff by hand (model). Fault
-       ``tests/faults/lpf_c1_tenth.patch`` takes it to 14.4 / 16.9 / 10.9 deg, a fit and a
-       figure at every corner. ``tests/test_margin.py``. ``fault_cp_ratio`` on the pending list.
+     - Row ``loop_margin``: 60.6 / 62.8 / 58.4 deg at tt, ss, ff (model, clean-clone CI of
+       a847690). Fault ``tests/faults/lpf_c1_tenth.patch`` takes it to 14.4 / 16.9 / 10.9 deg, a
+       fit and a figure at every corner (caught in the same CI's faults check). ``tests/test_margin.py``. ``fault_cp_ratio`` on the pending list.
      - covered by the margin row; the mirror slip open
    * - R25, the divider at a crossing judged against another corner's band.
      - medium

@@ -86,11 +86,11 @@ behavioural loop fitted to the block benches at that corner. `signoff sim signof
 --corner C` runs the same bench as signoff does.
 
 Every figure below is from one `signoff run signoff/pll.toml`, the one `.ci/run` made on a clean
-clone of commit 33fd861 (36 min 36 s on 8 cores, nothing else running), at the locked corners tt
+clone of commit a847690 (43 min 22 s on 8 cores, nothing else running), at the locked corners tt
 (1.2 V, 27 C), ss (1.14 V, 125 C, worst-case passives) and ff (1.26 V, -40 C, best-case passives).
-Its verdict was SIGNOFF OPEN: 33 of 37 rows met, the four it missed (power and the three flow
-rows) on the pending list, and both planted faults caught. The commit after it changes documents
-and notes only.
+Its verdict was SIGNOFF OPEN: 35 of 39 rows met, the four it missed (power and the three flow
+rows) on the pending list, and the three planted faults caught. The commit after it changes
+documents and notes only.
 
 | row | figure (bench, run) | tt | ss | ff | limit | view | state |
 |---|---|---|---|---|---|---|---|
@@ -119,10 +119,12 @@ Own rows of signoff/pll.toml (the plan's budgets that a bench measures):
 |---|---|---|---|---|---|---|
 | cp_mismatch | mismatch_pct (pump_dc) | 0.069 | 0.195 | 0.036 | <= 2 % | met |
 | cp_leak | leak_na (pump, idle or off, 125 C) | 0.489 | 0.497 | 0.604 | <= 1 nA | met (ff, 1.14 V, 125 C: 1.78 nA, pending) |
-| bank_settle | bank_settle_ns (osc, each bit on and off at the lock point) | 8.43 | 8.89 | 7.44 | <= 15 ns | met |
+| bank_settle | bank_settle_ns (osc, each bit on and off at the lock point) | 8.50 | 8.91 | 7.42 | <= 15 ns | met |
 | osc_oxide_tail_high | vmax_channel_tail_v (osc, tail 10 % high) | 1.394 | 1.395 | 1.419 | <= 1.5 V | met |
 | osc_swing_floor | amp_vpk (osc, least over the bank at the calibrated code) | 0.726 | 0.754 | 0.745 | >= 0.6 V | met |
 | tail_settle | tail_settle_ns (osc, a step across each carry) | 1.71 | 2.34 | 1.36 | <= 15 ns | met |
+| osc_fine_drift | fine_drift_margin_mhz (osc, calibrated at one end of -40 to 125 C, run at the other) | 14.75 | 5.16 | 10.25 | >= 0 MHz | met |
+| loop_margin | phase_margin_deg (margin, the fitted loop at the lock point) | 60.65 | 62.80 | 58.39 | >= 50 deg | met |
 | divider_count | count_errors (divider) | 0 | 0 | 0 | 0 | met |
 | divider_first_count | first_count_errors (divider) | 0 | 0 | 0 | 0 | met |
 | divider_b_min | b_min_ns (divider, eight phases of D1) | 0.772 | 0.926 | 0.711 | >= 0.6 ns | met |
@@ -133,9 +135,12 @@ Own rows of signoff/pll.toml (the plan's budgets that a bench measures):
 Further figures of the same run (not rows):
 
 - Model: crossover 2.91 / 2.51 / 2.90 MHz and phase margin 60.6 / 62.8 / 58.8 deg (tt / ss / ff)
-  of the fitted loop at the lock point; Icp 178 / 160 / 184 uA.
-- Oscillator: supply pushing -367 / -341 / -357 MHz/V; Kvco at the lock point 389 / 327 / 405
-  MHz/V; lock codes 32 / 24 / 41; tail codes 5 / 11 / 2, the model's searches ending on the same.
+  of the fitted loop at the cold start's lock vctrl; Icp 178 / 160 / 184 uA. The margin bench takes
+  the same fit at the calibration's lock point (fit_shared = 1).
+- Oscillator at the lock point (vmid, 0.6504 / 0.6179 / 0.6829 V): supply pushing -368 / -327 / -380
+  MHz/V; Kvco 389 / 330 / 412 MHz/V; lock codes 32 / 24 / 42; tail codes 5 / 11 / 2, the model's
+  searches ending on the same. Fine range 109.5 / 103.0 / 113.7 MHz below and 94.1 / 76.4 / 89.1
+  above; after the drift the range below binds (margin over 80 MHz as in the row).
 - Divider: restart latency b 0.772 to 1.161 / 0.926 to 1.315 / 0.711 to 1.100 ns over eight phases
   of the first cell's divided clock; the model takes the middle (0.97 / 1.12 / 0.91 ns).
 - Jitter estimate at tt: the pump 0.52 ps, the oscillator 0.14, the filter's resistor 0.11, the
@@ -168,7 +173,7 @@ bench and stay listed. The main open items:
   0.6 V floor. Holding one code more meets every warm-up case, but it moves the operating point of
   every bench, so it waits for the next change of the core.
 - Deck A (`make loop-full`) stopped on its own time-out at every corner with the machine full.
-- CI took 36 min 36 s on this machine, over the 35 minutes aimed at (notes/cost.md).
+- CI took 43 min 22 s on this machine, over the 35 minutes aimed at (notes/cost.md).
 - Nothing is drawn yet; the datasheet is not written.
 
 ## Layout of the repository

@@ -340,3 +340,27 @@ met, the four misses on the pending list), faults 3 of 3 caught in 161 s, make t
   30). Run T (37.6 k points) is set by its 35 reference periods and 30 steps a cycle.
 - The faults check grew from 45 s to 161 s with the margin bench's three corners, each measuring
   its own fit on the copy.
+
+### Clean-clone CI of a847690
+
+Every bench at one priority again, `make test` beside the rows. `.ci/run` on a clean clone beside
+a copy of ../shared, empty HOME, 8 cores, nothing else running: **43 min 22 s**, SIGNOFF OPEN (35
+of 39 rows met, the four misses on the pending list), faults 3 of 3 caught in 161 s, make test 399
+passed (135 s, beside the rows). Every row's figure is the same as in the CI of 82d1b1e. Timeline
+in minutes from the start of `signoff run`:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| model | 0 to 12.6 | 0 to 9.8 | 0 to 10.3 |
+| osc | 0 to 30.1 | 0 to 27.7 | 0 to 29.7 |
+| pump | 0 to 5.6 | 0 to 6.4 | 5.6 to 10.2 |
+| buffer, 30 samples a corner | from 6.4 to 16.8 in all | | |
+| loop | 16.5 to 40.6 | 16.6 to 39.8 | 16.7 to 40.2 |
+| divider | 17.3 to 26.3 | 17.4 to 26.5 | 26.3 to 33.1 |
+| amp_det | 26.9 to 30.5 | 27.7 to 31.2 | 29.7 to 32.6 |
+| margin (the model bench's fit) | 30.1 | 30.1 to 30.2 | 30.2 |
+
+With the oscillator bench at full priority beside them the model and buffer runs were slower, so
+the loop bench started 3.5 minutes later than in the CI of 82d1b1e, and run T again took about 23
+minutes. The rows ended 3.3 minutes later than there. Either order leaves the rows near 40
+minutes on this machine: the work has to shrink.

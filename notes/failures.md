@@ -757,3 +757,16 @@ Figures from the schematic, exploration decks in build/run_h1 (one restart, 25 s
 - Attempt 3 (copy build/run_h1/a3): every latch's load rppd 5.9 to 6.5 um long (1.6 to 1.75
   kOhm, 0.44 V single-ended swing). ss_bcs counts every modulus at 5.804 and 3.832 GHz (b_min
   0.902 ns, 4.52 mW); tt, ss, ff and the other three crossings still count right. Kept: cells/.
+
+## Warm-up at ss: the held tail code under the swing floor
+
+- Calibrated at -40 C and run at 125 C with the codes held, at ss (1.14 V, wcs passives), the
+  tank swings 0.594 V at code 63 and 0.30 V, 6 mV under the 0.6 V floor (`make warmup
+  CORNER=ss`). tt leaves 0.609 V and ff 0.658 V; the seven other cases hold.
+- Cause: the calibration holds the first tail code that reaches the target, and the tank's loss
+  rises as it warms, so the cold code gives about 20 % less swing hot. The one comparator of
+  amp_det cannot track in lock without toggling between two codes.
+- Fix, measured but not landed: hold one code more than the first that reaches the target (0.637
+  V at ss warmed; 1.486 V of oxide at ff cooled, limit 1.5). It moves the operating point of every
+  bench and crossing, so it goes in with the next change of the core. A target 2 % higher moves no
+  code.
